@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CORNER ?= tt
+export SPICE_USERINIT_DIR := $(CURDIR)/drupa4/ngspice
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all sizing channel lane test signoff plots clean
+
+all: sizing channel
+
+sizing:
+	$(PYTHON) -m sizing.sweep --out build/sizing
+
+channel:
+	$(PYTHON) channel/fit.py
+
+lane:
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m drupa4.plots
+
+test: sizing
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/drupa4.toml
+
+clean:
+	rm -rf build

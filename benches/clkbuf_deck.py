@@ -1,0 +1,113 @@
+"""Deck writing, ngspice runs and figure reading shared by the clock and demultiplexer benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import kit  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def vdd_of(corner):
+    return kit.CORNERS[corner].vdd
+
+
+def header(corner):
+    return kit.header(corner)
+
+
+def include(*cells):
+    return "\n".join(f".include {ROOT / 'spice' / cell}.spice" for cell in cells)
+
+
+def figures(text, names):
+    """Values printed as `name = number` for every wanted name; the last print of a name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"figure {match.group(1)} is not a number: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=3600)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
+            raise BenchError(f"{path}: {line.strip()}")
+    return text
+
+
+def bisect(passes, failing, passing, resolution):
+    """Boundary between a failing and a passing value of one parameter, to within resolution.
+
+    passes(value) must be False at failing and True at passing; both ends are checked first.
+    """
+    if passes(failing):
+        raise BenchError(f"the search starts from a failing value {failing:g} that passes")
+    if not passes(passing):
+        raise BenchError(f"the search starts from a passing value {passing:g} that fails")
+    while abs(passing - failing) > resolution:
+        middle = 0.5 * (failing + passing)
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def worst(values, lowest=True):
+    """Name and value of the smallest (or largest) entry of a mapping of figures."""
+    if not values:
+        raise BenchError("no figures to pick a worst from")
+    pick = min if lowest else max
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def inverter_lines(name, wn, wp):
+    """A static inverter written out as a local subcircuit for bench drivers and loads."""
+    return "\n".join([
+        f".subckt {name} a y vdd vss",
+        f"xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn * 0.29:.4g} as={wn * 0.29:.4g} "
+        f"pd={2 * wn + 0.58:.4g} ps={2 * wn + 0.58:.4g}",
+        f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp * 0.29:.4g} as={wp * 0.29:.4g} "
+        f"pd={2 * wp + 0.58:.4g} ps={2 * wp + 0.58:.4g}",
+        f".ends {name}",
+    ])
+
+
+def scratch(role):
+    folder = Path(os.environ.get("DRUPA4_SCRATCH", f"/tmp/drupa4-{role}"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder

@@ -1,0 +1,189 @@
+"""Lane deck pieces and the reader of its waveform file."""
+
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from drupa4 import transmitter
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch",
+          "decoder", "tspc", "demux4", "clkbuf"]
+PARENTS = ["slicer", "quad"]
+SLICERS = ["hi", "mid", "lo", "roam"]
+CODE_BITS = 9
+CLOCK_PERIOD = 1e-9
+CLOCK_EDGE = 50e-12
+
+
+@dataclass
+class Codes:
+    ctle: int
+    thresholds: dict
+    source: str
+
+    def code(self, slicer):
+        return self.thresholds["mid" if slicer == "roam" else slicer]
+
+
+@dataclass
+class Plan:
+    start: float = 3e-9
+    preamble: int = 32
+    compared: int = 127
+    latency: float = 10e-9
+    clock_delay: float = 1.5e-9
+    maxstep: float = 5e-12
+    symbols: np.ndarray = field(default=None, repr=False)
+
+    def __post_init__(self):
+        count = int(np.ceil((self.stop - self.start) / transmitter.UNIT_INTERVAL)) + 1
+        self.symbols = transmitter.symbols(count)
+
+    @property
+    def stop(self):
+        return self.start + (self.preamble + self.compared) * transmitter.UNIT_INTERVAL \
+            + self.clock_delay + self.latency
+
+    @property
+    def window(self):
+        """Integrating windows of the compared symbols, referred to the clock pins."""
+        first = self.start + self.preamble * transmitter.UNIT_INTERVAL + self.clock_delay \
+            - transmitter.UNIT_INTERVAL / 2
+        return first, first + self.compared * transmitter.UNIT_INTERVAL
+
+    @property
+    def clock_start(self):
+        """PULSE delay that puts a CK pin rising edge half a symbol before a window centre."""
+        rising = self.start + self.clock_delay - transmitter.UNIT_INTERVAL / 2 - CLOCK_EDGE / 2
+        return rising % CLOCK_PERIOD
+
+
+def code_bits(value):
+    if not -(1 << (CODE_BITS - 1)) <= value < (1 << (CODE_BITS - 1)):
+        raise ValueError(f"code {value} does not fit {CODE_BITS} bits")
+    word = value & ((1 << CODE_BITS) - 1)
+    return [(word >> i) & 1 for i in range(CODE_BITS)]
+
+
+def ctle_bits(value):
+    if not 0 <= value < 16:
+        raise ValueError(f"ctle code {value} does not fit 4 bits")
+    return [(value >> i) & 1 for i in range(4)]
+
+
+def afe_ports():
+    ports = ["padp", "padn", "ck", "ckb", "iref", "short_en"] + [f"ctle{i}" for i in range(4)]
+    for phase in "eo":
+        for slicer in SLICERS:
+            ports += [f"{slicer}_{phase}{i}" for i in range(CODE_BITS)]
+    ports += [f"data_e{i}" for i in range(8)] + [f"data_o{i}" for i in range(8)]
+    return ports + ["err_e", "err_o", "clk250", "supply", "0"]
+
+
+def static_source(name, node, level):
+    """A CMOS level from a bench source through 1 kohm."""
+    value = "{vdd}" if level else "0"
+    return [f"v{name} {node}_drive 0 {value}", f"r{name} {node}_drive {node} 1k"]
+
+
+def pwl_lines(name, node, times, values):
+    words = transmitter.pwl_text(times, values)[4:-1].split()
+    pairs = [" ".join(words[i:i + 2]) for i in range(0, len(words), 2)]
+    lines = [f"v{name} {node} 0 PWL("]
+    for i in range(0, len(pairs), 6):
+        lines.append("+ " + "  ".join(pairs[i:i + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def deck(plan, codes, header, netlist, includes, output):
+    """The lane deck.
+
+    The supply node is called supply, not vdd: ngspice 45 replaces a node named like a
+    .param with the parameter's text on an instance line of more than about 100 nodes,
+    which left rx_afe unpowered.
+    """
+    times, open_p, open_n = transmitter.waveform(plan.symbols, plan.start)
+    lines = ["drupa4 lane, long channel, PRBS7 PAM4 through the channel into rx_afe",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", "* supply, reference and clock pins",
+              "vvdd supply 0 {vdd}",
+              "iiref 0 iref 20u",
+              "riref iref 0 1meg",
+              f"vck ck_drive 0 PULSE(0 {{vdd}} {plan.clock_start:.6e} 50p 50p 450p 1n)",
+              "rck ck_drive ck 50",
+              f"vckb ckb_drive 0 PULSE({{vdd}} 0 {plan.clock_start:.6e} 50p 50p 450p 1n)",
+              "rckb ckb_drive ckb 50",
+              "", "* transmitter, coupling and channel"]
+    lines += pwl_lines("txp", "txp", times, open_p)
+    lines += pwl_lines("txn", "txn", times, open_n)
+    lines += ["rtxp txp txop 50", "rtxn txn txon 50",
+              "ccouplep txop chp 100n", "ccouplen txon chn 100n",
+              "xchannel chp chn choutp choutn channel_long",
+              "vsensep choutp padp 0", "vsensen choutn padn 0",
+              "", "* codes"]
+    lines += static_source("short", "short_en", 0)
+    for i, bit in enumerate(ctle_bits(codes.ctle)):
+        lines += static_source(f"ctle{i}", f"ctle{i}", bit)
+    for phase in "eo":
+        for slicer in SLICERS:
+            for i, bit in enumerate(code_bits(codes.code(slicer))):
+                lines += static_source(f"{slicer}_{phase}{i}", f"{slicer}_{phase}{i}", bit)
+
+    ports = afe_ports()
+    lines += ["", "* receiver", "xafe " + " ".join(ports[:10])]
+    for i in range(10, len(ports), 9):
+        lines.append("+ " + " ".join(ports[i:i + 9]))
+    lines.append("+ rx_afe")
+
+    names = {"ck": "v(ck)", "ckb": "v(ckb)", "clk250": "v(clk250)", "vdd": "v(supply)",
+             "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
+             "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
+             "err_e": "v(err_e)", "err_o": "v(err_o)"}
+    for phase in "eo":
+        for i in range(8):
+            names[f"data_{phase}{i}"] = f"v(data_{phase}{i})"
+    lines += ["", f".tran 1p {plan.stop:.6e} 0 {plan.maxstep:.3e}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"let {name} = {expression}" for name, expression in names.items()]
+    lines += [f"wrdata {output} " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_path, log_path, environment):
+    """Run one ngspice deck; any error line or missing output is a failure."""
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    Path(log_path).write_text(result.stdout)
+    faults = [line for line in result.stdout.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or faults:
+        detail = faults[0] if faults else f"exit status {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck_path}: {detail}")
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no waveform data")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise ValueError(f"{path}: header does not start with time or repeats a name")
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError as fault:
+        raise ValueError(f"{path}: unparsed value ({fault})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the {len(names)} names of the header")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: value not finite")
+    if not np.all(np.diff(rows[:, 0]) >= 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    return {name: rows[:, i] for i, name in enumerate(names)}

@@ -1,0 +1,324 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from drupa4 import kit
+from sizing import tables
+
+ROOT = Path(__file__).resolve().parents[1]
+DIFFUSION_UM = 0.29
+DEVICE_QUANTITIES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+DELAY_LENGTH_UM = 0.15
+DELAY_PERIOD_NS = 2.0
+DELAY_EDGE_PS = 50
+
+
+def junctions(width):
+    """Junction area and perimeter for a single finger with minimum contacted diffusion."""
+    area = f"{width * DIFFUSION_UM:.4g}"
+    perimeter = f"{2 * (width + DIFFUSION_UM):.4g}"
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
+def instance_vector(name, device, quantity):
+    return f"@m.{name}.msky130_fd_pr__{device}[{quantity}]"
+
+
+def device_deck(device, corner, vds):
+    """One nested-free DC sweep of Vgs with every length side by side on shared gate and drain."""
+    vdd = kit.CORNERS[corner].vdd
+    sign = -1 if device.startswith("pfet") else 1
+    lines = [f"{device} {corner} gm/ID sweep at |Vds| {vds:g} V", kit.header(corner)]
+    lines += [f"vgate g 0 0", f"vdrain d 0 {sign * vds:g}"]
+    for i, length in enumerate(tables.LENGTHS_UM):
+        lines.append(f"xl{i} d g 0 0 sky130_fd_pr__{device} w={tables.SWEEP_WIDTH_UM:g} l={length:g} "
+                     + junctions(tables.SWEEP_WIDTH_UM))
+    vectors = [instance_vector(f"xl{i}", device, quantity)
+               for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
+    lines += [
+        ".control",
+        "save " + " ".join(vectors),
+        f"dc vgate 0 {sign * vdd:g} {sign * tables.VGS_STEP_V:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata sweep.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with one scale and vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"ngspice wrote no {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RuntimeError(f"{path}: {error}") from None
+    if len(header) != len(names) + 1 or data.shape[1] != len(header):
+        raise RuntimeError(f"{path}: {len(header)} columns, expected {len(names) + 1}")
+    for name, column in zip(names, header[1:]):
+        if column.lower() != name.lower():
+            raise RuntimeError(f"{path}: column {column} where {name} was saved")
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
+
+
+def run_ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "drupa4" / "ngspice"))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "no such vector" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {folder}: " + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
+
+
+def sweep_device(device, corner, vds, folder):
+    run_ngspice(device_deck(device, corner, vds), folder)
+    names = [f"l{i}_{quantity}" for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
+    vectors = [instance_vector(f"xl{i}", device, quantity)
+               for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
+    vgs, raw = read_wrdata(folder / "sweep.txt", vectors)
+    raw = dict(zip(names, raw.values()))
+    points = int(round(kit.CORNERS[corner].vdd / tables.VGS_STEP_V)) + 1
+    if vgs.size != points:
+        raise RuntimeError(f"{folder}: {vgs.size} sweep points, expected {points}")
+
+    columns = []
+    shortfall = 0.0
+    for i, length in enumerate(tables.LENGTHS_UM):
+        value = {quantity: raw[f"l{i}_{quantity}"] for quantity in DEVICE_QUANTITIES}
+        cgg = np.abs(value["cgg"]) + np.abs(value["cgso"]) + np.abs(value["cgdo"]) + np.abs(value["cgbo"])
+        derived = tables.derive(vgs, vds, length, tables.SWEEP_WIDTH_UM, value["id"], value["gm"],
+                                value["gds"], cgg, value["vth"], value["vdsat"])
+        shortfall = max(shortfall, check_slope(derived, f"{device} {corner} L {length:g} Vds {vds:g}"))
+        columns.append(np.column_stack([derived[name] for name in tables.DEVICE_COLUMNS]))
+    return np.vstack(columns), shortfall
+
+
+def check_slope(derived, label):
+    """Worst shortfall of the terminal gm/ID against the model's, after a sanity check of the vectors.
+
+    The slope is taken on log(Id), which is exact for an exponential, and the kit's series resistances
+    make the terminal value fall below the model's at high current, so only a gross mismatch (a
+    misaligned or swapped vector) fails here.
+    """
+    vgs = derived["vgs_v"]
+    current = derived["id_ua_per_um"]
+    terminal = np.gradient(np.log(current), vgs)
+    inside = (current > 0.1) & (vgs > vgs[1]) & (vgs < vgs[-2])
+    if not inside.any():
+        raise RuntimeError(f"{label}: the current never exceeds 0.1 uA/um")
+    ratio = terminal[inside] / derived["gm_id_per_v"][inside]
+    if ratio.max() > 1.05 or ratio.min() < 0.7:
+        raise RuntimeError(f"{label}: terminal gm/ID is {ratio.min():.2f} to {ratio.max():.2f} of the model's")
+    return 1 - ratio.min()
+
+
+def delay_deck(corner, cell):
+    vdd = kit.CORNERS[corner].vdd
+    edge = DELAY_EDGE_PS * 1e-12
+    half = DELAY_PERIOD_NS * 1e-9 / 2
+    lines = [f"{cell} fan-out-of-4 delay {corner}", kit.header(corner)]
+    lines += [
+        ".subckt inv a y vdd vss wn=1 wp=2",
+        f"xn y a vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
+        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
+        f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
+        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
+        ".ends",
+        ".subckt nand2 a b y vdd vss wn=1 wp=2",
+        f"xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
+        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
+        f"xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
+        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
+        f"xna y a stack vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
+        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
+        f"xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
+        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
+        ".ends",
+        f"vsupply vdd 0 {vdd:g}",
+        f"vin in 0 pwl(0 0 {half / 4:g} 0 {half / 4 + edge:g} {vdd:g} {half * 1.25:g} {vdd:g} "
+        f"{half * 1.25 + edge:g} 0)",
+    ]
+
+    # two fan-out-of-4 stages shape the edge
+    # every load drives four more, so that its gate sees the Miller charge of a loaded output
+    # loads are widened rather than given m, which ngspice ignores on a subcircuit of kit subcircuits
+    vectors = []
+    for k, (wn, ratio) in enumerate(delay_cases()):
+        size = partial(cell_size, wn, ratio)
+        lines += [
+            f"xshape{k} in first{k} vdd 0 inv {size(1)}",
+            f"xshapeload{k} first{k} firstload{k} vdd 0 inv {size(3)}",
+            f"xshapeend{k} firstload{k} firstend{k} vdd 0 inv {size(12)}",
+            f"xdrive{k} first{k} input{k} vdd 0 inv {size(1)}",
+            f"xdriveload{k} input{k} driveload{k} vdd 0 inv {size(3)}",
+            f"xdriveend{k} driveload{k} driveend{k} vdd 0 inv {size(12)}",
+        ]
+        if cell == "inv":
+            lines.append(f"xcell{k} input{k} output{k} vdd 0 inv {size(1)}")
+        elif cell == "nand2_a":
+            lines.append(f"xcell{k} input{k} vdd output{k} vdd 0 nand2 {size(1)}")
+        else:
+            lines.append(f"xcell{k} vdd input{k} output{k} vdd 0 nand2 {size(1)}")
+        lines += [
+            f"xload{k} output{k} next{k} vdd 0 inv {size(4)}",
+            f"xnextload{k} next{k} last{k} vdd 0 inv {size(16)}",
+            f"xlastload{k} last{k} end{k} vdd 0 inv {size(64)}",
+        ]
+        vectors += [f"v(input{k})", f"v(output{k})"]
+    lines += [
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 1p {DELAY_PERIOD_NS * 1e-9:g} 0 1p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata delay.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def cell_size(wn, ratio, times):
+    return f"wn={wn * times:g} wp={wn * ratio * times:g}"
+
+
+def delay_cases():
+    return [(wn, ratio) for wn in tables.DELAY_WIDTHS_UM for ratio in tables.DELAY_RATIOS]
+
+
+def sweep_delay(corner, cell, folder):
+    deck, vectors = delay_deck(corner, cell)
+    run_ngspice(deck, folder)
+    time_s, waves = read_wrdata(folder / "delay.txt", vectors)
+    vdd = kit.CORNERS[corner].vdd
+    rows = []
+    for k, (wn, ratio) in enumerate(delay_cases()):
+        timing = tables.cell_delays(time_s, waves[f"v(input{k})"], waves[f"v(output{k})"], vdd)
+        rows.append([cell, wn, ratio, wn * ratio] + [timing[name] for name in tables.DELAY_NUMBERS[3:]])
+    return rows
+
+
+def readme(corners, devices, seconds, shortfalls):
+    corner_rows = "\n".join(
+        f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} | {c.vdd / 2:g} and {tables.LOW_VDS_V:g} |"
+        for c in (kit.CORNERS[name] for name in corners))
+    lengths = ", ".join(f"{length:g}" for length in tables.LENGTHS_UM)
+    widths = ", ".join(f"{width:g}" for width in tables.DELAY_WIDTHS_UM)
+    ratios = ", ".join(f"{ratio:g}" for ratio in tables.DELAY_RATIOS)
+    return f"""# Sizing tables
+
+These tables hold gm/ID and gate delay data for {", ".join(devices)} at the corners {", ".join(corners)}. They are made by `make sizing` (`python3 -m sizing.sweep --out build/sizing`) from ngspice runs on the combined SKY130 models of each corner, and are read with `python3 -m sizing.lookup --help`. The last run took {seconds:.0f} s.
+
+## Device tables
+
+Each file `<device>_<corner>.csv` is one DC sweep of a single-finger device with W = {tables.SWEEP_WIDTH_UM:g} um, source and bulk at ground, for every L in {lengths} um. Vgs runs from 0 to the corner's VDD in {tables.VGS_STEP_V * 1000:g} mV steps, at Vds = VDD/2 and at Vds = {tables.LOW_VDS_V:g} V. For pfet_01v8, Vgs and Vds are negative and the table gives their magnitudes. Every device carries junction areas and perimeters for {DIFFUSION_UM:g} um of contacted diffusion.
+
+| column | unit | meaning |
+|---|---|---|
+| l_um | um | drawn channel length |
+| vds_v | V | drain-source voltage magnitude |
+| vgs_v | V | gate-source voltage magnitude at the terminals |
+| id_ua_per_um | uA/um | drain current per um of W |
+| gm_id_per_v | 1/V | gm/ID |
+| gds_id_per_v | 1/V | gds/ID |
+| gm_gds | | intrinsic gain gm/gds |
+| cgg_ff_per_um | fF/um | gate capacitance per um of W, overlaps and fringe included |
+| ft_ghz | GHz | gm / (2 pi Cgg) |
+| vth_v | V | threshold voltage magnitude from the model |
+| vdsat_v | V | saturation voltage magnitude from the model |
+
+The values gm, gds, Cgg, Vth and Vdsat are the model's own operating-point values. Cgg is the sum of the model's cgg, cgso, cgdo and cgbo. The kit's subcircuit adds source and drain resistances, so the internal Vgs is a little below the terminal value (about 10 mV at 170 uA/um for nfet_01v8), so gm at the terminals is below the table's at high current. The terminal gm/ID, taken from the slope of log(Id), was at most {shortfalls[False]:.0%} below the table at Vds = VDD/2 and {shortfalls[True]:.0%} below it at Vds = {tables.LOW_VDS_V:g} V in the last run, over every point above 0.1 uA/um. A sweep fails when the two differ by more than 30 %, which catches a misread vector. A device much narrower than {tables.SWEEP_WIDTH_UM:g} um has a different threshold (the narrow-width effect), so its current per um should be checked in the block's own bench.
+
+## Delay tables
+
+Each file `delay_<corner>.csv` holds the fan-out-of-4 delay of a static inverter and a NAND2 built from nfet_01v8 and pfet_01v8 at L = {DELAY_LENGTH_UM:g} um, for Wn in {widths} um and Wp/Wn in {ratios}. The NAND2 uses Wn for both series nfets and Wp for both pfets. One transient run per cell and corner holds every size. The bench drives a {DELAY_EDGE_PS} ps ramp into two inverter stages of the same size, each with a fan-out of 4, so the cell sees the input edge of a real fan-out-of-4 stage. The cell drives an inverter four times its own width, and every load in the bench drives one four times wider again, so each gate sees the Miller charge of a loaded output. Without that second level the edges at the cell input come out slower than at its output, because a loaded gate switches during the top half of its input edge and an unloaded one switches earlier.
+
+| column | unit | meaning |
+|---|---|---|
+| cell | | inv, nand2_a (input next to the output, other input high) or nand2_b (input next to ground) |
+| wn_um | um | nfet width |
+| ratio | | Wp/Wn |
+| wp_um | um | pfet width |
+| tphl_ps | ps | input rising at VDD/2 to output falling at VDD/2 |
+| tplh_ps | ps | input falling at VDD/2 to output rising at VDD/2 |
+| in_rise_ps, in_fall_ps | ps | 20 to 80 % transition time at the cell input |
+| out_rise_ps, out_fall_ps | ps | 20 to 80 % transition time at the cell output |
+
+## Corners
+
+| corner | process | VDD (V) | temperature (C) | resistor and capacitor corner | Vds of the sweeps (V) |
+|---|---|---|---|---|---|
+{corner_rows}
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the gm/ID and delay tables from ngspice sweeps.")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
+    parser.add_argument("--devices", nargs="+", default=list(tables.DEVICES), choices=list(tables.DEVICES))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--work", type=Path, help="run folder, kept afterwards (default: a temporary one)")
+    args = parser.parse_args(argv)
+    if shutil.which("ngspice") is None:
+        sys.exit("sizing: ngspice is not on the PATH")
+
+    start = time.monotonic()
+    work = args.work or Path(tempfile.mkdtemp(prefix="drupa4-sizing-"))
+    args.out.mkdir(parents=True, exist_ok=True)
+    jobs = {}
+    shortfalls = {False: 0.0, True: 0.0}
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for corner in args.corners:
+            vdd = kit.CORNERS[corner].vdd
+            for device in args.devices:
+                for vds in (vdd / 2, tables.LOW_VDS_V):
+                    folder = work / f"{device}_{corner}_vds{vds * 1000:.0f}"
+                    jobs[(device, corner, vds)] = pool.submit(sweep_device, device, corner, vds, folder)
+            for cell in tables.DELAY_CELLS:
+                jobs[("delay", corner, cell)] = pool.submit(sweep_delay, corner, cell, work / f"{cell}_{corner}")
+
+        for corner in args.corners:
+            for device in args.devices:
+                parts = []
+                for key in [key for key in jobs if key[:2] == (device, corner)]:
+                    table, shortfall = jobs[key].result()
+                    parts.append(table)
+                    low = key[2] == tables.LOW_VDS_V
+                    shortfalls[low] = max(shortfalls[low], shortfall)
+                tables.write_table(tables.device_path(args.out, device, corner), tables.DEVICE_COLUMNS,
+                                   np.vstack(parts).tolist())
+            rows = [row for cell in tables.DELAY_CELLS for row in jobs[("delay", corner, cell)].result()]
+            tables.write_table(tables.delay_path(args.out, corner), tables.DELAY_COLUMNS, rows)
+
+    seconds = time.monotonic() - start
+    readme_path = args.out / "README.md"
+    readme_path.with_suffix(".tmp").write_text(readme(args.corners, args.devices, seconds, shortfalls))
+    os.replace(readme_path.with_suffix(".tmp"), readme_path)
+    if args.work is None:
+        shutil.rmtree(work)
+    print(f"sizing: {len(jobs)} ngspice runs in {seconds:.1f} s, tables in {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+.subckt strongarm inp inn outp outn clk vdd vss
++ win=4 wtail=4 wcrossn=2 wcrossp=2 wpre=1 wbufn=0.42 wbufp=0.84 wdriven=1 wdrivep=2
+
+* input pair and clocked tail
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58} $ first cut
+xinp fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
+xinn fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
+
+* cross-coupled pair
+xcrossnn latn latp fn vss sky130_fd_pr__nfet_01v8 w={wcrossn} l=0.15 ad={wcrossn*0.29} as={wcrossn*0.29} pd={2*wcrossn+0.58} ps={2*wcrossn+0.58} $ first cut
+xcrossnp latp latn fp vss sky130_fd_pr__nfet_01v8 w={wcrossn} l=0.15 ad={wcrossn*0.29} as={wcrossn*0.29} pd={2*wcrossn+0.58} ps={2*wcrossn+0.58} $ first cut
+xcrosspn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w={wcrossp} l=0.15 ad={wcrossp*0.29} as={wcrossp*0.29} pd={2*wcrossp+0.58} ps={2*wcrossp+0.58} $ first cut
+xcrosspp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w={wcrossp} l=0.15 ad={wcrossp*0.29} as={wcrossp*0.29} pd={2*wcrossp+0.58} ps={2*wcrossp+0.58} $ first cut
+
+* precharge while clk is low
+xprelatn latn clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ first cut
+xprelatp latp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ first cut
+xprefn fn clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ first cut
+xprefp fp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ first cut
+
+* two inverters keep the load on the latch independent of the held decision
+xbufnn bufn latn vss vss sky130_fd_pr__nfet_01v8 w={wbufn} l=0.15 ad={wbufn*0.29} as={wbufn*0.29} pd={2*wbufn+0.58} ps={2*wbufn+0.58} $ first cut
+xbufpn bufn latn vdd vdd sky130_fd_pr__pfet_01v8 w={wbufp} l=0.15 ad={wbufp*0.29} as={wbufp*0.29} pd={2*wbufp+0.58} ps={2*wbufp+0.58} $ first cut
+xbufnp bufp latp vss vss sky130_fd_pr__nfet_01v8 w={wbufn} l=0.15 ad={wbufn*0.29} as={wbufn*0.29} pd={2*wbufn+0.58} ps={2*wbufn+0.58} $ first cut
+xbufpp bufp latp vdd vdd sky130_fd_pr__pfet_01v8 w={wbufp} l=0.15 ad={wbufp*0.29} as={wbufp*0.29} pd={2*wbufp+0.58} ps={2*wbufp+0.58} $ first cut
+xdrivenn outn bufn vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ first cut
+xdrivepn outn bufn vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ first cut
+xdrivenp outp bufp vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ first cut
+xdrivepp outp bufp vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ first cut
+cw_outp outp vss 2f $ estimated wire load
+cw_outn outn vss 2f $ estimated wire load
+.ends strongarm
