@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -86,13 +88,25 @@ def bisect(passes, failing, passing, resolution):
     return passing
 
 
-def worst(values, lowest=True):
-    """Name and value of the smallest (or largest) entry of a mapping of figures."""
-    if not values:
-        raise BenchError("no figures to pick a worst from")
-    pick = min if lowest else max
-    name = pick(values, key=lambda key: values[key])
-    return name, values[name]
+def edges(time, wave, level, rising):
+    """Every time the waveform passes level in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size != wave.size or time.size < 2:
+        raise BenchError("a waveform needs matching time and value vectors of two points or more")
+    above = wave >= level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def latest_before(moments, moment):
+    """The last of the sorted moments at or before moment."""
+    earlier = np.asarray(moments)[np.asarray(moments) <= moment]
+    if earlier.size == 0:
+        raise BenchError(f"no edge before {moment:g} s")
+    return float(earlier[-1])
 
 
 def inverter_lines(name, wn, wp):

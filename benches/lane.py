@@ -25,6 +25,7 @@ def arguments():
     parser.add_argument("--codes", metavar="CTLE,HI,MID,LO",
                         help="manual CTLE code and thresholds in DAC codes instead of the first-cut calculation")
     parser.add_argument("--delay", type=float, metavar="PS", help="clock delay in ps instead of the bench constant")
+    parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/lane/CORNER)")
     return parser.parse_args()
 
 
@@ -33,9 +34,9 @@ def signoff_setup():
     return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), []
 
 
-def own_setup(corner, requested):
+def own_setup(corner, requested, folder):
     """Header from the kit and a netlist of the leaf files, stand-ins where asked or missing."""
-    folder = ROOT / "build" / "lane" / corner
+    folder = folder or ROOT / "build" / "lane" / corner
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
@@ -81,7 +82,9 @@ def manual_codes(text):
 
 def firstcut_codes(corner, header, netlist, folder):
     from drupa4 import firstcut
-    choice = firstcut.choose_for_corner(header, netlist, folder / "firstcut")
+    place = folder / "firstcut"
+    place.mkdir(exist_ok=True)
+    choice = firstcut.choose_for_corner(header, netlist, place, load=lane.ctle_load())
     return lane.Codes(choice.code, dict(zip(("hi", "mid", "lo"), choice.thresholds)),
                       f"first-cut from channel and CTLE ac at {corner}, trims 0")
 
@@ -94,7 +97,7 @@ def main():
             raise SystemExit("stand-ins are not allowed under signoff")
         folder, header, netlist, standins = signoff_setup()
     else:
-        folder, header, netlist, standins = own_setup(args.corner, set(args.standin))
+        folder, header, netlist, standins = own_setup(args.corner, set(args.standin), args.folder)
     includes = parent_files(standins, inside_signoff)
     print("stand-ins: " + (", ".join(standins) if standins else "none, every block is transistors"))
 
@@ -108,8 +111,18 @@ def main():
     deck_path.write_text(lane.deck(plan, codes, header, netlist, includes, waves_path))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
     lane.run(deck_path, folder / "lane.log", environment)
-    waves = lane.read_waveforms(waves_path)
+    run = os.environ.get("SIGNOFF_DIR") and "signoff" or f"python3 benches/lane.py --corner {args.corner}"
+    lane.write_record(folder / "run.json", run=run, corner=args.corner, clock_delay=plan.clock_delay,
+                      ctle_code=codes.ctle, thresholds=codes.thresholds, codes=codes.source, standins=standins)
+    figures = measure(plan, codes, lane.read_waveforms(waves_path))
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"figure {name} could not be measured")
+        print(f"{name} = {value:.6g}")
+    return 0
 
+
+def measure(plan, codes, waves):
     vdd = float(np.mean(waves["vdd"]))
     first, last = plan.preamble, plan.preamble + plan.compared
     result = compare.compare(waves, vdd, plan.symbols, first, plan.compared)
@@ -122,6 +135,10 @@ def main():
     spent = energy.energy_per_bit(waves["time"], waves["vdd"], waves["idd"],
                                   (waves["padp"], waves["padn"]), (waves["ipadp"], waves["ipadn"]),
                                   start, stop, 2 * plan.compared)
+
+    pins = compare.crossings(waves["time"], waves["ck"], vdd / 2, falling=False)
+    tails = compare.crossings(waves["time"], waves["ck_e"], vdd / 2, falling=False)
+    insertion = np.median([tails[tails > pin][0] - pin for pin in pins[:-1] if np.any(tails > pin)])
 
     pads = waves["padp"] - waves["padn"]
     baseline = transmitter.preamble_baseline(waves["time"], pads, plan.symbols, plan.start,
@@ -146,13 +163,10 @@ def main():
         "threshold_mid_codes": codes.thresholds["mid"],
         "threshold_lo_codes": codes.thresholds["lo"],
         "clock_delay_ps": 1e12 * plan.clock_delay,
+        "clock_insertion_ps": 1e12 * insertion,
         "latency_symbols": result.offset,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise ValueError(f"figure {name} could not be measured")
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ class Eye:
     heights: tuple
     offset: int
     correlation: float
+    centres: np.ndarray
 
 
 def window_centres(time, ck, ckb, threshold, unit_interval=UNIT_INTERVAL):
@@ -91,4 +92,4 @@ def measure(time, differential, centres, sent, first=32, count=127,
                     break
                 previous = current
         edges.append(reach)
-    return Eye(min(heights), sum(edges) / unit_interval, heights, offset, correlation)
+    return Eye(min(heights), sum(edges) / unit_interval, heights, offset, correlation, chosen)

@@ -1,5 +1,6 @@
 """Lane deck pieces and the reader of its waveform file."""
 
+import json
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -140,14 +141,14 @@ def deck(plan, codes, header, netlist, includes, output):
         lines.append("+ " + " ".join(ports[i:i + 9]))
     lines.append("+ rx_afe")
 
-    names = {"ck": "v(ck)", "ckb": "v(ckb)", "clk250": "v(clk250)", "vdd": "v(supply)",
+    names = {"ck": "v(ck)", "ckb": "v(ckb)", "ck_e": "v(xafe.ck_e)", "clk250": "v(clk250)", "vdd": "v(supply)",
              "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
              "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
              "err_e": "v(err_e)", "err_o": "v(err_o)"}
     for phase in "eo":
         for i in range(8):
             names[f"data_{phase}{i}"] = f"v(data_{phase}{i})"
-    lines += ["", f".tran 1p {plan.stop:.6e} 0 {plan.maxstep:.3e}",
+    lines += ["", ".options method=gear", f".tran 1p {plan.stop:.6e} 0 {plan.maxstep:.3e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]
     lines += [f"wrdata {output} " + " ".join(names), ".endc", ".end"]
@@ -187,3 +188,33 @@ def read_waveforms(path):
     if not np.all(np.diff(rows[:, 0]) >= 0):
         raise ValueError(f"{path}: time is not monotonic")
     return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def write_record(path, **record):
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_record(path):
+    record = json.loads(Path(path).read_text())
+    missing = {"run", "corner", "clock_delay", "ctle_code", "standins"} - set(record)
+    if missing:
+        raise ValueError(f"{path}: run record lacks {', '.join(sorted(missing))}")
+    return record
+
+
+def ctle_load(vdd_node="vdd"):
+    """Lines that load a CTLE's outp and outn as rx_afe does, for the first-cut ac deck.
+
+    The eight integrator inputs sit as at the start of a window, tails on and
+    integrating nodes held at the supply, and the short switch is open.
+    """
+    lines = ["* rx_afe load on the ctle: eight integrator inputs, short switch, wire",
+             "vloadck loadck 0 {vdd}", "vloadrst loadrst 0 0"]
+    for k in range(8):
+        lines.append(f"xload{k} outp outn loadp{k} loadn{k} loadck loadrst loadp{k} loadn{k} integ_bias "
+                     f"{vdd_node} 0 integ")
+    lines += ["xloadshortn outp 0 outn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              f"xloadshortp outp {vdd_node} outn {vdd_node} sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 "
+              "pd=40.58 ps=40.58",
+              "cloadwirep outp 0 30f", "cloadwiren outn 0 30f"]
+    return "\n".join(lines) + "\n"

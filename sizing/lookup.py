@@ -34,6 +34,7 @@ def delay_point(folder, corner, wn_um, ratio, cell=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
+        prog="python3 -m sizing.lookup",
         description="Read a point of the sizing tables.",
         epilog="examples: nfet_01v8_lvt tt --l 0.15 --gm-id 12 --vds 0.9 | delay tt --wn 1 --ratio 2")
     parser.add_argument("table", help=f"device ({', '.join(tables.DEVICES)}) or delay")

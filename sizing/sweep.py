@@ -17,6 +17,8 @@ from sizing import tables
 ROOT = Path(__file__).resolve().parents[1]
 DIFFUSION_UM = 0.29
 DEVICE_QUANTITIES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+CHECK_FREQUENCY = 1e8
+CHECK_TOLERANCE = 0.05
 DELAY_LENGTH_UM = 0.15
 DELAY_PERIOD_NS = 2.0
 DELAY_EDGE_PS = 50
@@ -33,12 +35,16 @@ def instance_vector(name, device, quantity):
     return f"@m.{name}.msky130_fd_pr__{device}[{quantity}]"
 
 
+def check_points(vdd):
+    return round(vdd / 2, 2), round(vdd, 2)
+
+
 def device_deck(device, corner, vds):
-    """One nested-free DC sweep of Vgs with every length side by side on shared gate and drain."""
+    """A Vgs sweep of every length side by side on one gate and drain, then AC reads of the gate capacitance."""
     vdd = kit.CORNERS[corner].vdd
     sign = -1 if device.startswith("pfet") else 1
     lines = [f"{device} {corner} gm/ID sweep at |Vds| {vds:g} V", kit.header(corner)]
-    lines += [f"vgate g 0 0", f"vdrain d 0 {sign * vds:g}"]
+    lines += ["vgate g 0 dc 0 ac 1", f"vdrain d 0 {sign * vds:g}"]
     for i, length in enumerate(tables.LENGTHS_UM):
         lines.append(f"xl{i} d g 0 0 sky130_fd_pr__{device} w={tables.SWEEP_WIDTH_UM:g} l={length:g} "
                      + junctions(tables.SWEEP_WIDTH_UM))
@@ -46,11 +52,20 @@ def device_deck(device, corner, vds):
                for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
     lines += [
         ".control",
-        "save " + " ".join(vectors),
+        "save vgate#branch " + " ".join(vectors),
         f"dc vgate 0 {sign * vdd:g} {sign * tables.VGS_STEP_V:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata sweep.txt " + " ".join(vectors),
+    ]
+    for vgs in check_points(vdd):
+        lines += [
+            f"alter vgate dc = {sign * vgs:g}",
+            f"ac lin 1 {CHECK_FREQUENCY:g} {CHECK_FREQUENCY:g}",
+            f"let gate = abs(imag(vgate#branch)) / (2 * pi * {CHECK_FREQUENCY:g})",
+            f"echo gate_capacitance {vgs:g} $&gate",
+        ]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -85,13 +100,14 @@ def run_ngspice(deck, folder):
                             capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "no such vector" in line.lower()]
+              if line.lower().startswith("error") or "no such vector" in line.lower() or "aborted" in line.lower()]
     if result.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed in {folder}: " + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
+    return result.stdout
 
 
 def sweep_device(device, corner, vds, folder):
-    run_ngspice(device_deck(device, corner, vds), folder)
+    printed = run_ngspice(device_deck(device, corner, vds), folder)
     names = [f"l{i}_{quantity}" for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
     vectors = [instance_vector(f"xl{i}", device, quantity)
                for i in range(len(tables.LENGTHS_UM)) for quantity in DEVICE_QUANTITIES]
@@ -110,15 +126,40 @@ def sweep_device(device, corner, vds, folder):
                                 value["gds"], cgg, value["vth"], value["vdsat"])
         shortfall = max(shortfall, check_slope(derived, f"{device} {corner} L {length:g} Vds {vds:g}"))
         columns.append(np.column_stack([derived[name] for name in tables.DEVICE_COLUMNS]))
-    return np.vstack(columns), shortfall
+    table = np.vstack(columns)
+    error = check_gate_capacitance(table, printed, kit.CORNERS[corner].vdd, f"{device} {corner} Vds {vds:g}")
+    return table, shortfall, error
+
+
+def check_gate_capacitance(table, printed, vdd, label):
+    """Compare the summed table Cgg of all lengths with the gate capacitance read from an AC run."""
+    measured = {}
+    for line in printed.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "gate_capacitance":
+            measured[float(fields[1])] = float(fields[2])
+    vgs_column = tables.DEVICE_COLUMNS.index("vgs_v")
+    cgg_column = tables.DEVICE_COLUMNS.index("cgg_ff_per_um")
+    worst = 0.0
+    for vgs in check_points(vdd):
+        if vgs not in measured:
+            raise RuntimeError(f"{label}: no AC gate capacitance printed at Vgs {vgs:g}")
+        rows = np.abs(table[:, vgs_column] - vgs) < 1e-6
+        if rows.sum() != len(tables.LENGTHS_UM):
+            raise RuntimeError(f"{label}: Vgs {vgs:g} is not a point of every sweep")
+        expected = table[rows, cgg_column].sum() * tables.SWEEP_WIDTH_UM * 1e-15
+        error = abs(measured[vgs] / expected - 1)
+        if error > CHECK_TOLERANCE:
+            raise RuntimeError(f"{label}: AC gate capacitance at Vgs {vgs:g} is {error:.1%} off the table")
+        worst = max(worst, error)
+    return worst
 
 
 def check_slope(derived, label):
-    """Worst shortfall of the terminal gm/ID against the model's, after a sanity check of the vectors.
+    """Worst shortfall of the terminal gm/ID, from the slope of log(Id), against the model's gm/ID.
 
-    The slope is taken on log(Id), which is exact for an exponential, and the kit's series resistances
-    make the terminal value fall below the model's at high current, so only a gross mismatch (a
-    misaligned or swapped vector) fails here.
+    The kit's series resistances pull the terminal value down at high current, so only a gross
+    mismatch such as a misread vector fails here.
     """
     vgs = derived["vgs_v"]
     current = derived["id_ua_per_um"]
@@ -139,20 +180,14 @@ def delay_deck(corner, cell):
     lines = [f"{cell} fan-out-of-4 delay {corner}", kit.header(corner)]
     lines += [
         ".subckt inv a y vdd vss wn=1 wp=2",
-        f"xn y a vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
-        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
-        f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
-        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
+        fet_line("xn", "y a vss vss", "nfet_01v8", "wn"),
+        fet_line("xp", "y a vdd vdd", "pfet_01v8", "wp"),
         ".ends",
         ".subckt nand2 a b y vdd vss wn=1 wp=2",
-        f"xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
-        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
-        f"xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={DELAY_LENGTH_UM} "
-        f"ad={{wp*{DIFFUSION_UM}}} as={{wp*{DIFFUSION_UM}}} pd={{2*(wp+{DIFFUSION_UM})}} ps={{2*(wp+{DIFFUSION_UM})}}",
-        f"xna y a stack vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
-        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
-        f"xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l={DELAY_LENGTH_UM} "
-        f"ad={{wn*{DIFFUSION_UM}}} as={{wn*{DIFFUSION_UM}}} pd={{2*(wn+{DIFFUSION_UM})}} ps={{2*(wn+{DIFFUSION_UM})}}",
+        fet_line("xpa", "y a vdd vdd", "pfet_01v8", "wp"),
+        fet_line("xpb", "y b vdd vdd", "pfet_01v8", "wp"),
+        fet_line("xna", "y a stack vss", "nfet_01v8", "wn"),
+        fet_line("xnb", "stack b vss vss", "nfet_01v8", "wn"),
         ".ends",
         f"vsupply vdd 0 {vdd:g}",
         f"vin in 0 pwl(0 0 {half / 4:g} 0 {half / 4 + edge:g} {vdd:g} {half * 1.25:g} {vdd:g} "
@@ -198,6 +233,13 @@ def delay_deck(corner, cell):
     return "\n".join(lines) + "\n", vectors
 
 
+def fet_line(name, nodes, device, width):
+    area = f"{{{width}*{DIFFUSION_UM}}}"
+    perimeter = f"{{2*({width}+{DIFFUSION_UM})}}"
+    return (f"{name} {nodes} sky130_fd_pr__{device} w={{{width}}} l={DELAY_LENGTH_UM} "
+            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+
+
 def cell_size(wn, ratio, times):
     return f"wn={wn * times:g} wp={wn * ratio * times:g}"
 
@@ -218,7 +260,7 @@ def sweep_delay(corner, cell, folder):
     return rows
 
 
-def readme(corners, devices, seconds, shortfalls):
+def readme(corners, devices, seconds, shortfalls, capacitance_error):
     corner_rows = "\n".join(
         f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} | {c.vdd / 2:g} and {tables.LOW_VDS_V:g} |"
         for c in (kit.CORNERS[name] for name in corners))
@@ -247,11 +289,11 @@ Each file `<device>_<corner>.csv` is one DC sweep of a single-finger device with
 | vth_v | V | threshold voltage magnitude from the model |
 | vdsat_v | V | saturation voltage magnitude from the model |
 
-The values gm, gds, Cgg, Vth and Vdsat are the model's own operating-point values. Cgg is the sum of the model's cgg, cgso, cgdo and cgbo. The kit's subcircuit adds source and drain resistances, so the internal Vgs is a little below the terminal value (about 10 mV at 170 uA/um for nfet_01v8), so gm at the terminals is below the table's at high current. The terminal gm/ID, taken from the slope of log(Id), was at most {shortfalls[False]:.0%} below the table at Vds = VDD/2 and {shortfalls[True]:.0%} below it at Vds = {tables.LOW_VDS_V:g} V in the last run, over every point above 0.1 uA/um. A sweep fails when the two differ by more than 30 %, which catches a misread vector. A device much narrower than {tables.SWEEP_WIDTH_UM:g} um has a different threshold (the narrow-width effect), so its current per um should be checked in the block's own bench.
+The values gm, gds, Cgg, Vth and Vdsat are the model's own operating-point values. Cgg is the sum of the model's cgg, cgso, cgdo and cgbo, because the model's cgg alone leaves out the overlap and fringe capacitance (about a third of the total at L = 0.15 um). Each sweep is followed by AC runs at Vgs = VDD/2 and Vgs = VDD that read the gate capacitance of all six lengths together from the gate current at {CHECK_FREQUENCY / 1e6:g} MHz. A run fails when that differs from the table by more than {CHECK_TOLERANCE:.0%}, and the largest difference in the last run was {capacitance_error:.1%}. The kit's subcircuit adds source and drain resistances, which drop about 10 mV of Vgs at 170 uA/um in nfet_01v8. The gm seen at the terminals is therefore lower than the table's at high current. The terminal gm/ID, taken from the slope of log(Id), was at most {shortfalls[False]:.0%} below the table at Vds = VDD/2 and {shortfalls[True]:.0%} below it at Vds = {tables.LOW_VDS_V:g} V in the last run, over every point above 0.1 uA/um. A sweep fails when the two differ by more than 30%, which catches a misread vector. A device much narrower than {tables.SWEEP_WIDTH_UM:g} um has a different threshold (the narrow-width effect), so its current per um should be checked in the block's own bench.
 
 ## Delay tables
 
-Each file `delay_<corner>.csv` holds the fan-out-of-4 delay of a static inverter and a NAND2 built from nfet_01v8 and pfet_01v8 at L = {DELAY_LENGTH_UM:g} um, for Wn in {widths} um and Wp/Wn in {ratios}. The NAND2 uses Wn for both series nfets and Wp for both pfets. One transient run per cell and corner holds every size. The bench drives a {DELAY_EDGE_PS} ps ramp into two inverter stages of the same size, each with a fan-out of 4, so the cell sees the input edge of a real fan-out-of-4 stage. The cell drives an inverter four times its own width, and every load in the bench drives one four times wider again, so each gate sees the Miller charge of a loaded output. Without that second level the edges at the cell input come out slower than at its output, because a loaded gate switches during the top half of its input edge and an unloaded one switches earlier.
+Each file `delay_<corner>.csv` holds the fan-out-of-4 delay of a static inverter and a NAND2 built from nfet_01v8 and pfet_01v8 at L = {DELAY_LENGTH_UM:g} um, for Wn in {widths} um and Wp/Wn in {ratios}. The NAND2 uses Wn for both series nfets and Wp for both pfets. One transient run per cell and corner holds every size. The bench drives a {DELAY_EDGE_PS} ps ramp into two inverter stages of the same size, each with a fan-out of 4, so the cell sees the input edge of a real fan-out-of-4 stage. The cell drives an inverter four times its own width, and every load in the bench drives one four times wider again, so each gate sees the Miller charge of a loaded output.
 
 | column | unit | meaning |
 |---|---|---|
@@ -261,8 +303,12 @@ Each file `delay_<corner>.csv` holds the fan-out-of-4 delay of a static inverter
 | wp_um | um | pfet width |
 | tphl_ps | ps | input rising at VDD/2 to output falling at VDD/2 |
 | tplh_ps | ps | input falling at VDD/2 to output rising at VDD/2 |
-| in_rise_ps, in_fall_ps | ps | 20 to 80 % transition time at the cell input |
-| out_rise_ps, out_fall_ps | ps | 20 to 80 % transition time at the cell output |
+| in_rise_ps, in_fall_ps | ps | 20 to 80% transition time at the cell input |
+| out_rise_ps, out_fall_ps | ps | 20 to 80% transition time at the cell output |
+
+## Lookup
+
+`python3 -m sizing.lookup nfet_01v8_lvt tt --l 0.15 --gm-id 12` prints one device point and `python3 -m sizing.lookup delay tt --wn 1 --ratio 2` prints the delay rows of one size. L, Vds, Wn and Wp/Wn must be values of the table (Vds defaults to VDD/2 of the corner). Between sweep points every column is interpolated linearly in gm/ID. Where a gm/ID value occurs more than once on a sweep, the point at the highest Vgs is taken, because pfet_01v8 at short L has a second hump in weak inversion at ss. A device, corner, table, L or gm/ID outside the tables is refused with a message and exit status 1.
 
 ## Corners
 
@@ -273,7 +319,8 @@ Each file `delay_<corner>.csv` holds the fan-out-of-4 delay of a static inverter
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Build the gm/ID and delay tables from ngspice sweeps.")
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.sweep",
+                                     description="Build the gm/ID and delay tables from ngspice sweeps.")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
     parser.add_argument("--devices", nargs="+", default=list(tables.DEVICES), choices=list(tables.DEVICES))
@@ -286,8 +333,18 @@ def main(argv=None):
     start = time.monotonic()
     work = args.work or Path(tempfile.mkdtemp(prefix="drupa4-sizing-"))
     args.out.mkdir(parents=True, exist_ok=True)
+    try:
+        build(args, work, start)
+    except (RuntimeError, tables.TableError) as error:
+        sys.exit(f"sizing: {error} (runs kept in {work})")
+    if args.work is None:
+        shutil.rmtree(work)
+
+
+def build(args, work, start):
     jobs = {}
     shortfalls = {False: 0.0, True: 0.0}
+    capacitance_error = 0.0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         for corner in args.corners:
             vdd = kit.CORNERS[corner].vdd
@@ -298,25 +355,30 @@ def main(argv=None):
             for cell in tables.DELAY_CELLS:
                 jobs[("delay", corner, cell)] = pool.submit(sweep_delay, corner, cell, work / f"{cell}_{corner}")
 
+        results = {}
         for corner in args.corners:
             for device in args.devices:
                 parts = []
                 for key in [key for key in jobs if key[:2] == (device, corner)]:
-                    table, shortfall = jobs[key].result()
+                    table, shortfall, error = jobs[key].result()
                     parts.append(table)
                     low = key[2] == tables.LOW_VDS_V
                     shortfalls[low] = max(shortfalls[low], shortfall)
-                tables.write_table(tables.device_path(args.out, device, corner), tables.DEVICE_COLUMNS,
-                                   np.vstack(parts).tolist())
+                    capacitance_error = max(capacitance_error, error)
+                results[tables.device_path(args.out, device, corner)] = (tables.DEVICE_COLUMNS,
+                                                                         np.vstack(parts).tolist())
             rows = [row for cell in tables.DELAY_CELLS for row in jobs[("delay", corner, cell)].result()]
-            tables.write_table(tables.delay_path(args.out, corner), tables.DELAY_COLUMNS, rows)
+            results[tables.delay_path(args.out, corner)] = (tables.DELAY_COLUMNS, rows)
+
+    # tables are written only once every run has passed, so a failed build leaves the last good set
+    for path, (columns, rows) in results.items():
+        tables.write_table(path, columns, rows)
 
     seconds = time.monotonic() - start
     readme_path = args.out / "README.md"
-    readme_path.with_suffix(".tmp").write_text(readme(args.corners, args.devices, seconds, shortfalls))
+    text = readme(args.corners, args.devices, seconds, shortfalls, capacitance_error)
+    readme_path.with_suffix(".tmp").write_text(text)
     os.replace(readme_path.with_suffix(".tmp"), readme_path)
-    if args.work is None:
-        shutil.rmtree(work)
     print(f"sizing: {len(jobs)} ngspice runs in {seconds:.1f} s, tables in {args.out}")
 
 

@@ -207,4 +207,6 @@ def cell_delays(time, wave_in, wave_out, vdd, window=50e-12):
         "out_rise_ps": out_rise,
         "out_fall_ps": out_fall,
     }
+    if min(seconds.values()) <= 0:
+        raise TableError("a delay or transition time came out zero or negative")
     return {name: value * 1e12 for name, value in seconds.items()}

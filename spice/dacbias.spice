@@ -1,5 +1,5 @@
 .subckt dacbias ibias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss
-+ win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=40 wunit=8 wshift=2
++ win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wunit=2 lshift=9.1 wsink=5
 
 * drive at 0.775 and 0.475 of vdd
 xrtop vdd high vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ first cut, 27 kohm
@@ -27,11 +27,11 @@ xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wloa
 xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ first cut
 xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=16 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
 
-* followers lift the replica drains about one vgs above the pmos gates
-xshiftlow vdd drainlow gatelow vss sky130_fd_pr__nfet_01v8 w={wshift} l=0.5 ad={wshift*0.29} as={wshift*0.29} pd={2*wshift+0.58} ps={2*wshift+0.58} $ first cut
-xshifthigh vdd drainhigh gatehigh vss sky130_fd_pr__nfet_01v8 w={wshift} l=0.5 ad={wshift*0.29} as={wshift*0.29} pd={2*wshift+0.58} ps={2*wshift+0.58} $ first cut
-xsinklow gatelow ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um of integ_bias
-xsinkhigh gatehigh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um of integ_bias
+* each pmos gate sits 50 uA x 10 kohm below its drain, so the pmos stays saturated
+xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ first cut
+xshifthigh drainhigh gatehigh vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ first cut
+xsinklow gatelow ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ 10 uA/um of integ_bias
+xsinkhigh gatehigh ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ 10 uA/um of integ_bias
 
 * one eight-unit reference a channel
 xout0 iunit0 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut

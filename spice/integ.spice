@@ -1,26 +1,45 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
-+ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=8 wreset=16 wequal=4 wdac=4 sidecap=11
++ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=8 wreset=16 wequal=4 wcascode=40 wgate=8 wclockn=1 wclockp=2 wkeep=0.5 ltop=28 lbottom=33 wdecouple=8 sidecap=11
 
 * degenerated input pair
-xinp intn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut from kit model
-xinn intp inn sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut from kit model
-xdegp sp mid vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut from kit model
-xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut from kit model
+xinp intn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
+xinn intp inn sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
+xdegp sp mid vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
+xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
 
 * switched split tails
-xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut from kit model
-xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut from kit model
+xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut
+xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut
 xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
 xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
 
-* dac current enters while integrating
-xdacp intp ck idacp vss sky130_fd_pr__nfet_01v8 w={wdac} l=0.15 ad={wdac*0.29} as={wdac*0.29} pd={2*wdac+0.58} ps={2*wdac+0.58} $ first cut from kit model
-xdacn intn ck idacn vss sky130_fd_pr__nfet_01v8 w={wdac} l=0.15 ad={wdac*0.29} as={wdac*0.29} pd={2*wdac+0.58} ps={2*wdac+0.58} $ first cut from kit model
+* cascode bias at 0.54 vdd
+xbiastop vdd casbias vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ first cut
+xbiasbottom casbias vss vss sky130_fd_pr__res_high_po_0p35 l={lbottom} $ first cut
+xdecouple vss casbias vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l={wdecouple} ad={wdecouple*0.29} as={wdecouple*0.29} pd={2*wdecouple+0.58} ps={2*wdecouple+0.58} $ first cut
+
+* dac current steered into the integrating nodes while ck is high and into vdd otherwise
+* the cascodes hold the switch sources near 0.35 V so the switches turn with the tail switches
+xcasp intp casbias gatep vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+xcasn intn casbias gaten vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+xgatep gatep ck idacp vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xgaten gaten ck idacn vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xdumpp dumpp ckb idacp vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xdumpn dumpn ckb idacn vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xdumpcasp vdd casbias dumpp vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+xdumpcasn vdd casbias dumpn vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+* small keeper currents stop the cascode sources floating while their switch is open
+xkeepp gatep ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+xkeepn gaten ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+xkeepdumpp dumpp ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+xkeepdumpn dumpn ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0.29} as={wclockn*0.29} pd={2*wclockn+0.58} ps={2*wclockn+0.58} $ first cut
+xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ first cut
 
 * reset to vdd
-xrstp intp rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ first cut from kit model
-xrstn intn rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ first cut from kit model
-xeq intp rst intn vdd sky130_fd_pr__pfet_01v8 w={wequal} l=0.15 ad={wequal*0.29} as={wequal*0.29} pd={2*wequal+0.58} ps={2*wequal+0.58} $ first cut from kit model
+xrstp intp rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ first cut
+xrstn intn rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ first cut
+xeq intp rst intn vdd sky130_fd_pr__pfet_01v8 w={wequal} l=0.15 ad={wequal*0.29} as={wequal*0.29} pd={2*wequal+0.58} ps={2*wequal+0.58} $ first cut
 
 * integrating capacitors
 xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ first cut, about 250 fF

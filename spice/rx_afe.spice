@@ -18,10 +18,10 @@ xbias iref ctle_bias integ_bias vdd vss bias
 xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss dacbias
 
 * short switch across the slicer inputs
-xshortn ctlep short_en ctlen vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: a few hundred ohms at 0.7 V of gate drive against the ctle loads
-xshortp ctlep short_enb ctlen vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet: the pfet carries most of the short near 0.62 VDD
-xshortinvn short_enb short_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: static control
-xshortinvp short_enb short_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum with a 2:1 ratio
+xshortn ctlep short_en ctlen vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the gate only: 0.68 V of drive at 0.62 VDD gives 1.6 uA/um at 0.3 V, nfet_01v8 tt table L 0.15
+xshortp ctlep short_enb ctlen vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the short: 20.4 uA/um at |Vgs| 1.12 V and |Vds| 0.3 V, pfet_01v8 tt table L 0.15 gm/ID 4.6, so about 0.7 kohm
+xshortinvn short_enb short_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control, minimum: 68 ps fan-out-4, delay tt table Wn 0.42 ratio 2
+xshortinvp short_enb short_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ ratio 2 of the same table point
 
 * clocks
 xclock ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd vss clkbuf
@@ -49,15 +49,6 @@ xdemux_o msb_o lsb_o t_roam_o ck_o ld_o data_o0 data_o1 data_o2 data_o3 data_o4 
 * wire loads
 cw_ctlep ctlep vss 30f $ estimated wire load
 cw_ctlen ctlen vss 30f $ estimated wire load
-cw_ck_e ck_e vss 40f $ estimated wire load
-cw_ck_o ck_o vss 40f $ estimated wire load
-cw_sa_e sa_e vss 30f $ estimated wire load
-cw_sa_o sa_o vss 30f $ estimated wire load
-cw_rst_e rst_e vss 30f $ estimated wire load
-cw_rst_o rst_o vss 30f $ estimated wire load
-cw_ld_e ld_e vss 20f $ estimated wire load
-cw_ld_o ld_o vss 20f $ estimated wire load
-cw_clk250 clk250 vss 20f $ estimated wire load
 cw_t_hi_e t_hi_e vss 5f $ estimated wire load
 cw_t_mid_e t_mid_e vss 5f $ estimated wire load
 cw_t_lo_e t_lo_e vss 5f $ estimated wire load
@@ -67,5 +58,4 @@ cw_t_mid_o t_mid_o vss 5f $ estimated wire load
 cw_t_lo_o t_lo_o vss 5f $ estimated wire load
 cw_t_roam_o t_roam_o vss 5f $ estimated wire load
 cw_integ_bias integ_bias vss 20f $ estimated wire load
-cw_vtt vtt vss 20f $ estimated wire load
 .ends rx_afe

@@ -3,12 +3,13 @@
 + adiode=40 pdiode=44 wbypass=30 lbypass=30
 
 * pad clamps
-xclampnp vss padp sky130_fd_pr__diode_pw2nd_05v5 area={adiode} perim={pdiode} $ 20 x 2 um, 35 fF at 1.24 V reverse, kit model at tt
-xclamppp padp vdd sky130_fd_pr__diode_pd2nw_05v5 area={adiode} perim={pdiode} $ 20 x 2 um, 25 fF at 0.56 V reverse, kit model at tt
-xclampnn vss padn sky130_fd_pr__diode_pw2nd_05v5 area={adiode} perim={pdiode} $ as xclampnp
-xclamppn padn vdd sky130_fd_pr__diode_pd2nw_05v5 area={adiode} perim={pdiode} $ as xclamppp
-cw_padp padp vss 120f $ estimated wire load
-cw_padn padn vss 120f $ estimated wire load
+* rs_int is zeroed as in the kit's own esd wrappers, because the 0.6 nohm default leaves the pd2nw junction with an unsolved operating point
+xclampnp vss padp sky130_fd_pr__diode_pw2nd_05v5 area={adiode} perim={pdiode} rs_int=0 $ 20 x 2 um, 36 fF at 1.25 V reverse, kit model at tt
+xclamppp padp vdd sky130_fd_pr__diode_pd2nw_05v5 area={adiode} perim={pdiode} rs_int=0 $ 20 x 2 um, 28 fF at 0.55 V reverse, kit model at tt
+xclampnn vss padn sky130_fd_pr__diode_pw2nd_05v5 area={adiode} perim={pdiode} rs_int=0 $ as xclampnp
+xclamppn padn vdd sky130_fd_pr__diode_pd2nw_05v5 area={adiode} perim={pdiode} rs_int=0 $ as xclamppp
+cw_padp padp vss 131f $ estimated wire load
+cw_padn padn vss 131f $ estimated wire load
 
 * termination legs
 xtermp padp vtt vss sky130_fd_pr__res_high_po w={wtermination} l={ltermination} m=4 $ four 200 ohm legs, head 58.6 ohm each counted: 50.1 ohm at tt

@@ -1,5 +1,5 @@
 .subckt tdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idacp idacn iunit ck vdd vss
-+ wunit=0.5 lunit=4 wdump=4 wlatn=0.42 wlatp=0.84 wweak=0.42
++ wunit=1 lunit=4 wlatn=0.42 wlatp=0.84 wweak=0.42
 
 * local inverted clock
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
@@ -116,10 +116,10 @@ xunit6 drain6 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=64 ad=
 * bit 7
 xpassn7 sample7 ckb code7 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
 xpassp7 sample7 ck code7 vdd sky130_fd_pr__pfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xinvn7 inverse7 sample7 vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xinvp7 inverse7 sample7 vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ first cut
-xbufn7 bit7 inverse7 vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xbufp7 bit7 inverse7 vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ first cut
+xinvn7 inverse7 sample7 vss vss sky130_fd_pr__nfet_01v8 w={2*wlatn} l=0.15 ad={2*wlatn*0.29} as={2*wlatn*0.29} pd={2*2*wlatn+0.58} ps={2*2*wlatn+0.58} $ first cut
+xinvp7 inverse7 sample7 vdd vdd sky130_fd_pr__pfet_01v8 w={2*wlatp} l=0.15 ad={2*wlatp*0.29} as={2*wlatp*0.29} pd={2*2*wlatp+0.58} ps={2*2*wlatp+0.58} $ first cut
+xbufn7 bit7 inverse7 vss vss sky130_fd_pr__nfet_01v8 w={2*wlatn} l=0.15 ad={2*wlatn*0.29} as={2*wlatn*0.29} pd={2*2*wlatn+0.58} ps={2*2*wlatn+0.58} $ first cut
+xbufp7 bit7 inverse7 vdd vdd sky130_fd_pr__pfet_01v8 w={2*wlatp} l=0.15 ad={2*wlatp*0.29} as={2*wlatp*0.29} pd={2*2*wlatp+0.58} ps={2*2*wlatp+0.58} $ first cut
 xholdn7 sample7 inverse7 holdn7 vss sky130_fd_pr__nfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
 xholdnc7 holdn7 ck vss vss sky130_fd_pr__nfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
 xholdp7 sample7 inverse7 holdp7 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
@@ -131,10 +131,10 @@ xunit7 drain7 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=128 ad
 * bit 8, sign inverted
 xpassn8 sample8 ckb code8 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
 xpassp8 sample8 ck code8 vdd sky130_fd_pr__pfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xinvn8 inverse8 sample8 vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xinvp8 inverse8 sample8 vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ first cut
-xbufn8 bit8 inverse8 vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
-xbufp8 bit8 inverse8 vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ first cut
+xinvn8 inverse8 sample8 vss vss sky130_fd_pr__nfet_01v8 w={4*wlatn} l=0.15 ad={4*wlatn*0.29} as={4*wlatn*0.29} pd={2*4*wlatn+0.58} ps={2*4*wlatn+0.58} $ first cut
+xinvp8 inverse8 sample8 vdd vdd sky130_fd_pr__pfet_01v8 w={4*wlatp} l=0.15 ad={4*wlatp*0.29} as={4*wlatp*0.29} pd={2*4*wlatp+0.58} ps={2*4*wlatp+0.58} $ first cut
+xbufn8 bit8 inverse8 vss vss sky130_fd_pr__nfet_01v8 w={4*wlatn} l=0.15 ad={4*wlatn*0.29} as={4*wlatn*0.29} pd={2*4*wlatn+0.58} ps={2*4*wlatn+0.58} $ first cut
+xbufp8 bit8 inverse8 vdd vdd sky130_fd_pr__pfet_01v8 w={4*wlatp} l=0.15 ad={4*wlatp*0.29} as={4*wlatp*0.29} pd={2*4*wlatp+0.58} ps={2*4*wlatp+0.58} $ first cut
 xholdn8 sample8 inverse8 holdn8 vss sky130_fd_pr__nfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
 xholdnc8 holdn8 ck vss vss sky130_fd_pr__nfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
 xholdp8 sample8 inverse8 holdp8 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ first cut
@@ -143,7 +143,4 @@ xsteerp8 idacp inverse8 drain8 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad={6.7
 xsteern8 idacn bit8 drain8 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad={6.72*0.29} as={6.72*0.29} pd={2*6.72+0.58} ps={2*6.72+0.58} $ first cut
 xunit8 drain8 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=256 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
 
-* dump while resetting
-xdumpp vdd ckb idacp vss sky130_fd_pr__nfet_01v8 w={wdump} l=0.15 ad={wdump*0.29} as={wdump*0.29} pd={2*wdump+0.58} ps={2*wdump+0.58} $ first cut
-xdumpn vdd ckb idacn vss sky130_fd_pr__nfet_01v8 w={wdump} l=0.15 ad={wdump*0.29} as={wdump*0.29} pd={2*wdump+0.58} ps={2*wdump+0.58} $ first cut
 .ends tdac

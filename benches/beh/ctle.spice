@@ -1,8 +1,8 @@
 .subckt ctle inp inn outp outn code0 code1 code2 code3 short_en vtt ibias vdd vss adc=0.7 boost=4 rdeg=3k cunit=14f vsat=0.45
 .model swcode sw vt=0.9 vh=0.05 ron=1 roff=1e12
 
-rbias ibias vss 20k
-bdrive drive vss V = (v(inp) - v(inn)) * (1 - max(0, min(1, v(short_en) / v(vdd))))
+rbias ibias vss 5k
+bdrive drive vss V = (v(inp) - v(inn)) * 0.5 * (1 - tanh(20 * (v(short_en) - 0.5 * v(vdd))))
 
 * degeneration zero moved by the code capacitors
 rseries drive zero {rdeg}

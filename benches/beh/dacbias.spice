@@ -1,11 +1,13 @@
 .subckt dacbias ibias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss
 rbias ibias vss 100k
-runit0 iunit0 vss 100k
-runit1 iunit1 vss 100k
-runit2 iunit2 vss 100k
-runit3 iunit3 vss 100k
-runit4 iunit4 vss 100k
-runit5 iunit5 vss 100k
-runit6 iunit6 vss 100k
-runit7 iunit7 vss 100k
+
+* eight units into each channel's reference diode
+bunit0 vdd iunit0 I = 8 * 0.3545u
+bunit1 vdd iunit1 I = 8 * 0.3545u
+bunit2 vdd iunit2 I = 8 * 0.3545u
+bunit3 vdd iunit3 I = 8 * 0.3545u
+bunit4 vdd iunit4 I = 8 * 0.3545u
+bunit5 vdd iunit5 I = 8 * 0.3545u
+bunit6 vdd iunit6 I = 8 * 0.3545u
+bunit7 vdd iunit7 I = 8 * 0.3545u
 .ends dacbias

@@ -1,0 +1,54 @@
+"""Integrator gain Gm*T/C, droop at the window end and the supply current of each slicer block."""
+
+import argparse
+import sys
+
+import slicer_deck as bench
+
+STEP = 0.02
+SUPPLIES = ("vdd_integ", "vdd_tdac", "vdd_strongarm", "vdd_srlatch", "vdd_dacbias")
+
+
+def run_level(corner, folder, name, level):
+    vdd = bench.vdd_of(corner)
+    cycles = 4
+    end = bench.window_end(cycles - 1)
+    first, last = bench.window_end(1), bench.window_end(cycles - 1)
+    body = "\n".join([
+        bench.bias_lines(corner, folder),
+        bench.unit_lines({0}),
+        bench.clock_lines(vdd, cycles),
+        bench.input_lines(corner, [level]),
+        bench.code_lines(corner, "c", [0]),
+        bench.channel_lines("c", 0),
+    ])
+    measures = [f"meas tran node_p find v(cintp) at={end:.6g}",
+                f"meas tran node_n find v(cintn) at={end:.6g}"]
+    measures += [f"meas tran {supply}_current avg i(v{supply}) from={first:.6g} to={last:.6g}" for supply in SUPPLIES]
+    control = "\n".join([f"tran 2p {end + 0.05e-9:.6g}", *measures])
+    names = ["node_p", "node_n"] + [f"{supply}_current" for supply in SUPPLIES]
+    text = bench.run(bench.deck(corner, f"integrator gain, {name}", body, control), folder, name)
+    return bench.figures(text, names)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=bench.CORNERS, default="tt")
+    arguments = parser.parse_args(argv)
+    corner = arguments.corner
+    vdd = bench.vdd_of(corner)
+    folder = bench.scratch(f"integ_gain_{corner}")
+    high = run_level(corner, folder, "high", STEP)
+    low = run_level(corner, folder, "low", -STEP)
+    gain = ((high["node_p"] - high["node_n"]) - (low["node_p"] - low["node_n"])) / (2 * STEP)
+    droop = vdd - 0.25 * (high["node_p"] + high["node_n"] + low["node_p"] + low["node_n"])
+    print(f"gain = {gain:.4f}")
+    print(f"droop_mv = {droop * 1e3:.1f}")
+    for supply in SUPPLIES:
+        current = -0.5 * (high[f"{supply}_current"] + low[f"{supply}_current"])
+        print(f"{supply[4:]}_current_ua = {current * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+"""Decisions of one slicer channel a few mV either side of its threshold, and how fast they resolve."""
+
+import argparse
+import sys
+
+import slicer_deck as bench
+from tdac_threshold import SETTLE, WARMUP, simulate_factory
+
+OVERDRIVES = (0.004, 0.002, 0.001, 0.0005)
+REPEATS = 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=bench.CORNERS, default="ss")
+    arguments = parser.parse_args(argv)
+    corner = arguments.corner
+    vdd = bench.vdd_of(corner)
+    folder = bench.scratch(f"slicer_decision_{corner}")
+
+    low, high = bench.search(simulate_factory(corner, folder), {0: bench.guess(0, vdd)}, 0.008, 2, 8)[0]
+    threshold = 0.5 * (low + high)
+    print(f"threshold_mv = {threshold * 1e3:.3f}")
+
+    levels, expected = [threshold] * (WARMUP + SETTLE), [None] * (WARMUP + SETTLE)
+    for overdrive in OVERDRIVES:
+        for _ in range(REPEATS):
+            levels += [threshold + overdrive, threshold - overdrive]
+            expected += [1, 0]
+    cycles = len(levels)
+    waveform = folder / "decision.txt"
+    body = "\n".join([
+        bench.bias_lines(corner, folder),
+        bench.unit_lines({0}),
+        bench.clock_lines(vdd, cycles + 1),
+        bench.input_lines(corner, levels),
+        bench.code_lines(corner, "c", [0]),
+        bench.channel_lines("c", 0),
+        bench.partner_lines(corner),
+    ])
+    measured = [cycle for cycle in range(1, cycles + 1) if expected[cycle - 1] is not None]
+    control = "\n".join([
+        f"tran 2p {bench.window_end(cycles) + bench.PERIOD:.6g}",
+        bench.sample_lines("c", measured),
+        f"wrdata {waveform} v(sa) v(cq)",
+    ])
+    text = bench.run(bench.deck(corner, "slicer decisions near threshold", body, control), folder, "decision")
+    outcomes = bench.decisions(text, "c", measured)
+    times, (strobe, output) = bench.read_columns(waveform, 2)
+    windows = [(bench.window_end(cycle) - 0.1e-9, bench.window_end(cycle) + 0.9e-9) for cycle in measured]
+    delays = bench.crossing_delays(times, strobe, output, vdd / 2, windows)
+
+    for index, overdrive in enumerate(OVERDRIVES):
+        part = slice(index * 2 * REPEATS, (index + 1) * 2 * REPEATS)
+        wrong = sum(1 for cycle, outcome in zip(measured[part], outcomes[part]) if outcome != expected[cycle - 1])
+        label = f"{overdrive * 1e4:.0f}"
+        print(f"wrong_{label}_tenth_mv = {wrong}")
+        print(f"delay_{label}_tenth_mv_ps = {max(delays[part]) * 1e12:.1f}")
+    print(f"wrong_total = {sum(1 for cycle, outcome in zip(measured, outcomes) if outcome != expected[cycle - 1])}")
+    print(f"delay_max_ps = {max(delays) * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,386 @@
+"""Decks, runs and flip-point searches shared by the slicer channel benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import kit  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+LEAVES = ("integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")
+PARENTS = ("slicer", "quad")
+PERIOD = 1e-9
+START = 0.2e-9
+EDGE = 50e-12
+RESET_DELAY = 40e-12
+SOURCE_OHMS = 500
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def vdd_of(corner):
+    return kit.CORNERS[corner].vdd
+
+
+def scratch(name):
+    folder = Path(os.environ.get("DRUPA4_SCRATCH", "/tmp/drupa4-slicer")) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def includes():
+    return "\n".join(f".include {ROOT / 'spice' / cell}.spice" for cell in LEAVES + PARENTS)
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode and return what ngspice printed."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path}")
+    for line in text.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") or ("measure" in lowered and "failed" in lowered):
+            raise BenchError(f"{path}: {line.strip()}")
+    return text
+
+
+def figures(text, names):
+    """Values printed as `name = number` for every wanted name; the last print of a name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"figure {match.group(1)} is not a number: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def poly_ratio(corner, folder):
+    """Resistance of a res_high_po at the corner over its value at tt."""
+    values = {}
+    for name in ("tt", corner):
+        deck = "\n".join([
+            "poly resistor at one corner",
+            kit.header(name),
+            "vprobe probe 0 1",
+            "xprobe probe 0 0 sky130_fd_pr__res_high_po_0p35 l=20",
+            ".control", "op", "let resistance = -1 / i(vprobe)", "print resistance", ".endc", ".end", ""])
+        values[name] = figures(run(deck, folder, f"poly_{name}"), ["resistance"])["resistance"]
+    return values[corner] / values["tt"]
+
+
+def bias_lines(corner, folder):
+    """Bench stand-in for integ_bias: 40 uA at tt scaled as VDD/R_poly into the W = 4, L = 1 diode."""
+    current = 40e-6 * vdd_of(corner) / 1.8 / poly_ratio(corner, folder)
+    return "\n".join([
+        f"ibias vdd_bench integ_bias {current:.6g}",
+        "xbiasdiode integ_bias integ_bias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ])
+
+
+def unit_lines(used):
+    """dacbias with the references that no channel of the deck uses loaded like a tdac reference."""
+    used = set(used) | {1}
+    lines = ["xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd_dacbias 0 dacbias"]
+    for k in range(8):
+        if k not in used:
+            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 "
+                         "ad=0.145 as=0.145 pd=1.58 ps=1.58")
+    return "\n".join(lines)
+
+
+def clock_lines(vdd, cycles):
+    """ck, sa and rst of both phases from bench sources through 50 ohm with 50 ps edges."""
+    high = PERIOD / 2 - EDGE
+    low = high - RESET_DELAY - EDGE / 2
+    lines = []
+    for phase, shift in (("", 0.0), ("_odd", PERIOD / 2)):
+        start = START + shift
+        lines += [
+            f"vck{phase} ck{phase}_source 0 pulse(0 {vdd} {start:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {PERIOD:.4g})",
+            f"rck{phase} ck{phase}_source ck{phase} 50",
+            f"vsa{phase} sa{phase}_source 0 pulse(0 {vdd} {start + PERIOD / 2:.4g} {EDGE:.4g} {EDGE:.4g} "
+            f"{high:.4g} {PERIOD:.4g})",
+            f"rsa{phase} sa{phase}_source sa{phase} 50",
+            f"vrst{phase} rst{phase}_source 0 pulse({vdd} 0 {start + PERIOD / 2 + RESET_DELAY:.4g} {EDGE:.4g} "
+            f"{EDGE:.4g} {low:.4g} {PERIOD:.4g})",
+            f"rrst{phase} rst{phase}_source rst{phase} 50",
+        ]
+    return "\n".join(lines)
+
+
+def window_end(cycle):
+    """Time at which ck falls through VDD/2 at the end of a cycle's window."""
+    return START + EDGE / 2 + PERIOD / 2 + cycle * PERIOD
+
+
+def change_time(cycle):
+    """Middle of the reset half before a cycle's window, where inputs and codes change."""
+    return window_end(cycle - 1) + PERIOD / 4
+
+
+def sample_time(cycle):
+    """Just before the next StrongARM edge, where the SR latch holds the cycle's decision."""
+    return window_end(cycle) + PERIOD - 0.1e-9
+
+
+def staircase(times, values, rest):
+    """PWL points that hold rest and step to each value at its time with a 50 ps edge."""
+    points = [(0.0, rest)]
+    level = rest
+    for time, value in zip(times, values):
+        points.append((time - EDGE / 2, level))
+        points.append((time + EDGE / 2, value))
+        level = value
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def input_lines(corner, levels, cycles_from=1):
+    """Differential input from a 500 ohm source at 0.62 VDD, one level a cycle."""
+    vdd = vdd_of(corner)
+    common = 0.62 * vdd
+    times = [change_time(cycles_from + n) for n in range(len(levels))]
+    positive = [common + level / 2 for level in levels]
+    negative = [common - level / 2 for level in levels]
+    return "\n".join([
+        f"vinp inp_source 0 pwl({staircase(times, positive, positive[0])})",
+        f"rinp inp_source inp {SOURCE_OHMS}",
+        f"vinn inn_source 0 pwl({staircase(times, negative, negative[0])})",
+        f"rinn inn_source inn {SOURCE_OHMS}",
+    ])
+
+
+def code_bits(code):
+    """The logic's two's complement code as nine bits, code8 the sign."""
+    if not -256 <= code <= 255:
+        raise BenchError(f"code {code} is outside the 9-bit range")
+    word = code & 0x1FF
+    return [(word >> k) & 1 for k in range(9)]
+
+
+def code_lines(corner, prefix, codes, cycles_from=1, early=None):
+    """CMOS code bits through 1 kohm, one code a cycle; early maps a bit to a lead time."""
+    vdd = vdd_of(corner)
+    early = early or {}
+    lines = []
+    for k in range(9):
+        bits = [code_bits(code)[k] * vdd for code in codes]
+        times = [change_time(cycles_from + n) - early.get(k, 0.0) for n in range(len(codes))]
+        lines.append(f"vcode{prefix}{k} {prefix}source{k} 0 pwl({staircase(times, bits, bits[0])})")
+        lines.append(f"rcode{prefix}{k} {prefix}source{k} {prefix}{k} 1k")
+    return "\n".join(lines)
+
+
+def channel_lines(prefix, unit, phase=""):
+    """One slicer channel built from its blocks, each block on its own bench supply, loaded by a TSPC."""
+    codes = " ".join(f"{prefix}{k}" for k in range(9))
+    ck, sa, rst = f"ck{phase}", f"sa{phase}", f"rst{phase}"
+    return "\n".join([
+        f"x{prefix}integ inp inn {prefix}intp {prefix}intn {ck} {rst} {prefix}idacp {prefix}idacn integ_bias "
+        "vdd_integ 0 integ",
+        f"x{prefix}tdac {codes} {prefix}idacp {prefix}idacn iunit{unit} {ck} vdd_tdac 0 tdac",
+        f"x{prefix}strongarm {prefix}intp {prefix}intn {prefix}outp {prefix}outn {sa} vdd_strongarm 0 strongarm",
+        f"x{prefix}srlatch {prefix}outn {prefix}outp {prefix}q {prefix}qb vdd_srlatch 0 srlatch",
+        f"x{prefix}load {prefix}q {ck} {prefix}next vdd_bench 0 tspc",
+    ])
+
+
+def partner_lines(corner):
+    """A channel of the other phase on the same inputs and bias, its code at 0, so the bias sees both phases."""
+    return "\n".join([
+        code_lines(corner, "o", [0]),
+        channel_lines("o", 1, "_odd").replace("vdd_integ", "vdd_bench").replace("vdd_tdac", "vdd_bench")
+        .replace("vdd_strongarm", "vdd_bench").replace("vdd_srlatch", "vdd_bench"),
+    ])
+
+
+def supply_lines(vdd):
+    return "\n".join(f"v{name} {name} 0 {vdd}" for name in
+                     ("vdd_bench", "vdd_integ", "vdd_tdac", "vdd_dacbias", "vdd_strongarm", "vdd_srlatch"))
+
+
+def decisions(text, prefix, cycles):
+    """Decision of each listed cycle from the printed q samples, as 0 or 1."""
+    names = [f"{prefix}q{cycle}" for cycle in cycles]
+    values = figures(text, names)
+    return [decision(values[name], text_vdd(text)) for name in names]
+
+
+def text_vdd(text):
+    return figures(text, ["vdd_level"])["vdd_level"]
+
+
+def decision(value, vdd):
+    """A q sample read as a logic level; a sample between the rails is an error."""
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise BenchError(f"q sample {value:.3f} V is not a logic level at VDD = {vdd} V")
+
+
+def flip_bracket(levels, outcomes):
+    """Highest level decided 0 and lowest decided 1; the decisions must rise with the level."""
+    if len(levels) != len(outcomes) or not levels:
+        raise BenchError("levels and decisions do not pair up")
+    pairs = sorted(zip(levels, outcomes))
+    zeros = [level for level, outcome in pairs if outcome == 0]
+    ones = [level for level, outcome in pairs if outcome == 1]
+    if not zeros:
+        raise BenchError(f"every level from {pairs[0][0]:.6g} V was decided 1")
+    if not ones:
+        raise BenchError(f"every level up to {pairs[-1][0]:.6g} V was decided 0")
+    if max(zeros) > min(ones):
+        raise BenchError(f"decisions are not monotonic: 0 at {max(zeros):.6g} V, 1 at {min(ones):.6g} V")
+    return max(zeros), min(ones)
+
+
+def spread(low, high, count):
+    """count levels strictly inside (low, high), evenly spaced."""
+    if not high > low or count < 1:
+        raise BenchError("an empty bracket cannot be refined")
+    step = (high - low) / (count + 1)
+    return [low + step * (n + 1) for n in range(count)]
+
+
+def sample_lines(prefix, cycles):
+    return "\n".join(f"meas tran {prefix}q{cycle} find v({prefix}q) at={sample_time(cycle):.6g}"
+                     for cycle in cycles)
+
+
+def deck(corner, title, body, control):
+    return "\n".join([
+        title,
+        kit.header(corner),
+        includes(),
+        supply_lines(vdd_of(corner)),
+        body,
+        ".control",
+        f"let vdd_level = {vdd_of(corner)}",
+        "print vdd_level",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def guess(code, vdd):
+    """Nominal threshold of a code: 0.3 VDD at the top code, half an LSB above zero at code 0."""
+    return (code + 0.5) * 0.3 * vdd / 255.5
+
+
+def search(simulate, starts, half_width, rounds, count):
+    """Flip point of each key by repeated staircases, starting around its start value.
+
+    simulate maps {key: levels} to {key: decisions}. The first staircase of a key runs
+    from start - half_width to start + half_width; when it holds no flip it is moved
+    beyond its decided end and widened three times, at most twice. Each later round
+    places count levels inside the bracket. Returns {key: (low, high)}.
+    """
+    brackets = {key: (start - half_width, start + half_width) for key, start in starts.items()}
+    found = {key: False for key in starts}
+    moves = {key: 0 for key in starts}
+    refined = {key: 0 for key in starts}
+    while not all(found[key] and refined[key] >= rounds - 1 for key in starts):
+        plan = {}
+        for key in starts:
+            low, high = brackets[key]
+            if not found[key]:
+                plan[key] = [low] + spread(low, high, count - 2) + [high]
+            elif refined[key] < rounds - 1:
+                plan[key] = spread(low, high, count)
+        outcomes = simulate(plan)
+        for key, levels in plan.items():
+            results = list(outcomes[key])
+            if len(results) != len(levels):
+                raise BenchError(f"{key}: {len(levels)} levels but {len(results)} decisions")
+            if found[key]:
+                low, high = brackets[key]
+                brackets[key] = flip_bracket([low] + levels + [high], [0] + results + [1])
+                refined[key] += 1
+            elif all(results) or not any(results):
+                moves[key] += 1
+                if moves[key] > 2:
+                    raise BenchError(f"{key}: no flip between {levels[0]:.6g} and {levels[-1]:.6g} V")
+                width = 3 * (levels[-1] - levels[0])
+                edge = levels[0] if all(results) else levels[-1]
+                brackets[key] = (edge - width, edge) if all(results) else (edge, edge + width)
+            else:
+                brackets[key] = flip_bracket(levels, results)
+                found[key] = True
+    return brackets
+
+
+def read_columns(path, count):
+    """Time and count signals from an ngspice wrdata file (time, value pairs for each signal)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise BenchError(f"{path}:{number}: expected {2 * count} columns, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    times = [row[0] for row in rows]
+    return times, [[row[2 * k + 1] for row in rows] for k in range(count)]
+
+
+def first_crossing(times, values, level, start, stop):
+    """Time at which values first crosses level inside [start, stop], by linear interpolation."""
+    for k in range(1, len(times)):
+        if times[k] < start or times[k - 1] > stop:
+            continue
+        before, after = values[k - 1] - level, values[k] - level
+        if before == 0:
+            return times[k - 1]
+        if before * after < 0:
+            return times[k - 1] + (times[k] - times[k - 1]) * before / (before - after)
+    return None
+
+
+def crossing_delays(times, reference, signal, level, windows):
+    """For each (start, stop) window, the delay from the reference rising through level to the signal crossing it.
+
+    A window in which either edge is missing is an error.
+    """
+    delays = []
+    for start, stop in windows:
+        edge = first_crossing(times, reference, level, start, stop)
+        if edge is None:
+            raise BenchError(f"no reference edge between {start:.4g} and {stop:.4g} s")
+        response = first_crossing(times, signal, level, edge, stop)
+        if response is None:
+            raise BenchError(f"the signal does not cross {level:g} V between {edge:.4g} and {stop:.4g} s")
+        delays.append(response - edge)
+    return delays
