@@ -4,6 +4,8 @@ vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 iref 0 iref 20u
 rref iref 0 1meg
 xbias iref ctle_bias integ_bias vdd 0 bias
+
+* ctle and slicer inputs as in operation
 xterm padp padn vtt vdd 0 rx_term
 xctle padp padn outp outn 0 0 0 0 0 vtt ctle_bias vdd 0 ctle
 xslicer0 outp outn intp0 intn0 vdd 0 intp0 intn0 integ_bias vdd 0 integ
@@ -30,7 +32,7 @@ meas tran core_at_2us_ua find core at=1.99u
 meas tran sense_dip_v min v(xbias.sense) from=2u to=2.1u
 meas tran sense_peak_v max v(xbias.sense) from=2.01u to=2.5u
 meas tran sense_settled_v find v(xbias.sense) at=2.9u
-meas tran out_cm_at_2us_v find v(outp) at=1.99u
+meas tran outp_at_2us_v find v(outp) at=1.99u
 let startup_error_pct = 100*(core_at_2us_ua - $settled)/$settled
 let kick_overshoot_pct = 100*(sense_peak_v - sense_settled_v)/(sense_settled_v - sense_dip_v)
 print startup_error_pct kick_overshoot_pct

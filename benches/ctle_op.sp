@@ -11,6 +11,7 @@ rdrivep drivep padp 50
 rdriven driven padn 50
 xterm padp padn vtt vdd 0 rx_term
 
+* ctle, live until vshort is raised
 vshort shortdrive 0 0
 rshort shortdrive short_en 1k
 xctle padp padn outp outn 0 0 0 0 short_en vtt ctle_bias vdd 0 ctle

@@ -41,6 +41,9 @@ def edge_deck(corner, data_rises, change, hold):
 
     # the data source is inverted twice, so it carries the flop's own value
     source = " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+
+    # the step is capped at 5 ps because a long trapezoidal step into a pulse corner stops ngspice
+    # with "timestep too small" at ff
     return "\n".join([
         f"tspc edge {corner}",
         drivers(corner),

@@ -1,11 +1,11 @@
 .subckt clkbuf ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd vss
 + wpren=14 wprep=40 wdriven=46 wdrivep=90 wsan=8 wsap=20 wrstn=16 wrstp=60 wholdp=4
-+ wloadeval=4 wloadlatchp=3 wloadlatchn=1.5 wloadn=3 wloadp=7.5 wcountn=1 wcountp=2.5
++ wloadn=1 wloadp=2.5 wcountn=1 wcountp=2.5
 
 * even phase from the ck pin
 xpren_e pre_e ck vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_e pre_e ck vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
-xdriven_e ck_e pre_e vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 2.5 into about 350 fF of tails, tdac, demux4 and divider, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
+xdriven_e ck_e pre_e vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
 xdrivep_e ck_e pre_e vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 2 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_e sa_e ck_e vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_e sa_e ck_e vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_e rises about 40 ps after ck_e falls at tt, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4
@@ -19,7 +19,7 @@ xrstp2_e rst_e ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wrstp} l=0.15 ad={wrstp*0.
 * odd phase from the ckb pin
 xpren_o pre_o ckb vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_o pre_o ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
-xdriven_o ck_o pre_o vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 2.5 into about 350 fF of tails, tdac, demux4 and divider, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
+xdriven_o ck_o pre_o vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
 xdrivep_o ck_o pre_o vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 2 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_o sa_o ck_o vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_o sa_o ck_o vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_o rises about 40 ps after ck_o falls at tt, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4
@@ -32,16 +32,16 @@ xrstp2_o rst_o ck vdd vdd sky130_fd_pr__pfet_01v8 w={wrstp} l=0.15 ad={wrstp*0.2
 
 * divide by four, a two-stage johnson counter on ck_e
 xcount1 count_b ck_e count1 vdd vss tspc
-xcount2 count1 ck_e clk250 vdd vss tspc wevaluate={wloadeval} wlatchp={wloadlatchp} wlatchn={wloadlatchn} wqn={wloadn} wqp={wloadp}
+xcount2 count1 ck_e clk250 vdd vss tspc wqn={wloadn} wqp={wloadp} $ clk250 drives the logic and count_b, about 25 fF, inv Wn 1 Wp/Wn 2 tt delay table: 63 ps at fan-out 4
 xcountbn count_b clk250 vss vss sky130_fd_pr__nfet_01v8 w={wcountn} l=0.15 ad={wcountn*0.29} as={wcountn*0.29} pd={2*wcountn+0.58} ps={2*wcountn+0.58} $ inv Wn 1 Wp/Wn 2, tt delay table: 63 ps at fan-out 4
 xcountbp count_b clk250 vdd vdd sky130_fd_pr__pfet_01v8 w={wcountp} l=0.15 ad={wcountp*0.29} as={wcountp*0.29} pd={2*wcountp+0.58} ps={2*wcountp+0.58} $ Wp/Wn 2.5, pfet_01v8 tt table: 150 uA/um
 
 * load clocks
-xload_e count1 ck_o ld_e vdd vss tspc wevaluate={wloadeval} wlatchp={wloadlatchp} wlatchn={wloadlatchn} wqn={wloadn} wqp={wloadp}
-xload_o ld_e ck_e ld_o vdd vss tspc wevaluate={wloadeval} wlatchp={wloadlatchp} wlatchn={wloadlatchn} wqn={wloadn} wqp={wloadp}
+xload_e count1 ck_o ld_e vdd vss tspc wqn={wloadn} wqp={wloadp} $ demux4 buffers ld, so only about 12 fF hangs here, inv Wn 1 Wp/Wn 2 tt delay table: 63 ps at fan-out 4
+xload_o ld_e ck_e ld_o vdd vss tspc wqn={wloadn} wqp={wloadp} $ demux4 buffers ld, so only about 12 fF hangs here, inv Wn 1 Wp/Wn 2 tt delay table: 63 ps at fan-out 4
 
 * the counter's two clock inputs copied onto ck_o
-xdummyn vss ck_o vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 ad=2.30 as=2.30 pd=16.4 ps=16.4 $ the counter's nfet clock gates, 2.42 um and 5.5 um
+xdummyn vss ck_o vss vss sky130_fd_pr__nfet_01v8 w=4.84 l=0.15 ad=1.40 as=1.40 pd=10.3 ps=10.3 $ the counter's nfet clock gates, 2.42 um each
 xdummyp vdd ck_o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the counter's pfet clock gates, 2 um each
 
 cw_ck_e ck_e vss 30f $ estimated wire load

@@ -1,5 +1,6 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
-+ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=8 wreset=16 wequal=4 wcascode=40 wgate=8 wclockn=1 wclockp=2 wkeep=0.5 ltop=28 lbottom=33 wdecouple=8 sidecap=11
++ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=8 wreset=16 wequal=4 wcascode=40 lcascode=0.15 wgate=4 wclockn=1 wclockp=2
++ wkeep=0.5 ltop=26 lbottom=40 wdecouple=8 sidecap=11
 
 * degenerated input pair
 xinp intn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
@@ -13,26 +14,22 @@ xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} a
 xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
 xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
 
-* cascode bias at 0.54 vdd
+* cascode bias at 0.6 vdd
 xbiastop vdd casbias vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ first cut
 xbiasbottom casbias vss vss sky130_fd_pr__res_high_po_0p35 l={lbottom} $ first cut
 xdecouple vss casbias vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l={wdecouple} ad={wdecouple*0.29} as={wdecouple*0.29} pd={2*wdecouple+0.58} ps={2*wdecouple+0.58} $ first cut
 
-* dac current steered into the integrating nodes while ck is high and into vdd otherwise
-* the cascodes hold the switch sources near 0.35 V so the switches turn with the tail switches
-xcasp intp casbias gatep vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
-xcasn intn casbias gaten vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
-xgatep gatep ck idacp vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
-xgaten gaten ck idacn vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
-xdumpp dumpp ckb idacp vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
-xdumpn dumpn ckb idacn vss sky130_fd_pr__nfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
-xdumpcasp vdd casbias dumpp vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
-xdumpcasn vdd casbias dumpn vss sky130_fd_pr__nfet_01v8 w={wcascode} l=0.15 ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
-* small keeper currents stop the cascode sources floating while their switch is open
-xkeepp gatep ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
-xkeepn gaten ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
-xkeepdumpp dumpp ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
-xkeepdumpn dumpn ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+* dac cascodes run all the time, so idacp and idacn never move
+xcasp steerp casbias idacp vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+xcasn steern casbias idacn vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ first cut
+xkeepp idacp ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+xkeepn idacn ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ first cut
+
+* cascode drains go to the integrating nodes while ck is high and to vdd otherwise
+xgatep steerp ckb intp vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xgaten steern ckb intn vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xdumpp steerp ck vdd vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
+xdumpn steern ck vdd vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ first cut
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0.29} as={wclockn*0.29} pd={2*wclockn+0.58} ps={2*wclockn+0.58} $ first cut
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ first cut
 
