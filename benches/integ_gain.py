@@ -9,11 +9,43 @@ STEP = 0.02
 SUPPLIES = ("vdd_integ", "vdd_tdac", "vdd_strongarm", "vdd_srlatch", "vdd_dacbias")
 
 
+WARMUP = 12
+SWING = 0.45
+
+
+def reset_residual(corner, folder):
+    """Worst differential and common-mode shortfall left at window starts after alternating full-swing windows."""
+    vdd = bench.vdd_of(corner)
+    cycles = WARMUP + 6
+    levels = [SWING if cycle % 2 else -SWING for cycle in range(cycles)]
+    body = "\n".join([
+        bench.bias_lines(corner, folder),
+        bench.unit_lines({0}),
+        bench.clock_lines(vdd, cycles),
+        bench.input_lines(corner, levels),
+        bench.code_lines(corner, "c", [0]),
+        bench.channel_lines("c", 0),
+        bench.partner_lines(corner),
+    ])
+    starts = [bench.window_end(cycle) - bench.PERIOD / 2 for cycle in range(WARMUP, cycles)]
+    measures = []
+    for index, start in enumerate(starts):
+        measures += [f"meas tran start_p{index} find v(cintp) at={start:.6g}",
+                     f"meas tran start_n{index} find v(cintn) at={start:.6g}"]
+    control = "\n".join([f"tran 2p {starts[-1] + 0.05e-9:.6g}", *measures])
+    names = [f"start_{side}{index}" for index in range(len(starts)) for side in "pn"]
+    values = bench.figures(bench.run(bench.deck(corner, "integrator reset residual", body, control), folder, "reset"),
+                           names)
+    differential = max(abs(values[f"start_p{index}"] - values[f"start_n{index}"]) for index in range(len(starts)))
+    shortfall = max(vdd - 0.5 * (values[f"start_p{index}"] + values[f"start_n{index}"]) for index in range(len(starts)))
+    return differential, shortfall
+
+
 def run_level(corner, folder, name, level):
     vdd = bench.vdd_of(corner)
-    cycles = 4
+    cycles = WARMUP + 4
     end = bench.window_end(cycles - 1)
-    first, last = bench.window_end(1), bench.window_end(cycles - 1)
+    first, last = bench.window_end(WARMUP), bench.window_end(cycles - 1)
     body = "\n".join([
         bench.bias_lines(corner, folder),
         bench.unit_lines({0}),
@@ -21,6 +53,7 @@ def run_level(corner, folder, name, level):
         bench.input_lines(corner, [level]),
         bench.code_lines(corner, "c", [0]),
         bench.channel_lines("c", 0),
+        bench.partner_lines(corner),
     ])
     measures = [f"meas tran node_p find v(cintp) at={end:.6g}",
                 f"meas tran node_n find v(cintn) at={end:.6g}"]
@@ -47,6 +80,9 @@ def main(argv=None):
     for supply in SUPPLIES:
         current = -0.5 * (high[f"{supply}_current"] + low[f"{supply}_current"])
         print(f"{supply[4:]}_current_ua = {current * 1e6:.2f}")
+    differential, shortfall = reset_residual(corner, folder)
+    print(f"reset_residual_uv = {differential * 1e6:.1f}")
+    print(f"reset_shortfall_mv = {shortfall * 1e3:.2f}")
     return 0
 
 

@@ -31,7 +31,7 @@ def settings(vdd):
 
 def margins(corner, folder, name, code, level):
     vdd = bench.vdd_of(corner)
-    cycles = 3
+    cycles = 14
     probe = bench.window_end(cycles - 1) - bench.EDGE / 2 - 5e-12
     saves, measures = [], []
     for device, (_, model) in DEVICES.items():
@@ -48,6 +48,7 @@ def margins(corner, folder, name, code, level):
         bench.input_lines(corner, [level]),
         bench.code_lines(corner, "c", [code]),
         bench.channel_lines("c", 0),
+        bench.partner_lines(corner),
     ])
     control = "\n".join([
         "save " + " ".join(saves) + " v(cintp) v(cintn)",

@@ -53,11 +53,11 @@ def own_setup(corner, requested, folder):
     return folder, header, netlist, standins
 
 
-def parent_files(standins, inside_signoff):
+def parent_files(requested, standins, inside_signoff):
     paths = []
     for block in lane.PARENTS:
         real = ROOT / "spice" / f"{block}.spice"
-        if not inside_signoff and (real.exists() is False or block in standins):
+        if not inside_signoff and ("all" in requested or block in requested or not real.exists()):
             real = ROOT / "benches" / "beh" / f"{block}.spice"
             standins.append(block)
         paths.append(real)
@@ -98,7 +98,7 @@ def main():
         folder, header, netlist, standins = signoff_setup()
     else:
         folder, header, netlist, standins = own_setup(args.corner, set(args.standin), args.folder)
-    includes = parent_files(standins, inside_signoff)
+    includes = parent_files(set(args.standin), standins, inside_signoff)
     print("stand-ins: " + (", ".join(standins) if standins else "none, every block is transistors"))
 
     codes = manual_codes(args.codes) if args.codes else firstcut_codes(args.corner, header, netlist, folder)
@@ -111,7 +111,7 @@ def main():
     deck_path.write_text(lane.deck(plan, codes, header, netlist, includes, waves_path))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
     lane.run(deck_path, folder / "lane.log", environment)
-    run = os.environ.get("SIGNOFF_DIR") and "signoff" or f"python3 benches/lane.py --corner {args.corner}"
+    run = "signoff sim" if inside_signoff else " ".join(["python3 benches/lane.py", *sys.argv[1:]])
     lane.write_record(folder / "run.json", run=run, corner=args.corner, clock_delay=plan.clock_delay,
                       ctle_code=codes.ctle, thresholds=codes.thresholds, codes=codes.source, standins=standins)
     figures = measure(plan, codes, lane.read_waveforms(waves_path))
@@ -124,7 +124,7 @@ def main():
 
 def measure(plan, codes, waves):
     vdd = float(np.mean(waves["vdd"]))
-    first, last = plan.preamble, plan.preamble + plan.compared
+    first = plan.preamble
     result = compare.compare(waves, vdd, plan.symbols, first, plan.compared)
 
     centres = eye.window_centres(waves["time"], waves["ck"], waves["ckb"], vdd / 2)
@@ -170,4 +170,8 @@ def measure(plan, codes, waves):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, FileNotFoundError, KeyError) as fault:
+        print(f"lane: {fault}", file=sys.stderr)
+        sys.exit(1)

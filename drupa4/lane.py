@@ -106,6 +106,11 @@ def deck(plan, codes, header, netlist, includes, output):
     The supply node is called supply, not vdd: ngspice 45 replaces a node named like a
     .param with the parameter's text on an instance line of more than about 100 nodes,
     which left rx_afe unpowered.
+
+    Both clock pins are low until the first CK edge. With one of them high in the
+    operating point, that phase integrates with no reset, its integrating nodes and DAC
+    unit drains sit at ground, and the first reset kicks the DAC unit gate line by about
+    70 mV, which then takes some 200 ns to recover.
     """
     times, open_p, open_n = transmitter.waveform(plan.symbols, plan.start)
     lines = ["drupa4 lane, long channel, PRBS7 PAM4 through the channel into rx_afe",
@@ -117,7 +122,7 @@ def deck(plan, codes, header, netlist, includes, output):
               "riref iref 0 1meg",
               f"vck ck_drive 0 PULSE(0 {{vdd}} {plan.clock_start:.6e} 50p 50p 450p 1n)",
               "rck ck_drive ck 50",
-              f"vckb ckb_drive 0 PULSE({{vdd}} 0 {plan.clock_start:.6e} 50p 50p 450p 1n)",
+              f"vckb ckb_drive 0 PULSE(0 {{vdd}} {plan.clock_start + CLOCK_PERIOD / 2:.6e} 50p 50p 450p 1n)",
               "rckb ckb_drive ckb 50",
               "", "* transmitter, coupling and channel"]
     lines += pwl_lines("txp", "txp", times, open_p)

@@ -25,7 +25,7 @@ xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * difference of the two drain currents
 xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ first cut
 xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ first cut
-xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=16 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
+xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
 
 * each pmos gate sits 50 uA x 10 kohm below its drain, so the pmos stays saturated
 xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ first cut

@@ -6,7 +6,7 @@ xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ first cut
 
 * unit reference
-xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=8 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
+xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=7 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
 
 * bit 0
 xpassn0 sample0 ckb code0 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ first cut
