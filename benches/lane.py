@@ -13,8 +13,11 @@ import numpy as np  # noqa: E402
 
 from drupa4 import compare, energy, eye, kit, lane, transmitter  # noqa: E402
 
-# launch of a symbol to the centre of its window at the CK pin
-CLOCK_DELAY_LONG = 1.5e-9
+# Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
+# The first-cut calculation at tt put the window centre 1753 ps after launch, and clkbuf
+# delays the window 76 to 80 ps behind the pin at tt, so the pin leads by that much and
+# the integrating window itself sits on the first-cut time.
+CLOCK_DELAY_LONG = 1670e-12
 
 
 def arguments():
@@ -86,7 +89,7 @@ def firstcut_codes(corner, header, netlist, folder):
     place.mkdir(exist_ok=True)
     choice = firstcut.choose_for_corner(header, netlist, place, load=lane.ctle_load())
     return lane.Codes(choice.code, dict(zip(("hi", "mid", "lo"), choice.thresholds)),
-                      f"first-cut from channel and CTLE ac at {corner}, trims 0")
+                      f"first-cut from channel and CTLE ac at {corner}, trims 0", choice.sample_time)
 
 
 def main():
@@ -166,6 +169,8 @@ def measure(plan, codes, waves):
         "clock_insertion_ps": 1e12 * insertion,
         "latency_symbols": result.offset,
     }
+    if np.isfinite(codes.sample_time):
+        figures["firstcut_sample_time_ps"] = 1e12 * codes.sample_time
     return figures
 
 

@@ -9,7 +9,6 @@ import numpy as np
 
 from drupa4 import transmitter
 
-ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch",
           "decoder", "tspc", "demux4", "clkbuf"]
 PARENTS = ["slicer", "quad"]
@@ -24,6 +23,7 @@ class Codes:
     ctle: int
     thresholds: dict
     source: str
+    sample_time: float = float("nan")
 
     def code(self, slicer):
         return self.thresholds["mid" if slicer == "roam" else slicer]
@@ -101,21 +101,16 @@ def pwl_lines(name, node, times, values):
 
 
 def deck(plan, codes, header, netlist, includes, output):
-    """The lane deck.
-
-    The supply node is called supply, not vdd: ngspice 45 replaces a node named like a
-    .param with the parameter's text on an instance line of more than about 100 nodes,
-    which left rx_afe unpowered.
-
-    Both clock pins are low until the first CK edge. With one of them high in the
-    operating point, that phase integrates with no reset, its integrating nodes and DAC
-    unit drains sit at ground, and the first reset kicks the DAC unit gate line by about
-    70 mV, which then takes some 200 ns to recover.
-    """
     times, open_p, open_n = transmitter.waveform(plan.symbols, plan.start)
     lines = ["drupa4 lane, long channel, PRBS7 PAM4 through the channel into rx_afe",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in includes]
+
+    # ngspice 45 replaces a node named like a .param on an instance line of more than
+    # about 100 nodes, which left rx_afe unpowered, so the supply node is not called vdd.
+    # Both clock pins stay low until the first CK edge: a phase that integrates in the
+    # operating point holds its DAC unit drains at ground, and its first reset kicks the
+    # unit gate line by 70 mV, which takes some 200 ns to recover.
     lines += ["", "* supply, reference and clock pins",
               "vvdd supply 0 {vdd}",
               "iiref 0 iref 20u",

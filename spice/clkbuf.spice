@@ -6,7 +6,7 @@
 xpren_e pre_e ck vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_e pre_e ck vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
 xdriven_e ck_e pre_e vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
-xdrivep_e ck_e pre_e vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 2 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
+xdrivep_e ck_e pre_e vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 3 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_e sa_e ck_e vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_e sa_e ck_e vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_e rises about 40 ps after ck_e falls at tt, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4
 
@@ -20,7 +20,7 @@ xrstp2_e rst_e ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wrstp} l=0.15 ad={wrstp*0.
 xpren_o pre_o ckb vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_o pre_o ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
 xdriven_o ck_o pre_o vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
-xdrivep_o ck_o pre_o vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 2 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
+xdrivep_o ck_o pre_o vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 3 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_o sa_o ck_o vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_o sa_o ck_o vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_o rises about 40 ps after ck_o falls at tt, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4
 

@@ -1,45 +1,49 @@
 .subckt dacbias ibias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss
 + win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wunit=2 lshift=9.1 wsink=5
 
-* drive at 0.775 and 0.475 of vdd
-xrtop vdd high vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ first cut, 27 kohm
-xrmid high low vss sky130_fd_pr__res_high_po_0p35 l={lmid} $ first cut, 36 kohm
-xrbottom low vss vss sky130_fd_pr__res_high_po_0p35 l={lbottom} $ first cut, 57 kohm
+* replica drive at 0.775 and 0.475 of vdd
+xrtop vdd high vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 27 kohm with heads, 15 uA through the divider
+xrmid high low vss sky130_fd_pr__res_high_po_0p35 l={lmid} $ 36 kohm: 0.3 vdd across the replica, the span at the top code
+xrbottom low vss vss sky130_fd_pr__res_high_po_0p35 l={lbottom} $ 57 kohm: the replica common mode at 0.625 vdd, next to the ctle's 0.62 vdd
 
-* quarter-scale replica of the integrator pair
-xinp drainhigh high sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
-xinn drainlow low sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ first cut
-xdeg1 sp deg1 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg2 deg1 deg2 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg3 deg2 deg3 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg4 deg3 deg4 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg5 deg4 deg5 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg6 deg5 deg6 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg7 deg6 deg7 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xdeg8 deg7 sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ first cut
-xswp sp vdd tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut
-xswn sn vdd tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ first cut
-xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
-xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um of integ_bias
+* quarter-scale replica of the integ pair
+xinp drainhigh high sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ a quarter of the integ pair at its 7.7 uA/um, gm/ID 17 at L 0.15, nfet_01v8_lvt tt table
+xinn drainlow low sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ as xinp
+xdeg1 sp deg1 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ eight segments of the integ degeneration, four times its resistance
+xdeg2 deg1 deg2 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg3 deg2 deg3 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg4 deg3 deg4 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg5 deg4 deg5 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg6 deg5 deg6 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg7 deg6 deg7 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xdeg8 deg7 sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
+xswp sp vdd tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ a quarter of the integ tail switch, always on, for the same drop
+xswn sn vdd tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ as xswp
+xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, a quarter of an integ tail, gm/ID 6.6 at L 1, nfet_01v8 tt table
+xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
 
 * difference of the two drain currents
-xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ first cut
-xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ first cut
-xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
+xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ 6.6 uA/um with the level-shift current, vsg 1.44 V at L 1, pfet_01v8 tt table
+xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ as xloadlow
+* A quarter-scale copy would use sixteen units here against the tdac's eight-unit reference. Fifteen
+* here and seven in the tdac raise the unit current by 1.22, because the switched pair also integrates
+* the burst from its floating sources at the start of every window and the steady dac current does not.
+xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 1.4 uA/um, gm/ID 9.4 at L 1, pfet_01v8 tt table
 
 * each pmos gate sits 50 uA x 10 kohm below its drain, so the pmos stays saturated
-xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ first cut
-xshifthigh drainhigh gatehigh vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ first cut
-xsinklow gatelow ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ 10 uA/um of integ_bias
-xsinkhigh gatehigh ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ 10 uA/um of integ_bias
+xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ 10 kohm with heads
+xshifthigh drainhigh gatehigh vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ as xshiftlow
+xsinklow gatelow ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ 50 uA, 10 uA/um of integ_bias; the same in both branches, so it cancels in the difference
+xsinkhigh gatehigh ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ as xsinklow
 
-* one eight-unit reference a channel
-xout0 iunit0 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout1 iunit1 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout2 iunit2 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout3 iunit3 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout4 iunit4 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout5 iunit5 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout6 iunit6 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
-xout7 iunit7 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ first cut
+* one reference a channel
+xout0 iunit0 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ one xdiff unit, 2.8 uA at tt
+xout1 iunit1 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout2 iunit2 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout3 iunit3 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout4 iunit4 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout5 iunit5 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout6 iunit6 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout7 iunit7 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+cw_gatehigh gatehigh vss 20f $ estimated wire load
 .ends dacbias

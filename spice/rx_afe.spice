@@ -10,6 +10,7 @@
 + data_e0 data_e1 data_e2 data_e3 data_e4 data_e5 data_e6 data_e7
 + data_o0 data_o1 data_o2 data_o3 data_o4 data_o5 data_o6 data_o7
 + err_e err_o clk250 vdd vss
++ wshortn=2 wshortp=20 winvertn=0.42 winvertp=0.84
 
 * front end
 xterm padp padn vtt vdd vss rx_term
@@ -18,10 +19,10 @@ xbias iref ctle_bias integ_bias vdd vss bias
 xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss dacbias
 
 * short switch across the slicer inputs
-xshortn ctlep short_en ctlen vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the gate only: 0.68 V of drive at 0.62 VDD gives 1.6 uA/um at 0.3 V, nfet_01v8 tt table L 0.15
-xshortp ctlep short_enb ctlen vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the short: 20.4 uA/um at |Vgs| 1.12 V and |Vds| 0.3 V, pfet_01v8 tt table L 0.15 gm/ID 4.6, so about 0.7 kohm
-xshortinvn short_enb short_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control, minimum: 68 ps fan-out-4, delay tt table Wn 0.42 ratio 2
-xshortinvp short_enb short_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ ratio 2 of the same table point
+xshortn ctlep short_en ctlen vss sky130_fd_pr__nfet_01v8 w={wshortn} l=0.15 ad={wshortn*0.29} as={wshortn*0.29} pd={2*wshortn+0.58} ps={2*wshortn+0.58} $ completes the gate only: 0.68 V of drive at 0.62 VDD gives 1.6 uA/um at 0.3 V, nfet_01v8 tt table L 0.15
+xshortp ctlep short_enb ctlen vdd sky130_fd_pr__pfet_01v8 w={wshortp} l=0.15 ad={wshortp*0.29} as={wshortp*0.29} pd={2*wshortp+0.58} ps={2*wshortp+0.58} $ carries the short: 20.4 uA/um at |Vgs| 1.12 V and |Vds| 0.3 V, pfet_01v8 tt table L 0.15 gm/ID 4.6, so about 0.7 kohm
+xshortinvn short_enb short_en vss vss sky130_fd_pr__nfet_01v8 w={winvertn} l=0.15 ad={winvertn*0.29} as={winvertn*0.29} pd={2*winvertn+0.58} ps={2*winvertn+0.58} $ static control, minimum: 68 ps fan-out-4, delay tt table Wn 0.42 ratio 2
+xshortinvp short_enb short_en vdd vdd sky130_fd_pr__pfet_01v8 w={winvertp} l=0.15 ad={winvertp*0.29} as={winvertp*0.29} pd={2*winvertp+0.58} ps={2*winvertp+0.58} $ ratio 2 of the same table point
 
 * clocks
 xclock ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd vss clkbuf
