@@ -14,7 +14,7 @@ SWING = 0.45
 
 
 def reset_residual(corner, folder):
-    """Worst differential and common-mode shortfall left at window starts after alternating full-swing windows."""
+    """Worst differential left at the end of reset after alternating full-swing windows, and the reset level."""
     vdd = bench.vdd_of(corner)
     cycles = WARMUP + 6
     levels = [SWING if cycle % 2 else -SWING for cycle in range(cycles)]
@@ -27,7 +27,7 @@ def reset_residual(corner, folder):
         bench.channel_lines("c", 0),
         bench.partner_lines(corner),
     ])
-    starts = [bench.window_end(cycle) - bench.PERIOD / 2 for cycle in range(WARMUP, cycles)]
+    starts = [bench.window_end(cycle) - bench.PERIOD / 2 - bench.EDGE for cycle in range(WARMUP, cycles)]
     measures = []
     for index, start in enumerate(starts):
         measures += [f"meas tran start_p{index} find v(cintp) at={start:.6g}",
@@ -37,8 +37,8 @@ def reset_residual(corner, folder):
     values = bench.figures(bench.run(bench.deck(corner, "integrator reset residual", body, control), folder, "reset"),
                            names)
     differential = max(abs(values[f"start_p{index}"] - values[f"start_n{index}"]) for index in range(len(starts)))
-    shortfall = max(vdd - 0.5 * (values[f"start_p{index}"] + values[f"start_n{index}"]) for index in range(len(starts)))
-    return differential, shortfall
+    level = min(0.5 * (values[f"start_p{index}"] + values[f"start_n{index}"]) - vdd for index in range(len(starts)))
+    return differential, level
 
 
 def run_level(corner, folder, name, level):
@@ -64,6 +64,15 @@ def run_level(corner, folder, name, level):
     return bench.figures(text, names)
 
 
+def gain_and_droop(high, low, step, vdd):
+    """Differential gain from runs at +step and -step, and the mean droop of the four node voltages below vdd."""
+    if step <= 0:
+        raise ValueError("the input step must be positive")
+    gain = ((high["node_p"] - high["node_n"]) - (low["node_p"] - low["node_n"])) / (2 * step)
+    droop = vdd - 0.25 * (high["node_p"] + high["node_n"] + low["node_p"] + low["node_n"])
+    return gain, droop
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=bench.CORNERS, default="tt")
@@ -73,16 +82,15 @@ def main(argv=None):
     folder = bench.scratch(f"integ_gain_{corner}")
     high = run_level(corner, folder, "high", STEP)
     low = run_level(corner, folder, "low", -STEP)
-    gain = ((high["node_p"] - high["node_n"]) - (low["node_p"] - low["node_n"])) / (2 * STEP)
-    droop = vdd - 0.25 * (high["node_p"] + high["node_n"] + low["node_p"] + low["node_n"])
+    gain, droop = gain_and_droop(high, low, STEP, vdd)
     print(f"gain = {gain:.4f}")
     print(f"droop_mv = {droop * 1e3:.1f}")
     for supply in SUPPLIES:
         current = -0.5 * (high[f"{supply}_current"] + low[f"{supply}_current"])
         print(f"{supply[4:]}_current_ua = {current * 1e6:.2f}")
-    differential, shortfall = reset_residual(corner, folder)
+    differential, level = reset_residual(corner, folder)
     print(f"reset_residual_uv = {differential * 1e6:.1f}")
-    print(f"reset_shortfall_mv = {shortfall * 1e3:.2f}")
+    print(f"reset_level_above_vdd_mv = {level * 1e3:.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 import slicer_deck as bench
-from tdac_threshold import SETTLE, WARMUP, simulate_factory
+from tdac_threshold import SETTLE, TOLERANCE, WARMUP, simulate_factory
 
 OVERDRIVES = (0.004, 0.002, 0.001, 0.0005)
 REPEATS = 2
@@ -18,7 +18,7 @@ def main(argv=None):
     vdd = bench.vdd_of(corner)
     folder = bench.scratch(f"slicer_decision_{corner}")
 
-    low, high = bench.search(simulate_factory(corner, folder), {0: bench.guess(0, vdd)}, 0.008, 2, 8)[0]
+    low, high = bench.search(simulate_factory(corner, folder), {0: bench.guess(0, vdd)}, 0.008, 2, 8, TOLERANCE)[0]
     threshold = 0.5 * (low + high)
     print(f"threshold_mv = {threshold * 1e3:.3f}")
 
@@ -42,13 +42,14 @@ def main(argv=None):
     control = "\n".join([
         f"tran 2p {bench.window_end(cycles) + bench.PERIOD:.6g}",
         bench.sample_lines("c", measured),
-        f"wrdata {waveform} v(sa) v(cq)",
+        f"wrdata {waveform} v(sa) v(coutp) v(coutn)",
     ])
     text = bench.run(bench.deck(corner, "slicer decisions near threshold", body, control), folder, "decision")
     outcomes = bench.decisions(text, "c", measured)
-    times, (strobe, output) = bench.read_columns(waveform, 2)
-    windows = [(bench.window_end(cycle) - 0.1e-9, bench.window_end(cycle) + 0.9e-9) for cycle in measured]
-    delays = bench.crossing_delays(times, strobe, output, vdd / 2, windows)
+    times, (strobe, positive, negative) = bench.read_columns(waveform, 3)
+    resolved = [min(pair) for pair in zip(positive, negative)]
+    windows = [(bench.window_end(cycle) - 0.1e-9, bench.window_end(cycle) + 0.45e-9) for cycle in measured]
+    delays = bench.crossing_delays(times, strobe, resolved, vdd / 2, windows)
 
     for index, overdrive in enumerate(OVERDRIVES):
         part = slice(index * 2 * REPEATS, (index + 1) * 2 * REPEATS)

@@ -240,8 +240,12 @@ def decision(value, vdd):
     raise BenchError(f"q sample {value:.3f} V is not a logic level at VDD = {vdd} V")
 
 
-def flip_bracket(levels, outcomes):
-    """Highest level decided 0 and lowest decided 1; the decisions must rise with the level."""
+def flip_bracket(levels, outcomes, tolerance=0.0):
+    """Highest level decided 0 and lowest decided 1, the decisions rising with the level.
+
+    Decisions that disagree with their neighbours over a band no wider than tolerance are
+    taken as the width of the flip itself, and that band is returned; a wider reversal is an error.
+    """
     if len(levels) != len(outcomes) or not levels:
         raise BenchError("levels and decisions do not pair up")
     pairs = sorted(zip(levels, outcomes))
@@ -251,9 +255,12 @@ def flip_bracket(levels, outcomes):
         raise BenchError(f"every level from {pairs[0][0]:.6g} V was decided 1")
     if not ones:
         raise BenchError(f"every level up to {pairs[-1][0]:.6g} V was decided 0")
-    if max(zeros) > min(ones):
-        raise BenchError(f"decisions are not monotonic: 0 at {max(zeros):.6g} V, 1 at {min(ones):.6g} V")
-    return max(zeros), min(ones)
+    low, high = max(zeros), min(ones)
+    if low > high:
+        if low - high > tolerance:
+            raise BenchError(f"decisions are not monotonic: 0 at {low:.6g} V, 1 at {high:.6g} V")
+        low, high = high, low
+    return low, high
 
 
 def spread(low, high, count):
@@ -291,7 +298,7 @@ def guess(code, vdd):
     return (code + 0.5) * 0.3 * vdd / 255.5
 
 
-def search(simulate, starts, half_width, rounds, count):
+def search(simulate, starts, half_width, rounds, count, tolerance=0.0):
     """Flip point of each key by repeated staircases, starting around its start value.
 
     simulate maps {key: levels} to {key: decisions}. The first staircase of a key runs
@@ -318,7 +325,7 @@ def search(simulate, starts, half_width, rounds, count):
                 raise BenchError(f"{key}: {len(levels)} levels but {len(results)} decisions")
             if found[key]:
                 low, high = brackets[key]
-                brackets[key] = flip_bracket([low] + levels + [high], [0] + results + [1])
+                brackets[key] = flip_bracket([low] + levels + [high], [0] + results + [1], tolerance)
                 refined[key] += 1
             elif all(results) or not any(results):
                 moves[key] += 1
@@ -328,7 +335,7 @@ def search(simulate, starts, half_width, rounds, count):
                 edge = levels[0] if all(results) else levels[-1]
                 brackets[key] = (edge - width, edge) if all(results) else (edge, edge + width)
             else:
-                brackets[key] = flip_bracket(levels, results)
+                brackets[key] = flip_bracket(levels, results, tolerance)
                 found[key] = True
     return brackets
 

@@ -10,6 +10,8 @@ CODES = (0, 1, -1, 255, -255, -256)
 
 WARMUP = 16
 SETTLE = 3
+# the flip of a channel moves by up to about 0.1 mV with its recent decisions
+TOLERANCE = 0.2e-3
 
 
 def simulate_factory(corner, folder):
@@ -58,7 +60,7 @@ def main(argv=None):
     vdd = bench.vdd_of(corner)
     folder = bench.scratch(f"tdac_threshold_{corner}")
     starts = {code: bench.guess(code, vdd) for code in arguments.codes}
-    brackets = bench.search(simulate_factory(corner, folder), starts, 0.016, 3, 8)
+    brackets = bench.search(simulate_factory(corner, folder), starts, 0.016, 3, 8, TOLERANCE)
     thresholds = {code: 0.5 * (low + high) for code, (low, high) in brackets.items()}
     for code in sorted(thresholds):
         label = f"m{-code}" if code < 0 else f"{code}"

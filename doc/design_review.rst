@@ -19,17 +19,17 @@ Findings
      - The window drifts with the clock path. With the bench delay fixed at typical and 150 to 250 ps of inverters in clkbuf, the window lands 45 to 110 ps late at ss and 20 to 50 ps early at ff, about 1 mV of eye lost per ps.
      - serious
      - clkbuf insertion at most 100 ps at tt, hs(t) measured through clkbuf from the bench clock pins, one bench delay per channel for the best worst-corner margin, a drift line in the voltage budget.
-     - CLKBUF_RUN; the lane at ss and ff in every sign-off run. The hs(t) centroid against the bench clock waits for the model bench (``model_bench``).
+     - benches/clkbuf_timing.py and benches/clkbuf_loaded.py (insertion and drift at each corner); the lane at ss and ff in every sign-off run. The hs(t) centroid against the bench clock waits for the model bench (``model_bench``).
    * - R2
      - A fixed reference current into poly loads spreads the CTLE output common mode by 0.4 V over the corners, which compresses the outer levels at ss and pushes the integrator pair into triode at ff.
      - serious
      - k·VDD/R_poly bias for the CTLE and integrator tails, holding the CTLE output at 0.62 VDD.
-     - bench ``ctle`` prints ``out_cm_v`` and ``level_ratio`` at every corner; INTEG_OP_RUN.
+     - bench ``ctle`` prints ``out_cm_v`` and ``level_ratio`` at every corner; benches/integ_op.py (Vds - Vdsat of every pair and tail at ss and ff).
    * - R3
      - At an integrator gain of 1 the droop with the DAC's constant current is at least 0.64 V, the pair reaches triode at ff and the top DAC codes take 98% of the tail.
      - serious
      - Gain about 0.6 (about 280 fF a side), tail at least 1.0 V × Gm, span ±540 mV nominal with an LSB of 2.11 mV, trim limit 33 codes.
-     - INTEG_OP_RUN at ss and ff; the DAC rows wait for the dac bench (``dac_bench``).
+     - benches/integ_op.py at ss and ff; the DAC rows wait for the dac bench (``dac_bench``).
    * - R4
      - Whole-code sign-sign tracking on levels spread ±50 mV by ISI wanders 5 to 8 mV rms and peaks at 19 mV.
      - serious
@@ -59,7 +59,7 @@ Findings
      - A switch across the slicer inputs passes 10 to 20% of a far end that is sending, and the trim can then stop anywhere in ±15 mV.
      - serious
      - short_en also mutes the CTLE by steering its tails into a dummy pair at VTT.
-     - CTLE_MUTE_RUN; the TRIM case with the far end sending waits for the logic bench (``logic``) and the offset bench (``offset_bench``).
+     - benches/ctle_mute.sp (mute ratio and output common mode); the TRIM case with the far end sending waits for the logic bench (``logic``) and the offset bench (``offset_bench``).
    * - R10
      - The operating point charges the coupling capacitors to the first transmitted level, and the whole run stays shifted by up to 500 mV.
      - moderate
@@ -79,12 +79,12 @@ Findings
      - Sign and magnitude steering at constant total current moves the differential in two-unit steps.
      - moderate
      - The two's complement code with its sign bit inverted steers 511 offset-binary units.
-     - TDAC_RUN; the step and reversal figures wait for the dac bench (``dac_bench``).
+     - benches/tdac_threshold.py (threshold by bisection at spot codes); the step and reversal figures wait for the dac bench (``dac_bench``).
    * - D1
      - Code bits reach the DAC unretimed. A threshold step from -1 to 0 flips all nine bits, and with the sign bit 200 ps early the DAC sits at full scale for 40% of a window, about 216 mV, against inner levels of 83 to 133 mV.
      - serious
      - The nine bits are latched inside each tdac, transparent only while its channel resets.
-     - RETIME_RUN.
+     - benches/tdac_retime.py (a -1 to 0 step with the sign bit 200 ps early inside a window).
    * - D2
      - A static DAC sweep of matched devices can't see a reversal at a major carry: at 4% unit mismatch the step from -1 to 0 has a sigma of about 0.9 LSB.
      - moderate

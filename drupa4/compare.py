@@ -9,7 +9,6 @@ from drupa4.transmitter import GRAY_LEVELS
 DEPTH = 4
 DATA_EVEN = [f"data_e{i}" for i in range(2 * DEPTH)]
 DATA_ODD = [f"data_o{i}" for i in range(2 * DEPTH)]
-VECTORS = ["time", "clk250", *DATA_EVEN, *DATA_ODD, "err_e", "err_o"]
 
 
 @dataclass

@@ -122,7 +122,8 @@ def deck(plan, codes, header, netlist, includes, output):
               "", "* transmitter, coupling and channel"]
     lines += pwl_lines("txp", "txp", times, open_p)
     lines += pwl_lines("txn", "txn", times, open_n)
-    lines += ["rtxp txp txop 50", "rtxn txn txon 50",
+    source = f"{transmitter.SOURCE_OHMS:g}"
+    lines += [f"rtxp txp txop {source}", f"rtxn txn txon {source}",
               "ccouplep txop chp 100n", "ccouplen txon chn 100n",
               "xchannel chp chn choutp choutn channel_long",
               "vsensep choutp padp 0", "vsensen choutn padn 0",

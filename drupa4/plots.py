@@ -48,10 +48,10 @@ def eye_long(folder=ROOT / "build" / "lane" / "tt", path=PLOTS / "eye_long_tt.pn
     opening = eye.measure(time, differential, centres, plan.symbols, plan.preamble, plan.compared)
 
     span = np.linspace(-1.0, 1.0, 201)
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
     for centre in opening.centres:
         axes.plot(span, 1e3 * np.interp(centre + span * 500e-12, time, differential),
-                  color="tab:blue", linewidth=0.4, alpha=0.35)
+                  color="tab:blue", linewidth=0.5, antialiased=False)
     axes.axvline(0.0, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlim(-1.0, 1.0)
     axes.set_xlabel("time from the window centre at the CK pin (UI)")

@@ -17,6 +17,8 @@ xprelatn latn clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29}
 xprelatp latp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ as xprelatn
 xprefn fn clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ as xprelatn
 xprefp fp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ as xprelatn
+xequallat latn clk latp vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ shorts the latch nodes: without it the side that fell last cycle stays 0.5 mV low at ss and repeats the decision
+xequalf fn clk fp vdd sky130_fd_pr__pfet_01v8 w={wpre} l=0.15 ad={wpre*0.29} as={wpre*0.29} pd={2*wpre+0.58} ps={2*wpre+0.58} $ as xequallat
 
 * output buffers
 * The NAND latch loads its two inputs unequally while it holds a decision, and the latch nodes

@@ -130,3 +130,33 @@ def test_read_columns_rejects_a_garbled_file(tmp_path):
         bench.read_columns(bad, 2)
     with pytest.raises(bench.BenchError):
         bench.read_columns(tmp_path / "missing.txt", 2)
+
+
+def test_gain_and_droop_known_answer_and_sign():
+    import integ_gain
+    high = {"node_p": 1.409, "node_n": 1.403}
+    low = {"node_p": 1.403, "node_n": 1.409}
+    gain, droop = integ_gain.gain_and_droop(high, low, 0.01, 1.8)
+    assert gain == pytest.approx(0.6)
+    assert droop == pytest.approx(0.394)
+    assert integ_gain.gain_and_droop(high, high, 0.01, 1.8)[0] == pytest.approx(0.0)
+    swapped, _ = integ_gain.gain_and_droop(low, high, 0.01, 1.8)
+    assert swapped == pytest.approx(-0.6)
+    with pytest.raises(ValueError):
+        integ_gain.gain_and_droop(high, low, 0.0, 1.8)
+
+
+def test_op_settings_put_the_error_slicer_threshold_on_the_top_level():
+    import integ_op
+    settings = integ_op.settings(1.8)
+    assert settings["topcode"] == (255, pytest.approx(0.54))
+    code, level = settings["toplevel"]
+    assert level == 0.4
+    lsb = 0.3 * 1.8 / 255.5
+    assert abs(bench.guess(code, 1.8) - 0.4) <= lsb / 2
+
+
+def test_flip_bracket_takes_a_narrow_reversal_as_the_flip_band():
+    assert bench.flip_bracket([0.0, 1.0, 1.05, 2.0], [0, 1, 0, 1], tolerance=0.1) == (1.0, 1.05)
+    with pytest.raises(bench.BenchError, match="not monotonic"):
+        bench.flip_bracket([0.0, 1.0, 1.5, 2.0], [0, 1, 0, 1], tolerance=0.1)
