@@ -31,13 +31,25 @@ def vdd_of(corner):
 
 
 def scratch(name):
-    folder = Path(os.environ.get("DRUPA4_SCRATCH", "/tmp/drupa4-slicer")) / name
+    base = os.environ.get("SIGNOFF_DIR") or os.environ.get("DRUPA4_SCRATCH", "/tmp/drupa4-slicer")
+    folder = Path(base) / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
 
+def models(corner):
+    """The corner's models: signoff's header when it runs the bench, the kit's otherwise."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f".include {os.environ['SIGNOFF_HEADER']}"
+    return kit.header(corner)
+
+
 def includes():
-    return "\n".join(f".include {ROOT / 'spice' / cell}.spice" for cell in LEAVES + PARENTS)
+    if "SIGNOFF_NETLIST" in os.environ:
+        leaves = [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    else:
+        leaves = [f".include {ROOT / 'spice' / cell}.spice" for cell in LEAVES]
+    return "\n".join(leaves + [f".include {ROOT / 'spice' / cell}.spice" for cell in PARENTS])
 
 
 def run(deck, folder, name):
@@ -279,7 +291,7 @@ def sample_lines(prefix, cycles):
 def deck(corner, title, body, control):
     return "\n".join([
         title,
-        kit.header(corner),
+        models(corner),
         includes(),
         supply_lines(vdd_of(corner)),
         body,

@@ -6,6 +6,7 @@ exactly as it does with the clean step, and the step must only show from the nex
 """
 
 import argparse
+import os
 import sys
 
 import slicer_deck as bench
@@ -51,7 +52,7 @@ def run_case(corner, folder, name, skewed):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS, default="tt")
+    parser.add_argument("--corner", choices=bench.CORNERS, default=os.environ.get("SIGNOFF_CORNER", "tt"))
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     folder = bench.scratch(f"tdac_retime_{corner}")
@@ -62,7 +63,8 @@ def main(argv=None):
     print(f"window_decision_skewed = {skewed[0]}")
     print(f"window_held_clean_mv = {clean_held[window] * 1e3:.4f}")
     print(f"window_held_skewed_mv = {skewed_held[window] * 1e3:.4f}")
-    print(f"window_held_difference_mv = {(skewed_held[window] - clean_held[window]) * 1e3:.4f}")
+    print(f"window_held_difference_mv = {abs(skewed_held[window] - clean_held[window]) * 1e3:.4f}")
+    print(f"window_decision_changes = {int(clean[0] != skewed[0])}")
     after = cycles[1:]
     print(f"later_decision_differences = {sum(1 for a, b in zip(clean[1:], skewed[1:]) if a != b)}")
     print(f"later_held_difference_max_mv = "

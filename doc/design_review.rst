@@ -58,7 +58,7 @@ Findings
    * - R9
      - A switch across the slicer inputs passes 10 to 20% of a far end that is sending, and the trim can then stop anywhere in ±15 mV.
      - serious
-     - short_en also mutes the CTLE by steering its tails into a dummy pair at VTT.
+     - short_en also mutes the CTLE by steering its tail current into a dummy pair on the main source nodes, whose gates are pulled to VDD while muted, so the output common mode and load stay as in operation.
      - benches/ctle_mute.sp (mute ratio and output common mode); the TRIM case with the far end sending waits for the logic bench (``logic``) and the offset bench (``offset_bench``).
    * - R10
      - The operating point charges the coupling capacitors to the first transmitted level, and the whole run stays shifted by up to 500 mV.
@@ -84,7 +84,7 @@ Findings
      - Code bits reach the DAC unretimed. A threshold step from -1 to 0 flips all nine bits, and with the sign bit 200 ps early the DAC sits at full scale for 40% of a window, about 216 mV, against inner levels of 83 to 133 mV.
      - serious
      - The nine bits are latched inside each tdac, transparent only while its channel resets.
-     - benches/tdac_retime.py (a -1 to 0 step with the sign bit 200 ps early inside a window).
+     - bench ``retime`` at every corner, rows ``retime_window_decision`` and ``retime_window_held`` of signoff/drupa4.toml (a -1 to 0 step with the sign bit 200 ps early inside a window, against the same step in the reset half).
    * - D2
      - A static DAC sweep of matched devices can't see a reversal at a major carry: at 4% unit mismatch the step from -1 to 0 has a sigma of about 0.9 LSB.
      - moderate

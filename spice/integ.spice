@@ -42,12 +42,12 @@ xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0.29
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ as xckbn
 
 * reset to vdd
-xrstp intp rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ 16 um: a 0.55 V droop clears in the reset half at ss
+xrstp intp rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ 16 um: after windows of +-0.45 V the reset leaves 0.74 mV of difference at tt and 1.2 mV at ss
 xrstn intn rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ as xrstp
 xeq intp rst intn vdd sky130_fd_pr__pfet_01v8 w={wequal} l=0.15 ad={wequal*0.29} as={wequal*0.29} pd={2*wequal+0.58} ps={2*wequal+0.58} $ 12 um across the two sides, so the differential clears ahead of the common mode
 
 * integrating capacitors
-xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 249 fF at tt plus about 60 fF of devices and wire: Gm T/C 0.56 at tt, droop 0.53 V at ff
+xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 249 fF at tt plus about 60 fF of devices and wire: Gm T/C 0.54 at tt, droop 0.49 V at ff
 xcn intn vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ as xcp
 cw_intp intp vss 8f $ estimated wire load
 cw_intn intn vss 8f $ estimated wire load

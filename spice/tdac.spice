@@ -21,7 +21,7 @@ xholdp0 sample0 inverse0 holdp0 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc0 holdp0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp0 idacp bit0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ minimum switch
 xsteern0 idacn inverse0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp0
-xunit0 drain0 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 0.35 uA at Vgs 0.66 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.13 V
+xunit0 drain0 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 0.43 uA at Vgs 0.67 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.13 V with 0.15 V to spare at the top code at ss
 
 * bit 1
 xpassn1 sample1 ckb code1 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
