@@ -21,7 +21,7 @@ plots:
 
 test: sizing
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/drupa4.toml
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

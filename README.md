@@ -21,7 +21,28 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/drupa4.toml` as .ci/run runs it (clean clone, 2026-12-19). The lane uses first-cut codes with trims at 0, because the logic and the model that train the codes are not built yet. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| symbol errors, long channel (prbs_typical, long_errors) | 0 | 0 | 0 | 2 | met at tt; long_errors open (needs trained codes and the extracted quad) |
+| symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
+| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 175.6 mV | 183.9 mV | 160.4 mV | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.70 UI | 0.62 UI | 0.76 UI | met |
+| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 5.59 | 4.71 | 6.72 | met |
+| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.71 mV | printed |
+| error slicer against the msb of its symbol | 0 mismatches | 0 | 0 | 0 | printed |
+| CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.74 dB | 11.85 dB | 10.95 dB | met |
+| CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -0.48 dB | -0.22 dB | -0.63 dB | met |
+| CTLE output common mode (ctle_output_cm) | 1.06 to 1.17 V | 1.117 V | 1.064 V | 1.165 V | met |
+| CTLE outer-to-inner level ratio (ctle_level_ratio) | 2.9 to 3.1 | 3.014 | 3.034 | 2.971 | met |
+| decision changed by a skewed -1 to 0 code step (retime_window_decision) | 0 | 0 | 0 | 0 | met |
+| short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
+| long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
+
+The first-cut codes of the long channel were CTLE code 5 with outer thresholds of ±110 DAC codes at tt, code 4 and ±121 at ss, and code 6 and ±94 at ff. The clock delay is 1670 ps at every corner, the first-cut window centre at tt less the 76 ps insertion of clkbuf at tt (92 ps at ss, 58 ps at ff). The DAC, offset, model, logic and flow rows are not built yet and stand in signoff/pending with every other open item. The ss and ff CTLE figures of the rows with a corner of their own, and the ctle_output_cm and ctle_level_ratio rows, come from the same run.
+
+Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`) and the long-channel eye at the CTLE output from `make lane` at tt (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`).
 
 ## Use
 
