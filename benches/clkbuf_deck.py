@@ -1,8 +1,6 @@
 """Deck writing, ngspice runs and figure reading shared by the clock and demultiplexer benches."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,13 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from drupa4 import kit  # noqa: E402
+from slicer_deck import BenchError, figures, run  # noqa: E402,F401
 
 CORNERS = ("tt", "ss", "ff")
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def vdd_of(corner):
@@ -31,43 +25,6 @@ def header(corner):
 
 def include(*cells):
     return "\n".join(f".include {ROOT / 'spice' / cell}.spice" for cell in cells)
-
-
-def figures(text, names):
-    """Values printed as `name = number` for every wanted name; the last print of a name wins."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        try:
-            found[match.group(1).lower()] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"figure {match.group(1)} is not a number: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
-    return found
-
-
-def run(deck, folder, name):
-    """Run one deck in batch mode and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=3600)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {path}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
-            raise BenchError(f"{path}: {line.strip()}")
-    return text
 
 
 def bisect(passes, failing, passing, resolution):

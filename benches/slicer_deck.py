@@ -55,6 +55,7 @@ def includes():
 def run(deck, folder, name):
     """Run one deck in batch mode and return what ngspice printed."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
