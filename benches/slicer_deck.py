@@ -118,7 +118,7 @@ def unit_lines(used):
     lines = ["xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd_dacbias 0 dacbias"]
     for k in range(8):
         if k not in used:
-            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 "
+            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 mult=7 "
                          "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     return "\n".join(lines)
 

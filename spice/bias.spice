@@ -12,7 +12,7 @@ xsense otamirror sense otasource vss sky130_fd_pr__nfet_01v8 w={wsense} l={lsens
 xreferenceinput pgate vref otasource vss sky130_fd_pr__nfet_01v8 w={wsense} l={lsense} ad={wsense*0.29} as={wsense*0.29} pd={2*wsense+0.58} ps={2*wsense+0.58} $ as xsense
 xmirrordiode otamirror otamirror vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ gm/ID 13 at L 0.35, pfet_01v8 tt table: 1.4 uA/um
 xmirror pgate otamirror vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l={lload} ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ as xmirrordiode
-xcompensation pgate vdd sky130_fd_pr__cap_mim_m3_1 w={wcompensation} l={lcompensation} m=2 $ 3.7 pF dominant pole: 62 degrees of loop phase margin at ff with the ctle on ctle_bias
+xcompensation pgate vdd sky130_fd_pr__cap_mim_m3_1 w={wcompensation} l={lcompensation} m=2 mult=2 $ 3.7 pF dominant pole: 62 degrees of loop phase margin at ff with the ctle on ctle_bias
 
 * vdd fraction
 xdividertop vdd vref vss sky130_fd_pr__res_xhigh_po w={wdivider} l={ldivider} $ 95 kohm, 9 uA

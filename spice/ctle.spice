@@ -4,9 +4,9 @@
 + wcap=10 lcap=10 wneutral=4.5 wswitch=3 wlogicn=0.5 wlogicp=1 wdrivern=4 wdriverp=8
 
 * loads and degeneration
-xloadp vdd outp vss sky130_fd_pr__res_high_po w={wload} l={lload} m=4 $ four 1875 ohm units, 469 ohm: drops 0.38 vdd at the tail current
-xloadn vdd outn vss sky130_fd_pr__res_high_po w={wload} l={lload} m=4 $ as xloadp
-xdegeneration sourcep sourcen vss sky130_fd_pr__res_high_po w={wload} l={lload} m=2 $ two units, 938 ohm: dc gain -1.3 dB and 1 + gm Rs/2 near 10
+xloadp vdd outp vss sky130_fd_pr__res_high_po w={wload} l={lload} m=4 mult=4 $ four 1875 ohm units, 469 ohm: drops 0.38 vdd at the tail current
+xloadn vdd outn vss sky130_fd_pr__res_high_po w={wload} l={lload} m=4 mult=4 $ as xloadp
+xdegeneration sourcep sourcen vss sky130_fd_pr__res_high_po w={wload} l={lload} m=2 mult=2 $ two units, 938 ohm: dc gain -1.3 dB and 1 + gm Rs/2 near 10
 cw_outp outp vss 10f $ estimated wire load
 cw_outn outn vss 10f $ estimated wire load
 cw_sourcep sourcep vss 10f $ estimated wire load
@@ -59,16 +59,16 @@ xcode3bufp boost3 code3_b vdd vdd sky130_fd_pr__pfet_01v8 w={wlogicp} l=0.15 ad=
 * boost capacitor bank
 * each bit is two plates of twice its share split by its switch, so an open switch leaves only its junctions on the sources
 * the plate nodes have no dc path but those junctions, which hold them at vss
-xbank0p sourcep bank0p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=1 $ unit plate, 206 fF: code 15 gives 11.2 dB of boost at ff and 12.2 dB at ss
+xbank0p sourcep bank0p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=1 mult=1 $ unit plate, 206 fF: code 15 gives 11.2 dB of boost at ff and 12.2 dB at ss
 xswitch0 bank0p boost0 bank0n vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ 260 ohm at tt, 17% of the 1.55 kohm of its plate pair at 1 GHz: wider costs more code 0 boost than it gives at code 15
-xbank0n sourcen bank0n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=1 $ unit plate
-xbank1p sourcep bank1p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=2 $ two unit plates
+xbank0n sourcen bank0n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=1 mult=1 $ unit plate
+xbank1p sourcep bank1p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=2 mult=2 $ two unit plates
 xswitch1 bank1p boost1 bank1n vss sky130_fd_pr__nfet_01v8 w={2*wswitch} l=0.15 ad={2*wswitch*0.29} as={2*wswitch*0.29} pd={4*wswitch+0.58} ps={4*wswitch+0.58} $ scaled with its plates
-xbank1n sourcen bank1n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=2 $ two unit plates
-xbank2p sourcep bank2p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=4 $ four unit plates
+xbank1n sourcen bank1n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=2 mult=2 $ two unit plates
+xbank2p sourcep bank2p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=4 mult=4 $ four unit plates
 xswitch2 bank2p boost2 bank2n vss sky130_fd_pr__nfet_01v8 w={4*wswitch} l=0.15 nf=2 ad={4*wswitch*0.145} as={4*wswitch*0.29} pd={4*wswitch+0.58} ps={8*wswitch+1.16} $ scaled with its plates
-xbank2n sourcen bank2n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=4 $ four unit plates
-xbank3p sourcep bank3p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=8 $ eight unit plates
+xbank2n sourcen bank2n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=4 mult=4 $ four unit plates
+xbank3p sourcep bank3p sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=8 mult=8 $ eight unit plates
 xswitch3 bank3p boost3 bank3n vss sky130_fd_pr__nfet_01v8 w={8*wswitch} l=0.15 nf=4 ad={8*wswitch*0.145} as={8*wswitch*0.29*0.75} pd={8*wswitch+1.16} ps={3*(4*wswitch+0.58)} $ scaled with its plates
-xbank3n sourcen bank3n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=8 $ eight unit plates
+xbank3n sourcen bank3n sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap} m=8 mult=8 $ eight unit plates
 .ends ctle

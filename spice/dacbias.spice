@@ -28,7 +28,7 @@ xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*
 * A quarter-scale copy would use sixteen units here against the tdac's eight-unit reference. Fifteen
 * here and seven in the tdac raise the unit current by 1.22, because the switched pair also integrates
 * the burst from its floating sources at the start of every window and the steady dac current does not.
-xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 1.5 uA/um, gm/ID 9.0 at L 1, pfet_01v8 tt table
+xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 mult=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 1.5 uA/um, gm/ID 9.0 at L 1, pfet_01v8 tt table
 
 * each pmos gate sits 50 uA x 10 kohm below its drain, so the pmos stays saturated
 xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ 10 kohm with heads

@@ -17,8 +17,8 @@ xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0
 * switched split tails
 xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table: about 30 mV at 160 uA
 xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ as xswp
-xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA a side, 10 uA/um of integ_bias, gm/ID 6.6 and vdsat 0.24 V at L 1, nfet_01v8 tt table
-xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
+xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA a side, 10 uA/um of integ_bias, gm/ID 6.6 and vdsat 0.24 V at L 1, nfet_01v8 tt table
+xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
 
 * cascode bias at 0.6 vdd
 xbiastop vdd casbias vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 26.9 kohm with heads, 27 uA through the divider

@@ -12,8 +12,8 @@ cw_padp padp vss 131f $ estimated wire load
 cw_padn padn vss 131f $ estimated wire load
 
 * termination legs
-xtermp padp vtt vss sky130_fd_pr__res_high_po w={wtermination} l={ltermination} m=4 $ four 200 ohm legs, head 58.6 ohm each counted: 50.1 ohm at tt
-xtermn padn vtt vss sky130_fd_pr__res_high_po w={wtermination} l={ltermination} m=4 $ as xtermp
+xtermp padp vtt vss sky130_fd_pr__res_high_po w={wtermination} l={ltermination} m=4 mult=4 $ four 200 ohm legs, head 58.6 ohm each counted: 50.1 ohm at tt
+xtermn padn vtt vss sky130_fd_pr__res_high_po w={wtermination} l={ltermination} m=4 mult=4 $ as xtermp
 
 * vtt divider, 9 of 13 units below vtt
 xtop1 vdd top1 vss sky130_fd_pr__res_high_po w={wdivider} l={ldivider} $ 4.94 kohm unit, 13 units draw 28 uA at tt
@@ -29,5 +29,5 @@ xbottom6 bottom5 bottom6 vss sky130_fd_pr__res_high_po w={wdivider} l={ldivider}
 xbottom7 bottom6 bottom7 vss sky130_fd_pr__res_high_po w={wdivider} l={ldivider} $ unit
 xbottom8 bottom7 bottom8 vss sky130_fd_pr__res_high_po w={wdivider} l={ldivider} $ unit
 xbottom9 bottom8 vss vss sky130_fd_pr__res_high_po w={wdivider} l={ldivider} $ unit
-xbypass vtt vss sky130_fd_pr__cap_mim_m3_1 w={wbypass} l={lbypass} m=5 $ 9.3 pF against the 12.8 kohm divider source, holds vtt through common-mode steps
+xbypass vtt vss sky130_fd_pr__cap_mim_m3_1 w={wbypass} l={lbypass} m=5 mult=5 $ 9.3 pF against the 12.8 kohm divider source, holds vtt through common-mode steps
 .ends rx_term

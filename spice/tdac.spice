@@ -6,7 +6,7 @@ xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wlatp} l=0.15 ad={wlatp*0.29} as={wlatp*0.29} pd={2*wlatp+0.58} ps={2*wlatp+0.58} $ as xckbn
 
 * unit reference
-xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=7 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ seven units take iunit; with the dacbias ratio this sets the unit current
+xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=7 mult=7 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ seven units take iunit; with the dacbias ratio this sets the unit current
 
 * bit 0
 xpassn0 sample0 ckb code0 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ minimum: the bench code source is 1 kohm and the bit has the whole reset half
@@ -21,7 +21,7 @@ xholdp0 sample0 inverse0 holdp0 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc0 holdp0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp0 idacp bit0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ minimum switch
 xsteern0 idacn inverse0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp0
-xunit0 drain0 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 0.43 uA at Vgs 0.67 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.13 V with 0.15 V to spare at the top code at ss
+xunit0 drain0 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=1 mult=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 0.43 uA at Vgs 0.67 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.13 V with 0.15 V to spare at the top code at ss
 
 * bit 1
 xpassn1 sample1 ckb code1 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -36,7 +36,7 @@ xholdp1 sample1 inverse1 holdp1 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc1 holdp1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp1 idacp bit1 drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp0
 xsteern1 idacn inverse1 drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp1
-xunit1 drain1 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=2 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit1 drain1 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=2 mult=2 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 2
 xpassn2 sample2 ckb code2 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -51,7 +51,7 @@ xholdp2 sample2 inverse2 holdp2 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc2 holdp2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp2 idacp bit2 drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp0
 xsteern2 idacn inverse2 drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp2
-xunit2 drain2 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=4 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit2 drain2 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=4 mult=4 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 3
 xpassn3 sample3 ckb code3 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -66,7 +66,7 @@ xholdp3 sample3 inverse3 holdp3 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc3 holdp3 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp3 idacp bit3 drain3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp0
 xsteern3 idacn inverse3 drain3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp3
-xunit3 drain3 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=8 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit3 drain3 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=8 mult=8 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 4
 xpassn4 sample4 ckb code4 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -81,7 +81,7 @@ xholdp4 sample4 inverse4 holdp4 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc4 holdp4 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp4 idacp bit4 drain4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ 0.42 um for 16 units, from here up the switch width follows the bit weight; 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table
 xsteern4 idacn inverse4 drain4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} $ as xsteerp4
-xunit4 drain4 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=16 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit4 drain4 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=16 mult=16 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 5
 xpassn5 sample5 ckb code5 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -96,7 +96,7 @@ xholdp5 sample5 inverse5 holdp5 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc5 holdp5 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp5 idacp bit5 drain5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} $ 2 times xsteerp4
 xsteern5 idacn inverse5 drain5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} $ as xsteerp5
-xunit5 drain5 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=32 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit5 drain5 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=32 mult=32 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 6
 xpassn6 sample6 ckb code6 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -111,7 +111,7 @@ xholdp6 sample6 inverse6 holdp6 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc6 holdp6 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp6 idacp bit6 drain6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*1.68+0.58} ps={2*1.68+0.58} $ 4 times xsteerp4
 xsteern6 idacn inverse6 drain6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*1.68+0.58} ps={2*1.68+0.58} $ as xsteerp6
-xunit6 drain6 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=64 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit6 drain6 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=64 mult=64 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 7
 xpassn7 sample7 ckb code7 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -126,7 +126,7 @@ xholdp7 sample7 inverse7 holdp7 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc7 holdp7 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp7 idacp bit7 drain7 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad={3.36*0.29} as={3.36*0.29} pd={2*3.36+0.58} ps={2*3.36+0.58} $ 8 times xsteerp4
 xsteern7 idacn inverse7 drain7 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad={3.36*0.29} as={3.36*0.29} pd={2*3.36+0.58} ps={2*3.36+0.58} $ as xsteerp7
-xunit7 drain7 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=128 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit7 drain7 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=128 mult=128 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 * bit 8, sign inverted
 xpassn8 sample8 ckb code8 vss sky130_fd_pr__nfet_01v8 w={wlatn} l=0.15 ad={wlatn*0.29} as={wlatn*0.29} pd={2*wlatn+0.58} ps={2*wlatn+0.58} $ as xpassn0
@@ -141,7 +141,7 @@ xholdp8 sample8 inverse8 holdp8 vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad=
 xholdpc8 holdp8 ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wweak} l=0.15 ad={wweak*0.29} as={wweak*0.29} pd={2*wweak+0.58} ps={2*wweak+0.58} $ as xholdn0
 xsteerp8 idacp inverse8 drain8 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad={6.72*0.29} as={6.72*0.29} pd={2*6.72+0.58} ps={2*6.72+0.58} $ 16 times xsteerp4
 xsteern8 idacn bit8 drain8 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad={6.72*0.29} as={6.72*0.29} pd={2*6.72+0.58} ps={2*6.72+0.58} $ as xsteerp8
-xunit8 drain8 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=256 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
+xunit8 drain8 iunit vss vss sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} m=256 mult=256 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xunit0
 
 cw_idacp idacp vss 5f $ estimated wire load
 cw_idacn idacn vss 5f $ estimated wire load
