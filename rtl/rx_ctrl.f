@@ -1,0 +1,9 @@
+rx_ctrl_pkg.sv
+rx_ctrl_search.sv
+rx_ctrl_level.sv
+rx_ctrl_thresholds.sv
+rx_ctrl_seq.sv
+rx_ctrl_deser.sv
+rx_ctrl_prbs.sv
+rx_ctrl_regs.sv
+rx_ctrl.sv

@@ -1,0 +1,292 @@
+`timescale 1ps / 1ps
+
+module rx_ctrl_smoke;
+
+  import rx_ctrl_pkg::*;
+
+  logic        clk250 = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [7:0]  data_e, data_o;
+  logic        err_e, err_o;
+  logic        clk125;
+  logic [31:0] word;
+  logic [7:0]  reg_addr = '0;
+  logic        reg_write = 1'b0;
+  logic [31:0] reg_wdata = '0;
+  logic [31:0] reg_rdata;
+  logic [3:0]  ctle_code;
+  logic        short_en;
+  logic [8:0]  code [8];
+
+  int failures = 0;
+  string name;
+
+  always #2000 clk250 = ~clk250;
+
+  rx_ctrl u_dut (
+    .clk250_i     (clk250),
+    .rst_ni       (rst_n),
+    .data_e_i     (data_e),
+    .data_o_i     (data_o),
+    .err_e_i      (err_e),
+    .err_o_i      (err_o),
+    .clk125_o     (clk125),
+    .word_o       (word),
+    .reg_addr_i   (reg_addr),
+    .reg_write_i  (reg_write),
+    .reg_wdata_i  (reg_wdata),
+    .reg_rdata_o  (reg_rdata),
+    .ctle_code_o  (ctle_code),
+    .short_en_o   (short_en),
+    .code_hi_e_o  (code[0]),
+    .code_mid_e_o (code[1]),
+    .code_lo_e_o  (code[2]),
+    .code_err_e_o (code[3]),
+    .code_hi_o_o  (code[4]),
+    .code_mid_o_o (code[5]),
+    .code_lo_o_o  (code[6]),
+    .code_err_o_o (code[7])
+  );
+
+  smoke_frontend u_frontend (
+    .clk250_i     (clk250),
+    .ctle_code_i  (ctle_code),
+    .short_en_i   (short_en),
+    .code_hi_e_i  (code[0]),
+    .code_mid_e_i (code[1]),
+    .code_lo_e_i  (code[2]),
+    .code_err_e_i (code[3]),
+    .code_hi_o_i  (code[4]),
+    .code_mid_o_i (code[5]),
+    .code_lo_o_i  (code[6]),
+    .code_err_o_i (code[7]),
+    .data_e_o     (data_e),
+    .data_o_o     (data_o),
+    .err_e_o      (err_e),
+    .err_o_o      (err_o)
+  );
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s", name, message);
+    end
+  endtask
+
+  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+    @(negedge clk125);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge clk125);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
+    @(negedge clk125);
+    reg_addr = address;
+    #1;
+    value = reg_rdata;
+  endtask
+
+  // words spent in each state from the start bit
+  int words [8];
+  int total;
+
+  task automatic run_until_settled(input int limit);
+    for (int s = 0; s < 8; s++) words[s] = 0;
+    total = 0;
+    while (total < limit) begin
+      @(posedge clk125);
+      #1;
+      words[u_dut.state]++;
+      total++;
+      if (u_dut.state == StFail || u_dut.state == StAdapt) break;
+    end
+  endtask
+
+  function automatic bit outputs_known();
+    bit known;
+    known = !$isunknown(word) && !$isunknown(clk125) && !$isunknown(ctle_code) && !$isunknown(short_en) &&
+            !$isunknown(reg_rdata);
+    for (int ch = 0; ch < 8; ch++) begin
+      if ($isunknown(code[ch])) known = 0;
+    end
+    return known;
+  endfunction
+
+  task automatic start_run();
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk250);
+    #100;
+    check(outputs_known(), "output unknown in reset");
+    @(negedge clk250);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk125);
+    check(outputs_known(), "output unknown after reset");
+    write_register(AddrCtrl, 32'h1);
+  endtask
+
+  function automatic int expected_trim(real offset);
+    int t;
+    t = -40;
+    while (!(offset <= t + 0.5)) t++;
+    return t;
+  endfunction
+
+  task automatic check_trims(input int tolerance);
+    logic [31:0] value;
+    for (int ch = 0; ch < 8; ch++) begin
+      read_register(AddrTrim0 + 8'(4 * ch), value);
+      if ($signed(value) < expected_trim(u_frontend.offset[ch]) - tolerance ||
+          $signed(value) > expected_trim(u_frontend.offset[ch]) + tolerance) begin
+        check(0, $sformatf("trim %0d is %0d for offset %0.2f", ch, $signed(value),
+                           u_frontend.offset[ch]));
+      end
+    end
+  endtask
+
+  task automatic case_train();
+    logic [31:0] value, errors, symbols;
+    int seed = 11;
+    name = "train";
+    for (int ch = 0; ch < 8; ch++) u_frontend.offset[ch] = $dist_uniform(seed, -2500, 2500) / 100.0;
+    start_run();
+    run_until_settled(8000);
+    $display("%s: TRIM %0d, LEVEL %0d, SCAN %0d words", name, words[StTrim], words[StLevel], words[StScan]);
+    check(u_dut.state == StAdapt, $sformatf("state %0d instead of ADAPT", u_dut.state));
+    check_trims(1);
+    read_register(AddrEye, value);
+    $display("%s: best code %0d, worst eye %0d codes", name, value[19:16], $signed(value[15:0]));
+    check(value[19:16] >= 9 && value[19:16] <= 11, "best CTLE code not within 1 of 10");
+    repeat (1000) @(posedge clk125);
+    read_register(AddrLevel, value);
+    $display("%s: Lt %0.2f, Lb %0.2f codes", name, value[11:0] / 16.0, value[27:16] / 16.0);
+    check(value[11:0] > 16 * 145 && value[11:0] < 16 * 155, "Lt not within 5 codes of 150");
+    check(value[27:16] > 16 * 145 && value[27:16] < 16 * 155, "Lb not within 5 codes of 150");
+
+    // checker on the word
+    write_register(AddrPrbsErr, 0);
+    write_register(AddrPrbsSym, 0);
+    repeat (200) @(posedge clk125);
+    read_register(AddrPrbsErr, errors);
+    read_register(AddrPrbsSym, symbols);
+    $display("%s: %0d errors in %0d symbols", name, errors, symbols);
+    check(errors == 0, "errors counted on a clean stream");
+    check(symbols >= 3200 && symbols <= 3216, "symbol count off");
+    u_frontend.flip_next = 1'b1;
+    repeat (8) @(posedge clk125);
+    read_register(AddrPrbsErr, errors);
+    check(errors == 3, $sformatf("one flipped bit counted %0d times, not 3", errors));
+
+    read_register(AddrStatus, value);
+    check(value[3] == 1'b1 && value[2:0] == 3'(StAdapt), "STATUS does not show trained in ADAPT");
+
+    // ADAPT has no time-out
+    write_register(AddrTimeout0, 16);
+    write_register(AddrTimeout1, 16);
+    write_register(AddrTimeout2, 16);
+    repeat (200) @(posedge clk125);
+    read_register(AddrStatus, value);
+    check(value[2:0] == 3'(StAdapt) && value[5] == 1'b0, "ADAPT timed out");
+
+    // PRBS15
+    u_frontend.prbs15 = 1'b1;
+    write_register(AddrCtrl, 32'h5);
+    repeat (4) @(posedge clk125);
+    write_register(AddrPrbsErr, 0);
+    repeat (200) @(posedge clk125);
+    read_register(AddrPrbsErr, errors);
+    check(errors == 0, $sformatf("%0d errors counted on a clean PRBS15 stream", errors));
+    u_frontend.flip_next = 1'b1;
+    repeat (8) @(posedge clk125);
+    read_register(AddrPrbsErr, errors);
+    check(errors == 3, $sformatf("one flipped PRBS15 bit counted %0d times, not 3", errors));
+    u_frontend.prbs15 = 1'b0;
+
+    // manual mode keeps the trained codes, then takes written ones
+    begin
+      logic [8:0] trained_code;
+      logic [3:0] trained_ctle;
+      trained_code = code[ChMidO];
+      trained_ctle = ctle_code;
+      write_register(AddrCtrl, 32'h3);
+      repeat (2) @(posedge clk125);
+      check(code[ChMidO] == trained_code && ctle_code == trained_ctle, "manual mode changed the codes");
+      write_register(AddrCode0 + 8'(4 * ChMidO), 32'h1f0);
+      write_register(AddrCtle, 32'h3);
+      repeat (2) @(posedge clk125);
+      check(code[ChMidO] == 9'h1f0 && ctle_code == 4'd3, "manual codes not applied");
+      read_register(AddrCode0 + 8'(4 * ChMidO), value);
+      check(value == 32'hfffffff0, $sformatf("CODE%0d reads %h", ChMidO, value));
+      write_register(AddrCtrl, 32'h0);
+      write_register(AddrCtle, 32'h5);
+      repeat (2) @(posedge clk125);
+      check(ctle_code == 4'd0, "CTLE written outside manual mode");
+    end
+  endtask
+
+  task automatic case_trim_flag(input real offset);
+    logic [31:0] value;
+    name = $sformatf("trim %0.1f codes", offset);
+    for (int ch = 0; ch < 8; ch++) u_frontend.offset[ch] = 0.0;
+    u_frontend.offset[ChMidO] = offset;
+    start_run();
+    run_until_settled(8000);
+    read_register(AddrStatus, value);
+    check(value[2:0] == 3'(StFail), "no FAIL");
+    check(value[4] == 1'b1, "no trim-error flag");
+    check(value[23:16] == 8'(1 << ChMidO), $sformatf("trim_error is %b", value[23:16]));
+    check(value[10:8] == 3'(StTrim), "fail state is not TRIM");
+    check(value[3] == 1'b0, "trained is set");
+  endtask
+
+  task automatic case_trim_pass(input real offset);
+    name = $sformatf("trim %0.1f codes", offset);
+    for (int ch = 0; ch < 8; ch++) u_frontend.offset[ch] = ch % 2 == 0 ? offset : -offset;
+    start_run();
+    run_until_settled(8000);
+    check(u_dut.state != StFail || u_dut.u_seq.trim_flag_q == 1'b0, "trim error raised");
+    check_trims(1);
+  endtask
+
+  task automatic case_silent();
+    logic [31:0] value;
+    name = "silent";
+    for (int ch = 0; ch < 8; ch++) u_frontend.offset[ch] = 0.0;
+    u_frontend.sending = 1'b0;
+    start_run();
+    run_until_settled(8000);
+    read_register(AddrStatus, value);
+    check(value[2:0] == 3'(StFail) && value[5] == 1'b1 && value[10:8] == 3'(StLevel),
+          $sformatf("STATUS %h, not a LEVEL time-out", value));
+    u_frontend.sending = 1'b1;
+  endtask
+
+  task automatic case_start_low();
+    logic [31:0] value;
+    name = "start low";
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk250);
+    rst_n = 1'b1;
+    repeat (300) @(posedge clk125);
+    read_register(AddrStatus, value);
+    check(value == 32'(StReset), $sformatf("STATUS %h with start low", value));
+    check(short_en == 1'b0 && ctle_code == 4'd0, "RESET does not hold short_en low and CTLE code 0");
+    check($signed(code[ChHiE]) == 93 && $signed(code[ChMidE]) == 0 && $signed(code[ChLoE]) == -93 &&
+          $signed(code[ChErrE]) == 140 && $signed(code[ChErrO]) == -140, "RESET codes are not nominal");
+  endtask
+
+  initial begin
+    case_start_low();
+    case_train();
+    case_trim_flag(80.0 / 2.28);
+    case_trim_flag(-80.0 / 2.28);
+    case_trim_pass(64.0 / 2.06);
+    case_silent();
+    if (failures == 0) $display("PASS");
+    else $display("FAILED %0d checks", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,178 @@
+import importlib.util
+import re
+import shutil
+import subprocess
+import types
+from xml.etree.ElementTree import ParseError
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drupa4 import compare, transmitter
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RTL_FILES = [ROOT / "rtl" / name for name in (ROOT / "rtl" / "rx_ctrl.f").read_text().split()]
+LATCH_CELLS = re.compile(r"\$\w*(dlatch|DLATCH|_SR_)\w*", re.IGNORECASE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def make(*arguments, timeout=300):
+    tool("make")
+    return subprocess.run(["make", "-s", "-C", str(ROOT), *arguments], capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def loads_of(bits):
+    """Even and odd demultiplexer loads of a bit stream, in the word order of drupa4.compare."""
+    count = bits.size // 16
+    even = np.zeros((count, 8), dtype=np.uint8)
+    odd = np.zeros((count, 8), dtype=np.uint8)
+    for n in range(count):
+        for j in range(compare.DEPTH):
+            first = 16 * n + 4 * j
+            even[n, 2 * j:2 * j + 2] = bits[first:first + 2]
+            odd[n, 2 * j:2 * j + 2] = bits[first + 2:first + 4]
+    return even, odd
+
+
+def run_word_bench(folder, even, odd):
+    """Words that rx_ctrl makes of the given loads, as one bit stream with the earliest bit first."""
+    tool("iverilog")
+    tool("vvp")
+    weights = 1 << np.arange(8)
+    lines = [f"{int(o @ weights):02x}{int(e @ weights):02x}" for e, o in zip(even, odd)]
+    (folder / "loads.hex").write_text("\n".join(lines) + "\n")
+    binary = folder / "word.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(binary), "-s", "rx_ctrl_word",
+                    *map(str, RTL_FILES), str(ROOT / "tb" / "smoke" / "rx_ctrl_word.sv")],
+                   check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+loads={folder / 'loads.hex'}", f"+count={len(lines)}"],
+                            capture_output=True, text=True, timeout=120, check=True)
+    if "ERROR" in result.stdout:
+        raise RuntimeError(result.stdout)
+    words = [int(value, 16) for value in re.findall(r"^word (\S+)$", result.stdout, re.MULTILINE)]
+    if not words:
+        raise RuntimeError("the word bench printed no word")
+    return np.array([(word >> k) & 1 for word in words for k in range(32)], dtype=np.uint8)
+
+
+def test_verilator_lint_is_clean():
+    tool("verilator")
+    result = make("lint-verilator")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stdout + result.stderr
+
+
+def test_synthesis_has_no_latch_and_reports_cells(tmp_path):
+    tool("yosys")
+    result = make("lint-synth", f"RTL_BUILD={tmp_path}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    stat = (tmp_path / "synth_stat.txt").read_text()
+    cells = re.search(r"^\s+(\d+)\s+cells", stat, re.MULTILINE)
+    assert cells and int(cells.group(1)) > 1000
+    assert not LATCH_CELLS.search(stat)
+    print(f"rx_ctrl: {cells.group(1)} cells after synth")
+
+
+@pytest.mark.parametrize("case", ["rtl_latch_comb", "rtl_latch_level"])
+def test_synthesis_check_fails_on_a_latch(tmp_path, case):
+    tool("yosys")
+    result = make("lint-synth", f"RTL_FILES={CASES / (case + '.sv')}", f"RTL_TOP={case}", f"RTL_BUILD={tmp_path}")
+    assert result.returncode != 0
+
+
+def test_icarus_compiles_rx_ctrl(tmp_path):
+    tool("iverilog")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "rx_ctrl.vvp"), "-s", "rx_ctrl",
+                             *map(str, RTL_FILES)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "error" not in result.stderr.lower()
+
+
+def test_word_carries_the_bits_in_time_order(tmp_path):
+    bits = transmitter.prbs7(16 * 40)
+    even, odd = loads_of(bits)
+    sent = transmitter.symbols(8 * 40)
+    assert np.array_equal(compare.assemble(even, odd), sent)
+
+    received = run_word_bench(tmp_path, even, odd)
+    expected = bits[32:32 + 512]
+    matches = [d for d in range(0, received.size - expected.size + 1, 2)
+               if np.array_equal(received[d:d + expected.size], expected)]
+    assert len(matches) == 1
+    assert (matches[0] - 32) % 16 == 0
+
+
+def test_word_bench_fails_without_its_loads(tmp_path):
+    tool("iverilog")
+    with pytest.raises((RuntimeError, subprocess.CalledProcessError)):
+        run_word_bench(tmp_path, np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 8), dtype=np.uint8))
+
+
+def test_smoke_bench_trains_and_flags():
+    tool("iverilog")
+    result = make("smoke", timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert "FAIL" not in result.stdout
+
+
+def bench_module(name):
+    tool("iverilog")
+    path = ROOT / "tb" / "cocotb" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"cocotb_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_reads_the_package_constants():
+    constants = bench_module("rx_ctrl_bench").package_constants()
+    assert constants["AddrStatus"] == 0x04 and constants["AddrTrim0"] == 0x60 and constants["AddrPrbsErr"] == 0x24
+    assert constants["StAdapt"] == 4 and constants["StFail"] == 5 and constants["CtrlStart"] == 0
+
+
+def test_bench_rejects_a_package_without_addresses(tmp_path):
+    garbled = tmp_path / "pkg.sv"
+    garbled.write_text("package rx_ctrl_pkg;\n  localparam logic [7:0] AddrCtrl = 8'h00;\nendpackage\n")
+    with pytest.raises(ValueError, match="AddrStatus"):
+        bench_module("rx_ctrl_bench").package_constants(garbled)
+
+
+def test_expected_trim_in_both_signs():
+    bench = bench_module("rx_ctrl_bench")
+    parameters = types.SimpleNamespace(lsb=2e-3, zero=1e-3)
+    assert bench.expected_trim(0.0, parameters) == 0
+    assert bench.expected_trim(20e-3, parameters) == 10
+    assert bench.expected_trim(-20e-3, parameters) == -10
+    assert bench.expected_trim(1.5e-3, parameters) == 1
+
+
+def junit(folder, cases):
+    body = "".join(f'<testcase name="case{k}">{inner}</testcase>' for k, inner in enumerate(cases))
+    path = folder / "results.xml"
+    path.write_text(f'<testsuites><testsuite name="rx_ctrl">{body}</testsuite></testsuites>')
+    return path
+
+
+def test_runner_counts_failures_and_errors(tmp_path):
+    run = bench_module("run")
+    assert run.count(junit(tmp_path, ["", "<failure/>", ""])) == (3, 1)
+    assert run.count(junit(tmp_path, ["<error/>", "<failure/>"])) == (2, 2)
+
+
+def test_runner_fails_on_missing_or_empty_results(tmp_path):
+    run = bench_module("run")
+    with pytest.raises(RuntimeError):
+        run.count(tmp_path / "absent.xml")
+    with pytest.raises(RuntimeError):
+        run.count(junit(tmp_path, []))
+    (tmp_path / "garbled.xml").write_text("<testsuites><testsuite>")
+    with pytest.raises(ParseError):
+        run.count(tmp_path / "garbled.xml")
