@@ -1,6 +1,8 @@
 """Saturation margin of the integrator devices at the end of the window, at its two hardest settings."""
 
 import argparse
+import os
+import resource
 import sys
 
 import slicer_deck as bench
@@ -8,14 +10,17 @@ import slicer_deck as bench
 DEVICES = {
     "inp": ("xcinteg.xinp", "nfet_01v8_lvt"),
     "inn": ("xcinteg.xinn", "nfet_01v8_lvt"),
+    "switchp": ("xcinteg.xswp", "nfet_01v8"),
+    "switchn": ("xcinteg.xswn", "nfet_01v8"),
     "tailp": ("xcinteg.xtailp", "nfet_01v8"),
     "tailn": ("xcinteg.xtailn", "nfet_01v8"),
     "cascodep": ("xcinteg.xcasp", "nfet_01v8"),
     "cascoden": ("xcinteg.xcasn", "nfet_01v8"),
-    "unit8": ("xctdac.xunit8", "nfet_01v8"),
-    "unit0": ("xctdac.xunit0", "nfet_01v8"),
 }
+# the switches work in triode and are printed for their drop, not judged
+JUDGED = ("inp", "inn", "tailp", "tailn", "cascodep", "cascoden")
 TOP_LEVEL = 0.4
+CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)
 
 
 def parameter(device, model, name):
@@ -25,8 +30,35 @@ def parameter(device, model, name):
 
 def settings(vdd):
     """Top DAC code with the input at its threshold, and the top outer level with a code just below it."""
-    top_level_code = round(TOP_LEVEL / (0.3 * vdd / 255.5) - 0.5)
+    top_level_code = round(TOP_LEVEL / bench.lsb(vdd) - 0.5)
     return {"topcode": (255, bench.guess(255, vdd)), "toplevel": (top_level_code, TOP_LEVEL)}
+
+
+def signoff_corner(environment):
+    """The corner signoff runs, as a crossed corner when its temperature is the other end of the range."""
+    name = environment.get("SIGNOFF_CORNER", "tt")
+    if name not in bench.CORNERS:
+        raise bench.BenchError(f"no corner {name}")
+    base = bench.kit.corner_named(name)
+    temperature = float(environment.get("SIGNOFF_TEMP", base.temp))
+    supply = float(environment.get("SIGNOFF_VDD", base.vdd))
+    if (temperature, supply) == (base.temp, base.vdd):
+        return name
+    for crossed in CORNERS[len(bench.CORNERS):]:
+        corner = bench.kit.corner_named(crossed)
+        if (corner.process, corner.temp, corner.vdd, corner.res, corner.cap) == \
+                (name, temperature, supply, base.res, base.cap):
+            return crossed
+    raise bench.BenchError(f"no crossed corner for {name} at {temperature} C and {supply} V")
+
+
+def worst(margins):
+    """Name and value of the smallest judged margin; a judged device with no margin is an error."""
+    missing = [device for device in JUDGED if device not in margins]
+    if missing:
+        raise bench.BenchError(f"no margin for {', '.join(missing)}")
+    name = min(JUDGED, key=lambda device: margins[device])
+    return name, margins[name]
 
 
 def margins(corner, folder, name, code, level):
@@ -60,28 +92,39 @@ def margins(corner, folder, name, code, level):
                                      folder, name), names)
     result = {device: values[f"{device}_vds"] - values[f"{device}_vdsat"] for device in DEVICES}
     droop = vdd - 0.5 * (values["node_p"] + values["node_n"])
-    return result, droop
+    return result, droop, {device: values[f"{device}_vds"] for device in DEVICES}
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS, default="tt")
+    parser.add_argument("--corner", choices=CORNERS)
     arguments = parser.parse_args(argv)
-    corner = arguments.corner
+    corner = arguments.corner or signoff_corner(os.environ)
     folder = bench.scratch(f"integ_op_{corner}")
-    worst = None
+    lowest = None
     for name, (code, level) in settings(bench.vdd_of(corner)).items():
-        result, droop = margins(corner, folder, name, code, level)
+        result, droop, drains = margins(corner, folder, name, code, level)
         print(f"{name}_code = {code}")
         print(f"{name}_input_mv = {level * 1e3:.1f}")
-        for device, margin in result.items():
-            print(f"{name}_margin_{device}_mv = {margin * 1e3:.1f}")
+        for device in JUDGED:
+            print(f"{name}_margin_{device}_mv = {result[device] * 1e3:.1f}")
+        for device in ("switchp", "switchn"):
+            print(f"{name}_{device}_drop_mv = {drains[device] * 1e3:.1f}")
         print(f"{name}_droop_mv = {droop * 1e3:.1f}")
-        lowest = min(result, key=result.get)
-        if worst is None or result[lowest] < worst[1]:
-            worst = (f"{name}_{lowest}", result[lowest])
-    print(f"margin_min_mv = {worst[1] * 1e3:.1f}")
-    print(f"worst margin: {worst[0]}")
+        device, margin = worst(result)
+        if lowest is None or margin < lowest[1]:
+            lowest = (f"{name}_{device}", margin)
+    print(f"margin_min_mv = {lowest[1] * 1e3:.1f}")
+    print(f"worst margin: {lowest[0]}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

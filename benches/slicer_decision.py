@@ -12,15 +12,23 @@ REPEATS = 2
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS, default="ss")
+    parser.add_argument("--corner", choices=bench.CHOICES, default="ss")
+    parser.add_argument("--reset-delay-ps", type=float, default=bench.RESET_DELAY * 1e12,
+                        help="start of the integrator reset after the StrongARM clock edge")
+    parser.add_argument("--rounds", type=int, default=2, help="staircases of the threshold search")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     vdd = bench.vdd_of(corner)
-    folder = bench.scratch(f"slicer_decision_{corner}")
+    # clock_lines reads the delay from the deck module for every deck of this run
+    bench.RESET_DELAY = arguments.reset_delay_ps * 1e-12
+    folder = bench.scratch(f"slicer_decision_{corner}_{arguments.reset_delay_ps:.0f}ps")
 
-    low, high = bench.search(simulate_factory(corner, folder), {0: bench.guess(0, vdd)}, 0.008, 2, 8, TOLERANCE)[0]
+    low, high = bench.search(simulate_factory(corner, folder), {0: bench.guess(0, vdd)}, 0.008, arguments.rounds, 8,
+                             TOLERANCE)[0]
     threshold = 0.5 * (low + high)
+    print(f"reset_delay_ps = {arguments.reset_delay_ps:.1f}")
     print(f"threshold_mv = {threshold * 1e3:.3f}")
+    print(f"resolution_mv = {(high - low) * 1e3:.3f}")
 
     levels, expected = [threshold] * (WARMUP + SETTLE), [None] * (WARMUP + SETTLE)
     for overdrive in OVERDRIVES:
@@ -28,7 +36,8 @@ def main(argv=None):
             levels += [threshold + overdrive, threshold - overdrive]
             expected += [1, 0]
     cycles = len(levels)
-    waveform = folder / "decision.txt"
+    # ngspice runs inside folder, so a relative scratch path must not be given to wrdata
+    waveform = folder.resolve() / "decision.txt"
     body = "\n".join([
         bench.bias_lines(corner, folder),
         bench.unit_lines({0}),

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from drupa4 import kit  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+CHOICES = CORNERS + tuple(kit.CROSSED)
 LEAVES = ("integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")
 PARENTS = ("slicer", "quad")
 PERIOD = 1e-9
@@ -27,7 +28,7 @@ class BenchError(RuntimeError):
 
 
 def vdd_of(corner):
-    return kit.CORNERS[corner].vdd
+    return kit.corner_named(corner).vdd
 
 
 def scratch(name):
@@ -118,7 +119,7 @@ def unit_lines(used):
     lines = ["xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd_dacbias 0 dacbias"]
     for k in range(8):
         if k not in used:
-            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 mult=7 "
+            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 mult=37 "
                          "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     return "\n".join(lines)
 
@@ -169,18 +170,18 @@ def staircase(times, values, rest):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def input_lines(corner, levels, cycles_from=1):
-    """Differential input from a 500 ohm source at 0.62 VDD, one level a cycle."""
+def input_lines(corner, levels, cycles_from=1, prefix=""):
+    """Differential input from a 500 ohm source at 0.62 VDD, one level a cycle, on nets prefix + inp and inn."""
     vdd = vdd_of(corner)
     common = 0.62 * vdd
     times = [change_time(cycles_from + n) for n in range(len(levels))]
     positive = [common + level / 2 for level in levels]
     negative = [common - level / 2 for level in levels]
     return "\n".join([
-        f"vinp inp_source 0 pwl({staircase(times, positive, positive[0])})",
-        f"rinp inp_source inp {SOURCE_OHMS}",
-        f"vinn inn_source 0 pwl({staircase(times, negative, negative[0])})",
-        f"rinn inn_source inn {SOURCE_OHMS}",
+        f"v{prefix}inp {prefix}inp_source 0 pwl({staircase(times, positive, positive[0])})",
+        f"r{prefix}inp {prefix}inp_source {prefix}inp {SOURCE_OHMS}",
+        f"v{prefix}inn {prefix}inn_source 0 pwl({staircase(times, negative, negative[0])})",
+        f"r{prefix}inn {prefix}inn_source {prefix}inn {SOURCE_OHMS}",
     ])
 
 
@@ -205,12 +206,13 @@ def code_lines(corner, prefix, codes, cycles_from=1, early=None):
     return "\n".join(lines)
 
 
-def channel_lines(prefix, unit, phase=""):
+def channel_lines(prefix, unit, phase="", inputs=("inp", "inn")):
     """One slicer channel built from its blocks, each block on its own bench supply, loaded by a TSPC."""
     codes = " ".join(f"{prefix}{k}" for k in range(9))
     ck, sa, rst = f"ck{phase}", f"sa{phase}", f"rst{phase}"
+    inp, inn = inputs
     return "\n".join([
-        f"x{prefix}integ inp inn {prefix}intp {prefix}intn {ck} {rst} {prefix}idacp {prefix}idacn integ_bias "
+        f"x{prefix}integ {inp} {inn} {prefix}intp {prefix}intn {ck} {rst} {prefix}idacp {prefix}idacn integ_bias "
         "vdd_integ 0 integ",
         f"x{prefix}tdac {codes} {prefix}idacp {prefix}idacn iunit{unit} {ck} vdd_tdac 0 tdac",
         f"x{prefix}strongarm {prefix}intp {prefix}intn {prefix}outp {prefix}outn {sa} vdd_strongarm 0 strongarm",
@@ -306,9 +308,14 @@ def deck(corner, title, body, control):
     ])
 
 
+def lsb(vdd):
+    """Nominal LSB at the slicer input: 2.17 mV at 1.8 V, following VDD through dacbias."""
+    return 2.17e-3 * vdd / 1.8
+
+
 def guess(code, vdd):
-    """Nominal threshold of a code: 0.3 VDD at the top code, half an LSB above zero at code 0."""
-    return (code + 0.5) * 0.3 * vdd / 255.5
+    """Nominal threshold of a code, half an LSB above zero at code 0."""
+    return (code + 0.5) * lsb(vdd)
 
 
 def search(simulate, starts, half_width, rounds, count, tolerance=0.0):

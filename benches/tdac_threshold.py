@@ -1,6 +1,7 @@
 """Threshold of one slicer channel at a few DAC codes, by flip-point search on transistors."""
 
 import argparse
+import resource
 import sys
 
 import slicer_deck as bench
@@ -53,7 +54,7 @@ def simulate_factory(corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS, default="tt")
+    parser.add_argument("--corner", choices=bench.CHOICES, default="tt")
     parser.add_argument("--codes", type=int, nargs="+", default=list(CODES))
     arguments = parser.parse_args(argv)
     corner = arguments.corner
@@ -74,6 +75,9 @@ def main(argv=None):
         print(f"span_pos_mv = {thresholds[255] * 1e3:.2f}")
     if -256 in thresholds:
         print(f"span_neg_mv = {-thresholds[-256] * 1e3:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 .subckt dacbias ibias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss
-+ win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wunit=2 lshift=9.1 wsink=5
++ win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wmirror=22.5 lmirror=1.42 lshift=9.1 wsink=5
 
 * replica drive at 0.775 and 0.475 of vdd
 xrtop vdd high vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 27 kohm with heads, 15 uA through the divider
@@ -25,10 +25,11 @@ xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * difference of the two drain currents
 xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ 6.6 uA/um with the level-shift current, vsg 1.44 V at L 1, pfet_01v8 tt table
 xcopy drainhigh gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ as xloadlow
-* A quarter-scale copy would use sixteen units here against the tdac's eight-unit reference. Fifteen
-* here and seven in the tdac raise the unit current by 1.22, because the switched pair also integrates
-* the burst from its floating sources at the start of every window and the steady dac current does not.
-xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 m=15 mult=15 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ 1.5 uA/um, gm/ID 9.0 at L 1, pfet_01v8 tt table
+* A quarter-scale copy of the integ pair would give each tdac unit 1/128 of the replica's difference,
+* sixteen mirror units here against an eight-unit reference. Three here and 37 in the tdac give 1/111
+* and raise the unit current by 1.15, because the switched pair also integrates the burst from its
+* floating sources at the start of every window and the steady dac current does not.
+xdiff drainhigh gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} m=3 mult=3 ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ 32 um2 a unit, about 0.9% of lsb sigma a channel by area; 15 uA at vsg 1.18 V at tt
 
 * each pmos gate sits 50 uA x 10 kohm below its drain, so the pmos stays saturated
 xshiftlow drainlow gatelow vss sky130_fd_pr__res_high_po_0p35 l={lshift} $ 10 kohm with heads
@@ -37,13 +38,13 @@ xsinklow gatelow ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0
 xsinkhigh gatehigh ibias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={wsink*0.29} as={wsink*0.29} pd={2*wsink+0.58} ps={2*wsink+0.58} $ as xsinklow
 
 * one reference a channel
-xout0 iunit0 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ one xdiff unit, 3.0 uA at tt
-xout1 iunit1 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout2 iunit2 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout3 iunit3 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout4 iunit4 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout5 iunit5 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout6 iunit6 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
-xout7 iunit7 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wunit} l=1 ad={wunit*0.29} as={wunit*0.29} pd={2*wunit+0.58} ps={2*wunit+0.58} $ as xout0
+xout0 iunit0 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ one xdiff unit, 15 uA at tt
+xout1 iunit1 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout2 iunit2 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout3 iunit3 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout4 iunit4 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout5 iunit5 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout6 iunit6 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
+xout7 iunit7 gatehigh vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xout0
 cw_gatehigh gatehigh vss 20f $ estimated wire load
 .ends dacbias

@@ -1,5 +1,5 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
-+ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=8 wreset=16 wequal=12 wsource=2 wcascode=40 lcascode=0.15 wgate=4 wclockn=1 wclockp=2
++ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=16 wreset=16 wequal=12 wsource=2 wcascode=40 lcascode=0.15 wgate=4 wclockn=1 wclockp=2
 + wkeep=0.5 ltop=26 lbottom=40 wdecouple=8 sidecap=11
 
 * degenerated input pair
@@ -15,7 +15,7 @@ xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0
 xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ as xckbn
 
 * switched split tails
-xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table: about 30 mV at 160 uA
+xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table: about 15 mV at 160 uA, left to the tail at the top code
 xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ as xswp
 xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA a side, 10 uA/um of integ_bias, gm/ID 6.6 and vdsat 0.24 V at L 1, nfet_01v8 tt table
 xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
@@ -47,7 +47,7 @@ xrstn intn rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29
 xeq intp rst intn vdd sky130_fd_pr__pfet_01v8 w={wequal} l=0.15 ad={wequal*0.29} as={wequal*0.29} pd={2*wequal+0.58} ps={2*wequal+0.58} $ 12 um across the two sides, so the differential clears ahead of the common mode
 
 * integrating capacitors
-xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 249 fF at tt plus about 60 fF of devices and wire: Gm T/C 0.54 at tt, droop 0.49 V at ff
+xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 249 fF at tt plus about 60 fF of devices and wire: Gm T/C 0.555 and droop 0.25 V at tt
 xcn intn vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ as xcp
 cw_intp intp vss 8f $ estimated wire load
 cw_intn intn vss 8f $ estimated wire load

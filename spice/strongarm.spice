@@ -1,13 +1,13 @@
 .subckt strongarm inp inn outp outn clk vdd vss
-+ win=4 wtail=4 wcrossn=2 wcrossp=2 wpre=1 wbufn=0.42 wbufp=0.84 wdriven=1 wdrivep=2
++ win=16 wtail=4 wcrossn=2 wcrossp=2 wpre=1 wbufn=0.42 wbufp=0.84 wdriven=1 wdrivep=2
 
 * input pair and clocked tail
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58} $ 452 uA/um at Vgs 1.8 V and Vds 0.9 V, nfet_01v8 tt table: 1.8 mA at the edge, and 0.5 mV at the slicer input reaches the outputs 331 ps after clk at ss
-xinp fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 230 uA/um at Vgs 1.2 V, nfet_01v8_lvt tt table, matched to the tail; about 6 fF on each integrating node
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58} $ 452 uA/um at Vgs 1.8 V and Vds 0.9 V, nfet_01v8 tt table: 1.8 mA at the edge, and 0.5 mV at the slicer input reaches the outputs 329 ps after clk at ss
+xinp fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 2.4 um2 for matching: 5 mV of vth sigma a pair, half the 0.6 um2 pair's; 10 fF on each integrating node while clk is low, and as fast as the 0.6 um2 pair at ss
 xinn fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w={win} l=0.15 ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ as xinp
 
 * cross-coupled pair
-xcrossnn latn latp fn vss sky130_fd_pr__nfet_01v8 w={wcrossn} l=0.15 ad={wcrossn*0.29} as={wcrossn*0.29} pd={2*wcrossn+0.58} ps={2*wcrossn+0.58} $ half the input width, so the inputs set the imbalance before the latch takes over
+xcrossnn latn latp fn vss sky130_fd_pr__nfet_01v8 w={wcrossn} l=0.15 ad={wcrossn*0.29} as={wcrossn*0.29} pd={2*wcrossn+0.58} ps={2*wcrossn+0.58} $ an eighth of the input width, so the inputs set the imbalance before the latch takes over
 xcrossnp latp latn fp vss sky130_fd_pr__nfet_01v8 w={wcrossn} l=0.15 ad={wcrossn*0.29} as={wcrossn*0.29} pd={2*wcrossn+0.58} ps={2*wcrossn+0.58} $ as xcrossnn
 xcrosspn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w={wcrossp} l=0.15 ad={wcrossp*0.29} as={wcrossp*0.29} pd={2*wcrossp+0.58} ps={2*wcrossp+0.58} $ as xcrossnn
 xcrosspp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w={wcrossp} l=0.15 ad={wcrossp*0.29} as={wcrossp*0.29} pd={2*wcrossp+0.58} ps={2*wcrossp+0.58} $ as xcrossnn

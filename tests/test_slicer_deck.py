@@ -77,9 +77,10 @@ def test_code_bits_twos_complement():
 
 def test_guess_is_odd_about_minus_half():
     vdd = 1.8
-    assert bench.guess(255, vdd) == pytest.approx(0.54)
-    assert bench.guess(-256, vdd) == pytest.approx(-0.54)
-    assert bench.guess(0, vdd) == pytest.approx(0.54 / 511)
+    assert bench.guess(255, vdd) == pytest.approx(255.5 * 2.17e-3)
+    assert bench.guess(-256, vdd) == pytest.approx(-255.5 * 2.17e-3)
+    assert bench.guess(0, vdd) == pytest.approx(1.085e-3)
+    assert bench.guess(1, 1.71) - bench.guess(0, 1.71) == pytest.approx(2.0615e-3)
 
 
 def test_decision_reads_levels_and_rejects_the_middle():
@@ -149,10 +150,10 @@ def test_gain_and_droop_known_answer_and_sign():
 def test_op_settings_put_the_error_slicer_threshold_on_the_top_level():
     import integ_op
     settings = integ_op.settings(1.8)
-    assert settings["topcode"] == (255, pytest.approx(0.54))
+    assert settings["topcode"] == (255, pytest.approx(0.5544, abs=1e-4))
     code, level = settings["toplevel"]
     assert level == 0.4
-    lsb = 0.3 * 1.8 / 255.5
+    lsb = 2.17e-3
     assert abs(bench.guess(code, 1.8) - 0.4) <= lsb / 2
 
 

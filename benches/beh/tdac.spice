@@ -1,4 +1,4 @@
-.subckt tdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idacp idacn iunit ck vdd vss unit=0.3545u
+.subckt tdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idacp idacn iunit ck vdd vss unit=0.3646u
 rload iunit vss 100k
 
 * offset-binary units: the sign bit inverted, steered at constant total
