@@ -1,6 +1,12 @@
-"""Figures for the documentation, one function a plot: python3 -m drupa4.plots [name ...]."""
+"""Figures for the documentation, one function a plot: python3 -m drupa4.plots [name ...].
+
+python3 -m drupa4.plots eye FOLDER draws a lane run, and
+python3 -m drupa4.plots model BLOCKS [ROUTE [DELAY_PS]] the model on one corner's block measurements, and
+python3 -m drupa4.plots training FOLDER [PNG] one route's training run of the model bench.
+"""
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -9,7 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from drupa4 import channel, eye, lane  # noqa: E402
+from drupa4 import channel, eye, lane, logic  # noqa: E402
+from drupa4.model import corner, frontend, inputs, latch, link, statistics  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PLOTS = ROOT / "doc" / "plots"
@@ -69,12 +76,179 @@ def eye_long(folder=ROOT / "build" / "lane" / "tt", path=PLOTS / "eye_long_tt.pn
     return path
 
 
-FIGURES = {"channel": channel_loss, "eye": eye_long}
+def _model_title(axes, result, what):
+    source = textwrap.fill(textwrap.shorten(f"model on {result.source}", 160, placeholder=" ..."), 80)
+    axes.set_title(f"{what}, {result.route} channel, {result.corner}, CTLE code {result.choice.code}, "
+                   f"delay {1e12 * result.choice.delay:.0f} ps\n{source}", fontsize=6)
+
+
+def model_pulse(result, blocks, path):
+    """CTLE-output pulse of an outer symbol and its slicer-referred fold through hs(t), with the cursors."""
+    levels = result.levels
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
+    time, output = link.pulse_response(blocks.freq, blocks.channels[result.route], blocks.ctle[result.choice.code])
+    axes.plot(1e9 * time, 1e3 * output * levels[-1], linewidth=0.8, label="CTLE output")
+    edges = result.edges
+    centres = edges + link.UNIT_INTERVAL / 2
+    folded = result.folded[result.choice.code] * levels[-1]
+    axes.plot(1e9 * centres, 1e3 * folded, label="through hs(t), against the window centre")
+    cursors, main = latch.ideal_sampler(edges, result.folded[result.choice.code], result.choice.delay)
+    moments = result.choice.delay + link.UNIT_INTERVAL * (np.arange(cursors.size) - main)
+    axes.plot(1e9 * moments, 1e3 * cursors * levels[-1], "o", markersize=3, label="cursors")
+    axes.set_xlim(1e9 * (result.choice.delay - 3 * link.UNIT_INTERVAL),
+                  1e9 * (result.choice.delay + 8 * link.UNIT_INTERVAL))
+    axes.set_xlabel("time from the launch of the symbol (ns)")
+    axes.set_ylabel("slicer input, outer symbol (mV)")
+    _model_title(axes, result, "Pulse")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def model_eye(result, path, points=31, voltages=161):
+    """Statistical eye: log10 of the bit error rate with the threshold at each delay and voltage."""
+    delays = result.choice.delay + link.UNIT_INTERVAL * np.linspace(-0.5, 0.5, points)
+    top = 1.2 * result.cursors[result.main] * result.levels[-1]
+    grid = np.linspace(-top, top, voltages)
+    rates = np.empty((voltages, points))
+    for column, delay in enumerate(delays):
+        cursors, main, slopes = corner.sampling(result.edges, result.folded[result.choice.code], delay)
+        above, below = statistics.level_tails(grid, cursors, main, slopes, result.levels, result.noise,
+                                              result.jitter, resolution=100e-6)
+        means = result.levels * cursors[main]
+        eye = np.clip(np.searchsorted(means, grid) - 1, 0, 2)
+        lower, upper = eye, eye + 1
+        log_rate = np.logaddexp(above[lower, np.arange(voltages)], below[upper, np.arange(voltages)])
+        rates[:, column] = (log_rate + np.log(1 / 8)) / np.log(10)
+
+    figure, axes = plt.subplots(figsize=(5, 3.8), dpi=80)
+    image = axes.contourf(1e12 * (delays - result.choice.delay), 1e3 * grid, np.clip(rates, -20, 0),
+                          levels=np.arange(-20, 1, 2), cmap="viridis")
+    axes.contour(1e12 * (delays - result.choice.delay), 1e3 * grid, rates, levels=[-12], colors="white",
+                 linewidths=0.8)
+    figure.colorbar(image, label="log10 BER")
+    axes.set_xlabel("clock delay from the applied one (ps)")
+    axes.set_ylabel("threshold at the slicer input (mV)")
+    _model_title(axes, result, f"Statistical eye, {1e3 * result.noise:g} mV rms, {1e12 * result.jitter:g} ps rms")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def model_bathtub(result, path, points=61):
+    """log10 BER of each threshold, centred in its eye, against the clock delay."""
+    delays = result.choice.delay + link.UNIT_INTERVAL * np.linspace(-0.5, 0.5, points)
+    curves = []
+    for delay in delays:
+        cursors, main, slopes = corner.sampling(result.edges, result.folded[result.choice.code], delay)
+        rates, _ = statistics.log_error_rates(cursors, main, slopes, result.levels, result.noise, result.jitter,
+                                          resolution=50e-6)
+        curves.append(rates)
+    curves = np.array(curves)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
+    for index, name in enumerate(("hi", "mid", "lo")):
+        axes.plot(1e12 * (delays - result.choice.delay), np.maximum(curves[:, index], -30), label=f"{name} threshold")
+    axes.axhline(-12, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_ylim(-30, 0)
+    axes.set_xlabel("clock delay from the applied one (ps)")
+    axes.set_ylabel("log10 BER")
+    _model_title(axes, result, "Bathtub")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def model(blocks=ROOT / "build" / "blocks" / "tt.json", route="long", delay=None):
+    """Pulse, statistical eye and bathtub of the model at one corner."""
+    blocks = inputs.read(blocks)
+    result = corner.evaluate(blocks, route, delay)
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    stem = f"{result.route}_{result.corner}"
+    return [model_pulse(result, blocks, PLOTS / f"model_pulse_{stem}.png"),
+            model_eye(result, PLOTS / f"model_eye_{stem}.png"),
+            model_bathtub(result, PLOTS / f"model_bathtub_{stem}.png")]
+
+
+def training(folder=ROOT / "build" / "model_bench" / "tt" / "long", path=None):
+    """Codes, levels, threshold errors and CTLE code of one training run of rx_ctrl against word clocks.
+
+    The plot goes beside the run's folder unless path is given.
+    """
+    folder = Path(folder)
+    trace = logic.read_trace(folder / "trace.json")
+    parameters = frontend.read(folder / "parameters.json")
+    errors = logic.threshold_errors(trace, parameters)
+    settled = logic.trained_settling(trace, parameters)
+    words = np.arange(trace.words)
+
+    figure, axes = plt.subplots(4, 1, figsize=(7, 7.5), dpi=80, sharex=True,
+                                gridspec_kw={"height_ratios": [3, 2, 2, 1]})
+    for channel, name in enumerate(frontend.CHANNELS):
+        axes[0].step(words, trace.codes[:, channel], where="post", linewidth=0.7, label=name)
+    axes[0].set_ylabel("DAC code")
+    axes[0].legend(fontsize=6, ncol=4)
+
+    lsb = 1e3 * parameters.lsb
+    axes[1].step(words, lsb * trace.top, where="post", linewidth=0.8, label="Lt")
+    axes[1].step(words, -lsb * trace.bottom, where="post", linewidth=0.8, label="-Lb")
+    axes[1].set_ylabel("level (mV, code x LSB)")
+    axes[1].legend(fontsize=6)
+
+    names = [f"{slicer}_{phase}" for phase in "eo" for slicer in ("hi", "mid", "lo")]
+    for column, name in enumerate(names):
+        axes[2].plot(words, np.clip(1e3 * errors[:, column], -40, 40), linewidth=0.6, label=name)
+    for bound in (-1e3 * logic.TOLERANCE, 1e3 * logic.TOLERANCE):
+        axes[2].axhline(bound, color="grey", linewidth=0.8, linestyle=":")
+    if settled.settled:
+        axes[2].axvline(settled.words, color="black", linewidth=0.8, linestyle="--")
+    axes[2].set_ylim(-40, 40)
+    axes[2].set_ylabel("threshold error (mV)")
+    axes[2].legend(fontsize=6, ncol=3)
+
+    axes[3].step(words, trace.ctle, where="post", linewidth=0.8, color="black")
+    for state, name in enumerate(logic.STATES):
+        inside = np.nonzero(trace.state == state)[0]
+        if inside.size:
+            axes[3].text(inside[0], 15 - 4 * (state % 3), name, fontsize=6, va="top")
+    axes[3].set_ylim(-1, 16)
+    axes[3].set_ylabel("CTLE code")
+    axes[3].set_xlabel("word clocks from the start bit")
+
+    source = textwrap.shorten(f"model front end on {parameters.source}", 110, placeholder=" ...")
+    axes[0].set_title(f"rx_ctrl in Icarus, {trace.route} channel, {trace.corner}, settled after "
+                      f"{settled.words} word clocks within {1e3 * settled.error:.1f} mV\n{source}", fontsize=7)
+    for each in axes:
+        each.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    path = folder.parent / f"training_{trace.route}_{trace.corner}.png" if path is None else Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+FIGURES = {"channel": channel_loss, "eye": eye_long, "model": model}
 
 
 def main(arguments):
     if arguments[:1] == ["eye"] and len(arguments) == 2:
         print(eye_long(arguments[1]))
+        return 0
+    if arguments[:1] == ["training"] and len(arguments) in (2, 3):
+        print(training(*arguments[1:]))
+        return 0
+    if arguments[:1] == ["model"] and len(arguments) in (2, 3, 4):
+        route = arguments[2] if len(arguments) > 2 else "long"
+        delay = 1e-12 * float(arguments[3]) if len(arguments) == 4 else None
+        for path in model(arguments[1], route, delay):
+            print(path)
         return 0
     unknown = [name for name in arguments if name not in FIGURES]
     if unknown:

@@ -7,6 +7,7 @@ EDGE = 60e-12
 SWING = 1.0
 SOURCE_OHMS = 50.0
 PRBS7_SEED = 0x7F
+PRBS15_SEED = 0x7FFF
 
 GRAY_LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 LEVEL_BITS = {level: bits for bits, level in GRAY_LEVELS.items()}
@@ -25,13 +26,31 @@ def prbs7(count, seed=PRBS7_SEED):
     return bits
 
 
+def prbs15(count, seed=PRBS15_SEED):
+    """Bits of x^15 + x^14 + 1 in a Fibonacci register."""
+    if not 0 < seed < 1 << 15:
+        raise ValueError(f"PRBS15 seed {seed} is not a nonzero 15-bit state")
+    state = seed
+    bits = np.empty(count, dtype=np.uint8)
+    for i in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
+        bits[i] = new
+    return bits
+
+
 def gray_level(msb, lsb):
     return GRAY_LEVELS[(int(msb), int(lsb))]
 
 
-def symbols(count, seed=PRBS7_SEED):
-    """PAM4 levels in units of -3, -1, +1, +3; the earlier bit of each pair is the lsb."""
-    bits = prbs7(2 * count, seed)
+def symbols(count, seed=None, order=7):
+    """PAM4 levels in units of -3, -1, +1, +3 from PRBS7 or PRBS15; the earlier bit of each pair is the lsb."""
+    if order == 7:
+        bits = prbs7(2 * count, PRBS7_SEED if seed is None else seed)
+    elif order == 15:
+        bits = prbs15(2 * count, PRBS15_SEED if seed is None else seed)
+    else:
+        raise ValueError(f"no PRBS of order {order}; choose 7 or 15")
     return np.array([gray_level(msb, lsb) for lsb, msb in zip(bits[0::2], bits[1::2])], dtype=int)
 
 

@@ -2,12 +2,14 @@ import importlib.util
 import re
 import shutil
 import subprocess
+import sys
 import types
 from xml.etree.ElementTree import ParseError
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import ndtri
 
 from drupa4 import compare, transmitter
 
@@ -176,3 +178,21 @@ def test_runner_fails_on_missing_or_empty_results(tmp_path):
     (tmp_path / "garbled.xml").write_text("<testsuites><testsuite>")
     with pytest.raises(ParseError):
         run.count(tmp_path / "garbled.xml")
+
+
+def test_noisy_median_of_the_top_cloud():
+    sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
+    try:
+        cases = bench_module("test_rx_ctrl")
+    finally:
+        sys.path.remove(str(ROOT / "tb" / "cocotb"))
+    assert cases.noisy_median([0.29, 0.31], 2e-3) == pytest.approx(0.30, abs=1e-6)
+    # three quarters at 0.30 V: a third of those must lie above the median, which is 0.43 sigma up
+    assert cases.noisy_median([0.30, 0.30, 0.30, 0.36], 1e-3) == pytest.approx(0.30 + 1e-3 * ndtri(2 / 3), abs=1e-6)
+    assert cases.noisy_median([0.36, 0.30, 0.30, 0.30], 1e-3) == pytest.approx(0.30 + 1e-3 * ndtri(2 / 3), abs=1e-6)
+    assert cases.noisy_median([0.24, 0.30, 0.30, 0.30], 1e-3) == pytest.approx(0.30 - 1e-3 * ndtri(2 / 3), abs=1e-6)
+    # three atoms 6 mV apart with 2 mV noise: the median leans from the middle one towards the heavier side
+    lean = cases.noisy_median([0.294, 0.300, 0.300, 0.306, 0.306], 2e-3)
+    assert 0.300 < lean < 0.303
+    with pytest.raises(AssertionError):
+        cases.noisy_median([], 2e-3)

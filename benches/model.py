@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the model on both routes, and rx_ctrl trained on each in Icarus."""
+
+import argparse
+import contextlib
+import io
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from drupa4 import kit, logic  # noqa: E402
+from drupa4.model import corner, frontend, inputs  # noqa: E402
+
+ROUTES = ("long", "short")
+OFFSET_SPAN = 40e-3
+OFFSET_SEED = 1
+TRAIN_SEED = 1
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(kit.CORNERS), default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--blocks", type=Path, help="block measurements already made at the corner")
+    source.add_argument("--synthetic", action="store_true",
+                        help="closed-form block figures from tests/cases/synthetic_blocks.py, not simulated")
+    parser.add_argument("--folder", type=Path,
+                        help="run folder (default $SIGNOFF_DIR, or build/model_bench/CORNER or CORNER_synthetic)")
+    parser.add_argument("--words", type=int, default=logic.WORDS, help="word clocks traced from the start bit")
+    return parser.parse_args(argv)
+
+
+def measured_blocks(corner_name, folder):
+    """Every block measurement on transistors, its figures printed with a blocks_ prefix."""
+    from drupa4 import blocks
+
+    place = blocks.files(corner_name, folder / "blocks")
+    out = folder / "blocks.json"
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        blocks.measure(place, corner_name, f"python3 benches/model.py --corner {corner_name}", out)
+    for line in text.getvalue().splitlines():
+        name, equals, value = line.partition(" = ")
+        print(f"blocks_{name} = {value}" if equals else f"# {line}")
+    return out
+
+
+def synthetic_blocks(corner_name, folder):
+    out = folder / "blocks.json"
+    subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "synthetic_blocks.py"), str(out), corner_name],
+                   check=True)
+    return out
+
+
+def channel_offsets():
+    """Fixed-seed offsets of the eight slicer channels, so that the trim has work on every one."""
+    return np.random.default_rng(OFFSET_SEED).uniform(-OFFSET_SPAN, OFFSET_SPAN, len(frontend.CHANNELS))
+
+
+def train_route(parameters, folder, words, built):
+    trace = logic.train(parameters, folder, words=words, seed=TRAIN_SEED, built=built)
+    return trace, logic.trained_settling(trace, parameters)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    start = logic.cpu_seconds()
+    default = ROOT / "build" / "model_bench" / (f"{options.corner}_synthetic" if options.synthetic else options.corner)
+    folder = options.folder or Path(os.environ.get("SIGNOFF_DIR") or default)
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    if options.blocks:
+        path = options.blocks
+    elif options.synthetic:
+        path = synthetic_blocks(options.corner, folder)
+    else:
+        path = measured_blocks(options.corner, folder)
+    measurements = inputs.read(path)
+    if measurements.corner != options.corner:
+        raise ValueError(f"{path} holds corner {measurements.corner}, not {options.corner}")
+    print(f"# block measurements: {measurements.source}")
+
+    offsets = channel_offsets()
+    print("# channel offsets (mV): " + " ".join(f"{name} {1e3 * value:+.1f}"
+                                              for name, value in zip(frontend.CHANNELS, offsets)))
+    sets = {}
+    for route in ROUTES:
+        result = corner.evaluate(measurements, route)
+        if route == "long":
+            print(f"hs_points = {result.aperture_points}")
+            print(f"ber_exponent = {result.ber_exponent:.4g}")
+        else:
+            print(f"ber_exponent_{route} = {result.ber_exponent:.4g}")
+        print(f"model_code_{route} = {result.choice.code}")
+        print(f"model_delay_ps_{route} = {1e12 * result.choice.delay:.0f}")
+        print(f"model_eye_worst_mv_{route} = {1e3 * result.choice.worst:.4g}")
+        sets[route] = frontend.build(result, measurements, offsets=offsets, noise=result.noise)
+        frontend.write(folder / f"frontend_{route}.json", sets[route], "python3 benches/model.py")
+
+    built = logic.build(folder / "rtl")
+    with ThreadPoolExecutor(max_workers=len(ROUTES)) as pool:
+        runs = {route: pool.submit(train_route, sets[route], folder / route, options.words, built)
+                for route in ROUTES}
+        outcomes = {route: run.result() for route, run in runs.items()}
+
+    for route, (trace, settled) in outcomes.items():
+        for state, words in logic.words_per_state(trace).items():
+            print(f"words_{state.lower()}_{route} = {words}")
+        adapt = logic.adapt_word(trace)
+        print(f"adapt_words_{route} = {trace.words if adapt is None else adapt}")
+        if not settled.settled:
+            print(f"# {route}: not settled, ADAPT {'never reached' if adapt is None else 'reached'}; "
+                  "the figures below are the run's length and its largest threshold error")
+        print(f"settle_words_{route} = {settled.words}")
+        print(f"settle_error_mv_{route} = {1e3 * settled.error:.3f}")
+        print(f"ctle_code_{route} = {trace.ctle[-1]}")
+        for name, code in zip(frontend.CHANNELS, trace.codes[-1]):
+            print(f"code_{name}_{route} = {code}")
+
+    both = logic.combined(settled for _, settled in outcomes.values())
+    print(f"# {options.words} word clocks traced on each route")
+    print(f"settle_words = {both.words}")
+    print(f"settle_error_mv = {1e3 * both.error:.3f}")
+    print(f"cpu_s = {logic.cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""The slicer as the latch model of Low-power design techniques for high-speed serial links, slides 40 to 42.
+
+A linear front end folds the slicer input with the sensitivity function hs(t),
+an ideal sampler takes the result once a clock period, and the regenerative
+amplifier and threshold detector reduce to the sign of the sample less the
+threshold. hs(t) is bisected for a full decision within the evaluation time,
+so the regeneration needs no term of its own. Times are referred to the CK
+pin's rising 50% crossing of the window's phase.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from drupa4.model.link import STEP, UNIT_INTERVAL
+
+
+@dataclass
+class Aperture:
+    """hs(t) on the model's time grid: kernel[k] holds hs(start + k step)."""
+    start: float
+    kernel: np.ndarray
+    step: float = STEP
+
+    @property
+    def offsets(self):
+        return self.start + self.step * np.arange(self.kernel.size)
+
+    @property
+    def gain(self):
+        """DC gain from the slicer input to the decision, the integral of hs(t)."""
+        return float(np.sum(self.kernel) * self.step)
+
+    @property
+    def centroid(self):
+        return float(np.sum(self.offsets * self.kernel) / np.sum(self.kernel))
+
+
+def aperture(offsets, hs, step=STEP):
+    """hs(t) interpolated linearly between the measured offsets and zero outside them."""
+    offsets = np.asarray(offsets, float)
+    hs = np.asarray(hs, float)
+    if offsets.ndim != 1 or offsets.size < 2 or hs.shape != offsets.shape:
+        raise ValueError("hs(t) needs equal lists of at least two offsets and values")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(hs))) or np.any(np.diff(offsets) <= 0):
+        raise ValueError("hs(t) offsets must rise and every value must be finite")
+    first = int(np.ceil(offsets[0] / step - 1e-9))
+    last = int(np.floor(offsets[-1] / step + 1e-9))
+    grid = step * np.arange(first, last + 1)
+    kernel = np.interp(grid, offsets, hs)
+    if not np.sum(kernel) > 0:
+        raise ValueError("hs(t) has no positive area")
+    return Aperture(first * step, kernel, step)
+
+
+def linear_front_end(time, signal, aperture):
+    """Clock-edge times and the slicer-referred signal integral(signal(edge + t) hs(t) dt).
+
+    The signal is one period of a periodic waveform, as the FFT pulse is, so
+    the fold wraps around and every edge time of the period is covered.
+    """
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    step = time[1] - time[0]
+    if abs(step - aperture.step) > 1e-6 * step:
+        raise ValueError(f"signal step {step:g} s differs from the aperture step {aperture.step:g} s")
+    if signal.size <= aperture.kernel.size:
+        raise ValueError("signal is shorter than the aperture")
+    kernel = np.zeros(signal.size)
+    kernel[:aperture.kernel.size] = aperture.kernel
+    folded = np.fft.irfft(np.fft.rfft(signal) * np.conj(np.fft.rfft(kernel)), signal.size) * step
+    return time - aperture.start, folded
+
+
+def ideal_sampler(edges, folded, delay, unit_interval=UNIT_INTERVAL):
+    """Cursors of the slicer-referred pulse for a window centred delay after the launch.
+
+    The window's clock edge falls half a symbol before its centre. Cursor n is
+    what a symbol launched n symbols earlier adds, so the main cursor is
+    cursors[main] and the precursors lie before it. delay may be an array,
+    which gives one row of cursors a delay.
+    """
+    single = np.ndim(delay) == 0
+    edge = np.atleast_1d(np.asarray(delay, float)) - unit_interval / 2
+    first = int(np.ceil((edges[0] - edge.min()) / unit_interval))
+    last = int(np.floor((edges[-1] - edge.max()) / unit_interval))
+    if first > 0 or last < 0:
+        raise ValueError("the pulse does not cover the main cursor at this delay")
+    moments = edge[:, None] + unit_interval * np.arange(first, last + 1)[None, :]
+    cursors = np.interp(moments, edges, folded)
+    return (cursors[0] if single else cursors), -first
+
+
+def threshold(code, lsb, zero):
+    """Slicer-referred threshold of DAC code k: the code-0 threshold (about half an LSB) plus k LSB."""
+    return zero + np.asarray(code) * lsb
+
+
+def decide(sample, level):
+    """Threshold detector: 1 where the sample lies above the threshold."""
+    return (np.asarray(sample) > level).astype(np.uint8)

@@ -1,0 +1,160 @@
+"""Drives rx_ctrl with the model's seeded front end: one load of eight UIs each clk250 period."""
+
+import os
+import re
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from drupa4.model import frontend
+
+ROOT = Path(__file__).resolve().parents[2]
+PACKAGE = ROOT / "rtl" / "rx_ctrl_pkg.sv"
+CODE_PORTS = ("code_hi_e_o", "code_mid_e_o", "code_lo_e_o", "code_err_e_o",
+              "code_hi_o_o", "code_mid_o_o", "code_lo_o_o", "code_err_o_o")
+UIS_PER_LOAD = 8
+
+
+def package_constants(path=PACKAGE):
+    """Register addresses, CTRL bits and state codes as rx_ctrl_pkg declares them."""
+    text = Path(path).read_text()
+    constants = {}
+    for name, width, base, digits in re.findall(r"localparam\s+logic\s+\[\d+:0\]\s+(\w+)\s*=\s*(\d+)'([hd])(\w+);", text):
+        constants[name] = int(digits, 16 if base == "h" else 10)
+    for name, value in re.findall(r"localparam\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+);", text):
+        constants[name] = int(value)
+    for name, value in re.findall(r"\b(St\w+)\s*=\s*3'd(\d+)", text):
+        constants[name] = int(value)
+    needed = ("AddrCtrl", "AddrStatus", "AddrTrim0", "AddrCode0", "AddrPrbsErr", "StReset", "StAdapt", "StFail")
+    missing = [name for name in needed if name not in constants]
+    if missing:
+        raise ValueError(f"{path} declares no {', '.join(missing)}")
+    return constants
+
+
+PKG = package_constants()
+
+
+def parameter_set():
+    path = os.environ.get("RX_CTRL_PARAMETERS")
+    if not path:
+        raise RuntimeError("RX_CTRL_PARAMETERS names no parameter set")
+    return frontend.read(path)
+
+
+def expected_trim(offset, parameters):
+    """Smallest code whose threshold lies at or above the offset: the trim search's answer."""
+    return int(np.ceil((offset - parameters.zero) / parameters.lsb))
+
+
+def signed_value(handle):
+    value = handle.value
+    if not value.is_resolvable:
+        raise AssertionError(f"{handle._name} is {value}")
+    return value.to_signed()
+
+
+def unsigned_value(handle):
+    value = handle.value
+    if not value.is_resolvable:
+        raise AssertionError(f"{handle._name} is {value}")
+    return int(value)
+
+
+class Bench:
+    def __init__(self, dut, parameters, seed=1, symbols=None):
+        self.dut = dut
+        self.parameters = parameters
+        self.frontend = frontend.FrontEnd(parameters, seed, symbols or frontend.prbs_symbols(7))
+        self.flip_next = False
+        self.state_words = {}
+        self.top_inputs = None
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_ni.value = 0
+        dut.data_e_i.value = 0
+        dut.data_o_i.value = 0
+        dut.err_e_i.value = 0
+        dut.err_o_i.value = 0
+        dut.reg_addr_i.value = 0
+        dut.reg_write_i.value = 0
+        dut.reg_wdata_i.value = 0
+        Clock(dut.clk250_i, 4, unit="ns").start()
+        cocotb.start_soon(self._drive())
+        for _ in range(4):
+            await RisingEdge(dut.clk250_i)
+        await Timer(2, unit="ns")
+        dut.rst_ni.value = 1
+        for _ in range(4):
+            await RisingEdge(dut.clk125_o)
+
+    def codes(self):
+        return np.array([signed_value(getattr(self.dut, port)) for port in CODE_PORTS])
+
+    async def _drive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk250_i)
+            await Timer(1, unit="ns")
+            decisions = self.frontend.decide(self.codes(), unsigned_value(dut.ctle_code_o),
+                                             bool(unsigned_value(dut.short_en_o)), UIS_PER_LOAD)
+            msb, lsb = decisions.msb.tolist(), decisions.lsb.tolist()
+            if self.flip_next:
+                lsb[0] ^= 1
+                self.flip_next = False
+            bits = [(lsb[k] | msb[k] << 1) << (k // 2 * 2) for k in range(UIS_PER_LOAD)]
+            dut.data_e_i.value = int(sum(bits[0::2]))
+            dut.data_o_i.value = int(sum(bits[1::2]))
+            dut.err_e_i.value = int(decisions.decisions[UIS_PER_LOAD - 2, 3])
+            dut.err_o_i.value = int(decisions.decisions[UIS_PER_LOAD - 1, 3])
+            if self.top_inputs is not None and decisions.symbol[UIS_PER_LOAD - 2] == 3:
+                self.top_inputs.append(float(decisions.slicer_input[UIS_PER_LOAD - 2]))
+
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.clk125_o)
+        dut.reg_addr_i.value = address
+        dut.reg_wdata_i.value = value
+        dut.reg_write_i.value = 1
+        await FallingEdge(dut.clk125_o)
+        dut.reg_write_i.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk125_o)
+        dut.reg_addr_i.value = address
+        await Timer(1, unit="ns")
+        return unsigned_value(dut.reg_rdata_o)
+
+    async def read_signed(self, address):
+        value = await self.read(address)
+        return value - (1 << 32) if value >> 31 else value
+
+    def state(self):
+        return unsigned_value(self.dut.u_seq.state_q)
+
+    async def run_until(self, states, limit):
+        """Words until the sequencer is in one of states, at most limit."""
+        for count in range(limit):
+            state = self.state()
+            if state in states:
+                return count
+            self.state_words[state] = self.state_words.get(state, 0) + 1
+            await RisingEdge(self.dut.clk125_o)
+        raise AssertionError(f"still in state {self.state()} after {limit} words")
+
+    async def wait_words(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk125_o)
+
+    async def status(self):
+        value = await self.read(PKG["AddrStatus"])
+        return {"state": value & 7, "trained": value >> 3 & 1, "trim_flag": value >> 4 & 1,
+                "timeout": value >> 5 & 1, "fail_state": value >> 8 & 7, "trim_error": value >> 16 & 0xFF}
+
+    async def trims(self):
+        return [await self.read_signed(PKG["AddrTrim0"] + 4 * channel) for channel in range(8)]

@@ -1,0 +1,279 @@
+"""Cases of rx_ctrl closed around the model's front end."""
+
+import dataclasses
+
+import cocotb
+import numpy as np
+from cocotb.handle import Force, Release
+from cocotb.triggers import RisingEdge, Timer
+from scipy.special import ndtr
+
+from rx_ctrl_bench import CODE_PORTS, PKG, Bench, expected_trim, parameter_set
+
+MV = 1e-3
+START = 1 << PKG["CtrlStart"]
+BRING_UP_WORDS = 8000
+CORNER_LSBS = {"ss": 2.06e-3, "tt": 2.17e-3, "ff": 2.28e-3}
+
+
+def with_offsets(parameters, offsets, lsb=None):
+    lsb = parameters.lsb if lsb is None else lsb
+    return dataclasses.replace(parameters, offsets=np.asarray(offsets, float), lsb=lsb, zero=lsb / 2)
+
+
+def random_offsets(seed, limit=40 * MV):
+    return np.random.default_rng(seed).uniform(-limit, limit, 8)
+
+
+def model_eyes(parameters):
+    """Peak-distortion inner eye of each CTLE code's even-phase cursors, in volts per unit symbol."""
+    main = parameters.main
+    eyes = []
+    for table in parameters.cursors:
+        cursor = table[0]
+        eyes.append(2 * abs(cursor[main]) - 3 * (np.sum(np.abs(cursor)) - abs(cursor[main])))
+    return np.array(eyes)
+
+
+def stretched(parameters, code):
+    """The lane with its cursor tables stretched over the codes so that the best one lands on code."""
+    best = int(np.argmax(model_eyes(parameters)))
+    if code == 0:
+        index = best + (15 - best) * np.arange(16) / 15
+    else:
+        index = best * np.arange(16) / 15
+    return dataclasses.replace(parameters, cursors=parameters.cursors[np.rint(index).astype(int)])
+
+
+def clipped(parameters, code):
+    """The lane with its cursor tables shifted so that the best lands on code, the end tables repeated."""
+    best = int(np.argmax(model_eyes(parameters)))
+    index = np.clip(np.arange(16) - code + best, 0, 15)
+    return dataclasses.replace(parameters, cursors=parameters.cursors[index])
+
+
+def list_miss(dut, case, text):
+    """A known miss: logged and written beside the results, not failed."""
+    dut._log.warning(f"listed miss: {case}: {text}")
+    with open("misses.txt", "a") as misses:
+        misses.write(f"{case}: {text}\n")
+
+
+async def check_trims(bench, parameters, tolerance=1):
+    trims = await bench.trims()
+    for channel, trim in enumerate(trims):
+        expected = expected_trim(parameters.offsets[channel], parameters)
+        assert abs(trim - expected) <= tolerance, \
+            f"channel {channel} trimmed to {trim}, {expected} expected for {parameters.offsets[channel] / MV:.1f} mV"
+
+
+async def bring_up(bench):
+    await bench.write(PKG["AddrCtrl"], START)
+    words = await bench.run_until({PKG["StAdapt"], PKG["StFail"]}, BRING_UP_WORDS)
+    status = await bench.status()
+    assert status["state"] == PKG["StAdapt"], f"bring-up ended in {status}"
+    return words
+
+
+@cocotb.test()
+async def test_reset_has_no_unknown_output(dut):
+    bench = Bench(dut, parameter_set())
+    dut.rst_ni.value = 0
+    await Timer(1, unit="ns")
+    await bench.start()
+    outputs = ["clk125_o", "word_o", "reg_rdata_o", "ctle_code_o", "short_en_o", *CODE_PORTS]
+    for name in outputs:
+        value = getattr(dut, name).value
+        assert value.is_resolvable, f"{name} is {value} after reset"
+    dut.rst_ni.value = 0
+    await Timer(10, unit="ns")
+    for name in outputs:
+        value = getattr(dut, name).value
+        assert value.is_resolvable, f"{name} is {value} in reset"
+
+
+@cocotb.test()
+async def test_bring_up_trains_and_checks_prbs(dut):
+    parameters = with_offsets(parameter_set(), random_offsets(3))
+    bench = Bench(dut, parameters, seed=3)
+    await bench.start()
+    words = await bring_up(bench)
+    eye = await bench.read(PKG["AddrEye"])
+    names = {PKG["StTrim"]: "TRIM", PKG["StLevel"]: "LEVEL", PKG["StScan"]: "SCAN"}
+    spent = ", ".join(f"{names[state]} {count}" for state, count in bench.state_words.items() if state in names)
+    dut._log.info(f"ADAPT after {words} words ({spent}), CTLE code {eye >> 16 & 0xF}, "
+                  f"worst eye {(eye & 0xFFFF) - (eye >> 15 & 1) * 0x10000} codes")
+    await check_trims(bench, parameters)
+
+    await bench.wait_words(1000)
+    await bench.write(PKG["AddrPrbsErr"], 0)
+    await bench.write(PKG["AddrPrbsSym"], 0)
+    await bench.wait_words(256)
+    errors = await bench.read(PKG["AddrPrbsErr"])
+    symbols = await bench.read(PKG["AddrPrbsSym"])
+    assert errors == 0 and symbols >= 256 * 16, f"{errors} checker errors in {symbols} symbols"
+    bench.flip_next = True
+    await bench.wait_words(8)
+    errors = await bench.read(PKG["AddrPrbsErr"])
+    assert errors == 3, f"one wrong bit counted {errors} times"
+
+
+@cocotb.test()
+@cocotb.parametrize(code=[0, 15])
+async def test_bring_up_finds_the_optimum_at_an_end(dut, code):
+    parameters = stretched(parameter_set(), code)
+    bench = Bench(dut, with_offsets(parameters, random_offsets(5)), seed=5)
+    await bench.start()
+    await bring_up(bench)
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    assert abs(chosen - code) <= 1, f"CTLE code {chosen} chosen, optimum at {code}"
+
+
+# The scan sees no slope where the eye is closed at every coarse code, which the clipped tables of
+# the short route give below code 12, so that case stays in as a listed miss.
+@cocotb.test()
+@cocotb.parametrize(code=[0, 15])
+async def test_bring_up_with_the_optimum_beyond_a_closed_eye(dut, code):
+    parameters = clipped(parameter_set(), code)
+    bench = Bench(dut, with_offsets(parameters, random_offsets(5)), seed=5)
+    await bench.start()
+    await bring_up(bench)
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    if abs(chosen - code) > 1:
+        list_miss(dut, f"test_bring_up_with_the_optimum_beyond_a_closed_eye/code={code}",
+                  f"{parameters.corner} {parameters.route}: CTLE code {chosen} chosen with the "
+                  f"tables clipped to put the optimum at {code}")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_trim_flags_80mv(dut, corner):
+    offsets = np.zeros(8)
+    offsets[1], offsets[6] = 80 * MV, -80 * MV
+    parameters = with_offsets(parameter_set(), offsets, CORNER_LSBS[corner])
+    bench = Bench(dut, parameters, seed=7)
+    await bench.start()
+    await bench.write(PKG["AddrCtrl"], START)
+    await bench.run_until({PKG["StFail"], PKG["StLevel"]}, BRING_UP_WORDS)
+    status = await bench.status()
+    assert status["state"] == PKG["StFail"] and status["trim_flag"] and not status["trained"], status
+    assert status["fail_state"] == PKG["StTrim"] and status["trim_error"] == (1 << 1 | 1 << 6), status
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_trim_passes_64mv(dut, corner):
+    offsets = np.array([64, -64, 64, -64, -64, 64, -64, 64]) * MV
+    parameters = with_offsets(parameter_set(), offsets, CORNER_LSBS[corner])
+    bench = Bench(dut, parameters, seed=9)
+    await bench.start()
+    await bench.write(PKG["AddrCtrl"], START)
+    await bench.run_until({PKG["StFail"], PKG["StLevel"]}, BRING_UP_WORDS)
+    status = await bench.status()
+    assert status["trim_error"] == 0 and status["state"] != PKG["StFail"], status
+    await check_trims(bench, parameters)
+
+
+@cocotb.test()
+async def test_trim_with_the_far_end_sending(dut):
+    parameters = with_offsets(parameter_set(), random_offsets(11))
+    bench = Bench(dut, parameters, seed=11)
+    await bench.start()
+    await bench.write(PKG["AddrCtrl"], START)
+    await bench.run_until({PKG["StFail"], PKG["StLevel"]}, BRING_UP_WORDS)
+    await check_trims(bench, parameters)
+
+
+@cocotb.test()
+async def test_adapt_has_no_timeout(dut):
+    bench = Bench(dut, with_offsets(parameter_set(), random_offsets(13)), seed=13)
+    await bench.start()
+    await bring_up(bench)
+    for register in ("AddrTimeout0", "AddrTimeout1", "AddrTimeout2"):
+        await bench.write(PKG[register], 64)
+    await bench.wait_words(640)
+    status = await bench.status()
+    assert status["state"] == PKG["StAdapt"] and status["trained"] and not status["timeout"], status
+
+
+@cocotb.test()
+async def test_start_held_low(dut):
+    bench = Bench(dut, parameter_set())
+    await bench.start()
+    await bench.wait_words(1000)
+    status = await bench.status()
+    assert status == {"state": PKG["StReset"], "trained": 0, "trim_flag": 0, "timeout": 0,
+                      "fail_state": PKG["StReset"], "trim_error": 0}, status
+    assert int(dut.short_en_o.value) == 0 and int(dut.ctle_code_o.value) == 0
+    await RisingEdge(dut.clk125_o)
+
+
+def cloud_lane(parameters, rms=17 * MV, outer=0.3):
+    """A lane whose top level is spread by six equal post-cursors into a cloud of the given rms."""
+    cursors = np.zeros_like(parameters.cursors)
+    level = parameters.levels[-1]
+    mean_square = np.mean(parameters.levels ** 2) / level ** 2
+    cursors[:, :, parameters.main] = outer / level
+    post = rms / (level * np.sqrt(6 * mean_square))
+    cursors[:, :, parameters.main + 1:parameters.main + 7] = post
+    return dataclasses.replace(parameters, cursors=cursors, offsets=np.zeros(8))
+
+
+def noisy_median(inputs, noise):
+    """Where the error slicer decides 1 half the time: the median of the top symbols' inputs plus Gaussian noise.
+
+    The PRBS7 cloud is a few discrete values, so its median without noise lies
+    anywhere between two of them.
+    """
+    inputs = np.asarray(inputs, float)
+    if inputs.size == 0:
+        raise AssertionError("no top symbol reached the error slicer")
+    low, high = inputs.min() - 6 * noise, inputs.max() + 6 * noise
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.mean(ndtr((inputs - middle) / noise)) > 0.5:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+async def level_wander(bench, start, words=1500, settle=1000):
+    """Lt in codes each word after settle words, started start codes away, and the top symbols' inputs meanwhile."""
+    level = bench.dut.u_seq.u_level.top_o
+    level.value = int(level.value) + 16 * start
+    await bench.wait_words(settle)
+    bench.top_inputs = []
+    samples = []
+    for _ in range(words):
+        await RisingEdge(bench.dut.clk125_o)
+        samples.append(int(level.value) / 16)
+    inputs, bench.top_inputs = bench.top_inputs, None
+    return np.array(samples), inputs
+
+
+# The same tracker with whole-code steps is expected to wander past the specification's 8 mV,
+# so that variant stays in as a listed miss whenever it does.
+@cocotb.test()
+@cocotb.parametrize(fine=[True, False], start=[-20, 20])
+async def test_level_tracker_on_a_17mv_cloud(dut, fine, start):
+    lane = cloud_lane(parameter_set())
+    bench = Bench(dut, lane, seed=17)
+    await bench.start()
+    await bring_up(bench)
+    if not fine:
+        dut.u_seq.level_fine.value = Force(0)
+    samples, inputs = await level_wander(bench, start)
+    dut.u_seq.level_fine.value = Release()
+    trim = (await bench.trims())[PKG["ChErrE"]]
+    threshold = lane.zero + (samples + trim) * lane.lsb
+    median = noisy_median(inputs, lane.noise)
+    worst = np.max(np.abs(threshold - median))
+    rms = np.sqrt(np.mean((threshold - median) ** 2))
+    dut._log.info(f"{'1/16' if fine else 'whole'}-code steps from {start:+d} codes: "
+                  f"worst {worst / MV:.2f} mV, rms {rms / MV:.2f} mV")
+    if fine:
+        assert worst <= 5 * MV, f"Lt wanders {worst / MV:.1f} mV from its median"
+    elif worst > 8 * MV:
+        list_miss(dut, f"test_level_tracker_on_a_17mv_cloud/fine={fine}/start={start}",
+                  f"whole-code tracking from {start:+d} codes wanders {worst / MV:.1f} mV")
