@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -39,7 +40,7 @@ def signoff_setup():
 
 def own_setup(corner, requested, folder):
     """Header from the kit and a netlist of the leaf files, stand-ins where asked or missing."""
-    folder = folder or ROOT / "build" / "lane" / corner
+    folder = (folder or ROOT / "build" / "lane" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
@@ -92,6 +93,15 @@ def firstcut_codes(corner, header, netlist, folder):
                       f"first-cut from channel and CTLE ac at {corner}, trims 0", choice.sample_time)
 
 
+def cpu_seconds():
+    """User and system time of this process and of the simulators it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     args = arguments()
     inside_signoff = "SIGNOFF_DIR" in os.environ
@@ -118,6 +128,7 @@ def main():
     lane.write_record(folder / "run.json", run=run, corner=args.corner, clock_delay=plan.clock_delay,
                       ctle_code=codes.ctle, thresholds=codes.thresholds, codes=codes.source, standins=standins)
     figures = measure(plan, codes, lane.read_waveforms(waves_path))
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"figure {name} could not be measured")

@@ -1,6 +1,7 @@
 """Lane deck pieces and the reader of its waveform file."""
 
 import json
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -36,10 +37,22 @@ class Plan:
     compared: int = 127
     latency: float = 10e-9
     clock_delay: float = 1.5e-9
-    maxstep: float = 5e-12
+    # A charge tolerance of 5 fC lets the truncation error set the step, short at the clock
+    # edges and up to 20 ps between them. On the tt lane this matched a fixed 5 ps step within
+    # 1.5 mV of eye height and 0.1% of energy, at about 30% less CPU time.
+    method: str = "gear"
+    tstep: float = 1e-12
+    maxstep: float = 20e-12
+    chgtol: float = 5e-15
     symbols: np.ndarray = field(default=None, repr=False)
 
     def __post_init__(self):
+        if self.method not in ("gear", "trap"):
+            raise ValueError(f"integration method {self.method!r} is neither gear nor trap")
+        if not 0 < self.tstep <= self.maxstep:
+            raise ValueError(f"tstep {self.tstep:g} and maxstep {self.maxstep:g} are not 0 < tstep <= maxstep")
+        if self.chgtol is not None and not self.chgtol > 0:
+            raise ValueError(f"chgtol {self.chgtol:g} is not positive")
         count = int(np.ceil((self.stop - self.start) / transmitter.UNIT_INTERVAL)) + 1
         self.symbols = transmitter.symbols(count)
 
@@ -145,15 +158,42 @@ def deck(plan, codes, header, netlist, includes, output):
     names = {"ck": "v(ck)", "ckb": "v(ckb)", "ck_e": "v(xafe.ck_e)", "clk250": "v(clk250)", "vdd": "v(supply)",
              "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
              "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
-             "err_e": "v(err_e)", "err_o": "v(err_o)"}
+             "err_e": "v(err_e)", "err_o": "v(err_o)", "sa_e": "v(xafe.sa_e)",
+             "intp_mid_e": "v(xafe.xquad_e.xmid.intp)", "intn_mid_e": "v(xafe.xquad_e.xmid.intn)"}
     for phase in "eo":
         for i in range(8):
             names[f"data_{phase}{i}"] = f"v(data_{phase}{i})"
-    lines += ["", ".options method=gear", f".tran 1p {plan.stop:.6e} 0 {plan.maxstep:.3e}",
+    lines += ["", step_options(plan)] + save_lines(names.values())
+    lines += [f".tran {plan.tstep:.3e} {plan.stop:.6e} 0 {plan.maxstep:.3e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]
     lines += [f"wrdata {output} " + " ".join(names), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def step_options(plan):
+    words = [".options", f"method={plan.method}"]
+    if plan.chgtol is not None:
+        words.append(f"chgtol={plan.chgtol:.3e}")
+    return " ".join(words)
+
+
+def save_lines(expressions):
+    """A .save of the vectors the written expressions use.
+
+    Keeping every node took the tt lane at 5 ps steps to 3.3 GB, against 2.0 GB for the
+    expanded netlist and models alone, and the written waveforms do not change.
+    """
+    vectors = []
+    for expression in expressions:
+        for vector in re.findall(r"[vi]\([^()]+\)", expression):
+            if vector not in vectors:
+                vectors.append(vector)
+    if not vectors:
+        raise ValueError("no vector to save")
+    lines = [".save " + " ".join(vectors[:8])]
+    lines += ["+ " + " ".join(vectors[i:i + 8]) for i in range(8, len(vectors), 8)]
+    return lines
 
 
 def run(deck_path, log_path, environment):

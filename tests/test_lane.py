@@ -1,6 +1,18 @@
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
 import pytest
 
 from drupa4 import lane, transmitter
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import lane as bench  # noqa: E402
+
+BURN = "import time\nwhile time.process_time() < {seconds}:\n    pass\n"
 
 
 def test_code_bits_twos_complement():
@@ -50,3 +62,59 @@ def test_record_round_trip_and_missing_key(tmp_path):
     lane.write_record(path, run="x", corner="tt")
     with pytest.raises(ValueError):
         lane.read_record(path)
+
+
+def deck_lines(plan):
+    codes = lane.Codes(4, {"hi": 106, "mid": 0, "lo": -106}, "manual")
+    return lane.deck(plan, codes, "h.spice", "n.spice", [], "lane.dat").splitlines()
+
+
+def test_step_control_from_plan():
+    plan = lane.Plan(maxstep=8e-12, tstep=2e-12, chgtol=3e-15)
+    lines = deck_lines(plan)
+    options = [line for line in lines if line.startswith(".options")]
+    assert options == [".options method=gear chgtol=3.000e-15"]
+    tran = [line.split() for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert [float(word) for word in tran[0][1:]] == pytest.approx([2e-12, plan.stop, 0, 8e-12])
+    assert not any("chgtol" in line for line in deck_lines(lane.Plan(chgtol=None)))
+
+
+def test_save_covers_every_written_vector():
+    lines = deck_lines(lane.Plan())
+    first = next(i for i, line in enumerate(lines) if line.startswith(".save"))
+    saved = lines[first].split()[1:]
+    for line in lines[first + 1:]:
+        if not line.startswith("+ "):
+            break
+        saved += line.split()[1:]
+    used = set()
+    for line in lines:
+        if line.startswith("let "):
+            used.update(re.findall(r"[vi]\([^()]+\)", line))
+    assert used == set(saved)
+    assert len(saved) == len(set(saved))
+    assert {"i(vvdd)", "v(xafe.xquad_e.xmid.intp)", "v(xafe.xquad_e.xmid.intn)", "v(xafe.sa_e)"} <= used
+
+
+def test_save_lines_known_answer_and_empty():
+    assert lane.save_lines(["v(a)", "-i(vb)", "v(a) - v(c)"]) == [".save v(a) i(vb) v(c)"]
+    with pytest.raises(ValueError):
+        lane.save_lines(["time", ""])
+
+
+@pytest.mark.parametrize("settings", [{"method": "euler"}, {"maxstep": 0.0}, {"tstep": 10e-12, "maxstep": 5e-12},
+                                      {"chgtol": -1e-15}])
+def test_garbled_step_control_fails(settings):
+    with pytest.raises(ValueError):
+        lane.Plan(**settings)
+
+
+def test_cpu_seconds_counts_self_and_finished_children():
+    before = bench.cpu_seconds()
+    subprocess.run([sys.executable, "-c", BURN.format(seconds=0.4)], check=True)
+    start = time.process_time()
+    while time.process_time() - start < 0.2:
+        pass
+    spent = bench.cpu_seconds() - before
+    assert 0.6 <= spent < 0.85
