@@ -13,10 +13,11 @@ from drupa4 import kit  # noqa: E402
 from slicer_deck import BenchError, figures, run  # noqa: E402,F401
 
 CORNERS = ("tt", "ss", "ff")
+CHOICES = CORNERS + tuple(kit.CROSSED)
 
 
 def vdd_of(corner):
-    return kit.CORNERS[corner].vdd
+    return kit.corner_named(corner).vdd
 
 
 def header(corner):

@@ -21,6 +21,25 @@ CORNERS = {
     "ff": Corner("ff", "ff", 1.89, -40, "low", "low"),
 }
 
+# crossings inside the specification's ranges that the sign-off corners miss
+CROSSED = {
+    "ss_cold": Corner("ss_cold", "ss", 1.71, -40, "high", "high"),
+    "ff_hot": Corner("ff_hot", "ff", 1.71, 105, "low", "low"),
+    "ss_rlow": Corner("ss_rlow", "ss", 1.71, 105, "low", "low"),
+    "ff_rhigh": Corner("ff_rhigh", "ff", 1.89, -40, "high", "high"),
+    # the ff sign-off corner at 105 C, as signoff's `at` runs it
+    "ff_hot_1v89": Corner("ff_hot_1v89", "ff", 1.89, 105, "low", "low"),
+}
+
+
+def corner_named(name):
+    """A sign-off corner or a crossed corner by name."""
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSED:
+        return CROSSED[name]
+    raise KeyError(f"no corner {name} (corners are {', '.join([*CORNERS, *CROSSED])})")
+
 
 def combined_library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
@@ -54,5 +73,5 @@ def model_lines(corner):
 def header(corner):
     """What $SIGNOFF_HEADER holds for a corner: models, temperature and vdd."""
     if isinstance(corner, str):
-        corner = CORNERS[corner]
+        corner = corner_named(corner)
     return "\n".join(model_lines(corner) + [f".temp {corner.temp}", f".param vdd={corner.vdd}"]) + "\n"
