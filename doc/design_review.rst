@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). The first transistor lane was then reviewed against the netlists with short simulations, which gave L1 to L9. Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
 
 Findings
 --------
@@ -19,7 +19,7 @@ Findings
      - The window drifts with the clock path. With the bench delay fixed at typical and 150 to 250 ps of inverters in clkbuf, the window lands 45 to 110 ps late at ss and 20 to 50 ps early at ff, about 1 mV of eye lost per ps.
      - serious
      - clkbuf insertion at most 100 ps at tt, hs(t) measured through clkbuf from the bench clock pins, one bench delay per channel for the best worst-corner margin, a drift line in the voltage budget.
-     - benches/clkbuf_timing.py and benches/clkbuf_loaded.py (insertion and drift at each corner); the lane at ss and ff in every sign-off run. The hs(t) centroid against the bench clock waits for the model bench (``model_bench``).
+     - benches/clkbuf_timing.py and benches/clkbuf_loaded.py (insertion and drift at each corner); the lane at ss and ff in every sign-off run. benches/aperture.py prints the hs(t) centroid and width against the CK pin, and drupa4.model prints the eye at the applied delay against the corner's own optimum (``drift_mv``); neither runs in sign-off yet (``model_bench``).
    * - R2
      - A fixed reference current into poly loads spreads the CTLE output common mode by 0.4 V over the corners, which compresses the outer levels at ss and pushes the integrator pair into triode at ff.
      - serious
@@ -29,17 +29,17 @@ Findings
      - At an integrator gain of 1 the droop with the DAC's constant current is at least 0.64 V, the pair reaches triode at ff and the top DAC codes take 98% of the tail.
      - serious
      - Gain about 0.6 (about 280 fF a side), tail at least 1.0 V × Gm, span ±540 mV nominal with an LSB of 2.11 mV, trim limit 33 codes.
-     - benches/integ_op.py at ss and ff; the DAC rows wait for the dac bench (``dac_bench``).
+     - bench ``integ_op`` at every corner (row ``integ_headroom``); bench ``dac_mismatch`` (LSB rows in 8 samples at every corner); benches/dac.py prints span, step and LSB, but its nominal run is not in sign-off yet (``dac_bench``).
    * - R4
      - Whole-code sign-sign tracking on levels spread ±50 mV by ISI wanders 5 to 8 mV rms and peaks at 19 mV.
      - serious
      - Lt and Lb carry four fractional bits; whole-code steps acquire, 1/16-code steps track in ADAPT.
-     - not built: the tracker's unit test and the model rows (``logic``, ``model_bench``).
+     - logic bench case ``test_level_tracker_on_a_17mv_cloud`` (1/16-code steps from both sides within 5 mV of the cloud's noisy median; the whole-code tracker is kept as a listed miss at 12.9 mV); the settling rows wait for the model bench (``model_bench``).
    * - R5
      - Linear eye scans over eight codes take about 130,000 word clocks against a budget of 8,000.
      - serious
      - Settling counted from the start bit, a coarse-to-fine scan of about six codes, edge bisection with a 16-word dwell, state budgets.
-     - not built: words per state from the model bench, cocotb cases with the optimum at code 0 and code 15 (``model_bench``, ``logic``).
+     - logic bench: bring-up on six parameter sets reaches ADAPT 3,617 to 3,788 word clocks after the start bit, and cases with the optimum at code 0 and code 15 (the clipped-table variant a listed miss); benches/model.py prints words per state (``model_bench``).
    * - R6
      - A shared clk250 edge lands among the transitions of one CK edge, so the load catches the even word before or after its shift and err_odd from one symbol or the next.
      - serious
@@ -54,12 +54,12 @@ Findings
      - The CPU budget was low by half, and a logic bench needing every corner's parameters would repeat the block measurements serially.
      - serious
      - Parameter sets in tests/cases from a committed generator, static DAC sweep with five spot checks, hs(t) bisection from a linear guess, lane minutes = 40.
-     - per-bench times in report.json of each sign-off run; the logic bench waits (``logic``).
+     - ``cpu_s`` printed by every bench and per-bench times in report.json of each sign-off run; the logic bench reads its parameter sets from tests/cases.
    * - R9
      - A switch across the slicer inputs passes 10 to 20% of a far end that is sending, and the trim can then stop anywhere in ±15 mV.
      - serious
      - short_en also mutes the CTLE by steering its tail current into a dummy pair on the main source nodes, whose gates are pulled to VDD while muted, so the output common mode and load stay as in operation.
-     - benches/ctle_mute.sp (mute ratio and output common mode); the TRIM case with the far end sending waits for the logic bench (``logic``) and the offset bench (``offset_bench``).
+     - benches/ctle_mute.sp (mute ratio and output common mode); bench ``offset_sending`` at every corner (a trim search on transistors while the far end sends PRBS7 through the short channel, row ``offset_sending_residual``); logic bench case ``test_trim_with_the_far_end_sending``.
    * - R10
      - The operating point charges the coupling capacitors to the first transmitted level, and the whole run stays shifted by up to 500 mV.
      - moderate
@@ -69,17 +69,17 @@ Findings
      - Time-outs on RESET and ADAPT raise a false flag on a trained link.
      - moderate
      - Time-outs on TRIM, LEVEL and SCAN only.
-     - not built: cocotb cases for ADAPT at ten times the longest time-out and for start held low (``logic``).
+     - logic bench cases ``test_adapt_has_no_timeout`` (ADAPT for ten times the longest time-out) and ``test_start_held_low``.
    * - R12
      - Eyes compared at the CTLE output never test hs(t), the window or the DAC.
      - moderate
      - The agreement row compares slicer-referred eyes from the integrating-node difference at the StrongARM edge.
-     - not built: ``eye_agreement_pct`` and a planted clkbuf fault (``model_bench``, ``fault_circuit_model``).
+     - drupa4.model's ``frontend.slicer_samples`` gives the model's samples for the lane's symbols, and the lane writes the middle slicer's integrating nodes; ``eye_agreement_pct`` and the planted clkbuf fault are not built (``model_agreement``, ``fault_circuit_model``).
    * - R13
      - Sign and magnitude steering at constant total current moves the differential in two-unit steps.
      - moderate
      - The two's complement code with its sign bit inverted steers 511 offset-binary units.
-     - benches/tdac_threshold.py (threshold by bisection at spot codes); the step and reversal figures wait for the dac bench (``dac_bench``).
+     - bench ``dac_mismatch`` (a static sweep of all 512 codes in signed order in each sample, rows ``dac_mismatch_boundary_step`` and ``dac_mismatch_reversals``); benches/dac.py walks the codes in signed order nominally, not in sign-off yet (``dac_bench``).
    * - D1
      - Code bits reach the DAC unretimed. A threshold step from -1 to 0 flips all nine bits, and with the sign bit 200 ps early the DAC sits at full scale for 40% of a window, about 216 mV, against inner levels of 83 to 133 mV.
      - serious
@@ -89,12 +89,57 @@ Findings
      - A static DAC sweep of matched devices can't see a reversal at a major carry: at 4% unit mismatch the step from -1 to 0 has a sigma of about 0.9 LSB.
      - moderate
      - The dac bench bisects the clocked threshold on both sides of each major carry in the mismatch samples and fails on a reversal or a step above 4 mV.
-     - not built (``dac_bench``).
+     - bench ``dac_mismatch``: 8 samples at every corner, the clocked -1 to 0 step and the static step at every segment boundary, rows ``dac_mismatch_boundary_step`` (at most 4 mV) and ``dac_mismatch_reversals``.
    * - D3
      - The lane simulates the schematic quad, so the long-channel row could pass on a circuit that the extracted quad would fail.
      - serious
      - Once the quad is drawn it is listed as a cell with its layout key in the lane's configuration, and the lane fails when the quad is not the extracted one.
      - not built (``quad_layout``).
+   * - L1
+     - The binary-weighted DAC switches all 511 units at the step from -1 to 0. A unit's current sigma of 3.0% gives that step a sigma of 0.68 LSB, so about 21% of channels reverse or step by more than 4 mV there, exactly where the middle slicer's threshold and its trim sit.
+     - serious
+     - The top four bits of the offset-binary code are decoded into 15 thermometer segments of 32 units, and the low five bits steer binary units of 1 to 16, so every carry switches at most 63 units.
+     - tests/test_tdac.py (2k+1 units at the midscale carry and at the segment boundaries, operating points at tt); bench ``dac`` (every boundary bisected clocked on nominal devices) and bench ``dac_mismatch`` (boundary steps and reversals in 8 mismatch samples at every corner, rows ``dac_mismatch_boundary_step`` and ``dac_mismatch_reversals``).
+   * - L2
+     - m= without mult leaves each multiplied kit device with one unit's mismatch, so a mismatch bench would show a carry sigma near 9 LSB and 19 mV of DAC offset that silicon does not have.
+     - serious
+     - mult equal to m on every kit device line with m > 1.
+     - tests/test_netlists.py: every kit device in spice/ with m carries an equal mult, and 64 mismatch instances of 16 units with mult = 16 show 0.17 to 0.35 of one unit's current sigma (0.27 measured at tt, seed 7), while m alone keeps more than 0.7 of it.
+   * - L3
+     - The pre-trim offset is about 19.5 mV rms, so 64 mV is only 3.3 sigma, and each channel's LSB comes through one small mirror device with 3.7% sigma, so a -3 sigma channel at ss cannot trim 64 mV and a high-LSB channel at ff trims 80 mV without a flag.
+     - serious
+     - StrongARM input pair W 16 µm L 0.15 µm (2.4 µm² a device, 5.0 mV a pair, about 9 mV at the slicer input), the integrator gain still 0.555 at tt with the MIM unchanged; dacbias reference and output mirrors of 32 µm² (W 22.5 µm, L 1.42 µm); the clocked LSB held between 1.94 and 2.42 mV by project rows.
+     - bench ``offset`` (8 mismatch samples at every corner: ``pretrim_mv`` on the stretch row ``offset_pretrim``, ``residual_mv`` on ``offset_residual``); bench ``dac`` (``dac_lsb``) and ``dac_mismatch`` (``dac_mismatch_lsb_low``, ``dac_mismatch_lsb_high``); benches/integ_gain.py and benches/slicer_decision.py; the logic bench's 64 and 80 mV cases in both signs at LSBs of 2.06, 2.17 and 2.28 mV.
+   * - L4
+     - 8 to 16 pF of unit gates hang on a weakly driven line, and the lane showed 12 LSB of threshold error in the first window after a 254-code step and about 200 ns to recover, against TRIM steps of 64 ns and SCAN dwells of 128 ns.
+     - serious
+     - Segmentation, and a 37-unit reference at 15 µA in each tdac (0.21 mS on 11.4 pF of unit gates, 52 ns at tt against about 250 ns). In a channel deck the gate line moved at most 0.2 mV on a -128 to 127 step at ss; the first-window error comes from the idacp and idacn nodes and the switched drains.
+     - bench ``retime`` at every corner: rows ``retime_sign_step_error`` (first window after -1 to 0), ``retime_segment_step_error`` (first window after 31 to 32, pending at ss) and ``retime_wide_step_settled`` (16th window after 0 to 32), each at most 1 LSB.
+   * - L5
+     - The 1 UI integrating window sees a quarter to a half of the sampled eye's worst case on the long channel, and first-cut codes chosen on the sampled CTLE output lie one to three codes below the slicer's optimum.
+     - serious
+     - Codes and the clock delay are chosen on the model's slicer-referred eye through hs(t).
+     - drupa4.model (``distortion.choose`` and ``common_delay`` on the slicer-referred eye; tests/test_model.py: boxcar hand computation and agreement with the first-cut window). The lane on trained codes and ``make phase`` on measured hs(t) wait for the model bench (``model_bench``).
+   * - L6
+     - The low-side integrator tail is 55 mV into triode at ss with the DAC at its top code and 41 mV at slow and cold.
+     - moderate
+     - Integrator tail switches widened to 16 µm (the tail is still 44 mV into triode at the top code at ss and 34 mV at slow and cold). A tail keeps the vdsat of its gate voltage whatever its width, so integ_bias at about 2 µA/µm in bias, integ and dacbias was tried: it left 52 mV of margin at ss, but the integrator gain rose from 0.555 to 0.635 at tt and the clocked LSB fell to 1.55 to 1.80 mV at ss and ff, so it was taken back. Open.
+     - bench ``integ_op``, rows ``integ_headroom`` at every corner and ``integ_headroom_crossed`` at -40 and 105 °C on ss and ff (both in signoff/pending).
+   * - L7
+     - A 4-to-15 decoder behind the code latch adds about 350 ps to a latch path of about 350 ps at ss, so on a -1 to 0 step one segment moves about 200 ps into the window and the first window is off by about 13 LSB.
+     - serious
+     - The decoder sits ahead of the latches, and all 20 lines pass through equal latches, transparent while ck is low. With the bits at the pins 148 ps before ck falls at ss, the segment switches move 296 to 342 ps after ck falls, 158 ps before the window.
+     - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with the sign bit 200 ps early) and ``retime_segment_window_*`` (31 to 32 with its six bits spread over 250 ps); rx_ctrl drives its codes from clk250 registers at a fixed edge.
+   * - L8
+     - The threshold at code k is k + 1/2 LSB, so a limit of ±33 codes trims -32 to +33 LSB, and at ss a -64 mV offset needs every unit of margin.
+     - serious
+     - The trim limit is applied as -(TRIMLIM + 1) to +TRIMLIM, and the unit current is set by 3 dacbias mirror units against a 37-unit reference in each tdac (1/111 of the replica difference).
+     - bench ``offset`` (trim search over -34 to +33 with both end codes tried); tests/test_offset.py (64 mV trimmed at 1.94 mV, 80 mV flagged at 2.28 mV, both signs); the logic bench's trim cases; bench ``dac`` (``dac_lsb``).
+   * - L9
+     - The lane costs about 5 CPU seconds a bit, and a segmented DAC doubles its device lines, so a lane bench that repeats the block measurements would pass its minutes, and clocked bisection of every boundary in every mismatch sample would take hours.
+     - serious
+     - Each bench prints its own CPU seconds; the dac mismatch samples use one static operating point for boundary steps and reversals and clocked bisection at ±1 and ±33 only; the lane's step control was measured against a run at the earlier settings.
+     - ``cpu_s`` of every bench in report.json of each sign-off run.
 
 Minor points
 ------------
@@ -113,11 +158,26 @@ Minor points
      - The datasheet gives the wait before the start bit.
      - not built (``datasheet``).
    * - The trim-limit argument holds only for an LSB between 1.94 and 2.42 mV.
-     - The dac bench prints the LSB at each corner; the cocotb cases use each corner's LSB.
-     - not built (``dac_bench``, ``logic``).
+     - The dac benches print the clocked LSB; the logic bench's trim cases use each corner's LSB.
+     - bench ``dac_mismatch`` (rows ``dac_mismatch_lsb_low`` and ``dac_mismatch_lsb_high``); logic bench cases ``test_trim_flags_80mv`` and ``test_trim_passes_64mv`` in both signs at LSBs of 2.06, 2.17 and 2.28 mV.
    * - ADAPT starts from the levels SCAN found for the chosen code.
-     - Written into the sequencer.
-     - not built (``logic``).
+     - Written into the sequencer (rtl/rx_ctrl_seq.sv).
+     - logic bench bring-up cases on every parameter set.
    * - The CTLE-output eye is taken at the window centre referred to the CK pin.
      - drupa4.eye samples there.
      - tests/test_eye.py; bench ``lane``.
+   * - Code 0 gives +1 unit (half an LSB), which the first-cut rounding ignores.
+     - The model takes the threshold of code k as the code-0 threshold plus k LSB.
+     - tests/test_model.py (``latch.threshold``); the front end of the logic bench.
+   * - All slicers at ff show a common shift of about +20 mV.
+     - No shift exists. An isolated slicer at code 0 flips at +1.0 mV at ff, the front end has no DC offset, and the lane's outer thresholds referred to the window-averaged input centre within +1.2 to +4.2 mV; the estimate came from fitting against the CTLE output at the window centre.
+     - benches/tdac_threshold.py at ff, code 0; the lane at ff.
+   * - Reset starts about 50 ps after the StrongARM clock, while 0.5 mV takes up to 331 ps to resolve at ss.
+     - With the reset 124 ps after sa at ss (the lane's 74 ps plus 50 ps) the flip point stays inside the 0.1 mV band in which decisions alternate (1.087 mV with the reset 40 ps after sa, 0.97 to 1.05 mV at 124 ps), so the StrongARM has decided before the reset.
+     - benches/slicer_decision.py --reset-delay-ps.
+   * - The termination is 50.1 Ω at tt, 58.6 Ω at ss and 42.2 Ω at ff, untrimmed.
+     - Stated in the datasheet.
+     - not built (``datasheet``).
+   * - The lane costs about 5 CPU seconds a bit.
+     - See L9.
+     - ``cpu_s`` of the lane.

@@ -137,3 +137,158 @@ Large steering switches settled slowly
 --------------------------------------
 
 The drivers of code bits 7 and 8 were too weak for their switch gates. They are now two and four times the minimum size.
+
+Segmented tdac slow to expand
+-----------------------------
+
+The first segmented tdac carried its sizes as expressions of subcircuit parameters on 357 device lines, and ngspice took 129 s to expand six copies (16 s for six binary tdacs), so the six-channel retime deck spent 180 s before its first time point. The tdac is now written with numeric sizes, and six copies expand in 9 s.
+
+Retime reference stepped too late
+---------------------------------
+
+The first retime bench compared the skewed step with the same step applied in the middle of the reset half. A code changed 250 ps before the window does not pass the latch in time, and with the decoder ahead of the latch it arrives later still, so the later windows differed by up to 8.3 mV at tt. Each stepped channel is now compared with a channel that holds the stepped code from the start of the same deck.
+
+Seven-channel retime deck over 20 CPU minutes
+---------------------------------------------
+
+Seven segmented channels in one 23-window transient with a 2 ps step limit ran for more than 20 CPU minutes. The bench now runs two decks (six channels for 4 windows, two for 18) with a 10 ps step limit, and the compared channels share every time point.
+
+First window after a segment step off by 1.35 LSB at ss
+-------------------------------------------------------
+
+At ss the first window after a 31 to 32 step is off by 1.35 LSB, while the -1 to 0 step is off by 0.11 LSB. The 63 switched units move their drain nodes by the difference between idacp and idacn (13.6 mV at code 32, near zero at code 0), and those nodes settle through switches in weak inversion with a time constant near 0.35 ns, while the latch switches about 300 ps after ck falls. Not fixed yet: it needs a faster latch path and a smaller idacp to idacn difference at the integrator cascodes. The row ``retime_segment_step_error`` stands in signoff/pending.
+
+Local tail bias kicked by its own tails
+---------------------------------------
+
+A mirror inside each integrator set the tails from a 2 µA/µm diode to lower their vdsat. The tails fall into triode whenever ck is low, and their channel charge moved the local gate node by 38 to 64 mV at every edge, so the tail current in the window rose from 160 µA to about 200 µA and the gain at tt from 0.54 to 0.65. The shared integ_bias line does not see this, because the tails of the two phases switch in opposite directions on it. A device switched in antiphase did not help, because its node settled more slowly than the tails. The tails stay on integ_bias, and integ_bias itself is now generated at about 2 µA/µm in bias, integ and dacbias.
+
+The +20 mV slicer shift at ff was a fitting artefact
+----------------------------------------------------
+
+The shift came from fitting the integrating-node difference against the CTLE output at the window centre. An isolated slicer at code 0 flips at +1.0 mV at ff, and the front end has no DC offset (below 1 pV at the operating point). Referred to the window-averaged CTLE output, the lane's outer thresholds at ff centre within +1.2 to +4.2 mV, and the two symbol errors at ff are isolated ±3 symbols whose window average reaches the ±280 mV thresholds of codes ±94. The fix lies in codes chosen on the window's eye, not in the circuit.
+
+Decision waveform lost with a relative scratch folder
+-----------------------------------------------------
+
+benches/slicer_decision.py gave wrdata a path relative to the project while ngspice ran inside the run folder, so with a relative scratch folder the waveform was never written and the bench failed after its search. The path is now absolute.
+
+Offset search over its CPU budget
+---------------------------------
+
+Each search step as its own transient paid the operating point and warm-up again, and a 2 ps step limit made 40 windows of one channel cost 213 CPU seconds. The offset bench now runs the whole sequence as one transient in the ngspice shared library, with bench sources following the decisions and a 25 ps step limit, whose flip points agree within 1 µV with those at 10 ps.
+
+Shared library ignored the ngspice settings
+-------------------------------------------
+
+The ngspice shared library does not read .spiceinit from SPICE_USERINIT_DIR, so num_threads and ngbehavior were unset. The offset bench sends each line of drupa4/ngspice/.spiceinit as a command before it loads its deck.
+
+Trim limit flagged a trimmable offset
+-------------------------------------
+
+The first trim search returned the highest code decided 1 and never tried code -34, so +64 mV at an LSB of 1.94 mV ended on -34 and raised the limit while -64 mV did not. The search now places the lowest code decided 0, tries both end codes and flags only an end code that decides the wrong way.
+
+Residual bisection missed its flip point
+----------------------------------------
+
+At ss, one mismatch sample trimmed with a clocked step of about 1.5 mV a code, and its flip point lay 17 mV from the one that the nominal LSB predicts, outside a bracket of ±16 mV. The bracket is now ±32 mV.
+
+Trim search misled by DAC settling
+----------------------------------
+
+With three decisions a step, one ss sample ended 5 codes off with a residual of 9.9 mV, because after the first 17-code step of the segmented tdac the first two windows still decided the old way. The bench takes seven decisions a step and prints the decisions outvoted; the logic's 64 outvote such settling.
+
+Latch check blind to an incomplete always_comb
+----------------------------------------------
+
+Yosys with read_slang turns an always_comb that leaves a variable unassigned into a combinational loop rather than a latch cell, so a check on latch cell types passed such a block. ``make lint`` now runs ``check -assert`` after synthesis as well, and a case of each kind in tests/cases must fail it.
+
+Word-clock registers unknown after a reset held from time zero
+--------------------------------------------------------------
+
+clk125 does not toggle during reset, so its registers rely on the asynchronous reset edge, and in Icarus a reset held low from time zero has none. The benches assert reset with an edge, and rx_ctrl releases it through two clk250 flops.
+
+Levels lost between coarse CTLE codes
+-------------------------------------
+
+In the model's synthetic long route the outer level moves from about 98 to 187 codes between CTLE codes 2 and 12, more than 32 whole-code updates can follow, so edges would have been bisected around stale levels. Coarse visits now start from the levels that LEVEL found, fine visits from the best code's, and acquisition ends once a window of 16 updates moves each level by 8 steps or fewer.
+
+Two adders in a 4 ns path to the code registers
+-----------------------------------------------
+
+The first cut formed each code from the search probe's adder, the threshold product and the trim adder, and the clk250 register captured it 4 ns after the clk125 edge. Thresholds and codes are now registered on clk125, so the clk250 register sees a single multiplexer, and the settling after a code change rose from 3 to 4 words. This was found by reading the synthesised paths, not by a failing run.
+
+Scan blind where every coarse code closes the eye
+-------------------------------------------------
+
+With the short route's cursor tables clipped so that codes 0 to 11 repeat code 0 and the optimum sits at code 15, codes 2, 7 and 12 all show a closed eye and the scan stays at code 7 (code 4 at ss). The case stays in the logic bench as a listed miss. The same optimum with the tables stretched rather than clipped is found.
+
+Level tracker judged against an assumed median
+----------------------------------------------
+
+The 1/16-code tracker case failed at 5.2 and 7.2 mV once the parameter sets were regenerated, because it measured Lt against the nominal outer level. A PRBS7 cloud of six equal post-cursors takes a few discrete values 6 mV apart, and a sign-sign tracker settles on the median of those values plus the noise, here 6 mV above nominal. The case now records the inputs of the top symbols that reach the error slicer and solves for that noisy median, and the limit stays at 5 mV (4.26 and 2.39 mV measured).
+
+Drift line taken within one CTLE code
+-------------------------------------
+
+The model's first drift line compared the eye at the common clock delay with the best eye of the code chosen at that delay, which showed 0.2 mV at tt while the corner's own optimum was 14 mV above. The line now compares with the corner's optimum over every code and delay, and a test picks different codes at the two delays.
+
+Half-UI shift test that could not fail
+--------------------------------------
+
+The first test of an hs(t) shifted by half a UI compared whole cursor arrays. A shift leaves that array's values in place and only moves the main cursor's index, so a sampler with its shift reversed also passed. The test now compares main cursors and requires the unshifted and oppositely shifted cases to differ by more than 50 mV.
+
+Pad cursors of the short route out of step
+------------------------------------------
+
+The short residual path sampled the pad pulse with its own cursor indexing, and the pad pulse's bulk delay differs from the CTLE output's, so on the short route the two did not line up and the parameter-set generator stopped on its consistency check. The pad pulse is now sampled at the slicer cursors' own moments, and a test checks the alignment cursor by cursor.
+
+Fold that dropped one cursor
+----------------------------
+
+The first linear front end folded the pulse with a non-circular correlation, which dropped the last UI of the periodic FFT pulse, and its eye differed from the first-cut window's by 0.26 mV. The fold is now circular, and a test requires the boxcar eye to equal the first-cut window's.
+
+Integrated difference at the StrongARM edge did not predict the decision
+------------------------------------------------------------------------
+
+The first dac bench took each code's flip point from the integrated difference read 2 ps before the StrongARM edge, and the decisions contradicted it by up to 8 mV at the integrating node, growing with the code. The DAC keeps integrating until the integrator's local inverted clock turns its cascodes to the supply, some tens of ps after the edge, and the StrongARM decides on what it sees then. The bench now reads the difference at 0 to 60 ps after the edge, takes the delay at which one threshold explains the most decisions, and accepts a code only when its own windows decide 0 just below and 1 just above.
+
+Thresholds still moving after a code change
+-------------------------------------------
+
+With the segmented tdac the first window after a one-code step across a segment boundary was off by about 30 mV at the integrating node at tt, the second by 3 to 9 mV, and the fourth still moved by up to 0.3 mV at ss. The dac bench reads a code only from its seventh window after a change (ninth after a jump of more than one segment), and a run whose difference still moves by more than 0.1 mV between the last settling window and the first readout fails. The nominal run then no longer finished within 45 minutes at tt, and it is not in the sign-off configuration until the tdac settles faster.
+
+Static threshold sweep converged slowly
+---------------------------------------
+
+A dc sweep of the code in a deck holding both phases' channels took about 25 Newton iterations a point, and the other phase's channel, whose integrating nodes floated with its tail off, doubled the cost. The static deck now holds only the first channel's integrator and tdac, with the integrating nodes on sources, and its instances come first in the clocked deck in the same order, so under mismatch the static and clocked channels are one channel (checked by printing the delvto of three devices from both decks at one seed).
+
+Sixteen slicer channels in one deck
+-----------------------------------
+
+A deck with two clkbufs and sixteen slicer channels took 400 CPU seconds and about 6.5 GB of memory only to be read, because reading kit device instances grows faster than their count (one slicer 1.7 s, four 14 s), and the run was killed for lack of memory. The hs(t) bench now uses two decks of eight channels, each behind one clkbuf with its lane load, run one after the other (about 3.7 GB each). A corner still costs about an hour of CPU, so the bench is not in sign-off yet.
+
+A staircase round per transient
+-------------------------------
+
+Bisecting sixteen offsets by staircases read the deck again and repeated the warm-up in every round. The hs(t) bench now pauses ngspice between windows and alters each channel's level and impulse amplitude from the decision two windows earlier, so one transient holds a whole successive-approximation search.
+
+Lane bench ran no deck from a relative run folder
+-------------------------------------------------
+
+``benches/lane.py --folder build/...`` stopped with exit status 1, because ngspice ran in the deck's folder and was given the deck's path relative to the project root. The bench now makes the run folder absolute before it writes the deck and waveform paths.
+
+Lane stopped for memory
+-----------------------
+
+With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only the written vectors saved (the netlist and models after subcircuit expansion take about 2 GB of it), and the kernel ended it when parallel runs filled the machine's 24 GB. The lane now saves only the vectors it writes, and lane runs are scheduled with about 3.5 GB each.
+
+Integrator tail headroom traded for gain and LSB
+------------------------------------------------
+
+At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 52 to 68 mV of margin at ss and 234 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources.
+
+DAC mismatch bench not robust at ff
+-----------------------------------
+
+In eight mismatch samples at ff, run with the integ_bias change of the previous note, one run stopped on its settling check (the integrated difference still moved by 0.18 mV a window at a steady code) and another read an LSB of -6.9 mV with 511 reversals, which no static sweep of that sample supports. The dac_mismatch bench is kept out of the sign-off configuration until both are understood, and its rows stand in signoff/pending.

@@ -16,7 +16,8 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
                   +---------------------------------------------------------+
  ck/ckb (1 GHz) -> clkbuf -> ck, sa, rst per phase, clk250, ld_e, ld_o
  iref -> bias (k VDD/R), dacbias (replica of the integrator pair)
- data_e[7:0], data_o[7:0], err_e, err_o, clk250 -> logic (not built yet)
+ data_e[7:0], data_o[7:0], err_e, err_o, clk250 -> rx_ctrl (SystemVerilog): trim, level, CTLE scan, adapt,
+        PRBS7/15 checker, registers, word[31:0] at 125 MHz -> ctle code, eight 9-bit DAC codes, short_en
 ```
 
 ## Results
@@ -49,13 +50,16 @@ Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m d
 From a fresh clone:
 
 ```
-make lane    # the long channel at tt on transistors: symbol errors, symbols compared, CTLE-output eye, energy per bit
-make test    # the tests and the sign-off run, as CI runs them
+make lane      # the long channel at tt on transistors: symbol errors, symbols compared, CTLE-output eye, energy per bit
+make lint      # rx_ctrl through Verilator -Wall and Yosys, failing on a latch or a combinational loop
+make logic     # the cocotb bench of rx_ctrl around the model's front end
+make crossed   # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
+make test      # the tests and the sign-off run, as CI runs them
 ```
 
-`make lane CORNER=ss` runs another corner. `make sizing` builds the gm/ID and delay tables into build/sizing, `make channel` refits the channel ladders, and `make plots` redraws the plots in doc/plots.
+`make lane CORNER=ss` runs another corner. `make sizing` builds the gm/ID and delay tables into build/sizing, `make channel` refits the channel ladders, and `make plots` redraws the plots in doc/plots. `python3 -m drupa4.blocks --corner tt --out build/blocks/tt.json` measures the blocks for the model on transistors, `make model` runs the model on such a file, `make phase` picks one clock delay for the three corners, `make frontend-sets` writes the logic bench's parameter sets from the three files, and `make model-bench` trains rx_ctrl on both channels in Icarus.
 
-The project needs ngspice 45, Python 3.11 with the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off. Until every row is met, `signoff run signoff/drupa4.toml` ends in SIGNOFF OPEN, and every row, cell and fault not met or not built yet stands in signoff/pending with its reason.
+The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off. Until every row is met, `signoff run signoff/drupa4.toml` ends in SIGNOFF OPEN, and every row, cell and fault not met or not built yet stands in signoff/pending with its reason.
 
 ## Layout of the repository
 
@@ -63,9 +67,11 @@ The project needs ngspice 45, Python 3.11 with the packages in requirements.txt,
 |---|---|
 | spice/ | one block a file, hand-written ngspice subcircuits |
 | channel/ | the channel ladders and the script that fits them |
-| benches/ | sign-off benches (channel, ctle, lane), block benches, and behavioural stand-ins in benches/beh |
-| drupa4/ | Python: transmitter, pulse response, first-cut codes, symbol comparison, eye and energy measurements |
+| benches/ | sign-off benches (channel, ctle, lane, retime, integ_op, offset, dac, model), block benches, and behavioural stand-ins in benches/beh |
+| drupa4/ | Python: transmitter, pulse response, first-cut codes, symbol comparison, eye and energy measurements, block measurements for the model, the link model (drupa4/model) and the training of rx_ctrl |
+| rtl/ | rx_ctrl in SystemVerilog, one module a file |
+| tb/ | the cocotb bench of rx_ctrl (tb/cocotb) and an Icarus smoke bench (tb/smoke) |
 | sizing/ | gm/ID and delay tables from ngspice sweeps |
 | signoff/ | the sign-off configuration, copies of the locked limits, and the pending list |
 | doc/ | design review, design failures, plots |
-| tests/ | pytest tests, tests/cases and tests/fixtures |
+| tests/ | pytest tests, tests/cases, tests/fixtures and the planted faults in tests/faults |
