@@ -197,7 +197,7 @@ def timing(corner, folder, sizes=""):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS + ("all",), default="all")
+    parser.add_argument("--corner", choices=bench.CHOICES + ("all",), default="all")
     parser.add_argument("--sizes", default="", help="clkbuf parameters to override, as name=value ...")
     args = parser.parse_args()
     corners = bench.CORNERS if args.corner == "all" else (args.corner,)

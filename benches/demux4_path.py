@@ -208,7 +208,7 @@ def tspc_limits(corner, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS + ("all",), default="all")
+    parser.add_argument("--corner", choices=bench.CHOICES + ("all",), default="all")
     args = parser.parse_args()
     corners = bench.CORNERS if args.corner == "all" else (args.corner,)
     root = bench.scratch("clock") / "demux4_path"
