@@ -286,9 +286,19 @@ With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only
 Integrator tail headroom traded for gain and LSB
 ------------------------------------------------
 
-At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 52 to 68 mV of margin at ss and 234 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources.
+At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 67.6 mV of margin at ss, 51.3 mV at ss and -40 °C and 233.6 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt and to 0.744 at ff, and the droop at code 0 at ff reached 491 mV, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources.
 
 DAC mismatch bench not robust at ff
 -----------------------------------
 
 In eight mismatch samples at ff, run with the integ_bias change of the previous note, one run stopped on its settling check (the integrated difference still moved by 0.18 mV a window at a steady code) and another read an LSB of -6.9 mV with 511 reversals, which no static sweep of that sample supports. The dac_mismatch bench is kept out of the sign-off configuration until both are understood, and its rows stand in signoff/pending.
+
+CTLE common mode below its range at fast and hot, low supply
+------------------------------------------------------------
+
+At ff transistors, 1.71 V and 105 °C the CTLE output common mode is 1.057 V against the project row's 1.06 V (``make crossed``). The tail mirror gives about 1% more current per unit of bias current at fast than at slow transistors, so the common mode sits at 0.618 VDD, while the row's range is exactly 0.62 VDD at the two supply limits. Not fixed: the mirror ratio needs a few millivolts of margin at each supply limit. The case is listed in doc/crossed_corners.rst.
+
+Integrator tail in triode at slow transistors with low poly
+-----------------------------------------------------------
+
+At ss transistors, 1.71 V, 105 °C and low R and C the low-side integrator tail is 97.5 mV into triode at the top DAC code (``make crossed``), the worst case found for the integ_headroom rows. The k·VDD/R bias raises the tail current by about 10% over ss with high R while the transistors stay slow and hot. Not fixed, with the two attempts above.
