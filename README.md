@@ -22,28 +22,42 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-All figures below come from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/drupa4.toml` as .ci/run runs it (clean clone, 2026-12-19). The lane uses first-cut codes with trims at 0, because the logic and the model that train the codes are not built yet. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/drupa4.toml` as .ci/run runs it on a clean clone (2026-12-20, commit b60ed0f). The lane still uses first-cut codes with trims at 0: rx_ctrl and the model that train the codes exist, but the model bench that measures the blocks for them is not in sign-off yet. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| symbol errors, long channel (prbs_typical, long_errors) | 0 | 0 | 0 | 2 | met at tt; long_errors open (needs trained codes and the extracted quad) |
-| symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
-| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 175.6 mV | 183.9 mV | 160.4 mV | met |
-| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.70 UI | 0.62 UI | 0.76 UI | met |
-| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 5.59 | 4.71 | 6.72 | met |
-| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.71 mV | printed |
-| error slicer against the msb of its symbol | 0 mismatches | 0 | 0 | 0 | printed |
-| CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.74 dB | 11.85 dB | 10.95 dB | met |
-| CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -0.48 dB | -0.22 dB | -0.63 dB | met |
+| symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | **11** | 7 | see below | **prbs_typical missed at tt** (0 on the first lane); long_errors open |
+| symbols compared (long_symbols) | at least 127 | 127 | 127 | see below | met at tt and ss |
+| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 176.5 mV | 179.4 mV | see below | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.70 UI | 0.62 UI | see below | met |
+| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.12 | 5.19 | see below | met |
+| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | see below | printed |
+| error slicer against the msb of its symbol | 0 mismatches | 0 | 0 | see below | printed |
+| CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.75 dB | 11.86 dB | 10.96 dB | met |
+| CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -0.47 dB | -0.22 dB | -0.62 dB | met |
 | CTLE output common mode (ctle_output_cm) | 1.06 to 1.17 V | 1.117 V | 1.064 V | 1.165 V | met |
 | CTLE outer-to-inner level ratio (ctle_level_ratio) | 2.9 to 3.1 | 3.014 | 3.034 | 2.971 | met |
-| decision changed by a skewed -1 to 0 code step (retime_window_decision) | 0 | 0 | 0 | 0 | met |
+| offset after trim, worst of 8 samples (offset_residual) | at most 8 mV | 3.18 mV | 2.63 mV | 3.75 mV | met |
+| offset before trim, worst of 8 samples (offset_pretrim, stretch) | at most 64 mV | 34.7 mV | 43.7 mV | 31.6 mV | printed |
+| offset after a trim with the far end sending (offset_sending_residual) | at most 8 mV | 0.18 mV | 0.76 mV | 0.12 mV | met |
+| decisions changed by a skewed -1 to 0 step and a skewed 31 to 32 step (retime_window_decision, retime_segment_window_decision) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| threshold error, first window after -1 to 0 (retime_sign_step_error) | at most 1 LSB | 0.29 | 0.11 | 0.13 | met |
+| threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.25 | 1.35 | 0.04 | open |
+| threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.004 | 0.007 | 0.002 | met |
+| integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | 21.6 mV | -43.9 mV | 127.2 mV | open |
+| integrator headroom at the other temperature (integ_headroom_crossed) | at least 15 mV | | -33.7 mV (-40 °C) | 96.8 mV (105 °C) | open |
+| failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
+| cases run by the logic bench (logic_cases) | at least 4 | 49 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The first-cut codes of the long channel were CTLE code 5 with outer thresholds of ±110 DAC codes at tt, code 4 and ±121 at ss, and code 6 and ±94 at ff. The clock delay is 1670 ps at every corner, the first-cut window centre at tt less the 76 ps insertion of clkbuf at tt (92 ps at ss, 58 ps at ff). The DAC, offset, model, logic and flow rows are not built yet and stand in signoff/pending with every other open item. The ss and ff CTLE figures of the rows with a corner of their own, and the ctle_output_cm and ctle_level_ratio rows, come from the same run.
+The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The DAC, model, aperture, training and flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`) and the long-channel eye at the CTLE output from `make lane` at tt (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`).
+The lane at tt now misses prbs_typical, which the first lane met on the same first-cut codes (CTLE code 5, outer thresholds ±110 DAC codes, clock delay 1670 ps). All 11 errors are outer symbols read as inner ones (seven +3 read as +1, four -3 read as -1, in both phases), so the outer thresholds sit too far out for the slicer-referred outer level. Between the two lanes the tdac was segmented (its clock load doubled, and clkbuf's insertion at tt grew from 76 to 82 ps, 99.6 ps at ss), the unit current was set for an LSB near 2.2 mV while the first cut still converts volts to codes at 2.11 mV, and the StrongARM pair grew four times. Which of these moved the outer threshold has not been found yet. The ff lane of the same run had not finished when this was written (68 CPU minutes); each lane now costs about 60 to 70 CPU minutes (cpu_s 3942 at tt, 3535 at ss), against about 20 on the first lane.
+
+Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
+
+Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`) and the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`).
 
 ## Use
 
