@@ -302,3 +302,8 @@ Integrator tail in triode at slow transistors with low poly
 -----------------------------------------------------------
 
 At ss transistors, 1.71 V, 105 °C and low R and C the low-side integrator tail is 97.5 mV into triode at the top DAC code (``make crossed``), the worst case found for the integ_headroom rows. The k·VDD/R bias raises the tail current by about 10% over ss with high R while the transistors stay slow and hot. Not fixed, with the two attempts above.
+
+Outer symbols read as inner at tt after the tdac was segmented
+--------------------------------------------------------------
+
+The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane: every error is a +3 read as +1 or a -3 read as -1, in both phases, so the outer thresholds of ±110 codes lie beyond the slicer-referred outer level after ISI. Candidates are the LSB (the first cut converts volts to codes at 2.11 mV, while the segmented tdac was set for about 2.2 mV and the measurements so far read 2.05 to 2.24 mV at tt), the window moved 6 ps later by the tdac's doubled clock load, and the larger StrongARM pair. The cause is not found yet; the codes that rx_ctrl trains on the model, and the LSB measured at each corner, are the planned fix.
