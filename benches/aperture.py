@@ -23,24 +23,38 @@ PHASES = ("e", "o")
 SLOTS = 4
 CHANNELS = len(GROUPS) * len(PHASES) * SLOTS
 POINTS = 16
-HALVES = POINTS // CHANNELS
+PER_CHANNEL = POINTS // CHANNELS
 
 # cells tile the window: an impulse as wide as the spacing, so the cells add up to a DC level
-SPACING = 40e-12
+# The cells span 0 to 720 ps from the pin edge. The slicer is sensitive from the reset's release
+# to the StrongARM's decision, about 650 ps in at ss, which cells of 40 ps did not reach.
+SPACING = 45e-12
 WIDTH = SPACING
 IMPULSE_EDGE = 10e-12
-FIRST_OFFSET = 20e-12
+FIRST_OFFSET = SPACING / 2
 OFFSETS = FIRST_OFFSET + SPACING * np.arange(POINTS)
 
 # every impulse rides on BIAS below zero, under the channel's DC flip point
 BIAS = 5e-3
 LIMIT = 1.0
-WARMUP = 3
-STEPS = 8
-DC_RANGE = (-4.5e-3, 27.5e-3)
+WARMUP = 2
+DC_RANGE = (-4.5e-3, 11.5e-3)
 SPREAD = 100.0
 SETTLED = 1.55e-9
 CHANGE = 0.25e-9
+
+# 7 halvings of 16 mV leave 0.125 mV on the DC flip, 1% of the lift over BIAS, and 8 geometric
+# halvings of SPREAD leave 1.8% on an impulse amplitude. Random errors of 1% a cell moved the long
+# channel's worst slicer-referred eye at tt by at most 0.51 mV, a quarter of a DAC LSB.
+DC_STEPS = 7
+IMPULSE_STEPS = 8
+
+# a decision is read in the cycle after its window, so a search runs at most every other cycle
+LATENCY = 2
+
+# the lane's largest time step; the impulse's corners are breakpoints, so its edges are kept
+SOLVERS = ("klu", "sparse")
+MAX_STEP = 20e-12
 
 # linear first guess: a one-UI boxcar behind the nominal clkbuf insertion
 GUESS_INSERTION = 76e-12
@@ -125,7 +139,9 @@ def group_lines(group, vdd):
     return lines
 
 
-def deck(header, netlist, parents, vdd, offsets):
+def deck(header, netlist, parents, vdd, offsets, solver="klu"):
+    if solver not in SOLVERS:
+        raise blocks.BlockError(f"solver {solver!r} is not one of {', '.join(SOLVERS)}")
     lines = ["drupa4 slicer sensitivity, eight channels behind clkbuf", f".include {header}",
              f".include {netlist}"]
     lines += [f".include {path}" for path in parents]
@@ -136,7 +152,7 @@ def deck(header, netlist, parents, vdd, offsets):
     for index in range(CHANNELS):
         group, phase, channel = slot(index)
         lines += source_lines(f"{group}{phase}{channel}", vdd, offsets[index], phase)
-    lines += [".options method=gear", ".end", ""]
+    lines += [f".options method=gear{' klu' if solver == 'klu' else ''}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -150,8 +166,36 @@ def output_of(index):
     return f"t_{phase}_{group}{channel}"
 
 
+def points_of(index):
+    """Offset indices a channel measures: one early and one late cell, so neighbouring cells alternate phases."""
+    return [index + CHANNELS * turn for turn in range(PER_CHANNEL)]
+
+
+def plan(steps):
+    """Search of each measuring cycle (None when every search still waits for a decision).
+
+    steps gives each search's number of decisions. A search takes a cycle only once the decision
+    of its previous cycle has been read, and the free search with the most decisions left goes
+    first, so the searches interleave and no cycle is lost while two or more remain.
+    """
+    left = list(steps)
+    last = [-LATENCY] * len(left)
+    order = []
+    while any(left):
+        cycle = len(order)
+        free = [search for search in range(len(left)) if left[search] and cycle - last[search] >= LATENCY]
+        if not free:
+            order.append(None)
+            continue
+        search = max(free, key=lambda each: (left[each], -each))
+        left[search] -= 1
+        last[search] = cycle
+        order.append(search)
+    return order
+
+
 def events(cycles):
-    """(time, kind, phase, cycle) in time order: each cycle's values are set half a UI before its pin edge
+    """(time, kind, phase, cycle) in time order: each cycle's values are set CHANGE before its pin edge
     and its decision is read SETTLED after it, which is before the values of the cycle after next are set."""
     found = []
     for cycle in range(cycles):
@@ -216,44 +260,57 @@ class Session:
 
 
 class Aperture:
-    """Successive approximation of every channel's DC flip point and impulse amplitude in one transient.
+    """Successive approximation of every channel's DC flip point and impulse amplitudes in one transient.
 
-    After the warm-up each channel alternates a DC cycle and an impulse cycle, and each decision
-    halves its search for the cycle after next.
+    After the warm-up each channel interleaves its DC search with one impulse search at each of its
+    offsets, and each decision halves its search for that search's next cycle.
     """
 
-    def __init__(self, header, netlist, parents, corner, folder, offsets):
+    def __init__(self, header, netlist, parents, corner, folder, solver="klu"):
         self.header, self.netlist, self.parents = header, netlist, parents
         self.vdd = kit.CORNERS[corner].vdd
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.offsets = np.asarray(offsets, float)
-        if self.offsets.size != CHANNELS:
-            raise blocks.BlockError(f"a deck measures {CHANNELS} offsets, not {self.offsets.size}")
+        self.solver = solver
+        self.order = plan([DC_STEPS] + [IMPULSE_STEPS] * PER_CHANNEL)
 
     def searches(self):
-        dc = {index: blocks.Successive(*DC_RANGE, STEPS) for index in range(CHANNELS)}
+        """The DC search of each channel, and the impulse search of each offset index."""
+        dc = {index: blocks.Successive(*DC_RANGE, DC_STEPS) for index in range(CHANNELS)}
         impulses = {}
-        for index in range(CHANNELS):
-            guess = guess_hs(self.offsets[index])
+        for point, offset in enumerate(OFFSETS):
+            guess = guess_hs(offset)
             if guess > 0:
                 high = min(10 * BIAS / (WIDTH * guess), LIMIT)
                 low = high / SPREAD
             else:
-                high, low = LIMIT, LIMIT / 1000
-            impulses[index] = blocks.Successive(low, high, STEPS, geometric=True, limit=LIMIT)
+                high, low = LIMIT, LIMIT / SPREAD
+            impulses[point] = blocks.Successive(low, high, IMPULSE_STEPS, geometric=True, limit=LIMIT)
         return dc, impulses
+
+    def search_of(self, index, cycle, dc, impulses):
+        """The search a channel's cycle serves and the offset of its impulse, or (None, None) when idle."""
+        measuring = cycle - WARMUP
+        if measuring < 0 or measuring >= len(self.order) or self.order[measuring] is None:
+            return None, None
+        search = self.order[measuring]
+        if search == 0:
+            return dc[index], None
+        point = points_of(index)[search - 1]
+        return impulses[point], OFFSETS[point]
 
     def apply(self, session, index, cycle, dc, impulses):
         name = name_of(index)
-        measuring = cycle - WARMUP
-        if measuring % 2 == 0:
-            level, amplitude = dc[index].candidate(), 0.0
+        search, offset = self.search_of(index, cycle, dc, impulses)
+        if search is None:
+            level, amplitude, offset = -BIAS, 0.0, OFFSETS[points_of(index)[0]]
+        elif offset is None:
+            level, amplitude, offset = search.candidate(), 0.0, OFFSETS[points_of(index)[0]]
         else:
-            level, amplitude = -BIAS, impulses[index].candidate()
+            level, amplitude = -BIAS, search.candidate()
         _, phase, _ = slot(index)
         common = common_mode(self.vdd)
-        start = pin_edge(0, phase) + self.offsets[index] - WIDTH / 2 - IMPULSE_EDGE / 2
+        start = pin_edge(0, phase) + offset - WIDTH / 2 - IMPULSE_EDGE / 2
         shape = f"{start:.6e} {IMPULSE_EDGE:.3e} {IMPULSE_EDGE:.3e} {WIDTH - IMPULSE_EDGE:.3e} {PERIOD:.3e}"
         session.command("\n".join([
             f"alter vlevp_{name} dc = {common + level / 2:.7f}",
@@ -264,10 +321,11 @@ class Aperture:
 
     def measure(self):
         dc, impulses = self.searches()
-        cycles = WARMUP + 2 * STEPS
+        cycles = WARMUP + len(self.order)
         schedule = events(cycles)
         stop = schedule[-1][0] + 20e-12
-        text = deck(self.header, self.netlist, self.parents, self.vdd, self.offsets)
+        text = deck(self.header, self.netlist, self.parents, self.vdd, [OFFSETS[points_of(index)[0]]
+                                                                         for index in range(CHANNELS)], self.solver)
         (self.folder / "aperture.sp").write_text(text)
         session = Session(self.folder)
         try:
@@ -278,7 +336,7 @@ class Aperture:
             first = True
             for moment, kind, phase, cycle in schedule:
                 session.command(f"delete all\nstop when time > {moment:.6e}")
-                session.command(f"tran 1p {stop:.6e} 0 5p" if first else "resume")
+                session.command(f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}" if first else "resume")
                 first = False
                 members = [index for index in range(CHANNELS) if slot(index)[1] == phase]
                 if kind == "set":
@@ -288,12 +346,12 @@ class Aperture:
                 levels = session.values([f"v({output_of(index)})" for index in members] + ["v(vdd)"])
                 for index, value in zip(members, levels[:-1]):
                     decision = blocks.logic_level(value, levels[-1])
-                    if (cycle - WARMUP) % 2 == 0:
-                        dc[index].update(decision)
-                    else:
-                        impulses[index].update(decision)
+                    search, _ = self.search_of(index, cycle, dc, impulses)
+                    if search is not None:
+                        search.update(decision)
             session.command("delete all")
             session.command("resume")
+            session.command("rusage totiter accept")
             session.command("set wr_singlescale\nset wr_vecnames\nwrdata pins.dat " + " ".join(probes))
         finally:
             session.close()
@@ -303,40 +361,36 @@ class Aperture:
             for pin, phase in (("ck", "e"), ("ckb", "o")):
                 crossings[(group, phase)] = blocks.rising_crossings(waves["time"], waves[f"v({pin}_{group})"],
                                                                     self.vdd / 2)
-        lead = []
+        lead = np.zeros(POINTS)
         for index in range(CHANNELS):
             group, phase, _ = slot(index)
             pins = crossings[(group, phase)]
-            lead.append(np.median([pins[np.argmin(np.abs(pins - pin_edge(cycle, phase)))] - pin_edge(cycle, phase)
-                                   for cycle in range(WARMUP, cycles)]))
-        return dc, impulses, np.array(lead)
+            lead[points_of(index)] = np.median([pins[np.argmin(np.abs(pins - pin_edge(cycle, phase)))]
+                                                - pin_edge(cycle, phase) for cycle in range(WARMUP, cycles)])
+        flips = {point: dc[index] for index in range(CHANNELS) for point in points_of(index)}
+        return flips, impulses, lead
 
 
-def run(header, netlist, parents, corner, folder):
+def run(header, netlist, parents, corner, folder, solver="klu"):
     """hs(t) at the sixteen offsets, referred to the rising 50% point at the CK and CKB pins.
 
-    The offsets are split over two decks of one clkbuf and its lane load each, run one after the
-    other because each ngspice holds about 4 GB while it reads the deck.
+    One deck of eight channels behind one clkbuf with its lane load measures two offsets a
+    channel, because reading the deck costs as much CPU as a third of its transient.
     """
-    folder = Path(folder)
-    dc, impulses, lead = {}, {}, np.zeros(POINTS)
-    for half in range(HALVES):
-        bench = Aperture(header, netlist, parents, corner, folder / f"deck{half}", OFFSETS[half::HALVES])
-        half_dc, half_impulses, half_lead = bench.measure()
-        for index in range(CHANNELS):
-            point = half + HALVES * index
-            dc[point], impulses[point], lead[point] = half_dc[index], half_impulses[index], half_lead[index]
-    return blocks.aperture_result(OFFSETS - lead, WIDTH, BIAS, dc, impulses)
+    bench = Aperture(header, netlist, parents, corner, folder, solver)
+    flips, impulses, lead = bench.measure()
+    return blocks.aperture_result(OFFSETS - lead, WIDTH, BIAS, flips, impulses)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(kit.CORNERS), default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/blocks/aperture_CORNER)")
+    parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice's linear solver")
     arguments = parser.parse_args(argv)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     place = blocks.files(arguments.corner, arguments.folder or ROOT / "build" / "blocks" / f"aperture_{arguments.corner}")
-    result = run(place.header, place.netlist, place.parents, arguments.corner, place.folder)
+    result = run(place.header, place.netlist, place.parents, arguments.corner, place.folder, arguments.solver)
     for name, value in blocks.aperture_figures(result).items():
         print(f"{name} = {value:.6g}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

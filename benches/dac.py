@@ -1,14 +1,12 @@
 """Threshold of a slicer channel's DAC at the slicer input over all 512 codes, static and clocked.
 
-A clocked threshold is a flip point: the input at which the code's integrated difference reaches
-the difference at which the channel's decisions flip, confirmed in the nominal bench by a window
-decided 0 just below it and one decided 1 just above. The static thresholds refer the DAC's
-differential current in a dc sweep of the code to the input through the clocked ones.
+A clocked threshold is a flip point, bracketed by staircases of input levels at which the channel
+holds the code and decides 0 below and 1 above. The static thresholds refer the DAC's differential
+current in a dc sweep of the code to the input through a transfer fitted to the clocked ones.
 """
 
 import argparse
 import functools
-import math
 import os
 import resource
 import sys
@@ -19,19 +17,25 @@ import slicer_deck as bench
 
 SEGMENT = 32
 LSB_CODES = (-33, 33)
-UNIT_CODES = (-1, 0, 1)
-SAMPLE_CODES = (0, -1, 1, -33, 33)
+NEAR_CODES = (0, -1, 33, -33)
+FAR_CODES = (255, -256)
 WARMUP = 12
 SETTLE = 6
 SETTLE_FAR = 8
-FIRST_HALF_WIDTH = 1e-3
-FLIP_SEARCH = 40e-3
 STAIRCASE = 8
-PILOT_CODES = (0, 33, 255, -33, -256)
-CONFIRM_HALF_WIDTH = 0.15e-3
-READ_DELAYS = (0.0, 10e-12, 20e-12, 30e-12, 40e-12, 60e-12)
-READ_DELAY = 20e-12
-FLIP_TOLERANCE = 0.1e-3
+# about three times the start's error at +-33 codes for an LSB 10% off nominal
+NEAR_HALF_WIDTH = 10e-3
+NEAR_ROUNDS = 2
+# The integrator's transfer bends at the ends of the range, which puts the end codes' thresholds
+# 6 to 9% beyond the line through the clocked +-33 codes at the three corners.
+FAR_BEND = 1.075
+FAR_SPREAD = 0.05
+FAR_ROUNDS = 2
+# the trim range; a wider offset moves the first staircase out, up to twice
+OFFSET_HALF_WIDTH = 64e-3
+OFFSET_ROUNDS = 3
+# the flip of a channel moves by up to about 0.1 mV with its recent decisions
+FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
 TIME_STEP = "20p"
 HOLD_DROOP = 0.25
@@ -39,13 +43,12 @@ UNITS = (0, 2, 3, 4, 5, 6, 7)
 
 
 class Window:
-    """One integrating window: its code, input level, decision, and its integrated difference read
-    at each delay of READ_DELAYS after the StrongARM edge."""
+    """One integrating window: its code, input level, decision, and its integrated difference at the StrongARM edge."""
 
-    def __init__(self, code, level, differences, decision, readout):
+    def __init__(self, code, level, difference, decision, readout):
         self.code = code
         self.level = level
-        self.differences = tuple(differences)
+        self.difference = difference
         self.decision = decision
         self.readout = readout
 
@@ -53,13 +56,6 @@ class Window:
 def boundary_pairs():
     """Adjacent codes across every thermometer segment boundary, the midscale carry -1 to 0 included."""
     return [(upper - 257, upper - 256) for upper in range(SEGMENT, 512, SEGMENT)]
-
-
-def nominal_codes():
-    codes = {-256, 255, *LSB_CODES, *UNIT_CODES}
-    for low, high in boundary_pairs():
-        codes.update((low, high))
-    return sorted(codes)
 
 
 # static deck
@@ -147,10 +143,10 @@ def clocked_deck(corner, folder, plan):
         cycles = range(1, len(windows) + 1)
         measures.append(bench.sample_lines(prefix, cycles))
         for cycle in cycles:
-            for index, delay in enumerate(READ_DELAYS):
-                time = bench.window_end(cycle) + delay
-                measures.append(f"meas tran {prefix}p{index}_{cycle} find v({prefix}intp) at={time:.6g}")
-                measures.append(f"meas tran {prefix}n{index}_{cycle} find v({prefix}intn) at={time:.6g}")
+            # integrated difference at the StrongARM edge
+            time = bench.window_end(cycle)
+            measures.append(f"meas tran {prefix}p_{cycle} find v({prefix}intp) at={time:.6g}")
+            measures.append(f"meas tran {prefix}n_{cycle} find v({prefix}intn) at={time:.6g}")
     return bench.deck(corner, "dac clocked thresholds", "\n".join(lines), "\n".join(measures))
 
 
@@ -159,13 +155,10 @@ def clocked_windows(corner, folder, plan, name):
     results = {}
     for prefix, windows in plan.items():
         cycles = range(1, len(windows) + 1)
-        delays = range(len(READ_DELAYS))
-        held = bench.figures(text, [f"{prefix}{side}{index}_{cycle}" for side in "pn" for index in delays
-                                    for cycle in cycles])
+        held = bench.figures(text, [f"{prefix}{side}_{cycle}" for side in "pn" for cycle in cycles])
         decided = bench.decisions(text, prefix, cycles)
         results[prefix] = [
-            Window(code, level, [held[f"{prefix}p{index}_{cycle}"] - held[f"{prefix}n{index}_{cycle}"]
-                                 for index in delays], decision, readout)
+            Window(code, level, held[f"{prefix}p_{cycle}"] - held[f"{prefix}n_{cycle}"], decision, readout)
             for cycle, (code, level, readout), decision in zip(cycles, windows, decided)]
     return results
 
@@ -190,88 +183,20 @@ def schedule(levels):
     return windows
 
 
-def flip_difference(windows, tolerance, delay):
-    """Bracket of the integrated difference, read at one delay, at which the decisions flip.
-
-    Decisions that overlap by no more than tolerance are taken as the width of the flip itself.
-    """
-    zeros = [window.differences[delay] for window in windows if window.decision == 0]
-    ones = [window.differences[delay] for window in windows if window.decision == 1]
-    if not zeros or not ones:
-        raise bench.BenchError("every window was decided alike")
-    low, high = max(zeros), min(ones)
-    if low > high:
-        if low - high > tolerance:
-            raise bench.BenchError(f"decisions are not monotonic in the integrated difference: 0 at "
-                                   f"{low * 1e3:.4f} mV, 1 at {high * 1e3:.4f} mV")
-        low, high = high, low
-    return low, high
-
-
-def best_split(windows):
-    """Read delay and flip at which one threshold on the integrated difference explains the most decisions.
-
-    The DAC keeps integrating for some tens of ps after the StrongARM edge, until the integrator's
-    own inverted clock turns its cascodes away, and the StrongARM decides on what it sees then, so
-    the difference at the edge itself puts the flip of each code elsewhere. Returns the count of
-    windows the threshold leaves unexplained, the delay index and the threshold.
-    """
-    if not any(window.decision == 0 for window in windows) or not any(window.decision == 1 for window in windows):
-        raise bench.BenchError("every window was decided alike")
-    best = None
-    for delay in range(len(READ_DELAYS)):
-        ordered = sorted(windows, key=lambda window: window.differences[delay])
-        misses = sum(1 for window in ordered if window.decision == 0)
-        candidates = [(misses, -math.inf, math.inf)]
-        for first, second in zip(ordered, ordered[1:] + [None]):
-            misses += 1 if first.decision == 1 else -1
-            upper = second.differences[delay] if second else math.inf
-            candidates.append((misses, first.differences[delay], upper))
-        misses, lower, upper = min(candidates, key=lambda item: (item[0], item[2] - item[1]))
-        if math.isinf(lower) or math.isinf(upper):
-            continue
-        choice = (misses, upper - lower, delay, 0.5 * (lower + upper))
-        if best is None or choice[:2] < best[:2]:
-            best = choice
-    if best is None:
-        raise bench.BenchError("no threshold on the integrated difference separates the decisions")
-    misses, _, delay, flip = best
-    return misses, delay, flip
-
-
-def code_crossing(windows, flip, delay):
-    """Input at which a code's integrated difference reaches flip, from the two readouts nearest to it."""
-    nearest = sorted(windows, key=lambda window: abs(window.differences[delay] - flip))
-    first = nearest[0]
-    others = [window for window in nearest[1:] if window.level != first.level]
-    if not others:
-        raise bench.BenchError(f"code {first.code} has no two readouts at different levels")
-    second = others[0]
-    gain = (second.differences[delay] - first.differences[delay]) / (second.level - first.level)
-    if not gain > 0:
-        raise bench.BenchError(f"code {first.code}: the integrated difference does not rise with the input")
-    return first.level + (flip - first.differences[delay]) / gain, gain
-
-
 class Channel:
     """The decided windows of one channel over its clocked runs."""
 
     def __init__(self, corner, folder):
         self.corner = corner
         self.folder = folder
-        self.windows = []
         self.runs = 0
         self.drift = 0.0
-        self.reference = None
-        self.delay = READ_DELAYS.index(READ_DELAY)
-        self.misses = 0
 
     def run(self, levels, settled=False):
         """One clocked run; with settled, a difference still moving between windows is an error."""
         self.runs += 1
         plan = {"c0": schedule(levels)}
         windows = clocked_windows(self.corner, self.folder, plan, f"clocked{self.runs}")["c0"]
-        self.windows += windows
         if settled:
             self.drift = max(self.drift, settling_drift(windows))
             if self.drift > DRIFT_LIMIT:
@@ -279,67 +204,16 @@ class Channel:
                                        "one window to the next at a steady code and input; the channel has not settled")
         return windows
 
-    def flip(self):
-        """Flip bracket from the settled windows of the code bisected by staircases, at the read delay."""
-        if self.reference is None:
-            raise bench.BenchError("no code of the channel has been bisected")
-        return flip_difference(self.readouts(self.reference), FLIP_TOLERANCE, self.delay)
+    def decide(self, plan):
+        """One settled run of the codes in plan order, each at its levels; their decisions by code."""
+        windows = self.run(plan, settled=True)
+        return {code: [window.decision for window in windows if window.readout and window.code == code]
+                for code in plan}
 
-    def readouts(self, code):
-        found = [window for window in self.windows if window.readout and window.code == code]
-        if len(found) < 2:
-            raise bench.BenchError(f"code {code} has {len(found)} readout windows")
-        return found
-
-    def threshold(self, code):
-        """Flip point of a code in volts, and the flip bracket's half width referred to the input."""
-        low, high = self.flip()
-        level, gain = code_crossing(self.readouts(code), 0.5 * (low + high), self.delay)
-        return level, 0.5 * (high - low) / gain
-
-    def bisect_flip(self, code, first_levels, others, runs, settled=False):
-        """Bracket the flip on one code with staircases, the other codes read once beside the first."""
-        self.reference = code
-        self.run({code: first_levels, **others}, settled)
-        for _ in range(runs - 1):
-            low, high = self.flip()
-            level_low, _ = code_crossing(self.readouts(code), low, self.delay)
-            level_high, _ = code_crossing(self.readouts(code), high, self.delay)
-            self.run({code: bench.spread(level_low, level_high, STAIRCASE)})
-
-    def confirm(self, estimates, rounds):
-        """Read each code at its estimated flip +- a half width until the two windows of one run
-        are decided 0 below and 1 above; a code that misses is read about its new estimate with
-        three times the half width in the next run.
-
-        The flip of the integrated difference moves slightly with the code, so a code is judged on
-        its own decisions within one run.
-        Returns {code: (volts, half width)}, the point being the estimate kept inside the bracket.
-        """
-        widths = {code: CONFIRM_HALF_WIDTH for code in estimates}
-        centres = dict(estimates)
-        found = {}
-        for _ in range(rounds):
-            open_codes = [code for code in estimates if code not in found]
-            if not open_codes:
-                break
-            windows = self.run({code: [centres[code] - widths[code], centres[code] + widths[code]]
-                                for code in open_codes}, settled=True)
-            readouts = [window for window in windows if window.readout]
-            self.misses, self.delay, flip = best_split(readouts)
-            for code in open_codes:
-                pair = [window for window in readouts if window.code == code]
-                below, above = sorted(pair, key=lambda window: window.level)
-                estimate, _ = code_crossing(pair, flip, self.delay)
-                if (below.decision, above.decision) == (0, 1):
-                    found[code] = (min(max(estimate, below.level), above.level), widths[code])
-                else:
-                    centres[code] = estimate
-                    widths[code] *= 3
-        missing = sorted(code for code in estimates if code not in found)
-        if missing:
-            raise bench.BenchError(f"the flips of codes {missing} were not bracketed in {rounds} runs")
-        return found
+    def flip_points(self, starts, half_width, rounds):
+        """Flip point of each code by staircases of its own decisions, as {code: (volts, half width)}."""
+        brackets = bench.search(self.decide, starts, half_width, rounds, STAIRCASE, FLIP_HYSTERESIS)
+        return {code: (0.5 * (low + high), 0.5 * (high - low)) for code, (low, high) in brackets.items()}
 
 
 def settling_drift(windows):
@@ -347,7 +221,7 @@ def settling_drift(windows):
     drift = 0.0
     for before, after in zip(windows, windows[1:]):
         if after.readout and not before.readout and (before.code, before.level) == (after.code, after.level):
-            drift = max(drift, *(abs(a - b) for a, b in zip(after.differences, before.differences)))
+            drift = max(drift, abs(after.difference - before.difference))
     return drift
 
 
@@ -408,8 +282,23 @@ def show(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}")
 
 
-def first_levels(start):
-    return [start - FLIP_SEARCH + 2 * FLIP_SEARCH * k / (STAIRCASE - 1) for k in range(STAIRCASE)]
+def predicted(currents, codes, vdd):
+    """Thresholds that the static currents give at the nominal LSB, half an LSB above zero at code 0."""
+    total = currents[255] - currents[-256]
+    if total == 0:
+        raise bench.BenchError("the static current does not change with the code")
+    full_scale = bench.guess(255, vdd) - bench.guess(-256, vdd)
+    middle = 0.5 * (currents[-1] + currents[0])
+    return {code: (currents[code] - middle) / total * full_scale for code in codes}
+
+
+def extrapolated(currents, clocked, codes):
+    """Thresholds on the line through the clocked +-33 codes, moved to pass through code 0."""
+    low, high = LSB_CODES
+    if not clocked[high] > clocked[low]:
+        raise bench.BenchError(f"the clocked threshold at code {high} is not above that at code {low}")
+    slope = (clocked[high] - clocked[low]) / (currents[high] - currents[low])
+    return {code: clocked[0] + slope * (currents[code] - currents[0]) for code in codes}
 
 
 def nominal(corner, folder):
@@ -417,40 +306,36 @@ def nominal(corner, folder):
     currents = static_currents(corner, folder, 1)
 
     channel = Channel(corner, folder)
-    pilot = {code: [bench.guess(code, vdd) - FIRST_HALF_WIDTH, bench.guess(code, vdd) + FIRST_HALF_WIDTH]
-             for code in PILOT_CODES if code != 0}
-    channel.bisect_flip(0, first_levels(bench.guess(0, vdd)), pilot, 3)
-    curve, _ = transfer(currents, {code: channel.threshold(code)[0] for code in PILOT_CODES}, 3)
-    order = [code for code in nominal_codes() if code >= 0] + [code for code in reversed(nominal_codes()) if code < 0]
-    measured = channel.confirm({code: curve(currents[code]) for code in order}, 4)
+    measured = channel.flip_points(predicted(currents, NEAR_CODES, vdd), NEAR_HALF_WIDTH, NEAR_ROUNDS)
+    near = {code: value for code, (value, _) in measured.items()}
+    far = {code: near[0] + FAR_BEND * (value - near[0])
+           for code, value in extrapolated(currents, near, FAR_CODES).items()}
+    spread = FAR_SPREAD * max(abs(value) for value in far.values())
+    measured.update(channel.flip_points(far, spread, FAR_ROUNDS))
     clocked = {code: value for code, (value, _) in measured.items()}
     static, residual = every_code(currents, clocked, 3)
 
     static_steps = steps(static)
-    clocked_steps = steps(clocked, boundary_pairs())
+    clocked_steps = steps(clocked, [(-1, 0)])
     reversals = reversed_steps(static_steps) | reversed_steps(clocked_steps)
 
     show("static_span_pos_mv", static[255] * 1e3, 2)
     show("static_span_neg_mv", -static[-256] * 1e3, 2)
     show("static_step_max_mv", max(abs(value) for value in static_steps.values()) * 1e3)
     show("static_step_min_mv", min(static_steps.values()) * 1e3)
+    show("static_boundary_step_max_mv", max(abs(value) for value in steps(static, boundary_pairs()).values()) * 1e3)
     print(f"static_reversals = {len(reversed_steps(static_steps))}")
     show("static_fit_residual_mv", residual * 1e3, 4)
     show("clocked_span_pos_mv", clocked[255] * 1e3, 2)
     show("clocked_span_neg_mv", -clocked[-256] * 1e3, 2)
-    show("clocked_step_max_mv", max(abs(value) for value in clocked_steps.values()) * 1e3)
-    show("clocked_step_min_mv", min(clocked_steps.values()) * 1e3)
     show("clocked_step_midscale_mv", clocked_steps[(-1, 0)] * 1e3)
     print(f"clocked_reversals = {len(reversed_steps(clocked_steps))}")
-    show("clocked_bracket_mv", max(width for _, width in measured.values()) * 1e3, 4)
-    print(f"clocked_codes = {len(clocked)}")
+    show("clocked_bracket_near_mv", max(measured[code][1] for code in NEAR_CODES) * 1e3, 4)
+    show("clocked_bracket_far_mv", max(measured[code][1] for code in FAR_CODES) * 1e3, 4)
     print(f"clocked_runs = {channel.runs}")
-    print(f"clocked_flip_misses = {channel.misses}")
-    show("clocked_read_delay_ps", READ_DELAYS[channel.delay] * 1e12, 0)
     show("clocked_drift_max_mv", channel.drift * 1e3, 4)
-    show("lsb_mv", lsb(clocked, *LSB_CODES) * 1e3, 4)
-    show("lsb_unit_mv", lsb(clocked, -1, 1) * 1e3, 4)
     show("threshold_0_mv", clocked[0] * 1e3, 4)
+    show("lsb_mv", lsb(clocked, *LSB_CODES) * 1e3, 4)
 
     show("span_pos_mv", min(static[255], clocked[255]) * 1e3, 2)
     show("span_neg_mv", -max(static[-256], clocked[-256]) * 1e3, 2)
@@ -459,20 +344,15 @@ def nominal(corner, folder):
 
 
 def mismatch(corner, folder):
-    currents = static_currents(corner, folder, 1)
-    total = currents[255] - currents[-256]
-    if total == 0:
-        raise bench.BenchError("the static current does not change with the code")
     vdd = bench.vdd_of(corner)
-    full_scale = bench.guess(255, vdd) - bench.guess(-256, vdd)
-    middle = 0.5 * (currents[-1] + currents[0])
-    starts = {code: (currents[code] - middle) / total * full_scale for code in SAMPLE_CODES}
+    currents = static_currents(corner, folder, 1)
 
     channel = Channel(corner, folder)
-    others = {code: [start - FIRST_HALF_WIDTH, start + FIRST_HALF_WIDTH]
-              for code, start in starts.items() if code != 0}
-    channel.bisect_flip(0, first_levels(starts[0]), others, 1, settled=True)
-    measured = {code: channel.threshold(code) for code in SAMPLE_CODES}
+    nominal_starts = predicted(currents, NEAR_CODES, vdd)
+    measured = channel.flip_points({0: nominal_starts[0]}, OFFSET_HALF_WIDTH, OFFSET_ROUNDS)
+    zero, _ = measured[0]
+    starts = {code: zero + start - nominal_starts[0] for code, start in nominal_starts.items() if code != 0}
+    measured.update(channel.flip_points(starts, NEAR_HALF_WIDTH, NEAR_ROUNDS))
     clocked = {code: value for code, (value, _) in measured.items()}
     static, residual = every_code(currents, clocked, 1)
 
@@ -489,10 +369,9 @@ def mismatch(corner, folder):
     print(f"static_reversals = {len(reversed_steps(static_steps))}")
     show("static_fit_residual_mv", residual * 1e3, 4)
     show("clocked_step_midscale_mv", clocked_steps[(-1, 0)] * 1e3)
-    show("clocked_flip_bracket_mv", max(width for _, width in measured.values()) * 1e3, 4)
+    show("clocked_bracket_mv", max(width for _, width in measured.values()) * 1e3, 4)
     print(f"clocked_runs = {channel.runs}")
     show("clocked_drift_max_mv", channel.drift * 1e3, 4)
-    show("lsb_unit_mv", lsb(clocked, -1, 1) * 1e3, 4)
     show("threshold_0_mv", clocked[0] * 1e3, 4)
 
     show("boundary_step_max_mv", worst_boundary * 1e3)
@@ -505,7 +384,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=bench.CORNERS, default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mismatch", action="store_true",
-                        help="one mismatch sample: static boundary steps and the clocked LSB at codes -33 to 33")
+                        help="one mismatch sample: static boundary steps, the clocked midscale step and LSB")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     folder = bench.scratch(f"dac_{'mismatch' if arguments.mismatch else 'nominal'}_{corner}")

@@ -12,13 +12,14 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from drupa4 import compare, energy, eye, kit, lane, transmitter  # noqa: E402
+from drupa4 import agreement, compare, energy, eye, kit, lane, transmitter  # noqa: E402
 
 # Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
-# The first-cut calculation at tt put the window centre 1753 ps after launch, and clkbuf
-# delays the window 76 to 80 ps behind the pin at tt, so the pin leads by that much and
-# the integrating window itself sits on the first-cut time.
-CLOCK_DELAY_LONG = 1670e-12
+# make phase puts it at 1655 ps on the slicer-referred eyes of the blocks measured at tt, ss
+# and ff, where the worst corner keeps the most margin (the corners' own best are 1640, 1655
+# and 1626 ps).
+CLOCK_DELAY_LONG = 1655e-12
+TRAIN_SEED = 1
 
 
 def arguments():
@@ -27,7 +28,10 @@ def arguments():
     parser.add_argument("--standin", action="append", default=[], metavar="BLOCK",
                         help="use the behavioural stand-in of BLOCK (or 'all'); outside signoff only")
     parser.add_argument("--codes", metavar="CTLE,HI,MID,LO",
-                        help="manual CTLE code and thresholds in DAC codes instead of the first-cut calculation")
+                        help="manual CTLE code and thresholds in DAC codes instead of the first-cut calculation, "
+                        "or the CTLE code and the codes of hi, mid, lo and roam of the even phase, then the odd")
+    parser.add_argument("--firstcut", action="store_true",
+                        help="first-cut codes from the channel and CTLE ac instead of codes trained on the model")
     parser.add_argument("--delay", type=float, metavar="PS", help="clock delay in ps instead of the bench constant")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/lane/CORNER)")
     return parser.parse_args()
@@ -79,9 +83,12 @@ def parent_files(requested, standins, inside_signoff):
 
 def manual_codes(text):
     values = [int(word) for word in text.split(",")]
-    if len(values) != 4:
-        raise ValueError("--codes takes CTLE,HI,MID,LO")
-    return lane.Codes(values[0], dict(zip(("hi", "mid", "lo"), values[1:])), "manual")
+    channels = [f"{slicer}_{phase}" for phase in "eo" for slicer in lane.SLICERS]
+    if len(values) == 4:
+        return lane.Codes(values[0], dict(zip(("hi", "mid", "lo"), values[1:])), "manual")
+    if len(values) == 1 + len(channels):
+        return lane.Codes(values[0], dict(zip(channels, values[1:])), "manual")
+    raise ValueError("--codes takes CTLE,HI,MID,LO or CTLE and the eight channels' codes")
 
 
 def firstcut_codes(corner, header, netlist, folder):
@@ -91,6 +98,43 @@ def firstcut_codes(corner, header, netlist, folder):
     choice = firstcut.choose_for_corner(header, netlist, place, load=lane.ctle_load())
     return lane.Codes(choice.code, dict(zip(("hi", "mid", "lo"), choice.thresholds)),
                       f"first-cut from channel and CTLE ac at {corner}, trims 0", choice.sample_time)
+
+
+def trained_codes(corner, folder, delay):
+    """Blocks measured at the corner, the model at the lane's clock delay, and rx_ctrl trained on it.
+
+    The lane's channels carry no mismatch, so the front end's offsets are zero and each channel's
+    threshold keeps the measured code-0 flip point.
+    """
+    import contextlib
+    import io
+
+    from drupa4 import blocks, logic
+    from drupa4.model import corner as model_corner
+    from drupa4.model import frontend, inputs
+
+    place = blocks.files(corner, folder / "blocks")
+    record = folder / "blocks.json"
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        blocks.measure(place, corner, "python3 benches/lane.py", record)
+    for line in text.getvalue().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.startswith("cpu_"):
+            print(f"blocks_{name} = {value}")
+    measured = inputs.read(record)
+    result = model_corner.evaluate(measured, "long", applied=delay)
+    parameters = frontend.build(result, measured, noise=result.noise)
+    trace = logic.train(parameters, folder / "training", seed=TRAIN_SEED)
+    settled = logic.trained_settling(trace, parameters)
+    if logic.adapt_word(trace) is None:
+        raise RuntimeError(f"rx_ctrl never reached ADAPT in {trace.words} word clocks on the model of {corner}")
+    thresholds = dict(zip(frontend.CHANNELS, (int(code) for code in trace.codes[-1])))
+    codes = lane.Codes(int(trace.ctle[-1]), thresholds, f"trained by rx_ctrl on the model of the blocks at {corner}")
+    figures = {"model_code": result.choice.code, "model_eye_worst_mv": 1e3 * result.choice.worst,
+               "train_settle_words": settled.words, "train_settle_error_mv": 1e3 * settled.error,
+               "lsb_mv": 1e3 * measured.lsb}
+    return codes, parameters, measured, figures
 
 
 def cpu_seconds():
@@ -114,9 +158,23 @@ def main():
     includes = parent_files(set(args.standin), standins, inside_signoff)
     print("stand-ins: " + (", ".join(standins) if standins else "none, every block is transistors"))
 
-    codes = manual_codes(args.codes) if args.codes else firstcut_codes(args.corner, header, netlist, folder)
-    print(f"codes: {codes.source}")
     delay = args.delay * 1e-12 if args.delay is not None else CLOCK_DELAY_LONG
+    model = None
+    if args.codes:
+        codes = manual_codes(args.codes)
+    elif args.firstcut:
+        codes = firstcut_codes(args.corner, header, netlist, folder)
+    elif standins:
+        raise SystemExit("the trained codes come from the blocks on transistors; give --codes or --firstcut "
+                         "with stand-ins")
+    else:
+        codes, parameters, measured, trained = trained_codes(args.corner, folder, delay)
+        model = (parameters, measured)
+        for name, value in trained.items():
+            print(f"{name} = {value:.6g}")
+    print(f"codes: {codes.source}")
+    print("codes by channel: " + " ".join(f"{slicer}_{phase} {codes.code(slicer, phase)}"
+                                          for phase in "eo" for slicer in lane.SLICERS) + f", ctle {codes.ctle}")
     plan = lane.Plan(clock_delay=delay)
 
     deck_path = folder / "lane.sp"
@@ -127,13 +185,30 @@ def main():
     run = "signoff sim" if inside_signoff else " ".join(["python3 benches/lane.py", *sys.argv[1:]])
     lane.write_record(folder / "run.json", run=run, corner=args.corner, clock_delay=plan.clock_delay,
                       ctle_code=codes.ctle, thresholds=codes.thresholds, codes=codes.source, standins=standins)
-    figures = measure(plan, codes, lane.read_waveforms(waves_path))
+    waves = lane.read_waveforms(waves_path)
+    figures = measure(plan, codes, waves)
+    if model is not None:
+        figures.update(agreement_figures(plan, codes, waves, *model))
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"figure {name} could not be measured")
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def agreement_figures(plan, codes, waves, parameters, measured):
+    """The even phase's middle slicer, referred to its input, against the model's samples."""
+    from drupa4.model import frontend
+
+    indices, samples, gain = agreement.lane_samples(
+        waves["time"], waves["intp_mid_e"] - waves["intn_mid_e"], waves["intp_hi_e"] - waves["intn_hi_e"],
+        waves["sa_e"], waves["ck"], float(np.mean(waves["vdd"])), plan.start, plan.clock_delay,
+        (codes.code("mid", "e"), codes.code("hi", "e")), measured.lsb, measured.zero)
+    model = frontend.slicer_samples(parameters, plan.symbols, codes.ctle)
+    found = agreement.compare(indices, samples, gain, model, plan.symbols, plan.preamble, plan.compared)
+    return {"eye_agreement_pct": found.percent, "slicer_inner_eye_mv": 1e3 * found.lane_eye,
+            "model_inner_eye_mv": 1e3 * found.model_eye, "integrator_dc_gain": found.gain}
 
 
 def measure(plan, codes, waves):
@@ -173,9 +248,9 @@ def measure(plan, codes, waves):
         "termination_mw": 1e3 * spent.termination / (stop - start),
         "pad_mean_mv": 1e3 * baseline,
         "ctle_code": codes.ctle,
-        "threshold_hi_codes": codes.thresholds["hi"],
-        "threshold_mid_codes": codes.thresholds["mid"],
-        "threshold_lo_codes": codes.thresholds["lo"],
+        "threshold_hi_codes": codes.code("hi", "e"),
+        "threshold_mid_codes": codes.code("mid", "e"),
+        "threshold_lo_codes": codes.code("lo", "e"),
         "clock_delay_ps": 1e12 * plan.clock_delay,
         "clock_insertion_ps": 1e12 * insertion,
         "latency_symbols": result.offset,

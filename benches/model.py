@@ -124,6 +124,8 @@ def main(argv=None):
         print(f"ctle_code_{route} = {trace.ctle[-1]}")
         for name, code in zip(frontend.CHANNELS, trace.codes[-1]):
             print(f"code_{name}_{route} = {code}")
+        print(f"level_top_codes_{route} = {trace.top[-1]:.4g}")
+        print(f"level_bottom_codes_{route} = {trace.bottom[-1]:.4g}")
 
     both = logic.combined(settled for _, settled in outcomes.values())
     print(f"# {options.words} word clocks traced on each route")

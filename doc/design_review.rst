@@ -119,7 +119,7 @@ Findings
      - The 1 UI integrating window sees a quarter to a half of the sampled eye's worst case on the long channel, and first-cut codes chosen on the sampled CTLE output lie one to three codes below the slicer's optimum.
      - serious
      - Codes and the clock delay are chosen on the model's slicer-referred eye through hs(t).
-     - drupa4.model (``distortion.choose`` and ``common_delay`` on the slicer-referred eye; tests/test_model.py: boxcar hand computation and agreement with the first-cut window). The lane on trained codes and ``make phase`` on measured hs(t) wait for the model bench (``model_bench``).
+     - drupa4.model (``distortion.choose`` and ``common_delay`` on the slicer-referred eye; tests/test_model.py: boxcar hand computation and agreement with the first-cut window). The lane bench measures the blocks at its corner, runs the model at the lane's clock delay and takes the codes that rx_ctrl trains on it, and prints ``eye_agreement_pct`` (row ``model_agreement``). ``make phase`` on the blocks measured at tt, ss and ff put the lane's one clock delay at 1655 ps. At the first-cut codes the model put the slicer-referred outer level at tt at 300.7 mV and the lane's middle slicer showed 298.0 mV (doc/failures.rst).
    * - L6
      - The low-side integrator tail is 55 mV into triode at ss with the DAC at its top code and 41 mV at slow and cold.
      - moderate

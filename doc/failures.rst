@@ -266,12 +266,17 @@ A dc sweep of the code in a deck holding both phases' channels took about 25 New
 Sixteen slicer channels in one deck
 -----------------------------------
 
-A deck with two clkbufs and sixteen slicer channels took 400 CPU seconds and about 6.5 GB of memory only to be read, because reading kit device instances grows faster than their count (one slicer 1.7 s, four 14 s), and the run was killed for lack of memory. The hs(t) bench now uses two decks of eight channels, each behind one clkbuf with its lane load, run one after the other (about 3.7 GB each). A corner still costs about an hour of CPU, so the bench is not in sign-off yet.
+A deck with two clkbufs and sixteen slicer channels took 400 CPU seconds and about 6.5 GB of memory only to be read, because reading kit device instances grows faster than their count (one slicer 1.7 s, four 14 s), and the run was killed for lack of memory. The hs(t) bench then used two decks of eight channels, each behind one clkbuf with its lane load, run one after the other (about 3.7 GB each), and a corner still cost about an hour of CPU. It now uses one deck of eight channels read once, in which each channel interleaves its DC search with impulse searches at two of the 16 offsets, under KLU with a 20 ps step limit. A corner's block measurements take 1170 to 1286 CPU seconds at tt, ss and ff (``benches/model.py``), of which the hs(t) search takes 807 to 891.
 
 A staircase round per transient
 -------------------------------
 
 Bisecting sixteen offsets by staircases read the deck again and repeated the warm-up in every round. The hs(t) bench now pauses ngspice between windows and alters each channel's level and impulse amplitude from the decision two windows earlier, so one transient holds a whole successive-approximation search.
+
+Sensitivity after the window closes
+-----------------------------------
+
+The first hs(t) cells spanned 0 to 640 ps from the CK pin, and at ss their integral came to 0.944 of the DC response. The slicer stays sensitive until about 650 ps: as ck_e falls, the input pair's floating sources follow the input and move the integrating-node difference by about 8.5 mV in 50 ps for a 100 mV, 40 ps impulse, and the StrongARM senses its input for tens of picoseconds after sa rises. A check that reads the integrating node with no search showed the same peak (3.2 and 3.8 /ns at 532 and 572 ps against 1.7 /ns mid-window). The cells are now 45 ps wide and span 0 to 720 ps, and the integral is 1.00 within 1.1% at tt, ss and ff.
 
 Lane bench ran no deck from a relative run folder
 -------------------------------------------------
@@ -291,7 +296,12 @@ At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 
 DAC mismatch bench not robust at ff
 -----------------------------------
 
-In eight mismatch samples at ff, run with the integ_bias change of the previous note, one run stopped on its settling check (the integrated difference still moved by 0.18 mV a window at a steady code) and another read an LSB of -6.9 mV with 511 reversals, which no static sweep of that sample supports. The dac_mismatch bench is kept out of the sign-off configuration until both are understood, and its rows stand in signoff/pending.
+In eight mismatch samples at ff, run with the integ_bias change of the previous note, one run stopped on its settling check (the integrated difference still moved by 0.18 mV a window at a steady code) and another read an LSB of -6.9 mV with 511 reversals, which no static sweep of that sample supports. The bench took each code's threshold by extrapolating two readouts 2 mV apart to the flip difference of code 0, read 20 ps after the StrongARM edge, and checked only the sign of the gain, so a flat pair of readouts could give any threshold. The flip difference also moves with the code (in ff sample 1 about +6.5 mV at code 0, +9.5 mV at +33 and +3.7 mV at -33). The bench now brackets every code by its own decisions. On the current circuit the old and new methods give 2.160 and 2.150 mV on ff sample 1 and 2.193 and 2.185 mV on sample 6, and the settling drift of the eight ff samples is at most 0.005 mV; neither fault was reproduced without the integ_bias change. Eight ff samples (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff``) cost 612 to 700 CPU seconds each and meet every dac_mismatch row. The bench stays out of the configuration until tt and ss are run, because its 24 samples would add about four CPU hours to each sign-off run.
+
+Nominal dac run over 45 CPU minutes
+-----------------------------------
+
+The nominal dac bench confirmed all 15 segment boundaries and the midscale carry by clocked flip points, 37 codes each after six to eight settling windows, and did not finish in 45 CPU minutes at tt. It now brackets codes 0, -1, ±33, 255 and -256 by each code's own decisions in four runs, and takes every step from the static sweep of all 512 codes through a cubic fitted to the clocked codes. A corner takes 449, 398 and 748 CPU seconds at tt, ss and ff. At ff (-40 °C) every point of the static sweep needs ngspice's fallback convergence, which takes about half of that corner's time, and the cause was not found. KLU, which halves the lane's time, stalls the static sweep (a 64-code sweep at tt took 9.6 s with SPARSE and did not finish in 600 s with KLU), so the slicer benches keep SPARSE.
 
 CTLE common mode below its range at fast and hot, low supply
 ------------------------------------------------------------
@@ -306,4 +316,4 @@ At ss transistors, 1.71 V, 105 °C and low R and C the low-side integrator tail 
 Outer symbols read as inner at tt after the tdac was segmented
 --------------------------------------------------------------
 
-The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane: every error is a +3 read as +1 or a -3 read as -1, in both phases, so the outer thresholds of ±110 codes lie beyond the slicer-referred outer level after ISI. Candidates are the LSB (the first cut converts volts to codes at 2.11 mV, while the segmented tdac was set for about 2.2 mV and the measurements so far read 2.05 to 2.24 mV at tt), the window moved 6 ps later by the tdac's doubled clock load, and the larger StrongARM pair. The cause is not found yet; the codes that rx_ctrl trains on the model, and the LSB measured at each corner, are the planned fix.
+The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane. Every error was a +3 read as +1 or a -3 read as -1, in both phases. The DAC was not the cause: the outer codes ±110 flip at +237.6 and -235.4 mV on one slicer channel (``benches/tdac_threshold.py --codes 0 110 -110`` at tt), against 232 mV from the first cut's 2.11 mV LSB. The window was the cause. The first cut averages the CTLE output over a one-UI boxcar and put the outer level at 348 mV, while the upper data slicer's integrating-node difference at the StrongARM edge in the lane follows 0.459 times that boxcar average less 126.8 mV, which places its flip at a boxcar average of 276 mV. The model through the hs(t) measured on transistors puts the slicer-referred outer level of CTLE code 5 at the lane's delay at 300.7 mV, and the lane's middle slicer, divided by its DC gain, shows 298.0 and -298.7 mV. The hs(t) measured at tt (16 offsets bisected through clkbuf, ``benches/model.py``) is far from a boxcar: about 0.8 /ns over the first 60 ps after the CK pin, 1.3 to 1.5 /ns through the window and 2.7 to 3.3 /ns in the 50 ps around its end, so the boxcar overestimates the outer level by about 16% and the thresholds at 2/3 of it sat too far out. Which change since the first lane moved hs(t) was not isolated. The lane now takes the codes that rx_ctrl trains on the model of the blocks measured at the corner (``benches/lane.py``), and the first cut is kept only as ``--firstcut``. The lane runs of this analysis wrote their waveforms outside the repository and are not kept.

@@ -26,6 +26,7 @@ FREQ_STEP_MAX = 25e6
 DC_SPAN = 0.6
 DC_CODE = 0
 RESIDUAL_FREQ = 1e9
+SOLVERS = ("klu", "sparse")
 
 
 class BlockError(RuntimeError):
@@ -62,6 +63,12 @@ SESSIONS = []
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def solver_lines(solver):
+    if solver not in SOLVERS:
+        raise BlockError(f"solver {solver!r} is not one of {', '.join(SOLVERS)}")
+    return [".options klu"] if solver == "klu" else []
 
 
 def run_deck(deck, folder, name):
@@ -338,7 +345,7 @@ def short_residual(place, folder, code=0, freq=RESIDUAL_FREQ):
              f".include {place.netlist}", "vsourcep sourcep 0 dc 0 ac 1", "vsourcen sourcen 0 dc 0 ac -1",
              "rsourcep sourcep launchp 50", "rsourcen sourcen launchn 50", "ccouplep launchp padp 100n",
              "ccouplen launchn padn 100n"]
-    lines += front_end_lines(code, short=True) + short_load_lines()
+    lines += front_end_lines(code, short=True) + short_load_lines() + solver_lines("klu")
     lines += [".control", f"ac lin 1 {freq:g} {freq:g}", "let residual = mag((v(outp) - v(outn)) / (v(padp) - v(padn)))",
               "print residual", ".endc", ".end", ""]
     text = run_deck("\n".join(lines), folder, "residual")
@@ -368,7 +375,7 @@ def ctle_dc(place, folder, code=DC_CODE, span=DC_SPAN, drive=1.5, step=0.05):
     """
     lines = [f"drupa4 ctle dc transfer, code {code}", f".include {place.header}", f".include {place.netlist}",
              "vsweep sweepp sweepn 0", "rsweepp sweepp padp 50", "rsweepn sweepn padn 50"]
-    lines += front_end_lines(code) + lane.ctle_load().splitlines()
+    lines += front_end_lines(code) + lane.ctle_load().splitlines() + solver_lines("klu")
     lines += [".control", f"dc vsweep {-drive:g} {drive:g} {step:g}", "let pad = v(padp) - v(padn)",
               "let out = v(outp) - v(outn)", "wrdata dc.txt pad out", ".endc", ".end", ""]
     target = Path(folder) / "dc.txt"
@@ -390,6 +397,8 @@ DAC_ROUNDS = 2
 DAC_LEVELS = 8
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 DAC_TOLERANCE = 0.2e-3
+# the lane's largest time step: the LSB divides the distance between two flips by 66 codes
+DAC_MAX_STEP = 20e-12
 
 
 def benches():
@@ -398,7 +407,7 @@ def benches():
         sys.path.insert(0, folder)
 
 
-def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS):
+def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="klu"):
     """Clocked LSB at the slicer input from the flip points of two codes, on one slicer channel.
 
     The staircases are those of the tdac threshold bench, with the real bias block in place of
@@ -408,6 +417,7 @@ def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS):
     import slicer_deck as bench
 
     vdd = kit.CORNERS[corner].vdd
+    options = solver_lines(solver)
     count = [0]
 
     def simulate(plan):
@@ -432,8 +442,8 @@ def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS):
         count[0] += 1
         deck = "\n".join([f"drupa4 dac threshold staircase {count[0]}", f".include {place.header}",
                           f".include {place.netlist}", *[f".include {path}" for path in place.parents],
-                          bench.supply_lines(vdd), body, ".control", f"let vdd_level = {vdd}", "print vdd_level",
-                          f"tran 2p {bench.window_end(len(levels)) + bench.PERIOD:.6g}",
+                          bench.supply_lines(vdd), body, *options, ".control", f"let vdd_level = {vdd}", "print vdd_level",
+                          f"tran 2p {bench.window_end(len(levels)) + bench.PERIOD:.6g} 0 {DAC_MAX_STEP:.3g}",
                           bench.sample_lines("c", cycles), ".endc", ".end", ""])
         text = run_deck(deck, folder, f"dac{count[0]}")
         outcomes = bench.decisions(text, "c", cycles)
@@ -613,7 +623,6 @@ def measure(place, corner, command, out=None):
     figures["ctle_dc_gain_code0_db"] = 20 * np.log10(abs(ctle[0][0]))
     figures["ctle_dc_ratio"] = ((np.interp(0.5, dc_pad, dc_out) - np.interp(-0.5, dc_pad, dc_out))
                                 / (np.interp(0.5 / 3, dc_pad, dc_out) - np.interp(-0.5 / 3, dc_pad, dc_out)))
-    figures.update(aperture_figures(aperture))
     figures["cpu_s"] = sum(spent.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

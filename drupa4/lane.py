@@ -26,8 +26,12 @@ class Codes:
     source: str
     sample_time: float = float("nan")
 
-    def code(self, slicer):
-        return self.thresholds["mid" if slicer == "roam" else slicer]
+    def code(self, slicer, phase):
+        """A channel's own code where one is given, else its slicer's, the roaming slicer following mid."""
+        for key in (f"{slicer}_{phase}", slicer, "mid" if slicer == "roam" else None):
+            if key in self.thresholds:
+                return self.thresholds[key]
+        raise KeyError(f"no code for slicer {slicer} in phase {phase}")
 
 
 @dataclass
@@ -41,6 +45,9 @@ class Plan:
     # edges and up to 20 ps between them. On the tt lane this matched a fixed 5 ps step within
     # 1.5 mV of eye height and 0.1% of energy, at about 30% less CPU time.
     method: str = "gear"
+    # KLU repeated the SPARSE run's figures at tt with 2.4 times less analysis time, because
+    # factoring the lane's matrix took longer than evaluating its devices
+    solver: str = "klu"
     tstep: float = 1e-12
     maxstep: float = 20e-12
     chgtol: float = 5e-15
@@ -49,6 +56,8 @@ class Plan:
     def __post_init__(self):
         if self.method not in ("gear", "trap"):
             raise ValueError(f"integration method {self.method!r} is neither gear nor trap")
+        if self.solver not in ("klu", "sparse"):
+            raise ValueError(f"matrix solver {self.solver!r} is neither klu nor sparse")
         if not 0 < self.tstep <= self.maxstep:
             raise ValueError(f"tstep {self.tstep:g} and maxstep {self.maxstep:g} are not 0 < tstep <= maxstep")
         if self.chgtol is not None and not self.chgtol > 0:
@@ -146,7 +155,7 @@ def deck(plan, codes, header, netlist, includes, output):
         lines += static_source(f"ctle{i}", f"ctle{i}", bit)
     for phase in "eo":
         for slicer in SLICERS:
-            for i, bit in enumerate(code_bits(codes.code(slicer))):
+            for i, bit in enumerate(code_bits(codes.code(slicer, phase))):
                 lines += static_source(f"{slicer}_{phase}{i}", f"{slicer}_{phase}{i}", bit)
 
     ports = afe_ports()
@@ -159,7 +168,8 @@ def deck(plan, codes, header, netlist, includes, output):
              "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
              "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
              "err_e": "v(err_e)", "err_o": "v(err_o)", "sa_e": "v(xafe.sa_e)",
-             "intp_mid_e": "v(xafe.xquad_e.xmid.intp)", "intn_mid_e": "v(xafe.xquad_e.xmid.intn)"}
+             "intp_mid_e": "v(xafe.xquad_e.xmid.intp)", "intn_mid_e": "v(xafe.xquad_e.xmid.intn)",
+             "intp_hi_e": "v(xafe.xquad_e.xhi.intp)", "intn_hi_e": "v(xafe.xquad_e.xhi.intn)"}
     for phase in "eo":
         for i in range(8):
             names[f"data_{phase}{i}"] = f"v(data_{phase}{i})"
@@ -172,7 +182,7 @@ def deck(plan, codes, header, netlist, includes, output):
 
 
 def step_options(plan):
-    words = [".options", f"method={plan.method}"]
+    words = [".options", f"method={plan.method}", plan.solver]
     if plan.chgtol is not None:
         words.append(f"chgtol={plan.chgtol:.3e}")
     return " ".join(words)

@@ -197,6 +197,13 @@ def test_uniform_grid_and_dc_point():
         blocks.uniform_grid([10e6, 15e6], 5e6)
 
 
+def test_solver_lines():
+    assert blocks.solver_lines("klu") == [".options klu"]
+    assert blocks.solver_lines("sparse") == []
+    with pytest.raises(blocks.BlockError):
+        blocks.solver_lines("nokit")
+
+
 def test_printed_value():
     assert blocks.printed("x\nresidual = 2.5e-02\n", "residual") == pytest.approx(0.025)
     with pytest.raises(blocks.BlockError):
@@ -207,26 +214,145 @@ def test_printed_value():
 
 # the bench's schedule
 
+def measuring_cycles():
+    return aperture.WARMUP + len(aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL))
+
+
 def test_each_value_is_set_after_the_decision_it_depends_on():
-    schedule = aperture.events(aperture.WARMUP + 2 * aperture.STEPS)
+    order = aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL)
+    schedule = aperture.events(aperture.WARMUP + len(order))
     read = {}
+    last = {}
     for time, kind, phase, cycle in schedule:
         if kind == "read":
             read[(phase, cycle)] = time
-        elif cycle >= aperture.WARMUP + 2:
-            assert read[(phase, cycle - 2)] < time
+            continue
+        search = order[cycle - aperture.WARMUP]
+        if (phase, search) in last:
+            assert read[(phase, last[(phase, search)])] < time
+        last[(phase, search)] = cycle
     for phase in aperture.PHASES:
         cycle = aperture.WARMUP
         assert read[(phase, cycle)] - aperture.pin_edge(cycle, phase) > 2 * UI
         assert read[(phase, cycle)] < aperture.pin_edge(cycle + 2, phase) - UI / 2
 
 
-def test_offsets_alternate_phases_and_fill_both_decks():
+def test_plan_interleaves_three_searches_without_an_idle_cycle():
+    order = aperture.plan([7, 8, 8])
+    assert len(order) == 23
+    assert [order.count(search) for search in range(3)] == [7, 8, 8]
+    assert None not in order
+    for search in range(3):
+        cycles = [cycle for cycle, each in enumerate(order) if each == search]
+        assert min(np.diff(cycles)) >= aperture.LATENCY
+
+
+def test_plan_waits_for_the_decision_of_a_single_search():
+    assert aperture.plan([3]) == [0, None, 0, None, 0]
+    assert aperture.plan([1, 3]) == [1, 0, 1, None, 1]
+
+
+def test_offsets_alternate_phases_and_each_is_measured_once():
     assert [aperture.slot(index)[1:] for index in range(4)] == [("e", 0), ("o", 0), ("e", 1), ("o", 1)]
     assert len({aperture.slot(index) for index in range(aperture.CHANNELS)}) == aperture.CHANNELS
-    halves = [aperture.OFFSETS[half::aperture.HALVES] for half in range(aperture.HALVES)]
-    assert sorted(np.concatenate(halves).tolist()) == sorted(aperture.OFFSETS.tolist())
+    points = [point for index in range(aperture.CHANNELS) for point in aperture.points_of(index)]
+    assert sorted(points) == list(range(aperture.POINTS))
     assert aperture.OFFSETS.size == 16
+    phases = {point: aperture.slot(index)[1] for index in range(aperture.CHANNELS)
+              for point in aperture.points_of(index)}
+    assert all(phases[point] != phases[point + 1] for point in range(aperture.POINTS - 1))
+
+
+def test_deck_names_its_solver():
+    text = aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "klu")
+    assert ".options method=gear klu" in text
+    text = aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "sparse")
+    assert ".options method=gear\n" in text
+    with pytest.raises(blocks.BlockError):
+        aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "nokit")
+
+
+class FakeSession:
+    """ngspice replaced by linear slicers with a boxcar hs behind the pins, and pins lagging by LEAD."""
+
+    START = 85e-12
+    LEAD = 3e-12
+    THRESHOLD = 1.2e-3
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.time = 0.0
+        self.stop = 0.0
+        self.history = {}
+        self.pending = {}
+
+    def command(self, text):
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith("stop when time >"):
+                self.stop = float(words[-1])
+            elif line.startswith(("tran", "resume")):
+                self.time = self.stop
+            elif line.startswith("alter vlevp_"):
+                self.pending.setdefault(words[1][len("vlevp_"):], {})["level_p"] = float(words[-1])
+            elif line.startswith("alter vlevn_"):
+                self.pending.setdefault(words[1][len("vlevn_"):], {})["level_n"] = float(words[-1])
+            elif line.startswith("alter @vimpp_"):
+                name = words[1][len("@vimpp_"):].split("[")[0]
+                self.pending.setdefault(name, {})["pulse"] = (2 * float(words[5]), float(words[6]))
+                self.history.setdefault(name, []).append((self.time, dict(self.pending[name])))
+            elif line.startswith("wrdata pins.dat"):
+                self.write_pins()
+        return []
+
+    def write_pins(self):
+        time = np.arange(0, self.time, 1e-12)
+        columns = [time]
+        for shift in (0.0, aperture.PERIOD / 2):
+            begin = aperture.CLOCK_DELAY + shift + self.LEAD
+            phase = np.mod(time - begin, aperture.PERIOD)
+            rise = np.clip(phase / aperture.CLOCK_EDGE, 0, 1)
+            fall = np.clip(1 - (phase - aperture.PERIOD / 2) / aperture.CLOCK_EDGE, 0, 1)
+            columns.append(np.where(time < begin, 0.0, 1.8 * np.where(phase < aperture.PERIOD / 2, rise, fall)))
+        columns.append(np.full(time.size, 1.8))
+        rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
+        (self.folder / "pins.dat").write_text("time v(ck_a) v(ckb_a) v(vdd)\n" + rows + "\n")
+
+    def decision(self, name, phase):
+        cycle = round((self.time - aperture.SETTLED - aperture.pin_edge(0, phase)) / aperture.PERIOD)
+        edge = aperture.pin_edge(cycle, phase)
+        state = [values for moment, values in self.history[name] if moment < edge][-1]
+        level = state["level_p"] - state["level_n"]
+        amplitude, start = state["pulse"]
+        middle = start + aperture.IMPULSE_EDGE / 2 + aperture.WIDTH / 2 + cycle * aperture.PERIOD - edge
+        opens = self.LEAD + self.START
+        overlap = max(0.0, min(middle + aperture.WIDTH / 2, opens + UI) - max(middle - aperture.WIDTH / 2, opens))
+        return int(level + amplitude * overlap / UI - self.THRESHOLD > 0)
+
+    def values(self, expressions):
+        found = []
+        for expression in expressions[:-1]:
+            tag = expression[len("v(t_"):-1]
+            phase, number = tag[0], tag[-1]
+            found.append(1.8 * self.decision(f"a{phase}{number}", phase))
+        return found + [1.8]
+
+    def close(self):
+        pass
+
+
+def test_bench_bisects_a_boxcar_behind_the_pins(tmp_path, monkeypatch):
+    monkeypatch.setattr(aperture, "Session", FakeSession)
+    result = aperture.run("header.spice", "netlist.spice", [], "tt", tmp_path)
+    assert result.offsets == pytest.approx(aperture.OFFSETS - FakeSession.LEAD, abs=1e-14)
+    assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=0.125e-3)
+    start = FakeSession.START
+    inside = (result.offsets - aperture.WIDTH / 2 >= start) & (result.offsets + aperture.WIDTH / 2 <= start + UI)
+    assert result.hs[inside] == pytest.approx(1 / UI, rel=0.03)
+    outside = (result.offsets + aperture.WIDTH / 2 <= start) | (result.offsets - aperture.WIDTH / 2 >= start + UI)
+    assert np.all(result.hs[outside] == 0)
+    assert blocks.integral(result.offsets, result.hs) == pytest.approx(1.0, rel=0.03)
+    assert blocks.centroid(result.offsets, result.hs) == pytest.approx(start + UI / 2, abs=3e-12)
 
 
 # the file handed to the model

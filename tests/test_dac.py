@@ -10,7 +10,7 @@ import slicer_deck as bench  # noqa: E402
 
 
 def window(code, level, difference, decision, readout=True):
-    return dac.Window(code, level, [difference] * len(dac.READ_DELAYS), decision, readout)
+    return dac.Window(code, level, difference, decision, readout)
 
 
 class LinearChannel:
@@ -20,8 +20,10 @@ class LinearChannel:
         self.thresholds = thresholds
         self.gain = gain
         self.flip = flip
+        self.plans = []
 
     def __call__(self, corner, folder, plan, name):
+        self.plans.append(plan)
         results = {}
         for prefix, windows in plan.items():
             results[prefix] = []
@@ -33,6 +35,10 @@ class LinearChannel:
 
 def linear_thresholds(lsb=2.2e-3, offset=3e-3):
     return {code: offset + lsb * (code + 0.5) for code in range(-256, 256)}
+
+
+def linear_currents(unit=-0.84e-6):
+    return {code: unit * code for code in range(-256, 256)}
 
 
 def test_boundaries_are_every_multiple_of_32_in_offset_binary():
@@ -81,61 +87,6 @@ def test_schedule_settles_longer_after_a_far_jump():
     assert windows[-1] == (255, 0.6, True)
 
 
-def test_flip_bracket_takes_the_highest_zero_and_lowest_one_in_either_order():
-    windows = [window(0, 0.0, -2e-3, 0), window(0, 0.0, 1e-3, 1), window(0, 0.0, -0.5e-3, 0),
-               window(0, 0.0, 3e-3, 1)]
-    assert dac.flip_difference(windows, 0.0, 0) == (-0.5e-3, 1e-3)
-    assert dac.flip_difference(windows[::-1], 0.0, 0) == (-0.5e-3, 1e-3)
-
-
-def test_flip_bracket_rejects_decisions_that_are_not_monotonic():
-    windows = [window(0, 0.0, 2e-3, 0), window(0, 0.0, -2e-3, 1)]
-    with pytest.raises(bench.BenchError, match="not monotonic"):
-        dac.flip_difference(windows, 0.1e-3, 0)
-    overlap = [window(0, 0.0, 0.05e-3, 0), window(0, 0.0, -0.02e-3, 1)]
-    assert dac.flip_difference(overlap, 0.1e-3, 0) == (-0.02e-3, 0.05e-3)
-
-
-def test_flip_bracket_needs_both_decisions():
-    with pytest.raises(bench.BenchError, match="alike"):
-        dac.flip_difference([window(0, 0.0, 1e-3, 1), window(0, 0.0, 2e-3, 1)], 0.0, 0)
-
-
-def split_window(decision, *differences):
-    return dac.Window(0, 0.0, list(differences) + [0.0] * (len(dac.READ_DELAYS) - len(differences)), decision, True)
-
-
-def test_best_split_takes_the_delay_whose_decisions_one_threshold_explains():
-    windows = [split_window(0, 1.0e-3, -0.5e-3), split_window(1, -1.0e-3, 0.3e-3),
-               split_window(0, -2.0e-3, -0.2e-3), split_window(1, 2.0e-3, 0.6e-3)]
-    assert dac.best_split(windows) == (0, 1, pytest.approx(0.05e-3))
-    assert dac.best_split(windows[::-1]) == (0, 1, pytest.approx(0.05e-3))
-
-
-def test_best_split_counts_what_no_threshold_explains():
-    windows = [split_window(0, 0.5e-3), split_window(1, 0.2e-3), split_window(1, 0.9e-3), split_window(0, -0.3e-3)]
-    misses, delay, flip = dac.best_split(windows)
-    assert misses == 1
-    with pytest.raises(bench.BenchError, match="alike"):
-        dac.best_split([split_window(1, 0.1e-3), split_window(1, 0.2e-3)])
-
-
-def test_crossing_interpolates_the_two_readouts_nearest_the_flip():
-    readouts = [window(5, 0.010, -3e-3, 0), window(5, 0.012, -1.8e-3, 0), window(5, 0.020, 3e-3, 1)]
-    level, gain = dac.code_crossing(readouts, 0.0, 0)
-    assert gain == pytest.approx(0.6)
-    assert level == pytest.approx(0.015)
-    level, _ = dac.code_crossing(readouts[::-1], 1.2e-3, 0)
-    assert level == pytest.approx(0.017)
-
-
-def test_crossing_rejects_a_falling_or_flat_readout():
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        dac.code_crossing([window(5, 0.01, 1e-3, 1), window(5, 0.02, -1e-3, 0)], 0.0, 0)
-    with pytest.raises(bench.BenchError, match="different levels"):
-        dac.code_crossing([window(5, 0.01, 1e-3, 1), window(5, 0.01, 1e-3, 1)], 0.0, 0)
-
-
 def test_steps_and_reversals_in_signed_order():
     thresholds = {-1: -1.0e-3, 0: 1.2e-3, 1: 1.1e-3, 2: 3.3e-3}
     found = dac.steps(thresholds)
@@ -155,7 +106,7 @@ def test_lsb_known_answer_and_missing_code():
 
 
 def test_every_code_follows_the_clocked_transfer_and_its_sign():
-    currents = {code: -0.84e-6 * code for code in range(-256, 256)}
+    currents = linear_currents()
     clocked = {code: 1e-3 + 2.2e-3 * code for code in (-256, -33, 0, 33, 255)}
     thresholds, residual = dac.every_code(currents, clocked, 1)
     assert residual < 1e-9
@@ -167,27 +118,20 @@ def test_every_code_follows_the_clocked_transfer_and_its_sign():
         dac.every_code(currents, {0: 0.0, 1: 1.0}, 1)
 
 
-def test_channel_bisects_the_flip_and_confirms_every_code(monkeypatch, tmp_path):
+def test_channel_brackets_each_flip_by_its_own_decisions(monkeypatch, tmp_path):
     thresholds = linear_thresholds()
-    simulated = LinearChannel(thresholds)
-    monkeypatch.setattr(dac, "clocked_windows", simulated)
+    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
     channel = dac.Channel("tt", tmp_path)
-    channel.bisect_flip(0, dac.first_levels(0.0), {33: [0.07, 0.072]}, 3)
-    low, high = channel.flip()
-    assert low <= simulated.flip <= high
-    assert high - low < 0.1e-3
-    starts = {-225: thresholds[-225] + 0.1e-3, -224: thresholds[-224] - 0.1e-3,
-              223: thresholds[223] + 0.4e-3, 224: thresholds[224] - 0.4e-3}
-    found = channel.confirm(starts, 3)
-    assert sorted(found) == [-225, -224, 223, 224]
-    for code, (value, width) in found.items():
-        assert value == pytest.approx(thresholds[code], abs=0.1e-3)
-    assert found[-225][1] == pytest.approx(dac.CONFIRM_HALF_WIDTH)
-    assert found[224][1] == pytest.approx(3 * dac.CONFIRM_HALF_WIDTH)
-    assert channel.runs == 5
+    starts = {0: thresholds[0] + 4e-3, -33: thresholds[-33] - 6e-3, 33: thresholds[33] + 1e-3}
+    found = channel.flip_points(starts, 10e-3, 2)
+    assert sorted(found) == [-33, 0, 33]
+    for code, (value, half_width) in found.items():
+        assert half_width == pytest.approx(10e-3 / 7 / 9)
+        assert abs(value - thresholds[code]) <= half_width
+    assert channel.runs == 2
 
 
-def test_channel_keeps_each_code_inside_its_own_decisions(monkeypatch, tmp_path):
+def test_channel_follows_the_decisions_rather_than_the_difference(monkeypatch, tmp_path):
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
@@ -196,21 +140,25 @@ def test_channel_keeps_each_code_inside_its_own_decisions(monkeypatch, tmp_path)
         for windows in results.values():
             for item in windows:
                 if item.code == 64:
-                    item.decision = int(item.level > thresholds[64] + 0.5e-3)
+                    item.decision = int(item.level > thresholds[64] + 1.5e-3)
         return results
 
     monkeypatch.setattr(dac, "clocked_windows", shifted)
+    found = dac.Channel("tt", tmp_path).flip_points({64: thresholds[64], 65: thresholds[65]}, 10e-3, 2)
+    assert abs(found[64][0] - (thresholds[64] + 1.5e-3)) <= found[64][1]
+    assert abs(found[65][0] - thresholds[65]) <= found[65][1]
+
+
+def test_channel_moves_to_a_flip_outside_the_first_staircase(monkeypatch, tmp_path):
+    thresholds = linear_thresholds(offset=-40e-3)
+    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
     channel = dac.Channel("tt", tmp_path)
-    channel.bisect_flip(0, dac.first_levels(0.0), {}, 3)
-    found = channel.confirm({64: thresholds[64], 65: thresholds[65]}, 4)
-    value, width = found[64]
-    assert width >= 3 * dac.CONFIRM_HALF_WIDTH * 0.999
-    assert abs(value - (thresholds[64] + 0.5e-3)) <= 2 * width
-    assert found[65][1] == pytest.approx(dac.CONFIRM_HALF_WIDTH)
-    assert abs(found[65][0] - thresholds[65]) <= found[65][1] * 1.001
+    value, half_width = channel.flip_points({0: 1e-3}, 10e-3, 2)[0]
+    assert abs(value - thresholds[0]) <= half_width
+    assert channel.runs == 3
 
 
-def test_channel_gives_up_when_no_flip_confirms(monkeypatch, tmp_path):
+def test_channel_rejects_decisions_that_reverse(monkeypatch, tmp_path):
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
@@ -218,61 +166,30 @@ def test_channel_gives_up_when_no_flip_confirms(monkeypatch, tmp_path):
         results = simulated(corner, folder, plan, name)
         for windows in results.values():
             for item in windows:
-                if item.readout and item.code == 9 and abs(item.level - thresholds[9]) < 1e-3:
-                    item.decision = 1 - item.decision
-                    item.differences = (simulated.flip + (0.01e-3 if item.decision else -0.01e-3),) * len(dac.READ_DELAYS)
+                if item.readout and item.code == 9 and item.level < thresholds[9] - 3e-3:
+                    item.decision = 1
         return results
 
     monkeypatch.setattr(dac, "clocked_windows", contrary)
-    channel = dac.Channel("tt", tmp_path)
-    channel.bisect_flip(0, dac.first_levels(0.0), {}, 3)
-    with pytest.raises(bench.BenchError):
-        channel.confirm({9: thresholds[9]}, 2)
+    with pytest.raises(bench.BenchError, match="not monotonic"):
+        dac.Channel("tt", tmp_path).flip_points({9: thresholds[9]}, 10e-3, 2)
 
 
-def nominal_run(monkeypatch, tmp_path, capsys, thresholds):
-    currents = {code: -0.84e-6 * code for code in range(-256, 256)}
-    monkeypatch.setattr(dac, "static_currents", lambda corner, folder, copies: currents)
-    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
-    dac.nominal("tt", tmp_path)
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+def test_channel_gives_up_when_no_flip_is_reachable(monkeypatch, tmp_path):
+    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(linear_thresholds(offset=1.0)))
+    with pytest.raises(bench.BenchError, match="no flip"):
+        dac.Channel("tt", tmp_path).flip_points({0: 0.0}, 10e-3, 2)
 
 
-def test_nominal_figures_of_an_ideal_dac(monkeypatch, tmp_path, capsys):
-    figures = nominal_run(monkeypatch, tmp_path, capsys, linear_thresholds())
-    assert figures["lsb_mv"] == pytest.approx(2.2, abs=1e-3)
-    assert figures["span_pos_mv"] == pytest.approx(3 + 2.2 * 255.5, abs=0.1)
-    assert figures["span_neg_mv"] == pytest.approx(2.2 * 255.5 - 3, abs=0.1)
-    assert figures["step_max_mv"] == pytest.approx(2.2, abs=0.01)
-    assert figures["reversals"] == 0
-    assert figures["clocked_reversals"] == 0
-
-
-def test_nominal_finds_a_reversed_midscale_carry(monkeypatch, tmp_path, capsys):
-    thresholds = linear_thresholds()
-    for code in range(0, 256):
-        thresholds[code] -= 3e-3
-    figures = nominal_run(monkeypatch, tmp_path, capsys, thresholds)
-    assert figures["clocked_step_midscale_mv"] == pytest.approx(-0.8, abs=0.01)
-    assert figures["clocked_reversals"] == 1
-    assert figures["reversals"] >= 1
-
-
-def test_nominal_finds_a_large_step_at_a_segment_boundary(monkeypatch, tmp_path, capsys):
-    thresholds = linear_thresholds()
-    for code in range(96, 256):
-        thresholds[code] += 2.5e-3
-    figures = nominal_run(monkeypatch, tmp_path, capsys, thresholds)
-    assert figures["clocked_step_max_mv"] == pytest.approx(4.7, abs=0.01)
-    assert figures["step_max_mv"] >= 4.7 - 0.01
-
-
-def test_settling_drift_compares_a_settling_window_with_the_readout_after_it():
-    windows = [window(4, 0.1, 1.0e-3, 1, readout=False), window(4, 0.1, 1.2e-3, 1),
-               window(4, 0.2, 5.0e-3, 1), window(5, 0.3, 7.0e-3, 1, readout=False),
-               window(5, 0.3, 6.95e-3, 1)]
-    assert dac.settling_drift(windows) == pytest.approx(0.2e-3)
-    assert dac.settling_drift(windows[2:]) == pytest.approx(0.05e-3)
+def test_channel_runs_the_codes_in_plan_order_after_their_settling_windows(monkeypatch, tmp_path):
+    simulated = LinearChannel(linear_thresholds())
+    monkeypatch.setattr(dac, "clocked_windows", simulated)
+    decisions = dac.Channel("tt", tmp_path).decide({33: [0.0, 0.2], -33: [-0.2, 0.0]})
+    assert decisions == {33: [0, 1], -33: [0, 1]}
+    windows = simulated.plans[0]["c0"]
+    assert len(windows) == dac.WARMUP + 2 + dac.SETTLE_FAR + 2
+    assert windows[0] == (33, 0.0, False)
+    assert windows[dac.WARMUP + 2] == (-33, -0.2, False)
 
 
 def test_channel_refuses_a_difference_that_has_not_settled(monkeypatch, tmp_path):
@@ -282,7 +199,7 @@ def test_channel_refuses_a_difference_that_has_not_settled(monkeypatch, tmp_path
         results = simulated(corner, folder, plan, name)
         for windows in results.values():
             for number, item in enumerate(windows):
-                item.differences = tuple(value + 0.1e-3 * number for value in item.differences)
+                item.difference += 0.11e-3 * number
         return results
 
     monkeypatch.setattr(dac, "clocked_windows", drifting)
@@ -291,29 +208,128 @@ def test_channel_refuses_a_difference_that_has_not_settled(monkeypatch, tmp_path
         dac.Channel("tt", tmp_path).run({0: [0.0, 0.001]}, settled=True)
 
 
+def test_settling_drift_compares_a_settling_window_with_the_readout_after_it():
+    windows = [window(4, 0.1, 1.0e-3, 1, readout=False), window(4, 0.1, 1.2e-3, 1),
+               window(4, 0.2, 5.0e-3, 1), window(5, 0.3, 7.0e-3, 1, readout=False),
+               window(5, 0.3, 6.95e-3, 1)]
+    assert dac.settling_drift(windows) == pytest.approx(0.2e-3)
+    assert dac.settling_drift(windows[2:]) == pytest.approx(0.05e-3)
+    assert dac.settling_drift(windows[::-1]) == 0.0
+
+
+def test_predicted_thresholds_follow_the_current_in_either_sign():
+    vdd = 1.8
+    for unit in (-0.84e-6, 0.84e-6):
+        starts = dac.predicted(linear_currents(unit), (0, -1, 33, -256), vdd)
+        assert starts[0] == pytest.approx(bench.guess(0, vdd))
+        assert starts[-1] == pytest.approx(bench.guess(-1, vdd))
+        assert starts[33] == pytest.approx(bench.guess(33, vdd))
+        assert starts[-256] == pytest.approx(bench.guess(-256, vdd))
+    with pytest.raises(bench.BenchError, match="does not change"):
+        dac.predicted({code: 1e-6 for code in range(-256, 256)}, (0,), vdd)
+
+
+def test_extrapolated_thresholds_pass_through_code_0_at_the_clocked_lsb():
+    currents = linear_currents()
+    clocked = {0: 5e-3, 33: 5e-3 + 33 * 2.0e-3, -33: 5e-3 - 33 * 2.0e-3}
+    far = dac.extrapolated(currents, clocked, (255, -256))
+    assert far[255] == pytest.approx(5e-3 + 255 * 2.0e-3)
+    assert far[-256] == pytest.approx(5e-3 - 256 * 2.0e-3)
+    with pytest.raises(bench.BenchError, match="not above"):
+        dac.extrapolated(currents, {0: 0.0, 33: -0.07, -33: 0.07}, (255,))
+
+
+def printed(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def nominal_run(monkeypatch, tmp_path, capsys, thresholds, currents=None):
+    currents = currents or linear_currents()
+    monkeypatch.setattr(dac, "static_currents", lambda corner, folder, copies: currents)
+    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
+    dac.nominal("tt", tmp_path)
+    return printed(capsys)
+
+
+def test_nominal_figures_of_an_ideal_dac(monkeypatch, tmp_path, capsys):
+    figures = nominal_run(monkeypatch, tmp_path, capsys, linear_thresholds())
+    assert figures["lsb_mv"] == pytest.approx(2.2, abs=0.01)
+    assert figures["span_pos_mv"] == pytest.approx(3 + 2.2 * 255.5, abs=1.5)
+    assert figures["span_neg_mv"] == pytest.approx(2.2 * 255.5 - 3, abs=1.5)
+    assert figures["clocked_bracket_far_mv"] < 1.5
+    assert figures["step_max_mv"] == pytest.approx(2.2, abs=0.01)
+    assert figures["threshold_0_mv"] == pytest.approx(3 + 1.1, abs=0.2)
+    assert figures["reversals"] == 0
+    assert figures["clocked_reversals"] == 0
+
+
+def test_nominal_lsb_comes_from_the_clocked_codes_33_apart_from_0(monkeypatch, tmp_path, capsys):
+    thresholds = {code: 1e-3 + 2.0e-3 * code + 2.3e-9 * code ** 3 for code in range(-256, 256)}
+    figures = nominal_run(monkeypatch, tmp_path, capsys, thresholds)
+    assert figures["lsb_mv"] == pytest.approx(2.0 + 2.3e-6 * 33 ** 2, abs=0.01)
+    assert figures["span_pos_mv"] == pytest.approx(thresholds[255] * 1e3, abs=0.5)
+    assert figures["span_neg_mv"] == pytest.approx(-thresholds[-256] * 1e3, abs=0.5)
+    assert figures["clocked_bracket_far_mv"] < 0.5
+    assert figures["step_max_mv"] == pytest.approx(2.0 + 6.9e-6 * 255 ** 2, abs=0.05)
+    assert figures["clocked_runs"] == 4
+
+
+def test_nominal_finds_a_reversed_midscale_carry(monkeypatch, tmp_path, capsys):
+    thresholds = linear_thresholds()
+    for code in range(0, 256):
+        thresholds[code] -= 3e-3
+    figures = nominal_run(monkeypatch, tmp_path, capsys, thresholds)
+    assert figures["clocked_step_midscale_mv"] == pytest.approx(-0.8, abs=0.35)
+    assert figures["clocked_reversals"] == 1
+    assert figures["reversals"] >= 1
+
+
+def test_nominal_finds_a_large_step_in_the_static_currents(monkeypatch, tmp_path, capsys):
+    currents = {code: -0.84e-6 * (code + (1.0 if code >= 96 else 0.0)) for code in range(-256, 256)}
+    thresholds = {code: 2.2e-3 * (-currents[code] / 0.84e-6 + 0.5) for code in range(-256, 256)}
+    figures = nominal_run(monkeypatch, tmp_path, capsys, thresholds, currents)
+    assert figures["static_boundary_step_max_mv"] == pytest.approx(4.4, abs=0.05)
+    assert figures["step_max_mv"] == pytest.approx(4.4, abs=0.05)
+    assert figures["reversals"] == 0
+
+
+def test_nominal_counts_a_reversed_static_step(monkeypatch, tmp_path, capsys):
+    currents = {code: -0.84e-6 * (code - (1.5 if code >= 160 else 0.0)) for code in range(-256, 256)}
+    figures = nominal_run(monkeypatch, tmp_path, capsys, linear_thresholds(), currents)
+    assert figures["static_reversals"] == 1
+    assert figures["reversals"] == 1
+
+
 def mismatch_run(monkeypatch, tmp_path, capsys, currents, thresholds):
     monkeypatch.setattr(dac, "static_currents", lambda corner, folder, copies: currents)
     monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
     dac.mismatch("tt", tmp_path)
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    return printed(capsys)
 
 
-def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys):
-    currents = {code: -0.84e-6 * code for code in range(-256, 256)}
-    figures = mismatch_run(monkeypatch, tmp_path, capsys, currents, linear_thresholds(2.1e-3, 25e-3))
-    assert figures["lsb_min_mv"] == pytest.approx(2.1, abs=1e-3)
-    assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=1e-3)
-    assert abs(figures["threshold_0_mv"] - (25 + 1.05)) <= figures["clocked_flip_bracket_mv"]
-    assert figures["clocked_flip_bracket_mv"] < 10
-    assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.01)
+@pytest.mark.parametrize("offset", [25e-3, -50e-3])
+def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, offset):
+    figures = mismatch_run(monkeypatch, tmp_path, capsys, linear_currents(), linear_thresholds(2.1e-3, offset))
+    assert figures["lsb_min_mv"] == pytest.approx(2.1, abs=0.01)
+    assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=0.01)
+    assert abs(figures["threshold_0_mv"] - (offset * 1e3 + 1.05)) <= figures["clocked_bracket_mv"]
+    assert figures["clocked_bracket_mv"] < 0.2
+    assert figures["clocked_step_midscale_mv"] == pytest.approx(2.1, abs=0.35)
+    assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["reversals"] == 0
+
+
+def test_mismatch_sample_reads_a_low_lsb_as_low(monkeypatch, tmp_path, capsys):
+    figures = mismatch_run(monkeypatch, tmp_path, capsys, linear_currents(), linear_thresholds(1.8e-3, 10e-3))
+    assert figures["lsb_min_mv"] == pytest.approx(1.8, abs=0.01)
+    assert figures["lsb_max_mv"] == pytest.approx(1.8, abs=0.01)
 
 
 def test_mismatch_sample_finds_a_carry_in_the_static_currents(monkeypatch, tmp_path, capsys):
     currents = {code: -0.84e-6 * (code + (1.0 if code >= 96 else 0.0) - (1.5 if code >= 160 else 0.0))
                 for code in range(-256, 256)}
     figures = mismatch_run(monkeypatch, tmp_path, capsys, currents, linear_thresholds(2.1e-3, -10e-3))
-    assert figures["static_boundary_step_max_mv"] == pytest.approx(4.2, abs=0.01)
-    assert figures["static_boundary_step_min_mv"] == pytest.approx(-1.05, abs=0.01)
-    assert figures["boundary_step_max_mv"] == pytest.approx(4.2, abs=0.01)
+    assert figures["static_boundary_step_max_mv"] == pytest.approx(4.2, abs=0.05)
+    assert figures["static_boundary_step_min_mv"] == pytest.approx(-1.05, abs=0.05)
+    assert figures["boundary_step_max_mv"] == pytest.approx(4.2, abs=0.05)
     assert figures["reversals"] == 1

@@ -73,7 +73,7 @@ def test_step_control_from_plan():
     plan = lane.Plan(maxstep=8e-12, tstep=2e-12, chgtol=3e-15)
     lines = deck_lines(plan)
     options = [line for line in lines if line.startswith(".options")]
-    assert options == [".options method=gear chgtol=3.000e-15"]
+    assert options == [".options method=gear klu chgtol=3.000e-15"]
     tran = [line.split() for line in lines if line.startswith(".tran")]
     assert len(tran) == 1
     assert [float(word) for word in tran[0][1:]] == pytest.approx([2e-12, plan.stop, 0, 8e-12])
@@ -104,7 +104,7 @@ def test_save_lines_known_answer_and_empty():
 
 
 @pytest.mark.parametrize("settings", [{"method": "euler"}, {"maxstep": 0.0}, {"tstep": 10e-12, "maxstep": 5e-12},
-                                      {"chgtol": -1e-15}])
+                                      {"chgtol": -1e-15}, {"solver": "dense"}])
 def test_garbled_step_control_fails(settings):
     with pytest.raises(ValueError):
         lane.Plan(**settings)

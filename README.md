@@ -22,17 +22,21 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/drupa4.toml` as .ci/run runs it on a clean clone (2026-12-20, commit b60ed0f). The lane still uses first-cut codes with trims at 0: rx_ctrl and the model that train the codes exist, but the model bench that measures the blocks for them is not in sign-off yet. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The lane figures were made on 2026-12-20 by `python3 benches/lane.py --delay 1655 --codes ...` with the codes that the same training gave on the blocks measured by `benches/model.py` at tt and by `benches/lane.py` at ss and ff; the sign-off run repeats all of these steps. Other rows come from the sign-off run of 2026-12-20 on commit b60ed0f, or from `signoff sim` where the table says so. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | **11** | 7 | see below | **prbs_typical missed at tt** (0 on the first lane); long_errors open |
-| symbols compared (long_symbols) | at least 127 | 127 | 127 | see below | met at tt and ss |
-| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 176.5 mV | 179.4 mV | see below | met |
-| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.70 UI | 0.62 UI | see below | met |
-| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.12 | 5.19 | see below | met |
-| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | see below | printed |
-| error slicer against the msb of its symbol | 0 mismatches | 0 | 0 | see below | printed |
+| symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | **4** | 0 | prbs_typical met; long_errors open at ss |
+| symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
+| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 8; 117/2/-113; 117/2/-113 | 7; 149/4/-141; 148/3/-141 | 12; 102/-1/-103; 102/-1/-103 | printed |
+| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 13.9% (114.5 against 133.1 mV) | 19.99% (98.6 against 123.2 mV) | 9.1% (112.8 against 124.1 mV) | met |
+| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 103.0 mV | 87.0 mV | 45.1 mV | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.65 UI | 0.54 UI | 0.68 UI | met |
+| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.12 | 5.18 | 7.30 | met |
+| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.72 mV | printed |
+| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg; `signoff sim ... dac`) | at least 480 mV | 560.2, 560.3 mV | 517.8, 517.7 mV | 604.0, 604.4 mV | met |
+| largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.47 mV, 0 | 2.36 mV, 0 | 2.90 mV, 0 | met |
+| clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.058 mV | **1.863 mV** | 2.200 mV | open at ss |
 | CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.75 dB | 11.86 dB | 10.96 dB | met |
 | CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -0.47 dB | -0.22 dB | -0.62 dB | met |
 | CTLE output common mode (ctle_output_cm) | 1.06 to 1.17 V | 1.117 V | 1.064 V | 1.165 V | met |
@@ -45,26 +49,28 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.25 | 1.35 | 0.04 | open |
 | threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.004 | 0.007 | 0.002 | met |
 | integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | 21.6 mV | -43.9 mV | 127.2 mV | open |
-| integrator headroom at the other temperature (integ_headroom_crossed) | at least 15 mV | | -33.7 mV (-40 °C) | 96.8 mV (105 °C) | open |
+| integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | -33.7 mV (-40 °C) | 96.8 mV (105 °C) | open at ss, met at ff |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
 | cases run by the logic bench (logic_cases) | at least 4 | 49 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The DAC, model, aperture, training and flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+The model bench (`benches/model.py`, about 21 CPU minutes a corner) was run at tt, ss and ff outside sign-off: hs(t) at 16 offsets everywhere, rx_ctrl settled in 4386 word clocks within 7.9 mV at tt and 3730 within 6.7 mV at ff, and the long route never settled at ss, where the model's worst peak-distortion eye at the one clock delay is closed (-26.7 mV). The model's BER exponent for the long channel is 18.9 at tt, 5.7 at ss and 33.0 at ff, an estimate with 2 mV rms noise and 4 ps rms jitter. The model bench is kept out of the sign-off configuration because its hs(t) deck would run beside the three lanes, which repeat its measurements, and the run would then need about 24 GB. The lane's four errors at ss sit where the model predicts a closed worst-case eye.
 
-The lane at tt now misses prbs_typical, which the first lane met on the same first-cut codes (CTLE code 5, outer thresholds ±110 DAC codes, clock delay 1670 ps). All 11 errors are outer symbols read as inner ones (seven +3 read as +1, four -3 read as -1, in both phases), so the outer thresholds sit too far out for the slicer-referred outer level. Between the two lanes the tdac was segmented (its clock load doubled, and clkbuf's insertion at tt grew from 76 to 82 ps, 99.6 ps at ss), the unit current was set for an LSB near 2.2 mV while the first cut still converts volts to codes at 2.11 mV, and the StrongARM pair grew four times. Which of these moved the outer threshold has not been found yet. The ff lane of the same run had not finished when this was written (68 CPU minutes); each lane now costs about 60 to 70 CPU minutes (cpu_s 3942 at tt, 3535 at ss), against about 20 on the first lane.
+The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+
+The lane costs about 20 CPU minutes of block measurements and 30 to 40 of transient a corner (cpu_s 2003, 1787 and 2430 for the transients at tt, ss and ff). ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
-Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`) and the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`).
+Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`), the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`), and the training of rx_ctrl on the model of the blocks measured at tt at the 1655 ps delay (doc/plots/training_long_tt.png, `python3 -m drupa4.plots training FOLDER`, where FOLDER is the lane bench's training folder).
 
 ## Use
 
 From a fresh clone:
 
 ```
-make lane      # the long channel at tt on transistors: symbol errors, symbols compared, CTLE-output eye, energy per bit
+make lane      # blocks measured at tt, codes trained on the model, then the long channel on transistors (about an hour)
 make lint      # rx_ctrl through Verilator -Wall and Yosys, failing on a latch or a combinational loop
 make logic     # the cocotb bench of rx_ctrl around the model's front end
 make crossed   # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
