@@ -22,7 +22,7 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The lane figures were made on 2026-12-20 by `python3 benches/lane.py --delay 1655 --codes ...` with the codes that the same training gave on the blocks measured by `benches/model.py` at tt and by `benches/lane.py` at ss and ff; the sign-off run repeats all of these steps. Other rows come from the sign-off run of 2026-12-20 on commit b60ed0f, or from `signoff sim` where the table says so. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit af33cd1, as .ci/run runs it on a clean clone (70 minutes of wall time, 319 CPU minutes). Lane runs made before it outside sign-off with the same trained codes gave the same figures. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.65 UI | 0.54 UI | 0.68 UI | met |
 | energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.12 | 5.18 | 7.30 | met |
 | pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.72 mV | printed |
-| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg; `signoff sim ... dac`) | at least 480 mV | 560.2, 560.3 mV | 517.8, 517.7 mV | 604.0, 604.4 mV | met |
+| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 560.2, 560.3 mV | 517.8, 517.7 mV | 604.0, 604.4 mV | met |
 | largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.47 mV, 0 | 2.36 mV, 0 | 2.90 mV, 0 | met |
 | clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.058 mV | **1.863 mV** | 2.200 mV | open at ss |
 | CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.75 dB | 11.86 dB | 10.96 dB | met |
@@ -55,11 +55,11 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The model bench (`benches/model.py`, about 21 CPU minutes a corner) was run at tt, ss and ff outside sign-off: hs(t) at 16 offsets everywhere, rx_ctrl settled in 4386 word clocks within 7.9 mV at tt and 3730 within 6.7 mV at ff, and the long route never settled at ss, where the model's worst peak-distortion eye at the one clock delay is closed (-26.7 mV). The model's BER exponent for the long channel is 18.9 at tt, 5.7 at ss and 33.0 at ff, an estimate with 2 mV rms noise and 4 ps rms jitter. The model bench is kept out of the sign-off configuration because its hs(t) deck would run beside the three lanes, which repeat its measurements, and the run would then need about 24 GB. The lane's four errors at ss sit where the model predicts a closed worst-case eye.
+The model bench (`benches/model.py`, about 21 CPU minutes a corner) was run at tt, ss and ff outside sign-off: hs(t) at 16 offsets everywhere, rx_ctrl settled in 4386 word clocks within 7.9 mV at tt and 3730 within 6.7 mV at ff, and the long route never settled at ss, where the model's worst peak-distortion eye at the one clock delay is closed (-26.7 mV). At each corner's own best code and delay the model's BER exponent for the long channel is 18.9 at tt, 5.7 at ss and 33.0 at ff, an estimate with 2 mV rms noise and 4 ps rms jitter. The model bench is kept out of the sign-off configuration because its hs(t) deck would run beside the three lanes, which repeat its measurements, and the run would then need about 24 GB. The lane's four errors at ss sit where the model predicts a closed worst-case eye.
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-The lane costs about 20 CPU minutes of block measurements and 30 to 40 of transient a corner (cpu_s 2003, 1787 and 2430 for the transients at tt, ss and ff). ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
+The lane bench costs 55, 50 and 66 CPU minutes at tt, ss and ff in that run, of which the block measurements take 18 to 21. ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
