@@ -28,7 +28,8 @@ def lane_samples(time, middle, upper, strongarm, pins, vdd, start, clock_delay, 
 
     middle and upper are the integrating-node differences of the middle and upper data slicers
     of the phase, and codes their DAC codes. The two see the same input, so their difference is
-    the DAC step between their codes, which gives the integrator's DC gain in volts per LSB.
+    the integrated step between their thresholds, and dividing it by the codes' distance in volts
+    gives the integrator's DC gain.
     """
     time = np.asarray(time, float)
     middle = np.asarray(middle, float)
