@@ -53,7 +53,6 @@ IMPULSE_STEPS = 8
 LATENCY = 2
 
 # the lane's largest time step; the impulse's corners are breakpoints, so its edges are kept
-SOLVERS = ("klu", "sparse")
 MAX_STEP = 20e-12
 
 # linear first guess: a one-UI boxcar behind the nominal clkbuf insertion
@@ -140,8 +139,8 @@ def group_lines(group, vdd):
 
 
 def deck(header, netlist, parents, vdd, offsets, solver="klu"):
-    if solver not in SOLVERS:
-        raise blocks.BlockError(f"solver {solver!r} is not one of {', '.join(SOLVERS)}")
+    if solver not in blocks.SOLVERS:
+        raise blocks.BlockError(f"solver {solver!r} is not one of {', '.join(blocks.SOLVERS)}")
     lines = ["drupa4 slicer sensitivity, eight channels behind clkbuf", f".include {header}",
              f".include {netlist}"]
     lines += [f".include {path}" for path in parents]
@@ -386,7 +385,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(kit.CORNERS), default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/blocks/aperture_CORNER)")
-    parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice's linear solver")
+    parser.add_argument("--solver", choices=blocks.SOLVERS, default="klu", help="ngspice's linear solver")
     arguments = parser.parse_args(argv)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     place = blocks.files(arguments.corner, arguments.folder or ROOT / "build" / "blocks" / f"aperture_{arguments.corner}")

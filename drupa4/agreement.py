@@ -50,9 +50,10 @@ def lane_samples(time, middle, upper, strongarm, pins, vdd, start, clock_delay, 
         if after.size == 0 or after[0] > pin + 2 * unit_interval:
             continue
         moment = after[0] - 1e-12
+        reading = np.interp(moment, time, middle)
         indices.append(int(round((pin + unit_interval / 2 - clock_delay - start) / unit_interval)))
-        readings.append(np.interp(moment, time, middle))
-        steps.append(np.interp(moment, time, middle) - np.interp(moment, time, upper))
+        readings.append(reading)
+        steps.append(reading - np.interp(moment, time, upper))
     if not readings:
         raise ValueError("no window is followed by a StrongARM edge")
     gain = float(np.median(steps)) / ((upper_code - middle_code) * lsb)
