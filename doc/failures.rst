@@ -316,4 +316,4 @@ At ss transistors, 1.71 V, 105 °C and low R and C the low-side integrator tail 
 Outer symbols read as inner at tt after the tdac was segmented
 --------------------------------------------------------------
 
-The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane. Every error was a +3 read as +1 or a -3 read as -1, in both phases. The DAC was not the cause: the outer codes ±110 flip at +237.6 and -235.4 mV on one slicer channel (``benches/tdac_threshold.py --codes 0 110 -110`` at tt), against 232 mV from the first cut's 2.11 mV LSB. The window was the cause. The first cut averages the CTLE output over a one-UI boxcar and put the outer level at 348 mV, while the upper data slicer's integrating-node difference at the StrongARM edge in the lane follows 0.459 times that boxcar average less 126.8 mV, which places its flip at a boxcar average of 276 mV. The model through the hs(t) measured on transistors puts the slicer-referred outer level of CTLE code 5 at the lane's delay at 300.7 mV, and the lane's middle slicer, divided by its DC gain, shows 298.0 and -298.7 mV. The hs(t) measured at tt (16 offsets bisected through clkbuf, ``benches/model.py``) is far from a boxcar: about 0.8 /ns over the first 60 ps after the CK pin, 1.3 to 1.5 /ns through the window and 2.7 to 3.3 /ns in the 50 ps around its end, so the boxcar overestimates the outer level by about 16% and the thresholds at 2/3 of it sat too far out. Which change since the first lane moved hs(t) was not isolated. The lane now takes the codes that rx_ctrl trains on the model of the blocks measured at the corner (``benches/lane.py``), and the first cut is kept only as ``--firstcut``. The lane runs of this analysis wrote their waveforms outside the repository and are not kept.
+The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane. Every error was a +3 read as +1 or a -3 read as -1, in both phases. The DAC was not the cause: the outer codes ±110 flip at +237.6 and -235.4 mV on one slicer channel (``benches/tdac_threshold.py --codes 0 110 -110`` at tt), against 232 mV from the first cut's 2.11 mV LSB. The window was the cause. The first cut averages the CTLE output over a one-UI boxcar and put the outer level at 348 mV, while the upper data slicer's integrating-node difference at the StrongARM edge in the lane follows 0.459 times that boxcar average less 126.8 mV, which places its flip at a boxcar average of 276 mV. The model through the hs(t) measured on transistors puts the slicer-referred outer level of CTLE code 5 at the lane's delay at 300.7 mV, and the lane's middle slicer, divided by its DC gain, shows 298.0 and -298.7 mV. The hs(t) measured at tt (16 offsets bisected through clkbuf, ``benches/model.py``) is far from a boxcar: about 0.8 /ns over the first 60 ps after the CK pin, 1.3 to 1.5 /ns through the window and 2.7 to 3.3 /ns in the 50 ps around its end, so the boxcar overestimates the outer level by about 16% and the thresholds at 2/3 of it sat too far out. Which change since the first lane moved hs(t) was not isolated. The lane now takes the codes that rx_ctrl trains on the model of the blocks measured at the corner (``benches/lane.py``), and the first cut is kept only as ``--firstcut``. At the old clock delay of 1670 ps the trained codes still gave 3 errors at tt, where the model's worst-case eye is about 5 mV; at the 1655 ps that the phase choice on the three corners' blocks gives, they gave none. The lane runs of this analysis wrote their waveforms outside the repository and are not kept.
