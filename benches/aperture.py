@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import blocks, kit, lane  # noqa: E402
+from drupa4 import blocks, kit, lane, memory  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_DELAY = 0.2e-9
@@ -318,14 +318,8 @@ class Aperture:
             f"alter @vimpn_{name}[pulse] = [ 0 {-amplitude / 2:.7f} {shape} ]",
         ]))
 
-    def measure(self):
-        dc, impulses = self.searches()
-        cycles = WARMUP + len(self.order)
-        schedule = events(cycles)
-        stop = schedule[-1][0] + 20e-12
-        text = deck(self.header, self.netlist, self.parents, self.vdd, [OFFSETS[points_of(index)[0]]
-                                                                         for index in range(CHANNELS)], self.solver)
-        (self.folder / "aperture.sp").write_text(text)
+    def search(self, dc, impulses, schedule, stop):
+        """One transient that pauses between windows and sets each channel from its searches."""
         session = Session(self.folder)
         try:
             session.command("source aperture.sp")
@@ -354,6 +348,17 @@ class Aperture:
             session.command("set wr_singlescale\nset wr_vecnames\nwrdata pins.dat " + " ".join(probes))
         finally:
             session.close()
+
+    def measure(self):
+        dc, impulses = self.searches()
+        cycles = WARMUP + len(self.order)
+        schedule = events(cycles)
+        stop = schedule[-1][0] + 20e-12
+        text = deck(self.header, self.netlist, self.parents, self.vdd, [OFFSETS[points_of(index)[0]]
+                                                                         for index in range(CHANNELS)], self.solver)
+        (self.folder / "aperture.sp").write_text(text)
+        with memory.slot():
+            self.search(dc, impulses, schedule, stop)
         waves = lane.read_waveforms(self.folder / "pins.dat")
         crossings = {}
         for group in GROUPS:

@@ -14,12 +14,6 @@ import numpy as np  # noqa: E402
 
 from drupa4 import agreement, compare, energy, eye, kit, lane, transmitter  # noqa: E402
 
-# Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
-# make phase puts it at 1655 ps on the slicer-referred eyes of the blocks measured at tt, ss
-# and ff, where the worst corner keeps the most margin (the corners' own best are 1640, 1655
-# and 1626 ps).
-CLOCK_DELAY_LONG = 1655e-12
-TRAIN_SEED = 1
 
 
 def arguments():
@@ -106,26 +100,17 @@ def trained_codes(corner, folder, delay):
     The lane's channels carry no mismatch, so the front end's offsets are zero and each channel's
     threshold keeps the measured code-0 flip point.
     """
-    import contextlib
-    import io
+    import model as model_bench
 
-    from drupa4 import blocks, logic
+    from drupa4 import logic
     from drupa4.model import corner as model_corner
     from drupa4.model import frontend, inputs
 
-    place = blocks.files(corner, folder / "blocks")
-    record = folder / "blocks.json"
-    text = io.StringIO()
-    with contextlib.redirect_stdout(text):
-        blocks.measure(place, corner, "python3 benches/lane.py", record)
-    for line in text.getvalue().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.startswith("cpu_"):
-            print(f"blocks_{name} = {value}")
+    record = model_bench.measured_blocks(corner, folder, "python3 benches/lane.py")
     measured = inputs.read(record)
     result = model_corner.evaluate(measured, "long", applied=delay)
     parameters = frontend.build(result, measured, noise=result.noise)
-    trace = logic.train(parameters, folder / "training", seed=TRAIN_SEED)
+    trace = logic.train(parameters, folder / "training", seed=model_bench.TRAIN_SEED)
     settled = logic.trained_settling(trace, parameters)
     if logic.adapt_word(trace) is None:
         raise RuntimeError(f"rx_ctrl never reached ADAPT in {trace.words} word clocks on the model of {corner}")
@@ -158,7 +143,7 @@ def main():
     includes = parent_files(set(args.standin), standins, inside_signoff)
     print("stand-ins: " + (", ".join(standins) if standins else "none, every block is transistors"))
 
-    delay = args.delay * 1e-12 if args.delay is not None else CLOCK_DELAY_LONG
+    delay = args.delay * 1e-12 if args.delay is not None else lane.CLOCK_DELAY_LONG
     model = None
     if args.codes:
         codes = manual_codes(args.codes)

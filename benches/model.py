@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from drupa4 import kit, logic  # noqa: E402
+from drupa4 import kit, lane, logic  # noqa: E402
 from drupa4.model import corner, frontend, inputs  # noqa: E402
 
 ROUTES = ("long", "short")
@@ -37,7 +37,7 @@ def arguments(argv=None):
     return parser.parse_args(argv)
 
 
-def measured_blocks(corner_name, folder):
+def measured_blocks(corner_name, folder, command=None):
     """Every block measurement on transistors, its figures printed with a blocks_ prefix."""
     from drupa4 import blocks
 
@@ -45,7 +45,7 @@ def measured_blocks(corner_name, folder):
     out = folder / "blocks.json"
     text = io.StringIO()
     with contextlib.redirect_stdout(text):
-        blocks.measure(place, corner_name, f"python3 benches/model.py --corner {corner_name}", out)
+        blocks.measure(place, corner_name, command or f"python3 benches/model.py --corner {corner_name}", out)
     for line in text.getvalue().splitlines():
         name, equals, value = line.partition(" = ")
         print(f"blocks_{name} = {value}" if equals else f"# {line}")
@@ -101,6 +101,8 @@ def main(argv=None):
             print(f"ber_exponent_{route} = {result.ber_exponent:.4g}")
         print(f"model_code_{route} = {result.choice.code}")
         print(f"model_delay_ps_{route} = {1e12 * result.choice.delay:.0f}")
+        if route == "long":
+            print(f"delay_drift_ps = {1e12 * (result.choice.delay - lane.CLOCK_DELAY_LONG):.1f}")
         print(f"model_eye_worst_mv_{route} = {1e3 * result.choice.worst:.4g}")
         sets[route] = frontend.build(result, measurements, offsets=offsets, noise=result.noise)
         frontend.write(folder / f"frontend_{route}.json", sets[route], "python3 benches/model.py")

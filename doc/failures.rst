@@ -286,7 +286,7 @@ Lane bench ran no deck from a relative run folder
 Lane stopped for memory
 -----------------------
 
-With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only the written vectors saved (the netlist and models after subcircuit expansion take about 2 GB of it), and the kernel ended it when parallel runs filled the machine's 24 GB. The lane now saves only the vectors it writes, and lane runs are scheduled with about 3.5 GB each.
+With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only the written vectors saved (the netlist and models after subcircuit expansion take about 2 GB of it), and the kernel ended it when parallel runs filled the machine's 24 GB. The lane now saves only the vectors it writes. Each kit transistor instance carries its own copies of the binned models (0.86 MB an instance, 308 MB for one tdac), and reading grows faster than the instance count (one slicer channel 2.8 s, eight 61 s, the hs(t) deck with clkbuf and demux4 200 s and 3.3 GB before its first time point). With the model bench in the sign-off run beside the three lanes, six such decks would have needed about 21 GB at once, so the lane deck and the hs(t) deck now take one of the memory slots of drupa4/memory.py (as many as fit the machine at 3.8 GB each with 4 GB kept free, five on 24 GB) and wait while every slot is held.
 
 Integrator tail headroom traded for gain and LSB
 ------------------------------------------------

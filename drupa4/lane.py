@@ -8,13 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from drupa4 import transmitter
+from drupa4 import memory, transmitter
 
 LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch",
           "decoder", "tspc", "demux4", "clkbuf"]
 PARENTS = ["slicer", "quad"]
 SLICERS = ["hi", "mid", "lo", "roam"]
 CODE_BITS = 9
+# Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
+# make phase puts it at 1655 ps on the slicer-referred eyes of the blocks measured at tt, ss
+# and ff, where the worst corner keeps the most margin (the corners' own best are 1640, 1655
+# and 1626 ps).
+CLOCK_DELAY_LONG = 1655e-12
 CLOCK_PERIOD = 1e-9
 CLOCK_EDGE = 50e-12
 
@@ -208,8 +213,9 @@ def save_lines(expressions):
 
 def run(deck_path, log_path, environment):
     """Run one ngspice deck; any error line or missing output is a failure."""
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    with memory.slot():
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
     Path(log_path).write_text(result.stdout)
     faults = [line for line in result.stdout.splitlines()
               if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
