@@ -2,10 +2,13 @@
 
 A clocked threshold is a flip point, bracketed by staircases of input levels at which the channel
 holds the code and decides 0 below and 1 above. The static thresholds refer the DAC's differential
-current in a dc sweep of the code to the input through a transfer fitted to the clocked ones.
+current in a dc sweep of the code to the input through a transfer fitted to the clocked ones. A
+mismatch sample sweeps only the codes that fix each unit group's current, and adds the groups up
+for the other codes.
 """
 
 import argparse
+import dataclasses
 import functools
 import os
 import resource
@@ -37,9 +40,30 @@ OFFSET_ROUNDS = 3
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
+# The unit groups' currents add up to within 0.05 LSB of every measured code at ff, and a miss of a
+# quarter LSB cannot turn a step of one LSB around.
+SUPERPOSITION_LIMIT = 0.25
 TIME_STEP = "20p"
 HOLD_DROOP = 0.25
 UNITS = (0, 2, 3, 4, 5, 6, 7)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pace:
+    """Settling windows of a clocked run and how its deck is solved."""
+
+    warmup: int
+    settle: int
+    settle_far: int
+    klu: bool
+
+
+NOMINAL_PACE = Pace(WARMUP, SETTLE, SETTLE_FAR, klu=False)
+# After a change of up to 66 codes the integrated difference was 0.35 mV from its final value in the
+# third window at ss and within 0.04 mV in the second at ff, so the samples settle for five windows.
+# KLU gave the sparse solver's figures to the last digit. Keep the other phase's idle clocks: without
+# their breakpoints the flips at +-33 codes moved by 1 to 2 mV.
+SAMPLE_PACE = Pace(8, 5, 5, klu=True)
 
 
 class Window:
@@ -72,19 +96,20 @@ def fixed_lines(corner, folder, copies):
     return [bias(corner, folder), bench.unit_lines(UNITS[:copies]), partner]
 
 
-def static_deck(corner, folder, copies):
+def static_deck(corner, folder, copies, codes=None):
     """The first channel's integrator and tdac held in the window, with the code swept.
 
-    Its instances come first in the same order as in the clocked decks, so under mismatch the
-    static channel is the clocked deck's first channel.
+    Every word is swept in order unless codes lists the signed codes to visit. The channel's
+    instances come first in the same order as in the clocked decks, so under mismatch the static
+    channel is the clocked deck's first channel.
     """
     vdd = bench.vdd_of(corner)
     hold = vdd - HOLD_DROOP
     common = 0.62 * vdd
-    codes = " ".join(f"s{k}" for k in range(9))
+    pins = " ".join(f"s{k}" for k in range(9))
     lines = fixed_lines(corner, folder, copies) + [
         "xc0integ sinp sinn sintp sintn ck rst sidacp sidacn integ_bias vdd_integ 0 integ",
-        f"xc0tdac {codes} sidacp sidacn iunit{UNITS[0]} latch vdd_tdac 0 tdac",
+        f"xc0tdac {pins} sidacp sidacn iunit{UNITS[0]} latch vdd_tdac 0 tdac",
         f"vholdp sintp 0 {hold:.6g}",
         f"vholdn sintn 0 {hold:.6g}",
         f"vinp sinp 0 {common:.6g}",
@@ -92,14 +117,23 @@ def static_deck(corner, folder, copies):
         f"vck ck 0 {vdd:.6g}",
         f"vrst rst 0 {vdd:.6g}",
         "vlatch latch 0 0",
-        "vword word 0 0",
     ]
+    if codes is None:
+        lines.append("vword word 0 0")
+        sweep = "dc vword 0 511 1"
+        record = "i(vholdp) i(vholdn)"
+    else:
+        table = ", ".join(f"{index}, {code & 0x1FF}" for index, code in enumerate(codes))
+        lines.append("vindex index 0 0")
+        lines.append(f"bword word 0 v = pwl(v(index), {table})")
+        sweep = f"dc vindex 0 {len(codes) - 1} 1"
+        record = "v(word) i(vholdp) i(vholdn)"
     for k in range(9):
         # 0.5 keeps floor away from its steps
         bit = f"(floor((v(word) + 0.5) / {2 ** k}) - 2 * floor((v(word) + 0.5) / {2 ** (k + 1)}))"
         lines.append(f"bcode{k} source{k} 0 v = {vdd:.6g} * {bit}")
         lines.append(f"rcode{k} source{k} s{k} 1k")
-    control = "\n".join(["dc vword 0 511 1", "wrdata static_codes.txt i(vholdp) i(vholdn)"])
+    control = "\n".join([sweep, f"wrdata static_codes.txt {record}"])
     return bench.deck(corner, "dac static currents", "\n".join(lines), control)
 
 
@@ -125,9 +159,65 @@ def currents_by_code(words, positive, negative):
     return currents
 
 
+def static_points():
+    """Signed codes that fix every code's static current by superposition, each unit group on its own.
+
+    The lowest word, each binary unit alone, each segment's first word and the word below it, and
+    the clocked codes; the words below a segment and the clocked codes also check the superposition.
+    """
+    bottom = -256
+    codes = {bottom, *(bottom + (1 << bit) for bit in range(5)), *NEAR_CODES, *LSB_CODES, 255}
+    for segment in range(1, 16):
+        codes |= {bottom + SEGMENT * segment, bottom + SEGMENT * segment - 1}
+    return sorted(codes)
+
+
+def listed_currents(codes, words, positive, negative):
+    """Differential current at each listed signed code, the swept words checked against the list."""
+    if len(words) != len(codes):
+        raise bench.BenchError(f"the code sweep holds {len(words)} points, not {len(codes)}")
+    currents = {}
+    for code, word, into_positive, into_negative in zip(codes, words, positive, negative):
+        if abs(word - (code & 0x1FF)) > 1e-6:
+            raise bench.BenchError(f"the sweep set word {word} where code {code} was listed")
+        currents[code] = into_positive - into_negative
+    return currents
+
+
+def superposed(measured):
+    """Current of every signed code as the lowest word's plus the steps of the unit groups it turns.
+
+    Returns the currents, measured codes keeping their own value, and the largest difference
+    between a measured code and its superposition.
+    """
+    bottom = -256
+    needed = [bottom, *(bottom + (1 << bit) for bit in range(5)), *(bottom + SEGMENT * k for k in range(1, 16))]
+    missing = [code for code in needed if code not in measured]
+    if missing:
+        raise bench.BenchError(f"no static current for codes {missing[:4]}")
+    binary = [measured[bottom + (1 << bit)] - measured[bottom] for bit in range(5)]
+    segments = [measured[bottom + SEGMENT * k] - measured[bottom + SEGMENT * (k - 1)] for k in range(1, 16)]
+    currents = {}
+    for position in range(512):
+        whole, rest = divmod(position, SEGMENT)
+        currents[position + bottom] = (measured[bottom] + sum(segments[:whole])
+                                   + sum(step for bit, step in enumerate(binary) if rest >> bit & 1))
+    residual = max(abs(currents[code] - value) for code, value in measured.items())
+    currents.update(measured)
+    return currents, residual
+
+
+def static_superposition(corner, folder, copies):
+    """Currents of every code from a sweep of the static points, and the superposition's worst residual."""
+    codes = static_points()
+    bench.run(static_deck(corner, folder, copies, codes), folder, "static")
+    _, columns = bench.read_columns(folder / "static_codes.txt", 3)
+    return superposed(listed_currents(codes, *columns))
+
+
 # clocked deck
 
-def clocked_deck(corner, folder, plan):
+def clocked_deck(corner, folder, plan, pace=NOMINAL_PACE):
     """plan maps each channel prefix to its windows as (code, level, readout) in time order."""
     vdd = bench.vdd_of(corner)
     count = max(len(windows) for windows in plan.values())
@@ -139,6 +229,8 @@ def clocked_deck(corner, folder, plan):
         lines.append(bench.code_lines(corner, prefix, [code for code, _, _ in padded]))
         lines.append(bench.channel_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
     measures = [f"tran {TIME_STEP} {bench.window_end(count) + bench.PERIOD:.6g}"]
+    if pace.klu:
+        lines.append(".options klu")
     for prefix, windows in plan.items():
         cycles = range(1, len(windows) + 1)
         measures.append(bench.sample_lines(prefix, cycles))
@@ -150,8 +242,8 @@ def clocked_deck(corner, folder, plan):
     return bench.deck(corner, "dac clocked thresholds", "\n".join(lines), "\n".join(measures))
 
 
-def clocked_windows(corner, folder, plan, name):
-    text = bench.run(clocked_deck(corner, folder, plan), folder, name)
+def clocked_windows(corner, folder, plan, name, pace=NOMINAL_PACE):
+    text = bench.run(clocked_deck(corner, folder, plan, pace), folder, name)
     results = {}
     for prefix, windows in plan.items():
         cycles = range(1, len(windows) + 1)
@@ -163,20 +255,20 @@ def clocked_windows(corner, folder, plan, name):
     return results
 
 
-def schedule(levels):
+def schedule(levels, pace=NOMINAL_PACE):
     """Windows of one channel: warm-up, then for each code its settling windows and its levels.
 
     The first windows after a code change are off by up to tens of LSB while the DAC's gate line
-    recovers, so a code is read only from its seventh window, or its ninth after a jump of more
-    than one segment.
+    recovers, so at the nominal pace a code is read only from its seventh window, or its ninth
+    after a jump of more than one segment.
     """
     windows = []
     previous = None
     for code, code_levels in levels.items():
         if previous is None:
-            settle = WARMUP
+            settle = pace.warmup
         else:
-            settle = SETTLE if abs(code - previous) <= SEGMENT else SETTLE_FAR
+            settle = pace.settle if abs(code - previous) <= SEGMENT else pace.settle_far
         windows += [(code, code_levels[0], False)] * settle
         windows += [(code, level, True) for level in code_levels]
         previous = code
@@ -186,17 +278,18 @@ def schedule(levels):
 class Channel:
     """The decided windows of one channel over its clocked runs."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, pace=NOMINAL_PACE):
         self.corner = corner
         self.folder = folder
+        self.pace = pace
         self.runs = 0
         self.drift = 0.0
 
     def run(self, levels, settled=False):
         """One clocked run; with settled, a difference still moving between windows is an error."""
         self.runs += 1
-        plan = {"c0": schedule(levels)}
-        windows = clocked_windows(self.corner, self.folder, plan, f"clocked{self.runs}")["c0"]
+        plan = {"c0": schedule(levels, self.pace)}
+        windows = clocked_windows(self.corner, self.folder, plan, f"clocked{self.runs}", self.pace)["c0"]
         if settled:
             self.drift = max(self.drift, settling_drift(windows))
             if self.drift > DRIFT_LIMIT:
@@ -215,13 +308,51 @@ class Channel:
         brackets = bench.search(self.decide, starts, half_width, rounds, STAIRCASE, FLIP_HYSTERESIS)
         return {code: (0.5 * (low + high), 0.5 * (high - low)) for code, (low, high) in brackets.items()}
 
+    def flip_points_with(self, starts, half_width, rounds, carried):
+        """flip_points of starts, with each bracket of carried, {code: (low, high, rounds)}, refined in the same runs.
+
+        A carried code rides along in the first runs of the search, one round a run, so the codes
+        found from its flip need no run of their own. All codes run in signed order.
+        """
+        brackets = {code: (low, high) for code, (low, high, _) in carried.items()}
+        left = {code: count for code, (_, _, count) in carried.items()}
+
+        def decide_with(plan):
+            extra = {code: bench.spread(*brackets[code], STAIRCASE) for code in brackets if left[code] > 0}
+            overlap = set(extra) & set(plan)
+            if overlap:
+                raise bench.BenchError(f"codes {sorted(overlap)} are both carried and searched")
+            decisions = self.decide({code: {**plan, **extra}[code] for code in sorted({*plan, *extra})})
+            for code, levels in extra.items():
+                low, high = brackets[code]
+                brackets[code] = bench.flip_bracket([low, *levels, high], [0, *decisions[code], 1], FLIP_HYSTERESIS)
+                left[code] -= 1
+            return {code: decisions[code] for code in plan}
+
+        found = bench.search(decide_with, starts, half_width, rounds, STAIRCASE, FLIP_HYSTERESIS)
+        while any(left.values()):
+            decide_with({})
+        found.update(brackets)
+        return {code: (0.5 * (low + high), 0.5 * (high - low)) for code, (low, high) in found.items()}
+
 
 def settling_drift(windows):
-    """Largest change of the integrated difference between a settling window and the readout after it."""
+    """Largest change of the integrated difference between a settling window and the readout after it.
+
+    A window's difference moves by up to 0.2 mV with the decision before it (ss), so where the
+    two windows follow different decisions the last earlier pair at the same code and level that
+    follows equal decisions is compared instead.
+    """
     drift = 0.0
-    for before, after in zip(windows, windows[1:]):
-        if after.readout and not before.readout and (before.code, before.level) == (after.code, after.level):
-            drift = max(drift, abs(after.difference - before.difference))
+    for index in range(1, len(windows)):
+        before, after = windows[index - 1], windows[index]
+        if not (after.readout and not before.readout and (before.code, before.level) == (after.code, after.level)):
+            continue
+        pair = index
+        while (pair >= 2 and windows[pair - 2].decision != windows[pair - 1].decision
+               and (windows[pair - 2].code, windows[pair - 2].level) == (after.code, after.level)):
+            pair -= 1
+        drift = max(drift, abs(windows[pair].difference - windows[pair - 1].difference))
     return drift
 
 
@@ -343,16 +474,30 @@ def nominal(corner, folder):
     print(f"reversals = {len(reversals)}")
 
 
+def superposition_lsb(currents, residual):
+    """The superposition's residual in mean steps of the static current; one that exceeds its limit is an error."""
+    step = abs(currents[255] - currents[-256]) / 511
+    if step == 0:
+        raise bench.BenchError("the static current does not change with the code")
+    missed = residual / step
+    if missed > SUPERPOSITION_LIMIT:
+        raise bench.BenchError(f"the unit groups' currents do not add up: a measured code is {missed:.3f} LSB "
+                               f"from their sum, more than {SUPERPOSITION_LIMIT}")
+    return missed
+
+
 def mismatch(corner, folder):
     vdd = bench.vdd_of(corner)
-    currents = static_currents(corner, folder, 1)
+    currents, superposition = static_superposition(corner, folder, 1)
+    missed = superposition_lsb(currents, superposition)
 
-    channel = Channel(corner, folder)
+    channel = Channel(corner, folder, SAMPLE_PACE)
     nominal_starts = predicted(currents, NEAR_CODES, vdd)
-    measured = channel.flip_points({0: nominal_starts[0]}, OFFSET_HALF_WIDTH, OFFSET_ROUNDS)
-    zero, _ = measured[0]
+    zero, half = channel.flip_points({0: nominal_starts[0]}, OFFSET_HALF_WIDTH, 1)[0]
     starts = {code: zero + start - nominal_starts[0] for code, start in nominal_starts.items() if code != 0}
-    measured.update(channel.flip_points(starts, NEAR_HALF_WIDTH, NEAR_ROUNDS))
+    # the other codes start from the first bracket of code 0, which is refined in their runs
+    carried = {0: (zero - half, zero + half, OFFSET_ROUNDS - 1)}
+    measured = channel.flip_points_with(starts, NEAR_HALF_WIDTH + half, NEAR_ROUNDS, carried)
     clocked = {code: value for code, (value, _) in measured.items()}
     static, residual = every_code(currents, clocked, 1)
 
@@ -368,6 +513,7 @@ def mismatch(corner, folder):
     show("static_boundary_step_min_mv", min(boundary_steps.values()) * 1e3)
     print(f"static_reversals = {len(reversed_steps(static_steps))}")
     show("static_fit_residual_mv", residual * 1e3, 4)
+    show("static_superposition_lsb", missed, 4)
     show("clocked_step_midscale_mv", clocked_steps[(-1, 0)] * 1e3)
     show("clocked_bracket_mv", max(width for _, width in measured.values()) * 1e3, 4)
     print(f"clocked_runs = {channel.runs}")
@@ -382,7 +528,7 @@ def mismatch(corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=bench.CORNERS, default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--corner", choices=bench.CHOICES, default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mismatch", action="store_true",
                         help="one mismatch sample: static boundary steps, the clocked midscale step and LSB")
     arguments = parser.parse_args(argv)

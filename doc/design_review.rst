@@ -29,12 +29,12 @@ Findings
      - At an integrator gain of 1 the droop with the DAC's constant current is at least 0.64 V, the pair reaches triode at ff and the top DAC codes take 98% of the tail.
      - serious
      - Gain about 0.6 (about 280 fF a side), tail at least 1.0 V × Gm, span ±540 mV nominal with an LSB of 2.11 mV, trim limit 33 codes.
-     - bench ``integ_op`` at every corner (row ``integ_headroom``); bench ``dac_mismatch`` (LSB rows in 8 samples at every corner); benches/dac.py prints span, step and LSB, but its nominal run is not in sign-off yet (``dac_bench``).
+     - bench ``integ_op`` at every corner (row ``integ_headroom``); bench ``dac`` at every corner (span, step, reversals and ``dac_lsb``); bench ``dac_mismatch`` (LSB rows in 8 samples at every corner), written but not in the sign-off configuration yet.
    * - R4
      - Whole-code sign-sign tracking on levels spread ±50 mV by ISI wanders 5 to 8 mV rms and peaks at 19 mV.
      - serious
      - Lt and Lb carry four fractional bits; whole-code steps acquire, 1/16-code steps track in ADAPT.
-     - logic bench case ``test_level_tracker_on_a_17mv_cloud`` (1/16-code steps from both sides within 5 mV of the cloud's noisy median; the whole-code tracker is kept as a listed miss at 12.9 mV); the settling rows wait for the model bench (``model_bench``).
+     - logic bench case ``test_level_tracker_on_a_17mv_cloud`` (1/16-code steps from both sides within 5 mV of the cloud's noisy median; the whole-code tracker is kept as a listed miss at 12.9 mV); bench ``model`` at every corner (rows ``train_settle_words`` and ``train_settle_error``).
    * - R5
      - Linear eye scans over eight codes take about 130,000 word clocks against a budget of 8,000.
      - serious

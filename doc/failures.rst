@@ -156,7 +156,7 @@ Seven segmented channels in one 23-window transient with a 2 ps step limit ran f
 First window after a segment step off by 1.35 LSB at ss
 -------------------------------------------------------
 
-At ss the first window after a 31 to 32 step is off by 1.35 LSB, while the -1 to 0 step is off by 0.11 LSB. The 63 switched units move their drain nodes by the difference between idacp and idacn (13.6 mV at code 32, near zero at code 0), and those nodes settle through switches in weak inversion with a time constant near 0.35 ns, while the latch switches about 300 ps after ck falls. Not fixed yet: it needs a faster latch path and a smaller idacp to idacn difference at the integrator cascodes. The row ``retime_segment_step_error`` stands in signoff/pending.
+At ss the first window after a 31 to 32 step is off by 1.35 LSB, while the -1 to 0 step is off by 0.11 LSB. The 63 switched units move their drain nodes by the difference between idacp and idacn (13.6 mV at code 32, near zero at code 0), and those nodes settle through switches in weak inversion with a time constant near 0.35 ns, while the latch switches about 300 ps after ck falls. Each unit drain carries about 2.3 fF, so each idac node holds about 0.6 pF against the cascode's 1.62 mS. Three terms set the first window's error at a carry: the switched drains jump by the idacp to idacn difference, both switches of a line conduct together for one inverter delay, and the channel charge of the six switches that change sides comes back with the opposite sign. A smaller idacp to idacn difference cannot come from the cascode's size, because in weak inversion it is n·Ut·ln(288/223) at any width, and a wider cascode (80 µm) only took the error from 1.32 to 1.19 LSB on a reduced deck, a narrower one (20 µm) to 1.73. Moving the tdac clock 100 or 200 ps earlier gave 1.15 and 1.68 LSB. The third attempt sized the tdac alone: the ckb inverter four times wider, the latch pass nfets and inverters twice, the line buffers four times, the steering switches twice (segments 1.68 µm, bits 1 to 4 0.84 µm) and the bit 0 switches at 0.5 µm, which balances the segment step against the -1 to 0 step. On ``benches/tdac_retime.py`` (schematic) it gave 0.69 LSB at ss (sign step 0.48), 0.09 at tt (0.50), 0.14 at ff (0.21) and 0.32 at ss and -40 °C (0.69), with every other retime row met, the dac bench at ss unchanged in span and step, and 7.6 µm more gate on ck a tdac. It is not in spice/tdac.spice yet, because the lane has not been run with it at any corner and the added clock load moves the window. Faster idac nodes (shared unit drains in the drawn quad, about half the capacitance) would leave more than the 0.3 LSB of margin that the sizing leaves at the slow corners. The row ``retime_segment_step_error`` stands in signoff/pending.
 
 Local tail bias kicked by its own tails
 ---------------------------------------
@@ -291,7 +291,7 @@ With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only
 Integrator tail headroom traded for gain and LSB
 ------------------------------------------------
 
-At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 67.6 mV of margin at ss, 51.3 mV at ss and -40 °C and 233.6 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt and to 0.744 at ff, and the droop at code 0 at ff reached 491 mV, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources.
+At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 67.6 mV of margin at ss, 51.3 mV at ss and -40 °C and 233.6 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt and to 0.744 at ff, and the droop at code 0 at ff reached 491 mV, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources. The third attempt shortened the tails to W 2.3 µm and L 0.35 µm (m = 4, still 160 µA a side), whose higher threshold leaves a vdsat of 0.21 V at ss instead of 0.27 V, widened the input pair from 20 to 26 µm and trimmed the integrating capacitor to hold the gain at 0.559, with the dacbias changes of the note on the clocked LSB. ``benches/integ_op.py`` (schematic) then read 21.0 mV at ss, 52.5 mV at ss and -40 °C, 78.7 mV at tt and 181.4 mV at ff, and -45.2 mV at ss with low R and C, which is not a row. The wider pair adds about 30% to the CTLE's load and the short tails have about 2.2 times the threshold mismatch of the long ones, so the change waits for the lane, the model bench and the offset bench at every corner before it goes into the circuit.
 
 DAC mismatch bench not robust at ff
 -----------------------------------
@@ -317,3 +317,14 @@ Outer symbols read as inner at tt after the tdac was segmented
 --------------------------------------------------------------
 
 The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the first-cut codes that gave none on the first lane. Every error was a +3 read as +1 or a -3 read as -1, in both phases. The DAC was not the cause: the outer codes ±110 flip at +237.6 and -235.4 mV on one slicer channel (``benches/tdac_threshold.py --codes 0 110 -110`` at tt), against 232 mV from the first cut's 2.11 mV LSB. The window was the cause. The first cut averages the CTLE output over a one-UI boxcar and put the outer level at 348 mV, while the upper data slicer's integrating-node difference at the StrongARM edge in the lane follows 0.459 times that boxcar average less 126.8 mV, which places its flip at a boxcar average of 276 mV. The model through the hs(t) measured on transistors puts the slicer-referred outer level of CTLE code 5 at the lane's delay at 300.7 mV, and the lane's middle slicer, divided by its DC gain, shows 298.0 and -298.7 mV. The hs(t) measured at tt (16 offsets bisected through clkbuf, ``benches/model.py``) is far from a boxcar: about 0.8 /ns over the first 60 ps after the CK pin, 1.3 to 1.5 /ns through the window and 2.7 to 3.3 /ns in the 50 ps around its end, so the boxcar overestimates the outer level by about 16% and the thresholds at 2/3 of it sat too far out. Which change since the first lane moved hs(t) was not isolated. The lane now takes the codes that rx_ctrl trains on the model of the blocks measured at the corner (``benches/lane.py``), and the first cut is kept only as ``--firstcut``. At the old clock delay of 1670 ps the trained codes still gave 3 errors at tt, where the model's worst-case eye is about 5 mV; at the 1655 ps that the phase choice on the three corners' blocks gives, they gave none. The lane runs of this analysis wrote their waveforms outside the repository and are not kept.
+
+Clocked LSB below its window at ss
+----------------------------------
+
+The dac bench reads a clocked LSB of 1.863 mV at ss against 2.058 at tt and 2.200 at ff, below the 1.94 to 2.42 mV that the trim window needs. The replica in dacbias is driven across 0.3 VDD, so the unit current falls with the 1.71 V supply of ss and rises with the 1.89 V of ff, and the ratio of ff to ss (1.18) leaves only the window's own ratio (1.25) as room. Raising the drive to 0.317 VDD (common mode kept at 0.625 VDD) gave 1.950 mV at ss and 2.306 mV at ff, and 0.326 VDD gave 1.993 and 2.364 mV (``python3 benches/dac.py``, schematic); the LSB grows by about 0.83 of the drive because the degenerated replica compresses. With 0.326 VDD the lane at ss (``python3 benches/lane.py --corner ss``) made 1 symbol error instead of 4 on codes trained at CTLE code 6, but its slicer-referred inner eye agreed with the model's only within 21.1% (100.2 against 127.0 mV), against 19.99% before and a limit of 20%, so the drive was left at 0.3 VDD until the model's excess at ss is found. A second attempt shortened the integrator tails to L 0.35 (W 2.3, m 4), widened the input pair to 26 µm and the replica pair to 6.5 µm, set the drive to 0.288 VDD and the integrating capacitor to 10.4 fF a side: the dac bench read 2.150, 2.032 and 2.229 mV at tt, ss and ff, because the short tails return less channel charge at each window start, which had inflated the clocked gain most at ss. It also meets integ_headroom (see the note on the tail headroom). It is not in the circuit yet, because the lane, the model bench and the offset bench have not been run with it.
+
+
+Mismatch samples over their CPU budget
+--------------------------------------
+
+A dac_mismatch sample took 612 to 700 CPU seconds at ff, so eight samples at three corners would have cost about 240 CPU minutes a sign-off run. The static sweep of all 512 codes took about 336 s of it, because every point of that deck needs gmin stepping, and the clocked bisection about 285 s at 1.3 to 1.5 CPU s a window. A sample now sweeps 38 codes statically and builds every other code from the binary units' and segments' currents, failing when a measured code lies more than 0.25 LSB from that sum. Code 0 gets one wide staircase and shares its last two rounds with -33, -1 and 33, so a sample runs three clocked decks under KLU. On the eight ff samples of the earlier bench, with the same seeds and circuit, the boundary steps agree within 0.024 mV and the LSB within 0.0071 mV, and a sample costs 192 to 213 CPU s at ff and 152 to 173 at tt. At ss one sample stops on the settling check whatever the number of settling windows: its settling level sits on the flip point, its decisions alternate, and each window's integrated difference moves by 0.1 to 0.2 mV with the decision before it, which the 0.1 mV check reads as unsettled.

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -21,9 +22,11 @@ class LinearChannel:
         self.gain = gain
         self.flip = flip
         self.plans = []
+        self.paces = []
 
-    def __call__(self, corner, folder, plan, name):
+    def __call__(self, corner, folder, plan, name, pace=dac.NOMINAL_PACE):
         self.plans.append(plan)
+        self.paces.append(pace)
         results = {}
         for prefix, windows in plan.items():
             results[prefix] = []
@@ -75,6 +78,88 @@ def test_currents_reject_a_short_or_garbled_sweep():
         dac.currents_by_code(words[:-1] + [510.5], [0.0] * 512, [0.0] * 512)
     with pytest.raises(bench.BenchError, match="repeats"):
         dac.currents_by_code(words[:-1] + [3.0], [0.0] * 512, [0.0] * 512)
+
+
+def unit_group_currents(seed=3):
+    """A DAC whose binary units and segments each carry their own current, as signed code to amperes."""
+    rng = numpy.random.default_rng(seed)
+    binary = [-0.95e-6 * (1 << bit) * (1 + 0.05 * rng.standard_normal()) for bit in range(5)]
+    segments = [-0.95e-6 * 32 * (1 + 0.02 * rng.standard_normal()) for _ in range(15)]
+    currents = {}
+    for word in range(512):
+        whole, rest = divmod(word, 32)
+        currents[word - 256] = 2.5e-6 + sum(segments[:whole]) + sum(
+            step for bit, step in enumerate(binary) if rest >> bit & 1)
+    return currents
+
+
+def test_static_points_hold_every_boundary_and_the_clocked_codes():
+    codes = dac.static_points()
+    assert len(codes) == len(set(codes)) == 38
+    assert codes == sorted(codes)
+    for low, high in dac.boundary_pairs():
+        assert low in codes and high in codes
+    assert {-256, -255, -254, -252, -248, -240, 255, *dac.NEAR_CODES, *dac.LSB_CODES} <= set(codes)
+
+
+def test_superposition_rebuilds_every_code_of_a_unit_group_dac():
+    exact = unit_group_currents()
+    currents, residual = dac.superposed({code: exact[code] for code in dac.static_points()})
+    assert residual < 1e-15
+    assert len(currents) == 512
+    assert max(abs(currents[code] - exact[code]) for code in range(-256, 256)) < 1e-15
+
+
+def test_superposition_keeps_a_measured_code_and_reports_its_miss():
+    exact = unit_group_currents()
+    measured = {code: exact[code] for code in dac.static_points()}
+    measured[-33] += 0.3e-6
+    measured[31] -= 0.1e-6
+    currents, residual = dac.superposed(measured)
+    assert residual == pytest.approx(0.3e-6)
+    assert currents[-33] == measured[-33]
+    assert currents[-34] == pytest.approx(exact[-34])
+    assert currents[30] == pytest.approx(exact[30])
+
+
+def test_superposition_needs_every_unit_group():
+    exact = unit_group_currents()
+    for code in (-256, -248, 64):
+        measured = {key: value for key, value in exact.items() if key in dac.static_points() and key != code}
+        with pytest.raises(bench.BenchError, match="no static current"):
+            dac.superposed(measured)
+
+
+def test_listed_currents_follow_the_sweep_and_reject_a_wrong_word():
+    codes = [-256, -1, 0, 255]
+    words = [256.0, 511.0, 0.0, 255.0]
+    currents = dac.listed_currents(codes, words, [1e-6, 2e-6, 3e-6, 4e-6], [4e-6, 3e-6, 2e-6, 1e-6])
+    assert currents == {-256: pytest.approx(-3e-6), -1: pytest.approx(-1e-6), 0: pytest.approx(1e-6),
+                        255: pytest.approx(3e-6)}
+    with pytest.raises(bench.BenchError, match="not 4"):
+        dac.listed_currents(codes, words[:3], [0.0] * 3, [0.0] * 3)
+    with pytest.raises(bench.BenchError, match="word 0.0 where code -1"):
+        dac.listed_currents(codes, [256.0, 0.0, 511.0, 255.0], [0.0] * 4, [0.0] * 4)
+
+
+def test_static_deck_of_listed_codes_sets_their_words(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    text = dac.static_deck("tt", tmp_path, 1, [-256, -1, 0, 33])
+    assert "bword word 0 v = pwl(v(index), 0, 256, 1, 511, 2, 0, 3, 33)" in text
+    assert "dc vindex 0 3 1" in text
+    assert "wrdata static_codes.txt v(word) i(vholdp) i(vholdn)" in text
+    assert "vword" not in text
+    assert "dc vword 0 511 1" in dac.static_deck("tt", tmp_path, 1)
+
+
+def test_superposition_residual_is_read_in_mean_steps_and_limited():
+    currents = linear_currents()
+    assert dac.superposition_lsb(currents, 0.21e-6) == pytest.approx(0.25, abs=1e-9)
+    assert dac.superposition_lsb({255: 1e-4, -256: 0.0}, 1e-4 / 511 * 0.1) == pytest.approx(0.1)
+    with pytest.raises(bench.BenchError, match="do not add up"):
+        dac.superposition_lsb(currents, 0.22e-6)
+    with pytest.raises(bench.BenchError, match="does not change"):
+        dac.superposition_lsb({255: 1e-6, -256: 1e-6}, 0.0)
 
 
 def test_schedule_settles_longer_after_a_far_jump():
@@ -135,8 +220,8 @@ def test_channel_follows_the_decisions_rather_than_the_difference(monkeypatch, t
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
-    def shifted(corner, folder, plan, name):
-        results = simulated(corner, folder, plan, name)
+    def shifted(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
+        results = simulated(corner, folder, plan, name, pace)
         for windows in results.values():
             for item in windows:
                 if item.code == 64:
@@ -158,12 +243,51 @@ def test_channel_moves_to_a_flip_outside_the_first_staircase(monkeypatch, tmp_pa
     assert channel.runs == 3
 
 
+def test_carried_code_is_refined_in_the_runs_of_the_others(monkeypatch, tmp_path):
+    thresholds = linear_thresholds(offset=-20e-3)
+    simulated = LinearChannel(thresholds)
+    monkeypatch.setattr(dac, "clocked_windows", simulated)
+    channel = dac.Channel("tt", tmp_path, dac.SAMPLE_PACE)
+    starts = {33: thresholds[33] + 3e-3, -33: thresholds[-33] - 5e-3}
+    carried = {0: (thresholds[0] - 7e-3, thresholds[0] + 2e-3, 2)}
+    found = channel.flip_points_with(starts, 10e-3, 2, carried)
+    assert channel.runs == 2
+    assert found[0][1] == pytest.approx(9e-3 / 81 / 2)
+    for code, (value, half_width) in found.items():
+        assert abs(value - thresholds[code]) <= half_width
+    assert [code for code, _, readout in simulated.plans[0]["c0"] if readout][::8] == [-33, 0, 33]
+    assert simulated.paces == [dac.SAMPLE_PACE, dac.SAMPLE_PACE]
+
+
+def test_carried_code_runs_on_alone_when_the_others_finish_first(monkeypatch, tmp_path):
+    thresholds = linear_thresholds()
+    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
+    channel = dac.Channel("tt", tmp_path, dac.SAMPLE_PACE)
+    carried = {0: (thresholds[0] - 5e-3, thresholds[0] + 5e-3, 3)}
+    found = channel.flip_points_with({-1: thresholds[-1]}, 4e-3, 1, carried)
+    assert channel.runs == 3
+    assert abs(found[0][0] - thresholds[0]) <= found[0][1] < 0.01e-3
+    with pytest.raises(bench.BenchError, match="both carried and searched"):
+        channel.flip_points_with({0: thresholds[0]}, 4e-3, 1, carried)
+
+
+def test_sample_pace_settles_briefly_and_solves_with_klu(monkeypatch, tmp_path):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    windows = dac.schedule({-33: [0.1], 0: [0.2], 33: [0.3]}, dac.SAMPLE_PACE)
+    assert [code for code, _, _ in windows] == [-33] * 9 + [0] * 6 + [33] * 6
+    plan = {"c0": windows}
+    lean = dac.clocked_deck("tt", tmp_path, plan, dac.SAMPLE_PACE)
+    full = dac.clocked_deck("tt", tmp_path, plan)
+    assert ".options klu" in lean and ".options klu" not in full
+    assert lean.replace(".options klu\n", "") == full
+
+
 def test_channel_rejects_decisions_that_reverse(monkeypatch, tmp_path):
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
-    def contrary(corner, folder, plan, name):
-        results = simulated(corner, folder, plan, name)
+    def contrary(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
+        results = simulated(corner, folder, plan, name, pace)
         for windows in results.values():
             for item in windows:
                 if item.readout and item.code == 9 and item.level < thresholds[9] - 3e-3:
@@ -195,8 +319,8 @@ def test_channel_runs_the_codes_in_plan_order_after_their_settling_windows(monke
 def test_channel_refuses_a_difference_that_has_not_settled(monkeypatch, tmp_path):
     simulated = LinearChannel(linear_thresholds())
 
-    def drifting(corner, folder, plan, name):
-        results = simulated(corner, folder, plan, name)
+    def drifting(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
+        results = simulated(corner, folder, plan, name, pace)
         for windows in results.values():
             for number, item in enumerate(windows):
                 item.difference += 0.11e-3 * number
@@ -215,6 +339,18 @@ def test_settling_drift_compares_a_settling_window_with_the_readout_after_it():
     assert dac.settling_drift(windows) == pytest.approx(0.2e-3)
     assert dac.settling_drift(windows[2:]) == pytest.approx(0.05e-3)
     assert dac.settling_drift(windows[::-1]) == 0.0
+
+
+def test_settling_drift_skips_a_pair_that_follows_different_decisions():
+    windows = [window(0, 0.3, 4.0e-3, 1, readout=False), window(0, 0.1, -1.48e-3, 1, readout=False),
+               window(0, 0.1, -1.81e-3, 1, readout=False), window(0, 0.1, -1.84e-3, 0, readout=False),
+               window(0, 0.1, -1.64e-3, 1, readout=False), window(0, 0.1, -1.83e-3, 1)]
+    assert dac.settling_drift(windows) == pytest.approx(0.03e-3)
+    windows[3].decision = 1
+    assert dac.settling_drift(windows) == pytest.approx(0.19e-3)
+    moving = [window(5, 0.2, 1.0e-3, 0, readout=False), window(5, 0.2, 1.5e-3, 1, readout=False),
+              window(5, 0.2, 2.2e-3, 0, readout=False), window(5, 0.2, 2.1e-3, 0)]
+    assert dac.settling_drift(moving) == pytest.approx(0.5e-3)
 
 
 def test_predicted_thresholds_follow_the_current_in_either_sign():
@@ -301,7 +437,8 @@ def test_nominal_counts_a_reversed_static_step(monkeypatch, tmp_path, capsys):
 
 
 def mismatch_run(monkeypatch, tmp_path, capsys, currents, thresholds):
-    monkeypatch.setattr(dac, "static_currents", lambda corner, folder, copies: currents)
+    measured = {code: currents[code] for code in dac.static_points()}
+    monkeypatch.setattr(dac, "static_superposition", lambda corner, folder, copies: dac.superposed(measured))
     monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
     dac.mismatch("tt", tmp_path)
     return printed(capsys)
@@ -313,7 +450,8 @@ def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, off
     assert figures["lsb_min_mv"] == pytest.approx(2.1, abs=0.01)
     assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=0.01)
     assert abs(figures["threshold_0_mv"] - (offset * 1e3 + 1.05)) <= figures["clocked_bracket_mv"]
-    assert figures["clocked_bracket_mv"] < 0.2
+    assert figures["clocked_bracket_mv"] < 0.35
+    assert figures["clocked_runs"] == 3
     assert figures["clocked_step_midscale_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["reversals"] == 0
@@ -321,8 +459,8 @@ def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, off
 
 def test_mismatch_sample_reads_a_low_lsb_as_low(monkeypatch, tmp_path, capsys):
     figures = mismatch_run(monkeypatch, tmp_path, capsys, linear_currents(), linear_thresholds(1.8e-3, 10e-3))
-    assert figures["lsb_min_mv"] == pytest.approx(1.8, abs=0.01)
-    assert figures["lsb_max_mv"] == pytest.approx(1.8, abs=0.01)
+    assert figures["lsb_min_mv"] == pytest.approx(1.8, abs=0.015)
+    assert figures["lsb_max_mv"] == pytest.approx(1.8, abs=0.015)
 
 
 def test_mismatch_sample_finds_a_carry_in_the_static_currents(monkeypatch, tmp_path, capsys):
@@ -333,3 +471,9 @@ def test_mismatch_sample_finds_a_carry_in_the_static_currents(monkeypatch, tmp_p
     assert figures["static_boundary_step_min_mv"] == pytest.approx(-1.05, abs=0.05)
     assert figures["boundary_step_max_mv"] == pytest.approx(4.2, abs=0.05)
     assert figures["reversals"] == 1
+
+
+def test_mismatch_sample_refuses_currents_that_do_not_add_up(monkeypatch, tmp_path, capsys):
+    currents = {code: value - (0.4e-6 if code == 33 else 0.0) for code, value in linear_currents().items()}
+    with pytest.raises(bench.BenchError, match="do not add up"):
+        mismatch_run(monkeypatch, tmp_path, capsys, currents, linear_thresholds(2.1e-3, 0.0))

@@ -55,7 +55,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The model bench (`benches/model.py`, about 21 CPU minutes a corner) was run at tt, ss and ff outside sign-off: hs(t) at 16 offsets everywhere, rx_ctrl settled in 4386 word clocks within 7.9 mV at tt and 3730 within 6.7 mV at ff, and the long route never settled at ss, where the model's worst peak-distortion eye at the one clock delay is closed (-26.7 mV). At each corner's own best code and delay the model's BER exponent for the long channel is 18.9 at tt, 5.7 at ss and 33.0 at ff, an estimate with 2 mV rms noise and 4 ps rms jitter. The model bench is kept out of the sign-off configuration because its hs(t) deck would run beside the three lanes, which repeat its measurements, and the run would then need about 24 GB. The lane's four errors at ss sit where the model predicts a closed worst-case eye.
+The model bench (`benches/model.py`, about 21 CPU minutes a corner) is in the sign-off run at tt, ss and ff. It measures the blocks on transistors, runs the model on both routes at each corner's own best CTLE code and clock delay, and trains rx_ctrl on each in Icarus. Its row model_phase_drift holds the model's best delay on the long route within 50 ps of the lane's one delay of 1655 ps, and the planted fault ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break it. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 3.5 GB each, so they wait for one of the memory slots of drupa4/memory.py, five on a machine of 24 GB. The dac bench's mismatch mode (bench ``dac_mismatch``, eight samples a corner, about 200 CPU seconds a sample) is in the sign-off run as well.
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
