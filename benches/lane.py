@@ -15,7 +15,6 @@ import numpy as np  # noqa: E402
 from drupa4 import agreement, compare, energy, eye, kit, lane, transmitter  # noqa: E402
 
 
-
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(kit.CORNERS))

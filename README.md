@@ -22,7 +22,7 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit af33cd1, as .ci/run runs it on a clean clone (70 minutes of wall time, 319 CPU minutes). Lane runs made before it outside sign-off with the same trained codes gave the same figures. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit 224838d, as .ci/run runs it on a clean clone (91 minutes of wall time, 523 CPU minutes). The lane's figures are the same as those of the earlier run on commit af33cd1, whose circuits and trained codes they share. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -50,16 +50,24 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.004 | 0.007 | 0.002 | met |
 | integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | 21.6 mV | -43.9 mV | 127.2 mV | open |
 | integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | -33.7 mV (-40 °C) | 96.8 mV (105 °C) | open at ss, met at ff |
+| hs(t) offsets bisected on transistors (aperture_points) | at least 16 | 16 | 16 | 16 | met |
+| word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 4386 | **not settled** | 3730 | open at ss |
+| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 7.924 mV | **not settled** | 6.742 mV | open at ss |
+| estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 18.9 | 5.70 | 33.0 | printed |
+| model's best clock delay on the long route less the lane's 1655 ps (model_phase_drift) | within ±50 ps | -15 ps | 0 ps | -29 ps | met |
+| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | 2.97 mV | 2.63 mV (7 samples) | 3.27 mV | open at ss (one sample stopped) |
+| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | 0 (7 samples) | 0 | open at ss (one sample stopped) |
+| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 1.973 to 2.097 mV | **1.790** to 1.907 mV (7 samples) | 2.100 to 2.241 mV | open at ss |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
 | cases run by the logic bench (logic_cases) | at least 4 | 49 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The model bench (`benches/model.py`, about 21 CPU minutes a corner) is in the sign-off run at tt, ss and ff. It measures the blocks on transistors, runs the model on both routes at each corner's own best CTLE code and clock delay, and trains rx_ctrl on each in Icarus. Its row model_phase_drift holds the model's best delay on the long route within 50 ps of the lane's one delay of 1655 ps, and the planted fault ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break it. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 3.5 GB each, so they wait for one of the memory slots of drupa4/memory.py, five on a machine of 24 GB. The dac bench's mismatch mode (bench ``dac_mismatch``, eight samples a corner, about 200 CPU seconds a sample) is in the sign-off run as well.
+The model bench (`benches/model.py`, about 21 CPU minutes a corner) is in the sign-off run at tt, ss and ff. It measures the blocks on transistors, runs the model on both routes at each corner's own best CTLE code and clock delay, and trains rx_ctrl on each in Icarus. Its row model_phase_drift holds the model's best delay on the long route within 50 ps of the lane's one delay of 1655 ps, and the planted fault ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break it. At ss neither route settles: the long route reaches ADAPT at word 3874 but its thresholds never stay within 8 mV, where the model's worst peak-distortion eye at the corner's own best delay and code is closed (-26.7 mV), and the short route's scan ends in FAIL with its levels at the code limit. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 3.5 GB each, so they wait for one of the memory slots of drupa4/memory.py, five on a machine of 24 GB. The dac bench's mismatch mode (bench ``dac_mismatch``, eight samples a corner, about 200 CPU seconds a sample) is in the sign-off run as well.
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-The lane bench costs 55, 50 and 66 CPU minutes at tt, ss and ff in that run, of which the block measurements take 18 to 21. ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
+In that run the lane bench cost 55, 50 and 64 CPU minutes at tt, ss and ff, of which the block measurements took 18 to 21, and the model bench 20, 20 and 22. The dac_mismatch samples took 150 to 215 CPU seconds each (70 CPU minutes for 23 samples), the offset samples 45 CPU minutes for 24, integ_op 43 for five runs, the dac bench 7, 7 and 12, retime 5 a corner and offset_sending 4 a corner. The planted fault ``clkbuf_late_window`` moved the model's best delay to -61, -41 and -92 ps from the lane's at tt, ss and ff, which breaks model_phase_drift at tt and ff, and its three model runs took 18 minutes of the run's wall time. ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
