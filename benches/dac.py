@@ -159,17 +159,22 @@ def currents_by_code(words, positive, negative):
     return currents
 
 
+BOTTOM = -256
+
+
+def group_codes():
+    """The lowest code, each binary unit alone above it, and each segment's first code."""
+    return [BOTTOM, *(BOTTOM + (1 << bit) for bit in range(5)), *(BOTTOM + SEGMENT * k for k in range(1, 16))]
+
+
 def static_points():
     """Signed codes that fix every code's static current by superposition, each unit group on its own.
 
-    The lowest word, each binary unit alone, each segment's first word and the word below it, and
-    the clocked codes; the words below a segment and the clocked codes also check the superposition.
+    The group codes, the code below each segment and the clocked codes; the codes below a segment
+    and the clocked codes also check the superposition.
     """
-    bottom = -256
-    codes = {bottom, *(bottom + (1 << bit) for bit in range(5)), *NEAR_CODES, *LSB_CODES, 255}
-    for segment in range(1, 16):
-        codes |= {bottom + SEGMENT * segment, bottom + SEGMENT * segment - 1}
-    return sorted(codes)
+    below = {BOTTOM + SEGMENT * segment - 1 for segment in range(1, 16)}
+    return sorted({*group_codes(), *below, *NEAR_CODES, *LSB_CODES, 255})
 
 
 def listed_currents(codes, words, positive, negative):
@@ -190,9 +195,8 @@ def superposed(measured):
     Returns the currents, measured codes keeping their own value, and the largest difference
     between a measured code and its superposition.
     """
-    bottom = -256
-    needed = [bottom, *(bottom + (1 << bit) for bit in range(5)), *(bottom + SEGMENT * k for k in range(1, 16))]
-    missing = [code for code in needed if code not in measured]
+    bottom = BOTTOM
+    missing = [code for code in group_codes() if code not in measured]
     if missing:
         raise bench.BenchError(f"no static current for codes {missing[:4]}")
     binary = [measured[bottom + (1 << bit)] - measured[bottom] for bit in range(5)]
