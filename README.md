@@ -22,7 +22,7 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit 224838d, as .ci/run runs it on a clean clone (91 minutes of wall time, 523 CPU minutes). The lane's figures are the same as those of the earlier run on commit af33cd1, whose circuits and trained codes they share. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit 224838d, as .ci/run runs it on a clean clone (91 minutes of wall time, 523 CPU minutes). The lane's figures are the same as those of the earlier run on commit af33cd1, whose circuits and trained codes they share. The rows of the model bench other than aperture_points are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
