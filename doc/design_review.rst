@@ -123,7 +123,7 @@ Findings
    * - L6
      - The low-side integrator tail is 55 mV into triode at ss with the DAC at its top code and 41 mV at slow and cold.
      - moderate
-     - Integrator tail switches widened to 16 µm (the tail is still 44 mV into triode at the top code at ss and 34 mV at slow and cold). A tail keeps the vdsat of its gate voltage whatever its width, so integ_bias at about 2 µA/µm in bias, integ and dacbias was tried: it left 52 mV of margin at ss, but the integrator gain rose from 0.555 to 0.635 at tt and the clocked LSB fell to 1.55 to 1.80 mV at ss and ff, so it was taken back. Open.
+     - Integrator tail switches widened to 16 µm (the tail is still 44 mV into triode at the top code at ss and 34 mV at slow and cold). A tail keeps the vdsat of its gate voltage whatever its width, so integ_bias at about 2 µA/µm in bias, integ and dacbias was tried: it left 52 mV of margin at ss, but the integrator gain rose from 0.555 to 0.635 at tt and the clocked LSB fell to 1.55 to 1.80 mV at ss and ff, so it was taken back. A third attempt (tails W 2.3 µm L 0.35 µm, input pair W 26 µm) met the headroom at every corner on integ_op, but closed the model's long-route eye at ss to -40.0 mV and made 10 symbol errors in the lane at ss, so it was taken back too (doc/failures.rst). Open.
      - bench ``integ_op``, rows ``integ_headroom`` at every corner and ``integ_headroom_crossed`` at -40 and 105 °C on ss and ff (both in signoff/pending).
    * - L7
      - A 4-to-15 decoder behind the code latch adds about 350 ps to a latch path of about 350 ps at ss, so on a -1 to 0 step one segment moves about 200 ps into the window and the first window is off by about 13 LSB.

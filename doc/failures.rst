@@ -156,7 +156,7 @@ Seven segmented channels in one 23-window transient with a 2 ps step limit ran f
 First window after a segment step off by 1.35 LSB at ss
 -------------------------------------------------------
 
-At ss the first window after a 31 to 32 step is off by 1.35 LSB, while the -1 to 0 step is off by 0.11 LSB. The 63 switched units move their drain nodes by the difference between idacp and idacn (13.6 mV at code 32, near zero at code 0), and those nodes settle through switches in weak inversion with a time constant near 0.35 ns, while the latch switches about 300 ps after ck falls. Each unit drain carries about 2.3 fF, so each idac node holds about 0.6 pF against the cascode's 1.62 mS. Three terms set the first window's error at a carry: the switched drains jump by the idacp to idacn difference, both switches of a line conduct together for one inverter delay, and the channel charge of the six switches that change sides comes back with the opposite sign. A smaller idacp to idacn difference cannot come from the cascode's size, because in weak inversion it is n·Ut·ln(288/223) at any width, and a wider cascode (80 µm) only took the error from 1.32 to 1.19 LSB on a reduced deck, a narrower one (20 µm) to 1.73. Moving the tdac clock 100 or 200 ps earlier gave 1.15 and 1.68 LSB. The third attempt sized the tdac alone: the ckb inverter four times wider, the latch pass nfets and inverters twice, the line buffers four times, the steering switches twice (segments 1.68 µm, bits 1 to 4 0.84 µm) and the bit 0 switches at 0.5 µm, which balances the segment step against the -1 to 0 step. On ``benches/tdac_retime.py`` (schematic) it gave 0.69 LSB at ss (sign step 0.48), 0.09 at tt (0.50), 0.14 at ff (0.21) and 0.32 at ss and -40 °C (0.69), with every other retime row met, the dac bench at ss unchanged in span and step, and 7.6 µm more gate on ck a tdac. It is not in spice/tdac.spice yet, because the lane has not been run with it at any corner and the added clock load moves the window. Faster idac nodes (shared unit drains in the drawn quad, about half the capacitance) would leave more than the 0.3 LSB of margin that the sizing leaves at the slow corners. The row ``retime_segment_step_error`` stands in signoff/pending.
+At ss the first window after a 31 to 32 step is off by 1.35 LSB, while the -1 to 0 step is off by 0.11 LSB. The 63 switched units move their drain nodes by the difference between idacp and idacn (13.6 mV at code 32, near zero at code 0), and those nodes settle through switches in weak inversion with a time constant near 0.35 ns, while the latch switches about 300 ps after ck falls. Each unit drain carries about 2.3 fF, so each idac node holds about 0.6 pF against the cascode's 1.62 mS. Three terms set the first window's error at a carry: the switched drains jump by the idacp to idacn difference, both switches of a line conduct together for one inverter delay, and the channel charge of the six switches that change sides comes back with the opposite sign. A smaller idacp to idacn difference cannot come from the cascode's size, because in weak inversion it is n·Ut·ln(288/223) at any width, and a wider cascode (80 µm) only took the error from 1.32 to 1.19 LSB on a reduced deck, a narrower one (20 µm) to 1.73. Moving the tdac clock 100 or 200 ps earlier gave 1.15 and 1.68 LSB. The third attempt sized the tdac alone: the ckb inverter four times wider, the latch pass nfets and inverters twice, the line buffers four times, the steering switches twice (segments 1.68 µm, bits 1 to 4 0.84 µm) and the bit 0 switches at 0.5 µm, which balances the segment step against the -1 to 0 step. On ``benches/tdac_retime.py`` (schematic) it gave 0.69 LSB at ss (sign step 0.48), 0.09 at tt (0.50), 0.14 at ff (0.21) and 0.32 at ss and -40 °C (0.69), with every other retime row met, the dac bench at ss unchanged in span and step, and 7.6 µm more gate on ck a tdac. Run alone through the sign-off benches on the schematic (`signoff sim signoff/drupa4.toml retime dac`, `... model` and `... lane` at tt, ss and ff), it gave 0.09, 0.69 and 0.14 LSB with every other retime row met, the dac rows as before (LSB 2.058, 1.864 and 2.200 mV), and on the model bench the same eyes within 1 mV (25.4, -26.1 and 48.7 mV), with the long route at tt settling at 6617 word clocks instead of 4386. In the lane at ss, rx_ctrl's training again did not settle and ended at CTLE code 9 (7 before), and the lane made 7 symbol errors with a CTLE-output eye of 8.7 mV and 0.15 UI, which would have failed eye_height_slow and eye_width_slow (87.0 mV and 0.54 UI at code 7). So the sizing is not in spice/tdac.spice: at ss the codes that the lane runs on come from a training that does not settle on a closed eye, and they move with any change to the channel (see the note on the long channel at ss). Faster idac nodes (shared unit drains in the drawn quad, about half the capacitance) would leave more than the 0.3 LSB of margin that the sizing leaves at the slow corners. The row ``retime_segment_step_error`` stands in signoff/pending.
 
 Local tail bias kicked by its own tails
 ---------------------------------------
@@ -291,7 +291,7 @@ With the segmented tdac the lane's ngspice process reaches 3.3 GB even with only
 Integrator tail headroom traded for gain and LSB
 ------------------------------------------------
 
-At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 67.6 mV of margin at ss, 51.3 mV at ss and -40 °C and 233.6 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt and to 0.744 at ff, and the droop at code 0 at ff reached 491 mV, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources. The third attempt shortened the tails to W 2.3 µm and L 0.35 µm (m = 4, still 160 µA a side), whose higher threshold leaves a vdsat of 0.21 V at ss instead of 0.27 V, widened the input pair from 20 to 26 µm and trimmed the integrating capacitor to hold the gain at 0.559, with the dacbias changes of the note on the clocked LSB. ``benches/integ_op.py`` (schematic) then read 21.0 mV at ss, 52.5 mV at ss and -40 °C, 78.7 mV at tt and 181.4 mV at ff, and -45.2 mV at ss with low R and C, which is not a row. The wider pair adds about 30% to the CTLE's load and the short tails have about 2.2 times the threshold mismatch of the long ones, so the change waits for the lane, the model bench and the offset bench at every corner before it goes into the circuit.
+At ss the low-side integrator tail is 44 mV into triode at the top DAC code (34 mV at slow and cold) after its tail switch was widened. The second attempt generated integ_bias at about 2 µA/µm (bias diode W 20 µm, integrator tails m = 20, dacbias replica tails W 20 µm), which left 67.6 mV of margin at ss, 51.3 mV at ss and -40 °C and 233.6 mV at ff. The integrator gain then rose from 0.555 to 0.635 at tt and to 0.744 at ff, and the droop at code 0 at ff reached 491 mV, because the wider tails fall into triode while ck is low and return their channel charge at every window start, and the clocked LSB of eight mismatch samples fell to 1.55 to 1.63 mV at ss and 1.70 to 1.80 mV at ff, below the 1.94 mV that the trim window needs. The change was taken back, and the rows ``integ_headroom`` and ``integ_headroom_crossed`` stand in signoff/pending. A third attempt must move the DAC's unit current with the gain, or keep the tail's charge off the pair's sources. The third attempt shortened the tails to W 2.3 µm and L 0.35 µm (m = 4, still 160 µA a side), whose higher threshold leaves a vdsat of 0.21 V at ss instead of 0.27 V, widened the input pair from 20 to 26 µm and trimmed the integrating capacitor to hold the gain at 0.559, with the dacbias changes of the note on the clocked LSB. ``benches/integ_op.py`` (schematic) then read 21.0 mV at ss, 52.5 mV at ss and -40 °C, 78.7 mV at tt and 181.4 mV at ff, and -45.2 mV at ss with low R and C, which is not a row. The wider pair adds about 30% to the CTLE's load and the short tails have about 2.2 times the threshold mismatch of the long ones. In the sign-off benches (see the note on the clocked LSB) the change closed the model's long-route eye at ss further and the lane at ss failed its training and made 10 symbol errors, so it was taken back.
 
 DAC mismatch bench not robust at ff
 -----------------------------------
@@ -321,10 +321,15 @@ The sign-off run of 2026-12-20 found 11 symbol errors at tt (7 at ss) on the fir
 Clocked LSB below its window at ss
 ----------------------------------
 
-The dac bench reads a clocked LSB of 1.863 mV at ss against 2.058 at tt and 2.200 at ff, below the 1.94 to 2.42 mV that the trim window needs. The replica in dacbias is driven across 0.3 VDD, so the unit current falls with the 1.71 V supply of ss and rises with the 1.89 V of ff, and the ratio of ff to ss (1.18) leaves only the window's own ratio (1.25) as room. Raising the drive to 0.317 VDD (common mode kept at 0.625 VDD) gave 1.950 mV at ss and 2.306 mV at ff, and 0.326 VDD gave 1.993 and 2.364 mV (``python3 benches/dac.py``, schematic); the LSB grows by about 0.83 of the drive because the degenerated replica compresses. With 0.326 VDD the lane at ss (``python3 benches/lane.py --corner ss``) made 1 symbol error instead of 4 on codes trained at CTLE code 6, but its slicer-referred inner eye agreed with the model's only within 21.1% (100.2 against 127.0 mV), against 19.99% before and a limit of 20%, so the drive was left at 0.3 VDD until the model's excess at ss is found. A second attempt shortened the integrator tails to L 0.35 (W 2.3, m 4), widened the input pair to 26 µm and the replica pair to 6.5 µm, set the drive to 0.288 VDD and the integrating capacitor to 10.4 fF a side: the dac bench read 2.150, 2.032 and 2.229 mV at tt, ss and ff, because the short tails return less channel charge at each window start, which had inflated the clocked gain most at ss. It also meets integ_headroom (see the note on the tail headroom). It is not in the circuit yet, because the lane, the model bench and the offset bench have not been run with it.
+The dac bench reads a clocked LSB of 1.863 mV at ss against 2.058 at tt and 2.200 at ff, below the 1.94 to 2.42 mV that the trim window needs. The replica in dacbias is driven across 0.3 VDD, so the unit current falls with the 1.71 V supply of ss and rises with the 1.89 V of ff, and the ratio of ff to ss (1.18) leaves only the window's own ratio (1.25) as room. Raising the drive to 0.317 VDD (common mode kept at 0.625 VDD) gave 1.950 mV at ss and 2.306 mV at ff, and 0.326 VDD gave 1.993 and 2.364 mV (``python3 benches/dac.py``, schematic); the LSB grows by about 0.83 of the drive because the degenerated replica compresses. With 0.326 VDD the lane at ss (``python3 benches/lane.py --corner ss``) made 1 symbol error instead of 4 on codes trained at CTLE code 6, but its slicer-referred inner eye agreed with the model's only within 21.1% (100.2 against 127.0 mV), against 19.99% before and a limit of 20%, so the drive was left at 0.3 VDD until the model's excess at ss is found. A second attempt shortened the integrator tails to L 0.35 (W 2.3, m 4), widened the input pair to 26 µm and the replica pair to 6.5 µm, set the drive to 0.288 VDD and the integrating capacitor to 10.4 fF a side: the dac bench read 2.150, 2.032 and 2.229 mV at tt, ss and ff, because the short tails return less channel charge at each window start, which had inflated the clocked gain most at ss. It also meets integ_headroom (see the note on the tail headroom). It was then run with the tdac sizing of the note on the first window after a segment step through the sign-off benches on the schematic (`signoff run signoff/drupa4.toml --only spec`, stopped once the lane, model, dac, offset and retime benches had reported): the dac bench read 2.140, 2.032 and 2.229 mV at tt, ss and ff, the offset after trim was at most 3.65 mV (before trim up to 60.8 mV at ss, against 43.7 mV), and on the model bench both routes settled at ss for the first time (8438 word clocks, 7.565 mV; the short route's hi_o threshold stayed 8.9 mV from its optimum from ADAPT at word 4108 until its tracked level moved one code near word 8000). The model's worst-case eye on the long route rose at tt and ff (30.4 and 58.3 mV, against 26.1 and 49.6) but fell at ss from -26.7 to -40.0 mV (BER exponent 5.70 to 4.30). In the lane at ss, rx_ctrl's training on the lane's own model at 1655 ps ended at CTLE code 12 without settling (the model's best code there is 6), and the lane made 10 symbol errors with a closed CTLE-output eye (-209.8 mV at code 12), which would have failed eye_height_slow; the lane at tt made none (agreement 15.9%). The change was taken back. Which part of the change closed the ss eye was not isolated; the wider pair adds about 30% to the CTLE's load. A further attempt needs the CTLE's bandwidth at ss checked against the wider pair before the lane is run.
 
 
 Mismatch samples over their CPU budget
 --------------------------------------
 
 A dac_mismatch sample took 612 to 700 CPU seconds at ff, so eight samples at three corners would have cost about 240 CPU minutes a sign-off run. The static sweep of all 512 codes took about 336 s of it, because every point of that deck needs gmin stepping, and the clocked bisection about 285 s at 1.3 to 1.5 CPU s a window. A sample now sweeps 38 codes statically and builds every other code from the binary units' and segments' currents, failing when a measured code lies more than 0.25 LSB from that sum. Code 0 gets one wide staircase and shares its last two rounds with -33, -1 and 33, so a sample runs three clocked decks under KLU. On the eight ff samples of the earlier bench, with the same seeds and circuit, the boundary steps agree within 0.024 mV and the LSB within 0.0071 mV, and a sample costs 192 to 213 CPU s at ff and 152 to 173 at tt. At ss one sample stops on the settling check whatever the number of settling windows: its settling level sits on the flip point, its decisions alternate, and each window's integrated difference moves by 0.1 to 0.2 mV with the decision before it, which the 0.1 mV check reads as unsettled.
+
+Long channel closed at ss
+-------------------------
+
+At ss the model's worst-case slicer-referred eye on the long route is closed at every CTLE code and clock delay that it tries (-26.7 mV at code 6 and 1655 ps in the sign-off run of commit 224838d, BER exponent 5.70). At code 6 the pulse at the slicer has a precursor of 0.102 and a second post-cursor of -0.094 against a main cursor of 0.786, and the sum of all its other cursors is 0.356 of the main one, above the 1/3 at which a PAM4 worst-case eye closes (0.325 at tt at code 9 and 0.253 at ff at code 11, read from the parameter sets of the same run). On that eye rx_ctrl's training does not settle (its thresholds do not stay within 8 mV of their optimum), so the codes that the lane at ss runs on are wherever the training stands after 12000 word clocks: CTLE code 7 and 4 symbol errors on the circuit as it is, code 12 and 10 errors with the integrator change of the note on the clocked LSB, and code 9 and 7 errors with the tdac sizing alone (both in `signoff sim` runs on the schematic). The replica drive of 0.326 VDD gave code 6 and 1 error. None of these changes aimed at the eye itself, and no attempt on it has been made; the rows ``long_errors``, ``train_settle_words`` and ``train_settle_error`` stand in signoff/pending at ss. An attempt must open the ss eye, in the CTLE's bandwidth at ss or in the window's position within the UI, before the codes that the lane trains at ss mean anything.
