@@ -10,15 +10,12 @@ import slicer_deck as bench
 DEVICES = {
     "inp": ("xcinteg.xinp", "nfet_01v8_lvt"),
     "inn": ("xcinteg.xinn", "nfet_01v8_lvt"),
-    "switchp": ("xcinteg.xswp", "nfet_01v8"),
-    "switchn": ("xcinteg.xswn", "nfet_01v8"),
     "tailp": ("xcinteg.xtailp", "nfet_01v8"),
     "tailn": ("xcinteg.xtailn", "nfet_01v8"),
     "cascodep": ("xcinteg.xcasp", "nfet_01v8"),
     "cascoden": ("xcinteg.xcasn", "nfet_01v8"),
 }
-# the switches work in triode and are printed for their drop, not judged
-JUDGED = ("inp", "inn", "tailp", "tailn", "cascodep", "cascoden")
+JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
 CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)
 
@@ -92,7 +89,7 @@ def margins(corner, folder, name, code, level):
                                      folder, name), names)
     result = {device: values[f"{device}_vds"] - values[f"{device}_vdsat"] for device in DEVICES}
     droop = vdd - 0.5 * (values["node_p"] + values["node_n"])
-    return result, droop, {device: values[f"{device}_vds"] for device in DEVICES}
+    return result, droop
 
 
 def cpu_seconds():
@@ -111,13 +108,11 @@ def main(argv=None):
     folder = bench.scratch(f"integ_op_{corner}")
     lowest = None
     for name, (code, level) in settings(bench.vdd_of(corner)).items():
-        result, droop, drains = margins(corner, folder, name, code, level)
+        result, droop = margins(corner, folder, name, code, level)
         print(f"{name}_code = {code}")
         print(f"{name}_input_mv = {level * 1e3:.1f}")
         for device in JUDGED:
             print(f"{name}_margin_{device}_mv = {result[device] * 1e3:.1f}")
-        for device in ("switchp", "switchn"):
-            print(f"{name}_{device}_drop_mv = {drains[device] * 1e3:.1f}")
         print(f"{name}_droop_mv = {droop * 1e3:.1f}")
         device, margin = worst(result)
         if lowest is None or margin < lowest[1]:

@@ -18,6 +18,7 @@ PARENTS = ("slicer", "quad")
 PERIOD = 1e-9
 START = 0.2e-9
 EDGE = 50e-12
+SA_DELAY = 40e-12
 RESET_DELAY = 40e-12
 SOURCE_OHMS = 500
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
@@ -125,19 +126,23 @@ def unit_lines(used):
 
 
 def clock_lines(vdd, cycles):
-    """ck, sa and rst of both phases from bench sources through 50 ohm with 50 ps edges."""
+    """ck, sa and rst of both phases from bench sources through 50 ohm with 50 ps edges.
+
+    sa is ck inverted SA_DELAY later, as the integrator's steering switches open one local stage
+    after ck falls, and rst falls RESET_DELAY after sa and rises just ahead of the next ck edge.
+    """
     high = PERIOD / 2 - EDGE
-    low = high - RESET_DELAY - EDGE / 2
+    low = PERIOD / 2 - SA_DELAY - RESET_DELAY - 2 * EDGE
     lines = []
     for phase, shift in (("", 0.0), ("_odd", PERIOD / 2)):
         start = START + shift
+        sa_start = start + PERIOD / 2 + SA_DELAY
         lines += [
             f"vck{phase} ck{phase}_source 0 pulse(0 {vdd} {start:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {PERIOD:.4g})",
             f"rck{phase} ck{phase}_source ck{phase} 50",
-            f"vsa{phase} sa{phase}_source 0 pulse(0 {vdd} {start + PERIOD / 2:.4g} {EDGE:.4g} {EDGE:.4g} "
-            f"{high:.4g} {PERIOD:.4g})",
+            f"vsa{phase} sa{phase}_source 0 pulse(0 {vdd} {sa_start:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {PERIOD:.4g})",
             f"rsa{phase} sa{phase}_source sa{phase} 50",
-            f"vrst{phase} rst{phase}_source 0 pulse({vdd} 0 {start + PERIOD / 2 + RESET_DELAY:.4g} {EDGE:.4g} "
+            f"vrst{phase} rst{phase}_source 0 pulse({vdd} 0 {sa_start + RESET_DELAY:.4g} {EDGE:.4g} "
             f"{EDGE:.4g} {low:.4g} {PERIOD:.4g})",
             f"rrst{phase} rst{phase}_source rst{phase} 50",
         ]

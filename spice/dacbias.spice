@@ -1,5 +1,5 @@
 .subckt dacbias ibias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd vss
-+ win=5 ldeg=4.9 wswitch=2 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wmirror=22.5 lmirror=1.42 lshift=9.1 wsink=5
++ win=5 ldeg=4.9 ltop=26.13 lmid=35.16 lbottom=56.23 wload=10 wmirror=22.5 lmirror=1.42 lshift=9.1 wsink=5
 
 * replica drive at 0.775 and 0.475 of vdd
 xrtop vdd high vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 27 kohm with heads, 15 uA through the divider
@@ -17,10 +17,8 @@ xdeg5 deg4 deg5 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
 xdeg6 deg5 deg6 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
 xdeg7 deg6 deg7 vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
 xdeg8 deg7 sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdeg1
-xswp sp vdd tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ a quarter of the integ tail switch, always on, for the same drop
-xswn sn vdd tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ as xswp
-xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, a quarter of an integ tail, gm/ID 6.6 at L 1, nfet_01v8 tt table
-xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
+xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, a quarter of an integ tail, gm/ID 6.6 at L 1, nfet_01v8 tt table
+xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
 
 * difference of the two drain currents
 xloadlow drainlow gatelow vdd vdd sky130_fd_pr__pfet_01v8 w={wload} l=1 ad={wload*0.29} as={wload*0.29} pd={2*wload+0.58} ps={2*wload+0.58} $ 6.6 uA/um with the level-shift current, vsg 1.44 V at L 1, pfet_01v8 tt table

@@ -1,24 +1,23 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
-+ win=20 lin=0.15 ldeg=4.9 mtail=4 wswitch=16 wreset=16 wequal=12 wsource=2 wcascode=40 lcascode=0.15 wgate=4 wclockn=1 wclockp=2
-+ wkeep=0.5 ltop=26 lbottom=40 wdecouple=8 sidecap=11
++ win=20 lin=0.15 ldeg=4.9 mtail=4 wsteer=12 wspill=12 wreset=16 wequal=12 wcascode=40 lcascode=0.15
++ wsteerclockn=8 wsteerclockp=20 wspillclockn=3 wspillclockp=8 wneut=2 wkeep=0.5 ltop=26 lbottom=40 wdecouple=8 sidecap=7.5
 
 * degenerated input pair
-xinp intn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 7.7 uA/um at balance, gm/ID 17 at L 0.15, nfet_01v8_lvt tt table; wide for a low vgs, so the low side keeps its source above the tail at the top code
-xinn intp inn sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ as xinp
+xinp sumn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 7.7 uA/um at balance, gm/ID 17 at L 0.15, nfet_01v8_lvt tt table; wide for a low vgs, so the low side keeps its source above the tail at the top code
+xinn sump inn sn vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ as xinp
 xdegp sp mid vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ 2.84 kohm with its heads; the pair then has Gm 293 uS and tail over Gm 1.05 V at tt
 xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdegp
 
-* sources shorted while resetting
-* The floating sources would otherwise carry the last window's input into the start of the next one.
-xsource sp rstb sn vss sky130_fd_pr__nfet_01v8 w={wsource} l=0.15 ad={wsource*0.29} as={wsource*0.29} pd={2*wsource+0.58} ps={2*wsource+0.58} $ 2 um, far below the 2.8 kohm across it when on
-xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0.29} as={wclockn*0.29} pd={2*wclockn+0.58} ps={2*wclockn+0.58} $ as xckbn
-xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ as xckbn
+* neutralising capacitors
+* The source nodes lift the pair's gain above its DC value for some 40 ps after an input edge, so an
+* input just before the window took charge away inside it and one just before its end added 1.7 times
+* too much. A small capacitor from each gate to its own summing node cancels that first moment.
+xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF: the first moment of the excess gm, about 190 uS for 35 ps at ss; 1.5 um left half the lobe before the window at ss
+xneutn inn sump sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ as xneutp
 
-* switched split tails
-xswp sp ck tp vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table: about 15 mV at 160 uA, left to the tail at the top code
-xswn sn ck tn vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={wswitch*0.29} as={wswitch*0.29} pd={2*wswitch+0.58} ps={2*wswitch+0.58} $ as xswp
-xtailp tp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA a side, 10 uA/um of integ_bias, gm/ID 6.6 and vdsat 0.24 V at L 1, nfet_01v8 tt table
-xtailn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
+* split tails, on all the time
+xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA a side, 10 uA/um of integ_bias, gm/ID 6.6 and vdsat 0.24 V at L 1, nfet_01v8 tt table; no switch below it, so it keeps that drop as headroom
+xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
 
 * cascode bias at 0.6 vdd
 xbiastop vdd casbias vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 26.9 kohm with heads, 27 uA through the divider
@@ -28,18 +27,25 @@ xdecouple vss casbias vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l={wdecouple
 * dac cascodes
 * The dac current is never switched below the cascodes. Switching there left the unit drains to
 * recharge through the cascode in every window and lost a quarter of the differential charge.
-xcasp steerp casbias idacp vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ 2.2 uA/um at code 0, gm/ID 19 at L 0.15, nfet_01v8 tt table; wide, so idacp stays near 0.45 V and the tdac units saturated at the top code
-xcasn steern casbias idacn vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ as xcasp
+xcasp sump casbias idacp vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ 2.2 uA/um at code 0, gm/ID 19 at L 0.15, nfet_01v8 tt table; wide, so idacp stays near 0.45 V and the tdac units saturated at the top code
+xcasn sumn casbias idacn vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ as xcasp
 xkeepp idacp ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ 5 uA, 10 uA/um of integ_bias: a side with no unit steered to it does not float
 xkeepn idacn ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ as xkeepp
 
-* cascode drains to the integrating nodes while ck is high, to vdd otherwise
-xgatep steerp ckb intp vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ 46 uA/um at Vsg 1.4 V and Vds 0.3 V, pfet_01v8 tt table: 0.15 V at 90 uA, well inside the cascode headroom
-xgaten steern ckb intn vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ as xgatep
-xdumpp steerp ck vdd vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ as xgatep
-xdumpn steern ck vdd vdd sky130_fd_pr__pfet_01v8 w={wgate} l=0.15 ad={wgate*0.29} as={wgate*0.29} pd={2*wgate+0.58} ps={2*wgate+0.58} $ as xgatep
-xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wclockn} l=0.15 ad={wclockn*0.29} as={wclockn*0.29} pd={2*wclockn+0.58} ps={2*wclockn+0.58} $ fan-out-of-4 delays 63 and 71 ps, delay tt table Wn 1 ratio 2
-xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wclockp} l=0.15 ad={wclockp*0.29} as={wclockp*0.29} pd={2*wclockp+0.58} ps={2*wclockp+0.58} $ as xckbn
+* summing nodes to the integrating nodes while ck is high, to vdd otherwise
+* The spill switches follow ckb through one more inverter. At the window's end the steering switches
+* open before the spill closes, so the held integral never sees vdd through both. At its start both
+* conduct for one stage, which ties the integrating nodes to vdd while the StrongARM precharges.
+xsteerp sump ckb intp vdd sky130_fd_pr__pfet_01v8 w={wsteer} l=0.15 ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58} $ pair and dac side current up to 400 uA at 0.1 V with Vsg 1.2 V at the window end, pfet_01v8 ss table
+xsteern sumn ckb intn vdd sky130_fd_pr__pfet_01v8 w={wsteer} l=0.15 ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58} $ as xsteerp
+xspillp sump ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.29} as={wspill*0.29} pd={2*wspill+0.58} ps={2*wspill+0.58} $ as xsteerp, so the summing node sits within 70 mV of the same level in both halves
+xspilln sumn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.29} as={wspill*0.29} pd={2*wspill+0.58} ps={2*wspill+0.58} $ as xspillp
+
+* local steering clock
+xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wsteerclockn} l=0.15 ad={wsteerclockn*0.29} as={wsteerclockn*0.29} pd={2*wsteerclockn+0.58} ps={2*wsteerclockn+0.58} $ fan-out 1.6 into the steering gates and the spill inverter: ckb closes the window about 30 ps after ck falls at ss, ahead of sa
+xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wsteerclockp} l=0.15 ad={wsteerclockp*0.29} as={wsteerclockp*0.29} pd={2*wsteerclockp+0.58} ps={2*wsteerclockp+0.58} $ as xckbn
+xckdn ckd ckb vss vss sky130_fd_pr__nfet_01v8 w={wspillclockn} l=0.15 ad={wspillclockn*0.29} as={wspillclockn*0.29} pd={2*wspillclockn+0.58} ps={2*wspillclockn+0.58} $ slow on purpose: the spill stays on some 45 ps into the steering at ss, while the StrongARM precharges, so its kick goes to vdd
+xckdp ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wspillclockp} l=0.15 ad={wspillclockp*0.29} as={wspillclockp*0.29} pd={2*wspillclockp+0.58} ps={2*wspillclockp+0.58} $ as xckdn
 
 * reset to vdd
 xrstp intp rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29} as={wreset*0.29} pd={2*wreset+0.58} ps={2*wreset+0.58} $ 16 um: after windows of +-0.45 V the reset leaves 0.74 mV of difference at tt and 1.2 mV at ss
@@ -47,7 +53,7 @@ xrstn intn rst vdd vdd sky130_fd_pr__pfet_01v8 w={wreset} l=0.15 ad={wreset*0.29
 xeq intp rst intn vdd sky130_fd_pr__pfet_01v8 w={wequal} l=0.15 ad={wequal*0.29} as={wequal*0.29} pd={2*wequal+0.58} ps={2*wequal+0.58} $ 12 um across the two sides, so the differential clears ahead of the common mode
 
 * integrating capacitors
-xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 249 fF at tt plus about 60 fF of devices and wire: Gm T/C 0.555 and droop 0.25 V at tt
+xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 7.5 um square, about 115 fF at tt plus about 130 fF of summing node, devices and wire: Gm T/C 0.53 at tt, 0.41 at ss and 0.66 at ff, droop 0.40 V at tt and 0.58 V at ff
 xcn intn vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ as xcp
 cw_intp intp vss 8f $ estimated wire load
 cw_intn intn vss 8f $ estimated wire load

@@ -24,10 +24,6 @@ def test_worst_keeps_the_sign_of_a_device_in_triode():
     assert integ_op.worst(margins(inp=-0.041, tailn=0.009)) == ("inp", -0.041)
 
 
-def test_worst_ignores_the_switches():
-    assert integ_op.worst(margins(switchp=-0.5)) == ("inp", 0.3)
-
-
 def test_worst_fails_on_a_missing_device():
     values = margins()
     del values["cascoden"]
