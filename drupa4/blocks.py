@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from drupa4 import channel, firstcut, kit, lane
+from drupa4.model import latch
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = lane.LEAVES
@@ -22,7 +23,12 @@ PARENTS = ("slicer", "quad")
 CODES = list(range(16))
 OFFSETS = 16
 FREQ_STOP = 20e9
-FREQ_STEP_MAX = 25e6
+# the model sums a pulse of 400 ns, and a grid of 1 MHz resolves it when doubled
+FREQ_STEP = 1e6
+FREQ_STEP_MAX = 1e6
+LOW_FREQ = 1e3
+LOW_PHASE = 1e-3
+HELD_COUPLING = "1"
 DC_SPAN = 0.6
 DC_CODE = 0
 RESIDUAL_FREQ = 1e9
@@ -286,22 +292,67 @@ def uniform_grid(freq, step):
     return np.concatenate(([0.0], grid))
 
 
-def with_dc(response):
-    """A response swept from its first step, held at that point's real part down to 0 Hz."""
+def with_dc(response, dc):
+    """A response swept from its first step, with its value at 0 Hz in front.
+
+    dc is the response at LOW_FREQ, which must be real within LOW_PHASE, so the pulse's
+    area comes from a measured point rather than from the first step held down to 0 Hz.
+    """
     response = np.asarray(response, complex)
-    return np.concatenate(([response[0].real], response))
+    dc = complex(dc)
+    if not dc.real != 0 or abs(dc.imag) > LOW_PHASE * abs(dc.real):
+        raise BlockError(f"the response at {LOW_FREQ:g} Hz, {dc:.6g}, is not real; it is not the flat low end")
+    return np.concatenate(([dc.real], response))
 
 
-def ac_responses(place, folder, step=5e6):
-    """Channel responses of both routes and the loaded CTLE response of every code on one grid."""
+def model_deck(deck, coupling=HELD_COUPLING):
+    """The first-cut ac deck with the board's coupling capacitors raised and only the four ports kept.
+
+    The model leaves baseline wander out, so the coupling must not bend the low end that the
+    pulse is summed over; at 1 F its corner lies near 2 mHz. The capacitors still block DC,
+    so the pads keep their common mode from the termination. An ac sweep keeps every node's
+    vector unless told otherwise, which on the fine grid takes gigabytes.
+    """
+    lines = deck.splitlines()
+    held = [index for index, line in enumerate(lines) if line.split()[:1] in (["ccouplep"], ["ccouplen"])]
+    if len(held) != 2 or lines.count(".control") != 1:
+        raise BlockError("the first-cut ac deck no longer holds two coupling capacitors and one control block")
+    for index in held:
+        lines[index] = " ".join(lines[index].split()[:3] + [coupling])
+    lines.insert(lines.index(".control") + 1, "save padp padn outp outn")
+    return "\n".join(lines) + "\n"
+
+
+def run_ac(place, folder, route, codes, **sweep):
+    """Frequency, pad response and CTLE responses of the first-cut ac deck with the coupling held."""
+    deck = model_deck(firstcut.ac_deck(place.header, place.netlist, route=route, load=lane.ctle_load(),
+                                          codes=codes, **sweep))
+    folder = Path(folder)
+    for old in [folder / "channel.txt"] + [folder / f"ctle_{code}.txt" for code in codes]:
+        old.unlink(missing_ok=True)
+    channel.run_ngspice(deck, folder, "firstcut")
+    freq, pad = channel.read_complex(folder / "channel.txt")
+    ctle = []
+    for code in codes:
+        code_freq, response = channel.read_complex(folder / f"ctle_{code}.txt")
+        if code_freq.shape != freq.shape or np.any(code_freq != freq):
+            raise BlockError(f"code {code} was swept on another grid")
+        ctle.append(response)
+    return freq, pad, np.array(ctle)
+
+
+def ac_responses(place, folder, step=FREQ_STEP):
+    """Channel responses of both routes and the loaded CTLE response of every code on one grid from 0 Hz."""
     points = int(round(FREQ_STOP / step))
-    sweep = dict(start=step, stop=step * points, points=points)
-    load = lane.ctle_load()
     found = {}
     for route, codes in (("long", CODES), ("short", [0])):
-        freq, pad, ctle = firstcut.run_ac(Path(folder) / route, place.header, place.netlist, route=route,
-                                          load=load, codes=codes, **sweep)
-        found[route] = (uniform_grid(freq, step), with_dc(pad), np.array([with_dc(row) for row in ctle]))
+        freq, pad, ctle = run_ac(place, Path(folder) / route, route, codes, start=step, stop=step * points,
+                                 points=points)
+        # ngspice writes a single point for a linear sweep of two, and the reader wants a table
+        _, low_pad, low_ctle = run_ac(place, Path(folder) / f"{route}_low", route, codes, start=LOW_FREQ,
+                                      stop=3 * LOW_FREQ, points=3)
+        found[route] = (uniform_grid(freq, step), with_dc(pad, low_pad[0]),
+                        np.array([with_dc(row, low[0]) for row, low in zip(ctle, low_ctle)]))
     freq, long_pad, ctle = found["long"]
     short_freq, short_pad, _ = found["short"]
     if not np.array_equal(freq, short_freq):
@@ -391,14 +442,23 @@ def ctle_dc(place, folder, code=DC_CODE, span=DC_SPAN, drive=1.5, step=0.05):
 # dac
 
 DAC_CODES = (-33, 33)
+DAC_END_CODES = (-256, 255)
 DAC_WARMUP = 8
 DAC_SETTLE = 3
+# a jump wider than the +-33 codes leaves the DAC's gate line off by tens of LSB for several
+# windows, so such a code is read only from its ninth window, as the dac bench does
+DAC_SETTLE_FAR = 8
 DAC_ROUNDS = 2
 DAC_LEVELS = 8
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 DAC_TOLERANCE = 0.2e-3
 # the lane's largest time step: the LSB divides the distance between two flips by 66 codes
 DAC_MAX_STEP = 20e-12
+DAC_NEAR_HALF_WIDTH = 16e-3
+# The end codes sit 6 to 9% beyond the line through the clocked +-33 codes (the integrator pair's
+# odd-order compression), so their first staircases start 7.5% out and span 5% of the threshold.
+DAC_END_BEND = 1.075
+DAC_END_SPREAD = 0.05
 
 
 def benches():
@@ -407,11 +467,11 @@ def benches():
         sys.path.insert(0, folder)
 
 
-def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="klu"):
-    """Clocked LSB at the slicer input from the flip points of two codes, on one slicer channel.
+def dac_search(place, corner, folder, starts, half_width, rounds=DAC_ROUNDS, solver="klu", name="dac"):
+    """Clocked flip point of each code at the slicer input, on one slicer channel, as {code: (low, high)}.
 
     The staircases are those of the tdac threshold bench, with the real bias block in place of
-    its bench current. Returns the LSB, the flip point of each code and its bracket width.
+    its bench current. The codes run in the order of starts, each after its settling windows.
     """
     benches()
     import slicer_deck as bench
@@ -422,13 +482,16 @@ def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="k
 
     def simulate(plan):
         first = next(iter(plan))
-        levels = [bench.guess(first, vdd)] * DAC_WARMUP
+        levels = [starts[first]] * DAC_WARMUP
         sequence = [first] * DAC_WARMUP
         keys = []
+        previous = first
         for code, staircase in plan.items():
-            levels += [staircase[0]] * DAC_SETTLE + list(staircase)
-            sequence += [code] * (len(staircase) + DAC_SETTLE)
+            settle = DAC_SETTLE if abs(code - previous) <= DAC_CODES[1] - DAC_CODES[0] else DAC_SETTLE_FAR
+            levels += [staircase[0]] * settle + list(staircase)
+            sequence += [code] * (len(staircase) + settle)
             keys.append((code, len(levels) - len(staircase), len(staircase)))
+            previous = code
         cycles = range(1, len(levels) + 1)
         body = "\n".join([
             "ireference 0 iref dc 20u", "rreference iref 0 1meg", "xbias iref ctle_bias integ_bias vdd_bench 0 bias",
@@ -440,21 +503,58 @@ def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="k
             bench.partner_lines(corner),
         ])
         count[0] += 1
-        deck = "\n".join([f"drupa4 dac threshold staircase {count[0]}", f".include {place.header}",
+        deck = "\n".join([f"drupa4 dac threshold staircase {name} {count[0]}", f".include {place.header}",
                           f".include {place.netlist}", *[f".include {path}" for path in place.parents],
                           bench.supply_lines(vdd), body, *options, ".control", f"let vdd_level = {vdd}", "print vdd_level",
                           f"tran 2p {bench.window_end(len(levels)) + bench.PERIOD:.6g} 0 {DAC_MAX_STEP:.3g}",
                           bench.sample_lines("c", cycles), ".endc", ".end", ""])
-        text = run_deck(deck, folder, f"dac{count[0]}")
+        text = run_deck(deck, folder, f"{name}{count[0]}")
         outcomes = bench.decisions(text, "c", cycles)
         return {code: outcomes[start:start + size] for code, start, size in keys}
 
+    return bench.search(simulate, starts, half_width, rounds, DAC_LEVELS, DAC_TOLERANCE)
+
+
+def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="klu"):
+    """Clocked LSB at the slicer input from the flip points of two codes, on one slicer channel.
+
+    Returns the LSB, the flip point of each code and its bracket width.
+    """
+    benches()
+    import slicer_deck as bench
+
+    vdd = kit.CORNERS[corner].vdd
     starts = {code: bench.guess(code, vdd) for code in codes}
-    brackets = bench.search(simulate, starts, 0.016, rounds, DAC_LEVELS, DAC_TOLERANCE)
+    brackets = dac_search(place, corner, folder, starts, DAC_NEAR_HALF_WIDTH, rounds, solver)
     flips = {code: 0.5 * (low + high) for code, (low, high) in brackets.items()}
     widths = {code: high - low for code, (low, high) in brackets.items()}
     low, high = min(codes), max(codes)
     return (flips[high] - flips[low]) / (high - low), flips, widths
+
+
+def end_starts(flips, codes=DAC_END_CODES, bend=DAC_END_BEND):
+    """First guesses of the end codes' flips: the line through the two clocked codes, bent out by bend."""
+    low, high = min(flips), max(flips)
+    if not flips[high] > flips[low]:
+        raise BlockError(f"the clocked threshold at code {high} is not above that at code {low}")
+    slope = (flips[high] - flips[low]) / (high - low)
+    centre = flips[low] - slope * low
+    return {code: centre + bend * slope * code for code in codes}
+
+
+def dac_transfer(place, corner, folder, rounds=DAC_ROUNDS, solver="klu"):
+    """Clocked flip points of the +-33 codes and of the end codes, with the LSB of the +-33 codes.
+
+    Returns the LSB, the flip point of each code and its bracket width, codes rising.
+    """
+    lsb, flips, widths = dac_lsb(place, corner, folder, DAC_CODES, rounds, solver)
+    starts = end_starts(flips)
+    spread = DAC_END_SPREAD * max(abs(value) for value in starts.values())
+    brackets = dac_search(place, corner, folder, starts, spread, rounds, solver, name="dac_end")
+    flips.update({code: 0.5 * (low + high) for code, (low, high) in brackets.items()})
+    widths.update({code: high - low for code, (low, high) in brackets.items()})
+    order = sorted(flips)
+    return lsb, {code: flips[code] for code in order}, {code: widths[code] for code in order}
 
 
 # the file handed to the model
@@ -493,7 +593,7 @@ def validate(record):
     if np.any(steps <= 0) or np.ptp(steps) > 1e-9 * steps[0]:
         raise BlockError("freq_hz is not a uniform grid")
     if steps[0] > FREQ_STEP_MAX * (1 + 1e-9) or freq[-1] < FREQ_STOP * (1 - 1e-9):
-        raise BlockError("freq_hz must reach 20 GHz in steps of at most 25 MHz")
+        raise BlockError(f"freq_hz must reach {FREQ_STOP / 1e9:g} GHz in steps of at most {FREQ_STEP_MAX / 1e6:g} MHz")
     for route in ("long", "short"):
         for part in ("re", "im"):
             finite_array(record, f"channel.{route}.{part}", freq.shape)
@@ -514,10 +614,18 @@ def validate(record):
     offsets = finite_array(record, "aperture.offset_s", (OFFSETS,))
     finite_array(record, "aperture.hs_per_s", (OFFSETS,))
     checked_aperture(offsets, record["aperture"]["hs_per_s"])
-    for name in ("aperture.impulse_width_s", "aperture.bias_v", "dac.lsb_v"):
+    for name in ("aperture.impulse_width_s", "aperture.bias_v"):
         if not finite_array(record, name, ()) > 0:
             raise BlockError(f"{name} must be positive")
     finite_array(record, "dac.zero_v", ())
+    codes = finite_array(record, "dac.codes")
+    if codes.tolist() != list(latch.TRANSFER_CODES):
+        raise BlockError(f"dac.codes must be {', '.join(map(str, latch.TRANSFER_CODES))}")
+    thresholds = finite_array(record, "dac.threshold_v", codes.shape)
+    try:
+        latch.fit_transfer(codes, thresholds)
+    except ValueError as fault:
+        raise BlockError(f"dac.threshold_v: {fault}") from None
     if not finite_array(record, "short_residual", ()) >= 0:
         raise BlockError("short_residual is a magnitude")
     source = record.get("source")
@@ -543,8 +651,9 @@ def read(path):
     return validate(record)
 
 
-def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, aperture, lsb, zero, residual,
+def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, aperture, thresholds, zero, residual,
            command):
+    """The model's input record; thresholds maps the DAC codes of the transfer to their clocked flips."""
     return {
         "corner": corner,
         "vdd": kit.CORNERS[corner].vdd,
@@ -555,7 +664,8 @@ def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, ape
         "ctle_dc": {"code": dc_code, "input_v": list(map(float, dc_pad)), "output_v": list(map(float, dc_out))},
         "aperture": {"offset_s": aperture.offsets.tolist(), "hs_per_s": aperture.hs.tolist(),
                      "impulse_width_s": aperture.width, "bias_v": aperture.bias},
-        "dac": {"lsb_v": float(lsb), "zero_v": float(zero)},
+        "dac": {"zero_v": float(zero), "codes": sorted(thresholds),
+                "threshold_v": [float(thresholds[code]) for code in sorted(thresholds)]},
         "short_residual": float(residual),
         "source": {"command": command, "corner": corner, "netlist": "schematic"},
     }
@@ -587,7 +697,7 @@ def measure(place, corner, command, out=None):
             found["ac"] = timed("ac", ac_responses, place, folder / "ac")
             found["dc"] = timed("ctle_dc", ctle_dc, place, folder / "ctle_dc")
             found["residual"] = timed("residual", short_residual, place, folder / "residual")
-            found["dac"] = timed("dac", dac_lsb, place, corner, folder / "dac")
+            found["dac"] = timed("dac", dac_transfer, place, corner, folder / "dac")
         except Exception as fault:  # raised again once the aperture is done
             faults.append(fault)
 
@@ -617,6 +727,12 @@ def measure(place, corner, command, out=None):
 
     figures = {"lsb_mv": 1e3 * lsb, "zero_mv": 1e3 * zero, "short_residual": residual}
     figures.update({f"dac_flip_{'m' if code < 0 else ''}{abs(code)}_mv": 1e3 * value for code, value in flips.items()})
+    transfer_lsb, cubic = latch.fit_transfer(list(flips), list(flips.values()))
+    top = max(latch.TRANSFER_CODES)
+    figures["dac_top_ratio"] = flips[top] / ((top + 0.5) * lsb)
+    figures["dac_transfer_lsb_mv"] = 1e3 * transfer_lsb
+    figures["dac_cubic"] = cubic
+    figures["dac_top_miss_mv"] = 1e3 * (latch.threshold(top, transfer_lsb, zero, cubic) - flips[top])
     index = int(np.argmin(np.abs(freq - 1e9)))
     figures["channel_long_db_1ghz"] = 20 * np.log10(abs(long_pad[index]))
     figures["channel_short_db_1ghz"] = 20 * np.log10(abs(short_pad[index]))
@@ -626,7 +742,7 @@ def measure(place, corner, command, out=None):
     figures["cpu_s"] = sum(spent.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    result = record(corner, freq, long_pad, short_pad, ctle, DC_CODE, dc_pad, dc_out, aperture, lsb, zero,
+    result = record(corner, freq, long_pad, short_pad, ctle, DC_CODE, dc_pad, dc_out, aperture, flips, zero,
                     residual, command)
     if out is not None:
         write(out, result)

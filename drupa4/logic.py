@@ -206,7 +206,7 @@ def threshold_errors(trace, parameters):
     error is against the noise-free slicer input.
     """
     channels = list(DATA_CHANNELS)
-    applied = latch.threshold(trace.codes[:, channels], parameters.lsb, parameters.zero) \
+    applied = latch.threshold(trace.codes[:, channels], parameters.lsb, parameters.zero, parameters.cubic) \
         - parameters.offsets[channels]
     optimum = np.array([optimum_thresholds(parameters, code).reshape(-1) for code in range(frontend.CTLE_CODES)])
     return applied - optimum[trace.ctle]

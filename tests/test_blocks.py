@@ -189,8 +189,12 @@ def test_rising_crossings_known_answer():
 def test_uniform_grid_and_dc_point():
     freq = blocks.uniform_grid([5e6, 10e6, 15e6], 5e6)
     assert freq.tolist() == [0.0, 5e6, 10e6, 15e6]
-    response = blocks.with_dc([0.5 + 0.01j, 0.4 + 0.1j])
-    assert response.tolist() == [0.5, 0.5 + 0.01j, 0.4 + 0.1j]
+    response = blocks.with_dc([0.5 + 0.01j, 0.4 + 0.1j], 0.52 + 1e-5j)
+    assert response.tolist() == [0.52, 0.5 + 0.01j, 0.4 + 0.1j]
+    with pytest.raises(blocks.BlockError, match="not real"):
+        blocks.with_dc([0.5 + 0.01j, 0.4 + 0.1j], 0.52 + 0.01j)
+    with pytest.raises(blocks.BlockError):
+        blocks.with_dc([0.5 + 0.01j, 0.4 + 0.1j], 0.0)
     with pytest.raises(blocks.BlockError):
         blocks.uniform_grid([5e6, 10e6, 16e6], 5e6)
     with pytest.raises(blocks.BlockError):
@@ -357,14 +361,17 @@ def test_bench_bisects_a_boxcar_behind_the_pins(tmp_path, monkeypatch):
 
 # the file handed to the model
 
+DAC_FLIPS = {-256: -0.5911, -33: -0.0685, 33: 0.0707, 255: 0.5901}
+
+
 def record():
-    freq = 25e6 * np.arange(801)
+    freq = blocks.FREQ_STEP * np.arange(round(blocks.FREQ_STOP / blocks.FREQ_STEP) + 1)
     flat = np.ones(freq.size, complex)
     result = blocks.ApertureResult(offsets=20e-12 + 40e-12 * np.arange(16), hs=np.full(16, 1.5e9), width=40e-12,
                                    bias=5e-3, flip_levels=np.zeros(16), amplitudes=np.ones(16),
                                    resolution=np.zeros(16))
     return blocks.record("tt", freq, 0.5 * flat, 0.8 * flat, np.array([flat] * 16), 0,
-                         np.linspace(-0.7, 0.7, 29), np.linspace(-0.5, 0.5, 29), result, 2.17e-3, 1.1e-3, 0.03,
+                         np.linspace(-0.7, 0.7, 29), np.linspace(-0.5, 0.5, 29), result, DAC_FLIPS, 1.1e-3, 0.03,
                          "python3 -m drupa4.blocks --corner tt --out x.json")
 
 
@@ -386,7 +393,11 @@ def test_record_round_trip(tmp_path):
     (lambda data: data["ctle"].__setitem__("codes", list(range(1, 17))), "0 to 15"),
     (lambda data: data["ctle_dc"].__setitem__("input_v", list(np.linspace(-0.5, 0.5, 29))), "0.6"),
     (lambda data: data["aperture"].__setitem__("offset_s", data["aperture"]["offset_s"][:15]), "shape"),
-    (lambda data: data["dac"].__setitem__("lsb_v", -1e-3), "positive"),
+    (lambda data: data["dac"].pop("threshold_v"), "missing key dac.threshold_v"),
+    (lambda data: data["dac"]["threshold_v"].pop(), "shape"),
+    (lambda data: data["dac"].__setitem__("codes", [-256, -33, 33]), "dac.codes"),
+    (lambda data: data["dac"].__setitem__("codes", [-256, -33, 33, 254]), "dac.codes"),
+    (lambda data: data["dac"].__setitem__("threshold_v", data["dac"]["threshold_v"][::-1]), "not above"),
     (lambda data: data["source"].__setitem__("netlist", "layout"), "schematic"),
     (lambda data: data.__setitem__("corner", "nokit"), "corner"),
 ])

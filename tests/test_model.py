@@ -1,5 +1,6 @@
 import importlib.util
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -133,10 +134,67 @@ def test_one_post_cursor(size, expected):
 
 def test_threshold_of_code_k_is_k_plus_a_half_lsb():
     lsb = 2.17e-3
-    assert latch.threshold(0, lsb, lsb / 2) == pytest.approx(1.085e-3)
-    assert latch.threshold(-1, lsb, lsb / 2) == pytest.approx(-1.085e-3)
-    assert latch.threshold(33, lsb, lsb / 2) == pytest.approx(33.5 * lsb)
-    assert list(latch.decide([0.0, 2e-3], latch.threshold(0, lsb, lsb / 2))) == [0, 1]
+    assert latch.threshold(0, lsb, lsb / 2, 0.0) == pytest.approx(1.085e-3)
+    assert latch.threshold(-1, lsb, lsb / 2, 0.0) == pytest.approx(-1.085e-3)
+    assert latch.threshold(33, lsb, lsb / 2, 0.0) == pytest.approx(33.5 * lsb)
+    assert list(latch.decide([0.0, 2e-3], latch.threshold(0, lsb, lsb / 2, 0.0))) == [0, 1]
+
+
+def test_cubic_term_bends_the_ends_and_keeps_the_odd_symmetry():
+    # 255 (1 + 1e-6 255^2) = 271.581375 LSB, and -1 - 1e-6 = -1.000001 LSB at code -1
+    lsb, cubic = 2e-3, 1e-6
+    assert latch.threshold(255, lsb, 0.0, cubic) == pytest.approx(271.581375 * lsb, rel=1e-12)
+    assert latch.threshold(-255, lsb, 0.0, cubic) == pytest.approx(-271.581375 * lsb, rel=1e-12)
+    assert latch.threshold(-1, lsb, 1e-3, cubic) == pytest.approx(1e-3 - 1.000001 * lsb, rel=1e-12)
+    assert list(latch.threshold(np.array([0, 2]), lsb, 0.0, cubic)) == pytest.approx([0.0, 2.000008 * lsb])
+
+
+def transfer_thresholds(lsb, cubic, intercept, codes=latch.TRANSFER_CODES):
+    codes = np.array(codes, float)
+    return intercept + lsb * codes * (1 + cubic * codes**2)
+
+
+def test_fit_of_the_transfer_known_answer():
+    # a = 2.1 mV and b = a 1.5e-6 give spans of 66 a + 2 33^3 b = 138.83 mV and
+    # 511 a + (255^3 + 256^3) b = 1178.18 mV; the intercept of 3.7 mV drops out of both
+    lsb, cubic = 2.1e-3, 1.5e-6
+    thresholds = transfer_thresholds(lsb, cubic, 3.7e-3)
+    assert thresholds[2] - thresholds[1] == pytest.approx(138.8264e-3, rel=1e-6)
+    assert thresholds[3] - thresholds[0] == pytest.approx(1178.1796e-3, rel=1e-6)
+    assert latch.fit_transfer(latch.TRANSFER_CODES, thresholds) == pytest.approx((lsb, cubic), rel=1e-9)
+    order = [3, 0, 2, 1]
+    shuffled = latch.fit_transfer([latch.TRANSFER_CODES[i] for i in order], thresholds[order])
+    assert shuffled == pytest.approx((lsb, cubic), rel=1e-9)
+    assert latch.fit_transfer(latch.TRANSFER_CODES, transfer_thresholds(lsb, 0.0, 0.0)) == pytest.approx(
+        (lsb, 0.0), abs=1e-15)
+    linear_lsb = (thresholds[2] - thresholds[1]) / 66
+    assert linear_lsb == pytest.approx(lsb * (1 + cubic * 33**2))
+
+
+@pytest.mark.parametrize("codes, thresholds", [
+    ((-256, -33, 33), transfer_thresholds(2e-3, 1e-6, 0.0, (-256, -33, 33))),
+    ((-256, -33, 33, 254), transfer_thresholds(2e-3, 1e-6, 0.0)),
+    (latch.TRANSFER_CODES, transfer_thresholds(2e-3, 1e-6, 0.0)[::-1]),
+    (latch.TRANSFER_CODES, transfer_thresholds(2e-3, 1e-6, 0.0)[[0, 2, 1, 3]]),
+    (latch.TRANSFER_CODES, np.array([-0.5, -0.07, 0.07, np.nan])),
+    (latch.TRANSFER_CODES, transfer_thresholds(2e-3, -6e-6, 0.0)),
+])
+def test_fit_of_a_garbled_or_folded_transfer_raises(codes, thresholds):
+    with pytest.raises(ValueError):
+        latch.fit_transfer(codes, thresholds)
+
+
+def test_threshold_at_the_top_code_is_the_measured_span():
+    record = synthetic.record("ss")
+    measured = dict(zip(record["dac"]["codes"], record["dac"]["threshold_v"]))
+    blocks = inputs.validate(record)
+    assert blocks.cubic == pytest.approx(synthetic.cubic("ss"), rel=1e-9)
+    top = latch.threshold(255, blocks.lsb, blocks.zero, blocks.cubic)
+    assert top == pytest.approx(measured[255], abs=0.1e-3)
+    assert latch.threshold(-256, blocks.lsb, blocks.zero, blocks.cubic) == pytest.approx(measured[-256], abs=0.1e-3)
+    clocked = (measured[33] - measured[-33]) / 66
+    assert measured[255] / (255.5 * clocked) == pytest.approx(1.088, abs=1e-9)
+    assert top - latch.threshold(255, clocked, blocks.zero, 0.0) > 40e-3
 
 
 # levels and pulse
@@ -165,12 +223,41 @@ def test_outer_levels_scale_and_inner_stay():
     assert list(link.symbol_levels(0.9)) == pytest.approx([-0.45, -1 / 6, 1 / 6, 0.45])
 
 
-def test_pulse_check_passes_the_pulse_and_catches_a_shifted_time_axis(blocks):
-    channel = blocks.channels["long"]
-    time, output = link.pulse_response(blocks.freq, channel)
-    assert link.pulse_check(blocks.freq, channel, time, output) < 1e-6
-    assert link.pulse_check(blocks.freq, channel, time + 3e-12, output) > 0.02
-    assert link.pulse_check(blocks.freq, channel, time, 0.5 * output) == pytest.approx(0.5)
+def ladder_channel():
+    """A channel with 7% of its DC gain in a part of 50 ns, like a skin ladder's slowest branch, on the 1 MHz grid."""
+    freq = 1e6 * np.arange(20001)
+    slow = 0.07 / (1 + 2j * np.pi * freq * 50e-9)
+    return freq, (0.93 + slow) / (1 + 1j * freq / 2e9) * np.exp(-2j * np.pi * freq * 1.5e-9)
+
+
+def test_pulse_check_catches_a_short_span_and_a_shifted_time_axis():
+    freq, channel = ladder_channel()
+    time, output = link.pulse_response(freq, channel)
+    assert link.pulse_check(freq, channel, time, output) < 2e-3
+    assert link.pulse_check(freq, channel, time + 3e-12, output) > 0.02
+    assert link.pulse_check(freq, channel, time, 0.5 * output) == pytest.approx(0.5, abs=2e-3)
+    time, output = link.pulse_response(freq, channel, span=link.SHORT_SPAN)
+    assert link.pulse_check(freq, channel, time, output) > 0.03
+
+
+def test_pulse_check_needs_the_low_band():
+    freq, channel = ladder_channel()
+    time, output = link.pulse_response(freq, channel)
+    coarse = np.arange(0, freq.size, 25)
+    with pytest.raises(ValueError):
+        link.pulse_check(freq[coarse], channel[coarse], time, output)
+
+
+def test_slow_tail_is_summed_on_the_span():
+    # the 50 ns part gives 0.07 UI / 50 ns exp(-(t - 280 ps) / 50 ns) after the 1.5 ns delay,
+    # 0.47 mV at 20 ns; on 40 ns the part beyond the span wraps onto it and nearly doubles that
+    freq, channel = ladder_channel()
+    expected = 0.07 * UI / 50e-9 * np.exp(-(20e-9 - 280e-12) / 50e-9)
+    for span, factor in ((link.SPAN, 1.0), (link.SHORT_SPAN, 1 / (1 - np.exp(-40e-9 / 50e-9)))):
+        time, output = link.pulse_response(freq, channel, span=span)
+        assert np.sum(output) * (time[1] - time[0]) == pytest.approx(UI, rel=1e-3)
+        at = int(np.argmin(np.abs(time - 21.5e-9)))
+        assert output[at] == pytest.approx(factor * expected, rel=0.01)
 
 
 # worst of three and choice
@@ -318,7 +405,7 @@ def test_front_end_errors_match_the_statistical_estimate():
     cursors = np.zeros((16, 2, 4))
     cursors[:, :] = [0.02, 0.3, -0.06, 0.03]
     parameters = frontend.Parameters(
-        corner="tt", route="long", source="test", delay=0.0, lsb=1e-3, zero=0.0, offsets=np.zeros(8),
+        corner="tt", route="long", source="test", delay=0.0, lsb=1e-3, zero=0.0, cubic=0.0, offsets=np.zeros(8),
         short_residual=0.0, noise=0.012, outer_scale=1.0, main=1, cursors=cursors, pad_cursors=np.zeros((2, 4)))
     rates, _ = statistics.log_error_rates(cursors[0, 0], 1, np.zeros(4), LEVELS, noise=0.012, jitter=0.0)
     front = frontend.FrontEnd(parameters, seed=11, symbols=frontend.prbs_symbols(15))
@@ -341,7 +428,9 @@ def test_synthetic_corner_runs_fast_and_names_its_source(result):
     assert "synthetic" in result.source
     assert result.aperture_points == 16
     assert result.aperture.gain == pytest.approx(0.98, rel=1e-3)
-    assert result.pulse_check < 1e-6
+    assert result.span == link.SPAN
+    # the synthetic skin loss exp(-k sqrt(j f)) has a tail with no end
+    assert result.pulse_check < 0.01
     assert 2.9 < result.level_ratio < 3.0
     assert result.choice.worst > 0
     assert result.choice.eyes[0] == pytest.approx(result.choice.eyes[2])
@@ -387,7 +476,12 @@ def garble(path, value):
     ("aperture.offset_s", lambda values: values[::-1]),
     ("aperture.hs_per_s", lambda values: values[:-1] + ["x"]),
     ("aperture.impulse_width_s", 0.0),
-    ("dac.lsb_v", -2e-3),
+    ("dac.threshold_v", KeyError),
+    ("dac.threshold_v", lambda values: values[:3]),
+    ("dac.codes", [-256, -33, 33]),
+    ("dac.codes", [-33, 33, -256, 255]),
+    ("dac.threshold_v", lambda values: values[:3] + [float("nan")]),
+    ("dac.threshold_v", lambda values: values[::-1]),
     ("dac.zero_v", KeyError),
     ("short_residual", "small"),
 ])
@@ -431,7 +525,7 @@ def flat_parameters(taps=3, main=1, offsets=None, noise=0.0, residual=0.0, lsb=2
     pad = np.zeros((2, taps))
     pad[:, main] = 0.9
     return frontend.Parameters(
-        corner="tt", route="long", source="test", delay=1.7e-9, lsb=lsb, zero=lsb / 2,
+        corner="tt", route="long", source="test", delay=1.7e-9, lsb=lsb, zero=lsb / 2, cubic=0.0,
         offsets=np.zeros(8) if offsets is None else np.asarray(offsets, float), short_residual=residual,
         noise=noise, outer_scale=1.0, main=main, cursors=cursors, pad_cursors=pad)
 
@@ -451,6 +545,18 @@ def test_front_end_decides_a_clean_eye_and_decodes_gray():
     assert [tuple(row[:3]) for row in result.decisions] == [thermometer[level] for level in sent]
     levels = [transmitter.gray_level(msb, lsb) for msb, lsb in zip(result.msb, result.lsb)]
     assert levels == sent
+
+
+def test_front_end_places_thresholds_through_the_cubic_term():
+    # top symbol at 0.3 x 0.5 = 150 mV; code 72 sits at 1 + 2 x 72 = 145 mV on the line and
+    # 145 + 2 x 72^3 x 1.5e-6 = 146.1 mV bent, code 74 at 149 and 150.2 mV
+    parameters = flat_parameters(lsb=2e-3)
+    for cubic, expected in ((0.0, 1), (1.5e-6, 0)):
+        bent = replace(parameters, cubic=cubic)
+        front = frontend.FrontEnd(bent, seed=1, symbols=iter([3] * 6))
+        assert list(front.decide([74] * 8, 0, False, count=2).decisions[:, 0]) == [expected] * 2
+    front = frontend.FrontEnd(replace(parameters, cubic=1.5e-6), seed=1, symbols=iter([3] * 6))
+    assert list(front.decide([72] * 8, 0, False, count=2).decisions[:, 0]) == [1, 1]
 
 
 def test_front_end_follows_the_source_in_order():
@@ -610,6 +716,7 @@ def test_parameter_set_round_trip(tmp_path, blocks, result):
     back = frontend.read(path)
     assert back.main == parameters.main
     assert back.lsb == parameters.lsb
+    assert back.cubic == parameters.cubic == blocks.cubic
     assert np.allclose(back.cursors, parameters.cursors, rtol=1e-5, atol=1e-12)
     assert np.allclose(back.offsets, offsets)
 
@@ -648,9 +755,13 @@ def test_skew_moves_the_odd_phase(blocks, result):
     ("generated", None),
     ("channels", list(reversed(frontend.CHANNELS))),
     ("cursors_v", [[[0.1, 0.2]] * 2] * 15),
-    ("main", 99),
+    ("main", 9999),
     ("main", True),
     ("lsb_v", 0.0),
+    ("cubic", None),
+    ("cubic", "1e-6"),
+    ("cubic", float("nan")),
+    ("cubic", -6e-6),
     ("offsets_v", [0.0] * 7),
     ("pad_cursors_v", [[0.1]]),
     ("noise_v", "2 mV"),

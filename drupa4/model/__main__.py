@@ -12,13 +12,15 @@ import time
 
 import numpy as np
 
-from drupa4.model import corner, distortion, frontend, inputs, statistics
+from drupa4.model import corner, distortion, frontend, inputs, link, statistics
 
 
-def figures(result):
+def figures(result, short_eye=None):
+    """The model's figures; short_eye is the worst-case eye on the first model's 40 ns span, if taken."""
     choice = result.choice
     budget = choice.budget
     lines = {
+        "span_ns": 1e9 * result.span,
         "hs_points": result.aperture_points,
         "hs_gain": result.aperture.gain,
         "hs_centroid_ps": 1e12 * result.aperture.centroid,
@@ -31,8 +33,10 @@ def figures(result):
     }
     for name, eye in zip(distortion.THRESHOLDS, choice.eyes):
         lines[f"eye_{name}_mv"] = 1e3 * eye
+    lines["eye_worst_mv"] = 1e3 * choice.worst
+    if short_eye is not None:
+        lines["eye_worst_40ns_mv"] = 1e3 * short_eye
     lines.update({
-        "eye_worst_mv": 1e3 * choice.worst,
         "eye_own_mv": 1e3 * choice.own_eye,
         "residual_offset_mv": 1e3 * budget.residual_offset,
         "half_lsb_mv": 1e3 * budget.half_lsb,
@@ -58,6 +62,8 @@ def main(argv=None):
     parser.add_argument("--delay", type=float, metavar="PS", help="clock delay applied at every corner, ps")
     parser.add_argument("--noise", type=float, default=1e3 * statistics.NOISE, metavar="MV", help="rms noise, mV")
     parser.add_argument("--jitter", type=float, default=1e12 * statistics.JITTER, metavar="PS", help="rms jitter, ps")
+    parser.add_argument("--span", type=float, default=1e9 * link.SPAN, metavar="NS",
+                        help="span of the pulse summed, ns")
     parser.add_argument("--frontend", metavar="FILE", help="also write the front end's parameter set here")
     parser.add_argument("--offsets", type=float, nargs=len(frontend.CHANNELS), metavar="MV",
                         help=f"channel offsets in mV for the parameter set, ordered {' '.join(frontend.CHANNELS)}")
@@ -72,8 +78,11 @@ def main(argv=None):
         raise ValueError("--delay and --frontend take the block measurements of one corner")
     noise, jitter = 1e-3 * arguments.noise, 1e-12 * arguments.jitter
     applied = None if arguments.delay is None else 1e-12 * arguments.delay
+    span = 1e-9 * arguments.span
+    if not span > 0:
+        raise ValueError(f"the span must be positive, not {arguments.span} ns")
 
-    scanned = [corner.scan(blocks, arguments.route, applied) for blocks in corners]
+    scanned = [corner.scan(blocks, arguments.route, applied, span) for blocks in corners]
     if len(corners) > 1:
         applied, margins = corner.common_delay(scanned)
         print(f"# one clock delay for {', '.join(names)}, {arguments.route} route")
@@ -83,9 +92,10 @@ def main(argv=None):
 
     for each in scanned:
         result = corner.settle(each, applied, noise, jitter)
+        short_eye = corner.worst_eye(each.blocks, arguments.route, result.choice.delay, link.SHORT_SPAN)
         suffix = "" if len(corners) == 1 else f"_{result.corner}"
         print(f"# {result.corner}, {result.route} route, model on {result.source}")
-        for name, value in figures(result).items():
+        for name, value in figures(result, short_eye).items():
             print(f"{name}{suffix} = {value:.6g}" if isinstance(value, float) else f"{name}{suffix} = {value}")
 
     if arguments.frontend:

@@ -14,6 +14,7 @@ class Result:
     corner: str
     route: str
     source: str
+    span: float
     aperture: latch.Aperture
     level_ratio: float
     levels: np.ndarray
@@ -38,14 +39,14 @@ class Result:
         return -self.log_rate
 
 
-def fold_codes(blocks, route, aperture):
+def fold_codes(blocks, route, aperture, span=link.SPAN):
     """Slicer-referred pulse of every CTLE code, and the pulse check of the channel alone."""
     channel = blocks.channels[route]
-    time, pad = link.pulse_response(blocks.freq, channel)
+    time, pad = link.pulse_response(blocks.freq, channel, span=span)
     check = link.pulse_check(blocks.freq, channel, time, pad)
     folded = []
     for response in blocks.ctle:
-        time, output = link.pulse_response(blocks.freq, channel, response)
+        time, output = link.pulse_response(blocks.freq, channel, response, span)
         edges, slicer = latch.linear_front_end(time, output, aperture)
         folded.append(slicer)
     return edges, folded, check
@@ -72,6 +73,7 @@ class Scan:
     """The costly part of a corner: slicer-referred pulses of every code and their eyes at every delay."""
     blocks: object = field(repr=False)
     route: str
+    span: float
     aperture: latch.Aperture
     level_ratio: float
     levels: np.ndarray
@@ -82,16 +84,16 @@ class Scan:
     scans: np.ndarray = field(repr=False)
 
 
-def scan(blocks, route="long", applied=None):
+def scan(blocks, route="long", applied=None, span=link.SPAN):
     if route not in blocks.channels:
         raise ValueError(f"unknown route {route!r}")
     aperture = latch.aperture(blocks.aperture_offsets, blocks.aperture)
     ratio = link.level_ratio(blocks.dc_input, blocks.dc_output, link.pad_inner_level(blocks.channels[route]))
     levels = link.symbol_levels(ratio / 3)
-    edges, folded, check = fold_codes(blocks, route, aperture)
+    edges, folded, check = fold_codes(blocks, route, aperture, span)
     delays = delay_grid(edges, folded, applied)
     scans = np.array([distortion.eye_scan(edges, pulse, delays, levels) for pulse in folded])
-    return Scan(blocks, route, aperture, ratio, levels, check, edges, folded, delays, scans)
+    return Scan(blocks, route, span, aperture, ratio, levels, check, edges, folded, delays, scans)
 
 
 def settle(scanned, applied=None, noise=statistics.NOISE, jitter=statistics.JITTER,
@@ -103,14 +105,20 @@ def settle(scanned, applied=None, noise=statistics.NOISE, jitter=statistics.JITT
     rates, rate = statistics.log_error_rates(cursors, main, slopes, scanned.levels, noise, jitter)
     _, off_centre = statistics.log_off_centre_rates(cursors, main, slopes, scanned.levels, choice.budget.errors,
                                                     noise, jitter)
-    return Result(blocks.corner, scanned.route, blocks.source, scanned.aperture, scanned.level_ratio,
+    return Result(blocks.corner, scanned.route, blocks.source, scanned.span, scanned.aperture, scanned.level_ratio,
                   scanned.levels, scanned.pulse_check, blocks.aperture.size, scanned.delays, scanned.scans, choice,
                   cursors, main, slopes, rates, rate, off_centre, noise, jitter, scanned.folded, scanned.edges)
 
 
 def evaluate(blocks, route="long", applied=None, noise=statistics.NOISE, jitter=statistics.JITTER,
-             residual_offset=distortion.RESIDUAL_OFFSET, tracking=distortion.TRACKING):
-    return settle(scan(blocks, route, applied), applied, noise, jitter, residual_offset, tracking)
+             residual_offset=distortion.RESIDUAL_OFFSET, tracking=distortion.TRACKING, span=link.SPAN):
+    return settle(scan(blocks, route, applied, span), applied, noise, jitter, residual_offset, tracking)
+
+
+def worst_eye(blocks, route="long", applied=None, span=link.SPAN):
+    """Worst-case eye at the best code, at the applied delay or the corner's own best, on a pulse of span."""
+    scanned = scan(blocks, route, applied, span)
+    return distortion.choose(scanned.delays, scanned.scans, blocks.lsb / 2, applied).worst
 
 
 def common_delay(scanned, residual_offset=distortion.RESIDUAL_OFFSET, tracking=distortion.TRACKING):

@@ -2,8 +2,9 @@
 
 A parameter set holds one corner and route: the slicer-referred cursors of
 every CTLE code for both phases, the pad-referred cursors that the muted CTLE
-and the short switch pass, the DAC's LSB and code-0 threshold, each channel's
-offset and the noise. Channels are numbered as the logic's CODE0 to CODE7.
+and the short switch pass, the DAC's transfer (LSB, code-0 threshold and cubic
+term), each channel's offset and the noise. Channels are numbered as the
+logic's CODE0 to CODE7.
 """
 
 import itertools
@@ -35,6 +36,7 @@ class Parameters:
     delay: float
     lsb: float
     zero: float
+    cubic: float
     offsets: np.ndarray
     short_residual: float
     noise: float
@@ -100,7 +102,8 @@ def build(result, blocks, delay=None, offsets=None, noise=statistics.NOISE, skew
     first, last = kept_taps(cursors, main)
     return Parameters(
         corner=result.corner, route=result.route, source=result.source, delay=float(delay),
-        lsb=blocks.lsb, zero=blocks.zero, offsets=offsets, short_residual=blocks.short_residual,
+        lsb=blocks.lsb, zero=blocks.zero, cubic=blocks.cubic, offsets=offsets,
+        short_residual=blocks.short_residual,
         noise=noise, outer_scale=result.level_ratio / 3, main=int(main - first),
         cursors=cursors[:, :, first:last + 1], pad_cursors=pad_cursors[:, first:last + 1])
 
@@ -121,6 +124,7 @@ def write(path, parameters, command):
         "outer_scale": round(parameters.outer_scale, DIGITS),
         "lsb_v": parameters.lsb,
         "zero_v": parameters.zero,
+        "cubic": parameters.cubic,
         "channels": list(CHANNELS),
         "offsets_v": _rounded(parameters.offsets),
         "short_residual": parameters.short_residual,
@@ -169,10 +173,11 @@ def validate(record):
     main = record.get("main")
     if isinstance(main, bool) or not isinstance(main, int) or not 0 <= main < taps:
         raise ValueError(f"main {main!r} is not a cursor index below {taps}")
+    lsb, cubic = latch.checked_transfer(_finite(record, "lsb_v", positive=True), _finite(record, "cubic"))
     return Parameters(
         corner=record["corner"], route=record["route"], source=record["source"],
-        delay=_finite(record, "delay_s"), lsb=_finite(record, "lsb_v", positive=True),
-        zero=_finite(record, "zero_v"), offsets=_array(record, "offsets_v", (len(CHANNELS),)),
+        delay=_finite(record, "delay_s"), lsb=lsb, zero=_finite(record, "zero_v"), cubic=cubic,
+        offsets=_array(record, "offsets_v", (len(CHANNELS),)),
         short_residual=_finite(record, "short_residual"), noise=_finite(record, "noise_v"),
         outer_scale=_finite(record, "outer_scale", positive=True), main=main, cursors=cursors,
         pad_cursors=_array(record, "pad_cursors_v", (len(PHASES), taps)),
@@ -267,8 +272,9 @@ class FrontEnd:
     sum of each cursor times the symbol it belongs to, at the CTLE code in
     force; with short_en high it is the short residual times the pad signal
     through hs(t). Slicer j of the phase decides 1 when the input plus its
-    channel's offset plus Gaussian noise lies above zero + code LSB. The line is
-    already carrying the source's symbols when UI 0 is decided.
+    channel's offset plus Gaussian noise lies above the DAC transfer at its
+    code. The line is already carrying the source's symbols when UI 0 is
+    decided.
     """
 
     def __init__(self, parameters, seed, symbols):
@@ -314,7 +320,7 @@ class FrontEnd:
         channel = 4 * phase[:, None] + np.arange(len(SLICERS))[None, :]
         noise = parameters.noise * self.random.standard_normal((count, len(SLICERS)))
         inputs = slicer_input[:, None] + parameters.offsets[channel] + noise
-        thresholds = latch.threshold(codes[channel], parameters.lsb, parameters.zero)
+        thresholds = latch.threshold(codes[channel], parameters.lsb, parameters.zero, parameters.cubic)
         decisions = latch.decide(inputs, thresholds)
 
         self.line = self.line[count:]

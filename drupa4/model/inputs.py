@@ -7,12 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from drupa4.model import latch
+
 CORNERS = ("tt", "ss", "ff")
 ROUTES = ("long", "short")
 CODES = 16
 APERTURE_POINTS = 16
 TOP_FREQUENCY = 20e9
-LARGEST_FREQUENCY_STEP = 25e6
+# one period of the measured grid, 1 us, holds twice the pulse span that the model sums
+LARGEST_FREQUENCY_STEP = 1e6
 DC_SPAN = 0.6
 LOW_FREQUENCY_STEP = 0.1
 
@@ -33,6 +36,9 @@ class Blocks:
     bias: float
     lsb: float
     zero: float
+    cubic: float
+    dac_codes: tuple
+    dac_thresholds: np.ndarray
     short_residual: float
     source: str
 
@@ -151,6 +157,12 @@ def validate(record):
     if np.any(np.diff(offsets) <= 0):
         raise ValueError("aperture.offset_s must rise")
 
+    dac_codes = _field(record, "dac.codes")
+    if dac_codes != list(latch.TRANSFER_CODES):
+        raise ValueError(f"dac.codes must be {', '.join(map(str, latch.TRANSFER_CODES))} in that order")
+    dac_thresholds = _vector(record, "dac.threshold_v", len(dac_codes))
+    lsb, cubic = latch.fit_transfer(dac_codes, dac_thresholds)
+
     return Blocks(
         corner=corner,
         vdd=_number(record, "vdd", positive=True),
@@ -164,8 +176,11 @@ def validate(record):
         aperture=aperture,
         impulse_width=_number(record, "aperture.impulse_width_s", positive=True),
         bias=_number(record, "aperture.bias_v"),
-        lsb=_number(record, "dac.lsb_v", positive=True),
+        lsb=lsb,
         zero=_number(record, "dac.zero_v"),
+        cubic=cubic,
+        dac_codes=tuple(dac_codes),
+        dac_thresholds=dac_thresholds,
         short_residual=_number(record, "short_residual"),
         source=source,
     )

@@ -91,9 +91,53 @@ def ideal_sampler(edges, folded, delay, unit_interval=UNIT_INTERVAL):
     return (cursors[0] if single else cursors), -first
 
 
-def threshold(code, lsb, zero):
-    """Slicer-referred threshold of DAC code k: the code-0 threshold (about half an LSB) plus k LSB."""
-    return zero + np.asarray(code) * lsb
+CODE_RANGE = (-256, 255)
+TRANSFER_CODES = (-256, -33, 33, 255)
+
+
+def threshold(code, lsb, zero, cubic):
+    """Slicer-referred threshold of DAC code k: the code-0 threshold plus k LSB, bent by the cubic term.
+
+    cubic is in 1/code^2; the integrator pair's odd-order compression, referred back to its input,
+    makes it positive.
+    """
+    code = np.asarray(code)
+    return zero + lsb * code * (1 + cubic * code**2)
+
+
+def checked_transfer(lsb, cubic):
+    """lsb and cubic as floats, or ValueError when the transfer does not rise over the whole code range."""
+    lsb, cubic = float(lsb), float(cubic)
+    if not (np.isfinite(lsb) and np.isfinite(cubic)) or lsb <= 0:
+        raise ValueError(f"the DAC transfer needs a positive LSB and a finite cubic term, not {lsb!r}, {cubic!r}")
+    if 1 + 3 * cubic * max(abs(end) for end in CODE_RANGE) ** 2 <= 0:
+        raise ValueError(f"a cubic term of {cubic:g} turns the DAC transfer back inside the code range")
+    return lsb, cubic
+
+
+def fit_transfer(codes, thresholds):
+    """LSB and cubic term of the DAC transfer through clocked thresholds at codes -256, -33, 33 and 255.
+
+    The spans from -33 to 33 and from -256 to 255 give two linear equations in lsb and
+    lsb * cubic. The channel's own code-0 threshold drops out of both, so the zero comes from
+    elsewhere, as for the linear transfer.
+    """
+    codes = [int(code) for code in codes]
+    thresholds = np.asarray(thresholds, float)
+    if sorted(codes) != list(TRANSFER_CODES) or thresholds.shape != (len(codes),):
+        raise ValueError(f"the transfer takes one threshold at each of the codes {TRANSFER_CODES}")
+    if not np.all(np.isfinite(thresholds)):
+        raise ValueError("a DAC threshold is not finite")
+    found = dict(zip(codes, thresholds))
+    pairs = [(-33, 33), (-256, 255)]
+    spans = np.array([found[high] - found[low] for low, high in pairs])
+    if np.any(spans <= 0):
+        raise ValueError("a DAC threshold is not above that of the lower code of its pair")
+    terms = np.array([[high - low, high**3 - low**3] for low, high in pairs], float)
+    lsb, bend = np.linalg.solve(terms, spans)
+    if not lsb > 0:
+        raise ValueError(f"the DAC thresholds give an LSB of {lsb:g} V")
+    return checked_transfer(lsb, bend / lsb)
 
 
 def decide(sample, level):

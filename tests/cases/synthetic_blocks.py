@@ -4,7 +4,10 @@
 Nothing here is simulated. The responses only resemble the lane's, so that the
 model's code paths see realistic magnitudes until block measurements from the
 transistor benches exist: python3 tests/cases/synthetic_blocks.py FILE [CORNER].
-Only the DAC step differs between corners, as the plan gives it.
+Only the DAC's transfer differs between corners: its step as the plan gives it,
+and a cubic term that puts the top code where the clocked thresholds of the
+transistor DAC put it, 1.065 (tt), 1.088 (ss) and 1.075 (ff) times 255.5 of
+the clocked LSB at +-33 codes.
 """
 
 import json
@@ -12,7 +15,7 @@ import sys
 
 import numpy as np
 
-FREQ = np.arange(801) * 25e6
+FREQ = np.arange(20001) * 1e6
 ROUTES = {"long": (8.0, 1.5e-9, 0.95), "short": (2.0, 0.5e-9, 0.985)}
 SKIN_SHARE = 0.6
 CTLE_DC_GAIN = 0.8
@@ -25,6 +28,10 @@ WINDOW = (60e-12, 100e-12, 560e-12, 600e-12)
 WINDOW_GAIN = 0.98
 OFFSETS = 40e-12 * np.arange(1, 17)
 LSB = {"tt": 2.17e-3, "ss": 2.06e-3, "ff": 2.28e-3}
+TOP_RATIO = {"tt": 1.065, "ss": 1.088, "ff": 1.075}
+DAC_CODES = (-256, -33, 33, 255)
+CLOCKED_CODE = 33
+TOP_CODE = 255
 SOURCE = ("synthetic: closed-form channel, CTLE, DC transfer and hs(t) from tests/cases/synthetic_blocks.py, "
           "not a simulation")
 
@@ -53,6 +60,22 @@ def window(offsets=OFFSETS):
     return shape * WINDOW_GAIN / area
 
 
+def cubic(corner):
+    """Cubic term that makes the top code's threshold TOP_RATIO times 255.5 of the +-33 codes' LSB.
+
+    With the zero at half the LSB, lsb (0.5 + 255 (1 + c 255^2)) = r 255.5 lsb (1 + c 33^2),
+    which is linear in c.
+    """
+    ratio = TOP_RATIO[corner]
+    top = TOP_CODE + 0.5
+    return top * (ratio - 1) / (TOP_CODE**3 - ratio * top * CLOCKED_CODE**2)
+
+
+def dac_thresholds(corner):
+    codes = np.array(DAC_CODES, float)
+    return LSB[corner] / 2 + LSB[corner] * codes * (1 + cubic(corner) * codes**2)
+
+
 def record(corner="tt"):
     dc_input = np.linspace(-0.6, 0.6, 121)
     dc_output = CTLE_DC_GAIN * COMPRESSION_V * np.tanh(dc_input / COMPRESSION_V) + OUTPUT_OFFSET
@@ -70,7 +93,7 @@ def record(corner="tt"):
         "ctle_dc": {"code": 8, "input_v": dc_input.tolist(), "output_v": dc_output.tolist()},
         "aperture": {"offset_s": OFFSETS.tolist(), "hs_per_s": window().tolist(),
                      "impulse_width_s": 5e-12, "bias_v": 0.0},
-        "dac": {"lsb_v": LSB[corner], "zero_v": LSB[corner] / 2},
+        "dac": {"zero_v": LSB[corner] / 2, "codes": list(DAC_CODES), "threshold_v": dac_thresholds(corner).tolist()},
         "short_residual": 0.02,
         "source": SOURCE,
     }
