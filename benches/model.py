@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from drupa4 import kit, lane, logic  # noqa: E402
-from drupa4.model import corner, frontend, inputs  # noqa: E402
+from drupa4.model import corner, frontend, inputs, link  # noqa: E402
 
 ROUTES = ("long", "short")
 OFFSET_SPAN = 40e-3
@@ -91,6 +91,7 @@ def main(argv=None):
     offsets = channel_offsets()
     print("# channel offsets (mV): " + " ".join(f"{name} {1e3 * value:+.1f}"
                                               for name, value in zip(frontend.CHANNELS, offsets)))
+    print(f"span_ns = {1e9 * link.SPAN:.0f}")
     sets = {}
     for route in ROUTES:
         result = corner.evaluate(measurements, route)
@@ -104,6 +105,8 @@ def main(argv=None):
         if route == "long":
             print(f"delay_drift_ps = {1e12 * (result.choice.delay - lane.CLOCK_DELAY_LONG):.1f}")
         print(f"model_eye_worst_mv_{route} = {1e3 * result.choice.worst:.4g}")
+        short_eye = corner.worst_eye(measurements, route, result.choice.delay, link.SHORT_SPAN)
+        print(f"model_eye_worst_40ns_mv_{route} = {1e3 * short_eye:.4g}")
         sets[route] = frontend.build(result, measurements, offsets=offsets, noise=result.noise)
         frontend.write(folder / f"frontend_{route}.json", sets[route], "python3 benches/model.py")
 

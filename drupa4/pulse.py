@@ -4,6 +4,9 @@ import numpy as np
 
 SYMBOL = 500e-12
 EDGE = 60e-12
+# the channel ladders' slowest branches have time constants near 50 ns, and on 400 ns the
+# worst-case eye moves by less than 0.1 mV when the span is doubled
+SPAN = 400e-9
 
 
 def symbol_shape(time, width=SYMBOL, edge=EDGE):
@@ -45,7 +48,7 @@ def bulk_delay(freq, response):
     return -np.sum(weight * phase * freq) / (2 * np.pi * np.sum(weight * freq**2))
 
 
-def pulse_response(freq, response, width=SYMBOL, edge=EDGE, step=1e-12, span=40e-9, lead=2e-9):
+def pulse_response(freq, response, width=SYMBOL, edge=EDGE, step=1e-12, span=SPAN, lead=2e-9):
     """Time and output for one unit symbol launched at t = 0.
 
     The bulk delay is taken out before the response is interpolated onto the

@@ -18,9 +18,16 @@ FREQ = np.linspace(0, 500e9, 100001)
 FLAT = np.ones_like(FREQ, dtype=complex)
 LEVELS = link.symbol_levels()
 
-_spec = importlib.util.spec_from_file_location("synthetic_blocks", CASES / "synthetic_blocks.py")
-synthetic = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(synthetic)
+
+def case_module(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+synthetic = case_module("synthetic_blocks")
+span_blocks = case_module("span_blocks")
 
 
 def boxcar():
@@ -258,6 +265,33 @@ def test_slow_tail_is_summed_on_the_span():
         assert np.sum(output) * (time[1] - time[0]) == pytest.approx(UI, rel=1e-3)
         at = int(np.argmin(np.abs(time - 21.5e-9)))
         assert output[at] == pytest.approx(factor * expected, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def measured_span():
+    record = json.loads((CASES / "span_tt.json").read_text())
+    freq = np.array(record["freq_hz"])
+    response = np.array(record["response_re"]) + 1j * np.array(record["response_im"])
+    hs = np.array(record["offset_s"]), np.array(record["hs_per_s"])
+
+    def eye(span):
+        return span_blocks.worst_eye(freq, response, *hs, record["level_ratio"], span)
+
+    return record, eye
+
+
+def test_the_measured_eye_moves_by_less_than_a_millivolt_when_the_span_is_doubled(measured_span):
+    record, eye = measured_span
+    assert record["source"].startswith("schematic at tt, python3 -m drupa4.blocks")
+    assert record["span_s"] == link.SPAN
+    converged = eye(link.SPAN)
+    assert converged == pytest.approx(record["eye_worst_v"], abs=20e-6)
+    assert abs(eye(2 * link.SPAN) - converged) < 1e-3
+
+
+def test_the_measured_eye_is_not_converged_on_the_first_span(measured_span):
+    _, eye = measured_span
+    assert abs(eye(2 * link.SHORT_SPAN) - eye(link.SHORT_SPAN)) > 1e-3
 
 
 # worst of three and choice
@@ -794,9 +828,11 @@ def test_command_prints_the_figures(tmp_path, capsys):
     assert command.main(["--blocks", str(blocks), "--delay", "1770"]) == 0
     printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if " = " in line)
     for name in ("hs_points", "best_code", "best_delay_ps", "eye_hi_mv", "eye_mid_mv", "eye_lo_mv",
-                 "ber_exponent", "margin_mv", "cpu_s"):
+                 "eye_worst_40ns_mv", "ber_exponent", "margin_mv", "cpu_s"):
         assert name in printed
     assert printed["hs_points"] == "16"
+    assert float(printed["span_ns"]) == pytest.approx(1e9 * link.SPAN)
+    assert float(printed["eye_worst_40ns_mv"]) != pytest.approx(float(printed["eye_worst_mv"]), abs=1e-3)
     assert float(printed["delay_ps"]) == pytest.approx(1770)
     assert float(printed["cpu_s"]) < 60
 
@@ -814,6 +850,17 @@ def test_command_over_corners_prints_one_delay(tmp_path, capsys):
     assert "margin_mv_ss" in printed
     with pytest.raises(ValueError):
         command.main(["--blocks", str(paths[0]), str(paths[0])])
+
+
+def test_command_sums_the_span_it_is_given(tmp_path, capsys):
+    blocks = tmp_path / "blocks.json"
+    blocks.write_text(json.dumps(synthetic.record()))
+    assert command.main(["--blocks", str(blocks), "--delay", "1770", "--span", "40"]) == 0
+    printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["span_ns"]) == pytest.approx(40)
+    assert float(printed["eye_worst_mv"]) == pytest.approx(float(printed["eye_worst_40ns_mv"]), abs=1e-9)
+    with pytest.raises(ValueError):
+        command.main(["--blocks", str(blocks), "--span", "0"])
 
 
 def test_command_without_blocks_fails(tmp_path):

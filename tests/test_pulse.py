@@ -62,3 +62,16 @@ def test_gain_scales_the_pulse():
 def test_garbled_response_raises(freq, response):
     with pytest.raises(ValueError):
         pulse.pulse_response(freq, response)
+
+
+def test_span_sets_the_time_axis_and_a_short_one_wraps_a_slow_tail():
+    # a 50 ns pole gives (500 ps / 50 ns) exp(-(t - 280 ps) / 50 ns) long after the symbol, 6.7 mV at
+    # 20 ns; on a 40 ns span the tail beyond it lands on the same samples, 1 / (1 - exp(-0.8)) times that
+    freq = 1e6 * np.arange(20001)
+    response = 1 / (1 + 2j * np.pi * freq * 50e-9)
+    expected = WIDTH / 50e-9 * np.exp(-(20e-9 - 280e-12) / 50e-9)
+    for span, factor in ((pulse.SPAN, 1.0), (40e-9, 1 / (1 - np.exp(-0.8)))):
+        time, output = pulse.pulse_response(freq, response, span=span)
+        assert time.size == round(span / 1e-12)
+        at = int(np.argmin(np.abs(time - 20e-9)))
+        assert output[at] == pytest.approx(factor * expected, rel=0.01)

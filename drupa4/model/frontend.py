@@ -93,7 +93,7 @@ def build(result, blocks, delay=None, offsets=None, noise=statistics.NOISE, skew
     cursors = np.array(cursors)
 
     # the pad pulse has a delay of its own, so it is sampled at the slicer cursors' moments
-    time, pad = link.pulse_response(blocks.freq, blocks.channels[result.route])
+    time, pad = link.pulse_response(blocks.freq, blocks.channels[result.route], span=result.span)
     edges, folded = latch.linear_front_end(time, pad, result.aperture)
     moments = np.array([delay, delay + skew])[:, None] - link.UNIT_INTERVAL / 2 \
         + link.UNIT_INTERVAL * (np.arange(cursors.shape[2]) - main)[None, :]

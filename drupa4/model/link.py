@@ -7,7 +7,7 @@ from drupa4 import pulse, transmitter
 UNIT_INTERVAL = transmitter.UNIT_INTERVAL
 SWING = transmitter.SWING
 STEP = 1e-12
-SPAN = 400e-9
+SPAN = pulse.SPAN
 # the first model's span, whose eyes are printed beside those of SPAN
 SHORT_SPAN = 40e-9
 CHECK_BAND = 1.5e9
