@@ -300,7 +300,7 @@ def with_dc(response, dc):
     """
     response = np.asarray(response, complex)
     dc = complex(dc)
-    if not dc.real != 0 or abs(dc.imag) > LOW_PHASE * abs(dc.real):
+    if dc.real == 0 or abs(dc.imag) > LOW_PHASE * abs(dc.real):
         raise BlockError(f"the response at {LOW_FREQ:g} Hz, {dc:.6g}, is not real; it is not the flat low end")
     return np.concatenate(([dc.real], response))
 
@@ -455,7 +455,7 @@ DAC_TOLERANCE = 0.2e-3
 # the lane's largest time step: the LSB divides the distance between two flips by 66 codes
 DAC_MAX_STEP = 20e-12
 DAC_NEAR_HALF_WIDTH = 16e-3
-# The end codes sit 6 to 9% beyond the line through the clocked +-33 codes (the integrator pair's
+# The end codes sit 6 to 10% beyond the line through the clocked +-33 codes (the integrator pair's
 # odd-order compression), so their first staircases start 7.5% out and span 5% of the threshold.
 DAC_END_BEND = 1.075
 DAC_END_SPREAD = 0.05

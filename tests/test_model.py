@@ -524,6 +524,17 @@ def test_garbled_block_measurements_raise(path, value):
         inputs.validate(garble(path, value))
 
 
+def test_block_measurements_without_the_top_code_fail():
+    record = synthetic.record("tt")
+    record["dac"]["codes"] = record["dac"]["codes"][:3]
+    record["dac"]["threshold_v"] = record["dac"]["threshold_v"][:3]
+    with pytest.raises(ValueError, match="dac.codes"):
+        inputs.validate(record)
+    del record["dac"]["codes"]
+    with pytest.raises(ValueError, match="dac.codes"):
+        inputs.validate(record)
+
+
 def test_source_may_name_command_corner_and_netlist():
     record = synthetic.record("ss")
     record["source"] = {"command": "python3 -m drupa4.blocks --corner ss", "corner": "ss", "netlist": "schematic"}
