@@ -269,7 +269,7 @@ def test_slow_tail_is_summed_on_the_span():
 
 @pytest.fixture(scope="module")
 def measured_span():
-    record = json.loads((CASES / "span_tt.json").read_text())
+    record = json.loads((CASES / "span_ss.json").read_text())
     freq = np.array(record["freq_hz"])
     response = np.array(record["response_re"]) + 1j * np.array(record["response_im"])
     hs = np.array(record["offset_s"]), np.array(record["hs_per_s"])
@@ -282,7 +282,7 @@ def measured_span():
 
 def test_the_measured_eye_moves_by_less_than_a_millivolt_when_the_span_is_doubled(measured_span):
     record, eye = measured_span
-    assert record["source"].startswith("schematic at tt, python3 -m drupa4.blocks")
+    assert record["source"].startswith("schematic at ss, python3 -m drupa4.blocks")
     assert record["span_s"] == link.SPAN
     converged = eye(link.SPAN)
     assert converged == pytest.approx(record["eye_worst_v"], abs=20e-6)
