@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from drupa4 import blocks
+from drupa4 import blocks, firstcut
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -199,6 +199,31 @@ def test_uniform_grid_and_dc_point():
         blocks.uniform_grid([5e6, 10e6, 16e6], 5e6)
     with pytest.raises(blocks.BlockError):
         blocks.uniform_grid([10e6, 15e6], 5e6)
+
+
+def test_model_deck_holds_the_coupling_and_keeps_the_ports():
+    deck = "\n".join(["title", "ccouplep txp linep 100n", "ccouplen txn linen 100n", "rterm padp vtt 50",
+                      ".control", "ac lin 10 1meg 10meg", ".endc", ".end"])
+    lines = blocks.model_deck(deck).splitlines()
+    assert lines[1:3] == ["ccouplep txp linep 1", "ccouplen txn linen 1"]
+    assert lines[3] == "rterm padp vtt 50"
+    assert lines[lines.index(".control") + 1] == "save padp padn outp outn"
+    with pytest.raises(blocks.BlockError, match="coupling"):
+        blocks.model_deck(deck.replace("ccouplen", "rcouplen"))
+    with pytest.raises(blocks.BlockError, match="control"):
+        blocks.model_deck(deck.replace(".control\n", ""))
+    first_cut = blocks.model_deck(firstcut.ac_deck("header.spice", "netlist.spice")).splitlines()
+    assert "ccouplep txp linep 1" in first_cut and "ccouplen txn linen 1" in first_cut
+
+
+def test_end_codes_start_on_the_bent_line_through_the_clocked_codes():
+    # flips 2 mV a code from 1 mV at code 0: -33 at -65 mV, 33 at 67 mV; bent by 1.1 the line puts
+    # 255 at 1 + 1.1 x 510 = 562 mV and -256 at 1 - 1.1 x 512 = -562.2 mV
+    starts = blocks.end_starts({-33: -65e-3, 33: 67e-3}, bend=1.1)
+    assert starts == pytest.approx({-256: -562.2e-3, 255: 562e-3})
+    assert blocks.end_starts({33: 67e-3, -33: -65e-3}, bend=1.1) == pytest.approx(starts)
+    with pytest.raises(blocks.BlockError, match="not above"):
+        blocks.end_starts({-33: 67e-3, 33: -65e-3})
 
 
 def test_solver_lines():
