@@ -1,6 +1,7 @@
 """Slicer sensitivity function hs(t) on transistors, through clkbuf from the bench clock pins."""
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -25,14 +26,15 @@ CHANNELS = len(GROUPS) * len(PHASES) * SLOTS
 POINTS = 16
 PER_CHANNEL = POINTS // CHANNELS
 
-# cells tile the window: an impulse as wide as the spacing, so the cells add up to a DC level
-# The cells span 0 to 720 ps from the pin edge. The slicer is sensitive from the reset's release
-# to the StrongARM's decision, about 650 ps in at ss, which cells of 40 ps did not reach.
-SPACING = 45e-12
-WIDTH = SPACING
+# Cells tile the time axis, each with an impulse as wide as the spacing, so the cells add up to
+# a DC level. The warm-up cycles give the steering clock's window, which is cut into 11 cells
+# (45.45 ps for 500 ps) with two ahead of its opening, so both edges fall on cell boundaries and
+# the share of hs outside the window needs no guess inside a straddling cell. The 16 cells span
+# about 730 ps, as 45 ps cells from the pin edge did; the slicer of the first lane stays
+# sensitive until about 650 ps after the pin edge at ss.
+WINDOW_CELLS = 11
+LEADING_CELLS = 2
 IMPULSE_EDGE = 10e-12
-FIRST_OFFSET = SPACING / 2
-OFFSETS = FIRST_OFFSET + SPACING * np.arange(POINTS)
 
 # every impulse rides on BIAS below zero, under the channel's DC flip point
 BIAS = 5e-3
@@ -58,6 +60,10 @@ MAX_STEP = 20e-12
 # linear first guess: a one-UI boxcar behind the nominal clkbuf insertion
 GUESS_INSERTION = 76e-12
 GUESS_EDGE = 40e-12
+NOMINAL_WINDOW = (GUESS_INSERTION, GUESS_INSERTION + PERIOD / 2)
+
+# a window more than 20% off one UI would stretch the cells past the span they are meant to cover
+WINDOW_SPREAD = 0.2
 
 
 def common_mode(vdd):
@@ -75,24 +81,77 @@ def pin_edge(cycle, phase):
     return CLOCK_DELAY + CLOCK_EDGE / 2 + shift + cycle * PERIOD
 
 
-def guess_hs(offset, insertion=GUESS_INSERTION, edge=GUESS_EDGE):
-    """Trapezoid of one UI, unit area, starting insertion after the pin edge."""
-    start, stop = insertion, insertion + PERIOD / 2
+def guess_hs(offset, window=NOMINAL_WINDOW, edge=GUESS_EDGE):
+    """Trapezoid of unit area with its half-height points on the window's edges."""
+    start, stop = window
     rise = np.clip((offset - start) / edge + 0.5, 0, 1)
     fall = np.clip((stop - offset) / edge + 0.5, 0, 1)
-    return min(rise, fall) / (PERIOD / 2)
+    return min(rise, fall) / (stop - start)
 
 
-def source_lines(name, vdd, offset, phase):
+def cells(window):
+    """Cell centres from the pin edge and their spacing, both window edges on cell boundaries."""
+    opens, closes = window
+    length = closes - opens
+    if not abs(length - PERIOD / 2) <= WINDOW_SPREAD * PERIOD / 2:
+        raise blocks.BlockError(f"a steering window of {1e12 * length:.1f} ps is not one UI within "
+                                f"{100 * WINDOW_SPREAD:.0f}%")
+    spacing = length / WINDOW_CELLS
+    return opens + spacing * (np.arange(POINTS) - LEADING_CELLS + 0.5), spacing
+
+
+OFFSETS, SPACING = cells(NOMINAL_WINDOW)
+
+
+def falling_crossings(time, wave, level):
+    return blocks.rising_crossings(time, -np.asarray(wave, float), -level)
+
+
+def clock_edges(time, pin, local, vdd, phase, cycles, complete=True):
+    """Median pin lead, window opening and window closing of a phase over cycles.
+
+    The lead is the pin's rising 50% point less the source's; the opening is the local clock's
+    first rise from a quarter period ahead of that point, the closing its next fall, both taken
+    from the pin's point. Without complete, a cycle whose window has not closed on record is left out.
+    """
+    time = np.asarray(time, float)
+    pins = blocks.rising_crossings(time, pin, vdd / 2)
+    rises = blocks.rising_crossings(time, local, vdd / 2)
+    falls = falling_crossings(time, local, vdd / 2)
+    found = []
+    for cycle in cycles:
+        nominal = pin_edge(cycle, phase)
+        edge = pins[np.argmin(np.abs(pins - nominal))]
+        if abs(edge - nominal) > PERIOD / 4:
+            raise blocks.BlockError(f"no rising edge at the {phase} pin near {1e9 * nominal:.3f} ns")
+        rise = rises[rises > edge - PERIOD / 4][:1]
+        fall = falls[falls > rise[0]][:1] if rise.size else rise
+        if not fall.size and not complete and time[-1] < edge + PERIOD:
+            continue
+        if not fall.size or rise[0] > edge + PERIOD / 2 or fall[0] > rise[0] + PERIOD:
+            raise blocks.BlockError(f"the {phase} steering clock does not open and close after the pin edge at "
+                                    f"{1e9 * edge:.3f} ns")
+        found.append((edge - nominal, rise[0] - edge, fall[0] - edge))
+    if not found:
+        raise blocks.BlockError(f"no {phase} window closed on record")
+    return np.median(np.array(found), axis=0)
+
+
+def pulse_shape(offset, phase, width):
+    """Timing of an impulse of the given width centred offset after the pin edge, repeated every period."""
+    start = pin_edge(0, phase) + offset - width / 2 - IMPULSE_EDGE / 2
+    return f"{start:.6e} {IMPULSE_EDGE:.3e} {IMPULSE_EDGE:.3e} {width - IMPULSE_EDGE:.3e} {PERIOD:.3e}"
+
+
+def source_lines(name, vdd, offset, phase, width=SPACING):
     """A DC level and a pulse in series on each side, both altered between windows, through the CTLE's
     load resistance at its output common mode."""
     common = common_mode(vdd)
-    start = pin_edge(0, phase) + offset - WIDTH / 2 - IMPULSE_EDGE / 2
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         lines += [f"vlev{side}_{name} in{side}_{name}_level 0 dc {common - sign * BIAS / 2:.7f}",
                   f"vimp{side}_{name} in{side}_{name}_pulse in{side}_{name}_level "
-                  f"pulse(0 0 {start:.6e} {IMPULSE_EDGE:.3e} {IMPULSE_EDGE:.3e} {WIDTH - IMPULSE_EDGE:.3e} {PERIOD:.3e})",
+                  f"pulse(0 0 {pulse_shape(offset, phase, width)})",
                   f"xsource{side}_{name} in{side}_{name}_pulse in{side}_{name} 0 sky130_fd_pr__res_high_po "
                   "w=1.41 l=6.92 m=4 mult=4"]
     return lines
@@ -261,6 +320,7 @@ class Session:
 class Aperture:
     """Successive approximation of every channel's DC flip point and impulse amplitudes in one transient.
 
+    The cells and the searches are placed once the warm-up cycles have shown the steering window.
     After the warm-up each channel interleaves its DC search with one impulse search at each of its
     offsets, and each decision halves its search for that search's next cycle.
     """
@@ -272,45 +332,62 @@ class Aperture:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.solver = solver
         self.order = plan([DC_STEPS] + [IMPULSE_STEPS] * PER_CHANNEL)
+        self.offsets, self.spacing = OFFSETS, SPACING
+        self.dc = self.impulses = None
+        self.phase_windows = {}
 
-    def searches(self):
-        """The DC search of each channel, and the impulse search of each offset index."""
-        dc = {index: blocks.Successive(*DC_RANGE, DC_STEPS) for index in range(CHANNELS)}
-        impulses = {}
-        for point, offset in enumerate(OFFSETS):
-            guess = guess_hs(offset)
+    def place(self, window):
+        """Cells on a window given from the source's pin edge, the DC search of each channel and the
+        impulse search of each offset index."""
+        self.offsets, self.spacing = cells(window)
+        self.dc = {index: blocks.Successive(*DC_RANGE, DC_STEPS) for index in range(CHANNELS)}
+        self.impulses = {}
+        for point, offset in enumerate(self.offsets):
+            guess = guess_hs(offset, window)
             if guess > 0:
-                high = min(10 * BIAS / (WIDTH * guess), LIMIT)
+                high = min(10 * BIAS / (self.spacing * guess), LIMIT)
                 low = high / SPREAD
             else:
                 high, low = LIMIT, LIMIT / SPREAD
-            impulses[point] = blocks.Successive(low, high, IMPULSE_STEPS, geometric=True, limit=LIMIT)
-        return dc, impulses
+            self.impulses[point] = blocks.Successive(low, high, IMPULSE_STEPS, geometric=True, limit=LIMIT)
 
-    def search_of(self, index, cycle, dc, impulses):
+    def windows(self, path, cycles, complete=True):
+        """Pin lead and window of each phase from a wrdata file, the window against the pin's own edge."""
+        waves = lane.read_waveforms(path)
+        found = {}
+        for group in GROUPS:
+            for pin, phase in (("ck", "e"), ("ckb", "o")):
+                names = [f"v({pin}_{group})", f"v(ck_{phase}_{group})"]
+                missing = [name for name in names if name not in waves]
+                if missing:
+                    raise blocks.BlockError(f"{path} holds no {', '.join(missing)}")
+                found[(group, phase)] = clock_edges(waves["time"], *(waves[name] for name in names), self.vdd, phase,
+                                                    cycles, complete)
+        return found
+
+    def search_of(self, index, cycle):
         """The search a channel's cycle serves and the offset of its impulse, or (None, None) when idle."""
         measuring = cycle - WARMUP
         if measuring < 0 or measuring >= len(self.order) or self.order[measuring] is None:
             return None, None
         search = self.order[measuring]
         if search == 0:
-            return dc[index], None
+            return self.dc[index], None
         point = points_of(index)[search - 1]
-        return impulses[point], OFFSETS[point]
+        return self.impulses[point], self.offsets[point]
 
-    def apply(self, session, index, cycle, dc, impulses):
+    def apply(self, session, index, cycle):
         name = name_of(index)
-        search, offset = self.search_of(index, cycle, dc, impulses)
+        search, offset = self.search_of(index, cycle)
         if search is None:
-            level, amplitude, offset = -BIAS, 0.0, OFFSETS[points_of(index)[0]]
+            level, amplitude, offset = -BIAS, 0.0, self.offsets[points_of(index)[0]]
         elif offset is None:
-            level, amplitude, offset = search.candidate(), 0.0, OFFSETS[points_of(index)[0]]
+            level, amplitude, offset = search.candidate(), 0.0, self.offsets[points_of(index)[0]]
         else:
             level, amplitude = -BIAS, search.candidate()
         _, phase, _ = slot(index)
         common = common_mode(self.vdd)
-        start = pin_edge(0, phase) + offset - WIDTH / 2 - IMPULSE_EDGE / 2
-        shape = f"{start:.6e} {IMPULSE_EDGE:.3e} {IMPULSE_EDGE:.3e} {WIDTH - IMPULSE_EDGE:.3e} {PERIOD:.3e}"
+        shape = pulse_shape(offset, phase, self.spacing)
         session.command("\n".join([
             f"alter vlevp_{name} dc = {common + level / 2:.7f}",
             f"alter vlevn_{name} dc = {common - level / 2:.7f}",
@@ -318,72 +395,104 @@ class Aperture:
             f"alter @vimpn_{name}[pulse] = [ 0 {-amplitude / 2:.7f} {shape} ]",
         ]))
 
-    def search(self, dc, impulses, schedule, stop):
-        """One transient that pauses between windows and sets each channel from its searches."""
+    def search(self, schedule, stop):
+        """One transient that pauses between windows and sets each channel from its searches.
+
+        At the first pause the warm-up so far is written out, and the cells are placed on its windows.
+        """
         session = Session(self.folder)
         try:
             session.command("source aperture.sp")
             probes = [f"v({output_of(index)})" for index in range(CHANNELS)]
-            probes += [f"v({pin}_{group})" for group in GROUPS for pin in ("ck", "ckb")] + ["v(vdd)"]
+            probes += [f"v({pin}_{group})" for group in GROUPS for pin in ("ck", "ckb", "ck_e", "ck_o")] + ["v(vdd)"]
             session.command("save " + " ".join(probes))
+            session.command("set wr_singlescale\nset wr_vecnames")
             first = True
             for moment, kind, phase, cycle in schedule:
                 session.command(f"delete all\nstop when time > {moment:.6e}")
                 session.command(f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}" if first else "resume")
                 first = False
+                if self.dc is None:
+                    session.command("wrdata warmup.dat " + " ".join(probes[CHANNELS:]))
+                    found = self.windows(self.folder / "warmup.dat", range(WARMUP), complete=False)
+                    self.place(tuple(np.mean([edges[1:] + edges[0] for edges in found.values()], axis=0)))
                 members = [index for index in range(CHANNELS) if slot(index)[1] == phase]
                 if kind == "set":
                     for index in members:
-                        self.apply(session, index, cycle, dc, impulses)
+                        self.apply(session, index, cycle)
                     continue
                 levels = session.values([f"v({output_of(index)})" for index in members] + ["v(vdd)"])
                 for index, value in zip(members, levels[:-1]):
                     decision = blocks.logic_level(value, levels[-1])
-                    search, _ = self.search_of(index, cycle, dc, impulses)
+                    search, _ = self.search_of(index, cycle)
                     if search is not None:
                         search.update(decision)
             session.command("delete all")
             session.command("resume")
             session.command("rusage totiter accept")
-            session.command("set wr_singlescale\nset wr_vecnames\nwrdata pins.dat " + " ".join(probes))
+            session.command("wrdata pins.dat " + " ".join(probes))
         finally:
             session.close()
 
-    def measure(self):
-        dc, impulses = self.searches()
+    def result(self):
+        """hs(t) at the sixteen cells, referred to the rising 50% point at the CK and CKB pins.
+
+        The window is the mean of the two phases' medians over the measuring cycles, each against
+        its own pin.
+        """
         cycles = WARMUP + len(self.order)
         schedule = events(cycles)
         stop = schedule[-1][0] + 20e-12
-        text = deck(self.header, self.netlist, self.parents, self.vdd, [OFFSETS[points_of(index)[0]]
-                                                                         for index in range(CHANNELS)], self.solver)
+        text = deck(self.header, self.netlist, self.parents, self.vdd,
+                    [self.offsets[points_of(index)[0]] for index in range(CHANNELS)], self.solver)
         (self.folder / "aperture.sp").write_text(text)
         with memory.slot():
-            self.search(dc, impulses, schedule, stop)
-        waves = lane.read_waveforms(self.folder / "pins.dat")
-        crossings = {}
-        for group in GROUPS:
-            for pin, phase in (("ck", "e"), ("ckb", "o")):
-                crossings[(group, phase)] = blocks.rising_crossings(waves["time"], waves[f"v({pin}_{group})"],
-                                                                    self.vdd / 2)
+            self.search(schedule, stop)
+        found = self.windows(self.folder / "pins.dat", range(WARMUP, cycles))
         lead = np.zeros(POINTS)
         for index in range(CHANNELS):
             group, phase, _ = slot(index)
-            pins = crossings[(group, phase)]
-            lead[points_of(index)] = np.median([pins[np.argmin(np.abs(pins - pin_edge(cycle, phase)))]
-                                                - pin_edge(cycle, phase) for cycle in range(WARMUP, cycles)])
-        flips = {point: dc[index] for index in range(CHANNELS) for point in points_of(index)}
-        return flips, impulses, lead
+            lead[points_of(index)] = found[(group, phase)][0]
+        self.phase_windows = {phase: tuple(edges[1:]) for (_, phase), edges in found.items()}
+        window = tuple(np.mean([edges[1:] for edges in found.values()], axis=0))
+        flips = {point: self.dc[index] for index in range(CHANNELS) for point in points_of(index)}
+        return blocks.aperture_result(self.offsets - lead, self.spacing, BIAS, flips, self.impulses, window)
 
 
 def run(header, netlist, parents, corner, folder, solver="klu"):
-    """hs(t) at the sixteen offsets, referred to the rising 50% point at the CK and CKB pins.
+    """hs(t) at the sixteen cells, referred to the rising 50% point at the CK and CKB pins.
 
     One deck of eight channels behind one clkbuf with its lane load measures two offsets a
     channel, because reading the deck costs as much CPU as a third of its transient.
     """
-    bench = Aperture(header, netlist, parents, corner, folder, solver)
-    flips, impulses, lead = bench.measure()
-    return blocks.aperture_result(OFFSETS - lead, WIDTH, BIAS, flips, impulses)
+    return Aperture(header, netlist, parents, corner, folder, solver).result()
+
+
+def commit():
+    """HEAD of the checkout, marked when tracked files differ from it."""
+    def git(*words):
+        done = subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise blocks.BlockError(f"git {' '.join(words)}: {done.stderr.strip()}")
+        return done.stdout.strip()
+    head = git("rev-parse", "HEAD")
+    return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def summary(result, bench, corner, command, revision):
+    return {
+        "generated": "by benches/aperture.py; rerun the command to remake it",
+        "command": command,
+        "commit": revision,
+        "corner": corner,
+        "offset_s": result.offsets.tolist(),
+        "hs_per_s": result.hs.tolist(),
+        "converged": result.converged.tolist(),
+        "window_s": list(map(float, result.window)),
+        "phase_windows_s": {phase: list(map(float, window)) for phase, window in bench.phase_windows.items()},
+        "impulse_width_s": result.width,
+        "figures": blocks.aperture_figures(result),
+    }
 
 
 def main(argv=None):
@@ -392,10 +501,15 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/blocks/aperture_CORNER)")
     parser.add_argument("--solver", choices=blocks.SOLVERS, default="klu", help="ngspice's linear solver")
     arguments = parser.parse_args(argv)
+    command = " ".join(["python3 benches/aperture.py", *(sys.argv[1:] if argv is None else argv)])
+    revision = commit()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     place = blocks.files(arguments.corner, arguments.folder or ROOT / "build" / "blocks" / f"aperture_{arguments.corner}")
-    result = run(place.header, place.netlist, place.parents, arguments.corner, place.folder, arguments.solver)
-    for name, value in blocks.aperture_figures(result).items():
+    bench = Aperture(place.header, place.netlist, place.parents, arguments.corner, place.folder, arguments.solver)
+    result = bench.result()
+    found = summary(result, bench, arguments.corner, command, revision)
+    (place.folder / "hs.json").write_text(json.dumps(found, indent=1) + "\n")
+    for name, value in found["figures"].items():
         print(f"{name} = {value:.6g}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")

@@ -199,6 +199,23 @@ def integral(offsets, hs):
     return float(np.sum(hs) * (offsets[1] - offsets[0]))
 
 
+def outside(offsets, hs, window):
+    """Share of the integral of hs that lies outside the window (open, close).
+
+    hs is held constant over each cell, so a cell that straddles an edge counts its area in
+    proportion to its overlap with the window. The bench puts both edges on cell boundaries,
+    where that split is exact.
+    """
+    offsets, hs = checked_aperture(offsets, hs)
+    opens, closes = checked_window(offsets, window)
+    spacing = offsets[1] - offsets[0]
+    overlap = np.clip(np.minimum(offsets + spacing / 2, closes) - np.maximum(offsets - spacing / 2, opens), 0, None)
+    area = np.sum(hs) * spacing
+    if not area > 0:
+        raise BlockError("hs has no positive area")
+    return float(np.sum(hs * (spacing - overlap)) / area)
+
+
 def centroid(offsets, hs):
     offsets, hs = checked_aperture(offsets, hs)
     if not np.sum(hs) > 0:
@@ -227,6 +244,22 @@ def checked_aperture(offsets, hs):
     return offsets, hs
 
 
+def checked_window(offsets, window):
+    """The steering window's opening and closing edge, both inside the cells of offsets."""
+    try:
+        opens, closes = (float(edge) for edge in window)
+    except (TypeError, ValueError):
+        raise BlockError(f"the window {window!r} is not a pair of edges") from None
+    if not (math.isfinite(opens) and math.isfinite(closes)):
+        raise BlockError("a window edge is not finite")
+    if not opens < closes:
+        raise BlockError(f"the window opens at {opens:.4g} s, not before it closes at {closes:.4g} s")
+    spacing = offsets[1] - offsets[0]
+    if opens < offsets[0] - spacing / 2 or closes > offsets[-1] + spacing / 2:
+        raise BlockError("the window reaches past the measured cells")
+    return opens, closes
+
+
 @dataclass
 class ApertureResult:
     offsets: np.ndarray
@@ -236,10 +269,19 @@ class ApertureResult:
     flip_levels: np.ndarray
     amplitudes: np.ndarray
     resolution: np.ndarray
+    window: tuple
+
+    @property
+    def converged(self):
+        """Offsets whose impulse search flipped within its range; the others carry hs = 0."""
+        return np.isfinite(self.amplitudes)
 
 
-def aperture_result(offsets, width, bias, dc_searches, impulse_searches):
-    """hs(t) from finished searches: dc_searches and impulse_searches map offset index to Successive."""
+def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window):
+    """hs(t) from finished searches: dc_searches and impulse_searches map offset index to Successive.
+
+    window gives the steering clock's two edges on the same time axis as offsets.
+    """
     count = len(offsets)
     flips, amplitudes, resolution = np.zeros(count), np.zeros(count), np.zeros(count)
     for index in range(count):
@@ -256,23 +298,55 @@ def aperture_result(offsets, width, bias, dc_searches, impulse_searches):
     grid = offsets[0] + (offsets[-1] - offsets[0]) / (count - 1) * np.arange(count)
     if np.max(np.abs(grid - offsets)) > 1e-12:
         raise BlockError("the measured offsets are not uniform within 1 ps")
-    return ApertureResult(grid, hs[order], width, bias, flips[order], amplitudes[order], resolution[order])
+    window = checked_window(grid, window)
+    return ApertureResult(grid, hs[order], width, bias, flips[order], amplitudes[order], resolution[order], window)
+
+
+def window_figures(offsets, hs, converged, window):
+    """Converged offsets, the integral of hs, and its share outside the steering window."""
+    offsets, hs = checked_aperture(offsets, hs)
+    converged = np.asarray(converged)
+    if converged.shape != offsets.shape or converged.dtype != bool:
+        raise BlockError("converged must hold one true or false a offset")
+    if np.any(hs[~converged] != 0) or np.any(hs[converged] <= 0):
+        raise BlockError("hs must be positive exactly where the search flipped")
+    opens, closes = checked_window(offsets, window)
+    return {
+        "hs_points": int(np.count_nonzero(converged)),
+        "hs_no_flip": int(np.count_nonzero(~converged)),
+        "hs_integral": integral(offsets, hs),
+        "hs_outside": outside(offsets, hs, (opens, closes)),
+        "hs_window_open_ps": 1e12 * opens,
+        "hs_window_close_ps": 1e12 * closes,
+    }
 
 
 def aperture_figures(result):
-    figures = {
-        "hs_points": int(result.offsets.size),
-        "hs_no_flip": int(np.count_nonzero(~np.isfinite(result.amplitudes))),
-        "hs_integral": integral(result.offsets, result.hs),
+    figures = window_figures(result.offsets, result.hs, result.converged, result.window)
+    figures.update({
         "hs_centroid_ps": 1e12 * centroid(result.offsets, result.hs),
         "hs_width_ps": 1e12 * equivalent_width(result.offsets, result.hs),
         "dc_flip_mean_mv": 1e3 * float(np.mean(result.flip_levels)),
         "dc_flip_spread_mv": 1e3 * float(np.ptp(result.flip_levels)),
-    }
-    for offset, hs, amplitude in zip(result.offsets, result.hs, result.amplitudes):
+    })
+    for offset, hs in zip(result.offsets, result.hs):
         label = f"{1e12 * offset:.0f}".replace("-", "m")
         figures[f"hs_{label}ps_per_ns"] = hs * 1e-9
     return figures
+
+
+def record_window_figures(record):
+    """window_figures of the aperture in a block record, synthetic ones included."""
+    aperture = record.get("aperture") if isinstance(record, dict) else None
+    if not isinstance(aperture, dict):
+        raise BlockError("missing key aperture")
+    offsets = finite_array(record, "aperture.offset_s", (OFFSETS,))
+    hs = finite_array(record, "aperture.hs_per_s", (OFFSETS,))
+    converged = aperture.get("converged")
+    if not isinstance(converged, list) or not all(isinstance(each, bool) for each in converged):
+        raise BlockError("aperture.converged must be a list of true and false")
+    window = finite_array(record, "aperture.window_s", (2,))
+    return window_figures(offsets, hs, np.array(converged, bool), window)
 
 
 # ac of channel and ctle
@@ -511,9 +585,7 @@ def validate(record):
         raise BlockError("ctle_dc.input_v must rise")
     if pad[0] > -DC_SPAN + 1e-9 or pad[-1] < DC_SPAN - 1e-9:
         raise BlockError("ctle_dc.input_v must cover +-0.6 V")
-    offsets = finite_array(record, "aperture.offset_s", (OFFSETS,))
-    finite_array(record, "aperture.hs_per_s", (OFFSETS,))
-    checked_aperture(offsets, record["aperture"]["hs_per_s"])
+    record_window_figures(record)
     for name in ("aperture.impulse_width_s", "aperture.bias_v", "dac.lsb_v"):
         if not finite_array(record, name, ()) > 0:
             raise BlockError(f"{name} must be positive")
@@ -554,6 +626,7 @@ def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, ape
         "ctle": {"codes": CODES, "re": np.real(ctle).tolist(), "im": np.imag(ctle).tolist()},
         "ctle_dc": {"code": dc_code, "input_v": list(map(float, dc_pad)), "output_v": list(map(float, dc_out))},
         "aperture": {"offset_s": aperture.offsets.tolist(), "hs_per_s": aperture.hs.tolist(),
+                     "converged": aperture.converged.tolist(), "window_s": list(map(float, aperture.window)),
                      "impulse_width_s": aperture.width, "bias_v": aperture.bias},
         "dac": {"lsb_v": float(lsb), "zero_v": float(zero)},
         "short_residual": float(residual),
@@ -603,7 +676,8 @@ def measure(place, corner, command, out=None):
         helper.join()
     (folder / "aperture" / "result.json").write_text(json.dumps({
         "offset_s": aperture.offsets.tolist(), "hs_per_s": aperture.hs.tolist(),
-        "flip_v": aperture.flip_levels.tolist(), "amplitude_v": [str(value) for value in aperture.amplitudes],
+        "window_s": list(map(float, aperture.window)), "flip_v": aperture.flip_levels.tolist(),
+        "amplitude_v": [str(value) for value in aperture.amplitudes],
         "resolution_v": [str(value) for value in aperture.resolution]}, indent=1) + "\n")
     for name, value in aperture_figures(aperture).items():
         print(f"{name} = {value:.6g}", flush=True)

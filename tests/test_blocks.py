@@ -116,7 +116,7 @@ def test_bisected_boxcar_comes_back_with_unit_area_and_its_centre(start):
         for _ in range(12):
             dc[index].update(dc_decide(dc[index].candidate()))
             impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
-    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses)
+    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses, (start, start + UI))
     inside = (offsets >= start) & (offsets < start + UI)
     assert np.all(result.hs[~inside] == 0)
     assert result.hs[inside] == pytest.approx(1 / UI, rel=0.01)
@@ -135,8 +135,42 @@ def test_normalisation_divides_by_the_dc_gain():
         for _ in range(12):
             dc[index].update(dc_decide(dc[index].candidate()))
             impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
-    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses)
+    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses, (60e-12, 60e-12 + UI))
     assert np.max(result.hs) == pytest.approx(1 / UI, rel=0.01)
+
+
+def bisected(hs_of, offsets, width, window):
+    dc_decide, impulse_decide = slicer(hs_of, 1.1e-3)
+    dc, impulses = {}, {}
+    for index, offset in enumerate(offsets):
+        dc[index] = blocks.Successive(-4.5e-3, 27.5e-3, 12)
+        impulses[index] = blocks.Successive(1e-3, 1.0, 12, geometric=True, limit=1.0)
+        for _ in range(12):
+            dc[index].update(dc_decide(dc[index].candidate()))
+            impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
+    return blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
+
+
+def test_an_offset_that_never_flips_is_not_counted():
+    width = 500e-12 / 11
+    offsets = width * (np.arange(16) + 0.5)
+    window = (2 * width, 13 * width)
+    deaf = offsets[6]
+
+    def hs_of(time):
+        return 0.0 if time == deaf else boxcar(window[0])(time) + 0.5 / UI
+
+    result = bisected(hs_of, offsets, width, window)
+    figures = blocks.aperture_figures(result)
+    assert figures["hs_points"] == 15
+    assert figures["hs_no_flip"] == 1
+    assert result.hs[6] == 0
+    assert figures["hs_integral"] == pytest.approx((10 + 15 / 2) / 11, rel=0.01)
+    whole = blocks.aperture_figures(bisected(lambda time: boxcar(window[0])(time) + 0.5 / UI, offsets, width,
+                                             window))
+    assert (whole["hs_points"], whole["hs_no_flip"]) == (16, 0)
+    assert whole["hs_integral"] == pytest.approx(1 + 8 / 11, rel=0.01)
+    assert whole["hs_outside"] == pytest.approx((5 / 22) / (1 + 8 / 11), rel=0.01)
 
 
 # centroid, width, integral
@@ -154,6 +188,83 @@ def test_width_and_integral_of_a_boxcar():
     assert blocks.integral(offsets, hs) == pytest.approx(1.0)
     assert blocks.equivalent_width(offsets, hs) == pytest.approx(UI)
     assert blocks.equivalent_width(offsets, 2 * hs) == pytest.approx(UI)
+
+
+# share outside the steering window
+
+def cell_average(hs_of, offsets, spacing, points=450):
+    """hs as the bench measures it: an impulse one cell wide gives the cell's mean."""
+    fine = (np.arange(points) + 0.5) / points - 0.5
+    return np.array([np.mean([hs_of(offset + spacing * each) for each in fine]) for offset in offsets])
+
+
+def window_cells(window=(80e-12, 580e-12)):
+    spacing = (window[1] - window[0]) / 11
+    return window[0] + spacing * (np.arange(16) - 2 + 0.5), spacing
+
+
+def test_boxcar_on_the_window_is_all_inside():
+    window = (80e-12, 580e-12)
+    offsets, spacing = window_cells(window)
+    hs = cell_average(boxcar(window[0]), offsets, spacing)
+    assert blocks.integral(offsets, hs) == pytest.approx(1.0, rel=1e-3)
+    assert blocks.outside(offsets, hs, window) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [50e-12, -50e-12])
+def test_shifted_boxcar_is_outside_by_its_shift(shift):
+    window = (80e-12, 580e-12)
+    offsets, spacing = window_cells(window)
+    hs = cell_average(boxcar(window[0] + shift), offsets, spacing)
+    assert blocks.integral(offsets, hs) == pytest.approx(1.0, rel=1e-3)
+    assert blocks.outside(offsets, hs, window) == pytest.approx(0.1, rel=0.01)
+
+
+def test_unequal_tails_on_either_side_in_both_orders():
+    window = (80e-12, 580e-12)
+    offsets, spacing = window_cells(window)
+    hs = np.zeros(16)
+    hs[2:13] = 1.0
+    early, late = hs.copy(), hs.copy()
+    early[1], late[13] = 0.5, 0.5
+    early[13], late[1] = 0.25, 0.25
+    for each in (early, late):
+        assert blocks.outside(offsets, each, window) == pytest.approx(0.75 / 11.75)
+
+
+def test_edge_inside_a_cell_shares_it_by_overlap():
+    spacing = 45e-12
+    offsets = spacing * (np.arange(16) + 0.5)
+    window = (76e-12, 576e-12)
+    hs = cell_average(boxcar(window[0]), offsets, spacing)
+    # the cell from 45 ps holds 14/45 of a full cell, 31 ps of it outside; the one from 540 ps 36/45, 9 ps outside
+    expected = (14 * 31 + 36 * 9) / (45 * 500)
+    assert blocks.outside(offsets, hs, window) == pytest.approx(expected, rel=0.01)
+
+
+def test_window_edges_must_rise_and_lie_on_the_cells():
+    offsets, spacing = window_cells()
+    hs = np.ones(16)
+    with pytest.raises(blocks.BlockError, match="not before"):
+        blocks.outside(offsets, hs, (580e-12, 80e-12))
+    with pytest.raises(blocks.BlockError, match="past"):
+        blocks.outside(offsets, hs, (80e-12, offsets[-1] + spacing))
+    with pytest.raises(blocks.BlockError, match="not finite"):
+        blocks.outside(offsets, hs, (80e-12, math.nan))
+    with pytest.raises(blocks.BlockError, match="pair"):
+        blocks.outside(offsets, hs, (80e-12,))
+    with pytest.raises(blocks.BlockError, match="area"):
+        blocks.outside(offsets, np.zeros(16), (80e-12, 580e-12))
+
+
+def test_window_figures_reject_hs_at_an_offset_that_never_flipped():
+    offsets, _ = window_cells()
+    converged = np.ones(16, bool)
+    converged[3] = False
+    with pytest.raises(blocks.BlockError, match="where the search flipped"):
+        blocks.window_figures(offsets, np.ones(16), converged, (80e-12, 580e-12))
+    with pytest.raises(blocks.BlockError, match="true or false"):
+        blocks.window_figures(offsets, np.ones(16), np.ones(15, bool), (80e-12, 580e-12))
 
 
 def test_aperture_checks_reject_bad_grids():
@@ -272,8 +383,16 @@ def test_deck_names_its_solver():
         aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "nokit")
 
 
+def clock(time, begin, vdd=1.8, ramp=20e-12):
+    """A square clock of one period, high for half of it from each rising 50% point after begin."""
+    phase = np.mod(time - begin + ramp / 2, aperture.PERIOD)
+    rise = np.clip(phase / ramp, 0, 1)
+    fall = np.clip(1 - (phase - aperture.PERIOD / 2) / ramp, 0, 1)
+    return np.where(time < begin - ramp / 2, 0.0, vdd * np.where(phase < aperture.PERIOD / 2, rise, fall))
+
+
 class FakeSession:
-    """ngspice replaced by linear slicers with a boxcar hs behind the pins, and pins lagging by LEAD."""
+    """ngspice replaced by linear slicers with a boxcar hs on the local clocks, and pins lagging by LEAD."""
 
     START = 85e-12
     LEAD = 3e-12
@@ -299,34 +418,34 @@ class FakeSession:
                 self.pending.setdefault(words[1][len("vlevn_"):], {})["level_n"] = float(words[-1])
             elif line.startswith("alter @vimpp_"):
                 name = words[1][len("@vimpp_"):].split("[")[0]
-                self.pending.setdefault(name, {})["pulse"] = (2 * float(words[5]), float(words[6]))
+                width = float(words[9]) + aperture.IMPULSE_EDGE
+                self.pending.setdefault(name, {})["pulse"] = (2 * float(words[5]), float(words[6]), width)
                 self.history.setdefault(name, []).append((self.time, dict(self.pending[name])))
-            elif line.startswith("wrdata pins.dat"):
-                self.write_pins()
+            elif line.startswith("wrdata"):
+                self.write_clocks(words[1])
         return []
 
-    def write_pins(self):
+    def write_clocks(self, name):
         time = np.arange(0, self.time, 1e-12)
         columns = [time]
         for shift in (0.0, aperture.PERIOD / 2):
-            begin = aperture.CLOCK_DELAY + shift + self.LEAD
-            phase = np.mod(time - begin, aperture.PERIOD)
-            rise = np.clip(phase / aperture.CLOCK_EDGE, 0, 1)
-            fall = np.clip(1 - (phase - aperture.PERIOD / 2) / aperture.CLOCK_EDGE, 0, 1)
-            columns.append(np.where(time < begin, 0.0, 1.8 * np.where(phase < aperture.PERIOD / 2, rise, fall)))
+            columns.append(clock(time, aperture.CLOCK_DELAY + aperture.CLOCK_EDGE / 2 + shift + self.LEAD))
+        for shift in (0.0, aperture.PERIOD / 2):
+            columns.append(clock(time, aperture.CLOCK_DELAY + aperture.CLOCK_EDGE / 2 + shift + self.LEAD
+                                 + self.START))
         columns.append(np.full(time.size, 1.8))
         rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
-        (self.folder / "pins.dat").write_text("time v(ck_a) v(ckb_a) v(vdd)\n" + rows + "\n")
+        (self.folder / name).write_text("time v(ck_a) v(ckb_a) v(ck_e_a) v(ck_o_a) v(vdd)\n" + rows + "\n")
 
     def decision(self, name, phase):
         cycle = round((self.time - aperture.SETTLED - aperture.pin_edge(0, phase)) / aperture.PERIOD)
         edge = aperture.pin_edge(cycle, phase)
         state = [values for moment, values in self.history[name] if moment < edge][-1]
         level = state["level_p"] - state["level_n"]
-        amplitude, start = state["pulse"]
-        middle = start + aperture.IMPULSE_EDGE / 2 + aperture.WIDTH / 2 + cycle * aperture.PERIOD - edge
+        amplitude, start, width = state["pulse"]
+        middle = start + aperture.IMPULSE_EDGE / 2 + width / 2 + cycle * aperture.PERIOD - edge
         opens = self.LEAD + self.START
-        overlap = max(0.0, min(middle + aperture.WIDTH / 2, opens + UI) - max(middle - aperture.WIDTH / 2, opens))
+        overlap = max(0.0, min(middle + width / 2, opens + UI) - max(middle - width / 2, opens))
         return int(level + amplitude * overlap / UI - self.THRESHOLD > 0)
 
     def values(self, expressions):
@@ -341,18 +460,91 @@ class FakeSession:
         pass
 
 
-def test_bench_bisects_a_boxcar_behind_the_pins(tmp_path, monkeypatch):
+def test_bench_bisects_a_boxcar_on_the_steering_clock(tmp_path, monkeypatch):
     monkeypatch.setattr(aperture, "Session", FakeSession)
     result = aperture.run("header.spice", "netlist.spice", [], "tt", tmp_path)
-    assert result.offsets == pytest.approx(aperture.OFFSETS - FakeSession.LEAD, abs=1e-14)
-    assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=0.125e-3)
     start = FakeSession.START
-    inside = (result.offsets - aperture.WIDTH / 2 >= start) & (result.offsets + aperture.WIDTH / 2 <= start + UI)
-    assert result.hs[inside] == pytest.approx(1 / UI, rel=0.03)
-    outside = (result.offsets + aperture.WIDTH / 2 <= start) | (result.offsets - aperture.WIDTH / 2 >= start + UI)
-    assert np.all(result.hs[outside] == 0)
-    assert blocks.integral(result.offsets, result.hs) == pytest.approx(1.0, rel=0.03)
+    assert result.window == pytest.approx((start, start + UI), abs=0.5e-12)
+    spacing = UI / aperture.WINDOW_CELLS
+    assert result.width == pytest.approx(spacing, abs=0.1e-12)
+    assert result.offsets == pytest.approx(start + spacing * (np.arange(16) - 1.5), abs=0.5e-12)
+    assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=0.125e-3)
+    assert result.hs[2:13] == pytest.approx(1 / UI, rel=0.03)
+    assert np.all(result.hs[:2] == 0) and np.all(result.hs[13:] == 0)
+    figures = blocks.aperture_figures(result)
+    assert figures["hs_integral"] == pytest.approx(1.0, rel=0.03)
+    assert figures["hs_outside"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["hs_points"] == 11
     assert blocks.centroid(result.offsets, result.hs) == pytest.approx(start + UI / 2, abs=3e-12)
+
+
+def test_bench_fails_without_its_steering_clock(tmp_path, monkeypatch):
+    class Deaf(FakeSession):
+        def write_clocks(self, name):
+            super().write_clocks(name)
+            path = self.folder / name
+            lines = path.read_text().splitlines()
+            kept = [" ".join(words[:3] + words[4:]) for words in (line.split() for line in lines)]
+            path.write_text("\n".join(kept) + "\n")
+
+    monkeypatch.setattr(aperture, "Session", Deaf)
+    with pytest.raises(blocks.BlockError, match="ck_e_a"):
+        aperture.run("header.spice", "netlist.spice", [], "tt", tmp_path)
+
+
+# steering window from the clocks
+
+def clocks(insertion, length=300, lead=3e-12, begin_high=False):
+    time = np.arange(0, length * 10e-12, 1e-12)
+    pin = clock(time, aperture.pin_edge(0, "e") + lead)
+    local = clock(time, aperture.pin_edge(0, "e") + lead + insertion)
+    if begin_high:
+        local = np.where(time < 0.1e-9, 1.8, local)
+    return time, pin, local
+
+
+def test_clock_edges_known_answer():
+    time, pin, local = clocks(80e-12)
+    lead, opens, closes = aperture.clock_edges(time, pin, local, 1.8, "e", range(2))
+    assert lead == pytest.approx(3e-12, abs=0.1e-12)
+    assert (opens, closes) == pytest.approx((80e-12, 580e-12), abs=0.1e-12)
+
+
+def test_clock_edges_with_the_local_clock_high_from_the_start():
+    time, pin, local = clocks(80e-12, begin_high=True)
+    assert blocks.rising_crossings(time, -local, -0.9)[0] < aperture.pin_edge(0, "e")
+    _, opens, closes = aperture.clock_edges(time, pin, local, 1.8, "e", range(2))
+    assert (opens, closes) == pytest.approx((80e-12, 580e-12), abs=0.1e-12)
+
+
+def test_clock_edges_leave_out_an_open_window_only_when_asked():
+    time, pin, local = clocks(80e-12, length=250)
+    _, opens, closes = aperture.clock_edges(time, pin, local, 1.8, "e", range(3), complete=False)
+    assert (opens, closes) == pytest.approx((80e-12, 580e-12), abs=0.1e-12)
+    with pytest.raises(blocks.BlockError, match="open and close"):
+        aperture.clock_edges(time, pin, local, 1.8, "e", range(3))
+
+
+def test_clock_edges_fail_on_a_missing_or_stuck_clock():
+    time, pin, local = clocks(80e-12)
+    with pytest.raises(blocks.BlockError, match="never rises"):
+        aperture.clock_edges(time, pin, np.zeros(time.size), 1.8, "e", range(2))
+    stuck = np.where(time > 1.5e-9, 1.8, local)
+    with pytest.raises(blocks.BlockError, match="open and close"):
+        aperture.clock_edges(time, pin, stuck, 1.8, "e", range(2))
+    with pytest.raises(blocks.BlockError, match="pin"):
+        aperture.clock_edges(time, pin, local, 1.8, "e", range(5))
+
+
+def test_cells_put_both_window_edges_on_boundaries():
+    offsets, spacing = aperture.cells((90e-12, 600e-12))
+    assert spacing == pytest.approx(510e-12 / 11)
+    boundaries = offsets - spacing / 2
+    assert boundaries[2] == pytest.approx(90e-12)
+    assert boundaries[13] == pytest.approx(600e-12)
+    assert offsets.size == 16
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        aperture.cells((90e-12, 720e-12))
 
 
 # the file handed to the model
@@ -360,9 +552,13 @@ def test_bench_bisects_a_boxcar_behind_the_pins(tmp_path, monkeypatch):
 def record():
     freq = 25e6 * np.arange(801)
     flat = np.ones(freq.size, complex)
-    result = blocks.ApertureResult(offsets=20e-12 + 40e-12 * np.arange(16), hs=np.full(16, 1.5e9), width=40e-12,
-                                   bias=5e-3, flip_levels=np.zeros(16), amplitudes=np.ones(16),
-                                   resolution=np.zeros(16))
+    amplitudes = np.ones(16)
+    amplitudes[15] = math.inf
+    hs = np.full(16, 1.5e9)
+    hs[15] = 0.0
+    result = blocks.ApertureResult(offsets=20e-12 + 40e-12 * np.arange(16), hs=hs, width=40e-12,
+                                   bias=5e-3, flip_levels=np.zeros(16), amplitudes=amplitudes,
+                                   resolution=np.zeros(16), window=(80e-12, 580e-12))
     return blocks.record("tt", freq, 0.5 * flat, 0.8 * flat, np.array([flat] * 16), 0,
                          np.linspace(-0.7, 0.7, 29), np.linspace(-0.5, 0.5, 29), result, 2.17e-3, 1.1e-3, 0.03,
                          "python3 -m drupa4.blocks --corner tt --out x.json")
@@ -375,6 +571,10 @@ def test_record_round_trip(tmp_path):
     assert back["aperture"]["hs_per_s"][3] == pytest.approx(1.5e9)
     assert back["channel"]["short"]["re"][0] == pytest.approx(0.8)
     assert back["source"]["netlist"] == "schematic"
+    figures = blocks.record_window_figures(back)
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (15, 1)
+    assert figures["hs_window_open_ps"] == pytest.approx(80)
+    assert figures["hs_outside"] == pytest.approx(2.5 / 15)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -386,6 +586,10 @@ def test_record_round_trip(tmp_path):
     (lambda data: data["ctle"].__setitem__("codes", list(range(1, 17))), "0 to 15"),
     (lambda data: data["ctle_dc"].__setitem__("input_v", list(np.linspace(-0.5, 0.5, 29))), "0.6"),
     (lambda data: data["aperture"].__setitem__("offset_s", data["aperture"]["offset_s"][:15]), "shape"),
+    (lambda data: data["aperture"].pop("window_s"), "missing key aperture.window_s"),
+    (lambda data: data["aperture"].__setitem__("window_s", [580e-12, 80e-12]), "not before"),
+    (lambda data: data["aperture"].__setitem__("converged", [1] * 16), "true and false"),
+    (lambda data: data["aperture"]["converged"].__setitem__(15, True), "where the search flipped"),
     (lambda data: data["dac"].__setitem__("lsb_v", -1e-3), "positive"),
     (lambda data: data["source"].__setitem__("netlist", "layout"), "schematic"),
     (lambda data: data.__setitem__("corner", "nokit"), "corner"),
