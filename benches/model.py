@@ -4,6 +4,7 @@
 import argparse
 import contextlib
 import io
+import json
 import os
 import subprocess
 import sys
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from drupa4 import kit, lane, logic  # noqa: E402
+from drupa4 import blocks, kit, lane, logic  # noqa: E402
 from drupa4.model import corner, frontend, inputs  # noqa: E402
 
 ROUTES = ("long", "short")
@@ -39,8 +40,6 @@ def arguments(argv=None):
 
 def measured_blocks(corner_name, folder, command=None):
     """Every block measurement on transistors, its figures printed with a blocks_ prefix."""
-    from drupa4 import blocks
-
     place = blocks.files(corner_name, folder / "blocks")
     out = folder / "blocks.json"
     text = io.StringIO()
@@ -87,6 +86,8 @@ def main(argv=None):
     if measurements.corner != options.corner:
         raise ValueError(f"{path} holds corner {measurements.corner}, not {options.corner}")
     print(f"# block measurements: {measurements.source}")
+    for name, value in blocks.record_window_figures(json.loads(path.read_text())).items():
+        print(f"{name} = {value:.6g}")
 
     offsets = channel_offsets()
     print("# channel offsets (mV): " + " ".join(f"{name} {1e3 * value:+.1f}"
@@ -95,7 +96,6 @@ def main(argv=None):
     for route in ROUTES:
         result = corner.evaluate(measurements, route)
         if route == "long":
-            print(f"hs_points = {result.aperture_points}")
             print(f"ber_exponent = {result.ber_exponent:.4g}")
         else:
             print(f"ber_exponent_{route} = {result.ber_exponent:.4g}")

@@ -303,14 +303,18 @@ def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window)
 
 
 def window_figures(offsets, hs, converged, window):
-    """Converged offsets, the integral of hs, and its share outside the steering window."""
+    """Converged offsets, the integral of hs, its share outside the steering window, the window's edges, and
+    how far the farther edge lies from a cell boundary."""
     offsets, hs = checked_aperture(offsets, hs)
     converged = np.asarray(converged)
     if converged.shape != offsets.shape or converged.dtype != bool:
-        raise BlockError("converged must hold one true or false a offset")
+        raise BlockError("converged must hold one true or false for each offset")
     if np.any(hs[~converged] != 0) or np.any(hs[converged] <= 0):
         raise BlockError("hs must be positive exactly where the search flipped")
     opens, closes = checked_window(offsets, window)
+    spacing = offsets[1] - offsets[0]
+    cells = (np.array([opens, closes]) - offsets[0] + spacing / 2) / spacing
+    off_cell = spacing * np.abs(cells - np.round(cells))
     return {
         "hs_points": int(np.count_nonzero(converged)),
         "hs_no_flip": int(np.count_nonzero(~converged)),
@@ -318,6 +322,7 @@ def window_figures(offsets, hs, converged, window):
         "hs_outside": outside(offsets, hs, (opens, closes)),
         "hs_window_open_ps": 1e12 * opens,
         "hs_window_close_ps": 1e12 * closes,
+        "hs_edge_off_cell_ps": 1e12 * float(np.max(off_cell)),
     }
 
 

@@ -475,6 +475,7 @@ def test_bench_bisects_a_boxcar_on_the_steering_clock(tmp_path, monkeypatch):
     assert figures["hs_integral"] == pytest.approx(1.0, rel=0.03)
     assert figures["hs_outside"] == pytest.approx(0.0, abs=1e-3)
     assert figures["hs_points"] == 11
+    assert figures["hs_edge_off_cell_ps"] == pytest.approx(0, abs=0.5)
     assert blocks.centroid(result.offsets, result.hs) == pytest.approx(start + UI / 2, abs=3e-12)
 
 
@@ -575,6 +576,7 @@ def test_record_round_trip(tmp_path):
     assert (figures["hs_points"], figures["hs_no_flip"]) == (15, 1)
     assert figures["hs_window_open_ps"] == pytest.approx(80)
     assert figures["hs_outside"] == pytest.approx(2.5 / 15)
+    assert figures["hs_edge_off_cell_ps"] == pytest.approx(20)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -612,3 +614,46 @@ def test_unreadable_record_raises(tmp_path):
         blocks.read(path)
     with pytest.raises(blocks.BlockError):
         blocks.read(tmp_path / "absent.json")
+
+
+# aperture plot
+
+def bench_summary(path, corner, shift):
+    window = (80e-12, 580e-12)
+    offsets, spacing = window_cells(window)
+    hs = cell_average(boxcar(window[0] + shift), offsets, spacing) + 0.1 / UI
+    path.write_text(json.dumps({"command": f"python3 benches/aperture.py --corner {corner}", "commit": "a" * 40,
+                                "corner": corner, "offset_s": offsets.tolist(), "hs_per_s": hs.tolist(),
+                                "converged": [True] * 16, "window_s": list(window)}))
+    return path
+
+
+def test_aperture_plot_keeps_its_curves_to_redraw(tmp_path):
+    from drupa4 import plots
+
+    sources = [f"before={bench_summary(tmp_path / 'tt.json', 'tt', 50e-12)}",
+               f"before={bench_summary(tmp_path / 'ss.json', 'ss', 0.0)}"]
+    png = plots.aperture(sources, tmp_path / "aperture.png")
+    assert png.stat().st_size > 0
+    saved = json.loads((tmp_path / "aperture.json").read_text())
+    assert "generated" in saved
+    assert [(curve["label"], curve["corner"]) for curve in saved["curves"]] == [("before", "tt"), ("before", "ss")]
+    curves = plots.aperture_curves([tmp_path / "aperture.json", f"after={tmp_path / 'ss.json'}"])
+    assert [curve["label"] for curve in curves] == ["before", "before", "after"]
+    assert curves[0]["outside"] > curves[1]["outside"]
+    assert curves[1]["integral"] == pytest.approx(1 + 1.6 / 11, rel=1e-3)
+
+
+def test_aperture_plot_refuses_unlabelled_repeated_or_garbled_curves(tmp_path):
+    from drupa4 import plots
+
+    source = bench_summary(tmp_path / "tt.json", "tt", 0.0)
+    with pytest.raises(blocks.BlockError, match="label"):
+        plots.aperture_curves([source])
+    with pytest.raises(blocks.BlockError, match="once"):
+        plots.aperture_curves([f"before={source}", f"before={source}"])
+    data = json.loads(source.read_text())
+    data.pop("window_s")
+    source.write_text(json.dumps(data))
+    with pytest.raises(blocks.BlockError, match="window_s"):
+        plots.aperture_curves([f"before={source}"])
