@@ -2,9 +2,11 @@
 
 python3 -m drupa4.plots eye FOLDER draws a lane run, and
 python3 -m drupa4.plots model BLOCKS [ROUTE [DELAY_PS]] the model on one corner's block measurements, and
-python3 -m drupa4.plots training FOLDER [PNG] one route's training run of the model bench.
+python3 -m drupa4.plots training FOLDER [PNG] one route's training run of the model bench, and
+python3 -m drupa4.plots aperture [--out PNG] SOURCE ... hs(t) of labelled runs of benches/aperture.py.
 """
 
+import json
 import sys
 import textwrap
 from pathlib import Path
@@ -15,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from drupa4 import channel, eye, lane, logic  # noqa: E402
+from drupa4 import blocks, channel, eye, lane, logic  # noqa: E402
 from drupa4.model import corner, frontend, inputs, latch, link, statistics  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -234,6 +236,83 @@ def training(folder=ROOT / "build" / "model_bench" / "tt" / "long", path=None):
     return path
 
 
+CURVE_KEYS = ("label", "corner", "command", "commit", "offset_s", "hs_per_s", "converged", "window_s")
+CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+LABEL_STYLES = ("--", "-", ":", "-.")
+
+
+def aperture_curves(sources):
+    """Curves from LABEL=FILE pairs, FILE an hs.json of benches/aperture.py, or from files this plot wrote.
+
+    Each curve is checked as the bench's figures are, and a label and corner may appear once.
+    """
+    curves = []
+    for source in sources:
+        label, equals, name = str(source).rpartition("=")
+        try:
+            found = json.loads(Path(name).read_text())
+        except (OSError, ValueError) as fault:
+            raise blocks.BlockError(f"cannot read {name}: {fault}") from None
+        if not isinstance(found, dict):
+            raise blocks.BlockError(f"{name} is not a JSON object")
+        if "curves" in found:
+            if equals:
+                raise blocks.BlockError(f"{name} holds labelled curves already; give it without a label")
+            taken = found["curves"]
+        elif equals and label:
+            taken = [dict(found, label=label)]
+        else:
+            raise blocks.BlockError(f"{source}: a bench result needs a label, as LABEL=FILE")
+        for curve in taken:
+            missing = [key for key in CURVE_KEYS if not isinstance(curve, dict) or key not in curve]
+            if missing:
+                raise blocks.BlockError(f"{name}: a curve lacks {', '.join(missing)}")
+            record = {"aperture": {key: curve[key] for key in ("offset_s", "hs_per_s", "converged", "window_s")}}
+            figures = blocks.record_window_figures(record)
+            curves.append(dict({key: curve[key] for key in CURVE_KEYS}, integral=figures["hs_integral"],
+                               outside=figures["hs_outside"], points=figures["hs_points"]))
+    keys = [(curve["label"], curve["corner"]) for curve in curves]
+    if not curves or len(set(keys)) != len(keys):
+        raise blocks.BlockError("give at least one curve, and each label and corner once")
+    return curves
+
+
+def aperture(sources, path=PLOTS / "aperture.png"):
+    """hs(t) of every curve with its window edges; the curves go beside the plot as JSON to redraw it."""
+    curves = aperture_curves(sources)
+    path = Path(path)
+    labels = list(dict.fromkeys(curve["label"] for curve in curves))
+    figure, axes = plt.subplots(figsize=(7.5, 6.5), dpi=90)
+    for curve in curves:
+        colour = CORNER_COLOURS.get(curve["corner"], "black")
+        style = LABEL_STYLES[labels.index(curve["label"]) % len(LABEL_STYLES)]
+        offsets = 1e12 * np.array(curve["offset_s"])
+        spacing = offsets[1] - offsets[0]
+        revision = curve["commit"][:10] + curve["commit"][40:]
+        axes.stairs(1e-9 * np.array(curve["hs_per_s"]), np.append(offsets - spacing / 2, offsets[-1] + spacing / 2),
+                    color=colour, linestyle=style, linewidth=1.2,
+                    label=f"{curve['label']}, {curve['corner']}: integral {curve['integral']:.3f}, "
+                          f"{100 * curve['outside']:.1f}% outside, {curve['points']} of {offsets.size} converged\n"
+                          f"{curve['command']}, commit {revision}")
+        for edge in curve["window_s"]:
+            axes.axvline(1e12 * edge, color=colour, linestyle=style, linewidth=0.7, alpha=0.6)
+    axes.set_xlabel("time of the input impulse from the rising 50% point at the CK or CKB pin (ps)")
+    axes.set_ylabel("hs (1/ns)")
+    axes.set_title("Slicer sensitivity hs(t) through clkbuf, bisected on transistors; thin lines mark each "
+                   "run's steering window", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=1, frameon=False)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    command = " ".join(["python3 -m drupa4.plots aperture", *map(str, sources)])
+    saved = {"generated": f"by {command}; do not edit, rerun the benches and the plot",
+             "curves": [{key: curve[key] for key in CURVE_KEYS} for curve in curves]}
+    path.with_suffix(".json").write_text(json.dumps(saved, indent=1) + "\n")
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
 FIGURES = {"channel": channel_loss, "eye": eye_long, "model": model}
 
 
@@ -243,6 +322,13 @@ def main(arguments):
         return 0
     if arguments[:1] == ["training"] and len(arguments) in (2, 3):
         print(training(*arguments[1:]))
+        return 0
+    if arguments[:1] == ["aperture"]:
+        rest = arguments[1:]
+        out = PLOTS / "aperture.png"
+        if rest[:1] == ["--out"] and len(rest) > 1:
+            out, rest = Path(rest[1]), rest[2:]
+        print(aperture(rest, out))
         return 0
     if arguments[:1] == ["model"] and len(arguments) in (2, 3, 4):
         route = arguments[2] if len(arguments) > 2 else "long"
