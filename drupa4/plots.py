@@ -7,6 +7,7 @@ python3 -m drupa4.plots aperture [--out PNG] SOURCE ... hs(t) of labelled runs o
 """
 
 import json
+import shlex
 import sys
 import textwrap
 from pathlib import Path
@@ -296,15 +297,18 @@ def aperture(sources, path=PLOTS / "aperture.png"):
                           f"{curve['command']}, commit {revision}")
         for edge in curve["window_s"]:
             axes.axvline(1e12 * edge, color=colour, linestyle=style, linewidth=0.7, alpha=0.6)
+        deaf = ~np.array(curve["converged"], bool)
+        axes.plot(offsets[deaf], np.zeros(np.count_nonzero(deaf)), "x", color=colour, markersize=5)
     axes.set_xlabel("time of the input impulse from the rising 50% point at the CK or CKB pin (ps)")
     axes.set_ylabel("hs (1/ns)")
-    axes.set_title("Slicer sensitivity hs(t) through clkbuf, bisected on transistors; thin lines mark each "
-                   "run's steering window", fontsize=8)
+    axes.set_ylim(bottom=-0.1)
+    axes.set_title("Slicer sensitivity hs(t) through clkbuf, bisected on transistors. Thin lines mark each "
+                   "run's steering window,\ncrosses the cells whose search never flipped", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=1, frameon=False)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    command = " ".join(["python3 -m drupa4.plots aperture", *map(str, sources)])
+    command = shlex.join(["python3", "-m", "drupa4.plots", "aperture", *map(str, sources)])
     saved = {"generated": f"by {command}; do not edit, rerun the benches and the plot",
              "curves": [{key: curve[key] for key in CURVE_KEYS} for curve in curves]}
     path.with_suffix(".json").write_text(json.dumps(saved, indent=1) + "\n")
