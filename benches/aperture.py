@@ -51,6 +51,12 @@ CHANGE = 0.25e-9
 DC_STEPS = 7
 IMPULSE_STEPS = 8
 
+# A cell outside the window may be deaf or negative, so its search opens with a positive impulse
+# at LIMIT and, if that stays quiet, a negative one. The openings cost two decisions and lengthen
+# the transient by two cycles, but a cell quiet in both signs is bounded after them, and a cell
+# that flips is still halved to the same resolution.
+OPENING_STEPS = 2
+
 # a decision is read in the cycle after its window, so a search runs at most every other cycle
 LATENCY = 2
 
@@ -229,6 +235,19 @@ def points_of(index):
     return [index + CHANNELS * turn for turn in range(PER_CHANNEL)]
 
 
+def inside(point):
+    return LEADING_CELLS <= point < LEADING_CELLS + WINDOW_CELLS
+
+
+def budget(point):
+    """Decisions of a cell's impulse search."""
+    return IMPULSE_STEPS if inside(point) else IMPULSE_STEPS + OPENING_STEPS
+
+
+def channel_plan(index):
+    return plan([DC_STEPS] + [budget(point) for point in points_of(index)])
+
+
 def plan(steps):
     """Search of each measuring cycle (None when every search still waits for a decision).
 
@@ -322,7 +341,8 @@ class Aperture:
 
     The cells and the searches are placed once the warm-up cycles have shown the steering window.
     After the warm-up each channel interleaves its DC search with one impulse search at each of its
-    offsets, and each decision halves its search for that search's next cycle.
+    offsets on its own plan, and each decision steers that search's next cycle. A search that has
+    ended leaves its cycles idle.
     """
 
     def __init__(self, header, netlist, parents, corner, folder, solver="klu"):
@@ -331,9 +351,10 @@ class Aperture:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.solver = solver
-        self.order = plan([DC_STEPS] + [IMPULSE_STEPS] * PER_CHANNEL)
+        self.orders = [channel_plan(index) for index in range(CHANNELS)]
         self.offsets, self.spacing = OFFSETS, SPACING
         self.dc = self.impulses = None
+        self.applied = {}
         self.phase_windows = {}
 
     def place(self, window):
@@ -344,12 +365,8 @@ class Aperture:
         self.impulses = {}
         for point, offset in enumerate(self.offsets):
             guess = guess_hs(offset, window)
-            if guess > 0:
-                high = min(10 * BIAS / (self.spacing * guess), LIMIT)
-                low = high / SPREAD
-            else:
-                high, low = LIMIT, LIMIT / SPREAD
-            self.impulses[point] = blocks.Successive(low, high, IMPULSE_STEPS, geometric=True, limit=LIMIT)
+            high = min(10 * BIAS / (self.spacing * guess), LIMIT) if guess > 0 and inside(point) else LIMIT
+            self.impulses[point] = blocks.Bipolar(high / SPREAD, high, IMPULSE_STEPS, LIMIT, budget(point))
 
     def windows(self, path, cycles, complete=True):
         """Pin lead and window of each phase from a wrdata file, the window against the pin's own edge."""
@@ -367,18 +384,24 @@ class Aperture:
 
     def search_of(self, index, cycle):
         """The search a channel's cycle serves and the offset of its impulse, or (None, None) when idle."""
+        order = self.orders[index]
         measuring = cycle - WARMUP
-        if measuring < 0 or measuring >= len(self.order) or self.order[measuring] is None:
+        if measuring < 0 or measuring >= len(order) or order[measuring] is None:
             return None, None
-        search = self.order[measuring]
+        search = order[measuring]
         if search == 0:
             return self.dc[index], None
         point = points_of(index)[search - 1]
         return self.impulses[point], self.offsets[point]
 
     def apply(self, session, index, cycle):
+        """Set a channel for a cycle and note the search whose decision the cycle will carry."""
         name = name_of(index)
         search, offset = self.search_of(index, cycle)
+        if search is not None and search.candidate() is None:
+            search = None
+        if search is not None:
+            self.applied[(index, cycle)] = search
         if search is None:
             level, amplitude, offset = -BIAS, 0.0, self.offsets[points_of(index)[0]]
         elif offset is None:
@@ -424,7 +447,7 @@ class Aperture:
                 levels = session.values([f"v({output_of(index)})" for index in members] + ["v(vdd)"])
                 for index, value in zip(members, levels[:-1]):
                     decision = blocks.logic_level(value, levels[-1])
-                    search, _ = self.search_of(index, cycle)
+                    search = self.applied.pop((index, cycle), None)
                     if search is not None:
                         search.update(decision)
             session.command("delete all")
@@ -440,7 +463,7 @@ class Aperture:
         The window is the mean of the two phases' medians over the measuring cycles, each against
         its own pin.
         """
-        cycles = WARMUP + len(self.order)
+        cycles = WARMUP + max(map(len, self.orders))
         schedule = events(cycles)
         stop = schedule[-1][0] + 20e-12
         text = deck(self.header, self.netlist, self.parents, self.vdd,
@@ -488,6 +511,8 @@ def summary(result, bench, corner, command, revision):
         "offset_s": result.offsets.tolist(),
         "hs_per_s": result.hs.tolist(),
         "converged": result.converged.tolist(),
+        "bounded": result.bounded.tolist(),
+        "floor_per_s": result.floor,
         "window_s": list(map(float, result.window)),
         "phase_windows_s": {phase: list(map(float, window)) for phase, window in bench.phase_windows.items()},
         "impulse_width_s": result.width,

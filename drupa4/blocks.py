@@ -167,14 +167,103 @@ class Successive:
         return self.candidate(), self.high - self.low
 
 
+class Bipolar:
+    """Signed impulse amplitude that just flips a decision held below its flip point.
+
+    A flip in either sign reads as decision 1. The guessed sign is halved geometrically over
+    [low, high], or opened with one impulse at the limit when high is the limit. A sign that stays
+    quiet at the limit hands over to the other sign, which opens the same way over a range of the
+    same spread below the limit. A sign ends once a flip and a quiet amplitude lie within the
+    ratio that steps halvings leave of the first range, and the whole search ends after budget
+    decisions.
+    """
+
+    def __init__(self, low, high, steps, limit, budget, sign=1):
+        if not 0 < low < high <= limit or steps < 1 or budget < 1:
+            raise BlockError("a bipolar search needs 0 < low < high <= limit, a step and a budget")
+        if sign not in (1, -1):
+            raise BlockError(f"sign {sign!r} is neither 1 nor -1")
+        self.low, self.high, self.limit = float(low), float(high), float(limit)
+        self.steps, self.budget, self.sign = steps, budget, sign
+        self.ratio = (high / low) ** (0.5 ** steps)
+        self.decisions = []
+
+    def bracket(self, sign):
+        """Largest quiet and smallest flipping magnitude tried in one sign, 0 and inf when none."""
+        quiet = [abs(level) for level, decision in self.decisions if level * sign > 0 and not decision]
+        flips = [abs(level) for level, decision in self.decisions if level * sign > 0 and decision]
+        quiet, flip = max(quiet, default=0.0), min(flips, default=math.inf)
+        if quiet >= flip:
+            raise BlockError(f"a flip at {sign * flip:.6g} V lies below a quiet {sign * quiet:.6g} V")
+        return quiet, flip
+
+    def narrow(self, lower, upper):
+        return upper / lower <= self.ratio * (1 + 1e-9)
+
+    def resolved(self, sign):
+        quiet, flip = self.bracket(sign)
+        return quiet > 0 and self.narrow(quiet, flip)
+
+    def deaf(self, sign):
+        return self.bracket(sign)[0] >= self.limit
+
+    def candidate(self):
+        """Signed amplitude of the next decision, or None once the search has ended."""
+        if len(self.decisions) >= self.budget:
+            return None
+        for sign in (self.sign, -self.sign):
+            if self.resolved(sign):
+                return None
+            if not self.deaf(sign):
+                break
+        else:
+            return None
+        quiet, flip = self.bracket(sign)
+        low, high = (self.low, self.high) if sign == self.sign else (self.limit * self.low / self.high, self.limit)
+        lower = quiet if quiet > 0 else low
+        upper = flip if flip < math.inf else high
+        if flip < math.inf:
+            return None if self.narrow(lower, upper) else sign * math.sqrt(lower * upper)
+
+        # nothing flipped yet: open at the limit, and again once the range has closed below it
+        if (high >= self.limit and quiet == 0) or self.narrow(lower, upper):
+            return sign * self.limit
+        return sign * math.sqrt(lower * upper)
+
+    def update(self, decision):
+        if decision not in (0, 1):
+            raise BlockError(f"decision {decision!r} is neither 0 nor 1")
+        level = self.candidate()
+        if level is None:
+            raise BlockError("the search has ended")
+        self.decisions.append((level, decision))
+
+    def result(self):
+        """Signed flip amplitude and the width of its bracket; inf for a cell quiet at the limit in both
+        signs and nan for a search that ended without either."""
+        for level, decision in self.decisions:
+            number = isinstance(level, float) and math.isfinite(level)
+            if decision not in (0, 1) or not (number and 0 < abs(level) <= self.limit):
+                raise BlockError(f"decision {decision!r} at {level!r} V is not a search step")
+        flipped = [sign for sign in (1, -1) if self.bracket(sign)[1] < math.inf]
+        if len(flipped) == 2:
+            raise BlockError("the search flipped in both signs")
+        if flipped and self.resolved(flipped[0]):
+            quiet, flip = self.bracket(flipped[0])
+            return flipped[0] * math.sqrt(quiet * flip), flip - quiet
+        if not flipped and self.deaf(1) and self.deaf(-1):
+            return math.inf, math.nan
+        return math.nan, math.nan
+
+
 # sensitivity function
 
 def sensitivity(flip_levels, bias_level, amplitudes, width):
-    """hs at each offset from the impulse amplitude that just flips the decision.
+    """hs at each offset from the signed impulse amplitude that just flips the decision.
 
     The impulse rides on bias_level, so it must lift the integral by the distance to the
-    DC flip point: amplitude * width * hs = flip - bias. An offset with no amplitude
-    (no flip up to the search limit) gets hs = 0.
+    DC flip point: amplitude * width * hs = flip - bias, and a negative amplitude gives a
+    negative hs. An offset without a flip amplitude (inf or nan) gets hs = 0.
     """
     flip_levels = np.asarray(flip_levels, float)
     amplitudes = np.asarray(amplitudes, float)
@@ -187,8 +276,8 @@ def sensitivity(flip_levels, bias_level, amplitudes, width):
         raise BlockError("every DC flip point must lie above the bias level")
     hs = np.zeros(amplitudes.size)
     flipped = np.isfinite(amplitudes)
-    if np.any(amplitudes[flipped] <= 0):
-        raise BlockError("a flipping amplitude must be positive")
+    if np.any(amplitudes[flipped] == 0):
+        raise BlockError("a flipping amplitude cannot be zero")
     hs[flipped] = lift[flipped] / (amplitudes[flipped] * width)
     return hs
 
@@ -199,21 +288,26 @@ def integral(offsets, hs):
     return float(np.sum(hs) * (offsets[1] - offsets[0]))
 
 
-def outside(offsets, hs, window):
+def outside(offsets, hs, window, bounds=None):
     """Share of the integral of hs that lies outside the window (open, close).
 
     hs is held constant over each cell, so a cell that straddles an edge counts its area in
     proportion to its overlap with the window. The bench puts both edges on cell boundaries,
-    where that split is exact.
+    where that split is exact. Outside the window each cell counts by its magnitude, or by its
+    entry in bounds where that is larger, so a negative cell or one known only to lie below a
+    bound adds to the share and never cancels it.
     """
     offsets, hs = checked_aperture(offsets, hs)
     opens, closes = checked_window(offsets, window)
+    bounds = np.zeros(hs.size) if bounds is None else np.asarray(bounds, float)
+    if bounds.shape != hs.shape or not np.all(np.isfinite(bounds)) or np.any(bounds < 0):
+        raise BlockError("bounds must hold one finite magnitude for each offset")
     spacing = offsets[1] - offsets[0]
     overlap = np.clip(np.minimum(offsets + spacing / 2, closes) - np.maximum(offsets - spacing / 2, opens), 0, None)
     area = np.sum(hs) * spacing
     if not area > 0:
         raise BlockError("hs has no positive area")
-    return float(np.sum(hs * (spacing - overlap)) / area)
+    return float(np.sum(np.maximum(np.abs(hs), bounds) * (spacing - overlap)) / area)
 
 
 def centroid(offsets, hs):
@@ -270,28 +364,37 @@ class ApertureResult:
     amplitudes: np.ndarray
     resolution: np.ndarray
     window: tuple
+    floor: float
 
     @property
     def converged(self):
-        """Offsets whose impulse search flipped within its range; the others carry hs = 0."""
-        return np.isfinite(self.amplitudes)
+        """Offsets whose search flipped in either sign or stayed quiet at the limit in both."""
+        return ~np.isnan(self.amplitudes)
+
+    @property
+    def bounded(self):
+        """Offsets quiet at the limit in both signs, whose hs = 0 stands for |hs| below the floor."""
+        return np.isinf(self.amplitudes)
 
 
 def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window):
-    """hs(t) from finished searches: dc_searches and impulse_searches map offset index to Successive.
+    """hs(t) from finished searches: dc_searches maps offset index to Successive, impulse_searches to Bipolar.
 
-    window gives the steering clock's two edges on the same time axis as offsets.
+    window gives the steering clock's two edges on the same time axis as offsets. The floor is the
+    largest |hs| that an impulse at the limit could leave unseen at any offset.
     """
     count = len(offsets)
-    flips, amplitudes, resolution = np.zeros(count), np.zeros(count), np.zeros(count)
+    flips, amplitudes, resolution, limits = np.zeros(count), np.zeros(count), np.zeros(count), np.zeros(count)
     for index in range(count):
+        if not isinstance(dc_searches.get(index), Successive):
+            raise BlockError(f"no DC search for offset {index}")
+        if not isinstance(impulse_searches.get(index), Bipolar):
+            raise BlockError(f"no impulse search for offset {index}")
         flips[index], _ = dc_searches[index].result()
-        search = impulse_searches[index]
-        if search.no_flip:
-            amplitudes[index], resolution[index] = math.inf, math.nan
-        else:
-            amplitudes[index], resolution[index] = search.result()
+        amplitudes[index], resolution[index] = impulse_searches[index].result()
+        limits[index] = impulse_searches[index].limit
     hs = sensitivity(flips, -bias, amplitudes, width)
+    floor = float(np.max((flips + bias) / (limits * width)))
     order = np.argsort(offsets)
     offsets = np.asarray(offsets, float)[order]
     # the cells are placed on a uniform grid; the measured pin lead shifts them by at most a few fs apart
@@ -299,27 +402,39 @@ def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window)
     if np.max(np.abs(grid - offsets)) > 1e-12:
         raise BlockError("the measured offsets are not uniform within 1 ps")
     window = checked_window(grid, window)
-    return ApertureResult(grid, hs[order], width, bias, flips[order], amplitudes[order], resolution[order], window)
+    return ApertureResult(grid, hs[order], width, bias, flips[order], amplitudes[order], resolution[order], window,
+                          floor)
 
 
-def window_figures(offsets, hs, converged, window):
-    """Converged offsets, the integral of hs, its share outside the steering window, the window's edges, and
-    how far the farther edge lies from a cell boundary."""
+def window_figures(offsets, hs, converged, bounded, floor, window):
+    """Converged offsets, those bounded by the floor, the floor, the integral of hs, its share outside the
+    steering window with bounded cells at the floor, the window's edges, and how far the farther edge
+    lies from a cell boundary."""
     offsets, hs = checked_aperture(offsets, hs)
-    converged = np.asarray(converged)
-    if converged.shape != offsets.shape or converged.dtype != bool:
-        raise BlockError("converged must hold one true or false for each offset")
-    if np.any(hs[~converged] != 0) or np.any(hs[converged] <= 0):
-        raise BlockError("hs must be positive exactly where the search flipped")
+    flags = []
+    for name, values in (("converged", converged), ("bounded", bounded)):
+        values = np.asarray(values)
+        if values.shape != offsets.shape or values.dtype != bool:
+            raise BlockError(f"{name} must hold one true or false for each offset")
+        flags.append(values)
+    converged, bounded = flags
+    if np.any(bounded & ~converged):
+        raise BlockError("a bounded offset must count as converged")
+    flipped = converged & ~bounded
+    if np.any(hs[~flipped] != 0) or np.any(hs[flipped] == 0):
+        raise BlockError("hs must be nonzero exactly where the search flipped")
+    if not (isinstance(floor, (int, float)) and math.isfinite(floor) and floor > 0):
+        raise BlockError(f"the hs floor {floor!r} is not a positive number")
     opens, closes = checked_window(offsets, window)
     spacing = offsets[1] - offsets[0]
     cells = (np.array([opens, closes]) - offsets[0] + spacing / 2) / spacing
     off_cell = spacing * np.abs(cells - np.round(cells))
     return {
         "hs_points": int(np.count_nonzero(converged)),
-        "hs_no_flip": int(np.count_nonzero(~converged)),
+        "hs_no_flip": int(np.count_nonzero(bounded)),
+        "hs_floor_per_ns": 1e-9 * floor,
         "hs_integral": integral(offsets, hs),
-        "hs_outside": outside(offsets, hs, (opens, closes)),
+        "hs_outside": outside(offsets, hs, (opens, closes), np.where(bounded, floor, 0.0)),
         "hs_window_open_ps": 1e12 * opens,
         "hs_window_close_ps": 1e12 * closes,
         "hs_edge_off_cell_ps": 1e12 * float(np.max(off_cell)),
@@ -327,7 +442,8 @@ def window_figures(offsets, hs, converged, window):
 
 
 def aperture_figures(result):
-    figures = window_figures(result.offsets, result.hs, result.converged, result.window)
+    figures = window_figures(result.offsets, result.hs, result.converged, result.bounded, result.floor,
+                             result.window)
     figures.update({
         "hs_centroid_ps": 1e12 * centroid(result.offsets, result.hs),
         "hs_width_ps": 1e12 * equivalent_width(result.offsets, result.hs),
@@ -347,11 +463,15 @@ def record_window_figures(record):
         raise BlockError("missing key aperture")
     offsets = finite_array(record, "aperture.offset_s", (OFFSETS,))
     hs = finite_array(record, "aperture.hs_per_s", (OFFSETS,))
-    converged = aperture.get("converged")
-    if not isinstance(converged, list) or not all(isinstance(each, bool) for each in converged):
-        raise BlockError("aperture.converged must be a list of true and false")
+    flags = []
+    for name in ("converged", "bounded"):
+        values = aperture.get(name)
+        if not isinstance(values, list) or not all(isinstance(each, bool) for each in values):
+            raise BlockError(f"aperture.{name} must be a list of true and false")
+        flags.append(np.array(values, bool))
+    floor = float(finite_array(record, "aperture.floor_per_s", ()))
     window = finite_array(record, "aperture.window_s", (2,))
-    return window_figures(offsets, hs, np.array(converged, bool), window)
+    return window_figures(offsets, hs, *flags, floor, window)
 
 
 # ac of channel and ctle
@@ -631,7 +751,8 @@ def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, ape
         "ctle": {"codes": CODES, "re": np.real(ctle).tolist(), "im": np.imag(ctle).tolist()},
         "ctle_dc": {"code": dc_code, "input_v": list(map(float, dc_pad)), "output_v": list(map(float, dc_out))},
         "aperture": {"offset_s": aperture.offsets.tolist(), "hs_per_s": aperture.hs.tolist(),
-                     "converged": aperture.converged.tolist(), "window_s": list(map(float, aperture.window)),
+                     "converged": aperture.converged.tolist(), "bounded": aperture.bounded.tolist(),
+                     "floor_per_s": aperture.floor, "window_s": list(map(float, aperture.window)),
                      "impulse_width_s": aperture.width, "bias_v": aperture.bias},
         "dac": {"lsb_v": float(lsb), "zero_v": float(zero)},
         "short_residual": float(residual),

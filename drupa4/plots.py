@@ -237,7 +237,8 @@ def training(folder=ROOT / "build" / "model_bench" / "tt" / "long", path=None):
     return path
 
 
-CURVE_KEYS = ("label", "corner", "command", "commit", "offset_s", "hs_per_s", "converged", "window_s")
+CURVE_KEYS = ("label", "corner", "command", "commit", "offset_s", "hs_per_s", "converged", "bounded", "floor_per_s",
+              "window_s")
 CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 LABEL_STYLES = ("--", "-", ":", "-.")
 
@@ -268,10 +269,11 @@ def aperture_curves(sources):
             missing = [key for key in CURVE_KEYS if not isinstance(curve, dict) or key not in curve]
             if missing:
                 raise blocks.BlockError(f"{name}: a curve lacks {', '.join(missing)}")
-            record = {"aperture": {key: curve[key] for key in ("offset_s", "hs_per_s", "converged", "window_s")}}
+            record = {"aperture": {key: curve[key] for key in CURVE_KEYS[4:]}}
             figures = blocks.record_window_figures(record)
             curves.append(dict({key: curve[key] for key in CURVE_KEYS}, integral=figures["hs_integral"],
-                               outside=figures["hs_outside"], points=figures["hs_points"]))
+                               outside=figures["hs_outside"], points=figures["hs_points"],
+                               bounded_count=figures["hs_no_flip"]))
     keys = [(curve["label"], curve["corner"]) for curve in curves]
     if not curves or len(set(keys)) != len(keys):
         raise blocks.BlockError("give at least one curve, and each label and corner once")
@@ -284,6 +286,7 @@ def aperture(sources, path=PLOTS / "aperture.png"):
     path = Path(path)
     labels = list(dict.fromkeys(curve["label"] for curve in curves))
     figure, axes = plt.subplots(figsize=(7.5, 6.5), dpi=90)
+    lowest = -0.1
     for curve in curves:
         colour = CORNER_COLOURS.get(curve["corner"], "black")
         style = LABEL_STYLES[labels.index(curve["label"]) % len(LABEL_STYLES)]
@@ -293,17 +296,24 @@ def aperture(sources, path=PLOTS / "aperture.png"):
         axes.stairs(1e-9 * np.array(curve["hs_per_s"]), np.append(offsets - spacing / 2, offsets[-1] + spacing / 2),
                     color=colour, linestyle=style, linewidth=1.2,
                     label=f"{curve['label']}, {curve['corner']}: integral {curve['integral']:.3f}, "
-                          f"{100 * curve['outside']:.1f}% outside, {curve['points']} of {offsets.size} converged\n"
+                          f"{100 * curve['outside']:.1f}% outside, {curve['points']} of {offsets.size} converged, "
+                          f"{curve['bounded_count']} below {1e-9 * curve['floor_per_s']:.3f}/ns\n"
                           f"{curve['command']}, commit {revision}")
         for edge in curve["window_s"]:
             axes.axvline(1e12 * edge, color=colour, linestyle=style, linewidth=0.7, alpha=0.6)
-        deaf = ~np.array(curve["converged"], bool)
-        axes.plot(offsets[deaf], np.zeros(np.count_nonzero(deaf)), "x", color=colour, markersize=5)
+        unconverged = ~np.array(curve["converged"], bool)
+        axes.plot(offsets[unconverged], np.zeros(np.count_nonzero(unconverged)), "x", color=colour, markersize=5)
+        bounded = np.array(curve["bounded"], bool)
+        floor = 1e-9 * curve["floor_per_s"]
+        axes.errorbar(offsets[bounded], np.zeros(np.count_nonzero(bounded)), yerr=floor, fmt="none", ecolor=colour,
+                      elinewidth=1.0, capsize=3)
+        lowest = min(lowest, 1.1 * min(1e-9 * min(curve["hs_per_s"]), -floor))
     axes.set_xlabel("time of the input impulse from the rising 50% point at the CK or CKB pin (ps)")
     axes.set_ylabel("hs (1/ns)")
-    axes.set_ylim(bottom=-0.1)
+    axes.set_ylim(bottom=lowest)
     axes.set_title("Slicer sensitivity hs(t) through clkbuf, bisected on transistors. Thin lines mark each "
-                   "run's steering window,\ncrosses the cells whose search never flipped", fontsize=8)
+                   "run's steering window,\nbars the bound on cells quiet at the impulse limit in both signs, "
+                   "crosses the cells whose search did not converge", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=1, frameon=False)
     figure.tight_layout()

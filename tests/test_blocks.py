@@ -67,12 +67,102 @@ def test_search_rejects_bad_decisions_and_extra_steps():
         blocks.Successive(0.0, 1.0, 2, geometric=True)
 
 
+# bipolar impulse search
+
+def searched(search, decide):
+    while search.candidate() is not None:
+        search.update(decide(search.candidate()))
+    return search
+
+
+def closed(search, decide):
+    for _ in range(search.steps):
+        search.update(decide(search.candidate()))
+    return search
+
+
+def flips_above(threshold):
+    """Decision of a linear cell that flips once the signed amplitude passes threshold on its side of zero."""
+    return lambda amplitude: int(amplitude / threshold >= 1)
+
+
+def test_bipolar_search_in_the_guessed_sign_halves_its_range():
+    search = searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), flips_above(0.05))
+    amplitude, width = search.result()
+    assert len(search.decisions) == 8
+    assert all(level > 0 for level, _ in search.decisions)
+    assert amplitude == pytest.approx(0.05, rel=0.02)
+    assert (amplitude + width / 2) / (amplitude - width / 2) == pytest.approx(100 ** (1 / 256), rel=1e-3)
+
+
+@pytest.mark.parametrize("threshold", [0.2, -0.2, -0.03])
+def test_bipolar_search_from_the_limit_finds_either_sign(threshold):
+    search = searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), flips_above(threshold))
+    amplitude, width = search.result()
+    assert amplitude == pytest.approx(threshold, rel=0.02)
+    assert search.decisions[0] == (1.0, 0 if threshold < 0 else 1)
+    assert len(search.decisions) == (10 if threshold < 0 else 9)
+    assert (abs(amplitude) + width / 2) / (abs(amplitude) - width / 2) == pytest.approx(100 ** (1 / 256), rel=1e-3)
+
+
+def test_bipolar_search_quiet_in_both_signs_is_bounded_after_two_decisions():
+    search = searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), lambda amplitude: 0)
+    assert search.decisions == [(1.0, 0), (-1.0, 0)]
+    amplitude, width = search.result()
+    assert amplitude == math.inf and math.isnan(width)
+
+
+def test_bipolar_search_cut_short_or_out_of_range_has_no_outcome():
+    short = searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 6), flips_above(-0.2))
+    assert len(short.decisions) == 6
+    assert all(math.isnan(value) for value in short.result())
+    deaf = searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), lambda amplitude: 0)
+    assert all(level > 0 for level, _ in deaf.decisions)
+    assert all(math.isnan(value) for value in deaf.result())
+    below = searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), flips_above(1e-3))
+    assert all(math.isnan(value) for value in below.result())
+
+
+def test_bipolar_search_reaches_the_limit_when_its_guess_was_too_low():
+    search = searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 18), flips_above(-0.3))
+    assert search.decisions[8] == (1.0, 0)
+    assert search.decisions[9] == (-1.0, 1)
+    assert search.result()[0] == pytest.approx(-0.3, rel=0.02)
+
+
+def test_bipolar_search_fails_on_garbled_decisions():
+    search = blocks.Bipolar(0.01, 1.0, 8, 1.0, 10)
+    with pytest.raises(blocks.BlockError, match="neither"):
+        search.update(2)
+    search.decisions = [(1.0, 1), (0.1, 1), (0.5, 0), (0.2, 1)]
+    with pytest.raises(blocks.BlockError, match="below a quiet"):
+        search.result()
+    search.decisions = [(1.0, 1), (-1.0, 1)]
+    with pytest.raises(blocks.BlockError, match="both signs"):
+        search.result()
+    search.decisions = [(1.5, 1)]
+    with pytest.raises(blocks.BlockError, match="not a search step"):
+        search.result()
+    search.decisions = [("1.0", 1)]
+    with pytest.raises(blocks.BlockError, match="not a search step"):
+        search.result()
+    ended = searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), lambda amplitude: 0)
+    with pytest.raises(blocks.BlockError, match="ended"):
+        ended.update(0)
+    with pytest.raises(blocks.BlockError):
+        blocks.Bipolar(0.01, 2.0, 8, 1.0, 10)
+    with pytest.raises(blocks.BlockError):
+        blocks.Bipolar(0.01, 1.0, 8, 1.0, 10, sign=0)
+
+
 # sensitivity from flip amplitudes
 
 def test_sensitivity_known_answer():
-    hs = blocks.sensitivity([1e-3, 1e-3], -5e-3, [0.1, math.inf], 40e-12)
+    hs = blocks.sensitivity([1e-3, 1e-3, 2e-3, 1e-3], -5e-3, [0.1, math.inf, -0.35, math.nan], 40e-12)
     assert hs[0] == pytest.approx(6e-3 / (0.1 * 40e-12))
     assert hs[1] == 0
+    assert hs[2] == pytest.approx(-7e-3 / (0.35 * 40e-12))
+    assert hs[3] == 0
 
 
 def test_sensitivity_rejects_garbled_input():
@@ -81,7 +171,7 @@ def test_sensitivity_rejects_garbled_input():
     with pytest.raises(blocks.BlockError):
         blocks.sensitivity([1e-3, 1e-3], -5e-3, [0.1], 40e-12)
     with pytest.raises(blocks.BlockError):
-        blocks.sensitivity([1e-3], -5e-3, [-0.1], 40e-12)
+        blocks.sensitivity([1e-3], -5e-3, [0.0], 40e-12)
     with pytest.raises(blocks.BlockError):
         blocks.sensitivity([math.nan], -5e-3, [0.1], 40e-12)
     with pytest.raises(blocks.BlockError):
@@ -104,21 +194,31 @@ def boxcar(start):
     return lambda time: 1 / UI if start <= time < start + UI else 0.0
 
 
+def bisected(hs_of, offsets, width, window, offset_voltage=1.1e-3, gain=1.0):
+    """Searches as the bench sets them: halvings of a guessed range inside the window, and a start at the
+    limit in both signs outside it."""
+    dc_decide, impulse_decide = slicer(hs_of, offset_voltage, gain)
+    dc, impulses = {}, {}
+    for index, offset in enumerate(offsets):
+        dc[index] = closed(blocks.Successive(-4.5e-3, 27.5e-3, 12), dc_decide)
+        if window[0] <= offset < window[1]:
+            high = 10 * 5e-3 * UI / width
+            impulses[index] = blocks.Bipolar(high / 100, high, 8, 1.0, 8)
+        else:
+            impulses[index] = blocks.Bipolar(0.01, 1.0, 8, 1.0, 10)
+        searched(impulses[index], lambda amplitude: impulse_decide(offset, amplitude, -5e-3, width))
+    return blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
+
+
 @pytest.mark.parametrize("start", [80e-12, 110e-12])
 def test_bisected_boxcar_comes_back_with_unit_area_and_its_centre(start):
     width = 40e-12
     offsets = 20e-12 + width * np.arange(16)
-    dc_decide, impulse_decide = slicer(boxcar(start), 1.1e-3)
-    dc, impulses = {}, {}
-    for index, offset in enumerate(offsets):
-        dc[index] = blocks.Successive(-4.5e-3, 27.5e-3, 12)
-        impulses[index] = blocks.Successive(1e-3, 1.0, 12, geometric=True, limit=1.0)
-        for _ in range(12):
-            dc[index].update(dc_decide(dc[index].candidate()))
-            impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
-    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses, (start, start + UI))
+    result = bisected(boxcar(start), offsets, width, (start, start + UI))
     inside = (offsets >= start) & (offsets < start + UI)
     assert np.all(result.hs[~inside] == 0)
+    assert np.all(result.bounded == ~inside)
+    assert np.all(result.converged)
     assert result.hs[inside] == pytest.approx(1 / UI, rel=0.01)
     assert blocks.integral(result.offsets, result.hs) == pytest.approx(width * inside.sum() / UI, rel=0.01)
     assert blocks.centroid(result.offsets, result.hs) == pytest.approx(offsets[inside].mean(), abs=1e-13)
@@ -127,50 +227,98 @@ def test_bisected_boxcar_comes_back_with_unit_area_and_its_centre(start):
 def test_normalisation_divides_by_the_dc_gain():
     width = 40e-12
     offsets = 20e-12 + width * np.arange(16)
-    dc_decide, impulse_decide = slicer(boxcar(60e-12), 0.0, gain=0.8)
-    dc, impulses = {}, {}
-    for index, offset in enumerate(offsets):
-        dc[index] = blocks.Successive(-4.5e-3, 27.5e-3, 12)
-        impulses[index] = blocks.Successive(1e-3, 1.0, 12, geometric=True, limit=1.0)
-        for _ in range(12):
-            dc[index].update(dc_decide(dc[index].candidate()))
-            impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
-    result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses, (60e-12, 60e-12 + UI))
+    result = bisected(boxcar(60e-12), offsets, width, (60e-12, 60e-12 + UI), offset_voltage=0.0, gain=0.8)
     assert np.max(result.hs) == pytest.approx(1 / UI, rel=0.01)
 
 
-def bisected(hs_of, offsets, width, window):
-    dc_decide, impulse_decide = slicer(hs_of, 1.1e-3)
-    dc, impulses = {}, {}
-    for index, offset in enumerate(offsets):
-        dc[index] = blocks.Successive(-4.5e-3, 27.5e-3, 12)
-        impulses[index] = blocks.Successive(1e-3, 1.0, 12, geometric=True, limit=1.0)
-        for _ in range(12):
-            dc[index].update(dc_decide(dc[index].candidate()))
-            impulses[index].update(impulse_decide(offset, impulses[index].candidate(), -5e-3, width))
-    return blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
-
-
-def test_an_offset_that_never_flips_is_not_counted():
+def window_grid():
     width = 500e-12 / 11
-    offsets = width * (np.arange(16) + 0.5)
-    window = (2 * width, 13 * width)
+    return width, width * (np.arange(16) + 0.5), (2 * width, 13 * width)
+
+
+def test_an_offset_whose_only_search_never_flips_is_not_counted():
+    width, offsets, window = window_grid()
     deaf = offsets[6]
 
     def hs_of(time):
-        return 0.0 if time == deaf else boxcar(window[0])(time) + 0.5 / UI
+        return 0.0 if time == deaf else boxcar(window[0])(time)
 
     result = bisected(hs_of, offsets, width, window)
     figures = blocks.aperture_figures(result)
-    assert figures["hs_points"] == 15
-    assert figures["hs_no_flip"] == 1
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (15, 5)
+    assert not result.converged[6] and not result.bounded[6]
     assert result.hs[6] == 0
-    assert figures["hs_integral"] == pytest.approx((10 + 15 / 2) / 11, rel=0.01)
-    whole = blocks.aperture_figures(bisected(lambda time: boxcar(window[0])(time) + 0.5 / UI, offsets, width,
-                                             window))
-    assert (whole["hs_points"], whole["hs_no_flip"]) == (16, 0)
-    assert whole["hs_integral"] == pytest.approx(1 + 8 / 11, rel=0.01)
-    assert whole["hs_outside"] == pytest.approx((5 / 22) / (1 + 8 / 11), rel=0.01)
+    assert figures["hs_integral"] == pytest.approx(10 / 11, rel=0.01)
+    whole = blocks.aperture_figures(bisected(boxcar(window[0]), offsets, width, window))
+    assert (whole["hs_points"], whole["hs_no_flip"]) == (16, 5)
+
+
+def dc_searches(count=16):
+    return {index: closed(blocks.Successive(-4.5e-3, 27.5e-3, 12), slicer(boxcar(0), 1.1e-3)[0])
+            for index in range(count)}
+
+
+def test_a_search_never_tried_in_its_other_sign_lowers_the_count_to_15():
+    width, offsets, window = window_grid()
+    impulses = {index: searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), flips_above(0.05)) for index in range(16)}
+    impulses[9] = searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), lambda amplitude: 0)
+    assert all(level > 0 and not decision for level, decision in impulses[9].decisions)
+    result = blocks.aperture_result(offsets, width, 5e-3, dc_searches(), impulses, window)
+    figures = blocks.aperture_figures(result)
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (15, 0)
+    assert not result.converged[9] and result.hs[9] == 0
+
+
+def test_a_cell_negative_in_truth_comes_out_negative():
+    width, offsets, window = window_grid()
+    tails = {1: -0.3 / UI, 13: 0.5 / UI, 14: -0.1 / UI}
+
+    def hs_of(time):
+        for index, value in tails.items():
+            if time == offsets[index]:
+                return value
+        return boxcar(window[0])(time)
+
+    result = bisected(hs_of, offsets, width, window)
+    for index, value in tails.items():
+        assert result.hs[index] == pytest.approx(value, rel=0.02)
+    assert result.hs[1] < 0 and result.hs[14] < 0
+    figures = blocks.aperture_figures(result)
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (16, 2)
+    assert figures["hs_integral"] == pytest.approx(1 + 0.1 / 11, rel=0.01)
+
+
+def test_a_cell_deaf_in_both_signs_counts_and_is_bounded():
+    width, offsets, window = window_grid()
+    result = bisected(boxcar(window[0]), offsets, width, window)
+    assert np.all(result.converged)
+    assert result.bounded.tolist() == [True] * 2 + [False] * 11 + [True] * 3
+    assert np.all(result.hs[result.bounded] == 0)
+    # the DC search ends within 32 mV / 4096 of the 1.1 mV threshold, 5 mV above the bias
+    assert result.floor == pytest.approx(6.1e-3 / (1.0 * width), rel=2e-3)
+    figures = blocks.aperture_figures(result)
+    assert figures["hs_floor_per_ns"] == pytest.approx(1e-9 * result.floor)
+    assert figures["hs_outside"] == pytest.approx(5 * result.floor * width / 1.0, rel=0.01)
+
+
+def test_garbled_or_missing_search_fails():
+    width, offsets, window = window_grid()
+    dc = dc_searches()
+    impulses = {index: searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), lambda amplitude: 0) for index in range(16)}
+    impulses[3] = searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), flips_above(0.1))
+    assert blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window).converged.all()
+    missing = dict(impulses)
+    del missing[5]
+    with pytest.raises(blocks.BlockError, match="no impulse search for offset 5"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, missing, window)
+    with pytest.raises(blocks.BlockError, match="no impulse search for offset 5"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, impulses | {5: dc[5]}, window)
+    impulses[3].decisions.append((0.01, 1))
+    with pytest.raises(blocks.BlockError, match="below a quiet"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
+    del dc[0]
+    with pytest.raises(blocks.BlockError, match="no DC search for offset 0"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
 
 
 # centroid, width, integral
@@ -257,14 +405,56 @@ def test_window_edges_must_rise_and_lie_on_the_cells():
         blocks.outside(offsets, np.zeros(16), (80e-12, 580e-12))
 
 
+def test_outside_share_takes_bounded_cells_at_the_floor_in_both_orders():
+    window = (80e-12, 580e-12)
+    offsets, spacing = window_cells(window)
+    hs = np.zeros(16)
+    hs[2:13] = 1.0
+    converged = np.ones(16, bool)
+    early, late = hs.copy(), hs.copy()
+    early[0], early[13] = 0.05, -0.25
+    late[1], late[14] = -0.25, 0.05
+    early_bounded, late_bounded = early == 0, late == 0
+    found = [blocks.window_figures(offsets, each, converged, bounded, 0.1, window)
+             for each, bounded in ((early, early_bounded), (late, late_bounded))]
+    for figures in found:
+        assert figures["hs_outside"] == pytest.approx((0.25 + 0.05 + 3 * 0.1) / 10.8)
+        assert figures["hs_integral"] == pytest.approx(10.8 * spacing)
+        assert (figures["hs_points"], figures["hs_no_flip"]) == (16, 3)
+        assert figures["hs_floor_per_ns"] == pytest.approx(1e-10)
+    assert blocks.outside(offsets, early, window) == pytest.approx(0.3 / 10.8)
+    bounds = np.zeros(16)
+    bounds[13] = 0.1
+    assert blocks.outside(offsets, early, window, bounds) == pytest.approx(0.3 / 10.8)
+    bounds[13] = 0.4
+    assert blocks.outside(offsets, early, window, bounds) == pytest.approx(0.45 / 10.8)
+    with pytest.raises(blocks.BlockError, match="bounds"):
+        blocks.outside(offsets, early, window, -bounds)
+
+
 def test_window_figures_reject_hs_at_an_offset_that_never_flipped():
     offsets, _ = window_cells()
-    converged = np.ones(16, bool)
+    window = (80e-12, 580e-12)
+    converged, bounded = np.ones(16, bool), np.zeros(16, bool)
     converged[3] = False
     with pytest.raises(blocks.BlockError, match="where the search flipped"):
-        blocks.window_figures(offsets, np.ones(16), converged, (80e-12, 580e-12))
+        blocks.window_figures(offsets, np.ones(16), converged, bounded, 1e8, window)
+    bounded[3] = True
+    with pytest.raises(blocks.BlockError, match="count as converged"):
+        blocks.window_figures(offsets, np.ones(16), converged, bounded, 1e8, window)
+    converged[3] = True
+    with pytest.raises(blocks.BlockError, match="where the search flipped"):
+        blocks.window_figures(offsets, np.ones(16), converged, bounded, 1e8, window)
+    hs = np.ones(16)
+    hs[3] = 0.0
+    assert blocks.window_figures(offsets, hs, converged, bounded, 1e8, window)["hs_no_flip"] == 1
+    for floor in (0.0, math.nan, "1e8", None):
+        with pytest.raises(blocks.BlockError, match="floor"):
+            blocks.window_figures(offsets, hs, converged, bounded, floor, window)
     with pytest.raises(blocks.BlockError, match="true or false"):
-        blocks.window_figures(offsets, np.ones(16), np.ones(15, bool), (80e-12, 580e-12))
+        blocks.window_figures(offsets, np.ones(16), np.ones(15, bool), bounded, 1e8, window)
+    with pytest.raises(blocks.BlockError, match="bounded must"):
+        blocks.window_figures(offsets, np.ones(16), converged, np.zeros(16), 1e8, window)
 
 
 def test_aperture_checks_reject_bad_grids():
@@ -325,12 +515,25 @@ def test_printed_value():
 
 # the bench's schedule
 
-def measuring_cycles():
-    return aperture.WARMUP + len(aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL))
+def measuring_cycles(orders):
+    return aperture.WARMUP + max(map(len, orders))
+
+
+def test_bipolar_cells_lengthen_the_transient_by_two_cycles():
+    orders = [aperture.channel_plan(index) for index in range(aperture.CHANNELS)]
+    before = measuring_cycles([aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL)])
+    assert (before, measuring_cycles(orders)) == (25, 27)
+    outside = [point for point in range(aperture.POINTS) if not aperture.inside(point)]
+    assert outside == [0, 1, 13, 14, 15]
+    for index, order in enumerate(orders):
+        steps = [aperture.DC_STEPS] + [aperture.budget(point) for point in aperture.points_of(index)]
+        assert [order.count(search) for search in range(3)] == steps
+        assert sum(steps) - aperture.DC_STEPS - 16 == 2 * sum(not aperture.inside(point)
+                                                           for point in aperture.points_of(index))
 
 
 def test_each_value_is_set_after_the_decision_it_depends_on():
-    order = aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL)
+    order = aperture.channel_plan(0)
     schedule = aperture.events(aperture.WARMUP + len(order))
     read = {}
     last = {}
@@ -397,6 +600,8 @@ class FakeSession:
     START = 85e-12
     LEAD = 3e-12
     THRESHOLD = 1.2e-3
+    # hs in the cell after the window, which the boxcar leaves at zero
+    TAIL = 0.0
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -446,7 +651,8 @@ class FakeSession:
         middle = start + aperture.IMPULSE_EDGE / 2 + width / 2 + cycle * aperture.PERIOD - edge
         opens = self.LEAD + self.START
         overlap = max(0.0, min(middle + width / 2, opens + UI) - max(middle - width / 2, opens))
-        return int(level + amplitude * overlap / UI - self.THRESHOLD > 0)
+        tail = max(0.0, min(middle + width / 2, opens + UI + width) - max(middle - width / 2, opens + UI))
+        return int(level + amplitude * (overlap / UI + tail * self.TAIL) - self.THRESHOLD > 0)
 
     def values(self, expressions):
         found = []
@@ -471,12 +677,31 @@ def test_bench_bisects_a_boxcar_on_the_steering_clock(tmp_path, monkeypatch):
     assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=0.125e-3)
     assert result.hs[2:13] == pytest.approx(1 / UI, rel=0.03)
     assert np.all(result.hs[:2] == 0) and np.all(result.hs[13:] == 0)
+    assert result.bounded.tolist() == [True] * 2 + [False] * 11 + [True] * 3
+    assert result.floor == pytest.approx((FakeSession.THRESHOLD + aperture.BIAS) / (aperture.LIMIT * spacing),
+                                         rel=0.02)
     figures = blocks.aperture_figures(result)
     assert figures["hs_integral"] == pytest.approx(1.0, rel=0.03)
-    assert figures["hs_outside"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["hs_points"] == 11
+    assert figures["hs_outside"] == pytest.approx(5 * result.floor * spacing / figures["hs_integral"], rel=1e-6)
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (16, 5)
     assert figures["hs_edge_off_cell_ps"] == pytest.approx(0, abs=0.5)
     assert blocks.centroid(result.offsets, result.hs) == pytest.approx(start + UI / 2, abs=3e-12)
+
+
+def test_bench_measures_a_negative_cell_after_the_window(tmp_path, monkeypatch):
+    class Negative(FakeSession):
+        TAIL = -0.2 / UI
+
+    monkeypatch.setattr(aperture, "Session", Negative)
+    result = aperture.run("header.spice", "netlist.spice", [], "tt", tmp_path)
+    assert result.hs[13] == pytest.approx(-0.2 / UI, rel=0.03)
+    assert not result.bounded[13] and result.converged[13]
+    figures = blocks.aperture_figures(result)
+    assert (figures["hs_points"], figures["hs_no_flip"]) == (16, 4)
+    spacing = result.width
+    expected = (abs(result.hs[13]) + 4 * result.floor) * spacing / figures["hs_integral"]
+    assert figures["hs_outside"] == pytest.approx(expected, rel=1e-6)
+    assert figures["hs_integral"] == pytest.approx(1 - 0.2 / 11, rel=0.03)
 
 
 def test_bench_fails_without_its_steering_clock(tmp_path, monkeypatch):
@@ -554,12 +779,12 @@ def record():
     freq = 25e6 * np.arange(801)
     flat = np.ones(freq.size, complex)
     amplitudes = np.ones(16)
-    amplitudes[15] = math.inf
+    amplitudes[0], amplitudes[14], amplitudes[15] = -1.0, math.nan, math.inf
     hs = np.full(16, 1.5e9)
-    hs[15] = 0.0
+    hs[0], hs[14], hs[15] = -0.5e9, 0.0, 0.0
     result = blocks.ApertureResult(offsets=20e-12 + 40e-12 * np.arange(16), hs=hs, width=40e-12,
                                    bias=5e-3, flip_levels=np.zeros(16), amplitudes=amplitudes,
-                                   resolution=np.zeros(16), window=(80e-12, 580e-12))
+                                   resolution=np.zeros(16), window=(80e-12, 580e-12), floor=0.3e9)
     return blocks.record("tt", freq, 0.5 * flat, 0.8 * flat, np.array([flat] * 16), 0,
                          np.linspace(-0.7, 0.7, 29), np.linspace(-0.5, 0.5, 29), result, 2.17e-3, 1.1e-3, 0.03,
                          "python3 -m drupa4.blocks --corner tt --out x.json")
@@ -573,9 +798,12 @@ def test_record_round_trip(tmp_path):
     assert back["channel"]["short"]["re"][0] == pytest.approx(0.8)
     assert back["source"]["netlist"] == "schematic"
     figures = blocks.record_window_figures(back)
+    assert back["aperture"]["bounded"][15] and not back["aperture"]["converged"][14]
     assert (figures["hs_points"], figures["hs_no_flip"]) == (15, 1)
+    assert figures["hs_floor_per_ns"] == pytest.approx(0.3)
     assert figures["hs_window_open_ps"] == pytest.approx(80)
-    assert figures["hs_outside"] == pytest.approx(2.5 / 15)
+    # cell 0 counts by its magnitude, cell 14 half outside holds no measurement, cell 15 counts at the floor
+    assert figures["hs_outside"] == pytest.approx((0.5 + 1.5 + 0.3) / 19)
     assert figures["hs_edge_off_cell_ps"] == pytest.approx(20)
 
 
@@ -591,7 +819,12 @@ def test_record_round_trip(tmp_path):
     (lambda data: data["aperture"].pop("window_s"), "missing key aperture.window_s"),
     (lambda data: data["aperture"].__setitem__("window_s", [580e-12, 80e-12]), "not before"),
     (lambda data: data["aperture"].__setitem__("converged", [1] * 16), "true and false"),
-    (lambda data: data["aperture"]["converged"].__setitem__(15, True), "where the search flipped"),
+    (lambda data: data["aperture"]["converged"].__setitem__(14, True), "where the search flipped"),
+    (lambda data: data["aperture"]["bounded"].__setitem__(14, True), "count as converged"),
+    (lambda data: data["aperture"]["bounded"].__setitem__(3, True), "where the search flipped"),
+    (lambda data: data["aperture"].pop("bounded"), "aperture.bounded must"),
+    (lambda data: data["aperture"].pop("floor_per_s"), "missing key aperture.floor_per_s"),
+    (lambda data: data["aperture"].__setitem__("floor_per_s", -1e8), "floor"),
     (lambda data: data["dac"].__setitem__("lsb_v", -1e-3), "positive"),
     (lambda data: data["source"].__setitem__("netlist", "layout"), "schematic"),
     (lambda data: data.__setitem__("corner", "nokit"), "corner"),
@@ -622,9 +855,11 @@ def bench_summary(path, corner, shift):
     window = (80e-12, 580e-12)
     offsets, spacing = window_cells(window)
     hs = cell_average(boxcar(window[0] + shift), offsets, spacing) + 0.1 / UI
+    hs[15] = 0.0
     path.write_text(json.dumps({"command": f"python3 benches/aperture.py --corner {corner}", "commit": "a" * 40,
                                 "corner": corner, "offset_s": offsets.tolist(), "hs_per_s": hs.tolist(),
-                                "converged": [True] * 16, "window_s": list(window)}))
+                                "converged": [True] * 16, "bounded": [False] * 15 + [True], "floor_per_s": 1.3e8,
+                                "window_s": list(window)}))
     return path
 
 
@@ -641,7 +876,9 @@ def test_aperture_plot_keeps_its_curves_to_redraw(tmp_path):
     curves = plots.aperture_curves([tmp_path / "aperture.json", f"after={tmp_path / 'ss.json'}"])
     assert [curve["label"] for curve in curves] == ["before", "before", "after"]
     assert curves[0]["outside"] > curves[1]["outside"]
-    assert curves[1]["integral"] == pytest.approx(1 + 1.6 / 11, rel=1e-3)
+    assert curves[1]["integral"] == pytest.approx(1 + 1.5 / 11, rel=1e-3)
+    assert curves[1]["outside"] == pytest.approx((0.4 / 11 + 1.3e8 * window_cells()[1]) / (1 + 1.5 / 11), rel=1e-3)
+    assert saved["curves"][1]["bounded"][15] and saved["curves"][1]["floor_per_s"] == 1.3e8
 
 
 def test_aperture_plot_refuses_unlabelled_repeated_or_garbled_curves(tmp_path):

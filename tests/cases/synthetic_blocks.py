@@ -24,6 +24,7 @@ OUTPUT_OFFSET = 2e-3
 WINDOW = (60e-12, 100e-12, 560e-12, 600e-12)
 WINDOW_GAIN = 0.98
 OFFSETS = 40e-12 * np.arange(1, 17)
+FLOOR = 1.4e8
 LSB = {"tt": 2.17e-3, "ss": 2.06e-3, "ff": 2.28e-3}
 SOURCE = ("synthetic: closed-form channel, CTLE, DC transfer and hs(t) from tests/cases/synthetic_blocks.py, "
           "not a simulation")
@@ -68,7 +69,8 @@ def record(corner="tt"):
             "im": [response.imag.tolist() for response in responses],
         },
         "ctle_dc": {"code": 8, "input_v": dc_input.tolist(), "output_v": dc_output.tolist()},
-        "aperture": {"offset_s": OFFSETS.tolist(), "hs_per_s": window().tolist(), "converged": (window() > 0).tolist(),
+        "aperture": {"offset_s": OFFSETS.tolist(), "hs_per_s": window().tolist(), "converged": [True] * OFFSETS.size,
+                     "bounded": (window() == 0).tolist(), "floor_per_s": FLOOR,
                      "window_s": [(WINDOW[0] + WINDOW[1]) / 2, (WINDOW[2] + WINDOW[3]) / 2],
                      "impulse_width_s": 5e-12, "bias_v": 0.0},
         "dac": {"lsb_v": LSB[corner], "zero_v": LSB[corner] / 2},
