@@ -27,6 +27,7 @@ OUTPUT_OFFSET = 2e-3
 WINDOW = (60e-12, 100e-12, 560e-12, 600e-12)
 WINDOW_GAIN = 0.98
 OFFSETS = 40e-12 * np.arange(1, 17)
+FLOOR = 1.4e8
 LSB = {"tt": 2.17e-3, "ss": 2.06e-3, "ff": 2.28e-3}
 TOP_RATIO = {"tt": 1.065, "ss": 1.088, "ff": 1.075}
 DAC_CODES = (-256, -33, 33, 255)
@@ -91,7 +92,9 @@ def record(corner="tt"):
             "im": [response.imag.tolist() for response in responses],
         },
         "ctle_dc": {"code": 8, "input_v": dc_input.tolist(), "output_v": dc_output.tolist()},
-        "aperture": {"offset_s": OFFSETS.tolist(), "hs_per_s": window().tolist(),
+        "aperture": {"offset_s": OFFSETS.tolist(), "hs_per_s": window().tolist(), "converged": [True] * OFFSETS.size,
+                     "bounded": (window() == 0).tolist(), "floor_per_s": FLOOR,
+                     "window_s": [(WINDOW[0] + WINDOW[1]) / 2, (WINDOW[2] + WINDOW[3]) / 2],
                      "impulse_width_s": 5e-12, "bias_v": 0.0},
         "dac": {"zero_v": LSB[corner] / 2, "codes": list(DAC_CODES), "threshold_v": dac_thresholds(corner).tolist()},
         "short_residual": 0.02,
