@@ -120,7 +120,7 @@ def unit_lines(used):
     lines = ["xdacbias integ_bias iunit0 iunit1 iunit2 iunit3 iunit4 iunit5 iunit6 iunit7 vdd_dacbias 0 dacbias"]
     for k in range(8):
         if k not in used:
-            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 mult=37 "
+            lines.append(f"xspare{k} iunit{k} iunit{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44 "
                          "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     return "\n".join(lines)
 

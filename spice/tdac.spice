@@ -5,11 +5,11 @@ xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xckbn
 
 * unit gate line
-* The reference takes 15 uA into 37 units, so the 11 pF of unit gates sees 0.21 mS, a time
+* The reference takes 15 uA into 44 units, so the 11 pF of unit gates sees about 0.2 mS, a time
 * constant of 52 ns at tt against about 250 ns for a 7-unit diode at 3 uA. A cascode between the
 * units and the switches would also isolate the unit drains, but at the top code at ss the
 * units keep only 0.14 V above vdsat, too little to stack one.
-xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 mult=37 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit device, so the ratio holds at every corner; 37 units average the reference to 0.5%
+xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit device, so the ratio holds at every corner; 44 units put the LSB at about 2.15 mV now that the dac and the pair share one window, where 37 gave 2.54 mV at tt
 
 * thermometer decoder ahead of the latches
 * The offset-binary nibble a b c d is code8 inverted, code7, code6 and code5. Each pair is first
