@@ -188,7 +188,7 @@ def agreement_figures(plan, codes, waves, parameters, measured):
     indices, samples, gain = agreement.lane_samples(
         waves["time"], waves["intp_mid_e"] - waves["intn_mid_e"], waves["intp_hi_e"] - waves["intn_hi_e"],
         waves["sa_e"], waves["ck"], float(np.mean(waves["vdd"])), plan.start, plan.clock_delay,
-        (codes.code("mid", "e"), codes.code("hi", "e")), measured.lsb, measured.zero)
+        (codes.code("mid", "e"), codes.code("hi", "e")), measured.lsb, measured.zero, measured.cubic)
     model = frontend.slicer_samples(parameters, plan.symbols, codes.ctle)
     found = agreement.compare(indices, samples, gain, model, plan.symbols, plan.preamble, plan.compared)
     return {"eye_agreement_pct": found.percent, "slicer_inner_eye_mv": 1e3 * found.lane_eye,

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from drupa4.compare import crossings
+from drupa4.model import latch
 from drupa4.transmitter import UNIT_INTERVAL
 
 
@@ -22,14 +23,14 @@ class Agreement:
         return 100.0 * abs(self.lane_eye - self.model_eye) / self.model_eye
 
 
-def lane_samples(time, middle, upper, strongarm, pins, vdd, start, clock_delay, codes, lsb, zero,
+def lane_samples(time, middle, upper, strongarm, pins, vdd, start, clock_delay, codes, lsb, zero, cubic,
                  unit_interval=UNIT_INTERVAL):
     """Symbol index, slicer-referred input and DC gain of every window of one phase.
 
     middle and upper are the integrating-node differences of the middle and upper data slicers
     of the phase, and codes their DAC codes. The two see the same input, so their difference is
-    the integrated step between their thresholds, and dividing it by the codes' distance in volts
-    gives the integrator's DC gain.
+    the integrated step between their thresholds, and dividing it by the distance of the codes'
+    thresholds in volts, through the DAC's transfer, gives the integrator's DC gain.
     """
     time = np.asarray(time, float)
     middle = np.asarray(middle, float)
@@ -56,10 +57,11 @@ def lane_samples(time, middle, upper, strongarm, pins, vdd, start, clock_delay, 
         steps.append(reading - np.interp(moment, time, upper))
     if not readings:
         raise ValueError("no window is followed by a StrongARM edge")
-    gain = float(np.median(steps)) / ((upper_code - middle_code) * lsb)
+    distance = latch.threshold(upper_code, lsb, zero, cubic) - latch.threshold(middle_code, lsb, zero, cubic)
+    gain = float(np.median(steps)) / distance
     if not gain > 0:
         raise ValueError(f"the integrator's DC gain reads {gain:g}, not positive")
-    threshold = zero + middle_code * lsb
+    threshold = latch.threshold(middle_code, lsb, zero, cubic)
     return np.array(indices), np.array(readings) / gain + threshold, gain
 
 

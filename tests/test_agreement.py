@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from drupa4 import agreement
+from drupa4.model import latch
 
 UI = 0.5e-9
 VDD = 1.8
@@ -18,7 +19,7 @@ def clock(time, rising, high=0.3e-9):
     return wave
 
 
-def phase_waves(inputs, gain=0.5, codes=(0, 100), sa_after=0.62e-9):
+def phase_waves(inputs, gain=0.5, codes=(0, 100), sa_after=0.62e-9, cubic=0.0):
     """Integrating-node differences that hold gain * (input - threshold) around each StrongARM edge."""
     time = np.arange(0, START + DELAY + 2 * UI * (len(inputs) + 2), 1e-12)
     pins = START + DELAY - UI / 2 + 2 * UI * np.arange(len(inputs))
@@ -27,8 +28,8 @@ def phase_waves(inputs, gain=0.5, codes=(0, 100), sa_after=0.62e-9):
     upper = np.zeros_like(time)
     for value, edge in zip(inputs, sa):
         held = (time > edge - 0.2e-9) & (time <= edge + 0.05e-9)
-        middle[held] = gain * (value - (ZERO + codes[0] * LSB))
-        upper[held] = gain * (value - (ZERO + codes[1] * LSB))
+        middle[held] = gain * (value - latch.threshold(codes[0], LSB, ZERO, cubic))
+        upper[held] = gain * (value - latch.threshold(codes[1], LSB, ZERO, cubic))
     return time, middle, upper, clock(time, sa - 0.01e-9, 0.2e-9), clock(time, pins - 0.01e-9)
 
 
@@ -36,7 +37,7 @@ def test_samples_gain_and_indices():
     inputs = np.array([0.1, -0.1, 0.3, -0.3, 0.1, 0.05])
     time, middle, upper, strongarm, pins = phase_waves(inputs, gain=0.5)
     indices, samples, gain = agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY,
-                                                    (0, 100), LSB, ZERO)
+                                                    (0, 100), LSB, ZERO, 0.0)
     assert gain == pytest.approx(0.5, rel=1e-3)
     assert list(indices) == [0, 2, 4, 6, 8, 10]
     assert samples == pytest.approx(inputs, abs=1e-4)
@@ -46,24 +47,37 @@ def test_gain_from_a_nonzero_middle_code():
     inputs = np.array([0.2, -0.2, 0.05])
     time, middle, upper, strongarm, pins = phase_waves(inputs, gain=0.25, codes=(10, 60))
     _, samples, gain = agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY,
-                                              (10, 60), LSB, ZERO)
+                                              (10, 60), LSB, ZERO, 0.0)
     assert gain == pytest.approx(0.25, rel=1e-3)
     assert samples == pytest.approx(inputs, abs=1e-4)
+
+
+def test_thresholds_through_the_cubic_transfer():
+    inputs = np.array([0.3, -0.2, 0.1])
+    cubic = -4e-7
+    time, middle, upper, strongarm, pins = phase_waves(inputs, gain=0.4, codes=(-60, 120), cubic=cubic)
+    _, samples, gain = agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY,
+                                              (-60, 120), LSB, ZERO, cubic)
+    assert gain == pytest.approx(0.4, rel=1e-3)
+    assert samples == pytest.approx(inputs, abs=1e-4)
+    _, linear, _ = agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY,
+                                          (-60, 120), LSB, ZERO, 0.0)
+    assert np.max(np.abs(linear - inputs)) > 1e-3
 
 
 def test_swapped_slicers_fail():
     time, middle, upper, strongarm, pins = phase_waves(np.array([0.1, -0.1]))
     with pytest.raises(ValueError, match="not positive"):
-        agreement.lane_samples(time, upper, middle, strongarm, pins, VDD, START, DELAY, (0, 100), LSB, ZERO)
+        agreement.lane_samples(time, upper, middle, strongarm, pins, VDD, START, DELAY, (0, 100), LSB, ZERO, 0.0)
     with pytest.raises(ValueError, match="share a code"):
-        agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY, (5, 5), LSB, ZERO)
+        agreement.lane_samples(time, middle, upper, strongarm, pins, VDD, START, DELAY, (5, 5), LSB, ZERO, 0.0)
 
 
 def test_missing_strongarm_edges_fail():
     time, middle, upper, _, pins = phase_waves(np.array([0.1, -0.1]))
     with pytest.raises(ValueError, match="never rises"):
         agreement.lane_samples(time, middle, upper, np.zeros_like(time), pins, VDD, START, DELAY, (0, 100), LSB,
-                               ZERO)
+                               ZERO, 0.0)
 
 
 def test_inner_eye_in_both_orders():
