@@ -339,6 +339,23 @@ def test_common_delay_splits_two_corners(order):
     assert list(margins) == pytest.approx([0.02, 0.02])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_common_delay_stays_near_every_corners_own_best(order):
+    delays = 1e-12 * np.arange(10)
+    wide = np.array([0.02, 0.04, 0.06, 0.08, 0.10, 0.12, 0.14, 0.16, 0.18, 0.20])
+    narrow = np.array([0.0, 0.0, 0.0, 0.0, 0.06, 0.09, 0.10, 0.09, 0.06, 0.03])
+    corners = [(delays, curve[None, :, None] * np.ones((1, 1, 3)), 0.0) for curve in (wide, narrow)][::order]
+    assert distortion.common_delay(corners, reach=20e-12)[0] == pytest.approx(6e-12)
+    delay, margins = distortion.common_delay(corners, reach=2e-12)
+    assert delay == pytest.approx(7e-12)
+    assert sorted(margins) == pytest.approx([0.045, 0.08])
+    with pytest.raises(ValueError, match="own best"):
+        distortion.common_delay(corners, reach=1e-12)
+    with pytest.raises(ValueError, match="own best"):
+        distortion.common_delay([(delays, wide[None, :, None] * np.ones((1, 1, 3)), 0.0),
+                                 (delays, wide[None, ::-1, None] * np.ones((1, 1, 3)), 0.0)], reach=3e-12)
+
+
 def test_common_delay_needs_overlapping_scans():
     scans = np.ones((1, 3, 3))
     with pytest.raises(ValueError):

@@ -14,6 +14,9 @@ THRESHOLDS = ("hi", "mid", "lo")
 RESIDUAL_OFFSET = 8e-3
 TRACKING = 5e-3
 
+# the one delay stays within a tenth of a UI of each corner's own best, which the clock path's drift allows
+PHASE_REACH = 50e-12
+
 
 @dataclass
 class Budget:
@@ -108,11 +111,12 @@ def choose(delays, scans, half_lsb, applied=None, residual_offset=RESIDUAL_OFFSE
                   own_code, float(delays[own_index]), float(own_eye), early, late, budget, worst.max(axis=1))
 
 
-def common_delay(corners):
+def common_delay(corners, reach=PHASE_REACH):
     """One clock delay for every corner, with the largest worst-corner margin.
 
     corners holds (delays, scans, errors) of each corner. At each delay a corner
-    takes its own best code there, as the logic's scan would.
+    takes its own best code there, as the logic's scan would. Only delays within
+    reach of every corner's own best delay are candidates.
     """
     if not corners:
         raise ValueError("no corner to choose a delay for")
@@ -122,10 +126,14 @@ def common_delay(corners):
         shared = np.intersect1d(shared, grid)
     if shared.size == 0:
         raise ValueError("the corners' delay scans do not overlap")
-    margins = []
+    margins, near = [], np.ones(shared.size, bool)
     for grid, (_, scans, errors) in zip(grids, corners):
         worst = np.asarray(scans).min(axis=2).max(axis=0)
         margins.append(worst[np.searchsorted(grid, shared)] / 2 - errors)
+        near &= np.abs(shared - grid[int(np.argmax(worst))]) <= round(reach / 1e-12)
+    if not near.any():
+        raise ValueError(f"no delay lies within {1e12 * reach:.0f} ps of every corner's own best delay")
     margins = np.array(margins)
-    index = int(np.argmax(margins.min(axis=0)))
+    candidates = np.nonzero(near)[0]
+    index = int(candidates[np.argmax(margins[:, candidates].min(axis=0))])
     return 1e-12 * shared[index], margins[:, index]
