@@ -16,10 +16,10 @@ PARENTS = ["slicer", "quad"]
 SLICERS = ["hi", "mid", "lo", "roam"]
 CODE_BITS = 9
 # Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
-# make phase puts it at 1681 ps on the slicer-referred eyes of the blocks measured at tt, ss
+# make phase puts it at 1676 ps on the slicer-referred eyes of the blocks measured at tt, ss
 # and ff on the steered integrator, where the worst corner keeps the most margin among the delays
-# within 50 ps of every corner's own best (1666, 1705 and 1631 ps); margins 15.4, 5.2 and 14.5 mV.
-CLOCK_DELAY_LONG = 1681e-12
+# within 45 ps of every corner's own best (1666, 1705 and 1631 ps); margins 19.0, 1.5 and 17.5 mV.
+CLOCK_DELAY_LONG = 1676e-12
 CLOCK_PERIOD = 1e-9
 CLOCK_EDGE = 50e-12
 

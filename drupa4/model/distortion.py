@@ -14,8 +14,9 @@ THRESHOLDS = ("hi", "mid", "lo")
 RESIDUAL_OFFSET = 8e-3
 TRACKING = 5e-3
 
-# the one delay stays within a tenth of a UI of each corner's own best, which the clock path's drift allows
-PHASE_REACH = 50e-12
+# the one delay stays within 45 ps of each corner's own best: the drift row allows 50 ps, and a
+# few ps are kept for the spread of hs(t) bisected anew in each run
+PHASE_REACH = 45e-12
 
 
 @dataclass
