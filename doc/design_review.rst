@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). The first transistor lane was then reviewed against the netlists with short simulations, which gave L1 to L9. Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). The first transistor lane was then reviewed against the netlists with short simulations, which gave L1 to L9. The trained lane was reviewed against the netlists, benches, model and logic by hand arithmetic on the project's own figures, with nothing simulated, which gave T1 to T6. Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
 
 Findings
 --------
@@ -140,6 +140,36 @@ Findings
      - serious
      - Each bench prints its own CPU seconds; the dac mismatch samples use one static operating point for boundary steps and reversals and clocked bisection at ±1 and ±33 only; the lane's step control was measured against a run at the earlier settings.
      - ``cpu_s`` of every bench in report.json of each sign-off run.
+   * - T1
+     - The slicer took in input for about 1.26 UI. The reset was released from the opposite clock pin about 40 ps before the tails turned on, the pair charged its floating sources outside the window, and the DAC stayed connected until after the StrongARM clock. hs(t) at ss was 0.7 to 0.9 /ns in the first 105 ps after the CK pin and 2.6 to 3.6 /ns around the window's end against 1.2 to 1.35 /ns mid-window, which gave a precursor of 0.102 and closed the model's worst-case eye at ss (-26.7 mV).
+     - serious
+     - The integrator's tails conduct all the time. The pair's drains and the DAC cascode's drains share a summing node a side, steered onto the integrating node while the local ckb is low and to vdd through a spill switch on ckd, one stage later, otherwise. Both window edges come from ck_e through the integrator's own inverter, the source short and the tail switches are gone, a gate-to-summing-node capacitor cancels the pair's gain peaking at the edges, the reset is released from pre_e ahead of the window, and the StrongARM fires after the steering switches open.
+     - hs(t) in the block measurement at every corner, rows ``aperture_integral`` and ``aperture_outside`` on the model bench; the model's worst-case eye at ss at the lane's delay; bench ``lane`` at ss; doc/plots/aperture.png.
+   * - T2
+     - At ss the short route's outer level lies beyond the clamp of the code range at the over-equalising coarse codes, Lt sits at the clamp with every vote +1, the level never settles and SCAN times out into FAIL.
+     - serious
+     - A level held at the clamp with outward votes for 16 updates in a row ends that code's acquisition. In SCAN the code is scored closed (EYE reads -1) and the scan moves on; in LEVEL the sequence goes on to SCAN.
+     - logic bench case with the short route's outer level beyond the clamp at the coarse codes above the best, which reaches ADAPT at the best code; bench ``model`` at ss on the short route.
+   * - T3
+     - The model's DAC was linear while the transistors' was not (at ss the top code reached 517.8 mV against 475 mV for 255 LSB), and rx_ctrl interpolated its thresholds in code space, missing the voltage midpoints by about 11 mV on the short route at ss.
+     - serious
+     - The block measurement bisects the clocked thresholds at -256, -33, 33 and 255 and fits an LSB and a cubic term, which the model's threshold and the settling rows use. rx_ctrl maps its levels through k(1 + c k²) with c in a signed CUBIC register and places the thresholds at the voltage midpoints. On the steered integrator the transfer is nearly linear (cubic -1.9e-7, -3.9e-7 and -6.8e-8 per code² at tt, ss and ff).
+     - tests/test_model.py (threshold at code 255 equals the measured span); logic bench cases at each corner's cubic; rows ``train_settle_words`` and ``train_settle_error`` at every corner.
+   * - T4
+     - The sign-off run took 91 to 97 minutes and 523 CPU minutes on 8 cores.
+     - serious
+     - Not addressed with the window. The lean tdac, the fast transient benches and a short bench for the circuit fault come next.
+     - ``cpu_s`` of every bench in the sign-off run.
+   * - T5
+     - aperture_points counted the offsets tried, always 16, and an offset whose bisection never flipped was set to zero sensitivity.
+     - serious
+     - An offset counts when its search flips, in either sign, and is halved to the bench's resolution, or when it stays quiet at ±1 V in both signs, which bounds it below a printed floor; such a cell counts at its floor in the outside share. The cell grid is placed on the local clock's window read in the deck's warm-up cycles.
+     - tests/test_blocks.py (a search that never flips lowers the count to 15, a negative cell, a cell quiet in both signs); rows ``aperture_points``, ``aperture_integral`` and ``aperture_outside``.
+   * - T6
+     - The model's pulse was taken on a 40 ns span over a 25 MHz grid, while the ladders have time constants near 50 ns, and the response below the first ac point was held at the real part of the 5 MHz point with the coupling capacitors in place.
+     - serious
+     - The pulse is summed on 400 ns over a 1 MHz grid, with the coupling held open and the response at 1 kHz as its low end. Doubling the span moves the worst-case eye by at most 0.01 mV on the blocks of every corner, and the model prints the span and the eye on 40 ns beside it.
+     - tests/test_model.py (span doubled on the ss blocks of tests/cases/span_ss.json); the pulse check below 25 MHz.
 
 Minor points
 ------------
