@@ -1,6 +1,7 @@
 rx_ctrl_pkg.sv
 rx_ctrl_search.sv
 rx_ctrl_level.sv
+rx_ctrl_transfer.sv
 rx_ctrl_thresholds.sv
 rx_ctrl_seq.sv
 rx_ctrl_deser.sv

@@ -10,7 +10,8 @@ module rx_ctrl #(
   parameter logic [7:0]  TrimLimReset      = 8'd33,
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
-  parameter logic [15:0] TimeoutScanReset  = 16'd6144
+  parameter logic [15:0] TimeoutScanReset  = 16'd6144,
+  parameter logic [11:0] CubicReset        = 12'd1270
 ) (
   input  logic        clk250_i,
   input  logic        rst_ni,
@@ -50,6 +51,7 @@ module rx_ctrl #(
   logic            start, manual, prbs15, short_override;
   logic [7:0]      trim_limit;
   logic [15:0]     timeout_trim, timeout_level, timeout_scan;
+  logic [11:0]     cubic;
   logic [3:0]      manual_ctle;
   logic [7:0][8:0] manual_code;
   logic            clear_errors, clear_symbols;
@@ -132,6 +134,7 @@ module rx_ctrl #(
     .timeout_trim_i  (timeout_trim),
     .timeout_level_i (timeout_level),
     .timeout_scan_i  (timeout_scan),
+    .cubic_i         (cubic),
     .state_o         (state),
     .trained_o       (trained),
     .trim_flag_o     (trim_flag),
@@ -152,7 +155,8 @@ module rx_ctrl #(
     .TrimLimReset      (TrimLimReset),
     .TimeoutTrimReset  (TimeoutTrimReset),
     .TimeoutLevelReset (TimeoutLevelReset),
-    .TimeoutScanReset  (TimeoutScanReset)
+    .TimeoutScanReset  (TimeoutScanReset),
+    .CubicReset        (CubicReset)
   ) u_regs (
     .clk_i           (clk125_q),
     .rst_ni          (rst_n),
@@ -168,6 +172,7 @@ module rx_ctrl #(
     .timeout_trim_o  (timeout_trim),
     .timeout_level_o (timeout_level),
     .timeout_scan_o  (timeout_scan),
+    .cubic_o         (cubic),
     .manual_ctle_o   (manual_ctle),
     .manual_code_o   (manual_code),
     .clear_errors_o  (clear_errors),

@@ -15,7 +15,8 @@ module rx_ctrl_level #(
   output logic [11:0] bottom_o,
   output logic [7:0]  top_updates_o,
   output logic [7:0]  bottom_updates_o,
-  output logic        settled_o
+  output logic        settled_o,
+  output logic        clamped_o
 );
 
   import rx_ctrl_pkg::*;
@@ -149,5 +150,44 @@ module rx_ctrl_level #(
   end
 
   assign settled_o = top_settled_q && bottom_settled_q;
+
+  // clamp
+  // a level that sits at the top of the code range while a window of updates all push it further
+  // out lies beyond the range, and will never settle
+  logic [4:0] top_outward_q, top_outward_d, bottom_outward_q, bottom_outward_d;
+
+  always_comb begin
+    top_outward_d    = top_outward_q;
+    bottom_outward_d = bottom_outward_q;
+    if (top_count != '0) begin
+      top_outward_d = top_o == LevelMax[11:0] && top_vote == $signed(3'(top_count)) ?
+                      top_outward_q + 5'(top_count) : '0;
+    end
+    if (bottom_count != '0) begin
+      bottom_outward_d = bottom_o == LevelMax[11:0] && bottom_vote == $signed(3'(bottom_count)) ?
+                         bottom_outward_q + 5'(bottom_count) : '0;
+    end
+    if (top_outward_d > Window) begin
+      top_outward_d = Window;
+    end
+    if (bottom_outward_d > Window) begin
+      bottom_outward_d = Window;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      top_outward_q    <= '0;
+      bottom_outward_q <= '0;
+    end else if (clear_i || load_i) begin
+      top_outward_q    <= '0;
+      bottom_outward_q <= '0;
+    end else if (track_i) begin
+      top_outward_q    <= top_outward_d;
+      bottom_outward_q <= bottom_outward_d;
+    end
+  end
+
+  assign clamped_o = top_outward_q >= Window || bottom_outward_q >= Window;
 
 endmodule : rx_ctrl_level

@@ -33,6 +33,7 @@ package rx_ctrl_pkg;
   localparam logic [7:0] AddrTimeout2 = 8'h20;
   localparam logic [7:0] AddrPrbsErr  = 8'h24;
   localparam logic [7:0] AddrPrbsSym  = 8'h28;
+  localparam logic [7:0] AddrCubic    = 8'h2c;
   localparam logic [7:0] AddrCode0    = 8'h40;
   localparam logic [7:0] AddrTrim0    = 8'h60;
 

@@ -2,7 +2,8 @@ module rx_ctrl_regs #(
   parameter logic [7:0]  TrimLimReset      = 8'd33,
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
-  parameter logic [15:0] TimeoutScanReset  = 16'd6144
+  parameter logic [15:0] TimeoutScanReset  = 16'd6144,
+  parameter logic [11:0] CubicReset        = 12'd1270
 ) (
   input  logic                clk_i,
   input  logic                rst_ni,
@@ -19,6 +20,7 @@ module rx_ctrl_regs #(
   output logic [15:0]         timeout_trim_o,
   output logic [15:0]         timeout_level_o,
   output logic [15:0]         timeout_scan_o,
+  output logic [11:0]         cubic_o,
   output logic [3:0]          manual_ctle_o,
   output logic [7:0][8:0]     manual_code_o,   // range: [-256, +255] each
   output logic                clear_errors_o,
@@ -69,6 +71,7 @@ module rx_ctrl_regs #(
       timeout_trim_o  <= TimeoutTrimReset;
       timeout_level_o <= TimeoutLevelReset;
       timeout_scan_o  <= TimeoutScanReset;
+      cubic_o         <= CubicReset;
       manual_ctle_o   <= '0;
       manual_code_o   <= '0;
     end else begin
@@ -93,6 +96,7 @@ module rx_ctrl_regs #(
           AddrTimeout0: timeout_trim_o  <= wdata_i[15:0];
           AddrTimeout1: timeout_level_o <= wdata_i[15:0];
           AddrTimeout2: timeout_scan_o  <= wdata_i[15:0];
+          AddrCubic:    cubic_o         <= wdata_i[11:0];
           default: begin
             if (code_space && manual_o) begin
               manual_code_o[index] <= wdata_i[8:0];
@@ -119,6 +123,7 @@ module rx_ctrl_regs #(
       AddrTimeout2: rdata_o = {16'd0, timeout_scan_o};
       AddrPrbsErr:  rdata_o = prbs_errors_i;
       AddrPrbsSym:  rdata_o = prbs_symbols_i;
+      AddrCubic:    rdata_o = {20'd0, cubic_o};
       default: begin
         if (code_space) begin
           rdata_o = 32'($signed(code_i[index]));

@@ -17,6 +17,7 @@ module rx_ctrl_seq #(
   input  logic [15:0]          timeout_trim_i,
   input  logic [15:0]          timeout_level_i,
   input  logic [15:0]          timeout_scan_i,
+  input  logic [11:0]          cubic_i,
   output rx_ctrl_pkg::state_e  state_o,
   output logic                 trained_o,
   output logic                 trim_flag_o,
@@ -49,6 +50,10 @@ module rx_ctrl_seq #(
   localparam logic [7:0]  LevelCount = 8'(LevelUpdates);
   localparam logic [7:0]  ScanCount  = 8'(ScanUpdates);
   localparam logic [11:0] Nominal    = 12'(LevelNominal * 16);
+
+  // a code whose level lies beyond the code range scores below any measured eye, which is never
+  // negative
+  localparam logic signed [9:0] EyeClosed = -10'sd1;
 
   // search slots of the trim counts: data slicers of each phase, then the error slicers
   localparam int unsigned SlotMidE   = 0;
@@ -97,7 +102,7 @@ module rx_ctrl_seq #(
   logic             level_load, level_track, level_fine, level_clear;
   logic [11:0]      level_top_load, level_bottom_load;
   logic [7:0]       top_updates, bottom_updates;
-  logic             level_settled;
+  logic             level_settled, level_clamped;
   logic [8:0]       top_code, upper, level_high, middle, level_low, lower, bottom_code;
 
   assign limit_high = 10'(trim_limit_i) + 10'd1;
@@ -150,7 +155,8 @@ module rx_ctrl_seq #(
     .bottom_o         (level_bottom_o),
     .top_updates_o    (top_updates),
     .bottom_updates_o (bottom_updates),
-    .settled_o        (level_settled)
+    .settled_o        (level_settled),
+    .clamped_o        (level_clamped)
   );
 
   rx_ctrl_thresholds u_thresholds (
@@ -158,6 +164,7 @@ module rx_ctrl_seq #(
     .rst_ni,
     .top_i        (level_top_o),
     .bottom_i     (level_bottom_o),
+    .cubic_i,
     .top_o        (top_code),
     .upper_o      (upper),
     .level_high_o (level_high),
@@ -267,6 +274,8 @@ module rx_ctrl_seq #(
 
   logic signed [9:0] eye;
   logic signed [9:0] worst_new;
+  logic              code_done;
+  logic signed [9:0] code_eye;
 
   assign eye       = $signed(edge_result[0]) - $signed(edge_result[1]);
   assign worst_new = round_q == 2'd0 || eye < $signed(worst_q) ? eye : $signed(worst_q);
@@ -313,6 +322,8 @@ module rx_ctrl_seq #(
 
     level_top_load    = best_top_q;
     level_bottom_load = best_bottom_q;
+    code_done         = 1'b0;
+    code_eye          = worst_new;
 
     unique case (state_q)
       StReset: begin
@@ -417,7 +428,7 @@ module rx_ctrl_seq #(
 
       StLevel: begin
         level_track = 1'b1;
-        if (top_updates >= LevelCount && bottom_updates >= LevelCount) begin
+        if ((top_updates >= LevelCount && bottom_updates >= LevelCount) || level_clamped) begin
           state_d         = StScan;
           phase_d         = ScanSelect;
           stage_d         = '0;
@@ -461,7 +472,10 @@ module rx_ctrl_seq #(
 
           ScanAcquire: begin
             level_track = 1'b1;
-            if (top_updates >= ScanCount && bottom_updates >= ScanCount && level_settled) begin
+            if (level_clamped) begin
+              code_done = 1'b1;
+              code_eye  = EyeClosed;
+            end else if (top_updates >= ScanCount && bottom_updates >= ScanCount && level_settled) begin
               phase_d      = ScanEdges;
               round_d      = '0;
               edge_dwell_d = '0;
@@ -478,20 +492,8 @@ module rx_ctrl_seq #(
               seen_d       = '0;
               crossed_d    = '0;
               if (round_q == 2'd2) begin
-                if (!best_valid_q || worst_new > $signed(best_eye_q)) begin
-                  best_valid_d  = 1'b1;
-                  best_code_d   = ctle_q;
-                  best_eye_d    = worst_new;
-                  best_top_d    = level_top_o;
-                  best_bottom_d = level_bottom_o;
-                end
-                phase_d = ScanSelect;
-                index_d = index_q + 2'd1;
-                if (index_d == stage_size) begin
-                  index_d  = '0;
-                  stage_d  = stage_q + 2'd1;
-                  center_d = best_code_d;
-                end
+                code_done = 1'b1;
+                code_eye  = worst_new;
               end else begin
                 round_d   = round_q + 2'd1;
                 edge_load = 1'b1;
@@ -512,6 +514,24 @@ module rx_ctrl_seq #(
             end
           end
         endcase
+
+        // the code's eye against the best so far, then the next code
+        if (code_done) begin
+          if (!best_valid_q || code_eye > $signed(best_eye_q)) begin
+            best_valid_d  = 1'b1;
+            best_code_d   = ctle_q;
+            best_eye_d    = code_eye;
+            best_top_d    = level_top_o;
+            best_bottom_d = level_bottom_o;
+          end
+          phase_d = ScanSelect;
+          index_d = index_q + 2'd1;
+          if (index_d == stage_size) begin
+            index_d  = '0;
+            stage_d  = stage_q + 2'd1;
+            center_d = best_code_d;
+          end
+        end
 
         if (timer_q >= timeout_scan_i) begin
           state_d        = StFail;

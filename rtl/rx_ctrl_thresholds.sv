@@ -3,46 +3,230 @@ module rx_ctrl_thresholds (
   input  logic        rst_ni,
   input  logic [11:0] top_i,
   input  logic [11:0] bottom_i,
+  input  logic [11:0] cubic_i,       // c in 2^-30 per code^2
   output logic [8:0]  top_o,         // range: [0, +255]
-  output logic [8:0]  upper_o,       // range: [-256, +255]
-  output logic [8:0]  level_high_o,  // range: [-256, +255]
-  output logic [8:0]  middle_o,      // range: [-256, +255]
-  output logic [8:0]  level_low_o,   // range: [-256, +255]
-  output logic [8:0]  lower_o,       // range: [-256, +255]
+  output logic [8:0]  upper_o,       // range: [-255, +255]
+  output logic [8:0]  level_high_o,  // range: [-255, +255]
+  output logic [8:0]  middle_o,      // range: [-255, +255]
+  output logic [8:0]  level_low_o,   // range: [-255, +255]
+  output logic [8:0]  lower_o,       // range: [-255, +255]
   output logic [8:0]  bottom_o       // range: [-255, 0]
 );
 
-  // with d = (Lt + Lb)/3 the thresholds are Lt - d/2, Lt - 3d/2 and -Lb + d/2, and the inner
-  // levels Lt - d and -Lb + d. They are worked in 1/256 code, where d/2 is (Lt + Lb) in 1/16 code
-  // times 2731/1024, within 0.02 code of the exact value, and rounded to whole codes.
-  logic signed [17:0] top, bottom, half_spacing;
+  // The DAC's threshold at code k lies at k (1 + c k^2) LSB. The thresholds Lt - d/2, Lt - 3d/2,
+  // -Lb + d/2 and the inner levels Lt - d and -Lb + d, with d = (Lt + Lb)/3, are taken on that
+  // linear scale in passes of 27 clocks: Lt and Lb are mapped onto it, the five midpoints taken
+  // there and mapped back to codes. Each output follows the levels on the next clock by
+  // interpolation in code space, plus a bend that the last pass left, the difference between
+  // its codes and the interpolation at its levels. At the transfers measured on the circuit the
+  // bend moves by at most 0.15 code for a code of level, so the levels' steps need not wait for
+  // a pass, and a pass that sees the levels at rest places the thresholds exactly.
+  typedef enum logic [1:0] {
+    PassStart   = 2'd0,
+    PassForward = 2'd1,
+    PassInverse = 2'd2
+  } pass_e;
 
-  function automatic logic [8:0] round_code(logic signed [17:0] value);
-    return 9'((value + 18'sd128) >>> 8);
+  localparam int unsigned Units   = 5;
+  localparam int unsigned Upper   = 0;
+  localparam int unsigned High    = 1;
+  localparam int unsigned Middle  = 2;
+  localparam int unsigned Low     = 3;
+  localparam int unsigned Lower   = 4;
+
+  typedef logic signed [17:0] fine_t;     // 1/256 code
+  typedef logic signed [22:0] scaled_t;   // 2^-12 code
+
+  pass_e                  pass_q, pass_d;
+  logic [11:0]            top_q, bottom_q, cubic_q;
+  logic                   passed_q, passed_d;
+  logic [Units-1:0][20:0] target_q, target_d;
+  logic [Units-1:0]       negative_q, negative_d;
+  fine_t                  bend_q [Units];
+  fine_t                  bend_d [Units];
+
+  logic [Units-1:0]       start, done;
+  logic                   forward;
+  logic [11:0]            cubic;
+  logic [Units-1:0][11:0] unit_code;
+  logic [Units-1:0][20:0] unit_linear;
+  logic                   unused_linear;
+
+  // interpolation in code space
+  // in 1/256 code, where d/2 is (Lt + Lb) in 1/16 code times 2731/1024, within 0.02 code
+  function automatic fine_t half_spacing(logic [11:0] top, logic [11:0] bottom);
+    return 18'(((25'(top) + 25'(bottom)) * 25'd2731) >> 10);
   endfunction
 
-  assign top          = $signed({2'b00, top_i, 4'd0});
-  assign bottom       = $signed({2'b00, bottom_i, 4'd0});
-  assign half_spacing = 18'(((25'(top_i) + 25'(bottom_i)) * 25'd2731) >> 10);
+  function automatic fine_t interpolated(logic [11:0] top, logic [11:0] bottom, fine_t half,
+                                        int unsigned unit);
+    fine_t high, low;
+    high = $signed({2'b00, top, 4'd0});
+    low  = $signed({2'b00, bottom, 4'd0});
+    unique case (unit)
+      Upper:   return high - half;
+      High:    return high - (half <<< 1);
+      Middle:  return (high - low) >>> 1;
+      Low:     return (half <<< 1) - low;
+      default: return half - low;
+    endcase
+  endfunction
 
-  // registered, so the product stays out of the short path to the clk250 code registers
+  fine_t present_half, passed_half;
+  fine_t present [Units];
+  fine_t passed [Units];
+
+  assign present_half = half_spacing(top_i, bottom_i);
+  assign passed_half  = half_spacing(top_q, bottom_q);
+
+  always_comb begin
+    for (int unsigned unit = 0; unit < Units; unit++) begin
+      present[unit] = interpolated(top_i, bottom_i, present_half, unit);
+      passed[unit]  = interpolated(top_q, bottom_q, passed_half, unit);
+    end
+  end
+
+  // transfer units
+  // units 0 and 1 map Lt and Lb forward, then all five map the targets back, and c is taken on
+  // the clock that starts a pass
+  assign forward = pass_q != PassInverse;
+  assign cubic   = pass_q == PassStart ? cubic_i : cubic_q;
+
+  for (genvar unit = 0; unit < Units; unit++) begin : g_unit
+    logic [11:0] level;
+
+    assign level = unit == 0 ? top_q : bottom_q;
+
+    rx_ctrl_transfer u_transfer (
+      .clk_i,
+      .rst_ni,
+      .start_i   (start[unit]),
+      .forward_i (forward),
+      .cubic_i   (cubic),
+      .code_i    (level),
+      .target_i  (target_q[unit]),
+      .code_o    (unit_code[unit]),
+      .linear_o  (unit_linear[unit]),
+      .done_o    (done[unit])
+    );
+  end
+
+  assign unused_linear = ^unit_linear[Units-1:2];
+
+  // midpoints on the linear scale, in 2^-12 code
+  // a third of the sum is taken as sum * 21846 / 2^16, 1e-5 high, which is 0.007 code at most
+  scaled_t     linear_top, linear_bottom, third, sixth;
+  scaled_t     midpoint [Units];
+  logic [37:0] third_product;
+
+  assign linear_top       = 23'(unit_linear[0]);
+  assign linear_bottom    = 23'(unit_linear[1]);
+  assign third_product    = (38'(unit_linear[0]) + 38'(unit_linear[1])) * 38'd21846;
+  assign third            = 23'(third_product >> 16);
+  assign sixth            = third >>> 1;
+  assign midpoint[Upper]  = linear_top - sixth;
+  assign midpoint[High]   = linear_top - third;
+  assign midpoint[Middle] = (linear_top - linear_bottom) >>> 1;
+  assign midpoint[Low]    = third - linear_bottom;
+  assign midpoint[Lower]  = sixth - linear_bottom;
+
+  fine_t placed;
+
+  always_comb begin
+    placed     = '0;
+    target_d   = target_q;
+    negative_d = negative_q;
+    start      = '0;
+    pass_d     = pass_q;
+    passed_d   = passed_q;
+    for (int unit = 0; unit < Units; unit++) begin
+      bend_d[unit] = bend_q[unit];
+    end
+
+    unique case (pass_q)
+      // a pass starts only when the levels or c have moved since the last one
+      PassStart: begin
+        if (!passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q) begin
+          start[1:0] = 2'b11;
+          pass_d     = PassForward;
+        end
+      end
+
+      PassForward: begin
+        if (done[1:0] == 2'b11) begin
+          for (int unit = 0; unit < Units; unit++) begin
+            negative_d[unit] = midpoint[unit] < 0;
+            target_d[unit]   = 21'(negative_d[unit] ? -midpoint[unit] : midpoint[unit]);
+          end
+          start  = '1;
+          pass_d = PassInverse;
+        end
+      end
+
+      default: begin
+        if (done == '1) begin
+          for (int unit = 0; unit < Units; unit++) begin
+            placed       = fine_t'({unit_code[unit], 4'd0});
+            bend_d[unit] = (negative_q[unit] ? -placed : placed) - passed[unit];
+          end
+          passed_d = 1'b1;
+          pass_d   = PassStart;
+        end
+      end
+    endcase
+  end
+
+  // interpolation plus bend, to the nearest code within the DAC's range
+  function automatic logic [8:0] nearest(fine_t value);
+    fine_t rounded;
+    rounded = (value + 18'sd128) >>> 8;
+    if (rounded > 18'sd255) begin
+      return 9'd255;
+    end else if (rounded < -18'sd255) begin
+      return -9'd255;
+    end
+    return rounded[8:0];
+  endfunction
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      pass_q       <= PassStart;
+      passed_q     <= 1'b0;
+      top_q        <= '0;
+      bottom_q     <= '0;
+      cubic_q      <= '0;
+      target_q     <= '0;
+      negative_q   <= '0;
+      for (int unit = 0; unit < Units; unit++) begin
+        bend_q[unit] <= '0;
+      end
       top_o        <= '0;
       bottom_o     <= '0;
-      middle_o     <= '0;
       upper_o      <= '0;
-      lower_o      <= '0;
       level_high_o <= '0;
+      middle_o     <= '0;
       level_low_o  <= '0;
+      lower_o      <= '0;
     end else begin
-      top_o        <= round_code(top);
-      bottom_o     <= round_code(-bottom);
-      middle_o     <= round_code((top - bottom) >>> 1);
-      upper_o      <= round_code(top - half_spacing);
-      lower_o      <= round_code(half_spacing - bottom);
-      level_high_o <= round_code(top - (half_spacing <<< 1));
-      level_low_o  <= round_code((half_spacing <<< 1) - bottom);
+      pass_q       <= pass_d;
+      passed_q     <= passed_d;
+      target_q     <= target_d;
+      negative_q   <= negative_d;
+      for (int unit = 0; unit < Units; unit++) begin
+        bend_q[unit] <= bend_d[unit];
+      end
+      if (pass_q == PassStart) begin
+        top_q    <= top_i;
+        bottom_q <= bottom_i;
+        cubic_q  <= cubic_i;
+      end
+      top_o        <= 9'((13'(top_i) + 13'd8) >> 4);
+      bottom_o     <= -9'((13'(bottom_i) + 13'd8) >> 4);
+      upper_o      <= nearest(present[Upper] + bend_q[Upper]);
+      level_high_o <= nearest(present[High] + bend_q[High]);
+      middle_o     <= nearest(present[Middle] + bend_q[Middle]);
+      level_low_o  <= nearest(present[Low] + bend_q[Low]);
+      lower_o      <= nearest(present[Lower] + bend_q[Lower]);
     end
   end
 

@@ -134,6 +134,14 @@ module rx_ctrl_smoke;
     return t;
   endfunction
 
+  // a level in 1/16 code against a level in LSB, through the DAC's transfer
+  function automatic bit level_within(logic [11:0] level, real expected, real tolerance);
+    real k;
+    k = level / 16.0;
+    return k * (1.0 + u_frontend.cubic * k * k) + 0.5 > expected - tolerance &&
+           k * (1.0 + u_frontend.cubic * k * k) + 0.5 < expected + tolerance;
+  endfunction
+
   task automatic check_trims(input int tolerance);
     logic [31:0] value;
     for (int ch = 0; ch < 8; ch++) begin
@@ -162,8 +170,8 @@ module rx_ctrl_smoke;
     repeat (1000) @(posedge clk125);
     read_register(AddrLevel, value);
     $display("%s: Lt %0.2f, Lb %0.2f codes", name, value[11:0] / 16.0, value[27:16] / 16.0);
-    check(value[11:0] > 16 * 145 && value[11:0] < 16 * 155, "Lt not within 5 codes of 150");
-    check(value[27:16] > 16 * 145 && value[27:16] < 16 * 155, "Lb not within 5 codes of 150");
+    check(level_within(value[11:0], 150.0, 5.0), "Lt not within 5 LSB of 150");
+    check(level_within(value[27:16], 150.0, 5.0), "Lb not within 5 LSB of 150");
 
     // checker on the word
     write_register(AddrPrbsErr, 0);
@@ -263,8 +271,30 @@ module rx_ctrl_smoke;
     u_frontend.sending = 1'b1;
   endtask
 
+  // code k of a DAC whose threshold lies at k (1 + c k^2) LSB, and its inverse by bisection
+  function automatic real bent(real k, real c);
+    return k * (1.0 + c * k * k);
+  endfunction
+
+  function automatic real unbent(real target, real c);
+    real low, high;
+    low  = 0.0;
+    high = target;
+    repeat (40) begin
+      if (bent((low + high) / 2.0, c) > target) high = (low + high) / 2.0;
+      else low = (low + high) / 2.0;
+    end
+    return low;
+  endfunction
+
+  // a code rounded from the value, with a sixteenth of a code for the bend's resolution
+  function automatic bit near(int code, real value);
+    return code - value <= 0.5625 && value - code <= 0.5625;
+  endfunction
+
   task automatic case_start_low();
     logic [31:0] value;
+    real c, upper;
     name = "start low";
     rst_n = 1'b0;
     repeat (4) @(posedge clk250);
@@ -273,8 +303,14 @@ module rx_ctrl_smoke;
     read_register(AddrStatus, value);
     check(value == 32'(StReset), $sformatf("STATUS %h with start low", value));
     check(short_en == 1'b0 && ctle_code == 4'd0, "RESET does not hold short_en low and CTLE code 0");
-    check($signed(code[ChHiE]) == 93 && $signed(code[ChMidE]) == 0 && $signed(code[ChLoE]) == -93 &&
-          $signed(code[ChErrE]) == 140 && $signed(code[ChErrO]) == -140, "RESET codes are not nominal");
+    read_register(AddrCubic, value);
+    c = value * 2.0 ** -30;
+    upper = unbent(bent(140.0, c) * 2.0 / 3.0, c);
+    $display("%s: CUBIC %0d, upper threshold %0.3f codes at the nominal levels", name, value, upper);
+    check(near($signed(code[ChHiE]), upper) && near($signed(code[ChLoE]), -upper) && $signed(code[ChMidE]) == 0 &&
+          $signed(code[ChErrE]) == 140 && $signed(code[ChErrO]) == -140,
+          $sformatf("RESET codes %0d, %0d, %0d, %0d, %0d are not nominal", $signed(code[ChHiE]),
+                    $signed(code[ChMidE]), $signed(code[ChLoE]), $signed(code[ChErrE]), $signed(code[ChErrO])));
   endtask
 
   initial begin

@@ -21,12 +21,14 @@ module smoke_frontend #(
   output logic       err_o_o
 );
 
-  // channel model in DAC codes: outer level and post-cursor against CTLE code, noise
+  // channel model in DAC codes: outer level and post-cursor against CTLE code, noise, and the
+  // DAC's cubic term
   real offset [8];
   real outer_level;
   real post_per_code;
   real level_per_code;
   real noise_rms;
+  real cubic;
   int  best_code;
   bit  sending;
   bit  flip_next;
@@ -42,6 +44,7 @@ module smoke_frontend #(
     post_per_code = 0.04;
     level_per_code = 8.0;
     noise_rms     = 1.0;
+    cubic         = 1.0e-6;
     best_code     = 10;
     sending       = 1'b1;
     flip_next     = 1'b0;
@@ -71,10 +74,16 @@ module smoke_frontend #(
     endcase
   endfunction
 
+  function automatic real threshold(logic [8:0] code);
+    real k;
+    k = $itor($signed(code));
+    return k * (1.0 + cubic * k * k) + 0.5;
+  endfunction
+
   function automatic logic decide(real value, int ch, logic [8:0] code);
     real noise;
     noise = $dist_normal(seed, 0, 1000) / 1000.0 * noise_rms;
-    return value + offset[ch] + noise > $itor($signed(code)) + 0.5;
+    return value + offset[ch] + noise > threshold(code);
   endfunction
 
   // one symbol: its value at the slicers and the decisions of one phase
