@@ -45,6 +45,7 @@ module rx_ctrl_thresholds (
   fine_t                  bend_q [Units];
   fine_t                  bend_d [Units];
 
+  logic                   begin_pass;
   logic [Units-1:0]       start, done;
   logic                   forward;
   logic [11:0]            cubic;
@@ -134,6 +135,7 @@ module rx_ctrl_thresholds (
 
   always_comb begin
     placed     = '0;
+    begin_pass = 1'b0;
     target_d   = target_q;
     negative_d = negative_q;
     start      = '0;
@@ -147,6 +149,7 @@ module rx_ctrl_thresholds (
       // a pass starts only when the levels or c have moved since the last one
       PassStart: begin
         if (!passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q) begin
+          begin_pass = 1'b1;
           start[1:0] = 2'b11;
           pass_d     = PassForward;
         end
@@ -215,7 +218,7 @@ module rx_ctrl_thresholds (
       for (int unit = 0; unit < Units; unit++) begin
         bend_q[unit] <= bend_d[unit];
       end
-      if (pass_q == PassStart) begin
+      if (begin_pass) begin
         top_q    <= top_i;
         bottom_q <= bottom_i;
         cubic_q  <= cubic_i;
