@@ -9,13 +9,13 @@ from drupa4.model import frontend
 MV = 1e-3
 
 
-def lane(main_even=0.1, main_odd=0.1, offsets=None):
+def lane(main_even=0.1, main_odd=0.1, offsets=None, cubic=0.0):
     cursors = np.zeros((frontend.CTLE_CODES, 2, 3))
     cursors[:, 0, 1] = main_even
     cursors[:, 1, 1] = main_odd
     cursors[5, :, 1] *= 2
     return frontend.Parameters(
-        corner="tt", route="long", source="test", delay=1e-9, lsb=2 * MV, zero=1 * MV,
+        corner="tt", route="long", source="test", delay=1e-9, lsb=2 * MV, zero=1 * MV, cubic=cubic,
         offsets=np.zeros(8) if offsets is None else np.asarray(offsets, float), short_residual=0.0, noise=0.0,
         outer_scale=1.0, main=1, cursors=cursors, pad_cursors=np.zeros((2, 3)), swing=1.0)
 
@@ -49,6 +49,17 @@ def test_threshold_error_takes_code_offset_and_ctle_code():
     assert errors[0, 4] == pytest.approx(1 * MV - 2 * MV)
     assert errors[0, 5] == pytest.approx(1 * MV - 32 * MV + top)
     assert errors[1, 0] == pytest.approx(1 * MV + 68 * MV - 3 * MV - 2 * top)
+
+
+def test_threshold_error_goes_through_the_dac_transfer():
+    parameters = lane(cubic=1e-4)
+    codes = np.array([[100, 0, -100, 0, 17, 0, -17, 0]])
+    errors = logic.threshold_errors(trace(codes, [0]), parameters)
+    top = 0.1 / 3
+    # with a cubic term of 1e-4 code 100 lies at 200 LSB and code -100 at -200 LSB
+    assert errors[0, 0] == pytest.approx(1 * MV + 200 * MV * 2 - top)
+    assert errors[0, 2] == pytest.approx(1 * MV - 200 * MV * 2 + top)
+    assert errors[0, 3] == pytest.approx(1 * MV + 34 * MV * (1 + 1e-4 * 289) - top)
 
 
 def test_settle_words_and_error_on_a_known_trace():

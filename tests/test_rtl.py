@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import re
 import shutil
@@ -12,6 +13,7 @@ import pytest
 from scipy.special import ndtri
 
 from drupa4 import compare, transmitter
+from drupa4.model import frontend
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -149,11 +151,109 @@ def test_bench_rejects_a_package_without_addresses(tmp_path):
 
 def test_expected_trim_in_both_signs():
     bench = bench_module("rx_ctrl_bench")
-    parameters = types.SimpleNamespace(lsb=2e-3, zero=1e-3)
+    parameters = types.SimpleNamespace(lsb=2e-3, zero=1e-3, cubic=0.0)
     assert bench.expected_trim(0.0, parameters) == 0
     assert bench.expected_trim(20e-3, parameters) == 10
     assert bench.expected_trim(-20e-3, parameters) == -10
     assert bench.expected_trim(1.5e-3, parameters) == 1
+
+
+def test_expected_trim_through_the_transfer():
+    bench = bench_module("rx_ctrl_bench")
+    # with a cubic term of 1e-4 code 28 lies at 61.4 mV and code 27 at 58.9 mV
+    parameters = types.SimpleNamespace(lsb=2e-3, zero=1e-3, cubic=1e-4)
+    assert bench.expected_trim(60e-3, parameters) == 28
+    assert bench.expected_trim(-60e-3, parameters) == -28
+    linear = types.SimpleNamespace(lsb=2e-3, zero=1e-3, cubic=0.0)
+    assert bench.expected_trim(60e-3, linear) == 30
+    with pytest.raises(ValueError):
+        bench.expected_trim(2.0, linear)
+
+
+def test_cubic_register_rounds_to_its_unit_and_fits_twelve_bits():
+    bench = bench_module("rx_ctrl_bench")
+    assert bench.cubic_register(1.0e-6) == 1074
+    assert bench.cubic_register(1.35e-6) == 1450
+    assert bench.cubic_register(0.0) == 0
+    for cubic in (-1e-7, 4096 * 2.0 ** -30):
+        with pytest.raises(ValueError):
+            bench.cubic_register(cubic)
+
+
+def test_route_and_corner_sets_are_found_or_refused(tmp_path):
+    bench = bench_module("rx_ctrl_bench")
+    lane = clamp_lane()
+    for route in ("long", "short"):
+        frontend.write(tmp_path / f"frontend_tt_{route}.json", dataclasses.replace(lane, route=route), "test")
+    assert bench.route_parameters("tt", "short", tmp_path).route == "short"
+    assert bench.corner_parameters("tt", tmp_path).cubic == pytest.approx(1e-6)
+    with pytest.raises(ValueError, match="ss short"):
+        bench.route_parameters("ss", "short", tmp_path)
+    frontend.write(tmp_path / "frontend_tt_short.json", dataclasses.replace(lane, cubic=2e-6), "test")
+    with pytest.raises(ValueError, match="differ"):
+        bench.corner_parameters("tt", tmp_path)
+
+
+def bench_cases():
+    sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
+    try:
+        return bench_module("test_rx_ctrl")
+    finally:
+        sys.path.remove(str(ROOT / "tb" / "cocotb"))
+
+
+def test_midpoint_errors_against_a_linear_transfer():
+    cases = bench_cases()
+    parameters = types.SimpleNamespace(lsb=1.0, zero=0.0, cubic=0.0)
+    # levels at +6 and -6 put the thresholds at 4, 2, 0, -2, -4
+    assert cases.midpoint_errors([4, 2, 0, -2, -4], 6, 6, parameters) == pytest.approx([0, 0, 0, 0, 0])
+    assert cases.midpoint_errors([5, 2, 0, -2, -4], 6, 6, parameters) == pytest.approx([1, 0, 0, 0, 0])
+    assert cases.midpoint_errors([4, 2, 0, -2, -5], 6, 6, parameters) == pytest.approx([0, 0, 0, 0, -1])
+    # levels at +9 and -3 move every threshold up by 3
+    assert cases.midpoint_errors([4, 2, 0, -2, -4], 9, 3, parameters) == pytest.approx([-3, -3, -3, -3, -3])
+
+
+def test_midpoint_errors_through_a_cubic_transfer():
+    cases = bench_cases()
+    parameters = types.SimpleNamespace(lsb=1.0, zero=0.0, cubic=0.01)
+    # level codes 10 and 10 lie at +-20; the upper threshold's midpoint at 40/3 is code 7.77
+    errors = cases.midpoint_errors([8, 0, 0, 0, -8], 10, 10, parameters)
+    assert errors[0] == pytest.approx(8 * 1.64 - 40 / 3)
+    assert errors[4] == pytest.approx(-errors[0])
+    assert errors[2] == pytest.approx(0)
+
+
+def clamp_lane(main_best=0.3, main_over=0.5, isi=0.01):
+    cursors = np.zeros((16, 2, 3))
+    cursors[:, :, 1] = 0.4
+    cursors[:, :, 2] = 0.05
+    cursors[5, :, 1], cursors[5, :, 2] = main_best, isi
+    cursors[12:, :, 1] = main_over
+    return frontend.Parameters(
+        corner="tt", route="short", source="test", delay=1e-9, lsb=2e-3, zero=1e-3, cubic=1e-6,
+        offsets=np.zeros(8), short_residual=0.0, noise=0.0, outer_scale=1.0, main=1, cursors=cursors,
+        pad_cursors=np.zeros((2, 3)), swing=1.0)
+
+
+def test_beyond_the_clamp_lifts_the_over_equalising_tables():
+    cases = bench_cases()
+    lane = clamp_lane()
+    lifted = cases.beyond_the_clamp(lane, 12, 5, margin=1.1)
+    top = 1e-3 + 2e-3 * 255 * (1 + 1e-6 * 255 ** 2)
+    inner = lane.levels[-1] * (lifted.cursors[12, :, 1] - lifted.cursors[12, :, 2])
+    assert inner.min() == pytest.approx(1.1 * top)
+    # from code 12 up the tables are the best code's, lifted by each code's own main cursor
+    ratio = lifted.cursors[12:, :, 2] / lifted.cursors[12:, :, 1]
+    assert ratio == pytest.approx(np.full((4, 2), 0.01 / 0.3))
+    # the other codes keep their shape and only scale
+    assert lifted.cursors[5, 0, 2] / lifted.cursors[5, 0, 1] == pytest.approx(0.01 / 0.3)
+    assert lifted.cursors[7] / lifted.cursors[7, 0, 1] == pytest.approx(lane.cursors[7] / 0.4)
+
+
+def test_beyond_the_clamp_refuses_a_best_code_that_would_not_fit():
+    cases = bench_cases()
+    with pytest.raises(AssertionError, match="code 5"):
+        cases.beyond_the_clamp(clamp_lane(main_best=0.45, main_over=0.5), 12, 5, margin=1.1)
 
 
 def junit(folder, cases):
@@ -181,11 +281,7 @@ def test_runner_fails_on_missing_or_empty_results(tmp_path):
 
 
 def test_noisy_median_of_the_top_cloud():
-    sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
-    try:
-        cases = bench_module("test_rx_ctrl")
-    finally:
-        sys.path.remove(str(ROOT / "tb" / "cocotb"))
+    cases = bench_cases()
     assert cases.noisy_median([0.29, 0.31], 2e-3) == pytest.approx(0.30, abs=1e-6)
     # three quarters at 0.30 V: a third of those must lie above the median, which is 0.43 sigma up
     assert cases.noisy_median([0.30, 0.30, 0.30, 0.36], 1e-3) == pytest.approx(0.30 + 1e-3 * ndtri(2 / 3), abs=1e-6)

@@ -9,13 +9,16 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from drupa4.model import frontend
+from drupa4 import logic
+from drupa4.model import frontend, latch
 
 ROOT = Path(__file__).resolve().parents[2]
 PACKAGE = ROOT / "rtl" / "rx_ctrl_pkg.sv"
 CODE_PORTS = ("code_hi_e_o", "code_mid_e_o", "code_lo_e_o", "code_err_e_o",
               "code_hi_o_o", "code_mid_o_o", "code_lo_o_o", "code_err_o_o")
 UIS_PER_LOAD = 8
+CUBIC_UNIT = 2.0 ** -30
+CUBIC_BITS = 12
 
 
 def package_constants(path=PACKAGE):
@@ -45,9 +48,38 @@ def parameter_set():
     return frontend.read(path)
 
 
+def route_parameters(corner, route, folder=logic.CASES):
+    """The parameter set of one corner and route in tests/cases."""
+    found = [parameters for parameters in map(frontend.read, logic.parameter_sets(folder))
+             if (parameters.corner, parameters.route) == (corner, route)]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} parameter sets of {corner} {route} in {folder}, not one")
+    return found[0]
+
+
+def corner_parameters(corner, folder=logic.CASES):
+    """A parameter set of the corner, for its DAC, which both routes must share."""
+    long, short = (route_parameters(corner, route, folder) for route in ("long", "short"))
+    if (long.lsb, long.zero, long.cubic) != (short.lsb, short.zero, short.cubic):
+        raise ValueError(f"the parameter sets of corner {corner} differ in their DAC")
+    return long
+
+
+def cubic_register(cubic):
+    """CUBIC register value of a cubic term in 1/code^2."""
+    value = int(round(cubic / CUBIC_UNIT))
+    if not 0 <= value < 1 << CUBIC_BITS:
+        raise ValueError(f"a cubic term of {cubic:g} does not fit the CUBIC register")
+    return value
+
+
 def expected_trim(offset, parameters):
     """Smallest code whose threshold lies at or above the offset: the trim search's answer."""
-    return int(np.ceil((offset - parameters.zero) / parameters.lsb))
+    codes = np.arange(-300, 300)
+    above = codes[latch.threshold(codes, parameters.lsb, parameters.zero, parameters.cubic) >= offset]
+    if above.size == 0:
+        raise ValueError(f"no code reaches an offset of {offset:g} V")
+    return int(above[0])
 
 
 def signed_value(handle):

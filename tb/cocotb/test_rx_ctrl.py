@@ -5,15 +5,19 @@ import dataclasses
 import cocotb
 import numpy as np
 from cocotb.handle import Force, Release
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from scipy.special import ndtr
 
-from rx_ctrl_bench import CODE_PORTS, PKG, Bench, expected_trim, parameter_set
+from drupa4.model.latch import threshold
+from rx_ctrl_bench import (CODE_PORTS, PKG, Bench, corner_parameters, cubic_register, expected_trim, parameter_set,
+                            route_parameters, signed_value)
 
 MV = 1e-3
 START = 1 << PKG["CtrlStart"]
 BRING_UP_WORDS = 8000
 CORNER_LSBS = {"ss": 2.06e-3, "tt": 2.17e-3, "ff": 2.28e-3}
+# Lt and Lb in codes: the short route's levels at ss, the long route's, and two unequal pairs
+LEVEL_PAIRS = [(249.5, 247.25), (150.0, 152.5625), (210.0, 120.0), (96.0625, 180.0)]
 
 
 def with_offsets(parameters, offsets, lsb=None):
@@ -266,10 +270,10 @@ async def test_level_tracker_on_a_17mv_cloud(dut, fine, start):
     samples, inputs = await level_wander(bench, start)
     dut.u_seq.level_fine.value = Release()
     trim = (await bench.trims())[PKG["ChErrE"]]
-    threshold = lane.zero + (samples + trim) * lane.lsb
+    level = threshold(samples + trim, lane.lsb, lane.zero, lane.cubic)
     median = noisy_median(inputs, lane.noise)
-    worst = np.max(np.abs(threshold - median))
-    rms = np.sqrt(np.mean((threshold - median) ** 2))
+    worst = np.max(np.abs(level - median))
+    rms = np.sqrt(np.mean((level - median) ** 2))
     dut._log.info(f"{'1/16' if fine else 'whole'}-code steps from {start:+d} codes: "
                   f"worst {worst / MV:.2f} mV, rms {rms / MV:.2f} mV")
     if fine:
@@ -277,3 +281,145 @@ async def test_level_tracker_on_a_17mv_cloud(dut, fine, start):
     elif worst > 8 * MV:
         list_miss(dut, f"test_level_tracker_on_a_17mv_cloud/fine={fine}/start={start}",
                   f"whole-code tracking from {start:+d} codes wanders {worst / MV:.1f} mV")
+
+
+def beyond_the_clamp(parameters, over, best, margin=1.1, room=12):
+    """The lane scaled until its outer clouds at CTLE code over lie wholly beyond the threshold of code 255.
+
+    From code over up, each table is the best code's, lifted by that code's own main
+    cursor, so that its outer clouds are as narrow as the best code's. At the best
+    code the outer clouds must still fit below the threshold of code 255 - room,
+    which leaves room for the error channels' trims.
+    """
+    main = np.abs(parameters.cursors[:, :, parameters.main])
+    cursors = parameters.cursors.copy()
+    cursors[over:] = parameters.cursors[best][None] * (main[over:] / main[best])[:, :, None]
+    outer = parameters.levels[-1]
+    inner_edge = outer * (2 * main[over] - np.sum(np.abs(cursors[over]), axis=1))
+    outer_edge = outer * np.sum(np.abs(cursors[best]), axis=1)
+    scale = margin * threshold(255, parameters.lsb, parameters.zero, parameters.cubic) / inner_edge.min()
+    ceiling = threshold(255 - room, parameters.lsb, parameters.zero, parameters.cubic)
+    if outer_edge.max() * scale > ceiling:
+        raise AssertionError(f"{parameters.corner} {parameters.route}: the outer level at code {best} would reach "
+                             f"{outer_edge.max() * scale / MV:.1f} mV, above {ceiling / MV:.1f} mV")
+    return dataclasses.replace(parameters, cursors=cursors * scale)
+
+
+async def watch_scan(dut, scored):
+    """Each CTLE code that the scan scores, with its eye and whether a level sat at the clamp."""
+    sequencer = dut.u_seq
+    while True:
+        await FallingEdge(dut.clk125_o)
+        if int(sequencer.state_q.value) == PKG["StScan"] and int(sequencer.code_done.value):
+            scored.append((int(sequencer.ctle_q.value), signed_value(sequencer.code_eye),
+                           bool(int(sequencer.level_clamped.value))))
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_short_route_level_beyond_the_clamp(dut, corner):
+    parameters = route_parameters(corner, "short")
+    over = int(dut.u_seq.ScanCenter.value) + int(dut.u_seq.ScanCoarse.value)
+    best = int(np.argmax(model_eyes(parameters)))
+    lane = beyond_the_clamp(parameters, over, best)
+    bench = Bench(dut, with_offsets(lane, random_offsets(19, 20 * MV)), seed=19)
+    await bench.start()
+    scored = []
+    watcher = cocotb.start_soon(watch_scan(dut, scored))
+    words = await bring_up(bench)
+    watcher.cancel()
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    dut._log.info(f"{corner}: ADAPT after {words} words at CTLE code {chosen}; scan (code, eye, clamped): {scored}")
+    closed = [code for code, _, clamped in scored if clamped]
+    assert over in closed, f"CTLE code {over} was not scored closed at the clamp (closed: {closed})"
+    assert abs(chosen - best) <= 1, f"CTLE code {chosen} chosen, optimum at {best}"
+
+
+def midpoint_errors(codes, top, bottom, parameters):
+    """Applied less voltage-midpoint threshold of upper, inner high, middle, inner low and lower, in volts."""
+    high = threshold(top, parameters.lsb, parameters.zero, parameters.cubic)
+    low = threshold(-bottom, parameters.lsb, parameters.zero, parameters.cubic)
+    spacing = (high - low) / 3
+    wanted = np.array([high - spacing / 2, high - spacing, (high + low) / 2, low + spacing, low + spacing / 2])
+    return threshold(np.asarray(codes), parameters.lsb, parameters.zero, parameters.cubic) - wanted
+
+
+async def placed_thresholds(bench, top, bottom, words=64):
+    """Codes of the five thresholds for levels Lt and Lb held in codes with start low, words after they were set.
+
+    64 words hold two passes of the transfer, so the last one saw the held levels.
+    """
+    dut = bench.dut
+    level = dut.u_seq.u_level
+    await FallingEdge(dut.clk125_o)
+    level.top_o.value = Force(int(round(16 * top)))
+    level.bottom_o.value = Force(int(round(16 * bottom)))
+    await bench.wait_words(words)
+    sequencer = dut.u_seq
+    codes = [signed_value(dut.code_hi_e_o), signed_value(sequencer.level_high), signed_value(dut.code_mid_e_o),
+             signed_value(sequencer.level_low), signed_value(dut.code_lo_e_o)]
+    await FallingEdge(dut.clk125_o)
+    level.top_o.value = Release()
+    level.bottom_o.value = Release()
+    return codes
+
+
+async def worst_placement(dut, corner, register=None):
+    """Largest midpoint error over LEVEL_PAIRS at a corner's transfer, with CUBIC written or at reset."""
+    parameters = corner_parameters(corner)
+    bench = Bench(dut, parameter_set())
+    await bench.start()
+    if register is not None:
+        await bench.write(PKG["AddrCubic"], register)
+    worst = 0.0
+    for top, bottom in LEVEL_PAIRS:
+        codes = await placed_thresholds(bench, top, bottom)
+        errors = midpoint_errors(codes, top, bottom, parameters)
+        dut._log.info(f"{corner}, Lt {top} Lb {bottom}: codes {codes}, errors "
+                      f"{', '.join(f'{error / MV:+.2f}' for error in errors)} mV")
+        worst = max(worst, float(np.max(np.abs(errors))))
+    return worst
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_thresholds_through_the_transfer(dut, corner):
+    worst = await worst_placement(dut, corner, cubic_register(corner_parameters(corner).cubic))
+    assert worst <= 2 * MV, f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at {corner}"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_thresholds_at_the_reset_cubic(dut, corner):
+    worst = await worst_placement(dut, corner)
+    assert worst <= 4 * MV, f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at {corner}"
+
+
+@cocotb.test()
+async def test_thresholds_in_code_space_miss_the_midpoint(dut):
+    worst = await worst_placement(dut, "ss", 0)
+    assert worst > 2 * MV, f"thresholds interpolated in code space lie within {worst / MV:.2f} mV at ss"
+
+
+@cocotb.test()
+async def test_registers_reset_and_write_back(dut):
+    bench = Bench(dut, parameter_set())
+    await bench.start()
+    resets = {"AddrTrimLim": 33, "AddrTimeout0": 512, "AddrTimeout1": 1024, "AddrTimeout2": 6144, "AddrCubic": 1270}
+    for name, value in resets.items():
+        read = await bench.read(PKG[name])
+        assert read == value, f"{name} reads {read} after reset, not {value}"
+
+    await bench.write(PKG["AddrCubic"], 0xFFFFF)
+    read = await bench.read(PKG["AddrCubic"])
+    assert read == 0xFFF, f"CUBIC reads {read:#x} after 0xfffff was written"
+
+    # the nominal levels of 140 codes put the upper threshold at 93.33 codes on a linear transfer
+    # and at 95.18 codes with c = 2048 * 2^-30
+    await bench.write(PKG["AddrCubic"], 0)
+    await bench.wait_words(64)
+    linear = signed_value(dut.code_hi_e_o)
+    await bench.write(PKG["AddrCubic"], 2048)
+    await bench.wait_words(64)
+    bent = signed_value(dut.code_hi_e_o)
+    assert (linear, bent) == (93, 95), f"upper code {linear} at CUBIC 0 and {bent} at 2048, not 93 and 95"
