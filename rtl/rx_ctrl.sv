@@ -11,6 +11,8 @@ module rx_ctrl #(
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
   parameter logic [15:0] TimeoutScanReset  = 16'd6144,
+  // c of 1.18e-6 per code^2 lies between the transfers measured at tt and ss, and keeps every
+  // threshold within 3.2 mV of its voltage midpoint before rounding at each corner's transfer
   parameter logic [11:0] CubicReset        = 12'd1270
 ) (
   input  logic        clk250_i,
