@@ -90,6 +90,7 @@ module rx_ctrl_seq #(
   // trim searches, one a channel
   logic             trim_load;
   logic [7:0]       trim_step, trim_hit, trim_done;
+  logic             low_done, high_done, err_done;
   logic [7:0][9:0]  trim_probe, trim_result;
   logic [9:0]       limit_low, limit_high;
 
@@ -122,6 +123,12 @@ module rx_ctrl_seq #(
       .done_o   (trim_done[ch])
     );
   end
+
+  // A search ends after six or seven steps, as its path through the range decides, so each group
+  // waits for all of its searches. A step that reaches a finished search leaves it unchanged.
+  assign low_done  = trim_done[ChMidE] && trim_done[ChLoE] && trim_done[ChMidO] && trim_done[ChLoO];
+  assign high_done = trim_done[ChHiE] && trim_done[ChHiO];
+  assign err_done  = trim_done[ChErrE] && trim_done[ChErrO];
 
   for (genvar phase = 0; phase < 2; phase++) begin : g_edge
     rx_ctrl_search u_search (
@@ -349,8 +356,8 @@ module rx_ctrl_seq #(
 
       StTrim: begin
         // data slicers, the middle and lower ones first, then the upper ones
-        if (!(pass_q && trim_done[ChHiE])) begin
-          if (!pass_q && trim_done[ChMidE]) begin
+        if (!(pass_q && high_done)) begin
+          if (!pass_q && low_done) begin
             pass_d       = 1'b1;
             data_dwell_d = '0;
             ones_d[3:0]  = '0;
@@ -385,7 +392,7 @@ module rx_ctrl_seq #(
         end
 
         // error slicers, in parallel at a quarter of the rate
-        if (!trim_done[ChErrE]) begin
+        if (!err_done) begin
           if (err_dwell_q >= Settle) begin
             ones_d[SlotErrE] = ones_q[SlotErrE] + 7'(word_ones[SlotErrE]);
             ones_d[SlotErrO] = ones_q[SlotErrO] + 7'(word_ones[SlotErrO]);
@@ -403,7 +410,7 @@ module rx_ctrl_seq #(
         end
 
         // a search that ends on either end of its range has not found the flip point
-        if (pass_q && trim_done[ChHiE] && trim_done[ChErrE]) begin
+        if (pass_q && high_done && err_done) begin
           for (int ch = 0; ch < NumChannels; ch++) begin
             trim_error_d[ch] = trim_result[ch] == limit_low || trim_result[ch] == limit_high;
             trim_d[ch]       = trim_result[ch] == limit_high ? 9'(trim_limit_i) : 9'(trim_result[ch]);

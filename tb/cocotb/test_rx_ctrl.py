@@ -188,6 +188,26 @@ async def test_trim_with_the_far_end_sending(dut):
     await check_trims(bench, parameters)
 
 
+# A search from -34 to 34 takes seven steps to trims 2, -15, -24 and 19, and one cut after six ends a
+# code low. The channels that lead their groups take six.
+TRIMS_BY_STEPS = [5, -5, -15, 10, 2, 19, -24, -15]
+
+
+@cocotb.test()
+async def test_trim_ends_every_search(dut):
+    quiet = dataclasses.replace(parameter_set(), short_residual=0.0)
+    codes = np.array(TRIMS_BY_STEPS)
+    below, above = (threshold(codes + step, quiet.lsb, quiet.zero, quiet.cubic) for step in (-1, 0))
+    parameters = with_offsets(quiet, (below + above) / 2)
+    bench = Bench(dut, parameters, seed=23)
+    await bench.start()
+    await bench.write(PKG["AddrCtrl"], START)
+    await bench.run_until({PKG["StFail"], PKG["StLevel"]}, BRING_UP_WORDS)
+    status = await bench.status()
+    assert status["state"] == PKG["StLevel"] and status["trim_error"] == 0, status
+    await check_trims(bench, parameters, tolerance=0)
+
+
 @cocotb.test()
 async def test_adapt_has_no_timeout(dut):
     bench = Bench(dut, with_offsets(parameter_set(), random_offsets(13)), seed=13)
