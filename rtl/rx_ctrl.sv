@@ -11,9 +11,10 @@ module rx_ctrl #(
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
   parameter logic [15:0] TimeoutScanReset  = 16'd6144,
-  // c of 1.18e-6 per code^2 lies between the transfers measured at tt and ss, and keeps every
-  // threshold within 3.2 mV of its voltage midpoint before rounding at each corner's transfer
-  parameter logic [11:0] CubicReset        = 12'd1270
+  // c of -2.2e-7 per code^2 lies midway between the transfers fitted at ss (-3.87e-7) and ff
+  // (-6.8e-8). Before rounding it keeps every threshold within 2.9 mV of its voltage midpoint at
+  // each corner's transfer, and within 1.9 mV while both levels stay at or below 220 codes.
+  parameter logic [12:0] CubicReset        = -13'sd236
 ) (
   input  logic        clk250_i,
   input  logic        rst_ni,
@@ -53,7 +54,7 @@ module rx_ctrl #(
   logic            start, manual, prbs15, short_override;
   logic [7:0]      trim_limit;
   logic [15:0]     timeout_trim, timeout_level, timeout_scan;
-  logic [11:0]     cubic;
+  logic [12:0]     cubic;
   logic [3:0]      manual_ctle;
   logic [7:0][8:0] manual_code;
   logic            clear_errors, clear_symbols;

@@ -3,7 +3,7 @@ module rx_ctrl_regs #(
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
   parameter logic [15:0] TimeoutScanReset  = 16'd6144,
-  parameter logic [11:0] CubicReset        = 12'd1270
+  parameter logic [12:0] CubicReset        = -13'sd236
 ) (
   input  logic                clk_i,
   input  logic                rst_ni,
@@ -20,7 +20,7 @@ module rx_ctrl_regs #(
   output logic [15:0]         timeout_trim_o,
   output logic [15:0]         timeout_level_o,
   output logic [15:0]         timeout_scan_o,
-  output logic [11:0]         cubic_o,
+  output logic [12:0]         cubic_o,         // range: [-4096, +4095]
   output logic [3:0]          manual_ctle_o,
   output logic [7:0][8:0]     manual_code_o,   // range: [-256, +255] each
   output logic                clear_errors_o,
@@ -96,7 +96,7 @@ module rx_ctrl_regs #(
           AddrTimeout0: timeout_trim_o  <= wdata_i[15:0];
           AddrTimeout1: timeout_level_o <= wdata_i[15:0];
           AddrTimeout2: timeout_scan_o  <= wdata_i[15:0];
-          AddrCubic:    cubic_o         <= wdata_i[11:0];
+          AddrCubic:    cubic_o         <= wdata_i[12:0];
           default: begin
             if (code_space && manual_o) begin
               manual_code_o[index] <= wdata_i[8:0];
@@ -123,7 +123,7 @@ module rx_ctrl_regs #(
       AddrTimeout2: rdata_o = {16'd0, timeout_scan_o};
       AddrPrbsErr:  rdata_o = prbs_errors_i;
       AddrPrbsSym:  rdata_o = prbs_symbols_i;
-      AddrCubic:    rdata_o = {20'd0, cubic_o};
+      AddrCubic:    rdata_o = 32'($signed(cubic_o));
       default: begin
         if (code_space) begin
           rdata_o = 32'($signed(code_i[index]));

@@ -17,7 +17,7 @@ module rx_ctrl_seq #(
   input  logic [15:0]          timeout_trim_i,
   input  logic [15:0]          timeout_level_i,
   input  logic [15:0]          timeout_scan_i,
-  input  logic [11:0]          cubic_i,
+  input  logic [12:0]          cubic_i,        // range: [-4096, +4095]
   output rx_ctrl_pkg::state_e  state_o,
   output logic                 trained_o,
   output logic                 trim_flag_o,

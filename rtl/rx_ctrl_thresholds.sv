@@ -3,7 +3,7 @@ module rx_ctrl_thresholds (
   input  logic        rst_ni,
   input  logic [11:0] top_i,
   input  logic [11:0] bottom_i,
-  input  logic [11:0] cubic_i,       // c in 2^-30 per code^2
+  input  logic [12:0] cubic_i,       // c in 2^-30 per code^2, range: [-4096, +4095]
   output logic [8:0]  top_o,         // range: [0, +255]
   output logic [8:0]  upper_o,       // range: [-255, +255]
   output logic [8:0]  level_high_o,  // range: [-255, +255]
@@ -19,7 +19,7 @@ module rx_ctrl_thresholds (
   // there and mapped back to codes. Each output follows the levels on the next clock by
   // interpolation in code space, plus a bend that the last pass left, the difference between
   // its codes and the interpolation at its levels. At the transfers measured on the circuit the
-  // bend moves by at most 0.15 code for a code of level, so the levels' steps need not wait for
+  // bend moves by at most 0.05 code for a code of level, so the levels' steps need not wait for
   // a pass, and a pass that sees the levels at rest places the thresholds exactly.
   typedef enum logic [1:0] {
     PassStart   = 2'd0,
@@ -38,7 +38,8 @@ module rx_ctrl_thresholds (
   typedef logic signed [22:0] scaled_t;   // 2^-12 code
 
   pass_e                  pass_q, pass_d;
-  logic [11:0]            top_q, bottom_q, cubic_q;
+  logic [11:0]            top_q, bottom_q;
+  logic [12:0]            cubic_q;
   logic                   passed_q, passed_d;
   logic [Units-1:0][20:0] target_q, target_d;
   logic [Units-1:0]       negative_q, negative_d;
@@ -48,7 +49,7 @@ module rx_ctrl_thresholds (
   logic                   begin_pass;
   logic [Units-1:0]       start, done;
   logic                   forward;
-  logic [11:0]            cubic;
+  logic [12:0]            cubic;
   logic [Units-1:0][11:0] unit_code;
   logic [Units-1:0][20:0] unit_linear;
   logic                   unused_linear;

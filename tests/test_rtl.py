@@ -168,14 +168,24 @@ def test_expected_trim_through_the_transfer():
     assert bench.expected_trim(60e-3, linear) == 30
     with pytest.raises(ValueError):
         bench.expected_trim(2.0, linear)
+    # a compressive transfer of -3e-6 puts code 163 at 301.0 mV and code 162 at 299.5 mV
+    compressive = types.SimpleNamespace(lsb=2e-3, zero=1e-3, cubic=-3e-6)
+    assert bench.expected_trim(0.3, compressive) == 163
+    assert bench.expected_trim(-0.3, compressive) == -163
+    assert bench.expected_trim(0.3, linear) == 150
+    with pytest.raises(ValueError):
+        bench.expected_trim(0.42, compressive)
 
 
-def test_cubic_register_rounds_to_its_unit_and_fits_twelve_bits():
+def test_cubic_register_rounds_to_its_unit_and_keeps_its_sign():
     bench = bench_module("rx_ctrl_bench")
     assert bench.cubic_register(1.0e-6) == 1074
-    assert bench.cubic_register(1.35e-6) == 1450
+    assert bench.cubic_register(-2.68e-7) == -288
+    assert bench.cubic_register(-2.0e-6) == -2147
+    assert bench.cubic_register(2.0e-6) == 2147
     assert bench.cubic_register(0.0) == 0
-    for cubic in (-1e-7, 4096 * 2.0 ** -30):
+    assert bench.cubic_register(-4096 * 2.0 ** -30) == -4096
+    for cubic in (4096 * 2.0 ** -30, -4097 * 2.0 ** -30):
         with pytest.raises(ValueError):
             bench.cubic_register(cubic)
 

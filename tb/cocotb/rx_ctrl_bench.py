@@ -18,7 +18,7 @@ CODE_PORTS = ("code_hi_e_o", "code_mid_e_o", "code_lo_e_o", "code_err_e_o",
               "code_hi_o_o", "code_mid_o_o", "code_lo_o_o", "code_err_o_o")
 UIS_PER_LOAD = 8
 CUBIC_UNIT = 2.0 ** -30
-CUBIC_BITS = 12
+CUBIC_BITS = 13
 
 
 def package_constants(path=PACKAGE):
@@ -66,16 +66,16 @@ def corner_parameters(corner, folder=logic.CASES):
 
 
 def cubic_register(cubic):
-    """CUBIC register value of a cubic term in 1/code^2."""
+    """Signed CUBIC register value of a cubic term in 1/code^2."""
     value = int(round(cubic / CUBIC_UNIT))
-    if not 0 <= value < 1 << CUBIC_BITS:
+    if not -(1 << CUBIC_BITS - 1) <= value < 1 << CUBIC_BITS - 1:
         raise ValueError(f"a cubic term of {cubic:g} does not fit the CUBIC register")
     return value
 
 
 def expected_trim(offset, parameters):
     """Smallest code whose threshold lies at or above the offset: the trim search's answer."""
-    codes = np.arange(-300, 300)
+    codes = np.arange(latch.CODE_RANGE[0], latch.CODE_RANGE[1] + 1)
     above = codes[latch.threshold(codes, parameters.lsb, parameters.zero, parameters.cubic) >= offset]
     if above.size == 0:
         raise ValueError(f"no code reaches an offset of {offset:g} V")
@@ -150,7 +150,7 @@ class Bench:
         dut = self.dut
         await FallingEdge(dut.clk125_o)
         dut.reg_addr_i.value = address
-        dut.reg_wdata_i.value = value
+        dut.reg_wdata_i.value = value & 0xFFFFFFFF
         dut.reg_write_i.value = 1
         await FallingEdge(dut.clk125_o)
         dut.reg_write_i.value = 0

@@ -16,7 +16,8 @@ MV = 1e-3
 START = 1 << PKG["CtrlStart"]
 BRING_UP_WORDS = 8000
 CORNER_LSBS = {"ss": 2.06e-3, "tt": 2.17e-3, "ff": 2.28e-3}
-# Lt and Lb in codes: the short route's levels at ss, the long route's, and two unequal pairs
+# Lt and Lb in codes: a pair near the top of the code range, one near the long route's levels, and two
+# unequal pairs
 LEVEL_PAIRS = [(249.5, 247.25), (150.0, 152.5625), (210.0, 120.0), (96.0625, 180.0)]
 
 
@@ -408,11 +409,16 @@ async def test_thresholds_through_the_transfer(dut, corner):
     assert worst <= 2 * MV, f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at {corner}"
 
 
+# One reset value cannot hold both ss and ff within 2 mV near the top of the code range, so a corner
+# that misses it stays in as a listed miss.
 @cocotb.test()
 @cocotb.parametrize(corner=list(CORNER_LSBS))
 async def test_thresholds_at_the_reset_cubic(dut, corner):
     worst = await worst_placement(dut, corner)
     assert worst <= 4 * MV, f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at {corner}"
+    if worst > 2 * MV:
+        list_miss(dut, f"test_thresholds_at_the_reset_cubic/corner={corner}",
+                  f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at the reset CUBIC")
 
 
 @cocotb.test()
@@ -425,21 +431,22 @@ async def test_thresholds_in_code_space_miss_the_midpoint(dut):
 async def test_registers_reset_and_write_back(dut):
     bench = Bench(dut, parameter_set())
     await bench.start()
-    resets = {"AddrTrimLim": 33, "AddrTimeout0": 512, "AddrTimeout1": 1024, "AddrTimeout2": 6144, "AddrCubic": 1270}
+    resets = {"AddrTrimLim": 33, "AddrTimeout0": 512, "AddrTimeout1": 1024, "AddrTimeout2": 6144, "AddrCubic": -236}
     for name, value in resets.items():
-        read = await bench.read(PKG[name])
+        read = await bench.read_signed(PKG[name])
         assert read == value, f"{name} reads {read} after reset, not {value}"
 
-    await bench.write(PKG["AddrCubic"], 0xFFFFF)
-    read = await bench.read(PKG["AddrCubic"])
-    assert read == 0xFFF, f"CUBIC reads {read:#x} after 0xfffff was written"
+    # CUBIC keeps 13 bits and reads back sign-extended
+    for written, expected in ((0xFFF, 4095), (0x1000, -4096), (0xFFFFF, -1), (-2048, -2048)):
+        await bench.write(PKG["AddrCubic"], written)
+        read = await bench.read_signed(PKG["AddrCubic"])
+        assert read == expected, f"CUBIC reads {read} after {written:#x} was written, not {expected}"
 
-    # the nominal levels of 140 codes put the upper threshold at 93.33 codes on a linear transfer
-    # and at 95.18 codes with c = 2048 * 2^-30
-    await bench.write(PKG["AddrCubic"], 0)
-    await bench.wait_words(64)
-    linear = signed_value(dut.code_hi_e_o)
-    await bench.write(PKG["AddrCubic"], 2048)
-    await bench.wait_words(64)
-    bent = signed_value(dut.code_hi_e_o)
-    assert (linear, bent) == (93, 95), f"upper code {linear} at CUBIC 0 and {bent} at 2048, not 93 and 95"
+    # the nominal levels of 140 codes put the upper threshold at 93.33 codes on a linear transfer,
+    # at 95.18 codes with c = 2048 * 2^-30, at 91.30 with -2048 and at 89.05 with -4096
+    placed = {}
+    for register in (0, 2048, -2048, -4096):
+        await bench.write(PKG["AddrCubic"], register)
+        await bench.wait_words(64)
+        placed[register] = signed_value(dut.code_hi_e_o)
+    assert placed == {0: 93, 2048: 95, -2048: 91, -4096: 89}, f"upper codes by CUBIC {placed}"

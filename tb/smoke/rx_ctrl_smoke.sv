@@ -127,10 +127,11 @@ module rx_ctrl_smoke;
     write_register(AddrCtrl, 32'h1);
   endtask
 
+  // smallest code whose threshold lies at or above the offset, through the DAC's transfer
   function automatic int expected_trim(real offset);
     int t;
     t = -40;
-    while (!(offset <= t + 0.5)) t++;
+    while (!(offset <= t * (1.0 + u_frontend.cubic * t * t) + 0.5)) t++;
     return t;
   endfunction
 
@@ -279,7 +280,7 @@ module rx_ctrl_smoke;
   function automatic real unbent(real target, real c);
     real low, high;
     low  = 0.0;
-    high = target;
+    high = 2.0 * target;
     repeat (40) begin
       if (bent((low + high) / 2.0, c) > target) high = (low + high) / 2.0;
       else low = (low + high) / 2.0;
@@ -304,9 +305,9 @@ module rx_ctrl_smoke;
     check(value == 32'(StReset), $sformatf("STATUS %h with start low", value));
     check(short_en == 1'b0 && ctle_code == 4'd0, "RESET does not hold short_en low and CTLE code 0");
     read_register(AddrCubic, value);
-    c = value * 2.0 ** -30;
+    c = $signed(value) * 2.0 ** -30;
     upper = unbent(bent(140.0, c) * 2.0 / 3.0, c);
-    $display("%s: CUBIC %0d, upper threshold %0.3f codes at the nominal levels", name, value, upper);
+    $display("%s: CUBIC %0d, upper threshold %0.3f codes at the nominal levels", name, $signed(value), upper);
     check(near($signed(code[ChHiE]), upper) && near($signed(code[ChLoE]), -upper) && $signed(code[ChMidE]) == 0 &&
           $signed(code[ChErrE]) == 140 && $signed(code[ChErrO]) == -140,
           $sformatf("RESET codes %0d, %0d, %0d, %0d, %0d are not nominal", $signed(code[ChHiE]),

@@ -44,7 +44,7 @@ module smoke_frontend #(
     post_per_code = 0.04;
     level_per_code = 8.0;
     noise_rms     = 1.0;
-    cubic         = 1.0e-6;
+    cubic         = -2.68e-7;
     best_code     = 10;
     sending       = 1'b1;
     flip_next     = 1'b0;

@@ -5,9 +5,9 @@ Nothing here is simulated. The responses only resemble the lane's, so that the
 model's code paths see realistic magnitudes until block measurements from the
 transistor benches exist: python3 tests/cases/synthetic_blocks.py FILE [CORNER].
 Only the DAC's transfer differs between corners: its step as the plan gives it,
-and a cubic term that puts the top code where the clocked thresholds of the
-transistor DAC put it, 1.065 (tt), 1.088 (ss) and 1.075 (ff) times 255.5 of
-the clocked LSB at +-33 codes.
+and the cubic term fitted to the clocked thresholds of the transistor DAC with
+the integrating pair and the DAC in one steered window, -2.68e-7 (tt),
+-3.87e-7 (ss) and -6.83e-8 (ff) per code^2.
 """
 
 import json
@@ -28,10 +28,8 @@ WINDOW = (60e-12, 100e-12, 560e-12, 600e-12)
 WINDOW_GAIN = 0.98
 OFFSETS = 40e-12 * np.arange(1, 17)
 LSB = {"tt": 2.17e-3, "ss": 2.06e-3, "ff": 2.28e-3}
-TOP_RATIO = {"tt": 1.065, "ss": 1.088, "ff": 1.075}
+CUBIC = {"tt": -2.68e-7, "ss": -3.87e-7, "ff": -6.83e-8}
 DAC_CODES = (-256, -33, 33, 255)
-CLOCKED_CODE = 33
-TOP_CODE = 255
 SOURCE = ("synthetic: closed-form channel, CTLE, DC transfer and hs(t) from tests/cases/synthetic_blocks.py, "
           "not a simulation")
 
@@ -60,20 +58,9 @@ def window(offsets=OFFSETS):
     return shape * WINDOW_GAIN / area
 
 
-def cubic(corner):
-    """Cubic term that makes the top code's threshold TOP_RATIO times 255.5 of the +-33 codes' LSB.
-
-    With the zero at half the LSB, lsb (0.5 + 255 (1 + c 255^2)) = r 255.5 lsb (1 + c 33^2),
-    which is linear in c.
-    """
-    ratio = TOP_RATIO[corner]
-    top = TOP_CODE + 0.5
-    return top * (ratio - 1) / (TOP_CODE**3 - ratio * top * CLOCKED_CODE**2)
-
-
 def dac_thresholds(corner):
     codes = np.array(DAC_CODES, float)
-    return LSB[corner] / 2 + LSB[corner] * codes * (1 + cubic(corner) * codes**2)
+    return LSB[corner] / 2 + LSB[corner] * codes * (1 + CUBIC[corner] * codes**2)
 
 
 def record(corner="tt"):
