@@ -10,7 +10,11 @@ module rx_ctrl #(
   parameter logic [7:0]  TrimLimReset      = 8'd33,
   parameter logic [15:0] TimeoutTrimReset  = 16'd512,
   parameter logic [15:0] TimeoutLevelReset = 16'd1024,
-  parameter logic [15:0] TimeoutScanReset  = 16'd6144
+  parameter logic [15:0] TimeoutScanReset  = 16'd6144,
+  // c of -2.2e-7 per code^2 lies midway between the transfers fitted at ss (-3.87e-7) and ff
+  // (-6.8e-8). Before rounding it keeps every threshold within 2.9 mV of its voltage midpoint at
+  // each corner's transfer, and within 1.9 mV while both levels stay at or below 220 codes.
+  parameter logic [12:0] CubicReset        = -13'sd236
 ) (
   input  logic        clk250_i,
   input  logic        rst_ni,
@@ -50,6 +54,7 @@ module rx_ctrl #(
   logic            start, manual, prbs15, short_override;
   logic [7:0]      trim_limit;
   logic [15:0]     timeout_trim, timeout_level, timeout_scan;
+  logic [12:0]     cubic;
   logic [3:0]      manual_ctle;
   logic [7:0][8:0] manual_code;
   logic            clear_errors, clear_symbols;
@@ -132,6 +137,7 @@ module rx_ctrl #(
     .timeout_trim_i  (timeout_trim),
     .timeout_level_i (timeout_level),
     .timeout_scan_i  (timeout_scan),
+    .cubic_i         (cubic),
     .state_o         (state),
     .trained_o       (trained),
     .trim_flag_o     (trim_flag),
@@ -152,7 +158,8 @@ module rx_ctrl #(
     .TrimLimReset      (TrimLimReset),
     .TimeoutTrimReset  (TimeoutTrimReset),
     .TimeoutLevelReset (TimeoutLevelReset),
-    .TimeoutScanReset  (TimeoutScanReset)
+    .TimeoutScanReset  (TimeoutScanReset),
+    .CubicReset        (CubicReset)
   ) u_regs (
     .clk_i           (clk125_q),
     .rst_ni          (rst_n),
@@ -168,6 +175,7 @@ module rx_ctrl #(
     .timeout_trim_o  (timeout_trim),
     .timeout_level_o (timeout_level),
     .timeout_scan_o  (timeout_scan),
+    .cubic_o         (cubic),
     .manual_ctle_o   (manual_ctle),
     .manual_code_o   (manual_code),
     .clear_errors_o  (clear_errors),

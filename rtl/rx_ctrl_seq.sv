@@ -17,6 +17,7 @@ module rx_ctrl_seq #(
   input  logic [15:0]          timeout_trim_i,
   input  logic [15:0]          timeout_level_i,
   input  logic [15:0]          timeout_scan_i,
+  input  logic [12:0]          cubic_i,        // range: [-4096, +4095]
   output rx_ctrl_pkg::state_e  state_o,
   output logic                 trained_o,
   output logic                 trim_flag_o,
@@ -49,6 +50,10 @@ module rx_ctrl_seq #(
   localparam logic [7:0]  LevelCount = 8'(LevelUpdates);
   localparam logic [7:0]  ScanCount  = 8'(ScanUpdates);
   localparam logic [11:0] Nominal    = 12'(LevelNominal * 16);
+
+  // a code whose level lies beyond the code range scores below any measured eye, which is never
+  // negative
+  localparam logic signed [9:0] EyeClosed = -10'sd1;
 
   // search slots of the trim counts: data slicers of each phase, then the error slicers
   localparam int unsigned SlotMidE   = 0;
@@ -85,6 +90,7 @@ module rx_ctrl_seq #(
   // trim searches, one a channel
   logic             trim_load;
   logic [7:0]       trim_step, trim_hit, trim_done;
+  logic             low_done, high_done, err_done;
   logic [7:0][9:0]  trim_probe, trim_result;
   logic [9:0]       limit_low, limit_high;
 
@@ -97,7 +103,7 @@ module rx_ctrl_seq #(
   logic             level_load, level_track, level_fine, level_clear;
   logic [11:0]      level_top_load, level_bottom_load;
   logic [7:0]       top_updates, bottom_updates;
-  logic             level_settled;
+  logic             level_settled, level_clamped;
   logic [8:0]       top_code, upper, level_high, middle, level_low, lower, bottom_code;
 
   assign limit_high = 10'(trim_limit_i) + 10'd1;
@@ -117,6 +123,12 @@ module rx_ctrl_seq #(
       .done_o   (trim_done[ch])
     );
   end
+
+  // A search ends after six or seven steps, as its path through the range decides, so each group
+  // waits for all of its searches. A step that reaches a finished search leaves it unchanged.
+  assign low_done  = trim_done[ChMidE] && trim_done[ChLoE] && trim_done[ChMidO] && trim_done[ChLoO];
+  assign high_done = trim_done[ChHiE] && trim_done[ChHiO];
+  assign err_done  = trim_done[ChErrE] && trim_done[ChErrO];
 
   for (genvar phase = 0; phase < 2; phase++) begin : g_edge
     rx_ctrl_search u_search (
@@ -150,7 +162,8 @@ module rx_ctrl_seq #(
     .bottom_o         (level_bottom_o),
     .top_updates_o    (top_updates),
     .bottom_updates_o (bottom_updates),
-    .settled_o        (level_settled)
+    .settled_o        (level_settled),
+    .clamped_o        (level_clamped)
   );
 
   rx_ctrl_thresholds u_thresholds (
@@ -158,6 +171,7 @@ module rx_ctrl_seq #(
     .rst_ni,
     .top_i        (level_top_o),
     .bottom_i     (level_bottom_o),
+    .cubic_i,
     .top_o        (top_code),
     .upper_o      (upper),
     .level_high_o (level_high),
@@ -267,6 +281,8 @@ module rx_ctrl_seq #(
 
   logic signed [9:0] eye;
   logic signed [9:0] worst_new;
+  logic              code_done;
+  logic signed [9:0] code_eye;
 
   assign eye       = $signed(edge_result[0]) - $signed(edge_result[1]);
   assign worst_new = round_q == 2'd0 || eye < $signed(worst_q) ? eye : $signed(worst_q);
@@ -313,6 +329,8 @@ module rx_ctrl_seq #(
 
     level_top_load    = best_top_q;
     level_bottom_load = best_bottom_q;
+    code_done         = 1'b0;
+    code_eye          = worst_new;
 
     unique case (state_q)
       StReset: begin
@@ -338,8 +356,8 @@ module rx_ctrl_seq #(
 
       StTrim: begin
         // data slicers, the middle and lower ones first, then the upper ones
-        if (!(pass_q && trim_done[ChHiE])) begin
-          if (!pass_q && trim_done[ChMidE]) begin
+        if (!(pass_q && high_done)) begin
+          if (!pass_q && low_done) begin
             pass_d       = 1'b1;
             data_dwell_d = '0;
             ones_d[3:0]  = '0;
@@ -374,7 +392,7 @@ module rx_ctrl_seq #(
         end
 
         // error slicers, in parallel at a quarter of the rate
-        if (!trim_done[ChErrE]) begin
+        if (!err_done) begin
           if (err_dwell_q >= Settle) begin
             ones_d[SlotErrE] = ones_q[SlotErrE] + 7'(word_ones[SlotErrE]);
             ones_d[SlotErrO] = ones_q[SlotErrO] + 7'(word_ones[SlotErrO]);
@@ -392,7 +410,7 @@ module rx_ctrl_seq #(
         end
 
         // a search that ends on either end of its range has not found the flip point
-        if (pass_q && trim_done[ChHiE] && trim_done[ChErrE]) begin
+        if (pass_q && high_done && err_done) begin
           for (int ch = 0; ch < NumChannels; ch++) begin
             trim_error_d[ch] = trim_result[ch] == limit_low || trim_result[ch] == limit_high;
             trim_d[ch]       = trim_result[ch] == limit_high ? 9'(trim_limit_i) : 9'(trim_result[ch]);
@@ -417,7 +435,7 @@ module rx_ctrl_seq #(
 
       StLevel: begin
         level_track = 1'b1;
-        if (top_updates >= LevelCount && bottom_updates >= LevelCount) begin
+        if ((top_updates >= LevelCount && bottom_updates >= LevelCount) || level_clamped) begin
           state_d         = StScan;
           phase_d         = ScanSelect;
           stage_d         = '0;
@@ -461,7 +479,10 @@ module rx_ctrl_seq #(
 
           ScanAcquire: begin
             level_track = 1'b1;
-            if (top_updates >= ScanCount && bottom_updates >= ScanCount && level_settled) begin
+            if (level_clamped) begin
+              code_done = 1'b1;
+              code_eye  = EyeClosed;
+            end else if (top_updates >= ScanCount && bottom_updates >= ScanCount && level_settled) begin
               phase_d      = ScanEdges;
               round_d      = '0;
               edge_dwell_d = '0;
@@ -478,20 +499,8 @@ module rx_ctrl_seq #(
               seen_d       = '0;
               crossed_d    = '0;
               if (round_q == 2'd2) begin
-                if (!best_valid_q || worst_new > $signed(best_eye_q)) begin
-                  best_valid_d  = 1'b1;
-                  best_code_d   = ctle_q;
-                  best_eye_d    = worst_new;
-                  best_top_d    = level_top_o;
-                  best_bottom_d = level_bottom_o;
-                end
-                phase_d = ScanSelect;
-                index_d = index_q + 2'd1;
-                if (index_d == stage_size) begin
-                  index_d  = '0;
-                  stage_d  = stage_q + 2'd1;
-                  center_d = best_code_d;
-                end
+                code_done = 1'b1;
+                code_eye  = worst_new;
               end else begin
                 round_d   = round_q + 2'd1;
                 edge_load = 1'b1;
@@ -512,6 +521,24 @@ module rx_ctrl_seq #(
             end
           end
         endcase
+
+        // the code's eye against the best so far, then the next code
+        if (code_done) begin
+          if (!best_valid_q || code_eye > $signed(best_eye_q)) begin
+            best_valid_d  = 1'b1;
+            best_code_d   = ctle_q;
+            best_eye_d    = code_eye;
+            best_top_d    = level_top_o;
+            best_bottom_d = level_bottom_o;
+          end
+          phase_d = ScanSelect;
+          index_d = index_q + 2'd1;
+          if (index_d == stage_size) begin
+            index_d  = '0;
+            stage_d  = stage_q + 2'd1;
+            center_d = best_code_d;
+          end
+        end
 
         if (timer_q >= timeout_scan_i) begin
           state_d        = StFail;
