@@ -98,8 +98,8 @@ TRANSFER_CODES = (-256, -33, 33, 255)
 def threshold(code, lsb, zero, cubic):
     """Slicer-referred threshold of DAC code k: the code-0 threshold plus k LSB, bent by the cubic term.
 
-    cubic is in 1/code^2; the integrator pair's odd-order compression, referred back to its input,
-    makes it positive.
+    cubic is in 1/code^2. A pair that compresses more than the DAC's steering makes it positive,
+    as the switched-tail integrator did; the steered integrator's is slightly negative.
     """
     code = np.asarray(code)
     return zero + lsb * code * (1 + cubic * code**2)
