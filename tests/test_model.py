@@ -195,13 +195,15 @@ def test_threshold_at_the_top_code_is_the_measured_span():
     record = synthetic.record("ss")
     measured = dict(zip(record["dac"]["codes"], record["dac"]["threshold_v"]))
     blocks = inputs.validate(record)
-    assert blocks.cubic == pytest.approx(synthetic.cubic("ss"), rel=1e-9)
+    assert blocks.cubic == pytest.approx(synthetic.CUBIC["ss"], rel=1e-9)
     top = latch.threshold(255, blocks.lsb, blocks.zero, blocks.cubic)
     assert top == pytest.approx(measured[255], abs=0.1e-3)
     assert latch.threshold(-256, blocks.lsb, blocks.zero, blocks.cubic) == pytest.approx(measured[-256], abs=0.1e-3)
     clocked = (measured[33] - measured[-33]) / 66
-    assert measured[255] / (255.5 * clocked) == pytest.approx(1.088, abs=1e-9)
-    assert top - latch.threshold(255, clocked, blocks.zero, 0.0) > 40e-3
+    lsb = synthetic.LSB["ss"]
+    ratio = (lsb / 2 + 255 * lsb * (1 + synthetic.CUBIC["ss"] * 255**2)) / (255.5 * lsb * (1 + synthetic.CUBIC["ss"] * 33**2))
+    assert measured[255] / (255.5 * clocked) == pytest.approx(ratio, rel=1e-9)
+    assert latch.threshold(255, clocked, blocks.zero, 0.0) - top > 10e-3
 
 
 # levels and pulse
