@@ -36,7 +36,7 @@ WINDOW_CELLS = 11
 LEADING_CELLS = 2
 IMPULSE_EDGE = 10e-12
 
-# every impulse rides on BIAS below zero, under the channel's DC flip point
+# every impulse inside the window rides on BIAS below zero, under the channel's DC flip point
 BIAS = 5e-3
 LIMIT = 1.0
 WARMUP = 2
@@ -45,11 +45,18 @@ SPREAD = 100.0
 SETTLED = 1.55e-9
 CHANGE = 0.25e-9
 
-# 7 halvings of 16 mV leave 0.125 mV on the DC flip, 1% of the lift over BIAS, and 8 geometric
+# 9 halvings of 16 mV leave 31 uV on the DC flip, 0.5% of the lift over BIAS, and 8 geometric
 # halvings of SPREAD leave 1.8% on an impulse amplitude. Random errors of 1% a cell moved the long
 # channel's worst slicer-referred eye at tt by at most 0.51 mV, a quarter of a DAC LSB.
-DC_STEPS = 7
+DC_STEPS = 9
 IMPULSE_STEPS = 8
+
+# A cell outside the window only has to show that it is quiet, so its impulse rides QUIET_LIFT
+# below the middle of its channel's DC range, held back until COARSE_STEPS decisions have cut that
+# range to 1 mV. The lift then lies between 0.5 and 1.5 mV, and an impulse at LIMIT bounds a
+# quiet cell four to twelve times lower than on the 6 mV lift inside the window.
+COARSE_STEPS = 4
+QUIET_LIFT = 1e-3
 
 # A cell outside the window may be deaf or negative, so its search opens with a positive impulse
 # at LIMIT and, if that stays quiet, a negative one. The openings cost two decisions and lengthen
@@ -150,16 +157,20 @@ def pulse_shape(offset, phase, width):
 
 
 def source_lines(name, vdd, offset, phase, width=SPACING):
-    """A DC level and a pulse in series on each side, both altered between windows, through the CTLE's
-    load resistance at its output common mode."""
+    """A DC level and one pulse for each of the channel's cells in series on each side, all altered
+    between windows, through the CTLE's load resistance at its output common mode. Both pulses start
+    on the early cell's offset."""
     common = common_mode(vdd)
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        lines += [f"vlev{side}_{name} in{side}_{name}_level 0 dc {common - sign * BIAS / 2:.7f}",
-                  f"vimp{side}_{name} in{side}_{name}_pulse in{side}_{name}_level "
-                  f"pulse(0 0 {pulse_shape(offset, phase, width)})",
-                  f"xsource{side}_{name} in{side}_{name}_pulse in{side}_{name} 0 sky130_fd_pr__res_high_po "
-                  "w=1.41 l=6.92 m=4 mult=4"]
+        node = f"in{side}_{name}_level"
+        lines.append(f"vlev{side}_{name} {node} 0 dc {common - sign * BIAS / 2:.7f}")
+        for turn in range(PER_CHANNEL):
+            lines.append(f"vimp{side}{turn}_{name} in{side}_{name}_pulse{turn} {node} "
+                         f"pulse(0 0 {pulse_shape(offset, phase, width)})")
+            node = f"in{side}_{name}_pulse{turn}"
+        lines.append(f"xsource{side}_{name} {node} in{side}_{name} 0 sky130_fd_pr__res_high_po "
+                     "w=1.41 l=6.92 m=4 mult=4")
     return lines
 
 
@@ -245,28 +256,44 @@ def budget(point):
 
 
 def channel_plan(index):
-    return plan([DC_STEPS] + [budget(point) for point in points_of(index)])
+    """Plan of a channel: its DC search, then the impulse searches of its early and late cell.
+
+    The first measuring cycle must carry no impulse, because the cells placed at the first pause
+    retime the pulses there and a pulse moved earlier loses its edges as breakpoints for one cycle.
+    """
+    points = points_of(index)
+    order = plan([DC_STEPS] + [budget(point) for point in points],
+                 [0] + [0 if inside(point) else COARSE_STEPS for point in points])
+    if order[0] != 0:
+        raise blocks.BlockError(f"channel {name_of(index)} would carry an impulse in its first measuring cycle")
+    return order
 
 
-def plan(steps):
+def plan(steps, waits=None):
     """Search of each measuring cycle (None when every search still waits for a decision).
 
-    steps gives each search's number of decisions. A search takes a cycle only once the decision
-    of its previous cycle has been read, and the free search with the most decisions left goes
-    first, so the searches interleave and no cycle is lost while two or more remain.
+    steps gives each search's number of decisions, and waits how many decisions of search 0 must
+    have been read before each search may start. A search takes a cycle only once the decision of
+    its previous cycle has been read, and the free search with the most decisions left goes first,
+    so the searches interleave and no cycle is lost while two or more remain.
     """
     left = list(steps)
-    last = [-LATENCY] * len(left)
+    waits = [0] * len(left) if waits is None else list(waits)
+    if len(waits) != len(left) or any(wait > left[0] for wait in waits):
+        raise blocks.BlockError(f"waits {waits} do not fit searches of {left} decisions")
+    taken = [[] for _ in left]
     order = []
     while any(left):
         cycle = len(order)
-        free = [search for search in range(len(left)) if left[search] and cycle - last[search] >= LATENCY]
+        read = sum(cycle - each >= LATENCY for each in taken[0])
+        free = [search for search in range(len(left)) if left[search] and read >= waits[search]
+                and not (taken[search] and cycle - taken[search][-1] < LATENCY)]
         if not free:
             order.append(None)
             continue
         search = max(free, key=lambda each: (left[each], -each))
         left[search] -= 1
-        last[search] = cycle
+        taken[search].append(cycle)
         order.append(search)
     return order
 
@@ -342,7 +369,7 @@ class Aperture:
     The cells and the searches are placed once the warm-up cycles have shown the steering window.
     After the warm-up each channel interleaves its DC search with one impulse search at each of its
     offsets on its own plan, and each decision steers that search's next cycle. A search that has
-    ended leaves its cycles idle.
+    ended leaves its cycles idle. Every decision goes into the trace with its cycle and values.
     """
 
     def __init__(self, header, netlist, parents, corner, folder, solver="klu"):
@@ -354,7 +381,9 @@ class Aperture:
         self.orders = [channel_plan(index) for index in range(CHANNELS)]
         self.offsets, self.spacing = OFFSETS, SPACING
         self.dc = self.impulses = None
+        self.levels = {}
         self.applied = {}
+        self.trace = {index: [] for index in range(CHANNELS)}
         self.phase_windows = {}
 
     def place(self, window):
@@ -362,6 +391,7 @@ class Aperture:
         impulse search of each offset index."""
         self.offsets, self.spacing = cells(window)
         self.dc = {index: blocks.Successive(*DC_RANGE, DC_STEPS) for index in range(CHANNELS)}
+        self.levels = {point: -BIAS for point in range(POINTS) if inside(point)}
         self.impulses = {}
         for point, offset in enumerate(self.offsets):
             guess = guess_hs(offset, window)
@@ -383,7 +413,8 @@ class Aperture:
         return found
 
     def search_of(self, index, cycle):
-        """The search a channel's cycle serves and the offset of its impulse, or (None, None) when idle."""
+        """The search a channel's cycle serves and its offset index, (search, None) for the DC search
+        and (None, None) when idle."""
         order = self.orders[index]
         measuring = cycle - WARMUP
         if measuring < 0 or measuring >= len(order) or order[measuring] is None:
@@ -392,31 +423,48 @@ class Aperture:
         if search == 0:
             return self.dc[index], None
         point = points_of(index)[search - 1]
-        return self.impulses[point], self.offsets[point]
+        return self.impulses[point], point
+
+    def level_of(self, index, point):
+        """Level an offset's impulse rides on, fixed at its first cycle for a cell outside the window."""
+        if point not in self.levels:
+            dc = self.dc[index]
+            if len(dc.decisions) < COARSE_STEPS:
+                raise blocks.BlockError(f"offset {point} starts before its DC search has {COARSE_STEPS} decisions")
+            self.levels[point] = dc.candidate() - QUIET_LIFT
+        return self.levels[point]
 
     def apply(self, session, index, cycle):
-        """Set a channel for a cycle and note the search whose decision the cycle will carry."""
+        """Set a channel for a cycle and note the search whose decision the cycle will carry.
+
+        Each of the channel's cells has its own pulse on a fixed offset, and the late cell's pulse
+        rests on the early one's offset while it carries nothing. ngspice arms a pulse's next edge
+        only once the time passes the edge it armed before, so a pulse moved earlier would be stepped
+        over for a cycle. Here a pulse moves earlier only in a cycle where it carries no impulse.
+        """
         name = name_of(index)
-        search, offset = self.search_of(index, cycle)
+        points = points_of(index)
+        search, point = self.search_of(index, cycle)
         if search is not None and search.candidate() is None:
             search = None
+        level, amplitudes, turn = -BIAS, [0.0] * PER_CHANNEL, None
         if search is not None:
-            self.applied[(index, cycle)] = search
-        if search is None:
-            level, amplitude, offset = -BIAS, 0.0, self.offsets[points_of(index)[0]]
-        elif offset is None:
-            level, amplitude, offset = search.candidate(), 0.0, self.offsets[points_of(index)[0]]
-        else:
-            level, amplitude = -BIAS, search.candidate()
+            self.applied[(index, cycle)] = (search, point)
+            if point is None:
+                level = search.candidate()
+            else:
+                turn = points.index(point)
+                level = self.level_of(index, point)
+                amplitudes[turn] = search.candidate()
         _, phase, _ = slot(index)
         common = common_mode(self.vdd)
-        shape = pulse_shape(offset, phase, self.spacing)
-        session.command("\n".join([
-            f"alter vlevp_{name} dc = {common + level / 2:.7f}",
-            f"alter vlevn_{name} dc = {common - level / 2:.7f}",
-            f"alter @vimpp_{name}[pulse] = [ 0 {amplitude / 2:.7f} {shape} ]",
-            f"alter @vimpn_{name}[pulse] = [ 0 {-amplitude / 2:.7f} {shape} ]",
-        ]))
+        lines = [f"alter vlevp_{name} dc = {common + level / 2:.7f}",
+                 f"alter vlevn_{name} dc = {common - level / 2:.7f}"]
+        for each, amplitude in enumerate(amplitudes):
+            shape = pulse_shape(self.offsets[points[each if each == turn else 0]], phase, self.spacing)
+            lines += [f"alter @vimpp{each}_{name}[pulse] = [ 0 {amplitude / 2:.7f} {shape} ]",
+                      f"alter @vimpn{each}_{name}[pulse] = [ 0 {-amplitude / 2:.7f} {shape} ]"]
+        session.command("\n".join(lines))
 
     def search(self, schedule, stop):
         """One transient that pauses between windows and sets each channel from its searches.
@@ -447,8 +495,12 @@ class Aperture:
                 levels = session.values([f"v({output_of(index)})" for index in members] + ["v(vdd)"])
                 for index, value in zip(members, levels[:-1]):
                     decision = blocks.logic_level(value, levels[-1])
-                    search = self.applied.pop((index, cycle), None)
+                    search, point = self.applied.pop((index, cycle), (None, None))
                     if search is not None:
+                        level = search.candidate() if point is None else self.levels[point]
+                        amplitude = 0.0 if point is None else search.candidate()
+                        self.trace[index].append([cycle, "dc" if point is None else point, level, amplitude,
+                                                  decision])
                         search.update(decision)
             session.command("delete all")
             session.command("resume")
@@ -479,7 +531,8 @@ class Aperture:
         self.phase_windows = {phase: tuple(edges[1:]) for (_, phase), edges in found.items()}
         window = tuple(np.mean([edges[1:] for edges in found.values()], axis=0))
         flips = {point: self.dc[index] for index in range(CHANNELS) for point in points_of(index)}
-        return blocks.aperture_result(self.offsets - lead, self.spacing, BIAS, flips, self.impulses, window)
+        return blocks.aperture_result(self.offsets - lead, self.spacing, BIAS, flips, self.impulses, window,
+                                      self.levels)
 
 
 def run(header, netlist, parents, corner, folder, solver="klu"):
@@ -516,7 +569,10 @@ def summary(result, bench, corner, command, revision):
         "window_s": list(map(float, result.window)),
         "phase_windows_s": {phase: list(map(float, window)) for phase, window in bench.phase_windows.items()},
         "impulse_width_s": result.width,
+        "level_v": result.levels.tolist(),
+        "flip_v": result.flip_levels.tolist(),
         "figures": blocks.aperture_figures(result),
+        "trace": {name_of(index): steps for index, steps in bench.trace.items()},
     }
 
 

@@ -261,9 +261,10 @@ class Bipolar:
 def sensitivity(flip_levels, bias_level, amplitudes, width):
     """hs at each offset from the signed impulse amplitude that just flips the decision.
 
-    The impulse rides on bias_level, so it must lift the integral by the distance to the
-    DC flip point: amplitude * width * hs = flip - bias, and a negative amplitude gives a
-    negative hs. An offset without a flip amplitude (inf or nan) gets hs = 0.
+    The impulse rides on bias_level, one level or one for each offset, so it must lift the
+    integral by the distance to the DC flip point: amplitude * width * hs = flip - bias, and a
+    negative amplitude gives a negative hs. An offset without a flip amplitude (inf or nan)
+    gets hs = 0.
     """
     flip_levels = np.asarray(flip_levels, float)
     amplitudes = np.asarray(amplitudes, float)
@@ -365,6 +366,7 @@ class ApertureResult:
     resolution: np.ndarray
     window: tuple
     floor: float
+    levels: np.ndarray
 
     @property
     def converged(self):
@@ -377,24 +379,38 @@ class ApertureResult:
         return np.isinf(self.amplitudes)
 
 
-def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window):
+def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window, levels=None):
     """hs(t) from finished searches: dc_searches maps offset index to Successive, impulse_searches to Bipolar.
 
-    window gives the steering clock's two edges on the same time axis as offsets. The floor is the
-    largest |hs| that an impulse at the limit could leave unseen at any offset.
+    window gives the steering clock's two edges on the same time axis as offsets. Each impulse rode
+    on bias below zero, or on the level that levels maps its offset index to. The floor is the
+    largest |hs| that a quiet impulse at the limit leaves unseen, over the bounded offsets, or
+    when none is bounded over those whose search tried the limit, or else over all.
     """
     count = len(offsets)
-    flips, amplitudes, resolution, limits = np.zeros(count), np.zeros(count), np.zeros(count), np.zeros(count)
+    levels = {} if levels is None else levels
+    flips, amplitudes, resolution = np.zeros(count), np.zeros(count), np.zeros(count)
+    limits, riding, tried = np.zeros(count), np.full(count, -float(bias)), np.zeros(count, bool)
     for index in range(count):
         if not isinstance(dc_searches.get(index), Successive):
             raise BlockError(f"no DC search for offset {index}")
-        if not isinstance(impulse_searches.get(index), Bipolar):
+        search = impulse_searches.get(index)
+        if not isinstance(search, Bipolar):
             raise BlockError(f"no impulse search for offset {index}")
         flips[index], _ = dc_searches[index].result()
-        amplitudes[index], resolution[index] = impulse_searches[index].result()
-        limits[index] = impulse_searches[index].limit
-    hs = sensitivity(flips, -bias, amplitudes, width)
-    floor = float(np.max((flips + bias) / (limits * width)))
+        amplitudes[index], resolution[index] = search.result()
+        limits[index] = search.limit
+        tried[index] = any(abs(level) >= search.limit for level, _ in search.decisions)
+        if index in levels:
+            riding[index] = levels[index]
+    if not np.all(np.isfinite(riding)):
+        raise BlockError("an impulse level is not finite")
+    hs = sensitivity(flips, riding, amplitudes, width)
+    floors = (flips - riding) / (limits * width)
+    for chosen in (np.isinf(amplitudes), tried, np.ones(count, bool)):
+        if chosen.any():
+            floor = float(np.max(floors[chosen]))
+            break
     order = np.argsort(offsets)
     offsets = np.asarray(offsets, float)[order]
     # the cells are placed on a uniform grid; the measured pin lead shifts them by at most a few fs apart
@@ -403,7 +419,7 @@ def aperture_result(offsets, width, bias, dc_searches, impulse_searches, window)
         raise BlockError("the measured offsets are not uniform within 1 ps")
     window = checked_window(grid, window)
     return ApertureResult(grid, hs[order], width, bias, flips[order], amplitudes[order], resolution[order], window,
-                          floor)
+                          floor, riding[order])
 
 
 def window_figures(offsets, hs, converged, bounded, floor, window):
@@ -449,6 +465,7 @@ def aperture_figures(result):
         "hs_width_ps": 1e12 * equivalent_width(result.offsets, result.hs),
         "dc_flip_mean_mv": 1e3 * float(np.mean(result.flip_levels)),
         "dc_flip_spread_mv": 1e3 * float(np.ptp(result.flip_levels)),
+        "hs_lift_min_mv": 1e3 * float(np.min(result.flip_levels - result.levels)),
     })
     for offset, hs in zip(result.offsets, result.hs):
         label = f"{1e12 * offset:.0f}".replace("-", "m")
@@ -803,6 +820,7 @@ def measure(place, corner, command, out=None):
     (folder / "aperture" / "result.json").write_text(json.dumps({
         "offset_s": aperture.offsets.tolist(), "hs_per_s": aperture.hs.tolist(),
         "window_s": list(map(float, aperture.window)), "flip_v": aperture.flip_levels.tolist(),
+        "level_v": aperture.levels.tolist(),
         "amplitude_v": [str(value) for value in aperture.amplitudes],
         "resolution_v": [str(value) for value in aperture.resolution]}, indent=1) + "\n")
     for name, value in aperture_figures(aperture).items():

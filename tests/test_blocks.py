@@ -194,20 +194,22 @@ def boxcar(start):
     return lambda time: 1 / UI if start <= time < start + UI else 0.0
 
 
-def bisected(hs_of, offsets, width, window, offset_voltage=1.1e-3, gain=1.0):
+def bisected(hs_of, offsets, width, window, offset_voltage=1.1e-3, gain=1.0, quiet=None):
     """Searches as the bench sets them: halvings of a guessed range inside the window, and a start at the
-    limit in both signs outside it."""
+    limit in both signs outside it, riding there on the quiet level when one is given."""
     dc_decide, impulse_decide = slicer(hs_of, offset_voltage, gain)
-    dc, impulses = {}, {}
+    dc, impulses, levels = {}, {}, {}
     for index, offset in enumerate(offsets):
         dc[index] = closed(blocks.Successive(-4.5e-3, 27.5e-3, 12), dc_decide)
+        levels[index] = -5e-3
         if window[0] <= offset < window[1]:
             high = 10 * 5e-3 * UI / width
             impulses[index] = blocks.Bipolar(high / 100, high, 8, 1.0, 8)
         else:
             impulses[index] = blocks.Bipolar(0.01, 1.0, 8, 1.0, 10)
-        searched(impulses[index], lambda amplitude: impulse_decide(offset, amplitude, -5e-3, width))
-    return blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window)
+            levels[index] = -5e-3 if quiet is None else quiet
+        searched(impulses[index], lambda amplitude: impulse_decide(offset, amplitude, levels[index], width))
+    return blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window, None if quiet is None else levels)
 
 
 @pytest.mark.parametrize("start", [80e-12, 110e-12])
@@ -299,6 +301,53 @@ def test_a_cell_deaf_in_both_signs_counts_and_is_bounded():
     figures = blocks.aperture_figures(result)
     assert figures["hs_floor_per_ns"] == pytest.approx(1e-9 * result.floor)
     assert figures["hs_outside"] == pytest.approx(5 * result.floor * width / 1.0, rel=0.01)
+
+
+def test_cells_outside_on_a_small_lift_lower_the_floor():
+    width, offsets, window = window_grid()
+    tails = {0: 0.02 / UI, 14: -0.05 / UI}
+
+    def hs_of(time):
+        for index, value in tails.items():
+            if time == offsets[index]:
+                return value
+        return boxcar(window[0])(time)
+
+    result = bisected(hs_of, offsets, width, window, quiet=0.1e-3)
+    assert result.bounded.tolist() == [False] + [True] + [False] * 11 + [True, False, True]
+    assert result.levels[:2] == pytest.approx([0.1e-3] * 2) and result.levels[2] == pytest.approx(-5e-3)
+    # 1.0 mV of lift over 1 V and one cell, against 6.1 mV on the bias the cells inside ride on
+    assert result.floor == pytest.approx(1.0e-3 / width, rel=0.01)
+    for index, value in tails.items():
+        assert result.hs[index] == pytest.approx(value, rel=0.02)
+    assert result.hs[2:13] == pytest.approx(np.full(11, 1 / UI), rel=0.02)
+    figures = blocks.aperture_figures(result)
+    assert figures["hs_floor_per_ns"] == pytest.approx(1e-9 * 1.0e-3 / width, rel=0.01)
+    assert figures["hs_lift_min_mv"] == pytest.approx(1.0, abs=0.01)
+    expected = (result.hs[0] - result.hs[14] + 3 * result.floor) * width / figures["hs_integral"]
+    assert figures["hs_outside"] == pytest.approx(expected, rel=1e-6)
+    whole = blocks.aperture_figures(bisected(hs_of, offsets, width, window))
+    assert whole["hs_floor_per_ns"] == pytest.approx(6.1 * figures["hs_floor_per_ns"], rel=0.01)
+
+
+def test_floor_takes_the_largest_lift_among_bounded_cells_in_both_orders():
+    width, offsets, window = window_grid()
+    dc = dc_searches()
+    quiet = {index: searched(blocks.Bipolar(0.01, 1.0, 8, 1.0, 10), lambda amplitude: 0) for index in (0, 15)}
+    for low, high in ((0, 15), (15, 0)):
+        impulses = {index: searched(blocks.Bipolar(5.5e-3, 0.55, 8, 1.0, 8), flips_above(0.05))
+                    for index in range(16)} | quiet
+        levels = {low: 0.6e-3, high: -0.4e-3, 7: -20e-3}
+        result = blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window, levels)
+        flip = result.flip_levels[0]
+        assert result.floor == pytest.approx((flip + 0.4e-3) / width)
+        assert result.levels[7] == -20e-3 and result.levels[3] == -5e-3
+    levels[high] = 2e-3
+    with pytest.raises(blocks.BlockError, match="above the bias"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window, levels)
+    levels[high] = math.nan
+    with pytest.raises(blocks.BlockError, match="not finite"):
+        blocks.aperture_result(offsets, width, 5e-3, dc, impulses, window, levels)
 
 
 def test_garbled_or_missing_search_fails():
@@ -519,10 +568,11 @@ def measuring_cycles(orders):
     return aperture.WARMUP + max(map(len, orders))
 
 
-def test_bipolar_cells_lengthen_the_transient_by_two_cycles():
+def test_finer_dc_search_and_held_outside_cells_lengthen_the_transient_by_two_cycles():
     orders = [aperture.channel_plan(index) for index in range(aperture.CHANNELS)]
-    before = measuring_cycles([aperture.plan([aperture.DC_STEPS] + [aperture.IMPULSE_STEPS] * aperture.PER_CHANNEL)])
-    assert (before, measuring_cycles(orders)) == (25, 27)
+    seven = [aperture.plan([7] + [aperture.budget(point) for point in aperture.points_of(index)])
+             for index in range(aperture.CHANNELS)]
+    assert (measuring_cycles(seven), measuring_cycles(orders)) == (27, 29)
     outside = [point for point in range(aperture.POINTS) if not aperture.inside(point)]
     assert outside == [0, 1, 13, 14, 15]
     for index, order in enumerate(orders):
@@ -530,6 +580,26 @@ def test_bipolar_cells_lengthen_the_transient_by_two_cycles():
         assert [order.count(search) for search in range(3)] == steps
         assert sum(steps) - aperture.DC_STEPS - 16 == 2 * sum(not aperture.inside(point)
                                                            for point in aperture.points_of(index))
+        assert order[0] == 0
+
+
+def test_outside_cells_wait_for_the_coarse_dc_range():
+    for index in range(aperture.CHANNELS):
+        order = aperture.channel_plan(index)
+        dc = [cycle for cycle, search in enumerate(order) if search == 0]
+        for search, point in enumerate(aperture.points_of(index), 1):
+            first = order.index(search)
+            read = sum(first - cycle >= aperture.LATENCY for cycle in dc)
+            if aperture.inside(point):
+                assert first < dc[aperture.COARSE_STEPS - 1]
+            else:
+                assert read >= aperture.COARSE_STEPS
+    assert aperture.plan([3, 2], [0, 2]) == [0, None, 0, None, 1, 0, 1]
+    assert aperture.plan([3, 2], [0, 0]) == [0, 1, 0, 1, 0]
+    with pytest.raises(blocks.BlockError, match="waits"):
+        aperture.plan([3, 2], [0, 4])
+    with pytest.raises(blocks.BlockError, match="waits"):
+        aperture.plan([3, 2], [0])
 
 
 def test_each_value_is_set_after_the_decision_it_depends_on():
@@ -577,6 +647,15 @@ def test_offsets_alternate_phases_and_each_is_measured_once():
     assert all(phases[point] != phases[point + 1] for point in range(aperture.POINTS - 1))
 
 
+def test_deck_puts_two_pulses_in_series_on_each_side():
+    text = aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "klu")
+    for side in "pn":
+        assert f"vimp{side}0_ao3 in{side}_ao3_pulse0 in{side}_ao3_level pulse(" in text
+        assert f"vimp{side}1_ao3 in{side}_ao3_pulse1 in{side}_ao3_pulse0 pulse(" in text
+        assert f"xsource{side}_ao3 in{side}_ao3_pulse1 in{side}_ao3 0 " in text
+    assert text.count("pulse(0 0 ") == 4 * aperture.CHANNELS
+
+
 def test_deck_names_its_solver():
     text = aperture.deck("header.spice", "netlist.spice", [], 1.8, aperture.OFFSETS[:8], "klu")
     assert ".options method=gear klu" in text
@@ -609,6 +688,8 @@ class FakeSession:
         self.stop = 0.0
         self.history = {}
         self.pending = {}
+        self.pulses = {}
+        FakeSession.last = self
 
     def command(self, text):
         for line in text.splitlines():
@@ -621,11 +702,13 @@ class FakeSession:
                 self.pending.setdefault(words[1][len("vlevp_"):], {})["level_p"] = float(words[-1])
             elif line.startswith("alter vlevn_"):
                 self.pending.setdefault(words[1][len("vlevn_"):], {})["level_n"] = float(words[-1])
-            elif line.startswith("alter @vimpp_"):
-                name = words[1][len("@vimpp_"):].split("[")[0]
+            elif line.startswith("alter @vimpp"):
+                turn, name = words[1][len("@vimpp"):].split("[")[0].split("_")
                 width = float(words[9]) + aperture.IMPULSE_EDGE
-                self.pending.setdefault(name, {})["pulse"] = (2 * float(words[5]), float(words[6]), width)
+                pulse = (2 * float(words[5]), float(words[6]), width)
+                self.pending.setdefault(name, {})[f"pulse{turn}"] = pulse
                 self.history.setdefault(name, []).append((self.time, dict(self.pending[name])))
+                self.pulses.setdefault((name, int(turn)), []).append((self.time, *pulse))
             elif line.startswith("wrdata"):
                 self.write_clocks(words[1])
         return []
@@ -646,13 +729,15 @@ class FakeSession:
         cycle = round((self.time - aperture.SETTLED - aperture.pin_edge(0, phase)) / aperture.PERIOD)
         edge = aperture.pin_edge(cycle, phase)
         state = [values for moment, values in self.history[name] if moment < edge][-1]
-        level = state["level_p"] - state["level_n"]
-        amplitude, start, width = state["pulse"]
-        middle = start + aperture.IMPULSE_EDGE / 2 + width / 2 + cycle * aperture.PERIOD - edge
+        total = state["level_p"] - state["level_n"] - self.THRESHOLD
         opens = self.LEAD + self.START
-        overlap = max(0.0, min(middle + width / 2, opens + UI) - max(middle - width / 2, opens))
-        tail = max(0.0, min(middle + width / 2, opens + UI + width) - max(middle - width / 2, opens + UI))
-        return int(level + amplitude * (overlap / UI + tail * self.TAIL) - self.THRESHOLD > 0)
+        for turn in range(aperture.PER_CHANNEL):
+            amplitude, start, width = state[f"pulse{turn}"]
+            middle = start + aperture.IMPULSE_EDGE / 2 + width / 2 + cycle * aperture.PERIOD - edge
+            overlap = max(0.0, min(middle + width / 2, opens + UI) - max(middle - width / 2, opens))
+            tail = max(0.0, min(middle + width / 2, opens + UI + width) - max(middle - width / 2, opens + UI))
+            total += amplitude * (overlap / UI + tail * self.TAIL)
+        return int(total > 0)
 
     def values(self, expressions):
         found = []
@@ -674,12 +759,13 @@ def test_bench_bisects_a_boxcar_on_the_steering_clock(tmp_path, monkeypatch):
     spacing = UI / aperture.WINDOW_CELLS
     assert result.width == pytest.approx(spacing, abs=0.1e-12)
     assert result.offsets == pytest.approx(start + spacing * (np.arange(16) - 1.5), abs=0.5e-12)
-    assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=0.125e-3)
+    assert result.flip_levels == pytest.approx(FakeSession.THRESHOLD, abs=16e-6)
     assert result.hs[2:13] == pytest.approx(1 / UI, rel=0.03)
     assert np.all(result.hs[:2] == 0) and np.all(result.hs[13:] == 0)
     assert result.bounded.tolist() == [True] * 2 + [False] * 11 + [True] * 3
-    assert result.floor == pytest.approx((FakeSession.THRESHOLD + aperture.BIAS) / (aperture.LIMIT * spacing),
-                                         rel=0.02)
+    # four DC decisions leave 0.5 to 1.5 mV around the 1.2 mV flip, so the cells outside ride on 0 mV
+    assert result.levels == pytest.approx([0.0] * 2 + [-aperture.BIAS] * 11 + [0.0] * 3, abs=1e-9)
+    assert result.floor == pytest.approx(FakeSession.THRESHOLD / (aperture.LIMIT * spacing), rel=0.02)
     figures = blocks.aperture_figures(result)
     assert figures["hs_integral"] == pytest.approx(1.0, rel=0.03)
     assert figures["hs_outside"] == pytest.approx(5 * result.floor * spacing / figures["hs_integral"], rel=1e-6)
@@ -702,6 +788,31 @@ def test_bench_measures_a_negative_cell_after_the_window(tmp_path, monkeypatch):
     expected = (abs(result.hs[13]) + 4 * result.floor) * spacing / figures["hs_integral"]
     assert figures["hs_outside"] == pytest.approx(expected, rel=1e-6)
     assert figures["hs_integral"] == pytest.approx(1 - 0.2 / 11, rel=0.03)
+
+
+def test_no_pulse_carries_an_impulse_after_moving_earlier(tmp_path, monkeypatch):
+    monkeypatch.setattr(aperture, "Session", FakeSession)
+    aperture.run("header.spice", "netlist.spice", [], "tt", tmp_path)
+    starts = {}
+    for line in (tmp_path / "aperture.sp").read_text().splitlines():
+        if line.startswith("vimpp"):
+            turn, name = line.split()[0][len("vimpp"):].split("_")
+            starts[(name, int(turn))] = float(line.split("pulse(")[1].split()[2])
+    pulses = FakeSession.last.pulses
+    assert sorted(pulses) == sorted(starts) and len(pulses) == 2 * aperture.CHANNELS
+    moved = carried = 0
+    for key, alters in pulses.items():
+        previous = starts[key]
+        for _, amplitude, start, _ in alters:
+            if amplitude != 0:
+                carried += 1
+                assert start >= previous - 1e-15, key
+            moved += start != previous
+            previous = start
+    assert carried > 90 and moved > 10
+    late = [start for _, amplitude, start, _ in pulses[("ae0", 1)] if amplitude != 0]
+    assert late and late == pytest.approx([late[0]] * len(late))
+    assert late[0] - pulses[("ae0", 0)][-1][2] == pytest.approx(8 * UI / aperture.WINDOW_CELLS, abs=0.5e-12)
 
 
 def test_bench_fails_without_its_steering_clock(tmp_path, monkeypatch):
@@ -784,7 +895,8 @@ def record():
     hs[0], hs[14], hs[15] = -0.5e9, 0.0, 0.0
     result = blocks.ApertureResult(offsets=20e-12 + 40e-12 * np.arange(16), hs=hs, width=40e-12,
                                    bias=5e-3, flip_levels=np.zeros(16), amplitudes=amplitudes,
-                                   resolution=np.zeros(16), window=(80e-12, 580e-12), floor=0.3e9)
+                                   resolution=np.zeros(16), window=(80e-12, 580e-12), floor=0.3e9,
+                                   levels=np.full(16, -5e-3))
     return blocks.record("tt", freq, 0.5 * flat, 0.8 * flat, np.array([flat] * 16), 0,
                          np.linspace(-0.7, 0.7, 29), np.linspace(-0.5, 0.5, 29), result, 2.17e-3, 1.1e-3, 0.03,
                          "python3 -m drupa4.blocks --corner tt --out x.json")
