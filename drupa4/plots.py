@@ -243,8 +243,17 @@ CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 LABEL_STYLES = ("--", "-", ":", "-.")
 
 
+def older_curve(curve):
+    """A curve saved before the searches ran in both signs: no cell is bounded and there is no floor."""
+    if not isinstance(curve, dict) or "bounded" in curve or "floor_per_s" in curve or "hs_per_s" not in curve:
+        return curve
+    return dict(curve, label=f"{curve.get('label')} (one-sign search)", bounded=[False] * len(curve["hs_per_s"]),
+                floor_per_s=None)
+
+
 def aperture_curves(sources):
-    """Curves from LABEL=FILE pairs, FILE an hs.json of benches/aperture.py, or from files this plot wrote.
+    """Curves from LABEL=FILE pairs, FILE an hs.json of benches/aperture.py or, as LABEL@COMMIT=FILE, a block
+    record of the model or lane bench, or from files this plot wrote.
 
     Each curve is checked as the bench's figures are, and a label and corner may appear once.
     """
@@ -257,10 +266,17 @@ def aperture_curves(sources):
             raise blocks.BlockError(f"cannot read {name}: {fault}") from None
         if not isinstance(found, dict):
             raise blocks.BlockError(f"{name} is not a JSON object")
+        label, _, revision = label.partition("@")
         if "curves" in found:
             if equals:
                 raise blocks.BlockError(f"{name} holds labelled curves already; give it without a label")
-            taken = found["curves"]
+            taken = [older_curve(curve) for curve in found["curves"]]
+        elif equals and label and "aperture" in found:
+            source = found.get("source") if isinstance(found.get("source"), dict) else {}
+            if not revision or "command" not in source or "corner" not in found:
+                raise blocks.BlockError(f"{source}: a block record needs its command, its corner and LABEL@COMMIT")
+            taken = [dict(found["aperture"], label=label, corner=found["corner"], command=source["command"],
+                          commit=revision)]
         elif equals and label:
             taken = [dict(found, label=label)]
         else:
@@ -270,6 +286,9 @@ def aperture_curves(sources):
             if missing:
                 raise blocks.BlockError(f"{name}: a curve lacks {', '.join(missing)}")
             record = {"aperture": {key: curve[key] for key in CURVE_KEYS[4:]}}
+            if curve["floor_per_s"] is None and not any(curve["bounded"]):
+                # no cell is bounded, so the floor enters no figure
+                record["aperture"]["floor_per_s"] = 1.0
             figures = blocks.record_window_figures(record)
             curves.append(dict({key: curve[key] for key in CURVE_KEYS}, integral=figures["hs_integral"],
                                outside=figures["hs_outside"], points=figures["hs_points"],
@@ -293,18 +312,19 @@ def aperture(sources, path=PLOTS / "aperture.png"):
         offsets = 1e12 * np.array(curve["offset_s"])
         spacing = offsets[1] - offsets[0]
         revision = curve["commit"][:10] + curve["commit"][40:]
+        bound = "no floor" if curve["floor_per_s"] is None else \
+            f"{curve['bounded_count']} below {1e-9 * curve['floor_per_s']:.3f}/ns"
         axes.stairs(1e-9 * np.array(curve["hs_per_s"]), np.append(offsets - spacing / 2, offsets[-1] + spacing / 2),
                     color=colour, linestyle=style, linewidth=1.2,
                     label=f"{curve['label']}, {curve['corner']}: integral {curve['integral']:.3f}, "
                           f"{100 * curve['outside']:.1f}% outside, {curve['points']} of {offsets.size} converged, "
-                          f"{curve['bounded_count']} below {1e-9 * curve['floor_per_s']:.3f}/ns\n"
-                          f"{curve['command']}, commit {revision}")
+                          f"{bound}\n{curve['command']}, commit {revision}")
         for edge in curve["window_s"]:
             axes.axvline(1e12 * edge, color=colour, linestyle=style, linewidth=0.7, alpha=0.6)
         unconverged = ~np.array(curve["converged"], bool)
         axes.plot(offsets[unconverged], np.zeros(np.count_nonzero(unconverged)), "x", color=colour, markersize=5)
         bounded = np.array(curve["bounded"], bool)
-        floor = 1e-9 * curve["floor_per_s"]
+        floor = 0.0 if curve["floor_per_s"] is None else 1e-9 * curve["floor_per_s"]
         axes.errorbar(offsets[bounded], np.zeros(np.count_nonzero(bounded)), yerr=floor, fmt="none", ecolor=colour,
                       elinewidth=1.0, capsize=3)
         lowest = min(lowest, 1.1 * min(1e-9 * min(curve["hs_per_s"]), -floor))

@@ -1042,3 +1042,38 @@ def test_aperture_plot_refuses_unlabelled_repeated_or_garbled_curves(tmp_path):
     source.write_text(json.dumps(data))
     with pytest.raises(blocks.BlockError, match="window_s"):
         plots.aperture_curves([f"before={source}"])
+
+
+def test_aperture_plot_takes_a_block_record_with_its_commit(tmp_path):
+    from drupa4 import plots
+
+    summary = json.loads(bench_summary(tmp_path / "ss.json", "ss", 0.0).read_text())
+    aperture = {key: summary[key] for key in ("offset_s", "hs_per_s", "converged", "bounded", "floor_per_s",
+                                               "window_s")}
+    record = tmp_path / "blocks.json"
+    record.write_text(json.dumps({"corner": "ss", "aperture": aperture,
+                                  "source": {"command": "python3 benches/model.py --corner ss"}}))
+    curve, = plots.aperture_curves([f"steered@{'b' * 40}={record}"])
+    assert (curve["label"], curve["corner"], curve["commit"]) == ("steered", "ss", "b" * 40)
+    assert curve["integral"] == pytest.approx(1 + 1.5 / 11, rel=1e-3)
+    with pytest.raises(blocks.BlockError, match="COMMIT"):
+        plots.aperture_curves([f"steered={record}"])
+
+
+def test_aperture_plot_reads_a_curve_from_a_one_sign_search(tmp_path):
+    from drupa4 import plots
+
+    summary = json.loads(bench_summary(tmp_path / "tt.json", "tt", 50e-12).read_text())
+    summary.update(label="before", converged=[True] * 15 + [False])
+    for key in ("bounded", "floor_per_s"):
+        summary.pop(key)
+    saved = tmp_path / "aperture.json"
+    saved.write_text(json.dumps({"generated": "by a test", "curves": [summary]}))
+    curve, = plots.aperture_curves([saved])
+    assert curve["label"] == "before (one-sign search)"
+    assert curve["floor_per_s"] is None and not any(curve["bounded"])
+    assert curve["points"] == 15
+    summary["bounded"] = [False] * 15 + [True]
+    saved.write_text(json.dumps({"generated": "by a test", "curves": [summary]}))
+    with pytest.raises(blocks.BlockError, match="floor_per_s"):
+        plots.aperture_curves([saved])
