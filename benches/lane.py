@@ -200,7 +200,7 @@ def measure(plan, codes, waves):
     first = plan.preamble
     result = compare.compare(waves, vdd, plan.symbols, first, plan.compared)
 
-    centres = eye.window_centres(waves["time"], waves["ck"], waves["ckb"], vdd / 2)
+    centres = eye.steered_centres(waves["time"], waves["ck_e"], waves["ck_o"], vdd / 2)
     ctle = waves["ctlep"] - waves["ctlen"]
     opening = eye.measure(waves["time"], ctle, centres, plan.symbols, first, plan.compared)
 

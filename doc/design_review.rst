@@ -194,7 +194,7 @@ Minor points
      - Written into the sequencer (rtl/rx_ctrl_seq.sv).
      - logic bench bring-up cases on every parameter set.
    * - The CTLE-output eye is taken at the window centre referred to the CK pin.
-     - drupa4.eye samples there.
+     - drupa4.eye samples at the centre of each integrating window, between the rising and falling crossings of its phase's local clock (ck_e, ck_o), which lies one clkbuf insertion after the pin's half period.
      - tests/test_eye.py; bench ``lane``.
    * - Code 0 gives +1 unit (half an LSB), which the first-cut rounding ignores.
      - The model takes the threshold of code k as the code-0 threshold plus k LSB.

@@ -333,3 +333,8 @@ Long channel closed at ss
 -------------------------
 
 At ss the model's worst-case slicer-referred eye on the long route is closed at every CTLE code and clock delay that it tries (-26.7 mV at code 6 and 1655 ps in the sign-off run of commit 224838d, BER exponent 5.70). At code 6 the pulse at the slicer has a precursor of 0.102 and a second post-cursor of -0.094 against a main cursor of 0.786, and the sum of all its other cursors is 0.356 of the main one, above the 1/3 at which a PAM4 worst-case eye closes (0.325 at tt at code 9 and 0.253 at ff at code 11, read from the parameter sets of the same run). On that eye rx_ctrl's training does not settle (its thresholds do not stay within 8 mV of their optimum), so the codes that the lane at ss runs on are wherever the training stands after 12000 word clocks: CTLE code 7 and 4 symbol errors on the circuit as it is, code 12 and 10 errors with the integrator change of the note on the clocked LSB, and code 9 and 7 errors with the tdac sizing alone (both in `signoff sim` runs on the schematic). The replica drive of 0.326 VDD gave code 6 and 1 error. None of these changes aimed at the eye itself, and no attempt on it has been made; the rows ``long_errors``, ``train_settle_words`` and ``train_settle_error`` stand in signoff/pending at ss. An attempt must open the ss eye before the codes that the lane trains at ss mean anything. The hs(t) that the model bench measures (sign-off run of commit 85478bc, schematic) is low at its first cells after the CK pin: 0.85, 0.71 and 0.72 /ns at 15, 60 and 105 ps at ss (0.92 and 0.75 /ns at 15 and 60 ps at tt) against 1.2 to 1.35 /ns through the window and 2.6 to 3.6 /ns near its end. A what-if on the model with the ss blocks of that run, in a one-off script outside the repository, set hs(t) to zero below 82 ps and found the worst-case eye open at +31.2 mV (code 6, 1623 ps, BER exponent 22.2), and below about 150 ps at +55.3 mV (code 5, 1619 ps); at tt the same cuts gave +66.2 and +89.1 mV against +26.1 mV. So in the model, zeroing the first two cells of hs(t) and choosing the delay again opens the ss eye from -26.7 to +31.2 mV. They span about the clock's insertion delay through clkbuf (78.8 ps at tt and 95.5 ps at ss on clkbuf_timing), before the integrator's window proper; which part of the circuit takes in the input there has not been found, and the model's best delay would move about 30 ps from the lane's 1655 ps.
+
+CTLE-output eye taken half a period after the pin
+-------------------------------------------------
+
+On the steered integrator the lane at ss (``signoff sim signoff/drupa4.toml lane --corner ss``, delay 1676 ps, CTLE code 6, schematic) made no symbol error and its slicer-referred inner eye agreed with the model within 2.8%, but the worst CTLE-output eye read 24.2 mV against the 45 mV of eye_height_slow. The bench sampled the CTLE output half a UI after each clock pin's rising edge, while the integrating window now lies one clkbuf insertion later, between the local clock's edges (about 103 ps later at ss and 85 ps at tt). Sampled over shifts from that point on the same waveforms, the ss eye rose from 24 mV to 178 mV 60 ps later and stayed above 120 mV to 160 ps, while the tt eye peaked at the old point. The eye is now taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock, which gives 147.5 mV and 0.545 UI at ss and 149.3 mV at tt on the same waveforms (the odd phase's clock taken as the even one's complement, since those runs did not save it).

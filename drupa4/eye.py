@@ -27,6 +27,27 @@ def window_centres(time, ck, ckb, threshold, unit_interval=UNIT_INTERVAL):
     return np.sort(np.concatenate(rising)) + unit_interval / 2
 
 
+def steered_centres(time, ck_e, ck_o, threshold):
+    """Centres of the integrating windows, between each phase clock's rising and falling crossings, in time order.
+
+    The integrator steers its input onto the integrating nodes while its phase's local clock is high, so
+    its window lies one clkbuf insertion after the pin's half period.
+    """
+    time = np.asarray(time, dtype=float)
+    centres = []
+    for clock in (ck_e, ck_o):
+        clock = np.asarray(clock, dtype=float)
+        rising = crossings(time, clock, threshold, falling=False)
+        falling = crossings(time, clock, threshold, falling=True)
+        if rising.size == 0 or falling.size == 0:
+            raise ValueError("a phase clock never rises or never falls")
+        for edge in rising:
+            after = falling[falling > edge]
+            if after.size:
+                centres.append((edge + after[0]) / 2)
+    return np.sort(np.array(centres))
+
+
 def eye_heights(samples, levels):
     """Top, middle and bottom eye heights; negative when an eye is closed."""
     samples = np.asarray(samples, dtype=float)

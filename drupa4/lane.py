@@ -169,7 +169,8 @@ def deck(plan, codes, header, netlist, includes, output):
         lines.append("+ " + " ".join(ports[i:i + 9]))
     lines.append("+ rx_afe")
 
-    names = {"ck": "v(ck)", "ckb": "v(ckb)", "ck_e": "v(xafe.ck_e)", "clk250": "v(clk250)", "vdd": "v(supply)",
+    names = {"ck": "v(ck)", "ckb": "v(ckb)", "ck_e": "v(xafe.ck_e)", "ck_o": "v(xafe.ck_o)", "clk250": "v(clk250)",
+             "vdd": "v(supply)",
              "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
              "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
              "err_e": "v(err_e)", "err_o": "v(err_o)", "sa_e": "v(xafe.sa_e)",

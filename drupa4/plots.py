@@ -54,7 +54,10 @@ def eye_long(folder=ROOT / "build" / "lane" / "tt", path=PLOTS / "eye_long_tt.pn
     vdd = float(np.mean(waves["vdd"]))
     time = waves["time"]
     differential = waves["ctlep"] - waves["ctlen"]
-    centres = eye.window_centres(time, waves["ck"], waves["ckb"], vdd / 2)
+    if "ck_o" in waves:
+        centres = eye.steered_centres(time, waves["ck_e"], waves["ck_o"], vdd / 2)
+    else:
+        centres = eye.window_centres(time, waves["ck"], waves["ckb"], vdd / 2)
     opening = eye.measure(time, differential, centres, plan.symbols, plan.preamble, plan.compared)
 
     span = np.linspace(-1.0, 1.0, 201)

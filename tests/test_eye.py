@@ -37,6 +37,33 @@ def test_window_centres_follow_clock_pins():
     assert np.isclose((centres[0] - START - DELAY) % UI, UI / 2, atol=STEP)
 
 
+def phase_clock(time, rise, high, period=2 * UI, edge=40e-12):
+    """A local clock high for high from rise in every period, with linear edges of edge."""
+    place = (time - rise + edge) % period - edge
+    return VDD * np.clip(np.minimum(place / edge + 0.5, (high - place) / edge + 0.5), 0.0, 1.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_steered_centres_sit_between_the_local_edges(swap):
+    time = STEP * np.arange(2000)
+    ck_e = phase_clock(time, 3e-10 + 1e-9, 480e-12)
+    ck_o = phase_clock(time, 3e-10 + 1.5e-9, 500e-12)
+    clocks = (ck_o, ck_e) if swap else (ck_e, ck_o)
+    centres = eye.steered_centres(time, *clocks, VDD / 2)
+    expected = np.sort(np.concatenate([0.3e-9 + 240e-12 + 1e-9 * np.arange(10), 0.8e-9 + 250e-12 + 1e-9 * np.arange(10)]))
+    expected = expected[expected + 260e-12 < time[-1]]
+    assert centres[:expected.size] == pytest.approx(expected, abs=1e-12)
+    late = eye.steered_centres(time, phase_clock(time, 3.8e-10 + 1e-9, 480e-12),
+                               phase_clock(time, 3.8e-10 + 1.5e-9, 500e-12), VDD / 2)
+    assert late[:10] - centres[:10] == pytest.approx(np.full(10, 80e-12), abs=1e-12)
+
+
+def test_steered_centres_fail_on_a_stuck_clock():
+    time = STEP * np.arange(2000)
+    with pytest.raises(ValueError, match="never"):
+        eye.steered_centres(time, phase_clock(time, 1.3e-9, 480e-12), np.full(time.size, VDD), VDD / 2)
+
+
 def test_known_heights_with_one_postcursor():
     result = measure(*link(cursor=0.1))
     assert result.heights == pytest.approx((0.14, 0.14, 0.14), abs=1e-6)
