@@ -333,3 +333,28 @@ Long channel closed at ss
 -------------------------
 
 At ss the model's worst-case slicer-referred eye on the long route is closed at every CTLE code and clock delay that it tries (-26.7 mV at code 6 and 1655 ps in the sign-off run of commit 224838d, BER exponent 5.70). At code 6 the pulse at the slicer has a precursor of 0.102 and a second post-cursor of -0.094 against a main cursor of 0.786, and the sum of all its other cursors is 0.356 of the main one, above the 1/3 at which a PAM4 worst-case eye closes (0.325 at tt at code 9 and 0.253 at ff at code 11, read from the parameter sets of the same run). On that eye rx_ctrl's training does not settle (its thresholds do not stay within 8 mV of their optimum), so the codes that the lane at ss runs on are wherever the training stands after 12000 word clocks: CTLE code 7 and 4 symbol errors on the circuit as it is, code 12 and 10 errors with the integrator change of the note on the clocked LSB, and code 9 and 7 errors with the tdac sizing alone (both in `signoff sim` runs on the schematic). The replica drive of 0.326 VDD gave code 6 and 1 error. None of these changes aimed at the eye itself, and no attempt on it has been made; the rows ``long_errors``, ``train_settle_words`` and ``train_settle_error`` stand in signoff/pending at ss. An attempt must open the ss eye before the codes that the lane trains at ss mean anything. The hs(t) that the model bench measures (sign-off run of commit 85478bc, schematic) is low at its first cells after the CK pin: 0.85, 0.71 and 0.72 /ns at 15, 60 and 105 ps at ss (0.92 and 0.75 /ns at 15 and 60 ps at tt) against 1.2 to 1.35 /ns through the window and 2.6 to 3.6 /ns near its end. A what-if on the model with the ss blocks of that run, in a one-off script outside the repository, set hs(t) to zero below 82 ps and found the worst-case eye open at +31.2 mV (code 6, 1623 ps, BER exponent 22.2), and below about 150 ps at +55.3 mV (code 5, 1619 ps); at tt the same cuts gave +66.2 and +89.1 mV against +26.1 mV. So in the model, zeroing the first two cells of hs(t) and choosing the delay again opens the ss eye from -26.7 to +31.2 mV. They span about the clock's insertion delay through clkbuf (78.8 ps at tt and 95.5 ps at ss on clkbuf_timing), before the integrator's window proper; which part of the circuit takes in the input there has not been found, and the model's best delay would move about 30 ps from the lane's 1655 ps.
+
+Steered window opened over 95 ps at ss
+--------------------------------------
+
+The first steered integrator took its steering clock ckb and the spill clock ckd from two local inverters of Wn 2 µm and Wp 4 µm. At ss ckb fell 64 ps after ck_e rose and ckd rose 94 ps later still, so for 94 ps the summing nodes reached both the integrating nodes and vdd and the window opened as a ramp. At the window's end ckb rose 83 ps after ck_e fell, 36 ps after the StrongARM clock, so the StrongARM decided on a node that was still integrating. These figures come from a linear impulse deck outside the repository: the aperture bench's eight channels behind clkbuf, 40 mV pulses of 20 ps through its source resistors, and the integrating-node difference read at the sa edge against a cycle without a pulse. The steering inverter is now Wn 8 µm and Wp 20 µm and closes the window about 30 ps after ck_e falls at ss, ahead of sa. The spill inverter stays small on purpose (see the note on the StrongARM's precharge).
+
+Integrating gain halved by the summing nodes
+--------------------------------------------
+
+With the integrating capacitors of the switched-tail integrator (11 µm square) the steered integrator's DC gain at ss was 0.25 against 0.50 before, in the same impulse deck. The summing node, with the pair's drain, the DAC cascode's drain and the steering and spill switches, tracks the integrating node through the window and adds about 100 fF to it, and the window is now one UI long instead of about 1.26 UI. The capacitors are now 7.5 µm square, which gives 0.53 at tt, 0.41 at ss and 0.66 at ff, with a droop of 0.58 V at ff at code 0.
+
+Pair's gain peaking at the window's edges
+-----------------------------------------
+
+With the tails on all the time, hs(t) in the impulse deck at ss showed a lobe of -0.74 /ns just before the window and 1.7 times the mid-window sensitivity in its last 60 ps. The capacitance at the pair's sources raises its transconductance above the degenerated DC value for some 40 ps after an input edge, and the excess returns as a negative tail: an input just before the window lost its positive part and kept its tail inside, and one just before the end kept its positive part and lost its tail. A capacitor of about 8 fF from each gate to its own summing node cancels that first moment (2 µm square MIM). The pre-window lobe fell to -0.26 /ns and the end of the window to at most 1.3 times the middle at ss. A 1.5 µm capacitor left about half of the lobe.
+
+StrongARM precharge inside the window
+-------------------------------------
+
+Three attempts moved the reset's release onto sa, so that the StrongARM would precharge while the reset still held the integrating nodes. With three inverters from sa the reset released 140 to 190 ps after sa fell at ss, after the window had opened. With one inverter, and sa from a nor of ck_e and the pin, the StrongARM was still precharging its latch nodes when the reset let go, and the integrating nodes kept up to ±0.4 mV of the previous decision into the next window at ss, a memory of about 1 mV at the slicer input. All three are in the impulse deck. The reset is again released from pre_e and pre_o, and the spill inverter is slow enough that steering and spill both conduct for one stage at the window's start. While they do, the integrating nodes stay tied to vdd, and that is when the StrongARM precharges. After a window of 4 mV the next window moved by 0.03 mV at ss.
+
+LSB 18% high with one window for the DAC and the pair
+-----------------------------------------------------
+
+On the steered integrator the clocked LSB from codes ±33 read 2.540 mV at tt and 2.547 mV at ss (``python3 -m drupa4.blocks``), above the 2.42 mV that the trim window allows. The DAC had been steered on the local ckb while the switched-tail pair took in input for about 1.26 UI, which made the LSB at the slicer input that much smaller. The tdac reference now has 44 units instead of 37, which scales the unit current by 0.84. The DAC's transfer also became nearly linear: the top code sits 2% below 255.5 LSB at tt and ss, where it sat 9 to 12% above.
