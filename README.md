@@ -22,56 +22,61 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45. The lane bench measures the blocks at its corner (channel and CTLE ac per code, CTLE DC transfer, the DAC's clocked LSB, and hs(t) bisected at 16 offsets through clkbuf), runs the model at the lane's one clock delay of 1655 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. Every figure in the table comes from the sign-off run of 2026-12-20 on commit 224838d, as .ci/run runs it on a clean clone (91 minutes of wall time, 523 CPU minutes). The lane's figures are the same as those of the earlier run on commit af33cd1, whose circuits and trained codes they share. The rows of the model bench other than aperture_points are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1 and the lane bench on commit fbde72a. Those commits share spice/ with this one, and the lane and model runs differ from it only in the hs(t) search of the lane run and, for the lane, in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | **4** | 0 | prbs_typical met; long_errors open at ss |
+| symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | 0 | 0 | prbs_typical met; long_errors met on the schematic quad |
 | symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
-| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 8; 117/2/-113; 117/2/-113 | 7; 149/4/-141; 148/3/-141 | 12; 102/-1/-103; 102/-1/-103 | printed |
-| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 13.9% (114.5 against 133.1 mV) | 19.99% (98.6 against 123.2 mV) | 9.1% (112.8 against 124.1 mV) | met |
-| worst CTLE-output eye height, long channel (eye_height_slow) | at least 45 mV at ss | 103.0 mV | 87.0 mV | 45.1 mV | met |
-| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.65 UI | 0.54 UI | 0.68 UI | met |
-| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.12 | 5.18 | 7.30 | met |
-| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.72 mV | printed |
-| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 560.2, 560.3 mV | 517.8, 517.7 mV | 604.0, 604.4 mV | met |
-| largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.47 mV, 0 | 2.36 mV, 0 | 2.90 mV, 0 | met |
-| clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.058 mV | **1.863 mV** | 2.200 mV | open at ss |
-| CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.75 dB | 11.86 dB | 10.96 dB | met |
-| CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -0.47 dB | -0.22 dB | -0.62 dB | met |
+| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 6; 118/-1/-119; 118/-2/-119 | 6; 144/-1/-145; 145/0/-145 | 7; 98/-1/-99; 98/0/-99 | printed |
+| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 7.3% (190.4 against 205.4 mV) | 2.8% (198.9 against 193.5 mV) | 12.5% (161.2 against 184.3 mV) | met |
+| worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 149.3 mV | 147.5 mV | 174.6 mV | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.68 UI | 0.55 UI | 0.74 UI | met |
+| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.90 | 5.83 | 8.25 | met |
+| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.71 mV | printed |
+| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 66.2 mV | 31.1 mV | 63.1 mV | printed |
+| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 545.3, 545.4 mV | 538.5, 535.9 mV | 549.1, 548.5 mV | met |
+| largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.16 mV, 0 | 2.17 mV, 0 | 2.90 mV, 0 | met |
+| clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.159 mV | 2.166 mV | 2.162 mV | met |
+| CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.30 dB | 11.07 dB | 10.74 dB | met |
+| CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -1.00 dB | -1.12 dB | -0.87 dB | met |
 | CTLE output common mode (ctle_output_cm) | 1.06 to 1.17 V | 1.117 V | 1.064 V | 1.165 V | met |
 | CTLE outer-to-inner level ratio (ctle_level_ratio) | 2.9 to 3.1 | 3.014 | 3.034 | 2.971 | met |
-| offset after trim, worst of 8 samples (offset_residual) | at most 8 mV | 3.18 mV | 2.63 mV | 3.75 mV | met |
-| offset before trim, worst of 8 samples (offset_pretrim, stretch) | at most 64 mV | 34.7 mV | 43.7 mV | 31.6 mV | printed |
-| offset after a trim with the far end sending (offset_sending_residual) | at most 8 mV | 0.18 mV | 0.76 mV | 0.12 mV | met |
-| decisions changed by a skewed -1 to 0 step and a skewed 31 to 32 step (retime_window_decision, retime_segment_window_decision) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| threshold error, first window after -1 to 0 (retime_sign_step_error) | at most 1 LSB | 0.29 | 0.11 | 0.13 | met |
-| threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.25 | 1.35 | 0.04 | open |
-| threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.004 | 0.007 | 0.002 | met |
-| integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | 21.6 mV | -43.9 mV | 127.2 mV | open |
-| integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | -33.7 mV (-40 °C) | 96.8 mV (105 °C) | open at ss, met at ff |
-| hs(t) offsets bisected on transistors (aperture_points) | at least 16 | 16 | 16 | 16 | met |
-| word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 4386 | **not settled** | 3730 | open at ss |
-| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 7.924 mV | **not settled** | 6.742 mV | open at ss |
-| estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 18.9 | 5.70 | 33.0 | printed |
-| model's best clock delay on the long route less the lane's 1655 ps (model_phase_drift) | within ±50 ps | -15 ps | 0 ps | -29 ps | met |
-| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | 2.97 mV | 2.63 mV (7 samples) | 3.27 mV | open at ss (one sample stopped) |
-| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | 0 (7 samples) | 0 | open at ss (one sample stopped) |
-| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 1.973 to 2.097 mV | **1.790** to 1.907 mV (7 samples) | 2.100 to 2.241 mV | open at ss |
+| offset after trim, worst of 8 samples (offset_residual) | at most 8 mV | 2.33 mV | 2.08 mV | 3.18 mV | met |
+| offset before trim, worst of 8 samples (offset_pretrim, stretch) | at most 64 mV | 26.6 mV | 45.6 mV | 23.4 mV | printed |
+| offset after a trim with the far end sending (offset_sending_residual) | at most 8 mV | 0.20 mV | 0.26 mV | 0.14 mV | met |
+| decisions changed and held difference after skewed -1 to 0 and 31 to 32 steps (retime_window_decision, retime_window_held, retime_segment_window_decision, retime_segment_window_held) | 0, 0.5 mV | 0, 0 | 0, 0 | 0, 0 | met |
+| threshold error, first window after -1 to 0 (retime_sign_step_error) | at most 1 LSB | 0.27 | 0.21 | 0.11 | met |
+| threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.16 | **1.11** | 0.02 | open at ss |
+| threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.003 | 0.005 | 0.002 | met |
+| integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | **11.9 mV** | **-55.9 mV** | 109.3 mV | open at tt and ss |
+| integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | **-44.5 mV** (-40 °C) | 83.1 mV (105 °C) | open at ss, met at ff |
+| hs(t) offsets bisected on transistors, converged or bounded (aperture_points) | at least 16 | 16 | 16 | 16 | met |
+| integral of hs(t) (aperture_integral) | 0.97 to 1.03 | 0.998 | 0.994 | 0.998 | met |
+| part of the hs(t) integral outside the steering window (aperture_outside) | at most 0.05 | 0.018 | 0.035 | 0.017 | met |
+| word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 3825 | 4095 | 3678 | met |
+| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 5.681 mV | 7.029 mV | 6.144 mV | met |
+| estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.4 | 61.5 | 81.6 | printed |
+| model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
+| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | **4.071 mV** | five samples stop | **4.300 mV** | open |
+| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | five samples stop | 0 | open at ss |
+| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.027 to 2.217 mV | five samples stop | 2.016 to 2.244 mV | open at ss |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
-| cases run by the logic bench (logic_cases) | at least 4 | 49 | | | met |
+| cases run by the logic bench (logic_cases) | at least 4 | 61 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The model bench (`benches/model.py`, about 21 CPU minutes a corner) is in the sign-off run at tt, ss and ff. It measures the blocks on transistors, runs the model on both routes at each corner's own best CTLE code and clock delay, and trains rx_ctrl on each in Icarus. Its row model_phase_drift holds the model's best delay on the long route within 50 ps of the lane's one delay of 1655 ps, and the planted fault ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break it. At ss neither route settles: the long route reaches ADAPT at word 3874 but its thresholds never stay within 8 mV, where the model's worst peak-distortion eye at the corner's own best delay and code is closed (-26.7 mV), and the short route's scan ends in FAIL with its levels at the code limit. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 3.5 GB each, so they wait for one of the memory slots of drupa4/memory.py, five on a machine of 24 GB. The dac bench's mismatch mode (bench ``dac_mismatch``, eight samples a corner, about 200 CPU seconds a sample) is in the sign-off run as well.
+The integrator's pair and DAC cascode share a summing node a side, which a switch on the local clock ckb steers onto the integrating node during the window and a spill switch on ckd, one stage later, steers to vdd otherwise. The tails conduct all the time, so no node of the pair floats, and hs(t) is now a one-UI window between the local clock's edges (doc/plots/aperture.png, `python3 -m drupa4.plots aperture "steered@2ef1bb1=FOLDER/blocks.json" ... doc/plots/aperture.json`, where FOLDER is each model bench run's folder, beside the curves of the switched-tail integrator). The model's worst-case eye on the long route at ss, on the converged 400 ns span, went from -61.3 mV on the switched-tail integrator (-58.7 mV on 40 ns) to 50.3 mV at its own best delay (53.4 mV on 40 ns) and 31.1 mV at the lane's 1676 ps.
 
-The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs; five of its cases are listed misses that it prints. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye heights and widths at tt and ss in the table are the new measurement applied to the waveforms of those same runs (ff is the lane run's own figure at the pin-referred point, 174.6 mV and 0.74 UI), with the odd phase's window taken as the even clock's complement because those runs did not save ck_o (doc/failures.rst). `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
 
-In that run the lane bench cost 55, 50 and 64 CPU minutes at tt, ss and ff, of which the block measurements took 18 to 21, and the model bench 20, 20 and 22. The dac_mismatch samples took 150 to 215 CPU seconds each (70 CPU minutes for 23 samples), the offset samples 45 CPU minutes for 24, integ_op 43 for five runs, the dac bench 7, 7 and 12, retime 5 a corner and offset_sending 4 a corner. The planted fault ``clkbuf_late_window`` moved the model's best delay to -61, -41 and -92 ps from the lane's at tt, ss and ff, which breaks model_phase_drift at tt and ff, and its three model runs took 18 minutes of the run's wall time. ngspice 45 here uses SPARSE unless a deck asks for KLU, and the lane and block decks ask for KLU, which repeated the SPARSE lane's figures at tt with 2.4 times less analysis time.
+The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 3.5 GB each, so they wait for one of the memory slots of drupa4/memory.py, five on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
-Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`), the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`), and the training of rx_ctrl on the model of the blocks measured at tt at the 1655 ps delay (doc/plots/training_long_tt.png, `python3 -m drupa4.plots training FOLDER`, where FOLDER is the lane bench's training folder).
+Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`), the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`), the training of rx_ctrl on the model of the blocks measured at tt at the 1655 ps delay of the switched-tail integrator (doc/plots/training_long_tt.png, `python3 -m drupa4.plots training FOLDER`, where FOLDER is the lane bench's training folder), and hs(t) before and after the steered window (doc/plots/aperture.png).
 
 ## Use
 
