@@ -12,7 +12,7 @@ xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdegp
 * The source nodes lift the pair's gain above its DC value for some 40 ps after an input edge, so an
 * input just before the window took charge away inside it and one just before its end added 1.7 times
 * too much. A small capacitor from each gate to its own summing node cancels that first moment.
-xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF: the first moment of the excess gm, about 190 uS for 35 ps at ss; 1.5 um left half the lobe before the window at ss
+xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF, near the first moment of the pair's excess gm estimated from the lobes of hs(t) at ss; 1.5 um left about half of the lobe before the window
 xneutn inn sump sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ as xneutp
 
 * split tails, on all the time
@@ -36,7 +36,7 @@ xkeepn idacn ibias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29}
 * The spill switches follow ckb through one more inverter. At the window's end the steering switches
 * open before the spill closes, so the held integral never sees vdd through both. At its start both
 * conduct for one stage, which ties the integrating nodes to vdd while the StrongARM precharges.
-xsteerp sump ckb intp vdd sky130_fd_pr__pfet_01v8 w={wsteer} l=0.15 ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58} $ pair and dac side current up to 400 uA at 0.1 V with Vsg 1.2 V at the window end, pfet_01v8 ss table
+xsteerp sump ckb intp vdd sky130_fd_pr__pfet_01v8 w={wsteer} l=0.15 ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58} $ 12 um: with up to 400 uA of pair and dac a side, the summing node sat 65 mV below the integrating node mid-window at ss in the impulse deck
 xsteern sumn ckb intn vdd sky130_fd_pr__pfet_01v8 w={wsteer} l=0.15 ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58} $ as xsteerp
 xspillp sump ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.29} as={wspill*0.29} pd={2*wspill+0.58} ps={2*wspill+0.58} $ as xsteerp, so the summing node sits within 70 mV of the same level in both halves
 xspilln sumn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.29} as={wspill*0.29} pd={2*wspill+0.58} ps={2*wspill+0.58} $ as xspillp
