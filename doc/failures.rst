@@ -362,3 +362,8 @@ CTLE-output eye taken half a period after the pin
 -------------------------------------------------
 
 On the steered integrator the lane at ss (``signoff sim signoff/drupa4.toml lane --corner ss``, delay 1676 ps, CTLE code 6, schematic) made no symbol error and its slicer-referred inner eye agreed with the model within 2.8%, but the worst CTLE-output eye read 24.2 mV against the 45 mV of eye_height_slow. The bench sampled the CTLE output half a UI after each clock pin's rising edge, while the integrating window now lies one clkbuf insertion later, between the local clock's edges (about 103 ps later at ss and 85 ps at tt). Sampled over shifts from that point on the same waveforms, the ss eye rose from 24 mV to 178 mV 60 ps later and stayed above 120 mV to 160 ps, while the tt eye peaked at the old point. The eye is now taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock, which gives 147.5 mV and 0.545 UI at ss and 149.3 mV at tt on the same waveforms (the odd phase's clock taken as the even one's complement, since those runs did not save it).
+
+Mismatch boundary step above 4 mV after the reference of 44 units
+-----------------------------------------------------------------
+
+On the steered integrator with the tdac reference of 44 units, mismatch sample 1 of the dac_mismatch bench gives a largest boundary step of 4.071 mV at tt and 4.300 mV at ff against the row's 4 mV, where the switched-tail integrator with 37 units gave at most 2.97 and 3.27 mV over all eight samples (``signoff sim signoff/drupa4.toml dac_mismatch --corner C`` on commit 175f800). The other seven samples stay within 4 mV at both corners. At ss five of the eight samples stop, because the clocked bisection reads decisions that are not monotonic within 0.25 mV (0 at -47.81 mV and 1 at -48.04 mV in sample 2), so no ss figure was measured. The cause of the larger step was not isolated: the LSB at the slicer input rose by about 5% and each unit now runs at about 16% less current, which raises its current mismatch, but neither was separated in a run. No attempt on it has been made.
