@@ -367,3 +367,8 @@ Mismatch boundary step above 4 mV after the reference of 44 units
 -----------------------------------------------------------------
 
 On the steered integrator with the tdac reference of 44 units, mismatch sample 1 of the dac_mismatch bench gives a largest boundary step of 4.071 mV at tt and 4.300 mV at ff against the row's 4 mV, where the switched-tail integrator with 37 units gave at most 2.97 and 3.27 mV over all eight samples (``signoff sim signoff/drupa4.toml dac_mismatch --corner C`` on commit 175f800). The other seven samples stay within 4 mV at both corners. At ss five of the eight samples stop, because the clocked bisection reads decisions that are not monotonic within 0.25 mV (0 at -47.81 mV and 1 at -48.04 mV in sample 2), so no ss figure was measured. The cause of the larger step was not isolated: the LSB at the slicer input rose by about 5% and each unit now runs at about 16% less current, which raises its current mismatch, but neither was separated in a run. No attempt on it has been made.
+
+Sign-off run out of memory with five slots
+------------------------------------------
+
+In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended the lane bench's hs(t) deck at ss when the machine's 23.6 GB ran out. Five slotted decks of about 4 GB each were running (the hs(t) deck of the steered integrator reads 4.07 GB, against about 3.5 GB before), beside the dac, retime and model dac decks, which take no slot and held about 4 GB together. The memory slots now count 4.3 GB a deck and keep 6 GB for the decks without a slot, which gives four slots on this machine.

@@ -1,8 +1,10 @@
 """Memory slots for decks that hold a whole bank of slicer channels.
 
 Every kit transistor instance carries its own copies of the binned models, so a deck with eight
-slicer channels takes about 3.5 GB once read. Runs started side by side by the sign-off take a
-slot before such a deck and wait while every slot is held, so that they fit the machine's memory.
+slicer channels takes about 4 GB once read (4.07 GB for the hs(t) deck of the steered integrator).
+Runs started side by side by the sign-off take a slot before such a deck and wait while every slot is
+held, so that they fit the machine's memory. The reserve covers the decks that take no slot, which
+reached about 4 GB together (dac, retime and the model's dac decks) when five slots ran out of memory.
 """
 
 import contextlib
@@ -12,8 +14,8 @@ import tempfile
 import time
 from pathlib import Path
 
-DECK_GB = 3.8
-RESERVE_GB = 4.0
+DECK_GB = 4.3
+RESERVE_GB = 6.0
 POLL_S = 2.0
 
 
