@@ -22,19 +22,19 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1 and the lane bench on commit fbde72a. Those commits share spice/ with this one, and the lane and model runs differ from it only in the hs(t) search of the lane run and, for the lane, in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1, and the lane bench at tt on commit fbde72a and at ss on commit 4a5bdde. The lane at ff comes from the whole sign-off run on a clean clone of commit 59d28ee, in which the lanes at tt and ss were ended by the out-of-memory killer (doc/failures.rst). Those commits share spice/ with this one. The tt lane run differs from it in the hs(t) search and in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | 0 | 0 | prbs_typical met; long_errors met on the schematic quad |
 | symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
-| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 6; 118/-1/-119; 118/-2/-119 | 6; 144/-1/-145; 145/0/-145 | 7; 98/-1/-99; 98/0/-99 | printed |
-| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 7.3% (190.4 against 205.4 mV) | 2.8% (198.9 against 193.5 mV) | 12.5% (161.2 against 184.3 mV) | met |
-| worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 149.3 mV | 147.5 mV | 174.6 mV | met |
-| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.68 UI | 0.55 UI | 0.74 UI | met |
+| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 6; 118/-1/-119; 118/-2/-119 | 6; 137/-3/-141; 138/-2/-141 | 8; 103/-2/-105; 103/-1/-105 | printed |
+| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 7.3% (190.4 against 205.4 mV) | 4.1% (199.1 against 191.3 mV) | 5.9% (165.5 against 175.9 mV) | met |
+| worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 149.3 mV | 147.9 mV | 128.8 mV | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.68 UI | 0.55 UI | 0.73 UI | met |
 | energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.90 | 5.83 | 8.25 | met |
 | pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.71 mV | printed |
-| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 66.2 mV | 31.1 mV | 63.1 mV | printed |
+| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 66.2 mV | 40.3 mV | 62.8 mV | printed |
 | DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 545.3, 545.4 mV | 538.5, 535.9 mV | 549.1, 548.5 mV | met |
 | largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.16 mV, 0 | 2.17 mV, 0 | 2.90 mV, 0 | met |
 | clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.159 mV | 2.166 mV | 2.162 mV | met |
@@ -68,7 +68,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 
 The integrator's pair and DAC cascode share a summing node a side, which a switch on the local clock ckb steers onto the integrating node during the window and a spill switch on ckd, one stage later, steers to vdd otherwise. The tails conduct all the time, so no node of the pair floats, and hs(t) is now a one-UI window between the local clock's edges (doc/plots/aperture.png, `python3 -m drupa4.plots aperture "steered@2ef1bb1=FOLDER/blocks.json" ... doc/plots/aperture.json`, where FOLDER is each model bench run's folder, beside the curves of the switched-tail integrator). The model's worst-case eye on the long route at ss, on the converged 400 ns span, went from -61.3 mV on the switched-tail integrator (-58.7 mV on 40 ns) to 50.3 mV at its own best delay (53.4 mV on 40 ns) and 31.1 mV at the lane's 1676 ps.
 
-The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye heights and widths at tt and ss in the table are the new measurement applied to the waveforms of those same runs (ff is the lane run's own figure at the pin-referred point, 174.6 mV and 0.74 UI), with the odd phase's window taken as the even clock's complement because those runs did not save ck_o (doc/failures.rst). `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
+The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye height and width at tt in the table are the new measurement applied to the waveforms of that run, with the odd phase's window taken as the even clock's complement because it did not save ck_o (doc/failures.rst); those at ss and ff are the lane runs' own figures. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
