@@ -66,7 +66,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
-The integrator's pair and DAC cascode share a summing node a side, which a switch on the local clock ckb steers onto the integrating node during the window and a spill switch on ckd, one stage later, steers to vdd otherwise. The tails conduct all the time, so no node of the pair floats, and hs(t) is now a one-UI window between the local clock's edges (doc/plots/aperture.png, `python3 -m drupa4.plots aperture "steered@2ef1bb1=FOLDER/blocks.json" ... doc/plots/aperture.json`, where FOLDER is each model bench run's folder, beside the curves of the switched-tail integrator). The model's worst-case eye on the long route at ss, on the converged 400 ns span, went from -61.3 mV on the switched-tail integrator (-58.7 mV on 40 ns) to 50.3 mV at its own best delay (53.4 mV on 40 ns) and 31.1 mV at the lane's 1676 ps.
+The integrator's pair and DAC cascode share a summing node a side, which a switch on the local clock ckb steers onto the integrating node during the window and a spill switch on ckd, one stage later, steers to vdd otherwise. The tails conduct all the time, so no node of the pair floats, and hs(t) is now a one-UI window between the local clock's edges (doc/plots/aperture.png, `python3 -m drupa4.plots aperture "steered@2ef1bb1=FOLDER/blocks.json" ... doc/plots/aperture.json`, where FOLDER is each model bench run's folder, beside the curves of the switched-tail integrator). The model's worst-case eye on the long route at ss, on the converged 400 ns span, went from -61.3 mV on the switched-tail integrator (-58.7 mV on 40 ns) to 50.3 mV at its own best delay (53.4 mV on 40 ns, model bench on commit 2ef1bb1) and 40.3 mV at the lane's 1676 ps (lane bench at ss on commit 4a5bdde).
 
 The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye height and width at tt in the table are the new measurement applied to the waveforms of that run, with the odd phase's window taken as the even clock's complement because it did not save ck_o (doc/failures.rst); those at ss and ff are the lane runs' own figures. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
 
