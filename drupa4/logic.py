@@ -1,4 +1,4 @@
-"""rx_ctrl under Icarus through cocotb: the build, the case runs, the training trace and its settling."""
+"""rx_ctrl under Icarus through cocotb: tdac lines, the build, the case runs, the training trace and its settling."""
 
 import json
 import resource
@@ -21,6 +21,33 @@ ADAPT = STATES.index("ADAPT")
 DATA_CHANNELS = (0, 1, 2, 4, 5, 6)
 TOLERANCE = 8e-3
 WORDS = 12000
+SEGMENTS = 15
+BINARY_BITS = 5
+SEGMENT_UNITS = 1 << BINARY_BITS
+MIDSCALE = 256
+
+
+def tdac_lines(code):
+    """Segment and binary lines of a signed code as integers, segment k and bit b in bit k and b."""
+    low, high = frontend.CODE_LIMITS
+    if isinstance(code, bool) or int(code) != code or not low <= code <= high:
+        raise ValueError(f"code {code!r} is not an integer from {low} to {high}")
+    units = int(code) + MIDSCALE
+    return (1 << units // SEGMENT_UNITS) - 1, units % SEGMENT_UNITS
+
+
+def line_code(segments, binary):
+    """Signed code of the units that a tdac steers to idacp from its lines: 32 a segment and the binary units.
+
+    ValueError when the segment lines are not a thermometer or a value does not fit its lines.
+    """
+    for name, value, width in (("segment", segments, SEGMENTS), ("binary", binary, BINARY_BITS)):
+        if isinstance(value, bool) or int(value) != value or not 0 <= value < 1 << width:
+            raise ValueError(f"{name} lines {value!r} do not fit {width} bits")
+    segments, binary = int(segments), int(binary)
+    if segments & (segments + 1):
+        raise ValueError(f"segment lines {segments:015b} are not a thermometer")
+    return SEGMENT_UNITS * segments.bit_length() + binary - MIDSCALE
 
 
 def cpu_seconds():
@@ -92,7 +119,7 @@ def synthetic(parameters):
 
 @dataclass
 class Trace:
-    """rx_ctrl sampled once a word clock from the start bit: state, CTLE code, the eight codes, Lt and Lb."""
+    """rx_ctrl sampled once a word clock from the start bit: state, CTLE code, the codes of its lines, Lt and Lb."""
     corner: str
     route: str
     state: np.ndarray

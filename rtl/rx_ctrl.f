@@ -7,4 +7,5 @@ rx_ctrl_seq.sv
 rx_ctrl_deser.sv
 rx_ctrl_prbs.sv
 rx_ctrl_regs.sv
+rx_ctrl_tdac.sv
 rx_ctrl.sv

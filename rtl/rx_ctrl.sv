@@ -34,14 +34,22 @@ module rx_ctrl #(
 
   output logic [3:0]  ctle_code_o,
   output logic        short_en_o,
-  output logic [8:0]  code_hi_e_o,    // range: [-256, +255]
-  output logic [8:0]  code_mid_e_o,   // range: [-256, +255]
-  output logic [8:0]  code_lo_e_o,    // range: [-256, +255]
-  output logic [8:0]  code_err_e_o,   // range: [-256, +255]
-  output logic [8:0]  code_hi_o_o,    // range: [-256, +255]
-  output logic [8:0]  code_mid_o_o,   // range: [-256, +255]
-  output logic [8:0]  code_lo_o_o,    // range: [-256, +255]
-  output logic [8:0]  code_err_o_o    // range: [-256, +255]
+  output logic [14:0] seg_hi_e_o,
+  output logic [4:0]  bin_hi_e_o,
+  output logic [14:0] seg_mid_e_o,
+  output logic [4:0]  bin_mid_e_o,
+  output logic [14:0] seg_lo_e_o,
+  output logic [4:0]  bin_lo_e_o,
+  output logic [14:0] seg_err_e_o,
+  output logic [4:0]  bin_err_e_o,
+  output logic [14:0] seg_hi_o_o,
+  output logic [4:0]  bin_hi_o_o,
+  output logic [14:0] seg_mid_o_o,
+  output logic [4:0]  bin_mid_o_o,
+  output logic [14:0] seg_lo_o_o,
+  output logic [4:0]  bin_lo_o_o,
+  output logic [14:0] seg_err_o_o,
+  output logic [4:0]  bin_err_o_o
 );
 
   import rx_ctrl_pkg::*;
@@ -71,7 +79,9 @@ module rx_ctrl #(
 
   logic [3:0]      ctle_d, ctle_q;
   logic            short_d, short_q;
-  logic [7:0][8:0] code_d, code_q;
+  logic [7:0][8:0] code_d;
+  logic [7:0][14:0] seg_q;
+  logic [7:0][4:0] bin_q;
 
   // reset released on a rising clk250 edge, half a period before the next sampling edge
   always_ff @(posedge clk250_i or negedge rst_ni) begin
@@ -198,7 +208,7 @@ module rx_ctrl #(
   );
 
   // codes to the analog channels
-  // registered on clk250, so every code changes at one phase of the slicer clocks whatever the
+  // registered on clk250, so every line changes at one phase of the slicer clocks whatever the
   // skew of the clk125 tree
   assign ctle_d  = manual ? manual_ctle : seq_ctle;
   assign code_d  = manual ? manual_code : seq_code;
@@ -208,23 +218,39 @@ module rx_ctrl #(
     if (!rst_n) begin
       ctle_q  <= '0;
       short_q <= 1'b0;
-      code_q  <= '0;
     end else begin
       ctle_q  <= ctle_d;
       short_q <= short_d;
-      code_q  <= code_d;
     end
   end
 
-  assign ctle_code_o  = ctle_q;
-  assign short_en_o   = short_q;
-  assign code_hi_e_o  = code_q[ChHiE];
-  assign code_mid_e_o = code_q[ChMidE];
-  assign code_lo_e_o  = code_q[ChLoE];
-  assign code_err_e_o = code_q[ChErrE];
-  assign code_hi_o_o  = code_q[ChHiO];
-  assign code_mid_o_o = code_q[ChMidO];
-  assign code_lo_o_o  = code_q[ChLoO];
-  assign code_err_o_o = code_q[ChErrO];
+  for (genvar ch = 0; ch < NumChannels; ch++) begin : g_tdac
+    rx_ctrl_tdac u_tdac (
+      .clk_i  (clk250_i),
+      .rst_ni (rst_n),
+      .code_i (code_d[ch]),
+      .seg_o  (seg_q[ch]),
+      .bin_o  (bin_q[ch])
+    );
+  end
+
+  assign ctle_code_o = ctle_q;
+  assign short_en_o  = short_q;
+  assign seg_hi_e_o  = seg_q[ChHiE];
+  assign seg_mid_e_o = seg_q[ChMidE];
+  assign seg_lo_e_o  = seg_q[ChLoE];
+  assign seg_err_e_o = seg_q[ChErrE];
+  assign seg_hi_o_o  = seg_q[ChHiO];
+  assign seg_mid_o_o = seg_q[ChMidO];
+  assign seg_lo_o_o  = seg_q[ChLoO];
+  assign seg_err_o_o = seg_q[ChErrO];
+  assign bin_hi_e_o  = bin_q[ChHiE];
+  assign bin_mid_e_o = bin_q[ChMidE];
+  assign bin_lo_e_o  = bin_q[ChLoE];
+  assign bin_err_e_o = bin_q[ChErrE];
+  assign bin_hi_o_o  = bin_q[ChHiO];
+  assign bin_mid_o_o = bin_q[ChMidO];
+  assign bin_lo_o_o  = bin_q[ChLoO];
+  assign bin_err_o_o = bin_q[ChErrO];
 
 endmodule : rx_ctrl

@@ -27,6 +27,49 @@ def trace(codes, ctle, state=None):
     return logic.Trace("tt", "long", state, np.asarray(ctle, int), codes, np.zeros(words), np.zeros(words))
 
 
+def test_tdac_lines_at_known_codes():
+    assert logic.tdac_lines(-256) == (0, 0)
+    assert logic.tdac_lines(-1) == (0b1111111, 0b11111)
+    assert logic.tdac_lines(0) == (0b11111111, 0)
+    assert logic.tdac_lines(31) == (0b11111111, 0b11111)
+    assert logic.tdac_lines(32) == (0b111111111, 0)
+    assert logic.tdac_lines(-225) == (0, 0b11111)
+    assert logic.tdac_lines(-224) == (0b1, 0)
+    assert logic.tdac_lines(255) == (0x7FFF, 0b11111)
+    # the binary lines are the code's own low bits, bit 0 first
+    assert logic.tdac_lines(1) == (0b11111111, 0b00001)
+    assert logic.tdac_lines(16) == (0b11111111, 0b10000)
+
+
+def test_line_code_counts_32_units_a_segment():
+    assert logic.line_code(0, 0) == -256
+    assert logic.line_code(0b1, 0) == -224
+    assert logic.line_code(0b11111111, 0) == 0
+    assert logic.line_code(0b1111111, 0b11111) == -1
+    assert logic.line_code(0x7FFF, 0b11111) == 255
+    assert logic.line_code(0b11111111, 0b10000) == 16
+    assert logic.line_code(0b11111111, 0b00001) == 1
+
+
+def test_line_code_inverts_every_code():
+    for code in range(-256, 256):
+        assert logic.line_code(*logic.tdac_lines(code)) == code
+
+
+@pytest.mark.parametrize("segments, binary", [
+    (0b101, 0), (0b11111110, 0), (0x7FFE, 31), (0x4000, 0),
+    (0x8000, 0), (0xFFFF, 0), (-1, 0), (0, 32), (0, -1), (0b11111111, 0b111111111), (1.5, 0), (True, 0), (0, None)])
+def test_garbled_lines_raise(segments, binary):
+    with pytest.raises((ValueError, TypeError)):
+        logic.line_code(segments, binary)
+
+
+@pytest.mark.parametrize("code", [-257, 256, 0.5, True, None])
+def test_tdac_lines_refuse_a_code_outside_the_range(code):
+    with pytest.raises((ValueError, TypeError)):
+        logic.tdac_lines(code)
+
+
 def test_optimum_is_the_eye_centre_of_each_phase():
     parameters = lane(main_even=0.1, main_odd=0.2)
     # levels are -0.5, -1/6, 1/6, 0.5 V, so the upper threshold is a third of a volt times the main cursor

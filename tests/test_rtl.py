@@ -142,6 +142,23 @@ def test_bench_reads_the_package_constants():
     assert constants["StAdapt"] == 4 and constants["StFail"] == 5 and constants["CtrlStart"] == 0
 
 
+def test_bench_channels_follow_the_package_order():
+    bench = bench_module("rx_ctrl_bench")
+    constants = bench.package_constants()
+    for index, channel in enumerate(bench.CHANNELS):
+        slicer, phase = channel.split("_")
+        assert constants[f"Ch{slicer.capitalize()}{phase.upper()}"] == index
+
+
+def test_rx_ctrl_drives_20_lines_a_channel_and_no_code():
+    channels = bench_module("rx_ctrl_bench").CHANNELS
+    text = (ROOT / "rtl" / "rx_ctrl.sv").read_text()
+    ports = re.findall(r"^\s*output\s+logic\s+\[(\d+):0\]\s+(seg|bin)_(\w+)_o\b", text, re.MULTILINE)
+    expected = [(width, kind, channel) for channel in channels for kind, width in (("seg", "14"), ("bin", "4"))]
+    assert ports == expected
+    assert not re.search(r"\bcode_\w+_o\b", text)
+
+
 def test_bench_rejects_a_package_without_addresses(tmp_path):
     garbled = tmp_path / "pkg.sv"
     garbled.write_text("package rx_ctrl_pkg;\n  localparam logic [7:0] AddrCtrl = 8'h00;\nendpackage\n")

@@ -14,8 +14,8 @@ from drupa4.model import frontend, latch
 
 ROOT = Path(__file__).resolve().parents[2]
 PACKAGE = ROOT / "rtl" / "rx_ctrl_pkg.sv"
-CODE_PORTS = ("code_hi_e_o", "code_mid_e_o", "code_lo_e_o", "code_err_e_o",
-              "code_hi_o_o", "code_mid_o_o", "code_lo_o_o", "code_err_o_o")
+CHANNELS = ("hi_e", "mid_e", "lo_e", "err_e", "hi_o", "mid_o", "lo_o", "err_o")
+LINE_PORTS = tuple(f"{kind}_{channel}_o" for channel in CHANNELS for kind in ("seg", "bin"))
 UIS_PER_LOAD = 8
 CUBIC_UNIT = 2.0 ** -30
 CUBIC_BITS = 13
@@ -124,8 +124,18 @@ class Bench:
         for _ in range(4):
             await RisingEdge(dut.clk125_o)
 
+    def lines(self, channel):
+        """Segment and binary lines of a channel as integers."""
+        name = CHANNELS[channel]
+        return (unsigned_value(getattr(self.dut, f"seg_{name}_o")),
+                unsigned_value(getattr(self.dut, f"bin_{name}_o")))
+
+    def code(self, channel):
+        """The code that a channel's tdac applies from its lines."""
+        return logic.line_code(*self.lines(channel))
+
     def codes(self):
-        return np.array([signed_value(getattr(self.dut, port)) for port in CODE_PORTS])
+        return np.array([self.code(channel) for channel in range(len(CHANNELS))])
 
     async def _drive(self):
         dut = self.dut

@@ -8,9 +8,10 @@ from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from scipy.special import ndtr
 
+from drupa4 import logic
 from drupa4.model.latch import threshold
-from rx_ctrl_bench import (CODE_PORTS, PKG, Bench, corner_parameters, cubic_register, expected_trim, parameter_set,
-                            route_parameters, signed_value)
+from rx_ctrl_bench import (CHANNELS, LINE_PORTS, PKG, Bench, corner_parameters, cubic_register, expected_trim,
+                           parameter_set, route_parameters, signed_value)
 
 MV = 1e-3
 START = 1 << PKG["CtrlStart"]
@@ -86,7 +87,7 @@ async def test_reset_has_no_unknown_output(dut):
     dut.rst_ni.value = 0
     await Timer(1, unit="ns")
     await bench.start()
-    outputs = ["clk125_o", "word_o", "reg_rdata_o", "ctle_code_o", "short_en_o", *CODE_PORTS]
+    outputs = ["clk125_o", "word_o", "reg_rdata_o", "ctle_code_o", "short_en_o", *LINE_PORTS]
     for name in outputs:
         value = getattr(dut, name).value
         assert value.is_resolvable, f"{name} is {value} after reset"
@@ -377,8 +378,8 @@ async def placed_thresholds(bench, top, bottom, words=64):
     level.bottom_o.value = Force(int(round(16 * bottom)))
     await bench.wait_words(words)
     sequencer = dut.u_seq
-    codes = [signed_value(dut.code_hi_e_o), signed_value(sequencer.level_high), signed_value(dut.code_mid_e_o),
-             signed_value(sequencer.level_low), signed_value(dut.code_lo_e_o)]
+    codes = [bench.code(PKG["ChHiE"]), signed_value(sequencer.level_high), bench.code(PKG["ChMidE"]),
+             signed_value(sequencer.level_low), bench.code(PKG["ChLoE"])]
     await FallingEdge(dut.clk125_o)
     level.top_o.value = Release()
     level.bottom_o.value = Release()
@@ -448,5 +449,45 @@ async def test_registers_reset_and_write_back(dut):
     for register in (0, 2048, -2048, -4096):
         await bench.write(PKG["AddrCubic"], register)
         await bench.wait_words(64)
-        placed[register] = signed_value(dut.code_hi_e_o)
+        placed[register] = bench.code(PKG["ChHiE"])
     assert placed == {0: 93, 2048: 95, -2048: 91, -4096: 89}, f"upper codes by CUBIC {placed}"
+
+
+# both ends, both sides of the midscale carry and of segment boundaries, and codes between
+LINE_CODES = [-256, -225, -129, -33, -32, -1, 0, 1, 31, 32, 63, 64, 100, 224, 255]
+
+
+@cocotb.test()
+async def test_tdac_lines_follow_the_code_registers(dut):
+    bench = Bench(dut, parameter_set())
+    await bench.start()
+    await bench.write(PKG["AddrCtrl"], 1 << PKG["CtrlManual"])
+
+    # each channel steps through every code, and no two channels hold the same one
+    for step in range(len(LINE_CODES)):
+        written = [LINE_CODES[(step + channel) % len(LINE_CODES)] for channel in range(len(CHANNELS))]
+        for channel, code in enumerate(written):
+            await bench.write(PKG["AddrCode0"] + 4 * channel, code)
+        await bench.wait_words(2)
+        for channel, code in enumerate(written):
+            register = await bench.read_signed(PKG["AddrCode0"] + 4 * channel)
+            assert register == code, f"CODE{channel} reads {register} after {code} was written"
+            segments, binary = bench.lines(channel)
+            expected = logic.tdac_lines(register)
+            assert (segments, binary) == expected, \
+                f"{CHANNELS[channel]} carries segments {segments:015b} and bits {binary:05b} at code {register}, " \
+                f"not {expected[0]:015b} and {expected[1]:05b}"
+            assert bench.code(channel) == register
+
+    # the front end refuses segment lines that are not a thermometer
+    await FallingEdge(dut.clk250_i)
+    dut.seg_mid_e_o.value = Force(0b101)
+    await Timer(1, unit="ns")
+    try:
+        bench.codes()
+    except ValueError:
+        refused = True
+    else:
+        refused = False
+    dut.seg_mid_e_o.value = Release()
+    assert refused, "segment lines 000000000000101 were read as a code"

@@ -16,7 +16,9 @@ module rx_ctrl_smoke;
   logic [31:0] reg_rdata;
   logic [3:0]  ctle_code;
   logic        short_en;
-  logic [8:0]  code [8];
+  logic [7:0][14:0] seg;
+  logic [7:0][4:0]  bin;
+  logic [7:0][8:0] code;
 
   int failures = 0;
   string name;
@@ -38,28 +40,31 @@ module rx_ctrl_smoke;
     .reg_rdata_o  (reg_rdata),
     .ctle_code_o  (ctle_code),
     .short_en_o   (short_en),
-    .code_hi_e_o  (code[0]),
-    .code_mid_e_o (code[1]),
-    .code_lo_e_o  (code[2]),
-    .code_err_e_o (code[3]),
-    .code_hi_o_o  (code[4]),
-    .code_mid_o_o (code[5]),
-    .code_lo_o_o  (code[6]),
-    .code_err_o_o (code[7])
+    .seg_hi_e_o   (seg[0]),
+    .bin_hi_e_o   (bin[0]),
+    .seg_mid_e_o  (seg[1]),
+    .bin_mid_e_o  (bin[1]),
+    .seg_lo_e_o   (seg[2]),
+    .bin_lo_e_o   (bin[2]),
+    .seg_err_e_o  (seg[3]),
+    .bin_err_e_o  (bin[3]),
+    .seg_hi_o_o   (seg[4]),
+    .bin_hi_o_o   (bin[4]),
+    .seg_mid_o_o  (seg[5]),
+    .bin_mid_o_o  (bin[5]),
+    .seg_lo_o_o   (seg[6]),
+    .bin_lo_o_o   (bin[6]),
+    .seg_err_o_o  (seg[7]),
+    .bin_err_o_o  (bin[7])
   );
 
   smoke_frontend u_frontend (
     .clk250_i     (clk250),
     .ctle_code_i  (ctle_code),
     .short_en_i   (short_en),
-    .code_hi_e_i  (code[0]),
-    .code_mid_e_i (code[1]),
-    .code_lo_e_i  (code[2]),
-    .code_err_e_i (code[3]),
-    .code_hi_o_i  (code[4]),
-    .code_mid_o_i (code[5]),
-    .code_lo_o_i  (code[6]),
-    .code_err_o_i (code[7]),
+    .seg_i        (seg),
+    .bin_i        (bin),
+    .code_o       (code),
     .data_e_o     (data_e),
     .data_o_o     (data_o),
     .err_e_o      (err_e),
@@ -321,6 +326,9 @@ module rx_ctrl_smoke;
     case_trim_flag(-80.0 / 2.28);
     case_trim_pass(64.0 / 2.06);
     case_silent();
+    name = "lines";
+    check(u_frontend.broken_lines == 0,
+          $sformatf("segment lines not a thermometer in %0d channel periods", u_frontend.broken_lines));
     if (failures == 0) $display("PASS");
     else $display("FAILED %0d checks", failures);
     $finish;

@@ -29,14 +29,22 @@ module rx_ctrl_word;
     .reg_rdata_o  (),
     .ctle_code_o  (),
     .short_en_o   (),
-    .code_hi_e_o  (),
-    .code_mid_e_o (),
-    .code_lo_e_o  (),
-    .code_err_e_o (),
-    .code_hi_o_o  (),
-    .code_mid_o_o (),
-    .code_lo_o_o  (),
-    .code_err_o_o ()
+    .seg_hi_e_o   (),
+    .bin_hi_e_o   (),
+    .seg_mid_e_o  (),
+    .bin_mid_e_o  (),
+    .seg_lo_e_o   (),
+    .bin_lo_e_o   (),
+    .seg_err_e_o  (),
+    .bin_err_e_o  (),
+    .seg_hi_o_o   (),
+    .bin_hi_o_o   (),
+    .seg_mid_o_o  (),
+    .bin_mid_o_o  (),
+    .seg_lo_o_o   (),
+    .bin_lo_o_o   (),
+    .seg_err_o_o  (),
+    .bin_err_o_o  ()
   );
 
   always @(posedge clk125) begin

@@ -4,21 +4,16 @@
 module smoke_frontend #(
   parameter int Seed = 7
 ) (
-  input  logic       clk250_i,
-  input  logic [3:0] ctle_code_i,
-  input  logic       short_en_i,
-  input  logic [8:0] code_hi_e_i,
-  input  logic [8:0] code_mid_e_i,
-  input  logic [8:0] code_lo_e_i,
-  input  logic [8:0] code_err_e_i,
-  input  logic [8:0] code_hi_o_i,
-  input  logic [8:0] code_mid_o_i,
-  input  logic [8:0] code_lo_o_i,
-  input  logic [8:0] code_err_o_i,
-  output logic [7:0] data_e_o,
-  output logic [7:0] data_o_o,
-  output logic       err_e_o,
-  output logic       err_o_o
+  input  logic             clk250_i,
+  input  logic [3:0]       ctle_code_i,
+  input  logic             short_en_i,
+  input  logic [7:0][14:0] seg_i,
+  input  logic [7:0][4:0]  bin_i,
+  output logic [7:0][8:0]  code_o,
+  output logic [7:0]       data_e_o,
+  output logic [7:0]       data_o_o,
+  output logic             err_e_o,
+  output logic             err_o_o
 );
 
   // channel model in DAC codes: outer level and post-cursor against CTLE code, noise, and the
@@ -37,6 +32,7 @@ module smoke_frontend #(
   int  seed;
   logic [14:0] prbs;
   real previous;
+  int  broken_lines;
 
   initial begin
     for (int ch = 0; ch < 8; ch++) offset[ch] = 0.0;
@@ -52,6 +48,7 @@ module smoke_frontend #(
     seed          = Seed;
     prbs          = 15'h7fff;
     previous      = 0.0;
+    broken_lines  = 0;
     data_e_o      = '0;
     data_o_o      = '0;
     err_e_o       = 1'b0;
@@ -73,6 +70,31 @@ module smoke_frontend #(
       default: return 3.0;
     endcase
   endfunction
+
+  // units steered to idacp: 32 a segment and the binary units
+  // counted bit by bit because $countones miscounts a slice of a packed array in Icarus 13
+  function automatic int units(logic [14:0] segments, logic [4:0] binary);
+    int total;
+    total = int'(binary);
+    for (int k = 0; k < 15; k++) total += segments[k] ? 32 : 0;
+    return total;
+  endfunction
+
+  function automatic bit thermometer(logic [14:0] segments);
+    return (segments & (segments + 15'd1)) == '0;
+  endfunction
+
+  always_comb begin
+    for (int ch = 0; ch < 8; ch++) code_o[ch] = 9'(units(seg_i[ch], bin_i[ch]) - 256);
+  end
+
+  // segment lines that are not a thermometer, counted once a clk250 period
+  always @(posedge clk250_i) begin
+    #1;
+    for (int ch = 0; ch < 8; ch++) begin
+      if (!$isunknown(seg_i[ch]) && !thermometer(seg_i[ch])) broken_lines++;
+    end
+  end
 
   function automatic real threshold(logic [8:0] code);
     real k;
@@ -99,17 +121,10 @@ module smoke_frontend #(
     value = short_en_i ? 0.0 : now * cursor + post * previous;
     previous = now;
     base = 4 * phase;
-    if (phase == 0) begin
-      hi  = decide(value, base, code_hi_e_i);
-      mid = decide(value, base + 1, code_mid_e_i);
-      lo  = decide(value, base + 2, code_lo_e_i);
-      err = decide(value, base + 3, code_err_e_i);
-    end else begin
-      hi  = decide(value, base, code_hi_o_i);
-      mid = decide(value, base + 1, code_mid_o_i);
-      lo  = decide(value, base + 2, code_lo_o_i);
-      err = decide(value, base + 3, code_err_o_i);
-    end
+    hi  = decide(value, base, code_o[base]);
+    mid = decide(value, base + 1, code_o[base + 1]);
+    lo  = decide(value, base + 2, code_o[base + 2]);
+    err = decide(value, base + 3, code_o[base + 3]);
     bits = {mid, lo ^ hi};
     if (flip_next) begin
       bits[0]   = ~bits[0];
