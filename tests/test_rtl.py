@@ -250,6 +250,15 @@ def test_midpoint_errors_through_a_cubic_transfer():
     assert errors[2] == pytest.approx(0)
 
 
+def test_switched_units_weigh_segments_and_bits():
+    cases = bench_cases()
+    assert cases.switched_units((0x7F, 31), (0xFF, 0)) == 63
+    assert cases.switched_units((0xFF, 0), (0x7F, 31)) == 63
+    assert cases.switched_units((0, 0), (0x7FFF, 31)) == 511
+    assert cases.switched_units((0xFF, 1), (0xFF, 2)) == 3
+    assert cases.switched_units((0xFF, 16), (0xFF, 16)) == 0
+
+
 def clamp_lane(main_best=0.3, main_over=0.5, isi=0.01):
     cursors = np.zeros((16, 2, 3))
     cursors[:, :, 1] = 0.4

@@ -457,14 +457,21 @@ async def test_registers_reset_and_write_back(dut):
 LINE_CODES = [-256, -225, -129, -33, -32, -1, 0, 1, 31, 32, 63, 64, 100, 224, 255]
 
 
+def switched_units(before, after):
+    """Units that change side between two sets of segment and binary lines."""
+    return 32 * bin(before[0] ^ after[0]).count("1") + (before[1] ^ after[1])
+
+
 @cocotb.test()
 async def test_tdac_lines_follow_the_code_registers(dut):
     bench = Bench(dut, parameter_set())
     await bench.start()
     await bench.write(PKG["AddrCtrl"], 1 << PKG["CtrlManual"])
 
-    # each channel steps through every code, and no two channels hold the same one
-    for step in range(len(LINE_CODES)):
+    # each channel steps through every code and on to its first again, and no two channels hold the same one
+    previous = [None] * len(CHANNELS)
+    boundaries = 0
+    for step in range(len(LINE_CODES) + 1):
         written = [LINE_CODES[(step + channel) % len(LINE_CODES)] for channel in range(len(CHANNELS))]
         for channel, code in enumerate(written):
             await bench.write(PKG["AddrCode0"] + 4 * channel, code)
@@ -472,12 +479,22 @@ async def test_tdac_lines_follow_the_code_registers(dut):
         for channel, code in enumerate(written):
             register = await bench.read_signed(PKG["AddrCode0"] + 4 * channel)
             assert register == code, f"CODE{channel} reads {register} after {code} was written"
-            segments, binary = bench.lines(channel)
+            lines = bench.lines(channel)
             expected = logic.tdac_lines(register)
-            assert (segments, binary) == expected, \
-                f"{CHANNELS[channel]} carries segments {segments:015b} and bits {binary:05b} at code {register}, " \
+            assert lines == expected, \
+                f"{CHANNELS[channel]} carries segments {lines[0]:015b} and bits {lines[1]:05b} at code {register}, " \
                 f"not {expected[0]:015b} and {expected[1]:05b}"
             assert bench.code(channel) == register
+
+            # a one-code step moves at most one segment and the five binary lines
+            if previous[channel] is not None and register - previous[channel][0] == 1:
+                units = switched_units(previous[channel][1], lines)
+                boundary = register % 32 == 0
+                assert (units == 63) if boundary else (units < 32), \
+                    f"{units} units switch from code {register - 1} to {register} on {CHANNELS[channel]}"
+                boundaries += boundary
+            previous[channel] = (register, lines)
+    assert boundaries == 4 * len(CHANNELS), f"{boundaries} one-code steps across a segment boundary"
 
     # the front end refuses segment lines that are not a thermometer
     await FallingEdge(dut.clk250_i)
