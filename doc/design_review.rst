@@ -99,7 +99,7 @@ Findings
      - The binary-weighted DAC switches all 511 units at the step from -1 to 0. A unit's current sigma of 3.0% gives that step a sigma of 0.68 LSB, so about 21% of channels reverse or step by more than 4 mV there, exactly where the middle slicer's threshold and its trim sit.
      - serious
      - The top four bits of the offset-binary code are decoded into 15 thermometer segments of 32 units, and the low five bits steer binary units of 1 to 16, so every carry switches at most 63 units.
-     - tests/test_tdac.py (2k+1 units at the midscale carry and at the segment boundaries, operating points at tt); bench ``dac`` (every boundary bisected clocked on nominal devices) and bench ``dac_mismatch`` (boundary steps and reversals in 8 mismatch samples at every corner, rows ``dac_mismatch_boundary_step`` and ``dac_mismatch_reversals``).
+     - tests/test_tdac.py (2k+1 units at the midscale carry and at the segment boundaries, operating points at tt); bench ``dac`` (every boundary bisected clocked on nominal devices) and bench ``dac_mismatch`` (boundary steps and reversals in 8 mismatch samples at every corner, rows ``dac_mismatch_boundary_step`` and ``dac_mismatch_reversals``). The decoder is in rx_ctrl: the logic bench case ``test_tdac_lines_follow_the_code_registers`` writes 15 codes from -256 to 255 into every channel's CODE register in manual mode, reads each back through the register port and compares the channel's 15 segment and 5 binary lines with the decode of the register. Every one-code step across a segment boundary (-33 to -32, -1 to 0, 31 to 32 and 63 to 64) switched 63 units on every channel. This was run as ``make logic`` on commit 29f659c in Icarus, on the model's front end with the synthetic parameter sets: 62 cases, none failed.
    * - L2
      - m= without mult leaves each multiplied kit device with one unit's mismatch, so a mismatch bench would show a carry sigma near 9 LSB and 19 mV of DAC offset that silicon does not have.
      - serious
@@ -114,7 +114,7 @@ Findings
      - 8 to 16 pF of unit gates hang on a weakly driven line, and the lane showed 12 LSB of threshold error in the first window after a 254-code step and about 200 ns to recover, against TRIM steps of 64 ns and SCAN dwells of 128 ns.
      - serious
      - Segmentation, and a 37-unit reference at 15 µA in each tdac (0.21 mS on 11.4 pF of unit gates, 52 ns at tt against about 250 ns). In a channel deck the gate line moved at most 0.2 mV on a -128 to 127 step at ss; the first-window error comes from the idacp and idacn nodes and the switched drains.
-     - bench ``retime`` at every corner: rows ``retime_sign_step_error`` (first window after -1 to 0), ``retime_segment_step_error`` (first window after 31 to 32, pending at ss) and ``retime_wide_step_settled`` (16th window after 0 to 32), each at most 1 LSB.
+     - bench ``retime`` at every corner: rows ``retime_sign_step_error`` (first window after -1 to 0), ``retime_segment_step_error`` (first window after 31 to 32, pending at ss) and ``retime_wide_step_settled`` (16th window after 0 to 32), each at most 1 LSB. In the logic, a one-code step moves one segment and the binary lines, at most 63 units, which ``make logic`` on commit 29f659c checked on every channel at the four segment boundaries from -33 to 64 (62 cases, none failed).
    * - L5
      - The 1 UI integrating window sees a quarter to a half of the sampled eye's worst case on the long channel, and first-cut codes chosen on the sampled CTLE output lie one to three codes below the slicer's optimum.
      - serious
@@ -129,7 +129,7 @@ Findings
      - A 4-to-15 decoder behind the code latch adds about 350 ps to a latch path of about 350 ps at ss, so on a -1 to 0 step one segment moves about 200 ps into the window and the first window is off by about 13 LSB.
      - serious
      - The decoder sits ahead of the latches, and all 20 lines pass through equal latches, transparent while ck is low. With the bits at the pins 148 ps before ck falls at ss, the segment switches move 296 to 342 ps after ck falls, 158 ps before the window.
-     - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with the sign bit 200 ps early) and ``retime_segment_window_*`` (31 to 32 with its six bits spread over 250 ps); rx_ctrl drives its codes from clk250 registers at a fixed edge.
+     - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with the sign bit 200 ps early) and ``retime_segment_window_*`` (31 to 32 with its six bits spread over 250 ps). rx_ctrl decodes each code ahead of its clk250 flip-flops and drives all 20 lines of a channel straight from them, with no logic after the register (rtl/rx_ctrl_tdac.sv). ``make logic`` on commit 29f659c compared the lines of every channel with the decode of its CODE register and read every line set back as 32 units a segment plus the binary units, refusing one that is not a thermometer (62 cases, none failed). ``make smoke`` on the same commit trained rx_ctrl around a behavioural front end that reads the lines the same way, and found no segment line set that was not a thermometer.
    * - L8
      - The threshold at code k is k + 1/2 LSB, so a limit of ±33 codes trims -32 to +33 LSB, and at ss a -64 mV offset needs every unit of margin.
      - serious
