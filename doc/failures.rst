@@ -372,3 +372,8 @@ Sign-off run out of memory with five slots
 ------------------------------------------
 
 In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended the lane bench's hs(t) deck at ss when the machine's 23.6 GB ran out. Five slotted decks of about 4 GB each were running (the hs(t) deck of the steered integrator reads 4.07 GB, against about 3.5 GB before), beside the dac, retime and model dac decks, which take no slot and held about 4 GB together. The memory slots now count 4.3 GB a deck and keep 6 GB for the decks without a slot, which gives four slots on this machine.
+
+Time step too small in the clock window deck
+--------------------------------------------
+
+The clock window deck, run first with the lane's step options (a charge tolerance of 5 fC and steps of at most 5 ps), stopped 25 ps into its transient at tt with a time step too small at the source of a tdac unit in the odd error channel. It now takes the options of the hs(t) deck (gear and KLU with the default charge tolerance, steps of at most 20 ps), and runs at tt, ss and ff. Which of the two changes cleared the stop was not isolated.

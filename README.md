@@ -22,7 +22,7 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1, and the lane bench at tt on commit fbde72a and at ss on commit 4a5bdde. The lane at ff comes from the whole sign-off run on a clean clone of commit 59d28ee, in which the lanes at tt and ss were ended by the out-of-memory killer (doc/failures.rst). Those commits share spice/ with this one. The tt lane run differs from it in the hs(t) search and in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the clock_window bench on commit 653fa3f, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1, and the lane bench at tt on commit fbde72a and at ss on commit 4a5bdde. The lane at ff comes from the whole sign-off run on a clean clone of commit 59d28ee, in which the lanes at tt and ss were ended by the out-of-memory killer (doc/failures.rst). Those commits share spice/ with this one. The tt lane run differs from it in the hs(t) search and in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -58,6 +58,8 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 5.681 mV | 7.029 mV | 6.144 mV | met |
 | estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.4 | 61.5 | 81.6 | printed |
 | model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
+| clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow, clock_insertion_fast) | at most 100 ps at tt, 145 ps at ss, 80 ps at ff | 85.6 ps | 102.6 ps | 66.8 ps | met |
+| centre of the latest of the eight integrating windows, between the edges of each integrator's local clock, after the centre of its pin's high half (window_lag) | | 114.4 ps | 139.6 ps | 87.2 ps | printed |
 | largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | **4.071 mV** | five samples stop | **4.300 mV** | open |
 | reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | five samples stop | 0 | open at ss |
 | clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.027 to 2.217 mV | five samples stop | 2.016 to 2.244 mV | open at ss |
@@ -70,9 +72,9 @@ The integrator's pair and DAC cascode share a summing node a side, which a switc
 
 The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye height and width at tt in the table are the new measurement applied to the waveforms of that run, with the odd phase's window taken as the even clock's complement because it did not save ck_o (doc/failures.rst); those at ss and ff are the lane runs' own figures. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
 
-The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The clock_window bench, a 7.5 ns transient of rx_afe behind the bench clock pins, cost 6.0, 5.3 and 7.2 CPU minutes, about half of it in reading the deck. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
@@ -100,7 +102,7 @@ The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slan
 |---|---|
 | spice/ | one block a file, hand-written ngspice subcircuits |
 | channel/ | the channel ladders and the script that fits them |
-| benches/ | sign-off benches (channel, ctle, lane, retime, integ_op, offset, dac, model), block benches, and behavioural stand-ins in benches/beh |
+| benches/ | sign-off benches (channel, ctle, lane, retime, integ_op, offset, dac, model, clock_window), block benches, and behavioural stand-ins in benches/beh |
 | drupa4/ | Python: transmitter, pulse response, first-cut codes, symbol comparison, eye and energy measurements, block measurements for the model, the link model (drupa4/model) and the training of rx_ctrl |
 | rtl/ | rx_ctrl in SystemVerilog, one module a file |
 | tb/ | the cocotb bench of rx_ctrl (tb/cocotb) and an Icarus smoke bench (tb/smoke) |
