@@ -377,3 +377,5 @@ Time step too small in the clock window deck
 --------------------------------------------
 
 The clock window deck, run first with the lane's step options (a charge tolerance of 5 fC and steps of at most 5 ps), stopped 25 ps into its transient at tt with a time step too small at the source of a tdac unit in the odd error channel. It now takes the options of the hs(t) deck (gear and KLU with the default charge tolerance, steps of at most 20 ps), and runs at tt, ss and ff. Which of the two changes cleared the stop was not isolated.
+
+At ff the deck's operating point needs true gmin stepping after dynamic gmin stepping fails. The product's deck then runs, but on a copy with the planted fault ``clkbuf_late_window`` the transient stopped 0.5 ps in with a time step too small at a code source of the odd error channel. With source stepping in place of gmin stepping (``gminsteps=0``) the faulted deck ran and read an insertion of 168.6 ps, but the stepping met a singular matrix on the way and the transient took about twice the iterations, so the bench keeps gmin stepping. The fault is judged at tt, where dynamic gmin stepping solves the operating point of both decks. Not resolved.
