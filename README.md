@@ -59,7 +59,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 5.681 mV | 7.029 mV | 6.144 mV | met |
 | estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.4 | 61.5 | 81.6 | printed |
 | model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
-| clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow, clock_insertion_fast) | at most 100 ps at tt, 145 ps at ss, 80 ps at ff | 85.6 ps | 102.6 ps | 66.8 ps | met |
+| clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow) | at most 100 ps at tt, 145 ps at ss | 85.6 ps | 102.6 ps | 66.8 ps | met |
 | centre of the latest of the eight integrating windows, between the edges of each integrator's local clock, after the centre of its pin's high half (clock_window.window_lag_ps) | | 114.4 ps | 139.6 ps | 87.2 ps | printed |
 | largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | **4.071 mV** | five samples stop | **4.300 mV** | open |
 | reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | five samples stop | 0 | open at ss |
