@@ -26,7 +26,7 @@ plots:
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed:
-	$(PYTHON) benches/crossed.py
+	$(PYTHON) benches/blocks/crossed.py
 
 test: sizing
 	$(PYTHON) -m pytest -q tests

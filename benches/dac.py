@@ -13,10 +13,14 @@ import functools
 import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy
 
-import slicer_deck as bench
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 SEGMENT = 32
 LSB_CODES = (-33, 33)

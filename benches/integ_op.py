@@ -4,8 +4,12 @@ import argparse
 import os
 import resource
 import sys
+from pathlib import Path
 
-import slicer_deck as bench
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 DEVICES = {
     "inp": ("xcinteg.xinp", "nfet_01v8_lvt"),

@@ -12,9 +12,10 @@ import sys
 import time
 from pathlib import Path
 
-import slicer_deck as bench
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from drupa4 import transmitter
+from drupa4 import slicer_deck as bench, transmitter  # noqa: E402
 
 TRIM_LIMIT = 33
 # seven decisions a step in place of the logic's 64. Without noise the decisions at one code

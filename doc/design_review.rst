@@ -19,7 +19,7 @@ Findings
      - The window drifts with the clock path. With the bench delay fixed at typical and 150 to 250 ps of inverters in clkbuf, the window lands 45 to 110 ps late at ss and 20 to 50 ps early at ff, about 1 mV of eye lost per ps.
      - serious
      - clkbuf insertion at most 100 ps at tt, hs(t) measured through clkbuf from the bench clock pins, one bench delay per channel for the best worst-corner margin, a drift line in the voltage budget.
-     - benches/clkbuf_timing.py and benches/clkbuf_loaded.py (insertion and drift at each corner); the lane at ss and ff in every sign-off run. benches/aperture.py prints the hs(t) centroid and width against the CK pin, and drupa4.model prints the eye at the applied delay against the corner's own optimum (``drift_mv``); neither runs in sign-off yet (``model_bench``).
+     - benches/blocks/clkbuf_timing.py and benches/blocks/clkbuf_loaded.py (insertion and drift at each corner); the lane at ss and ff in every sign-off run. python3 -m drupa4.aperture prints the hs(t) centroid and width against the CK pin, and drupa4.model prints the eye at the applied delay against the corner's own optimum (``drift_mv``); neither runs in sign-off yet (``model_bench``).
    * - R2
      - A fixed reference current into poly loads spreads the CTLE output common mode by 0.4 V over the corners, which compresses the outer levels at ss and pushes the integrator pair into triode at ff.
      - serious
@@ -59,7 +59,7 @@ Findings
      - A switch across the slicer inputs passes 10 to 20% of a far end that is sending, and the trim can then stop anywhere in ±15 mV.
      - serious
      - short_en also mutes the CTLE by steering its tail current into a dummy pair on the main source nodes, whose gates are pulled to VDD while muted, so the output common mode and load stay as in operation.
-     - benches/ctle_mute.sp (mute ratio and output common mode); bench ``offset_sending`` at every corner (a trim search on transistors while the far end sends PRBS7 through the short channel, row ``offset_sending_residual``); logic bench case ``test_trim_with_the_far_end_sending``.
+     - benches/blocks/ctle_mute.sp (mute ratio and output common mode); bench ``offset_sending`` at every corner (a trim search on transistors while the far end sends PRBS7 through the short channel, row ``offset_sending_residual``); logic bench case ``test_trim_with_the_far_end_sending``.
    * - R10
      - The operating point charges the coupling capacitors to the first transmitted level, and the whole run stays shifted by up to 500 mV.
      - moderate
@@ -109,7 +109,7 @@ Findings
      - The pre-trim offset is about 19.5 mV rms, so 64 mV is only 3.3 sigma, and each channel's LSB comes through one small mirror device with 3.7% sigma, so a -3 sigma channel at ss cannot trim 64 mV and a high-LSB channel at ff trims 80 mV without a flag.
      - serious
      - StrongARM input pair W 16 µm L 0.15 µm (2.4 µm² a device, 5.0 mV a pair, about 9 mV at the slicer input), the integrator gain still 0.555 at tt with the MIM unchanged; dacbias reference and output mirrors of 32 µm² (W 22.5 µm, L 1.42 µm); the clocked LSB held between 1.94 and 2.42 mV by project rows.
-     - bench ``offset`` (8 mismatch samples at every corner: ``pretrim_mv`` on the stretch row ``offset_pretrim``, ``residual_mv`` on ``offset_residual``); bench ``dac`` (``dac_lsb``) and ``dac_mismatch`` (``dac_mismatch_lsb_low``, ``dac_mismatch_lsb_high``); benches/integ_gain.py and benches/slicer_decision.py; the logic bench's 64 and 80 mV cases in both signs at LSBs of 2.06, 2.17 and 2.28 mV.
+     - bench ``offset`` (8 mismatch samples at every corner: ``pretrim_mv`` on the stretch row ``offset_pretrim``, ``residual_mv`` on ``offset_residual``); bench ``dac`` (``dac_lsb``) and ``dac_mismatch`` (``dac_mismatch_lsb_low``, ``dac_mismatch_lsb_high``); benches/blocks/integ_gain.py and benches/blocks/slicer_decision.py; the logic bench's 64 and 80 mV cases in both signs at LSBs of 2.06, 2.17 and 2.28 mV.
    * - L4
      - 8 to 16 pF of unit gates hang on a weakly driven line, and the lane showed 12 LSB of threshold error in the first window after a 254-code step and about 200 ns to recover, against TRIM steps of 64 ns and SCAN dwells of 128 ns.
      - serious
@@ -201,10 +201,10 @@ Minor points
      - tests/test_model.py (``latch.threshold``); the front end of the logic bench.
    * - All slicers at ff show a common shift of about +20 mV.
      - No shift exists. An isolated slicer at code 0 flips at +1.0 mV at ff, the front end has no DC offset, and the lane's outer thresholds referred to the window-averaged input centre within +1.2 to +4.2 mV; the estimate came from fitting against the CTLE output at the window centre.
-     - benches/tdac_threshold.py at ff, code 0; the lane at ff.
+     - benches/blocks/tdac_threshold.py at ff, code 0; the lane at ff.
    * - Reset starts about 50 ps after the StrongARM clock, while 0.5 mV takes up to 331 ps to resolve at ss.
      - With the reset 124 ps after sa at ss (the lane's 74 ps plus 50 ps) the flip point stays inside the 0.1 mV band in which decisions alternate (1.087 mV with the reset 40 ps after sa, 0.97 to 1.05 mV at 124 ps), so the StrongARM has decided before the reset.
-     - benches/slicer_decision.py --reset-delay-ps.
+     - benches/blocks/slicer_decision.py --reset-delay-ps.
    * - The termination is 50.1 Ω at tt, 58.6 Ω at ss and 42.2 Ω at ff, untrimmed.
      - Stated in the datasheet.
      - not built (``datasheet``).

@@ -678,20 +678,13 @@ DAC_END_BEND = 1.075
 DAC_END_SPREAD = 0.05
 
 
-def benches():
-    folder = str(ROOT / "benches")
-    if folder not in sys.path:
-        sys.path.insert(0, folder)
-
-
 def dac_search(place, corner, folder, starts, half_width, rounds=DAC_ROUNDS, solver="klu", name="dac"):
     """Clocked flip point of each code at the slicer input, on one slicer channel, as {code: (low, high)}.
 
     The staircases are those of the tdac threshold bench, with the real bias block in place of
     its bench current. The codes run in the order of starts, each after its settling windows.
     """
-    benches()
-    import slicer_deck as bench
+    from drupa4 import slicer_deck as bench
 
     vdd = kit.CORNERS[corner].vdd
     options = solver_lines(solver)
@@ -737,8 +730,7 @@ def dac_lsb(place, corner, folder, codes=DAC_CODES, rounds=DAC_ROUNDS, solver="k
 
     Returns the LSB, the flip point of each code and its bracket width.
     """
-    benches()
-    import slicer_deck as bench
+    from drupa4 import slicer_deck as bench
 
     vdd = kit.CORNERS[corner].vdd
     starts = {code: bench.guess(code, vdd) for code in codes}
@@ -892,8 +884,7 @@ def record(corner, freq, long_pad, short_pad, ctle, dc_code, dc_pad, dc_out, ape
 
 def measure(place, corner, command, out=None):
     """Every block measurement at the corner; prints figures and CPU seconds, returns the record."""
-    benches()
-    import aperture as bench
+    from drupa4 import aperture as bench
 
     folder = place.folder
     spent = {}

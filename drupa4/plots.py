@@ -3,7 +3,7 @@
 python3 -m drupa4.plots eye FOLDER draws a lane run, and
 python3 -m drupa4.plots model BLOCKS [ROUTE [DELAY_PS]] the model on one corner's block measurements, and
 python3 -m drupa4.plots training FOLDER [PNG] one route's training run of the model bench, and
-python3 -m drupa4.plots aperture [--out PNG] SOURCE ... hs(t) of labelled runs of benches/aperture.py.
+python3 -m drupa4.plots aperture [--out PNG] SOURCE ... hs(t) of labelled runs of python3 -m drupa4.aperture.
 """
 
 import json
@@ -255,7 +255,7 @@ def older_curve(curve):
 
 
 def aperture_curves(sources):
-    """Curves from LABEL=FILE pairs, FILE an hs.json of benches/aperture.py or, as LABEL@COMMIT=FILE, a block
+    """Curves from LABEL=FILE pairs, FILE an hs.json of python3 -m drupa4.aperture or, as LABEL@COMMIT=FILE, a block
     record of the model or lane bench, or from files this plot wrote.
 
     Each curve is checked as the bench's figures are, and a label and corner may appear once.

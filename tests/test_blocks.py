@@ -1,16 +1,11 @@
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from drupa4 import blocks, firstcut
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import aperture  # noqa: E402
+from drupa4 import aperture, blocks, firstcut
 
 UI = 500e-12
 
@@ -1004,7 +999,7 @@ def bench_summary(path, corner, shift):
     offsets, spacing = window_cells(window)
     hs = cell_average(boxcar(window[0] + shift), offsets, spacing) + 0.1 / UI
     hs[15] = 0.0
-    path.write_text(json.dumps({"command": f"python3 benches/aperture.py --corner {corner}", "commit": "a" * 40,
+    path.write_text(json.dumps({"command": f"python3 -m drupa4.aperture --corner {corner}", "commit": "a" * 40,
                                 "corner": corner, "offset_s": offsets.tolist(), "hs_per_s": hs.tolist(),
                                 "converged": [True] * 16, "bounded": [False] * 15 + [True], "floor_per_s": 1.3e8,
                                 "window_s": list(window)}))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
 import clkbuf_deck as bench  # noqa: E402
 import clkbuf_startup  # noqa: E402

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import dac  # noqa: E402
-import slicer_deck as bench  # noqa: E402
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 
 def window(code, level, difference, decision, readout=True):

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import offset  # noqa: E402
-import slicer_deck as bench  # noqa: E402
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 LSB = 2.05e-3
 NOMINAL_LSB = 2.11e-3
@@ -228,8 +228,9 @@ def run_script(tmp_path, body):
     script.write_text("\n".join([
         "import sys",
         f"sys.path.insert(0, {str(ROOT / 'benches')!r})",
+        f"sys.path.insert(0, {str(ROOT)!r})",
         "import offset",
-        "import slicer_deck as bench",
+        "from drupa4 import slicer_deck as bench",
         f"session = offset.Session({str(tmp_path / 'session.log')!r})",
         body,
     ]))

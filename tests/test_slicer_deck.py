@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
-import slicer_deck as bench  # noqa: E402
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 
 def step_simulator(thresholds):

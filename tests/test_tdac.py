@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import slicer_deck as bench  # noqa: E402
+from drupa4 import slicer_deck as bench  # noqa: E402
 import tdac_retime  # noqa: E402
 from drupa4 import kit  # noqa: E402
 

@@ -7,9 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit  # noqa: E402
+from drupa4 import kit
 
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)

@@ -3,8 +3,12 @@
 import argparse
 import resource
 import sys
+from pathlib import Path
 
-import slicer_deck as bench
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 CODES = (0, 1, -1, 255, -255, -256)
 

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from drupa4 import kit  # noqa: E402
-from slicer_deck import BenchError, figures, run  # noqa: E402,F401
+from drupa4.slicer_deck import BenchError, figures, run  # noqa: E402,F401
 
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)

@@ -2,9 +2,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import slicer_deck as bench
-from tdac_threshold import SETTLE, TOLERANCE, WARMUP, simulate_factory
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import slicer_deck as bench  # noqa: E402
+from tdac_threshold import SETTLE, TOLERANCE, WARMUP, simulate_factory  # noqa: E402
 
 OVERDRIVES = (0.004, 0.002, 0.001, 0.0005)
 REPEATS = 2

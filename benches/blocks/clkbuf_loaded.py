@@ -7,7 +7,7 @@ import numpy as np
 import clkbuf_deck as bench
 import clkbuf_timing as timing
 import demux4_path as path
-import slicer_deck
+from drupa4 import slicer_deck
 from drupa4.lane import read_waveforms
 
 PERIOD = 1e-9

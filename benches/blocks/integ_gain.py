@@ -2,8 +2,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import slicer_deck as bench
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from drupa4 import slicer_deck as bench  # noqa: E402
 
 STEP = 0.02
 SUPPLIES = ("vdd_integ", "vdd_tdac", "vdd_strongarm", "vdd_srlatch", "vdd_dacbias")

@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 from drupa4 import blocks, kit, lane, memory  # noqa: E402
 
@@ -557,7 +556,7 @@ def commit():
 
 def summary(result, bench, corner, command, revision):
     return {
-        "generated": "by benches/aperture.py; rerun the command to remake it",
+        "generated": "by python3 -m drupa4.aperture; rerun the command to remake it",
         "command": command,
         "commit": revision,
         "corner": corner,
@@ -582,7 +581,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/blocks/aperture_CORNER)")
     parser.add_argument("--solver", choices=blocks.SOLVERS, default="klu", help="ngspice's linear solver")
     arguments = parser.parse_args(argv)
-    command = " ".join(["python3 benches/aperture.py", *(sys.argv[1:] if argv is None else argv)])
+    command = " ".join(["python3 -m drupa4.aperture", *(sys.argv[1:] if argv is None else argv)])
     revision = commit()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     place = blocks.files(arguments.corner, arguments.folder or ROOT / "build" / "blocks" / f"aperture_{arguments.corner}")

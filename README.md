@@ -103,8 +103,9 @@ The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slan
 |---|---|
 | spice/ | one block a file, hand-written ngspice subcircuits |
 | channel/ | the channel ladders and the script that fits them |
-| benches/ | sign-off benches (channel, ctle, lane, retime, integ_op, offset, dac, model, clock_window), block benches, and behavioural stand-ins in benches/beh |
-| drupa4/ | Python: transmitter, pulse response, first-cut codes, symbol comparison, eye and energy measurements, block measurements for the model, the link model (drupa4/model) and the training of rx_ctrl |
+| benches/ | the sign-off benches (channel, ctle, lane, model, clock_window, retime, integ_op, offset, dac) and behavioural stand-ins in benches/beh |
+| benches/blocks/ | block benches run outside sign-off (clock timing, demux path, slicer decisions, termination, bias start-up, CTLE mute) and `make crossed` |
+| drupa4/ | Python: transmitter, pulse response, first-cut codes, symbol comparison, eye and energy measurements, the slicer deck builder and the hs(t) bench (drupa4/slicer_deck.py, drupa4/aperture.py) shared by sign-off and block benches, block measurements for the model, the link model (drupa4/model) and the training of rx_ctrl |
 | rtl/ | rx_ctrl in SystemVerilog, one module a file |
 | tb/ | the cocotb bench of rx_ctrl (tb/cocotb) and an Icarus smoke bench (tb/smoke) |
 | sizing/ | gm/ID and delay tables from ngspice sweeps |
