@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import blocks, kit, lane, memory  # noqa: E402
+from drupa4 import blocks, kit, lane, memory, tdac  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_DELAY = 0.2e-9
@@ -206,10 +206,11 @@ def group_lines(group, vdd):
         for channel in range(SLOTS):
             unit = channel + (4 if phase == "o" else 0)
             name = f"{group}{phase}{channel}"
-            codes = " ".join(f"code_{name}{k}" for k in range(9))
+            codes = tdac.port_names(f"code_{name}_")
             lines.append(f"x{name} inp_{name} inn_{name} ck_{tag} sa_{tag} rst_{tag} integ_bias_{group} "
-                         f"iunit_{group}{unit} {codes} t_{tag}{channel} tb_{tag}{channel} vdd 0 slicer")
-            lines += [f"rcode_{name}{k} code_{name}{k} code_low 1k" for k in range(9)]
+                         f"iunit_{group}{unit} {' '.join(codes)} t_{tag}{channel} tb_{tag}{channel} vdd 0 slicer")
+            lines += [f"r{code} {code} {'code_high' if level else 'code_low'} 1k"
+                      for code, level in zip(codes, tdac.line_levels(0))]
             lines.append(f"cw_t_{tag}{channel} t_{tag}{channel} 0 5f")
     return lines
 
@@ -220,7 +221,7 @@ def deck(header, netlist, parents, vdd, offsets, solver="klu"):
     lines = ["drupa4 slicer sensitivity, eight channels behind clkbuf", f".include {header}",
              f".include {netlist}"]
     lines += [f".include {path}" for path in parents]
-    lines += ["vsupply vdd 0 {vdd}", "vcode code_low 0 0"]
+    lines += ["vsupply vdd 0 {vdd}", "vcode code_low 0 0", "vcodehigh code_high 0 {vdd}"]
     for group in GROUPS:
         lines += group_lines(group, vdd)
     lines.append("* slicer inputs")

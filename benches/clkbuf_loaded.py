@@ -8,6 +8,7 @@ import clkbuf_deck as bench
 import clkbuf_timing as timing
 import demux4_path as path
 import slicer_deck
+from drupa4 import tdac
 from drupa4.lane import read_waveforms
 
 PERIOD = 1e-9
@@ -39,14 +40,19 @@ def input_lines(vdd, stop):
 
 
 def quad_lines(phase, units):
-    """One phase's quad with every code at zero through 1 kohm."""
-    codes = " ".join(f"code_{phase}_{channel}{k}" for channel in ("hi", "mid", "lo", "err") for k in range(9))
+    """One phase's quad and its four tdacs, every channel at code 0 through 1 kohm."""
+    channels = ("hi", "mid", "lo", "err")
+    currents = " ".join(f"idacp_{phase}_{channel} idacn_{phase}_{channel}" for channel in channels)
     lines = [
-        f"xquad_{phase} inp inn ck_{phase} sa_{phase} rst_{phase} integ_bias "
-        + " ".join(f"iunit{unit}" for unit in units)
-        + f" {codes} t_hi_{phase} t_mid_{phase} t_lo_{phase} err_{phase} vdd_quad 0 quad",
+        f"xquad_{phase} inp inn ck_{phase} sa_{phase} rst_{phase} integ_bias {currents}"
+        f" t_hi_{phase} t_mid_{phase} t_lo_{phase} err_{phase} vdd_quad 0 quad",
     ]
-    lines += [f"rcode_{phase}_{name} {name} code_low 1k" for name in codes.split()]
+    for channel, unit in zip(channels, units):
+        names = tdac.port_names(f"code_{phase}_{channel}_")
+        lines.append(f"xtdac_{phase}_{channel} {' '.join(names)} idacp_{phase}_{channel} idacn_{phase}_{channel} "
+                     f"iunit{unit} ck_{phase} vdd_quad 0 tdac")
+        for name, level in zip(names, tdac.line_levels(0)):
+            lines.append(f"r{name} {name} {'code_high' if level else 'code_low'} 1k")
     return "\n".join(lines)
 
 
@@ -71,6 +77,7 @@ def loaded_deck(corner, folder):
         f"vbench vdd_bench 0 {vdd}",
         f"vdacbias vdd_dacbias 0 {vdd}",
         "vcode code_low 0 0",
+        f"vcodehigh code_high 0 {vdd}",
         timing.clock_sources(vdd),
         "xclkbuf ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd 0 clkbuf",
         slicer_deck.bias_lines(corner, folder),

@@ -17,6 +17,7 @@ import sys
 import numpy
 
 import slicer_deck as bench
+from drupa4 import tdac
 
 SEGMENT = 32
 LSB_CODES = (-33, 33)
@@ -106,7 +107,7 @@ def static_deck(corner, folder, copies, codes=None):
     vdd = bench.vdd_of(corner)
     hold = vdd - HOLD_DROOP
     common = 0.62 * vdd
-    pins = " ".join(f"s{k}" for k in range(9))
+    pins = " ".join(tdac.port_names("s"))
     lines = fixed_lines(corner, folder, copies) + [
         "xc0integ sinp sinn sintp sintn ck rst sidacp sidacn integ_bias vdd_integ 0 integ",
         f"xc0tdac {pins} sidacp sidacn iunit{UNITS[0]} latch vdd_tdac 0 tdac",
@@ -122,19 +123,45 @@ def static_deck(corner, folder, copies, codes=None):
         lines.append("vword word 0 0")
         sweep = "dc vword 0 511 1"
         record = "i(vholdp) i(vholdn)"
+        swept = [word - 512 if word >= 256 else word for word in range(512)]
+        variable = "word"
     else:
         table = ", ".join(f"{index}, {code & 0x1FF}" for index, code in enumerate(codes))
         lines.append("vindex index 0 0")
         lines.append(f"bword word 0 v = pwl(v(index), {table})")
         sweep = f"dc vindex 0 {len(codes) - 1} 1"
         record = "v(word) i(vholdp) i(vholdn)"
-    for k in range(9):
-        # 0.5 keeps floor away from its steps
-        bit = f"(floor((v(word) + 0.5) / {2 ** k}) - 2 * floor((v(word) + 0.5) / {2 ** (k + 1)}))"
-        lines.append(f"bcode{k} source{k} 0 v = {vdd:.6g} * {bit}")
-        lines.append(f"rcode{k} source{k} s{k} 1k")
+        swept = list(codes)
+        variable = "index"
+    lines += swept_lines(vdd, variable, swept)
     control = "\n".join([sweep, f"wrdata static_codes.txt {record}"])
     return bench.deck(corner, "dac static currents", "\n".join(lines), control)
+
+
+def step_points(values):
+    """Points of a pwl over the indices 0, 1, 2 ... that meets every value at its index, kept to the steps."""
+    points = [(0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            if points[-1][0] != index - 1:
+                points.append((index - 1, values[index - 1]))
+            points.append((index, values[index]))
+    last = max(len(values) - 1, 1)
+    if points[-1][0] != last:
+        points.append((last, values[-1]))
+    return points
+
+
+def swept_lines(vdd, variable, codes):
+    """The tdac lines s<line> through 1 kohm, at the levels of codes[n] while v(variable) is n."""
+    levels = [bench.line_levels(code) for code in codes]
+    lines = []
+    for k, line in enumerate(tdac.LINES):
+        points = step_points([level[k] for level in levels])
+        table = ", ".join(f"{index}, {vdd * level:.6g}" for index, level in points)
+        lines.append(f"bline{line} s{line}_source 0 v = pwl(v({variable}), {table})")
+        lines.append(f"rline{line} s{line}_source s{line} 1k")
+    return lines
 
 
 def static_currents(corner, folder, copies):

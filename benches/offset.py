@@ -14,7 +14,7 @@ from pathlib import Path
 
 import slicer_deck as bench
 
-from drupa4 import transmitter
+from drupa4 import tdac, transmitter
 
 TRIM_LIMIT = 33
 # seven decisions a step in place of the logic's 64. Without noise the decisions at one code
@@ -33,7 +33,7 @@ LATENCY = 2
 MAX_STEP = 25e-12
 IREF = 20e-6
 CELLS = ("rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")
-CODE_SOURCES = [f"vcode{k}" for k in range(9)]
+CODE_SOURCES = [f"vline{line}" for line in tdac.LINES]
 INJECTION_SOURCES = ["vinjp", "vinjn"]
 SWITCH_PARTS = re.compile(r"^(xshort\w*|cw_ctlep|cw_ctlen|cw_integ_bias)\s", re.IGNORECASE)
 
@@ -422,8 +422,8 @@ def netlist_lines():
 def channel_deck(corner, vdd, sender_lines=""):
     clock = [line for line in bench.clock_lines(vdd, 0).splitlines() if "_odd" not in line]
     codes = []
-    for k in range(9):
-        codes += [f"vcode{k} codedrive{k} 0 dc 0 external", f"rcode{k} codedrive{k} code{k} 1k"]
+    for line in tdac.LINES:
+        codes += [f"vline{line} {line}_drive 0 dc 0 external", f"rline{line} {line}_drive {line} 1k"]
     spares = bench.unit_lines({0}).replace("vdd_dacbias", "supply")
     body = [
         "slicer channel offset behind the muted ctle",
@@ -452,7 +452,7 @@ def channel_deck(corner, vdd, sender_lines=""):
         *clock,
         *codes,
         "* one channel of the eight that rx_afe hangs on ctlep and ctlen",
-        "xslicer inp inn ck sa rst integ_bias iunit0 " + " ".join(f"code{k}" for k in range(9))
+        "xslicer inp inn ck sa rst integ_bias iunit0 " + " ".join(tdac.LINES)
         + " q qb supply 0 slicer",
         "xload q ck next supply 0 tspc",
         ".options klu",
@@ -488,7 +488,7 @@ def sender_lines(vdd, start, stop, seed=None):
 
 
 def code_levels(code, vdd):
-    return [bit * vdd for bit in bench.code_bits(code)]
+    return [level * vdd for level in bench.line_levels(code)]
 
 
 def measure(corner, vdd, folder, sending=False, majority=MAJORITY):

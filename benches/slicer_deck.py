@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit  # noqa: E402
+from drupa4 import kit, tdac  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)
@@ -190,30 +190,34 @@ def input_lines(corner, levels, cycles_from=1, prefix=""):
     ])
 
 
-def code_bits(code):
-    """The logic's two's complement code as nine bits, code8 the sign."""
-    if not -256 <= code <= 255:
-        raise BenchError(f"code {code} is outside the 9-bit range")
-    word = code & 0x1FF
-    return [(word >> k) & 1 for k in range(9)]
+def line_levels(code):
+    """The tdac's 20 line levels for a signed code, as 0 or 1; a code out of range is a bench error."""
+    try:
+        return tdac.line_levels(code)
+    except (TypeError, ValueError) as fault:
+        raise BenchError(str(fault)) from None
 
 
 def code_lines(corner, prefix, codes, cycles_from=1, early=None):
-    """CMOS code bits through 1 kohm, one code a cycle; early maps a bit to a lead time."""
+    """CMOS tdac lines through 1 kohm, one code a cycle; early maps a line name to a lead time."""
     vdd = vdd_of(corner)
     early = early or {}
+    unknown = sorted(set(early) - set(tdac.LINES))
+    if unknown:
+        raise BenchError(f"no tdac line {', '.join(map(str, unknown))}")
+    levels = [line_levels(code) for code in codes]
     lines = []
-    for k in range(9):
-        bits = [code_bits(code)[k] * vdd for code in codes]
-        times = [change_time(cycles_from + n) - early.get(k, 0.0) for n in range(len(codes))]
-        lines.append(f"vcode{prefix}{k} {prefix}source{k} 0 pwl({staircase(times, bits, bits[0])})")
-        lines.append(f"rcode{prefix}{k} {prefix}source{k} {prefix}{k} 1k")
+    for k, line in enumerate(tdac.LINES):
+        values = [level[k] * vdd for level in levels]
+        times = [change_time(cycles_from + n) - early.get(line, 0.0) for n in range(len(codes))]
+        lines.append(f"vline{prefix}{line} {prefix}{line}_source 0 pwl({staircase(times, values, values[0])})")
+        lines.append(f"rline{prefix}{line} {prefix}{line}_source {prefix}{line} 1k")
     return "\n".join(lines)
 
 
 def channel_lines(prefix, unit, phase="", inputs=("inp", "inn")):
     """One slicer channel built from its blocks, each block on its own bench supply, loaded by a TSPC."""
-    codes = " ".join(f"{prefix}{k}" for k in range(9))
+    codes = " ".join(tdac.port_names(prefix))
     ck, sa, rst = f"ck{phase}", f"sa{phase}", f"rst{phase}"
     inp, inn = inputs
     return "\n".join([

@@ -1,4 +1,4 @@
-"""Code steps into the tdac with skewed bits, against channels that hold the stepped code."""
+"""Code steps into the tdac with skewed lines, against channels that hold the stepped code."""
 
 import argparse
 import os
@@ -11,16 +11,16 @@ LEVEL = 0.005
 STEP = 4
 WIDE_STEP = 3
 SETTLED = 16
-# arrival of each bit inside the window before its step, after ck rises
-SIGN_STEP = {8: 0.15e-9} | {bit: 0.35e-9 for bit in range(8)}
-SEGMENT_STEP = {5: 0.15e-9, 4: 0.2e-9, 3: 0.25e-9, 2: 0.3e-9, 1: 0.35e-9, 0: 0.4e-9}
-WIDE = {5: 0.35e-9}
+# arrival of each changing line inside the window before its step, after ck rises
+SIGN_STEP = {"seg7": 0.15e-9} | {f"bin{bit}": 0.35e-9 for bit in range(5)}
+SEGMENT_STEP = {"seg8": 0.15e-9, "bin4": 0.2e-9, "bin3": 0.25e-9, "bin2": 0.3e-9, "bin1": 0.35e-9, "bin0": 0.4e-9}
+WIDE = {"seg8": 0.35e-9}
 
 
 def lead_times(step, arrivals):
-    """Lead of each bit before the middle of the reset half that precedes the step's window."""
+    """Lead of each line before the middle of the reset half that precedes the step's window."""
     window_start = bench.window_end(step - 1) - bench.PERIOD / 2
-    return {bit: bench.change_time(step) - (window_start + arrival) for bit, arrival in arrivals.items()}
+    return {line: bench.change_time(step) - (window_start + arrival) for line, arrival in arrivals.items()}
 
 
 def error_lsb(stepped, held, lower, upper):

@@ -8,13 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from drupa4 import memory, transmitter
+from drupa4 import memory, tdac, transmitter
 
 LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch",
           "decoder", "tspc", "demux4", "clkbuf"]
 PARENTS = ["slicer", "quad"]
 SLICERS = ["hi", "mid", "lo", "roam"]
-CODE_BITS = 9
 # Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
 # make phase puts it at 1676 ps on the slicer-referred eyes of the blocks measured at tt, ss
 # and ff on the steered integrator, where the worst corner keeps the most margin among the delays
@@ -89,13 +88,6 @@ class Plan:
         return rising % CLOCK_PERIOD
 
 
-def code_bits(value):
-    if not -(1 << (CODE_BITS - 1)) <= value < (1 << (CODE_BITS - 1)):
-        raise ValueError(f"code {value} does not fit {CODE_BITS} bits")
-    word = value & ((1 << CODE_BITS) - 1)
-    return [(word >> i) & 1 for i in range(CODE_BITS)]
-
-
 def ctle_bits(value):
     if not 0 <= value < 16:
         raise ValueError(f"ctle code {value} does not fit 4 bits")
@@ -106,7 +98,7 @@ def afe_ports():
     ports = ["padp", "padn", "ck", "ckb", "iref", "short_en"] + [f"ctle{i}" for i in range(4)]
     for phase in "eo":
         for slicer in SLICERS:
-            ports += [f"{slicer}_{phase}{i}" for i in range(CODE_BITS)]
+            ports += tdac.port_names(f"{slicer}_{phase}_")
     ports += [f"data_e{i}" for i in range(8)] + [f"data_o{i}" for i in range(8)]
     return ports + ["err_e", "err_o", "clk250", "supply", "0"]
 
@@ -160,8 +152,9 @@ def deck(plan, codes, header, netlist, includes, output):
         lines += static_source(f"ctle{i}", f"ctle{i}", bit)
     for phase in "eo":
         for slicer in SLICERS:
-            for i, bit in enumerate(code_bits(codes.code(slicer, phase))):
-                lines += static_source(f"{slicer}_{phase}{i}", f"{slicer}_{phase}{i}", bit)
+            levels = tdac.line_levels(codes.code(slicer, phase))
+            for node, level in zip(tdac.port_names(f"{slicer}_{phase}_"), levels):
+                lines += static_source(node, node, level)
 
     ports = afe_ports()
     lines += ["", "* receiver", "xafe " + " ".join(ports[:10])]
@@ -174,8 +167,8 @@ def deck(plan, codes, header, netlist, includes, output):
              "ctlep": "v(xafe.ctlep)", "ctlen": "v(xafe.ctlen)", "padp": "v(padp)", "padn": "v(padn)",
              "ipadp": "i(vsensep)", "ipadn": "i(vsensen)", "idd": "-i(vvdd)",
              "err_e": "v(err_e)", "err_o": "v(err_o)", "sa_e": "v(xafe.sa_e)",
-             "intp_mid_e": "v(xafe.xquad_e.xmid.intp)", "intn_mid_e": "v(xafe.xquad_e.xmid.intn)",
-             "intp_hi_e": "v(xafe.xquad_e.xhi.intp)", "intn_hi_e": "v(xafe.xquad_e.xhi.intn)"}
+             "intp_mid_e": "v(xafe.xquad_e.intp_mid)", "intn_mid_e": "v(xafe.xquad_e.intn_mid)",
+             "intp_hi_e": "v(xafe.xquad_e.intp_hi)", "intn_hi_e": "v(xafe.xquad_e.intn_hi)"}
     for phase in "eo":
         for i in range(8):
             names[f"data_{phase}{i}"] = f"v(data_{phase}{i})"

@@ -1,6 +1,23 @@
-.subckt quad inp inn ck sa rst ibias iunit_hi iunit_mid iunit_lo iunit_err hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 err0 err1 err2 err3 err4 err5 err6 err7 err8 t_hi t_mid t_lo t_err vdd vss
-xhi inp inn ck sa rst ibias iunit_hi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 t_hi t_hi_b vdd vss slicer
-xmid inp inn ck sa rst ibias iunit_mid mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 t_mid t_mid_b vdd vss slicer
-xlo inp inn ck sa rst ibias iunit_lo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 t_lo t_lo_b vdd vss slicer
-xerr inp inn ck sa rst ibias iunit_err err0 err1 err2 err3 err4 err5 err6 err7 err8 t_err t_err_b vdd vss slicer
+.subckt quad inp inn ck sa rst ibias idacp_hi idacn_hi idacp_mid idacn_mid idacp_lo idacn_lo idacp_err idacn_err
++ t_hi t_mid t_lo t_err vdd vss
+
+* hi channel
+xinteg_hi inp inn intp_hi intn_hi ck rst idacp_hi idacn_hi ibias vdd vss integ
+xlatch_hi intp_hi intn_hi outp_hi outn_hi sa vdd vss strongarm
+xhold_hi outn_hi outp_hi t_hi t_hi_b vdd vss srlatch
+
+* mid channel
+xinteg_mid inp inn intp_mid intn_mid ck rst idacp_mid idacn_mid ibias vdd vss integ
+xlatch_mid intp_mid intn_mid outp_mid outn_mid sa vdd vss strongarm
+xhold_mid outn_mid outp_mid t_mid t_mid_b vdd vss srlatch
+
+* lo channel
+xinteg_lo inp inn intp_lo intn_lo ck rst idacp_lo idacn_lo ibias vdd vss integ
+xlatch_lo intp_lo intn_lo outp_lo outn_lo sa vdd vss strongarm
+xhold_lo outn_lo outp_lo t_lo t_lo_b vdd vss srlatch
+
+* err channel
+xinteg_err inp inn intp_err intn_err ck rst idacp_err idacn_err ibias vdd vss integ
+xlatch_err intp_err intn_err outp_err outn_err sa vdd vss strongarm
+xhold_err outn_err outp_err t_err t_err_b vdd vss srlatch
 .ends quad

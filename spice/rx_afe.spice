@@ -1,12 +1,20 @@
 .subckt rx_afe padp padn ck ckb iref short_en ctle0 ctle1 ctle2 ctle3
-+ hi_e0 hi_e1 hi_e2 hi_e3 hi_e4 hi_e5 hi_e6 hi_e7 hi_e8
-+ mid_e0 mid_e1 mid_e2 mid_e3 mid_e4 mid_e5 mid_e6 mid_e7 mid_e8
-+ lo_e0 lo_e1 lo_e2 lo_e3 lo_e4 lo_e5 lo_e6 lo_e7 lo_e8
-+ roam_e0 roam_e1 roam_e2 roam_e3 roam_e4 roam_e5 roam_e6 roam_e7 roam_e8
-+ hi_o0 hi_o1 hi_o2 hi_o3 hi_o4 hi_o5 hi_o6 hi_o7 hi_o8
-+ mid_o0 mid_o1 mid_o2 mid_o3 mid_o4 mid_o5 mid_o6 mid_o7 mid_o8
-+ lo_o0 lo_o1 lo_o2 lo_o3 lo_o4 lo_o5 lo_o6 lo_o7 lo_o8
-+ roam_o0 roam_o1 roam_o2 roam_o3 roam_o4 roam_o5 roam_o6 roam_o7 roam_o8
++ hi_e_seg0 hi_e_seg1 hi_e_seg2 hi_e_seg3 hi_e_seg4 hi_e_seg5 hi_e_seg6 hi_e_seg7 hi_e_seg8 hi_e_seg9 hi_e_seg10 hi_e_seg11 hi_e_seg12 hi_e_seg13 hi_e_seg14
++ hi_e_bin0 hi_e_bin1 hi_e_bin2 hi_e_bin3 hi_e_bin4
++ mid_e_seg0 mid_e_seg1 mid_e_seg2 mid_e_seg3 mid_e_seg4 mid_e_seg5 mid_e_seg6 mid_e_seg7 mid_e_seg8 mid_e_seg9 mid_e_seg10 mid_e_seg11 mid_e_seg12 mid_e_seg13 mid_e_seg14
++ mid_e_bin0 mid_e_bin1 mid_e_bin2 mid_e_bin3 mid_e_bin4
++ lo_e_seg0 lo_e_seg1 lo_e_seg2 lo_e_seg3 lo_e_seg4 lo_e_seg5 lo_e_seg6 lo_e_seg7 lo_e_seg8 lo_e_seg9 lo_e_seg10 lo_e_seg11 lo_e_seg12 lo_e_seg13 lo_e_seg14
++ lo_e_bin0 lo_e_bin1 lo_e_bin2 lo_e_bin3 lo_e_bin4
++ roam_e_seg0 roam_e_seg1 roam_e_seg2 roam_e_seg3 roam_e_seg4 roam_e_seg5 roam_e_seg6 roam_e_seg7 roam_e_seg8 roam_e_seg9 roam_e_seg10 roam_e_seg11 roam_e_seg12 roam_e_seg13 roam_e_seg14
++ roam_e_bin0 roam_e_bin1 roam_e_bin2 roam_e_bin3 roam_e_bin4
++ hi_o_seg0 hi_o_seg1 hi_o_seg2 hi_o_seg3 hi_o_seg4 hi_o_seg5 hi_o_seg6 hi_o_seg7 hi_o_seg8 hi_o_seg9 hi_o_seg10 hi_o_seg11 hi_o_seg12 hi_o_seg13 hi_o_seg14
++ hi_o_bin0 hi_o_bin1 hi_o_bin2 hi_o_bin3 hi_o_bin4
++ mid_o_seg0 mid_o_seg1 mid_o_seg2 mid_o_seg3 mid_o_seg4 mid_o_seg5 mid_o_seg6 mid_o_seg7 mid_o_seg8 mid_o_seg9 mid_o_seg10 mid_o_seg11 mid_o_seg12 mid_o_seg13 mid_o_seg14
++ mid_o_bin0 mid_o_bin1 mid_o_bin2 mid_o_bin3 mid_o_bin4
++ lo_o_seg0 lo_o_seg1 lo_o_seg2 lo_o_seg3 lo_o_seg4 lo_o_seg5 lo_o_seg6 lo_o_seg7 lo_o_seg8 lo_o_seg9 lo_o_seg10 lo_o_seg11 lo_o_seg12 lo_o_seg13 lo_o_seg14
++ lo_o_bin0 lo_o_bin1 lo_o_bin2 lo_o_bin3 lo_o_bin4
++ roam_o_seg0 roam_o_seg1 roam_o_seg2 roam_o_seg3 roam_o_seg4 roam_o_seg5 roam_o_seg6 roam_o_seg7 roam_o_seg8 roam_o_seg9 roam_o_seg10 roam_o_seg11 roam_o_seg12 roam_o_seg13 roam_o_seg14
++ roam_o_bin0 roam_o_bin1 roam_o_bin2 roam_o_bin3 roam_o_bin4
 + data_e0 data_e1 data_e2 data_e3 data_e4 data_e5 data_e6 data_e7
 + data_o0 data_o1 data_o2 data_o3 data_o4 data_o5 data_o6 data_o7
 + err_e err_o clk250 vdd vss
@@ -28,22 +36,32 @@ xshortinvp short_enb short_en vdd vdd sky130_fd_pr__pfet_01v8 w={winvertp} l=0.1
 xclock ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd vss clkbuf
 
 * even phase
-xquad_e ctlep ctlen ck_e sa_e rst_e integ_bias iunit0 iunit1 iunit2 iunit3
-+ hi_e0 hi_e1 hi_e2 hi_e3 hi_e4 hi_e5 hi_e6 hi_e7 hi_e8
-+ mid_e0 mid_e1 mid_e2 mid_e3 mid_e4 mid_e5 mid_e6 mid_e7 mid_e8
-+ lo_e0 lo_e1 lo_e2 lo_e3 lo_e4 lo_e5 lo_e6 lo_e7 lo_e8
-+ roam_e0 roam_e1 roam_e2 roam_e3 roam_e4 roam_e5 roam_e6 roam_e7 roam_e8
+xquad_e ctlep ctlen ck_e sa_e rst_e integ_bias
++ idacp_hi_e idacn_hi_e idacp_mid_e idacn_mid_e idacp_lo_e idacn_lo_e idacp_roam_e idacn_roam_e
 + t_hi_e t_mid_e t_lo_e t_roam_e vdd vss quad
+xtdac_hi_e hi_e_seg0 hi_e_seg1 hi_e_seg2 hi_e_seg3 hi_e_seg4 hi_e_seg5 hi_e_seg6 hi_e_seg7 hi_e_seg8 hi_e_seg9 hi_e_seg10 hi_e_seg11 hi_e_seg12 hi_e_seg13 hi_e_seg14
++ hi_e_bin0 hi_e_bin1 hi_e_bin2 hi_e_bin3 hi_e_bin4 idacp_hi_e idacn_hi_e iunit0 ck_e vdd vss tdac
+xtdac_mid_e mid_e_seg0 mid_e_seg1 mid_e_seg2 mid_e_seg3 mid_e_seg4 mid_e_seg5 mid_e_seg6 mid_e_seg7 mid_e_seg8 mid_e_seg9 mid_e_seg10 mid_e_seg11 mid_e_seg12 mid_e_seg13 mid_e_seg14
++ mid_e_bin0 mid_e_bin1 mid_e_bin2 mid_e_bin3 mid_e_bin4 idacp_mid_e idacn_mid_e iunit1 ck_e vdd vss tdac
+xtdac_lo_e lo_e_seg0 lo_e_seg1 lo_e_seg2 lo_e_seg3 lo_e_seg4 lo_e_seg5 lo_e_seg6 lo_e_seg7 lo_e_seg8 lo_e_seg9 lo_e_seg10 lo_e_seg11 lo_e_seg12 lo_e_seg13 lo_e_seg14
++ lo_e_bin0 lo_e_bin1 lo_e_bin2 lo_e_bin3 lo_e_bin4 idacp_lo_e idacn_lo_e iunit2 ck_e vdd vss tdac
+xtdac_roam_e roam_e_seg0 roam_e_seg1 roam_e_seg2 roam_e_seg3 roam_e_seg4 roam_e_seg5 roam_e_seg6 roam_e_seg7 roam_e_seg8 roam_e_seg9 roam_e_seg10 roam_e_seg11 roam_e_seg12 roam_e_seg13 roam_e_seg14
++ roam_e_bin0 roam_e_bin1 roam_e_bin2 roam_e_bin3 roam_e_bin4 idacp_roam_e idacn_roam_e iunit3 ck_e vdd vss tdac
 xdecoder_e t_hi_e t_mid_e t_lo_e msb_e lsb_e vdd vss decoder
 xdemux_e msb_e lsb_e t_roam_e ck_e ld_e data_e0 data_e1 data_e2 data_e3 data_e4 data_e5 data_e6 data_e7 err_e vdd vss demux4
 
 * odd phase
-xquad_o ctlep ctlen ck_o sa_o rst_o integ_bias iunit4 iunit5 iunit6 iunit7
-+ hi_o0 hi_o1 hi_o2 hi_o3 hi_o4 hi_o5 hi_o6 hi_o7 hi_o8
-+ mid_o0 mid_o1 mid_o2 mid_o3 mid_o4 mid_o5 mid_o6 mid_o7 mid_o8
-+ lo_o0 lo_o1 lo_o2 lo_o3 lo_o4 lo_o5 lo_o6 lo_o7 lo_o8
-+ roam_o0 roam_o1 roam_o2 roam_o3 roam_o4 roam_o5 roam_o6 roam_o7 roam_o8
+xquad_o ctlep ctlen ck_o sa_o rst_o integ_bias
++ idacp_hi_o idacn_hi_o idacp_mid_o idacn_mid_o idacp_lo_o idacn_lo_o idacp_roam_o idacn_roam_o
 + t_hi_o t_mid_o t_lo_o t_roam_o vdd vss quad
+xtdac_hi_o hi_o_seg0 hi_o_seg1 hi_o_seg2 hi_o_seg3 hi_o_seg4 hi_o_seg5 hi_o_seg6 hi_o_seg7 hi_o_seg8 hi_o_seg9 hi_o_seg10 hi_o_seg11 hi_o_seg12 hi_o_seg13 hi_o_seg14
++ hi_o_bin0 hi_o_bin1 hi_o_bin2 hi_o_bin3 hi_o_bin4 idacp_hi_o idacn_hi_o iunit4 ck_o vdd vss tdac
+xtdac_mid_o mid_o_seg0 mid_o_seg1 mid_o_seg2 mid_o_seg3 mid_o_seg4 mid_o_seg5 mid_o_seg6 mid_o_seg7 mid_o_seg8 mid_o_seg9 mid_o_seg10 mid_o_seg11 mid_o_seg12 mid_o_seg13 mid_o_seg14
++ mid_o_bin0 mid_o_bin1 mid_o_bin2 mid_o_bin3 mid_o_bin4 idacp_mid_o idacn_mid_o iunit5 ck_o vdd vss tdac
+xtdac_lo_o lo_o_seg0 lo_o_seg1 lo_o_seg2 lo_o_seg3 lo_o_seg4 lo_o_seg5 lo_o_seg6 lo_o_seg7 lo_o_seg8 lo_o_seg9 lo_o_seg10 lo_o_seg11 lo_o_seg12 lo_o_seg13 lo_o_seg14
++ lo_o_bin0 lo_o_bin1 lo_o_bin2 lo_o_bin3 lo_o_bin4 idacp_lo_o idacn_lo_o iunit6 ck_o vdd vss tdac
+xtdac_roam_o roam_o_seg0 roam_o_seg1 roam_o_seg2 roam_o_seg3 roam_o_seg4 roam_o_seg5 roam_o_seg6 roam_o_seg7 roam_o_seg8 roam_o_seg9 roam_o_seg10 roam_o_seg11 roam_o_seg12 roam_o_seg13 roam_o_seg14
++ roam_o_bin0 roam_o_bin1 roam_o_bin2 roam_o_bin3 roam_o_bin4 idacp_roam_o idacn_roam_o iunit7 ck_o vdd vss tdac
 xdecoder_o t_hi_o t_mid_o t_lo_o msb_o lsb_o vdd vss decoder
 xdemux_o msb_o lsb_o t_roam_o ck_o ld_o data_o0 data_o1 data_o2 data_o3 data_o4 data_o5 data_o6 data_o7 err_o vdd vss demux4
 

@@ -150,6 +150,26 @@ def test_static_deck_of_listed_codes_sets_their_words(tmp_path, monkeypatch):
     assert "wrdata static_codes.txt v(word) i(vholdp) i(vholdn)" in text
     assert "vword" not in text
     assert "dc vword 0 511 1" in dac.static_deck("tt", tmp_path, 1)
+    assert "blineseg7 sseg7_source 0 v = pwl(v(index), 0, 0, 1, 0, 2, 1.8, 3, 1.8)" in text
+    assert "blinebin0 sbin0_source 0 v = pwl(v(index), 0, 0, 1, 1.8, 2, 0, 3, 1.8)" in text
+
+
+def test_static_sweep_of_every_word_sets_the_lines_of_its_signed_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    text = dac.static_deck("tt", tmp_path, 1)
+    # words 0 to 255 are codes 0 to 255, words 256 to 511 codes -256 to -1
+    assert "blineseg7 sseg7_source 0 v = pwl(v(word), 0, 1.8, 255, 1.8, 256, 0, 511, 0)" in text
+    assert "blineseg8 sseg8_source 0 v = pwl(v(word), 0, 0, 31, 0, 32, 1.8, 255, 1.8, 256, 0, 511, 0)" in text
+    assert "rlineseg8 sseg8_source sseg8 1k" in text
+    assert "xc0tdac sseg0 sseg1" in text
+
+
+def test_step_points_keep_every_value_at_its_index():
+    assert dac.step_points([0, 0, 1, 1, 0]) == [(0, 0), (1, 0), (2, 1), (3, 1), (4, 0)]
+    assert dac.step_points([1, 1, 1]) == [(0, 1), (2, 1)]
+    assert dac.step_points([1]) == [(0, 1), (1, 1)]
+    with pytest.raises(bench.BenchError):
+        dac.swept_lines(1.8, "index", [0, 300])
 
 
 def test_superposition_residual_is_read_in_mean_steps_and_limited():

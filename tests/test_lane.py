@@ -15,15 +15,18 @@ import lane as bench  # noqa: E402
 BURN = "import time\nwhile time.process_time() < {seconds}:\n    pass\n"
 
 
-def test_code_bits_twos_complement():
-    assert lane.code_bits(0) == [0] * 9
-    assert lane.code_bits(-1) == [1] * 9
-    assert lane.code_bits(106) == [0, 1, 0, 1, 0, 1, 1, 0, 0]
-    assert lane.code_bits(-256) == [0] * 8 + [1]
-    with pytest.raises(ValueError):
-        lane.code_bits(256)
+def test_ctle_bits_known_answer_and_range():
+    assert lane.ctle_bits(6) == [0, 1, 1, 0]
     with pytest.raises(ValueError):
         lane.ctle_bits(16)
+
+
+def test_afe_ports_carry_twenty_lines_a_channel():
+    ports = lane.afe_ports()
+    assert len(ports) == 10 + 8 * 20 + 16 + 5
+    assert ports[10:12] == ["hi_e_seg0", "hi_e_seg1"]
+    assert ports[10 + 19] == "hi_e_bin4"
+    assert ports[10 + 7 * 20] == "roam_o_seg0"
 
 
 @pytest.mark.parametrize("delay", [1.2e-9, 1.75e-9, 2.3e-9])
@@ -51,8 +54,15 @@ def test_deck_includes_header_and_netlist(tmp_path):
     assert lines[1] == f".include {tmp_path / 'h.spice'}"
     assert lines[2] == f".include {tmp_path / 'n.spice'}"
     assert "vsensep choutp padp 0" in lines
-    assert "vroam_e8 roam_e8_drive 0 0" in lines
-    assert "vlo_o8 lo_o8_drive 0 {vdd}" in lines
+    # mid at 0 and roam following it: segments 0 to 7 high, the binary lines low
+    assert "vroam_e_seg7 roam_e_seg7_drive 0 {vdd}" in lines
+    assert "vroam_e_seg8 roam_e_seg8_drive 0 0" in lines
+    assert "vroam_e_bin0 roam_e_bin0_drive 0 0" in lines
+    # lo at -106, word 150: segments 0 to 3 high, binary 10110
+    assert "vlo_o_seg3 lo_o_seg3_drive 0 {vdd}" in lines
+    assert "vlo_o_seg4 lo_o_seg4_drive 0 0" in lines
+    assert [f"vlo_o_bin{b} lo_o_bin{b}_drive 0 {level}" in lines for b, level in
+            enumerate(["0", "{vdd}", "{vdd}", "0", "{vdd}"])] == [True] * 5
 
 
 def test_record_round_trip_and_missing_key(tmp_path):
@@ -94,7 +104,7 @@ def test_save_covers_every_written_vector():
             used.update(re.findall(r"[vi]\([^()]+\)", line))
     assert used == set(saved)
     assert len(saved) == len(set(saved))
-    assert {"i(vvdd)", "v(xafe.xquad_e.xmid.intp)", "v(xafe.xquad_e.xmid.intn)", "v(xafe.sa_e)"} <= used
+    assert {"i(vvdd)", "v(xafe.xquad_e.intp_mid)", "v(xafe.xquad_e.intn_mid)", "v(xafe.sa_e)"} <= used
 
 
 def test_save_lines_known_answer_and_empty():

@@ -178,11 +178,15 @@ def test_window_average_known_answers():
         offset.window_average([0.0, 1.0], [0.0, 1.0], 0.5, 0.5)
 
 
-def test_code_levels_are_twos_complement():
-    assert offset.code_levels(0, 1.8) == [0.0] * 9
-    assert offset.code_levels(-1, 1.8) == [1.8] * 9
-    assert offset.code_levels(1, 1.8) == [1.8] + [0.0] * 8
-    assert offset.code_levels(-34, 1.0) == [0, 1, 1, 1, 1, 0, 1, 1, 1]
+def test_code_levels_follow_the_tdac_lines():
+    assert offset.code_levels(0, 1.8) == [1.8] * 8 + [0.0] * 7 + [0.0] * 5
+    assert offset.code_levels(-1, 1.8) == [1.8] * 7 + [0.0] * 8 + [1.8] * 5
+    assert offset.code_levels(1, 1.8) == [1.8] * 8 + [0.0] * 7 + [1.8] + [0.0] * 4
+    # word 222: six segments, binary 11110
+    assert offset.code_levels(-34, 1.0) == [1] * 6 + [0] * 9 + [0, 1, 1, 1, 1]
+    assert len(offset.CODE_SOURCES) == 20 and offset.CODE_SOURCES[15] == "vlinebin0"
+    with pytest.raises(bench.BenchError):
+        offset.code_levels(256, 1.8)
 
 
 def test_switch_comes_from_rx_afe():

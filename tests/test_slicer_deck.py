@@ -66,13 +66,15 @@ def test_search_rejects_a_short_answer():
         bench.search(simulate, {1: 0.0}, 0.016, 3, 8)
 
 
-def test_code_bits_twos_complement():
-    assert bench.code_bits(1) == [1, 0, 0, 0, 0, 0, 0, 0, 0]
-    assert bench.code_bits(-1) == [1] * 9
-    assert bench.code_bits(-256) == [0] * 8 + [1]
-    assert bench.code_bits(255) == [1] * 8 + [0]
+def test_line_levels_segments_then_binary():
+    assert bench.line_levels(1) == [1] * 8 + [0] * 7 + [1, 0, 0, 0, 0]
+    assert bench.line_levels(-1) == [1] * 7 + [0] * 8 + [1] * 5
+    assert bench.line_levels(-256) == [0] * 20
+    assert bench.line_levels(255) == [1] * 20
     with pytest.raises(bench.BenchError):
-        bench.code_bits(256)
+        bench.line_levels(256)
+    with pytest.raises(bench.BenchError):
+        bench.line_levels(0.5)
 
 
 def test_guess_is_odd_about_minus_half():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import slicer_deck as bench  # noqa: E402
 import tdac_retime  # noqa: E402
-from drupa4 import kit  # noqa: E402
+from drupa4 import kit, tdac  # noqa: E402
 
 CODES = (-256, -1, 0, 1, 31, 32, 95, 96, 255)
 
@@ -30,20 +30,69 @@ def test_error_refuses_an_empty_or_reversed_lsb():
         tdac_retime.error_lsb(1.0e-3, 1.0e-3, 2.0e-3, 1.0e-3)
 
 
-def test_lead_times_put_each_bit_inside_the_window_before():
-    leads = tdac_retime.lead_times(4, {8: 0.15e-9, 0: 0.35e-9})
-    assert leads[8] == pytest.approx(0.6e-9)
-    assert leads[0] == pytest.approx(0.4e-9)
+def test_lead_times_put_each_line_inside_the_window_before():
+    leads = tdac_retime.lead_times(4, {"seg7": 0.15e-9, "bin0": 0.35e-9})
+    assert leads["seg7"] == pytest.approx(0.6e-9)
+    assert leads["bin0"] == pytest.approx(0.4e-9)
     for lead in leads.values():
         arrival = bench.change_time(4) - lead
         assert bench.window_end(3) - bench.PERIOD / 2 < arrival < bench.window_end(3)
 
 
-def test_skewed_steps_lead_with_their_top_bit():
-    for arrivals in (tdac_retime.SIGN_STEP, tdac_retime.SEGMENT_STEP):
-        top = max(arrivals)
-        assert arrivals[top] == min(arrivals.values())
+def changed_lines(before, after):
+    return {line for line, old, new in zip(tdac.LINES, tdac.line_levels(before), tdac.line_levels(after))
+            if old != new}
+
+
+def test_skewed_steps_move_exactly_the_changing_lines():
+    assert set(tdac_retime.SIGN_STEP) == changed_lines(-1, 0) == {"seg7", *(f"bin{b}" for b in range(5))}
+    assert set(tdac_retime.SEGMENT_STEP) == changed_lines(31, 32) == {"seg8", *(f"bin{b}" for b in range(5))}
+    assert set(tdac_retime.WIDE) == changed_lines(0, 32) == {"seg8"}
+
+
+def test_skewed_steps_lead_with_their_segment():
+    for arrivals, segment in ((tdac_retime.SIGN_STEP, "seg7"), (tdac_retime.SEGMENT_STEP, "seg8")):
+        assert arrivals[segment] == min(arrivals.values())
+        assert sorted(arrivals.values())[1] > arrivals[segment]
         assert max(arrivals.values()) < bench.PERIOD / 2
+
+
+def test_code_lines_skew_only_the_named_lines():
+    text = bench.code_lines("tt", "c", [-1, 0], early={"seg7": 0.2e-9})
+    rows = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert len(rows) == 20
+    seg7 = rows["vlinecseg7"].split("pwl(")[1].rstrip(")").split()
+    bin0 = rows["vlinecbin0"].split("pwl(")[1].rstrip(")").split()
+    # points: rest, then each code's step as (before, after) pairs
+    assert float(seg7[8]) == pytest.approx(float(bin0[8]) - 0.2e-9)
+    assert float(seg7[7]) == pytest.approx(0.0) and float(seg7[9]) == pytest.approx(1.8)
+    assert float(bin0[7]) == pytest.approx(1.8) and float(bin0[9]) == pytest.approx(0.0)
+    with pytest.raises(bench.BenchError):
+        bench.code_lines("tt", "c", [0], early={8: 0.2e-9})
+    with pytest.raises(bench.BenchError):
+        bench.code_lines("tt", "c", [0, 256])
+
+
+@pytest.mark.parametrize("code, segments, binary", [
+    (-256, 0, [0, 0, 0, 0, 0]),
+    (-1, 7, [1, 1, 1, 1, 1]),
+    (0, 8, [0, 0, 0, 0, 0]),
+    (31, 8, [1, 1, 1, 1, 1]),
+    (32, 9, [0, 0, 0, 0, 0]),
+    (255, 15, [1, 1, 1, 1, 1]),
+    (-106, 4, [0, 1, 1, 0, 1]),
+])
+def test_line_levels_known_answers(code, segments, binary):
+    levels = tdac.line_levels(code)
+    assert levels == [1] * segments + [0] * (15 - segments) + binary
+    # units steered to idacp
+    assert 32 * sum(levels[:15]) + sum(bit << b for b, bit in enumerate(levels[15:])) == code + 256
+
+
+@pytest.mark.parametrize("code", [256, -257, 1.0, True, "0"])
+def test_line_levels_refuse_a_code_out_of_range(code):
+    with pytest.raises((ValueError, TypeError)):
+        tdac.line_levels(code)
 
 
 def differential_units(tmp_path, codes):
@@ -51,10 +100,10 @@ def differential_units(tmp_path, codes):
     vdd = kit.CORNERS["tt"].vdd
     lines = ["tdac codes", kit.header("tt"), f".include {ROOT / 'spice' / 'tdac.spice'}", f"vdd vdd 0 {vdd}",
              "vck ck 0 0", "vp idacp 0 0.4", "vn idacn 0 0.4", "iref 0 iunit 15u"]
-    lines += [f"vcode{k} code{k} 0 0" for k in range(9)]
-    lines += ["xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 idacp idacn iunit ck vdd 0 tdac", ".control"]
+    lines += [f"v{line} {line} 0 0" for line in tdac.LINES]
+    lines += ["xdac " + " ".join(tdac.LINES) + " idacp idacn iunit ck vdd 0 tdac", ".control"]
     for code in codes:
-        lines += [f"alter vcode{k} dc = {bit * vdd}" for k, bit in enumerate(bench.code_bits(code))]
+        lines += [f"alter v{line} dc = {level * vdd}" for line, level in zip(tdac.LINES, tdac.line_levels(code))]
         lines += ["op", f"echo code {code} $&i(vp) $&i(vn)"]
     lines += [".endc", ".end", ""]
     deck = tmp_path / "codes.sp"
