@@ -83,8 +83,8 @@ Findings
    * - D1
      - Code bits reach the DAC unretimed. A threshold step from -1 to 0 flips all nine bits, and with the sign bit 200 ps early the DAC sits at full scale for 40% of a window, about 216 mV, against inner levels of 83 to 133 mV.
      - serious
-     - The nine bits are latched inside each tdac, transparent only while its channel resets.
-     - bench ``retime`` at every corner, rows ``retime_window_decision`` and ``retime_window_held`` of signoff/drupa4.toml (a -1 to 0 step with the sign bit 200 ps early inside a window, against the same step in the reset half).
+     - The 20 decoded lines are latched inside each tdac, transparent only while its channel resets.
+     - bench ``retime`` at every corner, rows ``retime_window_decision`` and ``retime_window_held`` of signoff/drupa4.toml (a -1 to 0 step with its segment line 200 ps ahead of its binary lines inside a window, against the same step in the reset half).
    * - D2
      - A static DAC sweep of matched devices can't see a reversal at a major carry: at 4% unit mismatch the step from -1 to 0 has a sigma of about 0.9 LSB.
      - moderate
@@ -98,7 +98,7 @@ Findings
    * - L1
      - The binary-weighted DAC switches all 511 units at the step from -1 to 0. A unit's current sigma of 3.0% gives that step a sigma of 0.68 LSB, so about 21% of channels reverse or step by more than 4 mV there, exactly where the middle slicer's threshold and its trim sit.
      - serious
-     - The top four bits of the offset-binary code are decoded into 15 thermometer segments of 32 units, and the low five bits steer binary units of 1 to 16, so every carry switches at most 63 units.
+     - rx_ctrl decodes the top four bits of the offset-binary code into 15 thermometer segments of 32 units, and the low five bits steer binary units of 1 to 16, so every carry switches at most 63 units.
      - tests/test_tdac.py (2k+1 units at the midscale carry and at the segment boundaries, operating points at tt); bench ``dac`` (every boundary bisected clocked on nominal devices) and bench ``dac_mismatch`` (boundary steps and reversals in 8 mismatch samples at every corner, rows ``dac_mismatch_boundary_step`` and ``dac_mismatch_reversals``).
    * - L2
      - m= without mult leaves each multiplied kit device with one unit's mismatch, so a mismatch bench would show a carry sigma near 9 LSB and 19 mV of DAC offset that silicon does not have.
@@ -128,8 +128,8 @@ Findings
    * - L7
      - A 4-to-15 decoder behind the code latch adds about 350 ps to a latch path of about 350 ps at ss, so on a -1 to 0 step one segment moves about 200 ps into the window and the first window is off by about 13 LSB.
      - serious
-     - The decoder sits ahead of the latches, and all 20 lines pass through equal latches, transparent while ck is low. With the bits at the pins 148 ps before ck falls at ss, the segment switches move 296 to 342 ps after ck falls, 158 ps before the window.
-     - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with the sign bit 200 ps early) and ``retime_segment_window_*`` (31 to 32 with its six bits spread over 250 ps); rx_ctrl drives its codes from clk250 registers at a fixed edge.
+     - The decoder sits in rx_ctrl, ahead of the latches, and all 20 lines pass through equal latches in the tdac (a transmission gate and an inverter), transparent while ck is low. At ss a line reaches both switch gates 125 ps after its edge.
+     - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with its segment line 200 ps ahead of its binary lines) and ``retime_segment_window_*`` (31 to 32 with its six changing lines spread over 250 ps); rx_ctrl drives its lines from clk250 registers at a fixed edge.
    * - L8
      - The threshold at code k is k + 1/2 LSB, so a limit of ±33 codes trims -32 to +33 LSB, and at ss a -64 mV offset needs every unit of margin.
      - serious

@@ -124,3 +124,53 @@ def test_segmented_codes_steer_two_k_plus_one_units(tmp_path):
     assert max(totals) - min(totals) < 0.002 * totals[0]
     for code, (p, n) in rows.items():
         assert (p - n) / unit == pytest.approx(2 * code + 1, abs=0.02 * abs(2 * code + 1) + 0.05), code
+
+
+def latch_run(tmp_path, corner, sources, measures):
+    """One tdac with idacp and idacn at 0.4 V, ck low for the first 1.475 ns and then a 1 ns clock."""
+    vdd = kit.corner_named(corner).vdd
+    lines = ["tdac line latches", kit.header(corner), f".include {ROOT / 'spice' / 'tdac.spice'}",
+             f"vdd vdd 0 {vdd}", "vp idacp 0 0.4", "vn idacn 0 0.4", "iref 0 iunit 15u",
+             f"vck ck 0 pulse(0 {vdd} 1.475n 50p 50p 450p 1n)"]
+    for line in tdac.LINES:
+        if line in sources:
+            points = " ".join(f"{time}n {level * vdd:.4g}" for time, level in sources[line])
+            lines += [f"v{line} {line}_source 0 pwl({points})", f"r{line} {line}_source {line} 1k"]
+        else:
+            lines.append(f"v{line} {line} 0 0")
+    lines += ["xdac " + " ".join(tdac.LINES) + " idacp idacn iunit ck vdd 0 tdac", ".tran 1p 4.6n", ".control",
+              "run", *measures, ".endc", ".end", ""]
+    deck = tmp_path / f"latch_{corner}.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice")))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return vdd, bench.figures(result.stdout, [measure.split()[2] for measure in measures])
+
+
+def test_line_reaches_both_switches_in_the_reset_half_at_ss(tmp_path):
+    # seg0 rises and falls at the middle of a reset half; ck rises through vdd/2 at 2.5 and 3.5 ns
+    sources = {"seg0": [(0, 0), (2.225, 0), (2.275, 1), (3.225, 1), (3.275, 0)]}
+    half = kit.corner_named("ss").vdd / 2
+    measures = [f"meas tran held_up when v(xdac.held_seg0)={half} rise=1",
+                f"meas tran inverse_down when v(xdac.inverse_seg0)={half} fall=1",
+                f"meas tran held_down when v(xdac.held_seg0)={half} fall=1",
+                f"meas tran inverse_up when v(xdac.inverse_seg0)={half} rise=1"]
+    _, found = latch_run(tmp_path, "ss", sources, measures)
+    assert 2.25e-9 < found["held_up"] < found["inverse_down"] < 2.45e-9
+    assert 3.25e-9 < found["held_down"] < found["inverse_up"] < 3.45e-9
+
+
+def test_held_lines_keep_their_levels_while_the_inputs_toggle_at_ff_hot(tmp_path):
+    # bin0 held high and seg14 held low through the window from 3.5 to 3.975 ns, each line toggling inside it
+    sources = {"bin0": [(0, 1), (3.53, 1), (3.58, 0), (3.93, 0), (3.96, 1)],
+               "seg14": [(0, 0), (3.53, 0), (3.58, 1), (3.93, 1), (3.96, 0)]}
+    measures = ["meas tran high_min min v(xdac.held_bin0) from=3.5n to=3.975n",
+                "meas tran low_max max v(xdac.held_seg14) from=3.5n to=3.975n",
+                "meas tran inverse_high_max max v(xdac.inverse_bin0) from=3.5n to=3.975n",
+                "meas tran inverse_low_min min v(xdac.inverse_seg14) from=3.5n to=3.975n"]
+    vdd, found = latch_run(tmp_path, "ff_hot_1v89", sources, measures)
+    assert found["high_min"] > 0.9 * vdd
+    assert found["low_max"] < 0.1 * vdd
+    assert found["inverse_high_max"] < 0.05 * vdd
+    assert found["inverse_low_min"] > 0.95 * vdd

@@ -17,7 +17,8 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
  ck/ckb (1 GHz) -> clkbuf -> ck, sa, rst per phase, clk250, ld_e, ld_o
  iref -> bias (k VDD/R), dacbias (replica of the integrator pair)
  data_e[7:0], data_o[7:0], err_e, err_o, clk250 -> rx_ctrl (SystemVerilog): trim, level, CTLE scan, adapt,
-        PRBS7/15 checker, registers, word[31:0] at 125 MHz -> ctle code, eight 9-bit DAC codes, short_en
+        PRBS7/15 checker, registers, word[31:0] at 125 MHz -> ctle code, short_en, and the eight
+        9-bit DAC codes decoded into 15 thermometer segments and 5 binary lines each
 ```
 
 ## Results
