@@ -154,11 +154,13 @@ def test_line_reaches_both_switches_in_the_reset_half_at_ss(tmp_path):
     half = kit.corner_named("ss").vdd / 2
     measures = [f"meas tran held_up when v(xdac.held_seg0)={half} rise=1",
                 f"meas tran inverse_down when v(xdac.inverse_seg0)={half} fall=1",
+                f"meas tran restored_up when v(xdac.restored_seg0)={half} rise=1",
                 f"meas tran held_down when v(xdac.held_seg0)={half} fall=1",
-                f"meas tran inverse_up when v(xdac.inverse_seg0)={half} rise=1"]
+                f"meas tran inverse_up when v(xdac.inverse_seg0)={half} rise=1",
+                f"meas tran restored_down when v(xdac.restored_seg0)={half} fall=1"]
     _, found = latch_run(tmp_path, "ss", sources, measures)
-    assert 2.25e-9 < found["held_up"] < found["inverse_down"] < 2.45e-9
-    assert 3.25e-9 < found["held_down"] < found["inverse_up"] < 3.45e-9
+    assert 2.25e-9 < found["held_up"] < found["inverse_down"] < found["restored_up"] < 2.45e-9
+    assert 3.25e-9 < found["held_down"] < found["inverse_up"] < found["restored_down"] < 3.45e-9
 
 
 def test_held_lines_keep_their_levels_while_the_inputs_toggle_at_ff_hot(tmp_path):
@@ -168,9 +170,40 @@ def test_held_lines_keep_their_levels_while_the_inputs_toggle_at_ff_hot(tmp_path
     measures = ["meas tran high_min min v(xdac.held_bin0) from=3.5n to=3.975n",
                 "meas tran low_max max v(xdac.held_seg14) from=3.5n to=3.975n",
                 "meas tran inverse_high_max max v(xdac.inverse_bin0) from=3.5n to=3.975n",
-                "meas tran inverse_low_min min v(xdac.inverse_seg14) from=3.5n to=3.975n"]
+                "meas tran inverse_low_min min v(xdac.inverse_seg14) from=3.5n to=3.975n",
+                "meas tran restored_high_min min v(xdac.restored_bin0) from=3.5n to=3.975n",
+                "meas tran restored_low_max max v(xdac.restored_seg14) from=3.5n to=3.975n"]
     vdd, found = latch_run(tmp_path, "ff_hot_1v89", sources, measures)
     assert found["high_min"] > 0.9 * vdd
     assert found["low_max"] < 0.1 * vdd
-    assert found["inverse_high_max"] < 0.05 * vdd
-    assert found["inverse_low_min"] > 0.95 * vdd
+    assert found["inverse_high_max"] < 0.01 * vdd
+    assert found["inverse_low_min"] > 0.99 * vdd
+    assert found["restored_high_min"] > 0.99 * vdd
+    assert found["restored_low_max"] < 0.01 * vdd
+
+
+def test_window_charge_steps_one_lsb_across_the_midscale_carry(tmp_path):
+    # charge steered in one window with the lines held; a held node on a switch gate gave 0.64 LSB
+    vdd = kit.CORNERS["tt"].vdd
+    lines = ["tdac window charge", kit.header("tt"), f".include {ROOT / 'spice' / 'tdac.spice'}",
+             f"vdd vdd 0 {vdd}", "vp idacp 0 0.4", "vn idacn 0 0.4", "iref 0 iunit 15u",
+             f"vck ck 0 pulse(0 {vdd} 1.475n 50p 50p 450p 1n)"]
+    lines += [f"v{line} {line} 0 0" for line in tdac.LINES]
+    lines += ["xdac " + " ".join(tdac.LINES) + " idacp idacn iunit ck vdd 0 tdac", ".control"]
+    codes = (-33, -1, 0, 33)
+    for code in codes:
+        lines += [f"alter v{line} dc = {level * vdd}" for line, level in zip(tdac.LINES, tdac.line_levels(code))]
+        lines += ["tran 2p 4.1n", "meas tran qp integ i(vp) from=3.5n to=4.0n",
+                  "meas tran qn integ i(vn) from=3.5n to=4.0n", f"echo code {code} $&qp $&qn"]
+    lines += [".endc", ".end", ""]
+    deck = tmp_path / "window.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice")))
+    assert result.returncode == 0, result.stdout + result.stderr
+    charge = {int(code): float(n) - float(p) for code, p, n in
+              re.findall(r"^code (\S+) (\S+) (\S+)$", result.stdout, re.MULTILINE)}
+    assert sorted(charge) == sorted(codes)
+    lsb = (charge[33] - charge[-33]) / 66
+    assert lsb == pytest.approx(2 * 0.34e-6 * 0.5e-9, rel=0.25)
+    assert (charge[0] - charge[-1]) / lsb == pytest.approx(1.0, abs=0.1)
