@@ -372,3 +372,8 @@ Sign-off run out of memory with five slots
 ------------------------------------------
 
 In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended the lane bench's hs(t) deck at ss when the machine's 23.6 GB ran out. Five slotted decks of about 4 GB each were running (the hs(t) deck of the steered integrator reads 4.07 GB, against about 3.5 GB before), beside the dac, retime and model dac decks, which take no slot and held about 4 GB together. The memory slots now count 4.3 GB a deck and keep 6 GB for the decks without a slot, which gives four slots on this machine.
+
+Held node on a steering switch gate
+-----------------------------------
+
+The first lean tdac latched each line with a transmission gate and one inverter: the held node drove the idacp switch and the inverter drove the idacn switch (143 transistors). The dac bench at tt (``signoff sim signoff/drupa4.toml dac --corner tt`` on commit 972d300, schematic) met its rows, but the clocked step from -1 to 0 read 2.787 mV against an LSB of 2.159 mV, where the tdac with its own decoder gave 2.16 mV. In a deck of the tdac alone at tt with idacp and idacn held at 0.4 V, the charge of one window stepped by 0.64 LSB from -1 to 0 and from 31 to 32, against 0.95 LSB for the earlier tdac. When ck rises, the pass gate's charge moves the floating held node with the line's level (77 mV up on a high line), and through the switch's gate overlap that puts a charge into idacp that depends on which lines are high. A weak pfet keeper on the held node (gate on the inverter output, W 0.42 um, L 1 um) left the step at 0.60 LSB. A second inverter now drives the idacp switch, so both switch gates are driven nodes and the step reads 0.98 LSB in the same deck. The tdac has 183 transistors, above the 150 that the plan set.
