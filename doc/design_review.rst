@@ -128,7 +128,7 @@ Findings
    * - L7
      - A 4-to-15 decoder behind the code latch adds about 350 ps to a latch path of about 350 ps at ss, so on a -1 to 0 step one segment moves about 200 ps into the window and the first window is off by about 13 LSB.
      - serious
-     - The decoder sits in rx_ctrl, ahead of the latches, and all 20 lines pass through equal latches in the tdac (a transmission gate and two inverters), transparent while ck is low. At ss a line reaches both switch gates 150 ps after its edge.
+     - The decoder sits in rx_ctrl, ahead of the latches, and all 20 lines pass through equal latches in the tdac (a transmission gate and an inverter), transparent while ck is low. At ss a line reaches both switch gates 125 ps after its edge.
      - bench ``retime`` at every corner: rows ``retime_window_*`` (-1 to 0 with its segment line 200 ps ahead of its binary lines) and ``retime_segment_window_*`` (31 to 32 with its six changing lines spread over 250 ps); rx_ctrl drives its lines from clk250 registers at a fixed edge.
    * - L8
      - The threshold at code k is k + 1/2 LSB, so a limit of ±33 codes trims -32 to +33 LSB, and at ss a -64 mV offset needs every unit of margin.

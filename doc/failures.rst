@@ -376,4 +376,6 @@ In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended t
 Held node on a steering switch gate
 -----------------------------------
 
-The first lean tdac latched each line with a transmission gate and one inverter: the held node drove the idacp switch and the inverter drove the idacn switch (143 transistors). The dac bench at tt (``signoff sim signoff/drupa4.toml dac --corner tt`` on commit 972d300, schematic) met its rows, but the clocked step from -1 to 0 read 2.787 mV against an LSB of 2.159 mV, where the tdac with its own decoder gave 2.16 mV. In a deck of the tdac alone at tt with idacp and idacn held at 0.4 V (the window charge test of tests/test_tdac.py, with codes 31 and 32 added), the charge of one window stepped by 0.64 LSB from -1 to 0 and from 31 to 32, against 0.95 LSB for the earlier tdac. When ck rises, the pass gate's charge moves the floating held node with the line's level (77 mV up on a high line), and through the switch's gate overlap that puts a charge into idacp that depends on which lines are high. A weak pfet keeper on the held node (gate on the inverter output, W 0.42 um, L 1 um) left the step at 0.60 LSB. A second inverter now drives the idacp switch, so both switch gates are driven nodes and the step reads 0.98 LSB in the same deck. The tdac has 183 transistors, above the about 150 of the tdac row in the Blocks section of drupa4 architecture.
+The lean tdac latches each line with a transmission gate and one inverter: the held node drives the idacp switch and the inverter drives the idacn switch (143 transistors). The dac bench at tt (``signoff sim signoff/drupa4.toml dac --corner tt`` on commit 972d300, schematic) met its rows, but the clocked step from -1 to 0 read 2.787 mV against an LSB of 2.159 mV, where the tdac with its own decoder gave 2.16 mV. In a deck of the tdac alone at tt with idacp and idacn held at 0.4 V (the window charge test of tests/test_tdac.py, with codes 31 and 32 added), the charge of one window stepped by 0.64 LSB from -1 to 0 and from 31 to 32, against 0.95 LSB for the earlier tdac. When ck rises, the pass gate's charge moves the floating held node with the line's level (77 mV up on a high line), and through the switch's gate overlap that puts a charge into idacp that depends on which lines are high.
+
+Two fixes were tried. A weak pfet keeper on the held node (gate on the inverter output, W 0.42 um, L 1 um) left the step at 0.60 LSB. A second inverter on the idacp switch, so that both switch gates are driven nodes (183 transistors, commit 68bdc58), brought the step to 0.98 LSB in the same deck and the clocked step to 2.152 mV at tt. It failed at ss, though: the retime bench put the first window after -1 to 0 at 1.31 LSB against the row's 1 LSB (0.49 LSB with one inverter), and the dac bench stopped on decisions that were not monotonic at code -1 (0 at -0.864 mV, 1 at -1.181 mV). Raising the second inverter's trip point (pfet W 1.68 um against nfet W 0.42 um) gave 1.48 LSB. The cause at ss was not isolated, so the tdac keeps one inverter and the step error at segment boundaries stays open.

@@ -12,22 +12,21 @@ xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit device, so the ratio holds at every corner; 44 units put the LSB at about 2.15 mV now that the dac and the pair share one window, where 37 gave 2.54 mV at tt
 
 * line latches, transparent while ck is low
-* Each line passes a transmission gate onto its held node and two inverters, the first driving the
-* idacn switch and the second the idacp switch, so all 20 lines see the same path and both switch
-* gates are driven nodes. With the held node on the idacp switch gate, the pass gate's charge at the
-* window start moved that gate with the line's level (77 mV up on a high line), and the gate overlap
-* put 0.35 LSB into the window at every segment boundary. The held node has no keeper: it droops 37 mV
-* over a hold window at ss and a line toggling during the hold couples at most 114 mV onto it, far
-* from the inverter's trip point. A line reaches both switch gates 150 ps after its edge at ss.
+* Each line passes a transmission gate onto its held node, which drives the idacp switch, and one
+* inverter gives the idacn switch, so all 20 lines see the same path. The held node has no keeper.
+* On the schematic it droops 28 mV over a hold window at ss and at ff 105 C, and a line toggling
+* during the hold couples at most 90 mV onto it, both far from the inverter's trip point. The line
+* reaches both switch gates 125 ps after its edge at ss, well inside the reset half. When ck rises
+* the held node moves with the line's level (77 mV up on a high line), and through the idacp
+* switch's gate overlap that adds about 0.35 LSB of window charge at every segment boundary. A
+* second inverter on the idacp switch removed it but broke the first window after -1 to 0 at ss.
 
 * bin0, 1 unit
 xpassn_bin0 held_bin0 ckb bin0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the line has the whole reset half to pass
 xpassp_bin0 held_bin0 ck bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_bin0 inverse_bin0 held_bin0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, delay tt table Wn 0.42 ratio 2: 68 and 73 ps
 xinvp_bin0 inverse_bin0 held_bin0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_bin0 restored_bin0 inverse_bin0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_bin0 restored_bin0 inverse_bin0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_bin0 idacp restored_bin0 drain_bin0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch for 1 to 16 units: 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table
+xsteerp_bin0 idacp held_bin0 drain_bin0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch for 1 to 16 units: 188 uA/um at Vgs 1.35 V and Vds 0.3 V, nfet_01v8 tt table
 xsteern_bin0 idacn inverse_bin0 drain_bin0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
 xunit_bin0 drain_bin0 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.40 uA at Vgs 0.67 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.12 V
 
@@ -36,9 +35,7 @@ xpassn_bin1 held_bin1 ckb bin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_bin1 held_bin1 ck bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_bin1 inverse_bin1 held_bin1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin1 inverse_bin1 held_bin1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_bin1 restored_bin1 inverse_bin1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_bin1 restored_bin1 inverse_bin1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_bin1 idacp restored_bin1 drain_bin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
+xsteerp_bin1 idacp held_bin1 drain_bin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
 xsteern_bin1 idacn inverse_bin1 drain_bin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin1
 xunit_bin1 drain_bin1 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -47,9 +44,7 @@ xpassn_bin2 held_bin2 ckb bin2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_bin2 held_bin2 ck bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_bin2 inverse_bin2 held_bin2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin2 inverse_bin2 held_bin2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_bin2 restored_bin2 inverse_bin2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_bin2 restored_bin2 inverse_bin2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_bin2 idacp restored_bin2 drain_bin2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
+xsteerp_bin2 idacp held_bin2 drain_bin2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
 xsteern_bin2 idacn inverse_bin2 drain_bin2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin2
 xunit_bin2 drain_bin2 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -58,9 +53,7 @@ xpassn_bin3 held_bin3 ckb bin3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_bin3 held_bin3 ck bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_bin3 inverse_bin3 held_bin3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin3 inverse_bin3 held_bin3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_bin3 restored_bin3 inverse_bin3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_bin3 restored_bin3 inverse_bin3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_bin3 idacp restored_bin3 drain_bin3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
+xsteerp_bin3 idacp held_bin3 drain_bin3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
 xsteern_bin3 idacn inverse_bin3 drain_bin3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin3
 xunit_bin3 drain_bin3 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -69,9 +62,7 @@ xpassn_bin4 held_bin4 ckb bin4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_bin4 held_bin4 ck bin4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_bin4 inverse_bin4 held_bin4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin4 inverse_bin4 held_bin4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_bin4 restored_bin4 inverse_bin4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_bin4 restored_bin4 inverse_bin4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_bin4 idacp restored_bin4 drain_bin4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
+xsteerp_bin4 idacp held_bin4 drain_bin4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin0
 xsteern_bin4 idacn inverse_bin4 drain_bin4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsteerp_bin4
 xunit_bin4 drain_bin4 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -80,9 +71,7 @@ xpassn_seg0 held_seg0 ckb seg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg0 held_seg0 ck seg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg0 inverse_seg0 held_seg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg0 inverse_seg0 held_seg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg0 restored_seg0 inverse_seg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg0 restored_seg0 inverse_seg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg0 idacp restored_seg0 drain_seg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 times xsteerp_bin0 for 32 units
+xsteerp_seg0 idacp held_seg0 drain_seg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 times xsteerp_bin0 for 32 units
 xsteern_seg0 idacn inverse_seg0 drain_seg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xunit_seg0 drain_seg0 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -91,9 +80,7 @@ xpassn_seg1 held_seg1 ckb seg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg1 held_seg1 ck seg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg1 inverse_seg1 held_seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg1 inverse_seg1 held_seg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg1 restored_seg1 inverse_seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg1 restored_seg1 inverse_seg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg1 idacp restored_seg1 drain_seg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg1 idacp held_seg1 drain_seg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg1 idacn inverse_seg1 drain_seg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg1
 xunit_seg1 drain_seg1 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -102,9 +89,7 @@ xpassn_seg2 held_seg2 ckb seg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg2 held_seg2 ck seg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg2 inverse_seg2 held_seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg2 inverse_seg2 held_seg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg2 restored_seg2 inverse_seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg2 restored_seg2 inverse_seg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg2 idacp restored_seg2 drain_seg2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg2 idacp held_seg2 drain_seg2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg2 idacn inverse_seg2 drain_seg2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg2
 xunit_seg2 drain_seg2 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -113,9 +98,7 @@ xpassn_seg3 held_seg3 ckb seg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg3 held_seg3 ck seg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg3 inverse_seg3 held_seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg3 inverse_seg3 held_seg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg3 restored_seg3 inverse_seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg3 restored_seg3 inverse_seg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg3 idacp restored_seg3 drain_seg3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg3 idacp held_seg3 drain_seg3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg3 idacn inverse_seg3 drain_seg3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg3
 xunit_seg3 drain_seg3 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -124,9 +107,7 @@ xpassn_seg4 held_seg4 ckb seg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg4 held_seg4 ck seg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg4 inverse_seg4 held_seg4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg4 inverse_seg4 held_seg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg4 restored_seg4 inverse_seg4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg4 restored_seg4 inverse_seg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg4 idacp restored_seg4 drain_seg4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg4 idacp held_seg4 drain_seg4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg4 idacn inverse_seg4 drain_seg4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg4
 xunit_seg4 drain_seg4 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -135,9 +116,7 @@ xpassn_seg5 held_seg5 ckb seg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg5 held_seg5 ck seg5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg5 inverse_seg5 held_seg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg5 inverse_seg5 held_seg5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg5 restored_seg5 inverse_seg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg5 restored_seg5 inverse_seg5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg5 idacp restored_seg5 drain_seg5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg5 idacp held_seg5 drain_seg5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg5 idacn inverse_seg5 drain_seg5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg5
 xunit_seg5 drain_seg5 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -146,9 +125,7 @@ xpassn_seg6 held_seg6 ckb seg6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg6 held_seg6 ck seg6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg6 inverse_seg6 held_seg6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg6 inverse_seg6 held_seg6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg6 restored_seg6 inverse_seg6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg6 restored_seg6 inverse_seg6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg6 idacp restored_seg6 drain_seg6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg6 idacp held_seg6 drain_seg6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg6 idacn inverse_seg6 drain_seg6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg6
 xunit_seg6 drain_seg6 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -157,9 +134,7 @@ xpassn_seg7 held_seg7 ckb seg7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg7 held_seg7 ck seg7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg7 inverse_seg7 held_seg7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg7 inverse_seg7 held_seg7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg7 restored_seg7 inverse_seg7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg7 restored_seg7 inverse_seg7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg7 idacp restored_seg7 drain_seg7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg7 idacp held_seg7 drain_seg7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg7 idacn inverse_seg7 drain_seg7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg7
 xunit_seg7 drain_seg7 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -168,9 +143,7 @@ xpassn_seg8 held_seg8 ckb seg8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg8 held_seg8 ck seg8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg8 inverse_seg8 held_seg8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg8 inverse_seg8 held_seg8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg8 restored_seg8 inverse_seg8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg8 restored_seg8 inverse_seg8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg8 idacp restored_seg8 drain_seg8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg8 idacp held_seg8 drain_seg8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg8 idacn inverse_seg8 drain_seg8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg8
 xunit_seg8 drain_seg8 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -179,9 +152,7 @@ xpassn_seg9 held_seg9 ckb seg9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xpassp_seg9 held_seg9 ck seg9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg9 inverse_seg9 held_seg9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg9 inverse_seg9 held_seg9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg9 restored_seg9 inverse_seg9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg9 restored_seg9 inverse_seg9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg9 idacp restored_seg9 drain_seg9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg9 idacp held_seg9 drain_seg9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg9 idacn inverse_seg9 drain_seg9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg9
 xunit_seg9 drain_seg9 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -190,9 +161,7 @@ xpassn_seg10 held_seg10 ckb seg10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpassp_seg10 held_seg10 ck seg10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg10 inverse_seg10 held_seg10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg10 inverse_seg10 held_seg10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg10 restored_seg10 inverse_seg10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg10 restored_seg10 inverse_seg10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg10 idacp restored_seg10 drain_seg10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg10 idacp held_seg10 drain_seg10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg10 idacn inverse_seg10 drain_seg10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg10
 xunit_seg10 drain_seg10 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -201,9 +170,7 @@ xpassn_seg11 held_seg11 ckb seg11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpassp_seg11 held_seg11 ck seg11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg11 inverse_seg11 held_seg11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg11 inverse_seg11 held_seg11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg11 restored_seg11 inverse_seg11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg11 restored_seg11 inverse_seg11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg11 idacp restored_seg11 drain_seg11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg11 idacp held_seg11 drain_seg11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg11 idacn inverse_seg11 drain_seg11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg11
 xunit_seg11 drain_seg11 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -212,9 +179,7 @@ xpassn_seg12 held_seg12 ckb seg12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpassp_seg12 held_seg12 ck seg12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg12 inverse_seg12 held_seg12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg12 inverse_seg12 held_seg12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg12 restored_seg12 inverse_seg12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg12 restored_seg12 inverse_seg12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg12 idacp restored_seg12 drain_seg12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg12 idacp held_seg12 drain_seg12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg12 idacn inverse_seg12 drain_seg12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg12
 xunit_seg12 drain_seg12 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -223,9 +188,7 @@ xpassn_seg13 held_seg13 ckb seg13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpassp_seg13 held_seg13 ck seg13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg13 inverse_seg13 held_seg13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg13 inverse_seg13 held_seg13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg13 restored_seg13 inverse_seg13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg13 restored_seg13 inverse_seg13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg13 idacp restored_seg13 drain_seg13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg13 idacp held_seg13 drain_seg13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg13 idacn inverse_seg13 drain_seg13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg13
 xunit_seg13 drain_seg13 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
@@ -234,9 +197,7 @@ xpassn_seg14 held_seg14 ckb seg14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpassp_seg14 held_seg14 ck seg14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassn_bin0
 xinvn_seg14 inverse_seg14 held_seg14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg14 inverse_seg14 held_seg14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xrestoren_seg14 restored_seg14 inverse_seg14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
-xrestorep_seg14 restored_seg14 inverse_seg14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
-xsteerp_seg14 idacp restored_seg14 drain_seg14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
+xsteerp_seg14 idacp held_seg14 drain_seg14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg0
 xsteern_seg14 idacn inverse_seg14 drain_seg14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsteerp_seg14
 xunit_seg14 drain_seg14 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
