@@ -114,7 +114,7 @@ Findings
      - 8 to 16 pF of unit gates hang on a weakly driven line, and the lane showed 12 LSB of threshold error in the first window after a 254-code step and about 200 ns to recover, against TRIM steps of 64 ns and SCAN dwells of 128 ns.
      - serious
      - Segmentation, and a 37-unit reference at 15 µA in each tdac (0.21 mS on 11.4 pF of unit gates, 52 ns at tt against about 250 ns). In a channel deck the gate line moved at most 0.2 mV on a -128 to 127 step at ss; the first-window error comes from the idacp and idacn nodes and the switched drains.
-     - bench ``retime`` at every corner: rows ``retime_sign_step_error`` (first window after -1 to 0), ``retime_segment_step_error`` (first window after 31 to 32, pending at ss) and ``retime_wide_step_settled`` (16th window after 0 to 32), each at most 1 LSB.
+     - bench ``retime`` at every corner: rows ``retime_sign_step_error`` (first window after -1 to 0), ``retime_segment_step_error`` (first window after 31 to 32) and ``retime_wide_step_settled`` (16th window after 0 to 32), each at most 1 LSB.
    * - L5
      - The 1 UI integrating window sees a quarter to a half of the sampled eye's worst case on the long channel, and first-cut codes chosen on the sampled CTLE output lie one to three codes below the slicer's optimum.
      - serious
