@@ -158,7 +158,7 @@ Findings
    * - T4
      - The sign-off run took 91 to 97 minutes and 523 CPU minutes on 8 cores.
      - serious
-     - The tdac's decoder moved to rx_ctrl, and a tdac keeps its units, steering switches and 20 line latches of a transmission gate and an inverter: 143 transistors against 357, so a slicer channel has 200 against 414. The lane bench at tt (``signoff sim signoff/drupa4.toml lane --corner tt`` on commit 5358d41) still took 37.6 CPU minutes, 17.7 of them measuring the blocks, against 37.7 before, while its largest ngspice process peaked at 2.35 GB against about 4 GB. The removed devices sat at static nodes in the lane, and why they cost so little time was not measured. The fast transient benches and a short bench for the circuit fault come next.
+     - The tdac's decoder moved to rx_ctrl, and a tdac keeps its units, steering switches and 20 line latches of a transmission gate and an inverter: 143 transistors against 357, so a slicer channel has 192 transistors against 406. The lane bench at tt (``signoff sim signoff/drupa4.toml lane --corner tt`` on commit 5358d41) still took 37.6 CPU minutes, 17.7 of them measuring the blocks, against 37.7 before, while its largest ngspice process peaked at 2.35 GB against about 4 GB. The removed devices sat at static nodes in the lane, and why they cost so little time was not measured. The fast transient benches and a short bench for the circuit fault come next.
      - ``cpu_s`` of every bench in the sign-off run.
    * - T5
      - aperture_points counted the offsets tried, always 16, and an offset whose bisection never flipped was set to zero sensitivity.
