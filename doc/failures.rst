@@ -379,3 +379,10 @@ Time step too small in the clock window deck
 The clock window deck, run first with the lane's step options (a charge tolerance of 5 fC and steps of at most 5 ps), stopped 25 ps into its transient at tt with a time step too small at the source of a tdac unit in the odd error channel. It now takes the options of the hs(t) deck (gear and KLU with the default charge tolerance, steps of at most 20 ps), and runs at tt, ss and ff. Which of the two changes cleared the stop was not isolated.
 
 At ff the deck's operating point needs true gmin stepping after dynamic gmin stepping fails. The product's deck then runs, but on a copy with the planted fault ``clkbuf_late_window`` the transient stopped 0.5 ps in with a time step too small at a code source of the odd error channel. With source stepping in place of gmin stepping (``gminsteps=0``) the faulted deck ran and read an insertion of 168.6 ps, but the stepping met a singular matrix on the way and the transient took about twice the iterations, so the bench keeps gmin stepping. The fault is judged at tt, where dynamic gmin stepping solves the operating point of both decks. Not resolved.
+
+Held node on a steering switch gate
+-----------------------------------
+
+The lean tdac latches each line with a transmission gate and one inverter: the held node drives the idacp switch and the inverter drives the idacn switch (143 transistors). The dac bench at tt (``signoff sim signoff/drupa4.toml dac --corner tt`` on commit 972d300, schematic) met its rows, but the clocked step from -1 to 0 read 2.787 mV against an LSB of 2.159 mV, where the tdac with its own decoder gave 2.16 mV. In a deck of the tdac alone at tt with idacp and idacn held at 0.4 V (the window charge test of tests/test_tdac.py, with codes 31 and 32 added), the charge of one window stepped by 0.64 LSB from -1 to 0 and from 31 to 32, against 0.95 LSB for the earlier tdac. When ck rises, the pass gate's charge moves the floating held node with the line's level (77 mV up on a high line), and through the switch's gate overlap that puts a charge into idacp that depends on which lines are high.
+
+Two fixes were tried. A weak pfet keeper on the held node (gate on the inverter output, W 0.42 um, L 1 um) left the step at 0.60 LSB. A second inverter on the idacp switch, so that both switch gates are driven nodes (183 transistors, commit 68bdc58), brought the step to 0.98 LSB in the same deck and the clocked step to 2.152 mV at tt. It failed at ss, though: the retime bench put the first window after -1 to 0 at 1.31 LSB against the row's 1 LSB (0.49 LSB with one inverter), and the dac bench stopped on decisions that were not monotonic at code -1 (0 at -0.864 mV, 1 at -1.181 mV). Raising the second inverter's trip point (pfet W 1.68 um against nfet W 0.42 um) gave 1.48 LSB. The cause at ss was not isolated, so the tdac keeps one inverter and the step error at segment boundaries stays open.

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from drupa4 import tdac
 from drupa4.model import frontend, latch, statistics
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,19 +22,18 @@ ADAPT = STATES.index("ADAPT")
 DATA_CHANNELS = (0, 1, 2, 4, 5, 6)
 TOLERANCE = 8e-3
 WORDS = 12000
-SEGMENTS = 15
-BINARY_BITS = 5
+SEGMENTS = tdac.SEGMENTS
+BINARY_BITS = tdac.BINARY
 SEGMENT_UNITS = 1 << BINARY_BITS
-MIDSCALE = 256
+MIDSCALE = -tdac.LOWEST
 
 
 def tdac_lines(code):
     """Segment and binary lines of a signed code as integers, segment k and bit b in bit k and b."""
-    low, high = frontend.CODE_LIMITS
-    if isinstance(code, bool) or int(code) != code or not low <= code <= high:
-        raise ValueError(f"code {code!r} is not an integer from {low} to {high}")
-    units = int(code) + MIDSCALE
-    return (1 << units // SEGMENT_UNITS) - 1, units % SEGMENT_UNITS
+    levels = tdac.line_levels(code)
+    segments = sum(level << k for k, level in enumerate(levels[:SEGMENTS]))
+    binary = sum(level << b for b, level in enumerate(levels[SEGMENTS:]))
+    return segments, binary
 
 
 def line_code(segments, binary):
