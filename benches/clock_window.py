@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit, lane, transmitter  # noqa: E402
+from drupa4 import kit, lane, tdac, transmitter  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_START = 0.5e-9
@@ -83,7 +83,8 @@ def windows(time, pin, clock, vdd, start, active_low=True, period=PERIOD):
 
 
 def local_clock(phase, slicer):
-    return f"v(xafe.xquad_{phase}.x{slicer}.xinteg.ckb)"
+    channel = "err" if slicer == "roam" else slicer
+    return f"v(xafe.xquad_{phase}.xinteg_{channel}.ckb)"
 
 
 def probes():
@@ -185,8 +186,9 @@ def deck(header, netlist, parents, output):
         lines += lane.static_source(f"ctle{i}", f"ctle{i}", bit)
     for phase in "eo":
         for slicer in lane.SLICERS:
-            for i, bit in enumerate(lane.code_bits(0)):
-                lines += lane.static_source(f"{slicer}_{phase}{i}", f"{slicer}_{phase}{i}", bit)
+            nodes = tdac.port_names(f"{slicer}_{phase}_")
+            for node, level in zip(nodes, tdac.line_levels(0)):
+                lines += lane.static_source(node, node, level)
 
     ports = lane.afe_ports()
     lines += ["", "* receiver", "xafe " + " ".join(ports[:10])]

@@ -1,10 +1,12 @@
 """Memory slots for decks that hold a whole bank of slicer channels.
 
 Every kit transistor instance carries its own copies of the binned models, so a deck with eight
-slicer channels takes about 4 GB once read (4.07 GB for the hs(t) deck of the steered integrator).
-Runs started side by side by the sign-off take a slot before such a deck and wait while every slot is
-held, so that they fit the machine's memory. The reserve covers the decks that take no slot, which
-reached about 4 GB together (dac, retime and the model's dac decks) when five slots ran out of memory.
+slicer channels takes about 2.7 GB once read (the lane bench at tt peaked at 2.68 GB on the tdac
+with 143 transistors, against 4.07 GB for the hs(t) deck with the tdac's own decoder). Runs started
+side by side by the sign-off take a slot before such a deck and wait while every slot is held, so
+that they fit the machine's memory. The reserve covers the decks that take no slot, which reached
+about 4 GB together (dac, retime and the model's dac decks) when five slots of the earlier decks ran
+out of memory.
 """
 
 import contextlib
@@ -14,7 +16,7 @@ import tempfile
 import time
 from pathlib import Path
 
-DECK_GB = 4.3
+DECK_GB = 2.9
 RESERVE_GB = 6.0
 POLL_S = 2.0
 

@@ -140,7 +140,7 @@ def test_the_earliest_window_wins_in_either_order():
 def test_a_missing_probe_fails():
     found = waves()
     del found[bench.local_clock("o", "mid")]
-    with pytest.raises(bench.ClockError, match="xquad_o.xmid"):
+    with pytest.raises(bench.ClockError, match="xquad_o.xinteg_mid"):
         bench.measure(found)
 
 

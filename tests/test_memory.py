@@ -18,9 +18,9 @@ def test_garbled_meminfo_fails(tmp_path, text):
 
 
 def test_slot_count():
-    assert memory.slots(23.55) == 4
+    assert memory.slots(23.55) == 6
     assert memory.slots(8.0) == 1
-    assert memory.slots(64.0) == 13
+    assert memory.slots(64.0) == 20
     with pytest.raises(ValueError):
         memory.slots(0.0)
 

@@ -75,7 +75,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The clock_window bench, a 7.5 ns transient of rx_afe behind the bench clock pins, cost 6.0, 5.3 and 7.2 CPU minutes, about half of it in reading the deck. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The clock_window bench, a 7.5 ns transient of rx_afe behind the bench clock pins, cost 6.0, 5.3 and 7.2 CPU minutes, about half of it in reading the deck. Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
