@@ -13,9 +13,11 @@ import functools
 import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy
 
+import offset
 import slicer_deck as bench
 
 SEGMENT = 32
@@ -34,36 +36,36 @@ NEAR_ROUNDS = 2
 FAR_BEND = 1.075
 FAR_SPREAD = 0.05
 FAR_ROUNDS = 2
-# the trim range; a wider offset moves the first staircase out, up to twice
-OFFSET_HALF_WIDTH = 64e-3
-OFFSET_ROUNDS = 3
+# twice the trim range, so that an offset beyond it is still measured; 0.125 mV after 11 halvings
+OFFSET_HALF_WIDTH = 128e-3
+OFFSET_STEPS = 11
+# wide enough for an LSB 20% off nominal at +-33 codes; 0.125 mV after 8 halvings
+SAMPLE_HALF_WIDTH = 16e-3
+NEAR_STEPS = 8
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
 # The unit groups' currents add up to within 0.05 LSB of every measured code at ff, and a miss of a
 # quarter LSB cannot turn a step of one LSB around.
 SUPERPOSITION_LIMIT = 0.25
-TIME_STEP = "20p"
 HOLD_DROOP = 0.25
 UNITS = (0, 2, 3, 4, 5, 6, 7)
 
 
 @dataclasses.dataclass(frozen=True)
 class Pace:
-    """Settling windows of a clocked run and how its deck is solved."""
+    """Settling windows of a clocked run."""
 
     warmup: int
     settle: int
     settle_far: int
-    klu: bool
 
 
-NOMINAL_PACE = Pace(WARMUP, SETTLE, SETTLE_FAR, klu=False)
+NOMINAL_PACE = Pace(WARMUP, SETTLE, SETTLE_FAR)
 # After a change of up to 66 codes the integrated difference was 0.35 mV from its final value in the
 # third window at ss and within 0.04 mV in the second at ff, so the samples settle for five windows.
-# KLU gave the sparse solver's figures to the last digit. Keep the other phase's idle clocks: without
-# their breakpoints the flips at +-33 codes moved by 1 to 2 mV.
-SAMPLE_PACE = Pace(8, 5, 5, klu=True)
+# Keep the other phase's idle clocks: without their breakpoints the flips at +-33 codes moved by 1 to 2 mV.
+SAMPLE_PACE = Pace(8, 5, 5)
 
 
 class Window:
@@ -221,7 +223,7 @@ def static_superposition(corner, folder, copies):
 
 # clocked deck
 
-def clocked_deck(corner, folder, plan, pace=NOMINAL_PACE):
+def clocked_deck(corner, folder, plan):
     """plan maps each channel prefix to its windows as (code, level, readout) in time order."""
     vdd = bench.vdd_of(corner)
     count = max(len(windows) for windows in plan.values())
@@ -232,9 +234,8 @@ def clocked_deck(corner, folder, plan, pace=NOMINAL_PACE):
         lines.append(bench.input_lines(corner, [level for _, level, _ in padded], prefix=prefix))
         lines.append(bench.code_lines(corner, prefix, [code for code, _, _ in padded]))
         lines.append(bench.channel_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
-    measures = [f"tran {TIME_STEP} {bench.window_end(count) + bench.PERIOD:.6g}"]
-    if pace.klu:
-        lines.append(".options klu")
+    measures = [bench.transient(bench.window_end(count) + bench.PERIOD)]
+    lines.append(bench.step_options())
     for prefix, windows in plan.items():
         cycles = range(1, len(windows) + 1)
         measures.append(bench.sample_lines(prefix, cycles))
@@ -246,8 +247,8 @@ def clocked_deck(corner, folder, plan, pace=NOMINAL_PACE):
     return bench.deck(corner, "dac clocked thresholds", "\n".join(lines), "\n".join(measures))
 
 
-def clocked_windows(corner, folder, plan, name, pace=NOMINAL_PACE):
-    text = bench.run(clocked_deck(corner, folder, plan, pace), folder, name)
+def clocked_windows(corner, folder, plan, name):
+    text = bench.run(clocked_deck(corner, folder, plan), folder, name)
     results = {}
     for prefix, windows in plan.items():
         cycles = range(1, len(windows) + 1)
@@ -293,7 +294,7 @@ class Channel:
         """One clocked run; with settled, a difference still moving between windows is an error."""
         self.runs += 1
         plan = {"c0": schedule(levels, self.pace)}
-        windows = clocked_windows(self.corner, self.folder, plan, f"clocked{self.runs}", self.pace)["c0"]
+        windows = clocked_windows(self.corner, self.folder, plan, f"clocked{self.runs}")["c0"]
         if settled:
             self.drift = max(self.drift, settling_drift(windows))
             if self.drift > DRIFT_LIMIT:
@@ -311,33 +312,6 @@ class Channel:
         """Flip point of each code by staircases of its own decisions, as {code: (volts, half width)}."""
         brackets = bench.search(self.decide, starts, half_width, rounds, STAIRCASE, FLIP_HYSTERESIS)
         return {code: (0.5 * (low + high), 0.5 * (high - low)) for code, (low, high) in brackets.items()}
-
-    def flip_points_with(self, starts, half_width, rounds, carried):
-        """flip_points of starts, with each bracket of carried, {code: (low, high, rounds)}, refined in the same runs.
-
-        A carried code rides along in the first runs of the search, one round a run, so the codes
-        found from its flip need no run of their own. All codes run in signed order.
-        """
-        brackets = {code: (low, high) for code, (low, high, _) in carried.items()}
-        left = {code: count for code, (_, _, count) in carried.items()}
-
-        def decide_with(plan):
-            extra = {code: bench.spread(*brackets[code], STAIRCASE) for code in brackets if left[code] > 0}
-            overlap = set(extra) & set(plan)
-            if overlap:
-                raise bench.BenchError(f"codes {sorted(overlap)} are both carried and searched")
-            decisions = self.decide({code: {**plan, **extra}[code] for code in sorted({*plan, *extra})})
-            for code, levels in extra.items():
-                low, high = brackets[code]
-                brackets[code] = bench.flip_bracket([low, *levels, high], [0, *decisions[code], 1], FLIP_HYSTERESIS)
-                left[code] -= 1
-            return {code: decisions[code] for code in plan}
-
-        found = bench.search(decide_with, starts, half_width, rounds, STAIRCASE, FLIP_HYSTERESIS)
-        while any(left.values()):
-            decide_with({})
-        found.update(brackets)
-        return {code: (0.5 * (low + high), 0.5 * (high - low)) for code, (low, high) in found.items()}
 
 
 def settling_drift(windows):
@@ -358,6 +332,189 @@ def settling_drift(windows):
             pair -= 1
         drift = max(drift, abs(windows[pair].difference - windows[pair - 1].difference))
     return drift
+
+
+# mismatch sample
+
+class SampleSearch:
+    """Code and input level of every window of a mismatch sample's one transient.
+
+    Code 0 warms up and is bisected first, then each other code settles and is bisected in a
+    bracket placed from code 0's flip point. A bisection step is a readout window at the middle of
+    the bracket and a conditioning window at its low end, and the settling windows sit at the low end
+    too, so every readout follows a window decided 0. A decision steers the window after next.
+    """
+
+    def __init__(self, starts, pace=SAMPLE_PACE):
+        if 0 not in starts:
+            raise bench.BenchError("the search needs a start for code 0")
+        self.starts = starts
+        self.layout = []
+        for code in [0, *(code for code in starts if code != 0)]:
+            steps = OFFSET_STEPS if code == 0 else NEAR_STEPS
+            self.layout += [(code, "settle")] * (pace.warmup if code == 0 else pace.settle)
+            self.layout += [(code, "read"), (code, "condition")] * steps
+        self.searches = {}
+        self.levels = {}
+        self.decisions = {}
+
+    @property
+    def codes(self):
+        return [code for code, _ in self.layout]
+
+    def record(self, index, decision):
+        if index in self.decisions:
+            raise bench.BenchError(f"window {index} was decided twice")
+        if decision not in (0, 1):
+            raise bench.BenchError(f"decision {decision!r} of window {index} is not 0 or 1")
+        self.decisions[index] = decision
+
+    def decided(self, index):
+        if index not in self.decisions:
+            raise bench.BenchError(f"window {index} is needed before it was decided")
+        return self.decisions[index]
+
+    def level(self, index):
+        """Input level of a window, fixed when the window is first asked for."""
+        if not 0 <= index < len(self.layout):
+            raise bench.BenchError(f"window {index} lies outside the {len(self.layout)} windows of the search")
+        if index not in self.levels:
+            if index > 0 and index - 1 not in self.levels:
+                self.level(index - 1)
+            self.levels[index] = self._next(index)
+        return self.levels[index]
+
+    def _next(self, index):
+        code, kind = self.layout[index]
+        if code not in self.searches:
+            if index > 0:
+                self._close(index)
+            steps = OFFSET_STEPS if code == 0 else NEAR_STEPS
+            self.searches[code] = offset.Bisection(*self.bracket(code), steps)
+        elif kind == "read" and self.layout[index - 1][1] == "condition":
+            self.searches[code].update(self.decided(index - 2))
+        search = self.searches[code]
+        return search.level() if kind == "read" else search.low
+
+    def _close(self, index):
+        """Last step of the code before window index, whose readout lies two windows back."""
+        code, kind = self.layout[index - 2]
+        if kind != "read":
+            raise bench.BenchError(f"window {index - 2} is no readout")
+        self.searches[code].update(self.decided(index - 2))
+
+    def bracket(self, code):
+        start = self.starts[code]
+        if code == 0:
+            return start - OFFSET_HALF_WIDTH, start + OFFSET_HALF_WIDTH
+        zero, half = self.flip(0)
+        middle = zero + start - self.starts[0]
+        return middle - SAMPLE_HALF_WIDTH - half, middle + SAMPLE_HALF_WIDTH + half
+
+    def flip(self, code):
+        """Flip point and half width of a finished code."""
+        search = self.searches.get(code)
+        if search is None:
+            raise bench.BenchError(f"code {code} was not searched")
+        value = search.result()
+        return value, 0.5 * (search.high - search.low)
+
+    def finish(self):
+        """Flip points of every code as {code: (volts, half width)}; every window must have been decided."""
+        missing = [index for index in range(len(self.layout)) if index not in self.decisions]
+        if missing:
+            raise bench.BenchError(f"{len(missing)} windows were never decided, the first {missing[0]}")
+        if len(self.levels) != len(self.layout):
+            raise bench.BenchError("the search was not driven through every window")
+        self._close(len(self.layout))
+        contrary = [index for index, (_, kind) in enumerate(self.layout)
+                    if kind != "read" and self.decisions[index] != 0]
+        if contrary:
+            raise bench.BenchError(f"{len(contrary)} windows at a bracket's low end were decided 1, the first "
+                                   f"{contrary[0]} at {self.levels[contrary[0]] * 1e3:.3f} mV")
+        return {code: self.flip(code) for code in self.searches}
+
+    def drift(self, differences):
+        """settling_drift of each code's settling windows, the last of them taken as the readout."""
+        windows = []
+        for index, (code, kind) in enumerate(self.layout):
+            if kind != "settle":
+                continue
+            last = index + 1 == len(self.layout) or self.layout[index + 1][1] != "settle"
+            windows.append(Window(code, self.levels[index], differences[index], self.decisions[index], last))
+        return settling_drift(windows)
+
+
+def sample_deck(corner, folder, codes):
+    """The sample's channel with its code from PWL sources, one code a window, and its input from external sources."""
+    lines = fixed_lines(corner, folder, 1)
+    lines.append(bench.clock_lines(bench.vdd_of(corner), len(codes) + 1))
+    for side in ("inp", "inn"):
+        lines.append(f"vc0{side} c0{side}_source 0 dc 0 external")
+        lines.append(f"rc0{side} c0{side}_source c0{side} {bench.SOURCE_OHMS}")
+    lines.append(bench.code_lines(corner, "c0", codes))
+    lines.append(bench.channel_lines("c0", UNITS[0], inputs=("c0inp", "c0inn")))
+    lines.append(bench.step_options())
+    return bench.deck(corner, "dac mismatch sample", "\n".join(lines), "")
+
+
+def interpolated(before, after, moment):
+    (early, first), (late, second) = before, after
+    if not early <= moment <= late or late == early:
+        raise bench.BenchError(f"{moment:.6g} s does not lie between {early:.6g} and {late:.6g} s")
+    return first + (second - first) * (moment - early) / (late - early)
+
+
+def sample_flips(corner, folder, starts):
+    """Flip points of the codes in starts from one transient in the ngspice shared library.
+
+    Returns {code: (volts, half width)}, the largest settling drift and the number of windows.
+    """
+    vdd = bench.vdd_of(corner)
+    search = SampleSearch(starts)
+    count = len(search.layout)
+    changes = [0.0] + [bench.change_time(index + 1) for index in range(1, count)]
+    samples = [bench.sample_time(index + 1) for index in range(count)]
+    ends = [bench.window_end(index + 1) for index in range(count)]
+    path = Path(folder) / "sample.sp"
+    path.write_text(sample_deck(corner, folder, search.codes))
+    common = 0.62 * vdd
+
+    def source(sign):
+        return lambda moment: common + sign * 0.5 * offset.edge_value(changes, search.level, moment)
+
+    differences = []
+    state = {"sample": 0, "last": None}
+
+    def on_point(moment, values):
+        q, positive, negative = values
+        point = (moment, positive - negative)
+        while len(differences) < count and moment >= ends[len(differences)]:
+            differences.append(interpolated(state["last"], point, ends[len(differences)]))
+        while state["sample"] < count and moment >= samples[state["sample"]]:
+            search.record(state["sample"], bench.decision(q, vdd))
+            state["sample"] += 1
+        state["last"] = point
+
+    session = offset.Session(Path(folder) / "sample.log")
+    session.check_release()
+    for line in (bench.ROOT / "drupa4" / "ngspice" / ".spiceinit").read_text().splitlines():
+        if line.strip():
+            session.command(line.strip())
+    session.sources = {"vc0inp": source(1), "vc0inn": source(-1)}
+    session.watch = ["c0q", "c0intp", "c0intn"]
+    session.on_point = on_point
+    session.command(f"source {path}")
+    session.command(bench.transient(bench.window_end(count) + bench.PERIOD))
+    if state["sample"] != count or len(differences) != count:
+        raise bench.BenchError(f"the transient ended after {state['sample']} of {count} decisions")
+
+    flips = search.finish()
+    drift = search.drift(differences)
+    if drift > DRIFT_LIMIT:
+        raise bench.BenchError(f"the integrated difference still moves by {drift * 1e3:.3f} mV from one window "
+                               "to the next at a steady code and input; the channel has not settled")
+    return flips, drift, count
 
 
 # every code
@@ -495,13 +652,7 @@ def mismatch(corner, folder):
     currents, superposition = static_superposition(corner, folder, 1)
     missed = superposition_lsb(currents, superposition)
 
-    channel = Channel(corner, folder, SAMPLE_PACE)
-    nominal_starts = predicted(currents, NEAR_CODES, vdd)
-    zero, half = channel.flip_points({0: nominal_starts[0]}, OFFSET_HALF_WIDTH, 1)[0]
-    starts = {code: zero + start - nominal_starts[0] for code, start in nominal_starts.items() if code != 0}
-    # the other codes start from the first bracket of code 0, which is refined in their runs
-    carried = {0: (zero - half, zero + half, OFFSET_ROUNDS - 1)}
-    measured = channel.flip_points_with(starts, NEAR_HALF_WIDTH + half, NEAR_ROUNDS, carried)
+    measured, drift, windows = sample_flips(corner, folder, predicted(currents, NEAR_CODES, vdd))
     clocked = {code: value for code, (value, _) in measured.items()}
     static, residual = every_code(currents, clocked, 1)
 
@@ -520,8 +671,8 @@ def mismatch(corner, folder):
     show("static_superposition_lsb", missed, 4)
     show("clocked_step_midscale_mv", clocked_steps[(-1, 0)] * 1e3)
     show("clocked_bracket_mv", max(width for _, width in measured.values()) * 1e3, 4)
-    print(f"clocked_runs = {channel.runs}")
-    show("clocked_drift_max_mv", channel.drift * 1e3, 4)
+    print(f"clocked_windows = {windows}")
+    show("clocked_drift_max_mv", drift * 1e3, 4)
     show("threshold_0_mv", clocked[0] * 1e3, 4)
 
     show("boundary_step_max_mv", worst_boundary * 1e3)

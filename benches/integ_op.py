@@ -71,6 +71,7 @@ def margins(corner, folder, name, code, level):
     end = bench.window_end(cycles - 1)
     measures += [f"meas tran node_p find v(cintp) at={end:.6g}", f"meas tran node_n find v(cintn) at={end:.6g}"]
     body = "\n".join([
+        bench.step_options(),
         bench.bias_lines(corner, folder),
         bench.unit_lines({0}),
         bench.clock_lines(vdd, cycles),
@@ -81,7 +82,7 @@ def margins(corner, folder, name, code, level):
     ])
     control = "\n".join([
         "save " + " ".join(saves) + " v(cintp) v(cintn)",
-        f"tran 2p {bench.window_end(cycles - 1) + 0.1e-9:.6g}",
+        bench.transient(bench.window_end(cycles - 1) + 0.1e-9),
         *measures,
     ])
     names = [f"{device}_{quantity}" for device in DEVICES for quantity in ("vds", "vdsat")] + ["node_p", "node_n"]

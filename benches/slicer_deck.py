@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit  # noqa: E402
+from drupa4 import kit, lane  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)
@@ -52,6 +52,16 @@ def includes():
     else:
         leaves = [f".include {ROOT / 'spice' / cell}.spice" for cell in LEAVES]
     return "\n".join(leaves + [f".include {ROOT / 'spice' / cell}.spice" for cell in PARENTS])
+
+
+def step_options():
+    """The lane's integration method, solver and charge tolerance, as an .options line."""
+    return lane.step_options(lane.Plan)
+
+
+def transient(stop):
+    """A tran line with the lane's first step and step ceiling."""
+    return f"tran {lane.Plan.tstep:.3g} {stop:.6g} 0 {lane.Plan.maxstep:.3g}"
 
 
 def run(deck, folder, name):

@@ -46,6 +46,7 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
         early = lead_times(step, arrivals) if arrivals else None
         sources.append(bench.code_lines(corner, prefix, codes, early=early))
     body = "\n".join([
+        bench.step_options(),
         bench.bias_lines(corner, folder),
         bench.unit_lines(set(units.values())),
         bench.clock_lines(vdd, cycles + 1),
@@ -54,9 +55,9 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
         *(bench.channel_lines(prefix, units[prefix]) for prefix in channels),
     ])
     watched = range(1, cycles + 1)
-    # 10 ps ceiling on the step; the compared channels share every time point
+    # the compared channels share every time point
     control = "\n".join([
-        f"tran 10p {bench.window_end(cycles) + 0.05e-9:.6g}",
+        bench.transient(bench.window_end(cycles) + 0.05e-9),
         *(bench.sample_lines(prefix, cycles_decided) for prefix, cycles_decided in (decided or {}).items()),
         *(f"meas tran {prefix}_{side}{cycle} find v({prefix}int{side}) at={bench.window_end(cycle):.6g}"
           for prefix in channels for side in "pn" for cycle in watched),

@@ -22,11 +22,9 @@ class LinearChannel:
         self.gain = gain
         self.flip = flip
         self.plans = []
-        self.paces = []
 
-    def __call__(self, corner, folder, plan, name, pace=dac.NOMINAL_PACE):
+    def __call__(self, corner, folder, plan, name):
         self.plans.append(plan)
-        self.paces.append(pace)
         results = {}
         for prefix, windows in plan.items():
             results[prefix] = []
@@ -34,6 +32,18 @@ class LinearChannel:
                 difference = self.gain * (level - self.thresholds[code]) + self.flip
                 results[prefix].append(window(code, level, difference, int(difference > self.flip), readout))
         return results
+
+
+def drive(search, thresholds, memory=0.0):
+    """Decide every window of a sample search on a channel that flips at its code's threshold.
+
+    memory lowers a window's level by that much after a window decided 1.
+    """
+    previous = 0
+    for index, code in enumerate(search.codes):
+        previous = int(search.level(index) - memory * previous > thresholds[code])
+        search.record(index, previous)
+    return search.finish()
 
 
 def linear_thresholds(lsb=2.2e-3, offset=3e-3):
@@ -220,8 +230,8 @@ def test_channel_follows_the_decisions_rather_than_the_difference(monkeypatch, t
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
-    def shifted(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
-        results = simulated(corner, folder, plan, name, pace)
+    def shifted(corner, folder, plan, name):
+        results = simulated(corner, folder, plan, name)
         for windows in results.values():
             for item in windows:
                 if item.code == 64:
@@ -243,51 +253,12 @@ def test_channel_moves_to_a_flip_outside_the_first_staircase(monkeypatch, tmp_pa
     assert channel.runs == 3
 
 
-def test_carried_code_is_refined_in_the_runs_of_the_others(monkeypatch, tmp_path):
-    thresholds = linear_thresholds(offset=-20e-3)
-    simulated = LinearChannel(thresholds)
-    monkeypatch.setattr(dac, "clocked_windows", simulated)
-    channel = dac.Channel("tt", tmp_path, dac.SAMPLE_PACE)
-    starts = {33: thresholds[33] + 3e-3, -33: thresholds[-33] - 5e-3}
-    carried = {0: (thresholds[0] - 7e-3, thresholds[0] + 2e-3, 2)}
-    found = channel.flip_points_with(starts, 10e-3, 2, carried)
-    assert channel.runs == 2
-    assert found[0][1] == pytest.approx(9e-3 / 81 / 2)
-    for code, (value, half_width) in found.items():
-        assert abs(value - thresholds[code]) <= half_width
-    assert [code for code, _, readout in simulated.plans[0]["c0"] if readout][::8] == [-33, 0, 33]
-    assert simulated.paces == [dac.SAMPLE_PACE, dac.SAMPLE_PACE]
-
-
-def test_carried_code_runs_on_alone_when_the_others_finish_first(monkeypatch, tmp_path):
-    thresholds = linear_thresholds()
-    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
-    channel = dac.Channel("tt", tmp_path, dac.SAMPLE_PACE)
-    carried = {0: (thresholds[0] - 5e-3, thresholds[0] + 5e-3, 3)}
-    found = channel.flip_points_with({-1: thresholds[-1]}, 4e-3, 1, carried)
-    assert channel.runs == 3
-    assert abs(found[0][0] - thresholds[0]) <= found[0][1] < 0.01e-3
-    with pytest.raises(bench.BenchError, match="both carried and searched"):
-        channel.flip_points_with({0: thresholds[0]}, 4e-3, 1, carried)
-
-
-def test_sample_pace_settles_briefly_and_solves_with_klu(monkeypatch, tmp_path):
-    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
-    windows = dac.schedule({-33: [0.1], 0: [0.2], 33: [0.3]}, dac.SAMPLE_PACE)
-    assert [code for code, _, _ in windows] == [-33] * 9 + [0] * 6 + [33] * 6
-    plan = {"c0": windows}
-    lean = dac.clocked_deck("tt", tmp_path, plan, dac.SAMPLE_PACE)
-    full = dac.clocked_deck("tt", tmp_path, plan)
-    assert ".options klu" in lean and ".options klu" not in full
-    assert lean.replace(".options klu\n", "") == full
-
-
 def test_channel_rejects_decisions_that_reverse(monkeypatch, tmp_path):
     thresholds = linear_thresholds()
     simulated = LinearChannel(thresholds)
 
-    def contrary(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
-        results = simulated(corner, folder, plan, name, pace)
+    def contrary(corner, folder, plan, name):
+        results = simulated(corner, folder, plan, name)
         for windows in results.values():
             for item in windows:
                 if item.readout and item.code == 9 and item.level < thresholds[9] - 3e-3:
@@ -319,8 +290,8 @@ def test_channel_runs_the_codes_in_plan_order_after_their_settling_windows(monke
 def test_channel_refuses_a_difference_that_has_not_settled(monkeypatch, tmp_path):
     simulated = LinearChannel(linear_thresholds())
 
-    def drifting(corner, folder, plan, name, pace=dac.NOMINAL_PACE):
-        results = simulated(corner, folder, plan, name, pace)
+    def drifting(corner, folder, plan, name):
+        results = simulated(corner, folder, plan, name)
         for windows in results.values():
             for number, item in enumerate(windows):
                 item.difference += 0.11e-3 * number
@@ -439,7 +410,12 @@ def test_nominal_counts_a_reversed_static_step(monkeypatch, tmp_path, capsys):
 def mismatch_run(monkeypatch, tmp_path, capsys, currents, thresholds):
     measured = {code: currents[code] for code in dac.static_points()}
     monkeypatch.setattr(dac, "static_superposition", lambda corner, folder, copies: dac.superposed(measured))
-    monkeypatch.setattr(dac, "clocked_windows", LinearChannel(thresholds))
+
+    def simulated(corner, folder, starts):
+        search = dac.SampleSearch(starts)
+        return drive(search, thresholds), 0.0, len(search.layout)
+
+    monkeypatch.setattr(dac, "sample_flips", simulated)
     dac.mismatch("tt", tmp_path)
     return printed(capsys)
 
@@ -450,8 +426,8 @@ def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, off
     assert figures["lsb_min_mv"] == pytest.approx(2.1, abs=0.01)
     assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=0.01)
     assert abs(figures["threshold_0_mv"] - (offset * 1e3 + 1.05)) <= figures["clocked_bracket_mv"]
-    assert figures["clocked_bracket_mv"] < 0.35
-    assert figures["clocked_runs"] == 3
+    assert figures["clocked_bracket_mv"] < 0.1
+    assert figures["clocked_windows"] == 8 + 22 + 3 * (5 + 16)
     assert figures["clocked_step_midscale_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["reversals"] == 0
@@ -477,3 +453,103 @@ def test_mismatch_sample_refuses_currents_that_do_not_add_up(monkeypatch, tmp_pa
     currents = {code: value - (0.4e-6 if code == 33 else 0.0) for code, value in linear_currents().items()}
     with pytest.raises(bench.BenchError, match="do not add up"):
         mismatch_run(monkeypatch, tmp_path, capsys, currents, linear_thresholds(2.1e-3, 0.0))
+
+
+def sample_starts(thresholds, errors=(4e-3, 1e-3, 10e-3, -3e-3)):
+    return {code: thresholds[code] + error for code, error in zip((0, -1, 33, -33), errors)}
+
+
+@pytest.mark.parametrize("offset", [40e-3, -90e-3])
+def test_sample_search_finds_each_flip_within_its_bracket(offset):
+    thresholds = linear_thresholds(2.1e-3, offset)
+    starts = sample_starts(linear_thresholds(2.2e-3, 0.0), (0.0, 0.0, 0.0, 0.0))
+    found = drive(dac.SampleSearch(starts), thresholds)
+    assert sorted(found) == [-33, -1, 0, 33]
+    assert found[0][1] == pytest.approx(dac.OFFSET_HALF_WIDTH / 2 ** dac.OFFSET_STEPS)
+    for code, (value, half_width) in found.items():
+        assert abs(value - thresholds[code]) <= half_width
+        assert half_width < 0.1e-3
+
+
+def test_sample_search_reads_every_flip_after_a_zero():
+    thresholds = linear_thresholds()
+    search = dac.SampleSearch(sample_starts(thresholds))
+    found = drive(search, thresholds, memory=0.4e-3)
+    for code, (value, half_width) in found.items():
+        assert abs(value - thresholds[code]) <= half_width
+    reads = [index for index, (_, kind) in enumerate(search.layout) if kind == "read"]
+    assert all(search.decisions[index - 1] == 0 for index in reads)
+    assert search.codes[:dac.SAMPLE_PACE.warmup + 1] == [0] * (dac.SAMPLE_PACE.warmup + 1)
+    assert search.codes[-1] == -33
+
+
+def test_sample_search_places_the_other_codes_from_the_flip_of_code_0():
+    thresholds = linear_thresholds(offset=-50e-3)
+    search = dac.SampleSearch(sample_starts(linear_thresholds(offset=0.0), (0.0, 0.0, 0.0, 0.0)))
+    drive(search, thresholds)
+    low, high = search.searches[33].start
+    assert 0.5 * (low + high) == pytest.approx(thresholds[33], abs=0.1e-3)
+    assert high - low == pytest.approx(2 * dac.SAMPLE_HALF_WIDTH, abs=0.2e-3)
+
+
+def test_sample_search_fails_without_a_flip_or_a_decision():
+    thresholds = linear_thresholds()
+    with pytest.raises(bench.BenchError, match="no flip"):
+        drive(dac.SampleSearch(sample_starts(thresholds, (0.2, 0.0, 0.0, 0.0))), thresholds)
+    with pytest.raises(bench.BenchError, match="no flip"):
+        drive(dac.SampleSearch(sample_starts(thresholds, (0.0, 0.0, -20e-3, 0.0))), thresholds)
+    search = dac.SampleSearch(sample_starts(thresholds))
+    with pytest.raises(bench.BenchError, match="needed before"):
+        search.level(dac.SAMPLE_PACE.warmup + 2)
+    with pytest.raises(bench.BenchError, match="never decided"):
+        search.finish()
+    with pytest.raises(bench.BenchError, match="outside"):
+        search.level(len(search.layout))
+    search.record(0, 0)
+    with pytest.raises(bench.BenchError, match="twice"):
+        search.record(0, 1)
+    with pytest.raises(bench.BenchError, match="not 0 or 1"):
+        search.record(1, 0.5)
+
+
+def test_sample_search_refuses_a_conditioning_window_decided_one():
+    thresholds = linear_thresholds()
+    search = dac.SampleSearch(sample_starts(thresholds))
+    for index, code in enumerate(search.codes):
+        kind = search.layout[index][1]
+        search.record(index, 1 if kind == "condition" and code == 33 else int(search.level(index) > thresholds[code]))
+    with pytest.raises(bench.BenchError, match="low end were decided 1"):
+        search.finish()
+
+
+def test_sample_drift_compares_the_last_two_settling_windows_of_each_code():
+    thresholds = linear_thresholds()
+    search = dac.SampleSearch(sample_starts(thresholds))
+    drive(search, thresholds)
+    differences = [0.0] * len(search.layout)
+    settling = [index for index, (code, kind) in enumerate(search.layout) if kind == "settle" and code == 33]
+    differences[settling[-2]] = 0.15e-3
+    differences[settling[0]] = 5e-3
+    assert search.drift(differences) == pytest.approx(0.15e-3)
+    differences[settling[-1]] = 0.15e-3
+    assert search.drift(differences) == pytest.approx(0.0)
+
+
+def test_interpolated_difference_known_answer_and_range():
+    assert dac.interpolated((1.0, 2.0), (3.0, 6.0), 2.5) == pytest.approx(5.0)
+    assert dac.interpolated((3.0, 6.0), (5.0, 2.0), 3.5) == pytest.approx(5.0)
+    with pytest.raises(bench.BenchError):
+        dac.interpolated((1.0, 2.0), (3.0, 6.0), 3.5)
+
+
+def test_clocked_and_sample_decks_take_the_lane_step_options(monkeypatch, tmp_path):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    options = bench.step_options()
+    assert options == ".options method=gear klu chgtol=5.000e-15"
+    clocked = dac.clocked_deck("tt", tmp_path, {"c0": dac.schedule({0: [0.1]})})
+    sample = dac.sample_deck("tt", tmp_path, [0, 0, -1])
+    for text in (clocked, sample):
+        assert options in text.splitlines()
+    assert "tran 1e-12 " in clocked and " 0 2e-11" in clocked
+    assert "vc0inp c0inp_source 0 dc 0 external" in sample
+    assert "klu" not in dac.static_deck("tt", tmp_path, 1)
