@@ -4,7 +4,8 @@ A clocked threshold is a flip point, bracketed by staircases of input levels at 
 holds the code and decides 0 below and 1 above. The static thresholds refer the DAC's differential
 current in a dc sweep of the code to the input through a transfer fitted to the clocked ones. A
 mismatch sample sweeps only the codes that fix each unit group's current, and adds the groups up
-for the other codes.
+for the other codes. Its clocked codes are bisected in one transient, whose input follows the
+decisions through external sources in the ngspice shared library.
 """
 
 import argparse
@@ -45,6 +46,9 @@ NEAR_STEPS = 8
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
+# A decision taken just at the flip leaves the next window's integrated difference up to 0.15 mV
+# lower at ss, so the window ahead of each readout sits this far under the bracket and decides 0 fast.
+CONDITION_DEPTH = 4e-3
 # The unit groups' currents add up to within 0.05 LSB of every measured code at ff, and a miss of a
 # quarter LSB cannot turn a step of one LSB around.
 SUPERPOSITION_LIMIT = 0.25
@@ -341,8 +345,8 @@ class SampleSearch:
 
     Code 0 warms up and is bisected first, then each other code settles and is bisected in a
     bracket placed from code 0's flip point. A bisection step is a readout window at the middle of
-    the bracket and a conditioning window at its low end, and the settling windows sit at the low end
-    too, so every readout follows a window decided 0. A decision steers the window after next.
+    the bracket and a conditioning window under its low end, and the settling windows sit there
+    too, so every readout follows a clear decision 0. A decision steers the window after next.
     """
 
     def __init__(self, starts, pace=SAMPLE_PACE):
@@ -394,7 +398,7 @@ class SampleSearch:
         elif kind == "read" and self.layout[index - 1][1] == "condition":
             self.searches[code].update(self.decided(index - 2))
         search = self.searches[code]
-        return search.level() if kind == "read" else search.low
+        return search.level() if kind == "read" else search.low - CONDITION_DEPTH
 
     def _close(self, index):
         """Last step of the code before window index, whose readout lies two windows back."""
@@ -427,12 +431,15 @@ class SampleSearch:
         if len(self.levels) != len(self.layout):
             raise bench.BenchError("the search was not driven through every window")
         self._close(len(self.layout))
-        contrary = [index for index, (_, kind) in enumerate(self.layout)
-                    if kind != "read" and self.decisions[index] != 0]
+        contrary = [index for index in self.conditioning() if self.decisions[index] != 0]
         if contrary:
-            raise bench.BenchError(f"{len(contrary)} windows at a bracket's low end were decided 1, the first "
+            raise bench.BenchError(f"{len(contrary)} windows under a bracket's low end were decided 1, the first "
                                    f"{contrary[0]} at {self.levels[contrary[0]] * 1e3:.3f} mV")
         return {code: self.flip(code) for code in self.searches}
+
+    def conditioning(self):
+        """Windows that a readout follows."""
+        return [index - 1 for index, (_, kind) in enumerate(self.layout) if kind == "read"]
 
     def drift(self, differences):
         """settling_drift of each code's settling windows, the last of them taken as the readout."""
@@ -463,6 +470,18 @@ def interpolated(before, after, moment):
     if not early <= moment <= late or late == early:
         raise bench.BenchError(f"{moment:.6g} s does not lie between {early:.6g} and {late:.6g} s")
     return first + (second - first) * (moment - early) / (late - early)
+
+
+def write_trace(path, search, differences):
+    """Code, kind, level, decision and integrated difference of every window reached."""
+    lines = ["window code kind level_mv decision difference_mv"]
+    for index, (code, kind) in enumerate(search.layout):
+        if index not in search.levels:
+            break
+        decision = search.decisions.get(index, "-")
+        difference = f"{differences[index] * 1e3:.4f}" if index < len(differences) else "-"
+        lines.append(f"{index} {code} {kind} {search.levels[index] * 1e3:.4f} {decision} {difference}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def sample_flips(corner, folder, starts):
@@ -504,8 +523,11 @@ def sample_flips(corner, folder, starts):
     session.sources = {"vc0inp": source(1), "vc0inn": source(-1)}
     session.watch = ["c0q", "c0intp", "c0intn"]
     session.on_point = on_point
-    session.command(f"source {path}")
-    session.command(bench.transient(bench.window_end(count) + bench.PERIOD))
+    try:
+        session.command(f"source {path}")
+        session.command(bench.transient(bench.window_end(count) + bench.PERIOD))
+    finally:
+        write_trace(Path(folder) / "sample_windows.txt", search, differences)
     if state["sample"] != count or len(differences) != count:
         raise bench.BenchError(f"the transient ended after {state['sample']} of {count} decisions")
 

@@ -17,6 +17,10 @@ DEVICES = {
 }
 JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
+# The tails' margins settle within 0.1 mV from the second window at tt and at ss cold. The dac
+# cascodes' bias still creeps by about 0.1 mV a window at the sixth, on margins near 1 V.
+CYCLES = 6
+SETTLE_LIMIT = 0.5e-3
 CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)
 
 
@@ -58,23 +62,33 @@ def worst(margins):
     return name, margins[name]
 
 
+def drift(margins, earlier):
+    """Device and size of the largest change of a margin from the window before; a missing device is an error."""
+    missing = [device for device in DEVICES if device not in margins or device not in earlier]
+    if missing:
+        raise bench.BenchError(f"no margin for {', '.join(missing)}")
+    name = max(DEVICES, key=lambda device: abs(margins[device] - earlier[device]))
+    return name, abs(margins[name] - earlier[name])
+
+
 def margins(corner, folder, name, code, level):
     vdd = bench.vdd_of(corner)
-    cycles = 14
-    probe = bench.window_end(cycles - 1) - bench.EDGE / 2 - 5e-12
+    windows = {"": CYCLES - 1, "_before": CYCLES - 2}
     saves, measures = [], []
     for device, (_, model) in DEVICES.items():
         for quantity in ("vds", "vdsat"):
             vector = parameter(device, model, quantity)
             saves.append(vector)
-            measures.append(f"meas tran {device}_{quantity} find {vector} at={probe:.6g}")
-    end = bench.window_end(cycles - 1)
+            for suffix, window in windows.items():
+                probe = bench.window_end(window) - bench.EDGE / 2 - 5e-12
+                measures.append(f"meas tran {device}_{quantity}{suffix} find {vector} at={probe:.6g}")
+    end = bench.window_end(CYCLES - 1)
     measures += [f"meas tran node_p find v(cintp) at={end:.6g}", f"meas tran node_n find v(cintn) at={end:.6g}"]
     body = "\n".join([
         bench.step_options(),
         bench.bias_lines(corner, folder),
         bench.unit_lines({0}),
-        bench.clock_lines(vdd, cycles),
+        bench.clock_lines(vdd, CYCLES),
         bench.input_lines(corner, [level]),
         bench.code_lines(corner, "c", [code]),
         bench.channel_lines("c", 0),
@@ -82,13 +96,19 @@ def margins(corner, folder, name, code, level):
     ])
     control = "\n".join([
         "save " + " ".join(saves) + " v(cintp) v(cintn)",
-        bench.transient(bench.window_end(cycles - 1) + 0.1e-9),
+        bench.transient(end + 0.1e-9),
         *measures,
     ])
-    names = [f"{device}_{quantity}" for device in DEVICES for quantity in ("vds", "vdsat")] + ["node_p", "node_n"]
+    names = [f"{device}_{quantity}{suffix}" for device in DEVICES for quantity in ("vds", "vdsat")
+             for suffix in windows] + ["node_p", "node_n"]
     values = bench.figures(bench.run(bench.deck(corner, f"integrator operating point, {name}", body, control),
                                      folder, name), names)
-    result = {device: values[f"{device}_vds"] - values[f"{device}_vdsat"] for device in DEVICES}
+    result, earlier = ({device: values[f"{device}_vds{suffix}"] - values[f"{device}_vdsat{suffix}"]
+                        for device in DEVICES} for suffix in windows)
+    device, change = drift(result, earlier)
+    if change > SETTLE_LIMIT:
+        raise bench.BenchError(f"the margin of {device} still moves by {change * 1e3:.2f} mV from one window "
+                               f"to the next after {CYCLES} windows")
     droop = vdd - 0.5 * (values["node_p"] + values["node_n"])
     return result, droop
 

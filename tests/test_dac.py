@@ -516,6 +516,11 @@ def test_sample_search_refuses_a_conditioning_window_decided_one():
     thresholds = linear_thresholds()
     search = dac.SampleSearch(sample_starts(thresholds))
     for index, code in enumerate(search.codes):
+        search.record(index, 1 if index == dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS else int(search.level(index) > thresholds[code]))
+    assert search.layout[dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS] == (-1, "settle")
+    search.finish()
+    search = dac.SampleSearch(sample_starts(thresholds))
+    for index, code in enumerate(search.codes):
         kind = search.layout[index][1]
         search.record(index, 1 if kind == "condition" and code == 33 else int(search.level(index) > thresholds[code]))
     with pytest.raises(bench.BenchError, match="low end were decided 1"):

@@ -59,3 +59,12 @@ def test_crossed_corners_take_the_supply_and_passives_of_their_process():
     assert bench.vdd_of("ff_hot") == 1.71
     with pytest.raises(KeyError):
         bench.kit.corner_named("nokit")
+
+
+def test_drift_finds_the_largest_change_in_either_direction():
+    earlier = {device: 0.1 for device in integ_op.DEVICES}
+    later = dict(earlier, tailn=0.1003, inp=0.0996)
+    assert integ_op.drift(later, earlier) == ("inp", pytest.approx(0.4e-3))
+    assert integ_op.drift(earlier, later) == ("inp", pytest.approx(0.4e-3))
+    with pytest.raises(bench.BenchError, match="no margin for tailp"):
+        integ_op.drift({device: 0.1 for device in integ_op.DEVICES if device != "tailp"}, earlier)
