@@ -40,9 +40,9 @@ FAR_ROUNDS = 2
 # twice the trim range, so that an offset beyond it is still measured; 0.125 mV after 11 halvings
 OFFSET_HALF_WIDTH = 128e-3
 OFFSET_STEPS = 11
-# wide enough for an LSB 20% off nominal at +-33 codes; 0.125 mV after 8 halvings
+# wide enough for an LSB 20% off nominal at +-33 codes; 0.25 mV after 7 halvings
 SAMPLE_HALF_WIDTH = 16e-3
-NEAR_STEPS = 8
+NEAR_STEPS = 7
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
@@ -67,9 +67,10 @@ class Pace:
 
 NOMINAL_PACE = Pace(WARMUP, SETTLE, SETTLE_FAR)
 # After a change of up to 66 codes the integrated difference was 0.35 mV from its final value in the
-# third window at ss and within 0.04 mV in the second at ff, so the samples settle for five windows.
+# third window at ss and within 0.04 mV in the second at ff, so the samples settle for five windows,
+# and they warm up for as many: sample 2 at ss settled within 0.001 mV in the third window.
 # Keep the other phase's idle clocks: without their breakpoints the flips at +-33 codes moved by 1 to 2 mV.
-SAMPLE_PACE = Pace(8, 5, 5)
+SAMPLE_PACE = Pace(5, 5, 5)
 
 
 class Window:

@@ -426,8 +426,8 @@ def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, off
     assert figures["lsb_min_mv"] == pytest.approx(2.1, abs=0.01)
     assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=0.01)
     assert abs(figures["threshold_0_mv"] - (offset * 1e3 + 1.05)) <= figures["clocked_bracket_mv"]
-    assert figures["clocked_bracket_mv"] < 0.1
-    assert figures["clocked_windows"] == 8 + 22 + 3 * (5 + 16)
+    assert figures["clocked_bracket_mv"] < 0.15
+    assert figures["clocked_windows"] == 5 + 22 + 3 * (5 + 14)
     assert figures["clocked_step_midscale_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["reversals"] == 0
@@ -468,7 +468,7 @@ def test_sample_search_finds_each_flip_within_its_bracket(offset):
     assert found[0][1] == pytest.approx(dac.OFFSET_HALF_WIDTH / 2 ** dac.OFFSET_STEPS)
     for code, (value, half_width) in found.items():
         assert abs(value - thresholds[code]) <= half_width
-        assert half_width < 0.1e-3
+        assert half_width < 0.15e-3
 
 
 def test_sample_search_reads_every_flip_after_a_zero():
@@ -479,6 +479,7 @@ def test_sample_search_reads_every_flip_after_a_zero():
         assert abs(value - thresholds[code]) <= half_width
     reads = [index for index, (_, kind) in enumerate(search.layout) if kind == "read"]
     assert all(search.decisions[index - 1] == 0 for index in reads)
+    assert all(search.levels[index - 1] < search.levels[index] - dac.CONDITION_DEPTH for index in reads)
     assert search.codes[:dac.SAMPLE_PACE.warmup + 1] == [0] * (dac.SAMPLE_PACE.warmup + 1)
     assert search.codes[-1] == -33
 
@@ -515,9 +516,10 @@ def test_sample_search_fails_without_a_flip_or_a_decision():
 def test_sample_search_refuses_a_conditioning_window_decided_one():
     thresholds = linear_thresholds()
     search = dac.SampleSearch(sample_starts(thresholds))
+    settling = dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS
+    assert search.layout[settling] == (-1, "settle")
     for index, code in enumerate(search.codes):
-        search.record(index, 1 if index == dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS else int(search.level(index) > thresholds[code]))
-    assert search.layout[dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS] == (-1, "settle")
+        search.record(index, 1 if index == settling else int(search.level(index) > thresholds[code]))
     search.finish()
     search = dac.SampleSearch(sample_starts(thresholds))
     for index, code in enumerate(search.codes):
