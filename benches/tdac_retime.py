@@ -45,8 +45,11 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
     for prefix, (codes, arrivals, step) in channels.items():
         early = lead_times(step, arrivals) if arrivals else None
         sources.append(bench.code_lines(corner, prefix, codes, early=early))
+    # The lane's step options moved the first-window errors after a step by 0.06 to 0.09 LSB from a
+    # run at a 2 ps ceiling (tt), and the trapezoidal rule at a 10 ps ceiling stayed within 0.02 LSB,
+    # so only the lane's solver is taken.
     body = "\n".join([
-        bench.step_options(),
+        f".options {bench.lane.Plan.solver}",
         bench.bias_lines(corner, folder),
         bench.unit_lines(set(units.values())),
         bench.clock_lines(vdd, cycles + 1),
@@ -55,9 +58,9 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
         *(bench.channel_lines(prefix, units[prefix]) for prefix in channels),
     ])
     watched = range(1, cycles + 1)
-    # the compared channels share every time point
+    # 10 ps ceiling on the step; the compared channels share every time point
     control = "\n".join([
-        bench.transient(bench.window_end(cycles) + 0.05e-9),
+        f"tran 10p {bench.window_end(cycles) + 0.05e-9:.6g}",
         *(bench.sample_lines(prefix, cycles_decided) for prefix, cycles_decided in (decided or {}).items()),
         *(f"meas tran {prefix}_{side}{cycle} find v({prefix}int{side}) at={bench.window_end(cycle):.6g}"
           for prefix in channels for side in "pn" for cycle in watched),

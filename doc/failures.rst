@@ -372,3 +372,51 @@ Sign-off run out of memory with five slots
 ------------------------------------------
 
 In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended the lane bench's hs(t) deck at ss when the machine's 23.6 GB ran out. Five slotted decks of about 4 GB each were running (the hs(t) deck of the steered integrator reads 4.07 GB, against about 3.5 GB before), beside the dac, retime and model dac decks, which take no slot and held about 4 GB together. The memory slots now count 4.3 GB a deck and keep 6 GB for the decks without a slot, which gives four slots on this machine.
+
+Slicer benches on their own step options
+----------------------------------------
+
+The slicer benches ran each with its own solver and time step, none with the lane's, and the operating-point bench integ_op took 445 CPU seconds at tt for two transients of 14 windows at a 2 ps step ceiling under the sparse solver. Reading its deck took about 5 CPU seconds of each transient's 210, and the margins settle from the second window (within 0.1 mV at tt and at ss and -40 °C). The transient benches now take the lane's options (gear, KLU, a 1 ps first step, a 20 ps ceiling and a charge tolerance of 5 fC), and integ_op runs six windows and fails when a margin still moves by more than 0.5 mV between the last two. Each pair of runs below is ``signoff sim signoff/drupa4.toml BENCH --corner tt -j 1`` on the schematic, before on commit dd8b01a and after on the commit named, on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures before
+     - figures after
+     - CPU s before
+     - CPU s after
+   * - integ_op (5c986a6)
+     - margin_min_mv 11.9, topcode droop 287.8 mV
+     - 11.9, 286.5 mV
+     - 445.2
+     - 54.9
+   * - retime, lane's options (77a3bbd)
+     - sign_step_error_lsb 0.2748, segment_step_error_lsb 0.1552, wide_step_first_error_lsb 2.7668, the others as after
+     - 0.3608, 0.1087, 2.7317, window_held_difference_mv 0, wide_step_settled_error_lsb 0.0025
+     - 276.2
+     - 176.0
+   * - retime, KLU alone
+     - as above
+     - the same figures
+     - 276.2
+     - 193.2
+   * - dac (1c5222e)
+     - lsb_mv 2.1591, step_max_mv 2.162, spans 545.26 and 545.41 mV, clocked_drift_max_mv 0.006
+     - the same brackets and figures, drift 0.021
+     - 494.4
+     - 454.9
+   * - offset_sending (1c5222e)
+     - pretrim_mv 0.377, residual_mv 0.1983
+     - 0.377, 0.1981
+     - 260.6
+     - 329.0
+
+The retime figures compare a stepped channel with a held one in the first window after the step, and the lane's options moved two of them by 0.06 to 0.09 LSB. The bench run with its own options at a 2 ps ceiling under gear read 0.2782, 0.1715 and 2.7750 LSB, so the trapezoidal rule at its 10 ps ceiling is the closer, and retime keeps its step and takes only KLU (``benches/tdac_retime.py --corner tt`` with the options replaced, outside signoff, 480.1 CPU seconds at 2 ps). The five integ_op runs of the sign-off (tt, ss, ff, ss at -40 °C and ff at 105 °C) took 275.7 CPU seconds together after the change and gave margins of 11.9, -55.9, 109.4, -44.5 and 83.3 mV, which repeat the figures in signoff/pending to 0.1 mV.
+
+Mismatch samples at ss stopped on reversed decisions
+----------------------------------------------------
+
+At ss five of the eight dac_mismatch samples stopped because a code's third staircase round contradicted the bracket of its second by more than the 0.2 mV taken as the width of a flip (sample 2: 0 at -47.81 mV, 1 at -48.04 mV, ``signoff sim signoff/drupa4.toml dac_mismatch --corner ss --samples 2`` on commit dd8b01a). Its last clocked deck was run again with the lane's options and with a 2 ps step ceiling under gear (6570 and 31062 time points). Under the trapezoidal rule with a 20 ps ceiling a window's integrated difference came out up to 0.27 mV from the 2 ps run, 0.17 mV of it in the window after a decision 1, and the difference at which the StrongARM flipped lay 1.2 to 1.3 mV lower at codes ±33 and at least 0.3 mV lower at code 0. With the lane's options the differences agree with the 2 ps run within 0.03 mV, and the flip lies within about 0.5 mV of it. The rest is in the circuit at every step setting: a decision taken within about 0.05 mV of the flip leaves the next window's integrated difference 0.1 to 0.15 mV lower, so a staircase finer than that reads the flip twice.
+
+A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice shared library, each code after five settling windows. Each bisection step is a readout window and a window 4 mV under the bracket, so every readout follows a decision 0 taken fast, and a window there decided 1 is an error, as is a difference still moving by 0.1 mV between the last two settling windows. Code 0 is bisected over ±128 mV in 11 steps and the others over ±16 mV in 7, 84 windows against about 126 in three decks before. Each window's code, level, decision and difference is written to sample_windows.txt in the run's folder.
