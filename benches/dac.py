@@ -46,8 +46,9 @@ NEAR_STEPS = 7
 # the flip of a channel moves by up to about 0.1 mV with its recent decisions
 FLIP_HYSTERESIS = 0.2e-3
 DRIFT_LIMIT = 0.1e-3
-# A decision taken just at the flip leaves the next window's integrated difference up to 0.15 mV
-# lower at ss, so the window ahead of each readout sits this far under the bracket and decides 0 fast.
+# A window keeps about 1% of the integrated difference of the window before it, and a decision taken
+# just at the flip leaves the next window up to 0.15 mV lower at ss. The window ahead of a readout
+# therefore sits this far under it, where its decision is clear, and not tens of mV away.
 CONDITION_DEPTH = 4e-3
 # The unit groups' currents add up to within 0.05 LSB of every measured code at ff, and a miss of a
 # quarter LSB cannot turn a step of one LSB around.
@@ -345,9 +346,10 @@ class SampleSearch:
     """Code and input level of every window of a mismatch sample's one transient.
 
     Code 0 warms up and is bisected first, then each other code settles and is bisected in a
-    bracket placed from code 0's flip point. A bisection step is a readout window at the middle of
-    the bracket and a conditioning window under its low end, and the settling windows sit there
-    too, so every readout follows a clear decision 0. A decision steers the window after next.
+    bracket placed from code 0's flip point. A decision steers the window after next, so a
+    bisection step is a readout window at the middle of the bracket and a conditioning window
+    CONDITION_DEPTH under the lower of the two levels that the next readout can take. The settling
+    windows sit that far under the first readout.
     """
 
     def __init__(self, starts, pace=SAMPLE_PACE):
@@ -399,7 +401,11 @@ class SampleSearch:
         elif kind == "read" and self.layout[index - 1][1] == "condition":
             self.searches[code].update(self.decided(index - 2))
         search = self.searches[code]
-        return search.level() if kind == "read" else search.low - CONDITION_DEPTH
+        if kind == "read":
+            return search.level()
+        if kind == "settle":
+            return search.level() - CONDITION_DEPTH
+        return 0.5 * (search.low + search.level()) - CONDITION_DEPTH
 
     def _close(self, index):
         """Last step of the code before window index, whose readout lies two windows back."""
@@ -432,15 +438,7 @@ class SampleSearch:
         if len(self.levels) != len(self.layout):
             raise bench.BenchError("the search was not driven through every window")
         self._close(len(self.layout))
-        contrary = [index for index in self.conditioning() if self.decisions[index] != 0]
-        if contrary:
-            raise bench.BenchError(f"{len(contrary)} windows under a bracket's low end were decided 1, the first "
-                                   f"{contrary[0]} at {self.levels[contrary[0]] * 1e3:.3f} mV")
         return {code: self.flip(code) for code in self.searches}
-
-    def conditioning(self):
-        """Windows that a readout follows."""
-        return [index - 1 for index, (_, kind) in enumerate(self.layout) if kind == "read"]
 
     def drift(self, differences):
         """settling_drift of each code's settling windows, the last of them taken as the readout."""

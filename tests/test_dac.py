@@ -34,15 +34,17 @@ class LinearChannel:
         return results
 
 
-def drive(search, thresholds, memory=0.0):
+def drive(search, thresholds, echo=0.0):
     """Decide every window of a sample search on a channel that flips at its code's threshold.
 
-    memory lowers a window's level by that much after a window decided 1.
+    A window keeps echo times the difference between the level before it and its own.
     """
-    previous = 0
+    previous = None
     for index, code in enumerate(search.codes):
-        previous = int(search.level(index) - memory * previous > thresholds[code])
-        search.record(index, previous)
+        level = search.level(index)
+        held = level if previous is None else level + echo * (previous - level)
+        search.record(index, int(held > thresholds[code]))
+        previous = level
     return search.finish()
 
 
@@ -471,15 +473,18 @@ def test_sample_search_finds_each_flip_within_its_bracket(offset):
         assert half_width < 0.15e-3
 
 
-def test_sample_search_reads_every_flip_after_a_zero():
+@pytest.mark.parametrize("miss", [0.3e-3, -0.3e-3, 20e-3])
+def test_sample_search_conditions_each_readout_just_under_it(miss):
     thresholds = linear_thresholds()
-    search = dac.SampleSearch(sample_starts(thresholds))
-    found = drive(search, thresholds, memory=0.4e-3)
+    search = dac.SampleSearch(sample_starts(thresholds, (miss, miss + 3e-3, miss - 2e-3, miss + 1e-3)))
+    found = drive(search, thresholds, echo=0.01)
     for code, (value, half_width) in found.items():
-        assert abs(value - thresholds[code]) <= half_width
+        assert abs(value - thresholds[code]) <= half_width + 0.01 * 2 * dac.CONDITION_DEPTH
     reads = [index for index, (_, kind) in enumerate(search.layout) if kind == "read"]
-    assert all(search.decisions[index - 1] == 0 for index in reads)
-    assert all(search.levels[index - 1] < search.levels[index] - dac.CONDITION_DEPTH for index in reads)
+    for index in reads:
+        assert search.levels[index - 1] <= search.levels[index] - dac.CONDITION_DEPTH + 1e-12
+        if search.layout[index - 1][1] == "settle" or search.decisions[index - 2] == 1:
+            assert search.levels[index - 1] == pytest.approx(search.levels[index] - dac.CONDITION_DEPTH)
     assert search.codes[:dac.SAMPLE_PACE.warmup + 1] == [0] * (dac.SAMPLE_PACE.warmup + 1)
     assert search.codes[-1] == -33
 
@@ -511,22 +516,6 @@ def test_sample_search_fails_without_a_flip_or_a_decision():
         search.record(0, 1)
     with pytest.raises(bench.BenchError, match="not 0 or 1"):
         search.record(1, 0.5)
-
-
-def test_sample_search_refuses_a_conditioning_window_decided_one():
-    thresholds = linear_thresholds()
-    search = dac.SampleSearch(sample_starts(thresholds))
-    settling = dac.SAMPLE_PACE.warmup + 2 * dac.OFFSET_STEPS
-    assert search.layout[settling] == (-1, "settle")
-    for index, code in enumerate(search.codes):
-        search.record(index, 1 if index == settling else int(search.level(index) > thresholds[code]))
-    search.finish()
-    search = dac.SampleSearch(sample_starts(thresholds))
-    for index, code in enumerate(search.codes):
-        kind = search.layout[index][1]
-        search.record(index, 1 if kind == "condition" and code == 33 else int(search.level(index) > thresholds[code]))
-    with pytest.raises(bench.BenchError, match="low end were decided 1"):
-        search.finish()
 
 
 def test_sample_drift_compares_the_last_two_settling_windows_of_each_code():
