@@ -349,7 +349,8 @@ class SampleSearch:
     bracket placed from code 0's flip point. A decision steers the window after next, so a
     bisection step is a readout window at the middle of the bracket and a conditioning window
     CONDITION_DEPTH under the lower of the two levels that the next readout can take. The settling
-    windows sit that far under the first readout.
+    windows sit that far under the bracket, where they decide 0 and show whether the code has
+    settled, and one conditioning window follows them that far under the first readout.
     """
 
     def __init__(self, starts, pace=SAMPLE_PACE):
@@ -360,7 +361,7 @@ class SampleSearch:
         for code in [0, *(code for code in starts if code != 0)]:
             steps = OFFSET_STEPS if code == 0 else NEAR_STEPS
             self.layout += [(code, "settle")] * (pace.warmup if code == 0 else pace.settle)
-            self.layout += [(code, "read"), (code, "condition")] * steps
+            self.layout += [(code, "condition")] + [(code, "read"), (code, "condition")] * steps
         self.searches = {}
         self.levels = {}
         self.decisions = {}
@@ -398,12 +399,14 @@ class SampleSearch:
                 self._close(index)
             steps = OFFSET_STEPS if code == 0 else NEAR_STEPS
             self.searches[code] = offset.Bisection(*self.bracket(code), steps)
-        elif kind == "read" and self.layout[index - 1][1] == "condition":
+        elif kind == "read" and self.layout[index - 2][1] == "read":
             self.searches[code].update(self.decided(index - 2))
         search = self.searches[code]
         if kind == "read":
             return search.level()
         if kind == "settle":
+            return search.start[0] - CONDITION_DEPTH
+        if search.taken == 0 and self.layout[index - 1][1] == "settle":
             return search.level() - CONDITION_DEPTH
         return 0.5 * (search.low + search.level()) - CONDITION_DEPTH
 

@@ -429,7 +429,7 @@ def test_mismatch_sample_of_an_offset_channel(monkeypatch, tmp_path, capsys, off
     assert figures["lsb_max_mv"] == pytest.approx(2.1, abs=0.01)
     assert abs(figures["threshold_0_mv"] - (offset * 1e3 + 1.05)) <= figures["clocked_bracket_mv"]
     assert figures["clocked_bracket_mv"] < 0.15
-    assert figures["clocked_windows"] == 5 + 22 + 3 * (5 + 14)
+    assert figures["clocked_windows"] == 5 + 1 + 22 + 3 * (5 + 1 + 14)
     assert figures["clocked_step_midscale_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["boundary_step_max_mv"] == pytest.approx(2.1, abs=0.35)
     assert figures["reversals"] == 0
@@ -483,10 +483,14 @@ def test_sample_search_conditions_each_readout_just_under_it(miss):
     reads = [index for index, (_, kind) in enumerate(search.layout) if kind == "read"]
     for index in reads:
         assert search.levels[index - 1] <= search.levels[index] - dac.CONDITION_DEPTH + 1e-12
-        if search.layout[index - 1][1] == "settle" or search.decisions[index - 2] == 1:
+        if search.layout[index - 2][1] == "settle" or search.decisions[index - 2] == 1:
             assert search.levels[index - 1] == pytest.approx(search.levels[index] - dac.CONDITION_DEPTH)
     assert search.codes[:dac.SAMPLE_PACE.warmup + 1] == [0] * (dac.SAMPLE_PACE.warmup + 1)
     assert search.codes[-1] == -33
+    for index, (code, kind) in enumerate(search.layout):
+        if kind == "settle":
+            assert search.levels[index] == pytest.approx(search.searches[code].start[0] - dac.CONDITION_DEPTH)
+            assert search.decisions[index] == 0
 
 
 def test_sample_search_places_the_other_codes_from_the_flip_of_code_0():
@@ -506,7 +510,7 @@ def test_sample_search_fails_without_a_flip_or_a_decision():
         drive(dac.SampleSearch(sample_starts(thresholds, (0.0, 0.0, -20e-3, 0.0))), thresholds)
     search = dac.SampleSearch(sample_starts(thresholds))
     with pytest.raises(bench.BenchError, match="needed before"):
-        search.level(dac.SAMPLE_PACE.warmup + 2)
+        search.level(dac.SAMPLE_PACE.warmup + 3)
     with pytest.raises(bench.BenchError, match="never decided"):
         search.finish()
     with pytest.raises(bench.BenchError, match="outside"):
