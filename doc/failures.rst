@@ -419,4 +419,6 @@ Mismatch samples at ss stopped on reversed decisions
 
 At ss five of the eight dac_mismatch samples stopped because a code's third staircase round contradicted the bracket of its second by more than the 0.2 mV taken as the width of a flip (sample 2: 0 at -47.81 mV, 1 at -48.04 mV, ``signoff sim signoff/drupa4.toml dac_mismatch --corner ss --samples 2`` on commit dd8b01a). Its last clocked deck was run again with the lane's options and with a 2 ps step ceiling under gear (6570 and 31062 time points). Under the trapezoidal rule with a 20 ps ceiling a window's integrated difference came out up to 0.27 mV from the 2 ps run, 0.17 mV of it in the window after a decision 1, and the difference at which the StrongARM flipped lay 1.2 to 1.3 mV lower at codes ±33 and at least 0.3 mV lower at code 0. With the lane's options the differences agree with the 2 ps run within 0.03 mV, and the flip lies within about 0.5 mV of it. The rest is in the circuit at every step setting: a decision taken within about 0.05 mV of the flip leaves the next window's integrated difference 0.1 to 0.15 mV lower, so a staircase finer than that reads the flip twice.
 
-A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice shared library, each code after five settling windows, and a difference still moving by 0.1 mV between the last two settling windows is an error. A decision steers the window after next, so each bisection step is a readout window and a conditioning window, which sits 4 mV under the lower of the two levels that the next readout can take, and the settling windows sit 4 mV under the first readout. The first version placed those windows under the bracket's low end, up to 130 mV away, and sample 8 at ss showed that a window keeps about 1% of the integrated difference of the window before it: its first readout after the warm-up at -131 mV read 0.55 mV low at the integrating node, was decided 0 just above the flip, and put code 0 about 0.4 mV high (a fit residual of 0.88 mV against 0.02 to 0.20 mV in the other seven samples). Code 0 is bisected over ±128 mV in 11 steps and the others over ±16 mV in 7, 84 windows against about 126 in three decks before. Each window's code, level, decision and integrated difference is written to sample_windows.txt in the run's folder.
+A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice shared library. A decision steers the window after next, so each bisection step is a readout window and a conditioning window, which sits 4 mV under the lower of the two levels that the next readout can take. Each code first settles for five windows 4 mV under its bracket, where they decide 0, and a difference still moving by 0.1 mV between the last two is an error. One conditioning window 4 mV under the first readout follows them. Code 0 is bisected over ±128 mV in 11 steps and the others over ±16 mV in 7, 88 windows against about 126 in three decks before. Each window's code, level, decision and integrated difference is written to sample_windows.txt in the run's folder.
+
+Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below (a fit residual of 0.88 mV, against 0.02 to 0.20 mV in the other seven samples). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
