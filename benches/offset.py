@@ -29,6 +29,10 @@ RESIDUAL_SPAN = 0.032
 RESIDUAL_STEPS = 7
 # a decision is read 0.9 ns after its window and can steer the window after next
 LATENCY = 2
+# Flip points agree within 1 uV with those at 10 ps. The lane's gear at a 20 ps ceiling moved a
+# mismatch sample's offset before trim by 2.0 mV at tt, and this step by 1.0 mV, against a run
+# under gear at a 2 ps ceiling, so the bench keeps its own step with the lane's solver.
+MAX_STEP = 25e-12
 IREF = 20e-6
 CELLS = ("rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")
 CODE_SOURCES = [f"vcode{k}" for k in range(9)]
@@ -453,7 +457,7 @@ def channel_deck(corner, vdd, sender_lines=""):
         "xslicer inp inn ck sa rst integ_bias iunit0 " + " ".join(f"code{k}" for k in range(9))
         + " q qb supply 0 slicer",
         "xload q ck next supply 0 tspc",
-        bench.step_options(),
+        ".options klu",
         ".end",
         "",
     ]
@@ -506,7 +510,7 @@ def measure(corner, vdd, folder, sending=False, majority=MAJORITY):
     cycles = list(range(sequence.cycles))
     changes = [0.0] + [bench.change_time(cycle) for cycle in cycles[1:]]
     samples = [bench.sample_time(cycle) for cycle in cycles]
-    stop = samples[-1] + 2 * bench.lane.Plan.maxstep
+    stop = samples[-1] + 2 * MAX_STEP
 
     trim_first, trim_stop = sequence.phases["trim"]
     sender = ""
@@ -548,7 +552,7 @@ def measure(corner, vdd, folder, sending=False, majority=MAJORITY):
     session.watch = ["q", "ctlep", "ctlen", "padp", "padn"]
     session.on_point = on_point
     session.command(f"source {deck_path}")
-    session.command(bench.transient(stop))
+    session.command(f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}")
     if state["next"] != len(samples):
         raise bench.BenchError(f"the transient ended after {state['next']} of {len(samples)} decisions")
 
