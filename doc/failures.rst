@@ -376,7 +376,7 @@ In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended t
 Slicer benches on their own step options
 ----------------------------------------
 
-The slicer benches ran each with its own solver and time step, none with the lane's, and the operating-point bench integ_op took 445 CPU seconds at tt for two transients of 14 windows at a 2 ps step ceiling under the sparse solver. Reading its deck took about 5 CPU seconds of each transient's 210, and the margins settle from the second window (within 0.1 mV at tt and at ss and -40 °C). The transient benches now take the lane's options (gear, KLU, a 1 ps first step, a 20 ps ceiling and a charge tolerance of 5 fC), and integ_op runs six windows and fails when a margin still moves by more than 0.5 mV between the last two. Each pair of runs below is ``signoff sim signoff/drupa4.toml BENCH --corner tt -j 1`` on the schematic, before on commit dd8b01a and after on the commit named, on a machine shared with other runs.
+The slicer benches ran each with its own solver and time step, none with the lane's, and the operating-point bench integ_op took 445 CPU seconds at tt for two transients of 14 windows at a 2 ps step ceiling under the sparse solver. Reading its deck took about 5 CPU seconds of each transient's 210, and the margins settle from the second window (within 0.1 mV at tt and at ss and -40 °C). integ_op and the dac bench's clocked decks now take the lane's options (gear, KLU, a 1 ps first step, a 20 ps ceiling and a charge tolerance of 5 fC), where they repeat the figures, and retime and the offset benches keep their own step under KLU, where they do not. integ_op runs six windows and fails when a margin still moves by more than 0.5 mV between the last two. Each pair of runs below is ``signoff sim signoff/drupa4.toml BENCH --corner tt -j 1`` on the schematic (offset with ``--samples 2``), before on commit dd8b01a and after on the commit named, on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
