@@ -426,4 +426,6 @@ At ss five of the eight dac_mismatch samples stopped because a code's third stai
 
 A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice shared library. A decision steers the window after next, so each bisection step is a readout window and a conditioning window, which sits 4 mV under the lower of the two levels that the next readout can take. Each code first settles for five windows 4 mV under its bracket, where they decide 0, and a difference still moving by 0.1 mV between the last two is an error. One conditioning window 4 mV under the first readout follows them. Code 0 is bisected over ±128 mV in 11 steps and the others over ±16 mV in 7, 88 windows against about 126 in three decks before. Each window's code, level, decision and integrated difference is written to sample_windows.txt in the run's folder.
 
-Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below (a fit residual of 0.88 mV, against 0.02 to 0.20 mV in the other seven samples). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
+Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below, so that code 0 came out at 0.76 mV where the final placement finds -0.37 mV (a fit residual of 0.88 mV, then 0.07 mV). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
+
+With this placement the eight samples at ss finish (``signoff sim signoff/drupa4.toml dac_mismatch --corner ss -j 1`` on commit a82f0d9): largest boundary step 1.87 to 3.76 mV, no reversal, LSB 2.061 to 2.233 mV, and 136.7 to 164.3 CPU seconds a sample (1177.6 in all). Sample 1, which finished before, reads a boundary step of 3.762 mV and an LSB of 2.210 mV against 3.646 and 2.217 mV in 208.7 CPU seconds on commit dd8b01a, within the 0.30 mV half width of its old brackets (0.125 mV now).

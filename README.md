@@ -72,7 +72,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 140 to 165 CPU seconds at tt and ss against about 200 in three decks, and all eight samples at ss now finish (commit a82f0d9). Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
