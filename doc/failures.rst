@@ -428,4 +428,4 @@ A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice sha
 
 Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below, so that code 0 came out at 0.76 mV where the final placement finds -0.37 mV (a fit residual of 0.88 mV, then 0.07 mV). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
 
-With this placement the eight samples at ss finish (``signoff sim signoff/drupa4.toml dac_mismatch --corner ss -j 1`` on commit a82f0d9): largest boundary step 1.87 to 3.76 mV, no reversal, LSB 2.061 to 2.233 mV, and 136.7 to 164.3 CPU seconds a sample (1177.6 in all). Sample 1, which finished before, reads a boundary step of 3.762 mV and an LSB of 2.210 mV against 3.646 and 2.217 mV in 208.7 CPU seconds on commit dd8b01a, within the 0.30 mV half width of its old brackets (0.125 mV now).
+With this placement the eight samples at ss finish (``signoff sim signoff/drupa4.toml dac_mismatch --corner ss -j 1`` on commit a82f0d9): largest boundary step 1.87 to 3.76 mV, no reversal, LSB 2.061 to 2.233 mV, and 136.7 to 164.3 CPU seconds a sample (1177.6 in all). Sample 1, which finished before, reads a boundary step of 3.762 mV and an LSB of 2.210 mV against 3.646 and 2.217 mV in 208.7 CPU seconds on commit dd8b01a, within the 0.30 mV half width of its old brackets (0.125 mV now). At tt and ff the same bench reads a largest boundary step of 4.099 and 4.683 mV (sample 1's clocked midscale carry, where the old brackets read 4.071 and 4.300 mV on commit 175f800), no reversal, and LSBs of 2.033 to 2.225 and 2.017 to 2.246 mV, in 138.2 to 160.5 and 172.7 to 201.7 CPU seconds a sample. The 24 samples took 64.2 CPU minutes on a machine shared with other runs.

@@ -58,9 +58,9 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 5.681 mV | 7.029 mV | 6.144 mV | met |
 | estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.4 | 61.5 | 81.6 | printed |
 | model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
-| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | **4.071 mV** | five samples stop | **4.300 mV** | open |
-| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | five samples stop | 0 | open at ss |
-| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.027 to 2.217 mV | five samples stop | 2.016 to 2.244 mV | open at ss |
+| largest boundary step, 8 mismatch samples, commit a82f0d9 (dac_mismatch_boundary_step) | at most 4 mV | **4.099 mV** | 3.762 mV | **4.683 mV** | open |
+| reversals, 8 mismatch samples, commit a82f0d9 (dac_mismatch_reversals) | 0 | 0 | 0 | 0 | met |
+| clocked LSB, 8 mismatch samples, commit a82f0d9 (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.033 to 2.225 mV | 2.061 to 2.233 mV | 2.017 to 2.246 mV | met |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
 | cases run by the logic bench (logic_cases) | at least 4 | 61 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
@@ -72,7 +72,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 140 to 165 CPU seconds at tt and ss against about 200 in three decks, and all eight samples at ss now finish (commit a82f0d9). Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 137 to 165 CPU seconds at tt and ss and 173 to 202 at ff, against about 200 in three decks, and all eight samples at ss now finish; the 24 samples took 64.2 CPU minutes (commit a82f0d9). Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
