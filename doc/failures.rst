@@ -417,7 +417,7 @@ The slicer benches ran each with its own solver and time step, none with the lan
      - 92.3, 112.4
      - 160.0, 177.7
 
-The retime figures compare a stepped channel with a held one in the first window after the step, and the lane's options moved two of them by 0.06 to 0.09 LSB. The bench run with its own options at a 2 ps ceiling under gear read 0.2782, 0.1715 and 2.7750 LSB, so the trapezoidal rule at its 10 ps ceiling is the closer, and retime keeps its step and takes only KLU (the 2 ps run is ``benches/tdac_retime.py --corner tt`` with the options replaced, outside signoff, 480.1 CPU seconds). The offset bench already ran each sample as one transient in the shared library, under KLU. The lane's options moved sample 1's offset before trim by 3.0 mV and cost 60 to 75% more CPU, and a run of that sample under gear at a 2 ps ceiling read 27.56 mV, trim code -13 and a residual of 0.89 mV (653.1 CPU seconds), so the bench's own trapezoidal 25 ps step is the closer and both offset benches keep it. The five integ_op runs of the sign-off (tt, ss, ff, ss at -40 °C and ff at 105 °C) took 275.7 CPU seconds together after the change and gave margins of 11.9, -55.9, 109.4, -44.5 and 83.3 mV, which repeat the figures in signoff/pending to 0.1 mV.
+The retime figures compare a stepped channel with a held one in the first window after the step, and the lane's options moved two of them by 0.06 to 0.09 LSB. The bench run under gear at a 2 ps ceiling read 0.2782, 0.1715 and 2.7750 LSB, so the trapezoidal rule at its 10 ps ceiling is the closer, and retime keeps its step and takes only KLU (the 2 ps run is ``benches/tdac_retime.py --corner tt`` with the options replaced, outside signoff, 480.1 CPU seconds). The offset bench already ran each sample as one transient in the shared library, under KLU. The lane's options moved sample 1's offset before trim by 3.0 mV and cost 60 to 75% more CPU, and a run of that sample under gear at a 2 ps ceiling read 27.56 mV, trim code -13 and a residual of 0.89 mV (653.1 CPU seconds), so the bench's own trapezoidal 25 ps step is the closer and both offset benches keep it. The five integ_op runs of the sign-off (tt, ss, ff, ss at -40 °C and ff at 105 °C) took 275.7 CPU seconds together after the change and gave margins of 11.9, -55.9, 109.4, -44.5 and 83.3 mV, which repeat the figures in signoff/pending to 0.1 mV.
 
 Mismatch samples at ss stopped on reversed decisions
 ----------------------------------------------------
