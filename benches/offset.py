@@ -30,7 +30,9 @@ RESIDUAL_SPAN = 0.032
 RESIDUAL_STEPS = 7
 # a decision is read 0.9 ns after its window and can steer the window after next
 LATENCY = 2
-# flip points agree within 1 uV with those at 10 ps
+# Flip points agree within 1 uV with those at 10 ps. The lane's gear at a 20 ps ceiling moved a
+# mismatch sample's offset before trim by 2.0 mV at tt, and this step by 1.0 mV, against a run
+# under gear at a 2 ps ceiling, so the bench keeps its own step with the lane's solver.
 MAX_STEP = 25e-12
 IREF = 20e-6
 CELLS = ("rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")

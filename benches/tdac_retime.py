@@ -49,7 +49,11 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
     for prefix, (codes, arrivals, step) in channels.items():
         early = lead_times(step, arrivals) if arrivals else None
         sources.append(bench.code_lines(corner, prefix, codes, early=early))
+    # The lane's step options moved the first-window errors after a step by 0.06 to 0.09 LSB from a
+    # run at a 2 ps ceiling (tt), and the trapezoidal rule at a 10 ps ceiling stayed within 0.02 LSB,
+    # so only the lane's solver is taken.
     body = "\n".join([
+        f".options {bench.lane.Plan.solver}",
         bench.bias_lines(corner, folder),
         bench.unit_lines(set(units.values())),
         bench.clock_lines(vdd, cycles + 1),

@@ -386,3 +386,60 @@ Held node on a steering switch gate
 The lean tdac latches each line with a transmission gate and one inverter: the held node drives the idacp switch and the inverter drives the idacn switch (143 transistors). The dac bench at tt (``signoff sim signoff/drupa4.toml dac --corner tt`` on commit 972d300, schematic) met its rows, but the clocked step from -1 to 0 read 2.787 mV against an LSB of 2.159 mV, where the tdac with its own decoder gave 2.16 mV. In a deck of the tdac alone at tt with idacp and idacn held at 0.4 V (the window charge test of tests/test_tdac.py, with codes 31 and 32 added), the charge of one window stepped by 0.64 LSB from -1 to 0 and from 31 to 32, against 0.95 LSB for the earlier tdac. When ck rises, the pass gate's charge moves the floating held node with the line's level (77 mV up on a high line), and through the switch's gate overlap that puts a charge into idacp that depends on which lines are high.
 
 Two fixes were tried. A weak pfet keeper on the held node (gate on the inverter output, W 0.42 um, L 1 um) left the step at 0.60 LSB. A second inverter on the idacp switch, so that both switch gates are driven nodes (183 transistors, commit 68bdc58), brought the step to 0.98 LSB in the same deck and the clocked step to 2.152 mV at tt. It failed at ss, though: the retime bench put the first window after -1 to 0 at 1.31 LSB against the row's 1 LSB (0.49 LSB with one inverter), and the dac bench stopped on decisions that were not monotonic at code -1 (0 at -0.864 mV, 1 at -1.181 mV). Raising the second inverter's trip point (pfet W 1.68 um against nfet W 0.42 um) gave 1.48 LSB. The cause at ss was not isolated, so the tdac keeps one inverter and the step error at segment boundaries stays open.
+
+Slicer benches on their own step options
+----------------------------------------
+
+The slicer benches ran each with its own solver and time step, none with the lane's, and the operating-point bench integ_op took 445 CPU seconds at tt for two transients of 14 windows at a 2 ps step ceiling under the sparse solver. Reading its deck took about 5 CPU seconds of each transient's 210, and the margins settle from the second window (within 0.1 mV at tt and at ss and -40 °C). integ_op and the dac bench's clocked decks now take the lane's options (gear, KLU, a 1 ps first step, a 20 ps ceiling and a charge tolerance of 5 fC), where they repeat the figures, and retime and the offset benches keep their own step under KLU, where they do not. integ_op runs six windows and fails when a margin still moves by more than 0.5 mV between the last two. Each pair of runs below is ``signoff sim signoff/drupa4.toml BENCH --corner tt -j 1`` on the schematic (offset with ``--samples 2``), before on commit dd8b01a and after on the commit named, on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures before
+     - figures after
+     - CPU s before
+     - CPU s after
+   * - integ_op (5c986a6)
+     - margin_min_mv 11.9, topcode droop 287.8 mV
+     - 11.9, 286.5 mV
+     - 445.2
+     - 54.9
+   * - retime, lane's options (77a3bbd)
+     - sign_step_error_lsb 0.2748, segment_step_error_lsb 0.1552, wide_step_first_error_lsb 2.7668, the others as after
+     - 0.3608, 0.1087, 2.7317, window_held_difference_mv 0, wide_step_settled_error_lsb 0.0025
+     - 276.2
+     - 176.0
+   * - retime, KLU alone (39bfecf)
+     - as above
+     - the same figures
+     - 276.2
+     - 161.8
+   * - dac (1c5222e)
+     - lsb_mv 2.1591, step_max_mv 2.162, spans 545.26 and 545.41 mV, clocked_drift_max_mv 0.006
+     - the same brackets and figures, drift 0.021
+     - 494.4
+     - 454.9
+   * - offset_sending, lane's options (77a3bbd)
+     - pretrim_mv 0.377, residual_mv 0.1983
+     - 0.377, 0.1981
+     - 260.6
+     - 329.0
+   * - offset, lane's options, samples 1 and 2 (77a3bbd)
+     - pretrim_mv 26.56 and 20.79, trim_code -12 and -10, residual_mv 0.220 and 1.640
+     - 29.56 and 22.79, -14 and -11, 0.589 and 2.315
+     - 92.3, 112.4
+     - 160.0, 177.7
+
+The retime figures compare a stepped channel with a held one in the first window after the step, and the lane's options moved two of them by 0.06 to 0.09 LSB. The bench run under gear at a 2 ps ceiling read 0.2782, 0.1715 and 2.7750 LSB, so the trapezoidal rule at its 10 ps ceiling is the closer, and retime keeps its step and takes only KLU (the 2 ps run is ``benches/tdac_retime.py --corner tt`` with the options replaced, outside signoff, 480.1 CPU seconds). The offset bench already ran each sample as one transient in the shared library, under KLU. The lane's options moved sample 1's offset before trim by 3.0 mV and cost 60 to 75% more CPU, and a run of that sample under gear at a 2 ps ceiling read 27.56 mV, trim code -13 and a residual of 0.89 mV (653.1 CPU seconds), so the bench's own trapezoidal 25 ps step is the closer and both offset benches keep it. The five integ_op runs of the sign-off (tt, ss, ff, ss at -40 °C and ff at 105 °C) took 275.7 CPU seconds together after the change and gave margins of 11.9, -55.9, 109.4, -44.5 and 83.3 mV, which repeat the figures in signoff/pending to 0.1 mV.
+
+Mismatch samples at ss stopped on reversed decisions
+----------------------------------------------------
+
+At ss five of the eight dac_mismatch samples stopped because a code's third staircase round contradicted the bracket of its second by more than the 0.2 mV taken as the width of a flip (sample 2: 0 at -47.81 mV, 1 at -48.04 mV, ``signoff sim signoff/drupa4.toml dac_mismatch --corner ss --samples 2`` on commit dd8b01a). Its last clocked deck was run again with the lane's options and with a 2 ps step ceiling under gear (6570 and 31062 time points). Under the trapezoidal rule with a 20 ps ceiling a window's integrated difference came out up to 0.27 mV from the 2 ps run, 0.17 mV of it in the window after a decision 1, and the difference at which the StrongARM flipped lay 1.2 to 1.3 mV lower at codes ±33 and at least 0.3 mV lower at code 0. With the lane's options the differences agree with the 2 ps run within 0.03 mV, and the flip lies within about 0.5 mV of it. The rest is in the circuit at every step setting: a decision taken within about 0.05 mV of the flip leaves the next window's integrated difference 0.1 to 0.15 mV lower, so a staircase finer than that reads the flip twice.
+
+A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice shared library. A decision steers the window after next, so each bisection step is a readout window and a conditioning window, which sits 4 mV under the lower of the two levels that the next readout can take. Each code first settles for five windows 4 mV under its bracket, where they decide 0, and a difference still moving by 0.1 mV between the last two is an error. One conditioning window 4 mV under the first readout follows them. Code 0 is bisected over ±128 mV in 11 steps and the others over ±16 mV in 7, 88 windows against about 126 in three decks before. Each window's code, level, decision and integrated difference is written to sample_windows.txt in the run's folder.
+
+Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below, so that code 0 came out at 0.76 mV where the final placement finds -0.37 mV (a fit residual of 0.88 mV, then 0.07 mV). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
+
+With this placement the eight samples at ss finish (``signoff sim signoff/drupa4.toml dac_mismatch --corner ss -j 1`` on commit a82f0d9): largest boundary step 1.87 to 3.76 mV, no reversal, LSB 2.061 to 2.233 mV, and 136.7 to 164.3 CPU seconds a sample (1177.6 in all). Sample 1, which finished before, reads a boundary step of 3.762 mV and an LSB of 2.210 mV against 3.646 and 2.217 mV in 208.7 CPU seconds on commit dd8b01a, within the 0.30 mV half width of its old brackets (0.125 mV now). At tt and ff the same bench reads a largest boundary step of 4.099 and 4.683 mV (sample 1's clocked midscale carry, where the old brackets read 4.071 and 4.300 mV on commit 175f800), no reversal, and LSBs of 2.033 to 2.225 and 2.017 to 2.246 mV, in 138.2 to 160.5 and 172.7 to 201.7 CPU seconds a sample. The 24 samples took 64.2 CPU minutes on a machine shared with other runs.

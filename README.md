@@ -61,9 +61,9 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
 | clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow) | at most 100 ps at tt, 145 ps at ss | 85.6 ps | 102.6 ps | 66.8 ps | met |
 | centre of the latest of the eight integrating windows, between the edges of each integrator's local clock, after the centre of its pin's high half (clock_window.window_lag_ps) | | 114.4 ps | 139.6 ps | 87.2 ps | printed |
-| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | **4.071 mV** | five samples stop | **4.300 mV** | open |
-| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | five samples stop | 0 | open at ss |
-| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.027 to 2.217 mV | five samples stop | 2.016 to 2.244 mV | open at ss |
+| largest boundary step, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_boundary_step) | at most 4 mV | **4.099 mV** | 3.762 mV | **4.683 mV** | open |
+| reversals, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_reversals) | 0 | 0 | 0 | 0 | met |
+| clocked LSB, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.033 to 2.225 mV | 2.061 to 2.233 mV | 2.017 to 2.246 mV | met |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
 | cases run by the logic bench (logic_cases) | at least 4 | 61 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
@@ -75,7 +75,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The clock_window bench, a 7.5 ns transient of rx_afe behind the bench clock pins, cost 6.0, 5.3 and 7.2 CPU minutes, about half of it in reading the deck. Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 137 to 165 CPU seconds at tt and ss and 173 to 202 at ff, against about 200 in three decks, and all eight samples at ss now finish; the 24 samples took 64.2 CPU minutes (commit a82f0d9). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
