@@ -27,6 +27,8 @@ def arguments():
                         help="first-cut codes from the channel and CTLE ac instead of codes trained on the model")
     parser.add_argument("--delay", type=float, metavar="PS", help="clock delay in ps instead of the bench constant")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff (default build/lane/CORNER)")
+    parser.add_argument("--blocks", type=Path, metavar="JSON",
+                        help="block measurements already made at the corner instead of measuring them; outside signoff only")
     return parser.parse_args()
 
 
@@ -93,7 +95,7 @@ def firstcut_codes(corner, header, netlist, folder):
                       f"first-cut from channel and CTLE ac at {corner}, trims 0", choice.sample_time)
 
 
-def trained_codes(corner, folder, delay):
+def trained_codes(corner, folder, delay, blocks=None):
     """Blocks measured at the corner, the model at the lane's clock delay, and rx_ctrl trained on it.
 
     The lane's channels carry no mismatch, so the front end's offsets are zero and each channel's
@@ -105,8 +107,10 @@ def trained_codes(corner, folder, delay):
     from drupa4.model import corner as model_corner
     from drupa4.model import frontend, inputs
 
-    record = model_bench.measured_blocks(corner, folder, "python3 benches/lane.py")
+    record = blocks or model_bench.measured_blocks(corner, folder, "python3 benches/lane.py")
     measured = inputs.read(record)
+    if measured.corner != corner:
+        raise ValueError(f"{record} holds corner {measured.corner}, not {corner}")
     result = model_corner.evaluate(measured, "long", applied=delay)
     parameters = frontend.build(result, measured, noise=result.noise)
     trace = logic.train(parameters, folder / "training", seed=model_bench.TRAIN_SEED)
@@ -134,8 +138,8 @@ def main():
     args = arguments()
     inside_signoff = "SIGNOFF_DIR" in os.environ
     if inside_signoff:
-        if args.standin:
-            raise SystemExit("stand-ins are not allowed under signoff")
+        if args.standin or args.blocks:
+            raise SystemExit("stand-ins and earlier block measurements are not allowed under signoff")
         folder, header, netlist, standins = signoff_setup()
     else:
         folder, header, netlist, standins = own_setup(args.corner, set(args.standin), args.folder)
@@ -152,7 +156,7 @@ def main():
         raise SystemExit("the trained codes come from the blocks on transistors; give --codes or --firstcut "
                          "with stand-ins")
     else:
-        codes, parameters, measured, trained = trained_codes(args.corner, folder, delay)
+        codes, parameters, measured, trained = trained_codes(args.corner, folder, delay, args.blocks)
         model = (parameters, measured)
         for name, value in trained.items():
             print(f"{name} = {value:.6g}")

@@ -56,6 +56,7 @@ class Plan:
     tstep: float = 1e-12
     maxstep: float = 20e-12
     chgtol: float = 5e-15
+    reltol: float = 2e-3
     symbols: np.ndarray = field(default=None, repr=False)
 
     def __post_init__(self):
@@ -67,6 +68,8 @@ class Plan:
             raise ValueError(f"tstep {self.tstep:g} and maxstep {self.maxstep:g} are not 0 < tstep <= maxstep")
         if self.chgtol is not None and not self.chgtol > 0:
             raise ValueError(f"chgtol {self.chgtol:g} is not positive")
+        if not 0 < self.reltol <= 1e-2:
+            raise ValueError(f"reltol {self.reltol:g} is not in (0, 0.01]")
         count = int(np.ceil((self.stop - self.start) / transmitter.UNIT_INTERVAL)) + 1
         self.symbols = transmitter.symbols(count)
 
@@ -191,6 +194,7 @@ def step_options(plan):
     words = [".options", f"method={plan.method}", plan.solver]
     if plan.chgtol is not None:
         words.append(f"chgtol={plan.chgtol:.3e}")
+    words.append(f"reltol={plan.reltol:.3e}")
     return " ".join(words)
 
 

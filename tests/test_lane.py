@@ -70,10 +70,10 @@ def deck_lines(plan):
 
 
 def test_step_control_from_plan():
-    plan = lane.Plan(maxstep=8e-12, tstep=2e-12, chgtol=3e-15)
+    plan = lane.Plan(maxstep=8e-12, tstep=2e-12, chgtol=3e-15, reltol=4e-3)
     lines = deck_lines(plan)
     options = [line for line in lines if line.startswith(".options")]
-    assert options == [".options method=gear klu chgtol=3.000e-15"]
+    assert options == [".options method=gear klu chgtol=3.000e-15 reltol=4.000e-03"]
     tran = [line.split() for line in lines if line.startswith(".tran")]
     assert len(tran) == 1
     assert [float(word) for word in tran[0][1:]] == pytest.approx([2e-12, plan.stop, 0, 8e-12])
@@ -104,7 +104,8 @@ def test_save_lines_known_answer_and_empty():
 
 
 @pytest.mark.parametrize("settings", [{"method": "euler"}, {"maxstep": 0.0}, {"tstep": 10e-12, "maxstep": 5e-12},
-                                      {"chgtol": -1e-15}, {"solver": "dense"}])
+                                      {"chgtol": -1e-15}, {"solver": "dense"}, {"reltol": 0.0},
+                                      {"reltol": 0.05}])
 def test_garbled_step_control_fails(settings):
     with pytest.raises(ValueError):
         lane.Plan(**settings)
@@ -118,3 +119,21 @@ def test_cpu_seconds_counts_self_and_finished_children():
         pass
     spent = bench.cpu_seconds() - before
     assert 0.6 <= spent < 0.85
+
+
+def test_earlier_blocks_of_another_corner_fail(tmp_path):
+    subprocess.run([sys.executable, str(Path(__file__).resolve().parent / "cases" / "synthetic_blocks.py"),
+                    str(tmp_path / "blocks.json"), "ss"], check=True)
+    with pytest.raises(ValueError, match="corner ss"):
+        bench.trained_codes("tt", tmp_path, lane.CLOCK_DELAY_LONG, tmp_path / "blocks.json")
+    with pytest.raises(FileNotFoundError):
+        bench.trained_codes("tt", tmp_path, lane.CLOCK_DELAY_LONG, tmp_path / "missing.json")
+
+
+def test_earlier_blocks_refused_under_signoff(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                   "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(Path(bench.__file__)), "--blocks", str(tmp_path / "blocks.json")],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not allowed under signoff" in done.stderr
