@@ -372,3 +372,25 @@ Sign-off run out of memory with five slots
 ------------------------------------------
 
 In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended the lane bench's hs(t) deck at ss when the machine's 23.6 GB ran out. Five slotted decks of about 4 GB each were running (the hs(t) deck of the steered integrator reads 4.07 GB, against about 3.5 GB before), beside the dac, retime and model dac decks, which take no slot and held about 4 GB together. The memory slots now count 4.3 GB a deck and keep 6 GB for the decks without a slot, which gives four slots on this machine.
+
+Lane transient at 8 CPU seconds a bit
+-------------------------------------
+
+The lane at tt spends about 8 CPU seconds on each compared bit, about three times what a sign-off run of 40 minutes on 8 cores leaves it. Step and solver options were tried on a short plan, 32 preamble and 16 compared symbols (38.7 ns), with the codes that rx_ctrl had trained at tt held fixed (CTLE 6, hi, mid and lo 118, -1 and -119 even and 118, -2 and -119 odd, roam at mid), from ``lane.deck`` on commit dd8b01a with the option words below added to its ``.options`` line (schematic, other runs sharing the machine). Iteration counts do not depend on the machine's load, so they are given beside the CPU time.
+
+Reading the deck took 270 to 320 CPU seconds of every run (about 70% subcircuit and parameter expansion), and device evaluation took 76% of the transient. With the options of dd8b01a (gear, KLU, chgtol 5e-15, reltol 1e-3) the transient took 812 s with 22,854 iterations over 4,628 accepted and 1,129 rejected time points. The results of the other runs are listed against it.
+
+* ``itl4=40`` repeated every waveform and every count exactly, so the rejected time points come from the truncation error and none from Newton failures.
+* ``bypass=1`` cut the transient to 581 s, but the operating point's dynamic gmin stepping failed, clk250 started in the other state, the CTLE output moved by up to 0.77 V and 9 of 16 symbols were wrong. It was not taken.
+* ``reltol=2e-3`` took 670 s and 17,692 iterations (3,729 accepted, 544 rejected). The eye at the CTLE output read 195.7 against 196.0 mV and 0.725 UI as before, the energy 6.890 against 6.888 pJ/bit, and the middle even slicer's integrating-node difference at the StrongARM edge stayed within 1.1 mV (0.43 mV rms).
+* ``reltol=2e-3 trtol=14`` took 547 s and 14,800 iterations, with an eye of 196.1 mV and 6.892 pJ/bit, but the integrating-node difference moved by up to 3.2 mV (1.3 mV rms) and StrongARM edges by up to 1.8 ps.
+* ``method=trap reltol=2e-3`` took 555 s and 14,614 iterations, with an eye of 197.1 mV and 0.727 UI and the integrating-node difference within 2.0 mV (0.88 mV rms).
+
+The lane takes reltol 2e-3 (``Plan.reltol``), the only change that kept the integrating nodes within about 1 mV, which is about 1% of the lane's slicer-referred inner eye after the integrator's gain of 0.6. It saves about 20% of the transient and leaves the lane near 6.5 CPU seconds a bit, so the lane still needs the leaner tdac to come near 3 seconds a bit.
+
+The hs(t) deck was also run with the lane's chgtol of 5e-15 (``benches/aperture.py`` through a driver that added it, tt). It had reached 25.3 of its 30.3 ns after 16.9 CPU minutes, where the deck without it had finished in 17.7, because 5e-15 lies below ngspice's default charge tolerance of 1e-14 and so shortens the step. It was stopped. With reltol 2e-3 instead it took 26,249 iterations and 7,556 accepted time points against 27,315 and 7,739, because the step there is set by the impulses' corners, while its cells moved by up to 3.5% (111 ps cell 1.080 against 1.120 per ns) and its integral from 0.998 to 1.001, more than the 1.8% resolution of a cell. The hs(t) deck keeps its options. The dac decks at reltol 2e-3 (``blocks.dac_transfer`` at tt through a driver) took 519 against 510 CPU seconds and moved the flip point of code 255 by one bracket (542.7 against 539.9 mV), so they keep theirs as well.
+
+Model bench CPU time
+--------------------
+
+The model bench at tt (``signoff sim signoff/drupa4.toml model --corner tt --out build/runs/model_tt`` on commit dd8b01a, schematic) took 1886 CPU seconds and 22 minutes of wall time beside other runs, against 19.5 CPU minutes on a quieter machine, and repeated the figures of the README (hs(t) integral 0.998, 0.018 outside the window, drift -10 ps, both routes settled at 3825 word clocks within 5.681 mV). The block measurement took 1776 s of it: the hs(t) deck 1060 s, the dac decks 510 s, the ac sweeps 184 s, the CTLE's DC transfer 19 s and the short switch's residual 3 s. The model and the training of both routes in Icarus took the remaining 110 s. The hs(t) transient of 30.3 ns took 7,739 accepted time points (3.9 ps on average against its step limit of 20 ps) and 27,315 iterations. Its eight channels' searches fill all 27 measuring cycles, nine DC and eight or ten impulse decisions each, so no cycle can be cut without coarser resolution than the one set by the eye (1.8% an impulse, 0.5% of the lift on the DC flip).

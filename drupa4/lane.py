@@ -56,6 +56,8 @@ class Plan:
     tstep: float = 1e-12
     maxstep: float = 20e-12
     chgtol: float = 5e-15
+    # reltol 2e-3 took a quarter of the iterations off a short tt lane and kept the integrating
+    # nodes within 1.1 mV of the run at 1e-3, where a larger trtol or trap moved them by 2 to 3 mV
     reltol: float = 2e-3
     symbols: np.ndarray = field(default=None, repr=False)
 
