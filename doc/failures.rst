@@ -376,7 +376,7 @@ In the whole sign-off run on a clean clone of commit 59d28ee, the kernel ended t
 Lane transient at 8 CPU seconds a bit
 -------------------------------------
 
-The lane at tt spends about 8 CPU seconds on each compared bit, about three times what a sign-off run of 40 minutes on 8 cores leaves it. Step and solver options were tried on a short plan, 32 preamble and 16 compared symbols (38.7 ns), with the codes that rx_ctrl had trained at tt held fixed (CTLE 6, hi, mid and lo 118, -1 and -119 even and 118, -2 and -119 odd, roam at mid), from ``lane.deck`` on commit dd8b01a with the option words below added to its ``.options`` line (schematic, other runs sharing the machine). Iteration counts do not depend on the machine's load, so they are given beside the CPU time.
+The lane at tt spends about 8 CPU seconds on each compared bit, about three times what a sign-off run of 40 minutes on 8 cores leaves it. Step and solver options were tried on a short plan, 32 preamble and 16 compared symbols (38.7 ns), with the codes that rx_ctrl had trained at tt held fixed (CTLE 6, hi, mid and lo 118, -1 and -119 even and 118, -2 and -119 odd, roam at mid), from ``lane.deck`` on commit dd8b01a with the option words below added to its ``.options`` line (schematic, other runs sharing the machine). Iteration counts do not depend on the machine's load, so they are given beside the CPU time. The reltol 2e-3 run below was repeated by mistake (a second reltol word on the same line, which ngspice ignores) with identical iterations and waveforms in 760 instead of 958 CPU seconds, so CPU times in this note vary by about 25% with the load.
 
 Reading the deck took 270 to 320 CPU seconds of every run (about 70% subcircuit and parameter expansion), and device evaluation took 76% of the transient. With the options of dd8b01a (gear, KLU, chgtol 5e-15, reltol 1e-3) the transient took 812 s with 22,854 iterations over 4,628 accepted and 1,129 rejected time points. The results of the other runs are listed against it.
 
