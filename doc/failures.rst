@@ -386,7 +386,21 @@ Reading the deck took 270 to 320 CPU seconds of every run (about 70% subcircuit 
 * ``reltol=2e-3 trtol=14`` took 547 s and 14,800 iterations, with an eye of 196.1 mV and 6.892 pJ/bit, but the integrating-node difference moved by up to 3.2 mV (1.3 mV rms) and StrongARM edges by up to 1.8 ps.
 * ``method=trap reltol=2e-3`` took 555 s and 14,614 iterations, with an eye of 197.1 mV and 0.727 UI and the integrating-node difference within 2.0 mV (0.88 mV rms).
 
-The lane takes reltol 2e-3 (``Plan.reltol``), the only change that kept the integrating nodes within about 1 mV, which is about 1% of the lane's slicer-referred inner eye after the integrator's gain of 0.6. It saves about 20% of the transient and leaves the lane near 6.5 CPU seconds a bit, so the lane still needs the leaner tdac to come near 3 seconds a bit.
+The lane takes reltol 2e-3 (``Plan.reltol``), the only change that kept the integrating nodes within about 1 mV, which is about 1% of the lane's slicer-referred inner eye after the integrator's gain of 0.55. The whole lane at tt was then run twice on commit 8474d04 with the codes trained on the blocks of the model bench run above (``python3 benches/lane.py --corner tt --blocks FOLDER/blocks.json``, schematic, hi, mid and lo 117, -1 and -118 even and 117, 0 and -118 odd, CTLE 6), once at reltol 1e-3 through a driver that set it.
+
+=======================================================  ================================  ================================
+figure                                                   reltol 1e-3                       reltol 2e-3
+=======================================================  ================================  ================================
+symbol errors of 127                                     0                                 0
+CTLE-output eye height, width                            149.4 mV, 0.676 UI                149.1 mV, 0.675 UI
+energy                                                   6.900 pJ/bit                      6.902 pJ/bit
+slicer inner eye, lane against model                     190.45 against 203.70 mV (6.50%)  190.40 against 203.70 mV (6.53%)
+pad mean over the preamble                               -0.787 mV                         -0.796 mV
+accepted time points                                     11,400                            9,133
+CPU seconds of the bench (training, reading, transient)  2026                              1689
+=======================================================  ================================  ================================
+
+The middle even slicer's integrating-node difference at the StrongARM edges stayed within 1.4 mV (0.43 mV rms) of the run at 1e-3. At 1e-3 the transient took 1747 s (6.9 s a compared bit, 56,639 iterations), and at 2e-3 about 1370 s (5.4 s a bit), so the lane still needs the leaner tdac to come near 3 seconds a bit. The README's tt figures (149.3 mV, 0.68 UI, 6.90 pJ/bit, 190.4 mV lane eye) are repeated, while the model's inner eye of 203.7 against 205.4 mV comes from the newer block measurement, not from the step options.
 
 The hs(t) deck was also run with the lane's chgtol of 5e-15 (``benches/aperture.py`` through a driver that added it, tt). It had reached 25.3 of its 30.3 ns after 16.9 CPU minutes, where the deck without it had finished in 17.7, because 5e-15 lies below ngspice's default charge tolerance of 1e-14 and so shortens the step. It was stopped. With reltol 2e-3 instead it took 26,249 iterations and 7,556 accepted time points against 27,315 and 7,739, because the step there is set by the impulses' corners, while its cells moved by up to 3.5% (111 ps cell 1.080 against 1.120 per ns) and its integral from 0.998 to 1.001, more than the 1.8% resolution of a cell. The hs(t) deck keeps its options. The dac decks at reltol 2e-3 (``blocks.dac_transfer`` at tt through a driver) took 519 against 510 CPU seconds and moved the flip point of code 255 by one bracket (542.7 against 539.9 mV), so they keep theirs as well.
 

@@ -72,7 +72,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_phase_drift. The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane and the hs(t) deck) take about 4 GB each, so they wait for one of the memory slots of drupa4/memory.py, four on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
