@@ -443,3 +443,39 @@ A sample now bisects codes 0, -1, 33 and -33 in one transient in the ngspice sha
 Two earlier placements failed at ss, and both show that a window keeps about 1% of the integrated difference of the window before it. With the conditioning windows under the bracket's low end, up to 130 mV from the readout, the first readout of sample 8 after its warm-up at -131 mV read 0.55 mV low at the integrating node against the readouts that followed, was decided 0, and bounded code 0's flip from below, so that code 0 came out at 0.76 mV where the final placement finds -0.37 mV (a fit residual of 0.88 mV, then 0.07 mV). With the settling windows 4 mV under the first readout, samples 1 and 8 settled on their flip at code -33, where the decisions alternate and the settling check read 0.45 and 0.49 mV.
 
 With this placement the eight samples at ss finish (``signoff sim signoff/drupa4.toml dac_mismatch --corner ss -j 1`` on commit a82f0d9): largest boundary step 1.87 to 3.76 mV, no reversal, LSB 2.061 to 2.233 mV, and 136.7 to 164.3 CPU seconds a sample (1177.6 in all). Sample 1, which finished before, reads a boundary step of 3.762 mV and an LSB of 2.210 mV against 3.646 and 2.217 mV in 208.7 CPU seconds on commit dd8b01a, within the 0.30 mV half width of its old brackets (0.125 mV now). At tt and ff the same bench reads a largest boundary step of 4.099 and 4.683 mV (sample 1's clocked midscale carry, where the old brackets read 4.071 and 4.300 mV on commit 175f800), no reversal, and LSBs of 2.033 to 2.225 and 2.017 to 2.246 mV, in 138.2 to 160.5 and 172.7 to 201.7 CPU seconds a sample. The 24 samples took 64.2 CPU minutes on a machine shared with other runs.
+
+Lane transient at 8 CPU seconds a bit
+-------------------------------------
+
+The lane at tt spends about 8 CPU seconds on each compared bit, about three times what a sign-off run of 40 minutes on 8 cores leaves it. Step and solver options were tried on a short plan, 32 preamble and 16 compared symbols (38.7 ns), with the codes that rx_ctrl had trained at tt held fixed (CTLE 6, hi, mid and lo 118, -1 and -119 even and 118, -2 and -119 odd, roam at mid), from ``lane.deck`` on commit dd8b01a with the option words below added to its ``.options`` line (schematic, other runs sharing the machine). Iteration counts do not depend on the machine's load, so they are given beside the CPU time. The reltol 2e-3 run below was repeated by mistake (a second reltol word on the same line, which ngspice ignores) with identical iterations and waveforms in 760 instead of 958 CPU seconds, so CPU times in this note vary by about 25% with the load.
+
+Reading the deck took 270 to 320 CPU seconds of every run (about 70% subcircuit and parameter expansion), and device evaluation took 76% of the transient. With the options of dd8b01a (gear, KLU, chgtol 5e-15, reltol 1e-3) the transient took 812 s with 22,854 iterations over 4,628 accepted and 1,129 rejected time points. The results of the other runs are listed against it.
+
+* ``itl4=40`` repeated every waveform and every count exactly, so the rejected time points come from the truncation error and none from Newton failures.
+* ``bypass=1`` cut the transient to 581 s, but the operating point's dynamic gmin stepping failed, clk250 started in the other state, the CTLE output moved by up to 0.77 V and 9 of 16 symbols were wrong. It was not taken.
+* ``reltol=2e-3`` took 670 s and 17,692 iterations (3,729 accepted, 544 rejected). The eye at the CTLE output read 195.7 against 196.0 mV and 0.725 UI as before, the energy 6.890 against 6.888 pJ/bit, and the middle even slicer's integrating-node difference at the StrongARM edge stayed within 1.1 mV (0.43 mV rms).
+* ``reltol=2e-3 trtol=14`` took 547 s and 14,800 iterations, with an eye of 196.1 mV and 6.892 pJ/bit, but the integrating-node difference moved by up to 3.2 mV (1.3 mV rms) and StrongARM edges by up to 1.8 ps.
+* ``method=trap reltol=2e-3`` took 555 s and 14,614 iterations, with an eye of 197.1 mV and 0.727 UI and the integrating-node difference within 2.0 mV (0.88 mV rms).
+
+The lane takes reltol 2e-3 (``Plan.reltol``), the only change that kept the integrating nodes within about 1 mV, which is about 1% of the lane's slicer-referred inner eye after the integrator's gain of 0.55. The whole lane at tt was then run twice on commit 8474d04 with the codes trained on the blocks of the model bench run above (``python3 benches/lane.py --corner tt --blocks FOLDER/blocks.json``, schematic, hi, mid and lo 117, -1 and -118 even and 117, 0 and -118 odd, CTLE 6), once at reltol 1e-3 through a driver that set it.
+
+=======================================================  ================================  ================================
+figure                                                   reltol 1e-3                       reltol 2e-3
+=======================================================  ================================  ================================
+symbol errors of 127                                     0                                 0
+CTLE-output eye height, width                            149.4 mV, 0.676 UI                149.1 mV, 0.675 UI
+energy                                                   6.900 pJ/bit                      6.902 pJ/bit
+slicer inner eye, lane against model                     190.45 against 203.70 mV (6.50%)  190.40 against 203.70 mV (6.53%)
+pad mean over the preamble                               -0.787 mV                         -0.796 mV
+accepted time points                                     11,400                            9,133
+CPU seconds of the bench (training, reading, transient)  2026                              1689
+=======================================================  ================================  ================================
+
+The middle even slicer's integrating-node difference at the StrongARM edges stayed within 1.4 mV (0.43 mV rms) of the run at 1e-3. At 1e-3 the transient took 1747 s (6.9 s a compared bit, 56,639 iterations), and at 2e-3 about 1370 s (5.4 s a bit), so the lane still needs the leaner tdac to come near 3 seconds a bit. The README's tt figures (149.3 mV, 0.68 UI, 6.90 pJ/bit, 190.4 mV lane eye) are repeated, while the model's inner eye of 203.7 against 205.4 mV comes from the newer block measurement, not from the step options.
+
+The hs(t) deck was also run with the lane's chgtol of 5e-15 (``benches/aperture.py`` through a driver that added it, tt). It had reached 25.3 of its 30.3 ns after 16.9 CPU minutes, where the deck without it had finished in 17.7, because 5e-15 lies below ngspice's default charge tolerance of 1e-14 and so shortens the step. It was stopped. With reltol 2e-3 instead it took 26,249 iterations and 7,556 accepted time points against 27,315 and 7,739, because the step there is set by the impulses' corners, while its cells moved by up to 3.5% (111 ps cell 1.080 against 1.120 per ns) and its integral from 0.998 to 1.001, more than the 1.8% resolution of a cell. The hs(t) deck keeps its options. The dac decks at reltol 2e-3 (``blocks.dac_transfer`` at tt through a driver) took 519 against 510 CPU seconds and moved the flip point of code 255 by one bracket (542.7 against 539.9 mV), so they keep theirs as well.
+
+Model bench CPU time
+--------------------
+
+The model bench at tt (``signoff sim signoff/drupa4.toml model --corner tt --out build/runs/model_tt`` on commit dd8b01a, schematic) took 1886 CPU seconds and 22 minutes of wall time beside other runs, against 19.5 CPU minutes on a quieter machine, and repeated the figures of the README (hs(t) integral 0.998, 0.018 outside the window, drift -10 ps, both routes settled at 3825 word clocks within 5.681 mV). The block measurement took 1776 s of it: the hs(t) deck 1060 s, the dac decks 510 s, the ac sweeps 184 s, the CTLE's DC transfer 19 s and the short switch's residual 3 s. The model and the training of both routes in Icarus took the remaining 110 s. The hs(t) transient of 30.3 ns took 7,739 accepted time points (3.9 ps on average against its step limit of 20 ps) and 27,315 iterations. Its eight channels' searches fill all 27 measuring cycles, nine DC and eight or ten impulse decisions each, so no cycle can be cut without coarser resolution than the one set by the eye (1.8% an impulse, 0.5% of the lift on the DC flip).

@@ -75,7 +75,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 137 to 165 CPU seconds at tt and ss and 173 to 202 at ff, against about 200 in three decks, and all eight samples at ss now finish; the 24 samples took 64.2 CPU minutes (commit a82f0d9). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
+In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 137 to 165 CPU seconds at tt and ss and 173 to 202 at ff, against about 200 in three decks, and all eight samples at ss now finish; the 24 samples took 64.2 CPU minutes (commit a82f0d9). The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
@@ -93,7 +93,7 @@ make crossed   # each block's shortest bench at the crossed corners, into doc/cr
 make test      # the tests and the sign-off run, as CI runs them
 ```
 
-`make lane CORNER=ss` runs another corner. `make sizing` builds the gm/ID and delay tables into build/sizing, `make channel` refits the channel ladders, and `make plots` redraws the plots in doc/plots. `python3 -m drupa4.blocks --corner tt --out build/blocks/tt.json` measures the blocks for the model on transistors, `make model` runs the model on such a file, `make phase` picks one clock delay for the three corners, `make frontend-sets` writes the logic bench's parameter sets from the three files, and `make model-bench` trains rx_ctrl on both channels in Icarus.
+`make lane CORNER=ss` runs another corner. `make sizing` builds the gm/ID and delay tables into build/sizing, `make channel` refits the channel ladders, and `make plots` redraws the plots in doc/plots. `python3 -m drupa4.blocks --corner tt --out build/blocks/tt.json` measures the blocks for the model on transistors, `make model` runs the model on such a file, `make phase` picks one clock delay for the three corners, `make frontend-sets` writes the logic bench's parameter sets from the three files, and `make model-bench` trains rx_ctrl on both channels in Icarus. Outside sign-off, `python3 benches/lane.py --corner tt --blocks FILE` trains the lane's codes on block measurements already made at that corner (for example a model bench run's blocks.json) and skips the 20 to 30 CPU minutes of measuring them again.
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off. Until every row is met, `signoff run signoff/drupa4.toml` ends in SIGNOFF OPEN, and every row, cell and fault not met or not built yet stands in signoff/pending with its reason.
 
