@@ -195,9 +195,9 @@ def deck(header, netlist, parents, output):
     lines += ["+ " + " ".join(ports[i:i + 9]) for i in range(10, len(ports), 9)]
     lines.append("+ rx_afe")
 
-    # source stepping: with the lean tdac, the operating point from gmin stepping left the
-    # transient stuck at a line source 0.3 ps in at tt
-    lines += ["", ".options method=gear klu gminsteps=0"] + lane.save_lines(probes())
+    # the sparse solver: under KLU the lean tdac's deck stopped 0.3 ps into the transient at a
+    # line source after gmin stepping, and met a singular matrix under source stepping
+    lines += ["", ".options method=gear"] + lane.save_lines(probes())
     lines += [f".tran 1p {STOP:.6e} 0 {MAX_STEP:.3e}",
               ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} " + " ".join(probes()), ".endc", ".end"]

@@ -380,7 +380,7 @@ The clock window deck, run first with the lane's step options (a charge toleranc
 
 At ff the deck's operating point needs true gmin stepping after dynamic gmin stepping fails. The product's deck then runs, but on a copy with the planted fault ``clkbuf_late_window`` the transient stopped 0.5 ps in with a time step too small at a code source of the odd error channel. With source stepping in place of gmin stepping (``gminsteps=0``) the faulted deck ran and read an insertion of 168.6 ps, but the stepping met a singular matrix on the way and the transient took about twice the iterations, so the bench keeps gmin stepping. The fault is judged at tt, where dynamic gmin stepping solves the operating point of both decks. Not resolved.
 
-On the lean tdac the product deck at tt stopped in the same way, 0.34 ps into its transient at the line source of bin4 of the odd roaming channel, after dynamic gmin stepping had completed (``signoff sim signoff/drupa4.toml clock_window --corner tt`` on commit 2336b27). The lane's charge tolerance and reltol did not help, source stepping did, so the bench now takes ``gminsteps=0``.
+On the lean tdac the product deck at tt stopped in the same way, 0.34 ps into its transient at the line source of bin4 of the odd roaming channel, after dynamic gmin stepping had completed (``signoff sim signoff/drupa4.toml clock_window --corner tt`` on commit 2336b27). The lane's charge tolerance and reltol did not help. Source stepping (``gminsteps=0``) finished the transient but met a singular matrix at the odd error channel's integrating node on the way, which the bench reads as a failure. Under the sparse solver the operating point and the transient went through without a warning, so the bench now leaves KLU out.
 
 Held node on a steering switch gate
 -----------------------------------
