@@ -53,8 +53,13 @@ def includes():
 
 
 def step_options():
-    """The lane's integration method, solver and charge tolerance, as an .options line."""
-    return lane.step_options(lane.Plan)
+    """The lane's integration method, solver and charge tolerance, as an .options line.
+
+    The lane's reltol of 2e-3 is left out: the slicer benches were checked against the lane's
+    options at ngspice's default reltol, and the dac decks moved by a bracket at 2e-3.
+    """
+    plan = lane.Plan
+    return f".options method={plan.method} {plan.solver} chgtol={plan.chgtol:.3e}"
 
 
 def transient(stop):
