@@ -81,6 +81,27 @@ Runs outside sign-off, each from the schematic and each named with its command, 
 
 Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m drupa4.plots channel`), the long-channel eye at the CTLE output from `make lane` at tt on the first lane (doc/plots/eye_long_tt.png, `python3 -m drupa4.plots eye build/lane/tt`), the training of rx_ctrl on the model of the blocks measured at tt at the 1655 ps delay of the switched-tail integrator (doc/plots/training_long_tt.png, `python3 -m drupa4.plots training FOLDER`, where FOLDER is the lane bench's training folder), and hs(t) before and after the steered window (doc/plots/aperture.png).
 
+## Sign-off run time
+
+The whole sign-off ran on a clean clone of commit 2fe33f0 with an empty HOME (`bash .ci/run`, 8 cores, 24 GB), on the lean tdac and the benches of this page. It took 54 min 28 s of wall time, about 8 minutes of it for the packages, the sizing tables and pytest, and signoff reported 2458 s for the rows' check and 457 s for the planted faults' check. Its benches took about 305 CPU minutes. The lane bench is the longest chain, 34 to 38 CPU minutes a corner: the block measurement took 19.6 to 21.7 of them (the hs(t) deck 10.5 to 12.0), and the training on the model and the transistor lane 14.5 to 16.7, which is 2.75 to 3.15 CPU seconds for each of the 318 bits simulated. The run ended in SIGNOFF FAIL because train_settle_words and train_settle_error missed at ss (signoff/pending has the figures), so its rows other than those stand as measured in it.
+
+| bench | tt | ss | ff | CPU minutes in all |
+|---|---|---|---|---|
+| lane | 35.9 | 34.1 | 38.4 | 108.4 |
+| model | 21.6 | 21.1 | 23.1 | 65.7 |
+| offset, 8 samples a corner | 11.0 | 10.7 | 11.3 | 33.1 |
+| dac_mismatch, 8 samples a corner | 8.0 | 8.1 | 10.7 | 26.8 |
+| dac | 3.6 | 3.5 | 6.6 | 13.7 |
+| logic (no corner) | 11.0 | | | 11.0 |
+| clock_window (rows at tt and ss only) | 4.3 | 3.5 | | 7.8 |
+| offset_sending | 2.6 | 2.5 | 2.6 | 7.6 |
+| retime | 1.5 | 1.5 | 1.6 | 4.5 |
+| integ_op (ff with its 105 C run; the -40 C run at ss stopped) | 0.5 | 0.4 | 0.9 | 1.8 |
+| faults clkbuf_late_window (clock_window at tt) and logic_level_sign (logic) | | | | about 15 |
+| channel, ctle, sizing and pytest | | | | about 8 |
+
+Each figure is the bench's own `cpu_s`, which counts its ngspice and Icarus children. The largest deck was the lane's at ff, whose ngspice process read 1.9 GB (2.7 GB for the whole lane bench at tt in a `signoff sim` run of commit 5e8208f). The run is about 15 minutes and 65 CPU minutes over the aim of 40 minutes and 240 CPU minutes.
+
 ## Use
 
 From a fresh clone:
