@@ -481,3 +481,8 @@ Model bench CPU time
 --------------------
 
 The model bench at tt (``signoff sim signoff/drupa4.toml model --corner tt --out build/runs/model_tt`` on commit dd8b01a, schematic) took 1886 CPU seconds and 22 minutes of wall time beside other runs, against 19.5 CPU minutes on a quieter machine, and repeated the figures of the README (hs(t) integral 0.998, 0.018 outside the window, drift -10 ps, both routes settled at 3825 word clocks within 5.681 mV). The block measurement took 1776 s of it: the hs(t) deck 1060 s, the dac decks 510 s, the ac sweeps 184 s, the CTLE's DC transfer 19 s and the short switch's residual 3 s. The model and the training of both routes in Icarus took the remaining 110 s. The hs(t) transient of 30.3 ns took 7,739 accepted time points (3.9 ps on average against its step limit of 20 ps) and 27,315 iterations. Its eight channels' searches fill all 27 measuring cycles, nine DC and eight or ten impulse decisions each, so no cycle can be cut without coarser resolution than the one set by the eye (1.8% an impulse, 0.5% of the lift on the DC flip).
+
+Training at ss on the lean tdac's blocks
+----------------------------------------
+
+In the sign-off run on a clean clone of commit 2fe33f0 the model bench at ss trained neither route. On the long route (CTLE code 5 at the model's own best delay of 1703 ps) rx_ctrl reached ADAPT at 3972 word clocks but kept a threshold 404 mV from its target until the end of the 12,000-word trace, and on the short route it timed out in SCAN at 6145 words with its top level clamped at code 255. The lane bench of the same run, which trains at the lane's delay of 1676 ps on its own measurement of the same blocks, settled at ss in 5401 words within 6.6 mV, and the model bench settled at tt and ff (3759 and 3734 words). The model bench run again on the same blocks file with `python3 benches/model.py --corner ss --blocks FILE`, once on this commit and once on commit dd8b01a (rx_ctrl with its nine-bit code outputs and the logic before the lean tdac), gave the same figures to the last digit, so the change comes from the blocks measured on the lean tdac at ss (LSB 2.138 mV against 2.166 mV, hs(t) integral 1.005 with two cells bounded at the floor) and not from the decoder in rx_ctrl. The cause was not isolated, and train_settle_words and train_settle_error stand in signoff/pending.
