@@ -23,49 +23,49 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock. Each was run with `signoff sim signoff/drupa4.toml BENCH --corner C`, one bench at a corner, before the whole sign-off run: the slicer benches (dac, dac_mismatch, offset, offset_sending, retime, integ_op) on commit 175f800, the clock_window bench on commit 653fa3f, the ctle bench on commit 5853639, the model bench on commit 2ef1bb1, and the lane bench at tt on commit fbde72a and at ss on commit 4a5bdde. The lane at ff comes from the whole sign-off run on a clean clone of commit 59d28ee, in which the lanes at tt and ss were ended by the out-of-memory killer (doc/failures.rst). Those commits share spice/ with this one. The tt lane run differs from it in the hs(t) search and in the CTLE-output eye's sampling point (below). The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, in the whole sign-off run on a clean clone of commit 2fe33f0 (`bash .ci/run` with an empty HOME), on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock and whose tdac latches the 20 lines that rx_ctrl decodes. The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples. The clock window rows are bounded at tt and ss only, so the bench does not run at ff.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | 0 | 0 | prbs_typical met; long_errors met on the schematic quad |
 | symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
-| trained codes: CTLE, hi/mid/lo even, hi/mid/lo odd | | 6; 118/-1/-119; 118/-2/-119 | 6; 137/-3/-141; 138/-2/-141 | 8; 103/-2/-105; 103/-1/-105 | printed |
-| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 7.3% (190.4 against 205.4 mV) | 4.1% (199.1 against 191.3 mV) | 5.9% (165.5 against 175.9 mV) | met |
-| worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 149.3 mV | 147.9 mV | 128.8 mV | met |
-| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.68 UI | 0.55 UI | 0.73 UI | met |
-| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.90 | 5.83 | 8.25 | met |
-| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.71 mV | printed |
-| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 66.2 mV | 40.3 mV | 62.8 mV | printed |
-| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 545.3, 545.4 mV | 538.5, 535.9 mV | 549.1, 548.5 mV | met |
-| largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.16 mV, 0 | 2.17 mV, 0 | 2.90 mV, 0 | met |
-| clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.159 mV | 2.166 mV | 2.162 mV | met |
+| trained codes of the lane: CTLE; hi/mid/lo of the even phase | | 7; 124/0/-125 | 6; 140/-2/-142 | 9; 108/-1/-110 | printed |
+| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 0.6% (184.4 against 185.5 mV) | 5.9% (199.0 against 187.9 mV) | 1.7% (163.4 against 160.6 mV) | met |
+| worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 118.8 mV | 149.3 mV | 104.9 mV | met |
+| worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.64 UI | 0.54 UI | 0.71 UI | met |
+| energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.78 | 5.72 | 8.10 | met |
+| pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.72 mV | printed |
+| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 68.1 mV | 34.6 mV | 65.1 mV | printed |
+| DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 545.3, 545.4 mV | 537.4, 536.4 mV | 550.0, 550.1 mV | met |
+| largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.79 mV, 0 | 2.36 mV, 0 | 2.90 mV, 0 | met |
+| clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.159 mV | 2.171 mV | 2.167 mV | met |
 | CTLE boost at 1 GHz, top code (ctle_boost_top) | at least 7 dB at ss | 11.30 dB | 11.07 dB | 10.74 dB | met |
 | CTLE boost at 1 GHz, code 0 (ctle_boost_low) | at most 2 dB at ss | -1.00 dB | -1.12 dB | -0.87 dB | met |
 | CTLE output common mode (ctle_output_cm) | 1.06 to 1.17 V | 1.117 V | 1.064 V | 1.165 V | met |
 | CTLE outer-to-inner level ratio (ctle_level_ratio) | 2.9 to 3.1 | 3.014 | 3.034 | 2.971 | met |
-| offset after trim, worst of 8 samples (offset_residual) | at most 8 mV | 2.33 mV | 2.08 mV | 3.18 mV | met |
-| offset before trim, worst of 8 samples (offset_pretrim, stretch) | at most 64 mV | 26.6 mV | 45.6 mV | 23.4 mV | printed |
+| offset after trim, worst of 8 samples (offset_residual) | at most 8 mV | 3.20 mV | 2.39 mV | 3.45 mV | met |
+| offset before trim, worst of 8 samples (offset_pretrim, stretch) | at most 64 mV | 27.3 mV | 43.9 mV | 21.3 mV | printed |
 | offset after a trim with the far end sending (offset_sending_residual) | at most 8 mV | 0.20 mV | 0.26 mV | 0.14 mV | met |
-| decisions changed and held difference after skewed -1 to 0 and 31 to 32 steps (retime_window_decision, retime_window_held, retime_segment_window_decision, retime_segment_window_held) | 0, 0.5 mV | 0, 0 | 0, 0 | 0, 0 | met |
-| threshold error, first window after -1 to 0 (retime_sign_step_error) | at most 1 LSB | 0.27 | 0.21 | 0.11 | met |
-| threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.16 | **1.11** | 0.02 | open at ss |
-| threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.003 | 0.005 | 0.002 | met |
-| integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | **11.9 mV** | **-55.9 mV** | 109.3 mV | open at tt and ss |
-| integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | **-44.5 mV** (-40 °C) | 83.1 mV (105 °C) | open at ss, met at ff |
+| decisions changed and held difference after skewed -1 to 0 and 31 to 32 steps (retime_window_decision, retime_window_held, retime_segment_window_decision, retime_segment_window_held) | 0, 0.5 mV | 0, 0.003 mV | 0, 0.001 mV | 0, 0.004 mV | met |
+| threshold error, first window after -1 to 0 (retime_sign_step_error) | at most 1 LSB | 0.40 | 0.49 | 0.11 | met |
+| threshold error, first window after 31 to 32 (retime_segment_step_error) | at most 1 LSB | 0.13 | 0.39 | 0.06 | met |
+| threshold error, 16th window after 0 to 32 (retime_wide_step_settled) | at most 1 LSB | 0.002 | 0.004 | 0.002 | met |
+| integrator headroom, worst Vds - Vdsat (integ_headroom) | at least 15 mV | **11.9 mV** | **-55.9 mV** | 109.4 mV | open at tt and ss |
+| integrator headroom at the other temperature (integ_headroom_crossed at ss, integ_headroom_hot at ff) | at least 15 mV | | bench stopped (-40 °C) | 83.3 mV (105 °C) | open at ss, met at ff |
 | hs(t) offsets bisected on transistors, converged or bounded (aperture_points) | at least 16 | 16 | 16 | 16 | met |
-| integral of hs(t) (aperture_integral) | 0.97 to 1.03 | 0.998 | 0.994 | 0.998 | met |
-| part of the hs(t) integral outside the steering window (aperture_outside) | at most 0.05 | 0.018 | 0.035 | 0.017 | met |
-| word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 3825 | 4095 | 3678 | met |
-| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 5.681 mV | 7.029 mV | 6.144 mV | met |
-| estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.4 | 61.5 | 81.6 | printed |
-| model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -10 ps | 22 ps | -44 ps | met |
-| clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow) | at most 100 ps at tt, 145 ps at ss | 85.6 ps | 102.6 ps | 66.8 ps | met |
-| centre of the latest of the eight integrating windows, between the edges of each integrator's local clock, after the centre of its pin's high half (clock_window.window_lag_ps) | | 114.4 ps | 139.6 ps | 87.2 ps | printed |
-| largest boundary step, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_boundary_step) | at most 4 mV | **4.099 mV** | 3.762 mV | **4.683 mV** | open |
-| reversals, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_reversals) | 0 | 0 | 0 | 0 | met |
-| clocked LSB, 8 mismatch samples on the earlier tdac, commit a82f0d9 (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.033 to 2.225 mV | 2.061 to 2.233 mV | 2.017 to 2.246 mV | met |
+| integral of hs(t) (aperture_integral) | 0.97 to 1.03 | 0.998 | 1.005 | 0.993 | met |
+| part of the hs(t) integral outside the steering window (aperture_outside) | at most 0.05 | 0.020 | 0.039 | 0.015 | met |
+| word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 3759 | **not settled in 12000** | 3734 | open at ss |
+| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 7.04 mV | **497.2 mV** | 7.31 mV | open at ss |
+| estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.8 | 63.4 | 81.0 | printed |
+| model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -6 ps | 27 ps | -42 ps | met |
+| clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow) | at most 100 ps at tt, 145 ps at ss | 83.1 ps | 99.6 ps | | met |
+| centre of the latest of the eight integrating windows, between the edges of each integrator's local clock, after the centre of its pin's high half (clock_window.window_lag_ps) | | 111.2 ps | 135.6 ps | | printed |
+| largest boundary step, 8 mismatch samples (dac_mismatch_boundary_step) | at most 4 mV | 3.500 mV | 3.391 mV | 3.677 mV | met |
+| reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | 0 | 0 | met |
+| clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.030 to 2.242 mV | 2.055 to 2.251 mV | 2.013 to 2.272 mV | met |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
-| cases run by the logic bench (logic_cases) | at least 4 | 61 | | | met |
+| cases run by the logic bench (logic_cases) | at least 4 | 62 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
@@ -75,7 +75,7 @@ The lane's CTLE-output eye is taken at the centre of each integrating window, be
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-In those runs the model bench cost 19.5, 19.2 and 21.6 CPU minutes at tt, ss and ff, and the lane bench 37.7, 35.0 and 40.8 CPU minutes. The slicer benches were made cheaper since (doc/failures.rst, `signoff sim` at tt on the schematic, on a machine shared with other runs): integ_op takes 55 CPU seconds a run against 445 (commit 5c986a6), retime 162 against 276 (commit 39bfecf) and dac 455 against 494 (commit 1c5222e), and the offset benches are unchanged. A dac_mismatch sample runs as one transient and takes 137 to 165 CPU seconds at tt and ss and 173 to 202 at ff, against about 200 in three decks, and all eight samples at ss now finish; the 24 samples took 64.2 CPU minutes (commit a82f0d9). The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
+The cost of each bench in that run is under Sign-off run time below. The slicer benches' step options were compared with the earlier ones in `signoff sim` runs at tt (doc/failures.rst). The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
