@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit, lane, tdac, transmitter  # noqa: E402
+from drupa4 import kit, lane, logic, tdac, transmitter  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_START = 0.5e-9
@@ -170,15 +169,7 @@ def deck(header, netlist, parents, output):
 
     # the supply node is not called vdd, as in the lane deck, because ngspice replaces a node
     # named like a .param on an instance line as long as rx_afe's
-    lines += ["", "* supply, reference and clock pins",
-              "vvdd supply 0 {vdd}",
-              "iiref 0 iref 20u",
-              "riref iref 0 1meg",
-              f"vck ck_drive 0 PULSE(0 {{vdd}} {CLOCK_START:.6e} 50p 50p 450p 1n)",
-              "rck ck_drive ck 50",
-              f"vckb ckb_drive 0 PULSE(0 {{vdd}} {CLOCK_START + PERIOD / 2:.6e} 50p 50p 450p 1n)",
-              "rckb ckb_drive ckb 50",
-              "", "* pads"]
+    lines += lane.pin_lines(CLOCK_START) + ["", "* pads"]
     lines += pad_lines()
     lines += ["", "* codes"]
     lines += lane.static_source("short", "short_en", 0)
@@ -190,10 +181,7 @@ def deck(header, netlist, parents, output):
             for node, level in zip(nodes, tdac.line_levels(0)):
                 lines += lane.static_source(node, node, level)
 
-    ports = lane.afe_ports()
-    lines += ["", "* receiver", "xafe " + " ".join(ports[:10])]
-    lines += ["+ " + " ".join(ports[i:i + 9]) for i in range(10, len(ports), 9)]
-    lines.append("+ rx_afe")
+    lines += lane.afe_lines()
 
     # the sparse solver: under KLU the lean tdac's deck stopped 0.3 ps into the transient at a
     # line source after gmin stepping, and met a singular matrix under source stepping
@@ -219,14 +207,6 @@ def setup(corner, folder):
     return folder, header, netlist, parents
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(kit.CORNERS))
@@ -247,7 +227,7 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.2f}")
     print(f"# latest window: {late}, earliest: {early}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {logic.cpu_seconds():.1f}")
     return 0
 
 

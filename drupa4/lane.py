@@ -108,6 +108,25 @@ def afe_ports():
     return ports + ["err_e", "err_o", "clk250", "supply", "0"]
 
 
+def pin_lines(clock_start):
+    """Supply, reference current and the CK and CKB pins, each clock through 50 ohm from its first edge."""
+    return ["", "* supply, reference and clock pins",
+            "vvdd supply 0 {vdd}",
+            "iiref 0 iref 20u",
+            "riref iref 0 1meg",
+            f"vck ck_drive 0 PULSE(0 {{vdd}} {clock_start:.6e} 50p 50p 450p 1n)",
+            "rck ck_drive ck 50",
+            f"vckb ckb_drive 0 PULSE(0 {{vdd}} {clock_start + CLOCK_PERIOD / 2:.6e} 50p 50p 450p 1n)",
+            "rckb ckb_drive ckb 50"]
+
+
+def afe_lines():
+    ports = afe_ports()
+    lines = ["", "* receiver", "xafe " + " ".join(ports[:10])]
+    lines += ["+ " + " ".join(ports[i:i + 9]) for i in range(10, len(ports), 9)]
+    return lines + ["+ rx_afe"]
+
+
 def static_source(name, node, level):
     """A CMOS level from a bench source through 1 kohm."""
     value = "{vdd}" if level else "0"
@@ -135,15 +154,7 @@ def deck(plan, codes, header, netlist, includes, output):
     # Both clock pins stay low until the first CK edge: a phase that integrates in the
     # operating point holds its DAC unit drains at ground, and its first reset kicks the
     # unit gate line by 70 mV, which takes some 200 ns to recover.
-    lines += ["", "* supply, reference and clock pins",
-              "vvdd supply 0 {vdd}",
-              "iiref 0 iref 20u",
-              "riref iref 0 1meg",
-              f"vck ck_drive 0 PULSE(0 {{vdd}} {plan.clock_start:.6e} 50p 50p 450p 1n)",
-              "rck ck_drive ck 50",
-              f"vckb ckb_drive 0 PULSE(0 {{vdd}} {plan.clock_start + CLOCK_PERIOD / 2:.6e} 50p 50p 450p 1n)",
-              "rckb ckb_drive ckb 50",
-              "", "* transmitter, coupling and channel"]
+    lines += pin_lines(plan.clock_start) + ["", "* transmitter, coupling and channel"]
     lines += pwl_lines("txp", "txp", times, open_p)
     lines += pwl_lines("txn", "txn", times, open_n)
     source = f"{transmitter.SOURCE_OHMS:g}"
@@ -161,11 +172,7 @@ def deck(plan, codes, header, netlist, includes, output):
             for node, level in zip(tdac.port_names(f"{slicer}_{phase}_"), levels):
                 lines += static_source(node, node, level)
 
-    ports = afe_ports()
-    lines += ["", "* receiver", "xafe " + " ".join(ports[:10])]
-    for i in range(10, len(ports), 9):
-        lines.append("+ " + " ".join(ports[i:i + 9]))
-    lines.append("+ rx_afe")
+    lines += afe_lines()
 
     names = {"ck": "v(ck)", "ckb": "v(ckb)", "ck_e": "v(xafe.ck_e)", "ck_o": "v(xafe.ck_o)", "clk250": "v(clk250)",
              "vdd": "v(supply)",
