@@ -35,7 +35,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.64 UI | 0.54 UI | 0.71 UI | met |
 | energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.78 | 5.72 | 8.10 | met |
 | pad differential mean over the preamble | within ±5 mV | -0.79 mV | -0.87 mV | -0.72 mV | printed |
-| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel | | 68.1 mV | 34.6 mV | 65.1 mV | printed |
+| model's worst-case slicer-referred eye at the lane's 1676 ps, long channel (model, on the lane bench's block measurements) | | 68.1 mV | 34.6 mV | 65.1 mV | printed |
 | DAC span at the slicer input, top and bottom code (dac_span_pos, dac_span_neg) | at least 480 mV | 545.3, 545.4 mV | 537.4, 536.4 mV | 550.0, 550.1 mV | met |
 | largest DAC step (dac_step) and reversals (dac_monotonic) | at most 4 mV, 0 | 2.79 mV, 0 | 2.36 mV, 0 | 2.90 mV, 0 | met |
 | clocked DAC LSB (dac_lsb) | 1.94 to 2.42 mV | 2.159 mV | 2.171 mV | 2.167 mV | met |
