@@ -219,8 +219,7 @@ def main(argv=None):
 
     path = folder / "clock_window.sp"
     path.write_text(deck(header, netlist, parents, "clocks.txt"))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    lane.run(path, folder / "clock_window.log", environment)
+    lane.run(path, folder / "clock_window.log")
     found = measure(lane.read_waveforms(folder / "clocks.txt"))
 
     values, late, early = figures(found)

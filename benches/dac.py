@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import offset  # noqa: E402
-from drupa4 import slicer_deck as bench, tdac  # noqa: E402
+from drupa4 import cores, slicer_deck as bench, tdac  # noqa: E402
 
 SEGMENT = 32
 LSB_CODES = (-33, 33)
@@ -555,8 +555,9 @@ def sample_flips(corner, folder, starts):
     session.watch = ["c0q", "c0intp", "c0intn"]
     session.on_point = on_point
     try:
-        session.command(f"source {path}")
-        session.command(bench.transient(bench.window_end(count) + bench.PERIOD))
+        with cores.slot():
+            session.command(f"source {path}")
+            session.command(bench.transient(bench.window_end(count) + bench.PERIOD))
     finally:
         write_trace(Path(folder) / "sample_windows.txt", search, differences)
     if state["sample"] != count or len(differences) != count:

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from drupa4 import agreement, compare, energy, eye, kit, lane, transmitter  # noqa: E402
+from drupa4 import agreement, compare, cores, energy, eye, kit, lane, transmitter  # noqa: E402
 
 
 def arguments():
@@ -136,6 +136,7 @@ def cpu_seconds():
 
 def main():
     args = arguments()
+    cores.RANK = cores.LANE
     inside_signoff = "SIGNOFF_DIR" in os.environ
     if inside_signoff:
         if args.standin or args.blocks:
@@ -168,8 +169,7 @@ def main():
     deck_path = folder / "lane.sp"
     waves_path = folder / "lane.dat"
     deck_path.write_text(lane.deck(plan, codes, header, netlist, includes, waves_path))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    lane.run(deck_path, folder / "lane.log", environment)
+    lane.run(deck_path, folder / "lane.log")
     run = "signoff sim" if inside_signoff else " ".join(["python3 benches/lane.py", *sys.argv[1:]])
     lane.write_record(folder / "run.json", run=run, corner=args.corner, clock_delay=plan.clock_delay,
                       ctle_code=codes.ctle, thresholds=codes.thresholds, codes=codes.source, standins=standins)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from drupa4 import blocks, kit, lane, logic  # noqa: E402
+from drupa4 import blocks, cores, kit, lane, logic  # noqa: E402
 from drupa4.model import corner, frontend, inputs, link  # noqa: E402
 
 ROUTES = ("long", "short")
@@ -70,6 +70,7 @@ def train_route(parameters, folder, words, built):
 
 def main(argv=None):
     options = arguments(argv)
+    cores.RANK = cores.MODEL
     start = logic.cpu_seconds()
     default = ROOT / "build" / "model_bench" / (f"{options.corner}_synthetic" if options.synthetic else options.corner)
     folder = options.folder or Path(os.environ.get("SIGNOFF_DIR") or default)

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import slicer_deck as bench, tdac, transmitter  # noqa: E402
+from drupa4 import cores, slicer_deck as bench, tdac, transmitter  # noqa: E402
 
 TRIM_LIMIT = 33
 # seven decisions a step in place of the logic's 64. Without noise the decisions at one code
@@ -552,8 +552,9 @@ def measure(corner, vdd, folder, sending=False, majority=MAJORITY):
     session.sources = {name: source(index) for index, name in enumerate(INJECTION_SOURCES + CODE_SOURCES)}
     session.watch = ["q", "ctlep", "ctlen", "padp", "padn"]
     session.on_point = on_point
-    session.command(f"source {deck_path}")
-    session.command(f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}")
+    with cores.slot():
+        session.command(f"source {deck_path}")
+        session.command(f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}")
     if state["next"] != len(samples):
         raise bench.BenchError(f"the transient ended after {state['next']} of {len(samples)} decisions")
 

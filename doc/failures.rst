@@ -486,3 +486,8 @@ Training at ss on the lean tdac's blocks
 ----------------------------------------
 
 In the sign-off run on a clean clone of commit 2fe33f0 the model bench at ss trained neither route. On the long route (CTLE code 5 at the model's own best delay of 1703 ps) rx_ctrl reached ADAPT at 3972 word clocks but kept a threshold 404 mV from its target until the end of the 12,000-word trace, and on the short route it timed out in SCAN at 6145 words with its top level clamped at code 255. The lane bench of the same run, which trains at the lane's delay of 1676 ps on its own measurement of the same blocks, settled at ss in 5401 words within 6.6 mV, and the model bench settled at tt and ff (3759 and 3734 words). The model bench run again on the same blocks file with `python3 benches/model.py --corner ss --blocks FILE`, once on this commit and once on commit dd8b01a (rx_ctrl with its nine-bit code outputs and the logic before the lean tdac), gave the same figures to the last digit, so the change comes from the blocks measured on the lean tdac at ss (LSB 2.138 mV against 2.166 mV, hs(t) integral 1.005 with two cells bounded at the floor) and not from the decoder in rx_ctrl. The cause was not isolated, and train_settle_words and train_settle_error stand in signoff/pending.
+
+More simulators than cores
+--------------------------
+
+In the sign-off run on a clean clone of commit 2fe33f0, up to eight benches ran at once and the lane and model benches each ran two ngspice processes (the hs(t) session and the other block decks beside it), so 11 to 13 simulators shared the 8 cores. Copies of one blocks dac deck at tt (``ngspice -b dac1.sp``, schematic) show the cost. The deck took 27 s alone, while eight copies at once took 35 s of user time each, and twelve copies took 43 s each and finished later in total. Every simulator now holds a run slot of drupa4/cores.py, one for each core, from the start of its run to its end. Waiting runs are served by rank (lane bench, then model bench, then the rest) and then by arrival, so the lane bench, which is the run's longest chain, is not held up behind shorter benches.

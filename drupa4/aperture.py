@@ -1,6 +1,7 @@
 """Slicer sensitivity function hs(t) on transistors, through clkbuf from the bench clock pins."""
 
 import argparse
+import contextlib
 import json
 import os
 import resource
@@ -13,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from drupa4 import blocks, kit, lane, memory, tdac  # noqa: E402
+from drupa4 import blocks, cores, kit, lane, memory, tdac  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_DELAY = 0.2e-9
@@ -316,9 +317,15 @@ class Session:
 
     def __init__(self, folder):
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-        self.log = open(Path(folder) / "session.log", "w", buffering=1)
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.hold = contextlib.ExitStack()
+        self.hold.enter_context(cores.slot())
+        try:
+            self.log = open(Path(folder) / "session.log", "w", buffering=1)
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self.hold.close()
+            raise
 
     def command(self, text):
         self.process.stdin.write(text + "\necho @@done\n")
@@ -355,7 +362,10 @@ class Session:
             self.process.stdin.flush()
         except BrokenPipeError:
             pass
-        _, status, usage = os.wait4(self.process.pid, 0)
+        try:
+            _, status, usage = os.wait4(self.process.pid, 0)
+        finally:
+            self.hold.close()
         self.process.returncode = os.waitstatus_to_exitcode(status)
         blocks.SESSIONS.append((time.monotonic(), usage.ru_utime + usage.ru_stime))
         self.log.close()

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import resource
-import subprocess
 import sys
 import threading
 import time
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drupa4 import channel, firstcut, kit, lane
+from drupa4 import channel, cores, firstcut, kit, lane
 from drupa4.model import latch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,9 +81,7 @@ def run_deck(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    result = cores.ngspice(folder, f"{name}.sp")
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     for line in text.splitlines():

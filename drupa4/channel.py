@@ -1,13 +1,13 @@
 """ngspice runs of the board channels: ac insertion and the transient of one symbol."""
 
 import contextlib
-import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from drupa4 import cores
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTES = ("short", "long")
@@ -28,9 +28,7 @@ def run_ngspice(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    result = cores.ngspice(folder, f"{name}.sp")
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines()

@@ -2,13 +2,12 @@
 
 import json
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from drupa4 import memory, tdac, transmitter
+from drupa4 import cores, tdac, transmitter
 
 LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "srlatch",
           "decoder", "tspc", "demux4", "clkbuf"]
@@ -218,11 +217,10 @@ def save_lines(expressions):
     return lines
 
 
-def run(deck_path, log_path, environment):
+def run(deck_path, log_path):
     """Run one ngspice deck; any error line or missing output is a failure."""
-    with memory.slot():
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    deck_path = Path(deck_path)
+    result = cores.ngspice(deck_path.parent, deck_path.name, merged=True, memory_slot=True)
     Path(log_path).write_text(result.stdout)
     faults = [line for line in result.stdout.splitlines()
               if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drupa4 import tdac
+from drupa4 import cores, tdac
 from drupa4.model import frontend, latch, statistics
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,8 +65,9 @@ def build(folder=BUILD):
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
-    get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"),
-                               build_args=["-g2012"], always=True, log_file=folder / "build.log")
+    with cores.slot():
+        get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"),
+                                   build_args=["-g2012"], always=True, log_file=folder / "build.log")
     return folder
 
 
@@ -84,10 +85,11 @@ def run(built, module, test_dir, parameters, cases=None, environment=None, seed=
     results.unlink(missing_ok=True)
     settings = {"RX_CTRL_PARAMETERS": str(Path(parameters).resolve())}
     settings.update(environment or {})
-    get_runner("icarus").test(
-        test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=Path(built).resolve(),
-        test_dir=test_dir, extra_env=settings, test_filter=cases, seed=seed, results_xml=str(results),
-        log_file=test_dir / "test.log")
+    with cores.slot():
+        get_runner("icarus").test(
+            test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=Path(built).resolve(),
+            test_dir=test_dir, extra_env=settings, test_filter=cases, seed=seed, results_xml=str(results),
+            log_file=test_dir / "test.log")
     return results
 
 

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from drupa4 import kit, lane, tdac
+from drupa4 import cores, kit, lane, tdac
 
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)
@@ -73,9 +72,7 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    result = cores.ngspice(folder, path.name)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     if result.returncode != 0:

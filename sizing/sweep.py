@@ -1,7 +1,6 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -11,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from drupa4 import kit
+from drupa4 import cores, kit
 from sizing import tables
 
-ROOT = Path(__file__).resolve().parents[1]
 DIFFUSION_UM = 0.29
 DEVICE_QUANTITIES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "vth", "vdsat")
 CHECK_FREQUENCY = 1e8
@@ -94,10 +92,7 @@ def read_wrdata(path, names):
 def run_ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "drupa4" / "ngspice"))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
+    result = cores.ngspice(folder, "deck.sp")
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
               if line.lower().startswith("error") or "no such vector" in line.lower() or "aborted" in line.lower()]

@@ -1,5 +1,6 @@
 import json
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
 import crossed  # noqa: E402
+from drupa4 import cores  # noqa: E402
 
 
 def test_parse_figures_reads_print_and_meas_lines():
@@ -104,6 +106,35 @@ def test_run_bench_fails_when_the_bench_exits_non_zero(tmp_path):
     result = crossed.run_bench(bench, "tt", tmp_path)
     assert result["error"].startswith("exit 1")
     assert json.loads((tmp_path / "tt" / "crash" / "result.json").read_text())["error"] == result["error"]
+
+
+def test_only_a_deck_run_holds_a_core_slot(tmp_path, monkeypatch):
+    monkeypatch.setenv("DRUPA4_CORES_DIR", str(tmp_path / "cores"))
+    monkeypatch.setenv("DRUPA4_CORES", "1")
+    holding = []
+
+    def run_process(command, folder, environment):
+        folder.mkdir(parents=True, exist_ok=True)
+        holding.append(cores.held(tmp_path / "cores" / "core0"))
+        return "level_ratio = 3.0\n", 0, 0.0
+
+    monkeypatch.setattr(crossed, "run_process", run_process)
+    crossed.run_bench(crossed.Bench("ctle", "ctle", deck="benches/ctle.sp"), "tt", tmp_path)
+    crossed.run_bench(crossed.Bench("ctle", "script", script=("benches/ctle.py",)), "tt", tmp_path)
+    assert holding == [True, False]
+
+
+def test_script_bench_takes_its_own_slot(tmp_path, monkeypatch):
+    monkeypatch.setenv("DRUPA4_CORES_DIR", str(tmp_path / "cores"))
+    monkeypatch.setenv("DRUPA4_CORES", "1")
+    script = tmp_path / "slotted.py"
+    script.write_text("from drupa4 import cores\nwith cores.slot():\n    print('level_ratio = 3.0')\n")
+    bench = crossed.Bench("ctle", "slotted", script=(str(script),), shown=("level_ratio",))
+    results = []
+    run = threading.Thread(target=lambda: results.append(crossed.run_bench(bench, "tt", tmp_path)), daemon=True)
+    run.start()
+    run.join(60)
+    assert results and results[0]["figures"] == {"level_ratio": 3.0}
 
 
 def test_load_results_fails_on_a_garbled_record(tmp_path):

@@ -1,6 +1,7 @@
 """Each block's shortest bench at the crossed corners next to the sign-off corners, and the table of results."""
 
 import argparse
+import contextlib
 import json
 import os
 import re
@@ -15,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit  # noqa: E402
+from drupa4 import cores, kit  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "drupa4.toml"
 BUILD = ROOT / "build" / "crossed"
@@ -148,7 +149,10 @@ def run_bench(bench, corner, base=BUILD):
         command = ["ngspice", "-b", "deck.sp"]
     else:
         command = [sys.executable, str(ROOT / bench.script[0]), *bench.script[1:], "--corner", corner]
-    text, status, seconds = run_process(command, folder, environment)
+    # a script bench takes a slot for each of its own simulators, so holding one around it could
+    # leave it waiting on its parent
+    with cores.slot() if bench.deck else contextlib.nullcontext():
+        text, status, seconds = run_process(command, folder, environment)
     error = ""
     if status != 0:
         tail = [line for line in text.splitlines() if line.strip()]

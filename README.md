@@ -102,6 +102,8 @@ The whole sign-off ran on a clean clone of commit 2fe33f0 with an empty HOME (`b
 
 Each figure is the bench's own `cpu_s`, which counts its ngspice and Icarus children. The largest deck was the lane's at ff, whose ngspice process read 1.9 GB (2.7 GB for the whole lane bench at tt in a `signoff sim` run of commit 5e8208f). The run is about 15 minutes and 65 CPU minutes over the aim of 40 minutes and 240 CPU minutes.
 
+Every simulator holds one of the run slots of drupa4/cores.py while it runs (each ngspice batch deck, the hs(t) session, each sample's transient in the ngspice shared library and each Icarus run), and there are as many slots as cores unless DRUPA4_CORES says otherwise. A deck that needs a memory slot takes it before its run slot. A freed slot goes to the lane bench first, then to the model bench, then to the other benches, because the lane at each corner is the run's longest chain and simulators beyond the cores cost CPU time without finishing sooner.
+
 ## Use
 
 From a fresh clone:
