@@ -328,3 +328,24 @@ def test_noisy_median_of_the_top_cloud():
     assert 0.300 < lean < 0.303
     with pytest.raises(AssertionError):
         cases.noisy_median([], 2e-3)
+
+
+class FakeHandle:
+    def __init__(self, text):
+        self._name = "line"
+        self._handle = types.SimpleNamespace(get_signal_val_binstr=lambda: text)
+
+
+def test_bench_reads_signal_strings_as_integers():
+    bench = bench_module("rx_ctrl_bench")
+    assert bench.unsigned_value(FakeHandle("0110")) == 6
+    assert bench.unsigned_value(FakeHandle("1110")) == 14
+    assert bench.signed_value(FakeHandle("1110")) == -2
+    assert bench.signed_value(FakeHandle("0110")) == 6
+    assert bench.signed_value(FakeHandle("100000000")) == -256
+
+
+@pytest.mark.parametrize("text", ["01x0", "z", "", "0102"])
+def test_bench_refuses_an_unknown_bit(text):
+    with pytest.raises(AssertionError):
+        bench_module("rx_ctrl_bench").unsigned_value(FakeHandle(text))

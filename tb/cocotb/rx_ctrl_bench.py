@@ -82,18 +82,26 @@ def expected_trim(offset, parameters):
     return int(above[0])
 
 
+def bits(handle):
+    """A signal's value as a string of 0 and 1; an unknown or high-impedance bit fails.
+
+    The bench reads the 16 line registers every 4 ns, and a LogicArray costs about ten times
+    the simulator's own string, so the string is read from the simulator object.
+    """
+    text = handle._handle.get_signal_val_binstr()
+    if not text or text.strip("01"):
+        raise AssertionError(f"{handle._name} is {text}")
+    return text
+
+
 def signed_value(handle):
-    value = handle.value
-    if not value.is_resolvable:
-        raise AssertionError(f"{handle._name} is {value}")
-    return value.to_signed()
+    text = bits(handle)
+    value = int(text, 2)
+    return value - (1 << len(text)) if text[0] == "1" else value
 
 
 def unsigned_value(handle):
-    value = handle.value
-    if not value.is_resolvable:
-        raise AssertionError(f"{handle._name} is {value}")
-    return int(value)
+    return int(bits(handle), 2)
 
 
 class Bench:
