@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+CORES ?= $(shell nproc)
 export SPICE_USERINIT_DIR := $(CURDIR)/drupa4/ngspice
 export PYTHONPATH := $(CURDIR)
 
@@ -28,8 +29,9 @@ plots:
 crossed:
 	$(PYTHON) benches/blocks/crossed.py
 
+# worksteal keeps the workers busy behind the few tests of half a minute
 test: sizing
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist worksteal tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 lint: lint-verilator lint-synth
@@ -47,11 +49,11 @@ lint-synth:
 	grep -E '^ +[0-9]+ +cells' $(RTL_BUILD)/synth_stat.txt
 
 smoke:
-	mkdir -p build/rtl
-	iverilog -g2012 -Wno-timescale -o build/rtl/smoke.vvp -s rx_ctrl_smoke $(RTL_FILES) \
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wno-timescale -o $(RTL_BUILD)/smoke.vvp -s rx_ctrl_smoke $(RTL_FILES) \
 	  tb/smoke/smoke_frontend.sv tb/smoke/rx_ctrl_smoke.sv
-	vvp -n build/rtl/smoke.vvp | tee build/rtl/smoke.log
-	grep -q '^PASS' build/rtl/smoke.log
+	vvp -n $(RTL_BUILD)/smoke.vvp | tee $(RTL_BUILD)/smoke.log
+	grep -q '^PASS' $(RTL_BUILD)/smoke.log
 
 logic:
 	mkdir -p build/rtl

@@ -324,7 +324,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
     parser.add_argument("--devices", nargs="+", default=list(tables.DEVICES), choices=list(tables.DEVICES))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice processes at a time (default: one a core)")
     parser.add_argument("--work", type=Path, help="run folder, kept afterwards (default: a temporary one)")
     args = parser.parse_args(argv)
     if shutil.which("ngspice") is None:
