@@ -120,9 +120,9 @@ def test_word_bench_fails_without_its_loads(tmp_path):
         run_word_bench(tmp_path, np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 8), dtype=np.uint8))
 
 
-def test_smoke_bench_trains_and_flags():
+def test_smoke_bench_trains_and_flags(tmp_path):
     tool("iverilog")
-    result = make("smoke", timeout=600)
+    result = make("smoke", f"RTL_BUILD={tmp_path}", timeout=600)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert "FAIL" not in result.stdout
 
@@ -314,6 +314,58 @@ def test_runner_fails_on_missing_or_empty_results(tmp_path):
     (tmp_path / "garbled.xml").write_text("<testsuites><testsuite>")
     with pytest.raises(ParseError):
         run.count(tmp_path / "garbled.xml")
+
+
+SPLIT_NAMES = ["m.test_reset_a", "m.test_bring_up_b/code=0", "m.test_bring_up_b/code=15", "m.test_trim_c",
+               "m.test_trim_d", "m.test_level_tracker_e/fine=True", "m.test_tdac_f"]
+
+
+def test_runner_gives_every_long_case_a_run_of_its_own():
+    run = bench_module("run")
+    parts = run.split(SPLIT_NAMES)
+    assert parts == [["m.test_reset_a"], ["m.test_bring_up_b/code=0"], ["m.test_bring_up_b/code=15"],
+                     ["m.test_trim_c", "m.test_trim_d"], ["m.test_level_tracker_e/fine=True"], ["m.test_tdac_f"]]
+    assert run.split(SPLIT_NAMES, run.BRING_UP_CASES) == parts[:3]
+    assert run.split(list(reversed(SPLIT_NAMES)), "trim|tdac") == [["m.test_tdac_f", "m.test_trim_d", "m.test_trim_c"]]
+    with pytest.raises(RuntimeError):
+        run.split(SPLIT_NAMES, "test_clamp")
+    with pytest.raises(RuntimeError):
+        run.split([])
+
+
+def test_runner_filter_takes_exactly_the_named_cases():
+    run = bench_module("run")
+    pattern = run.exactly(["m.test_bring_up_b/code=1", "m.test_level_tracker_e/start=-20"])
+    assert re.search(pattern, "m.test_bring_up_b/code=1")
+    assert re.search(pattern, "m.test_level_tracker_e/start=-20")
+    for other in ("m.test_bring_up_b/code=15", "xm.test_bring_up_b/code=1", "m.test_level_tracker_e/start=20"):
+        assert not re.search(pattern, other)
+
+
+def test_runner_finds_the_cases_of_the_bench_in_order():
+    run = bench_module("run")
+    names = run.case_names()
+    assert len(names) == 32
+    assert names[0] == "test_rx_ctrl.test_reset_has_no_unknown_output"
+    assert names.index("test_rx_ctrl.test_level_tracker_on_a_17mv_cloud/fine=True/start=-20") \
+        < names.index("test_rx_ctrl.test_level_tracker_on_a_17mv_cloud/fine=True/start=20")
+    assert sum(len(part) for part in run.split(names, run.BRING_UP_CASES)) == 6
+    assert len(run.split(names)) == 17
+
+
+def test_runner_part_fails_on_a_count_other_than_chosen(tmp_path, monkeypatch):
+    run = bench_module("run")
+
+    def fake_run(built, module, folder, parameters, cases):
+        (folder / "misses.txt").write_text("m.test_a: wide\n")
+        return junit(folder, ["", "<failure/>"])
+
+    monkeypatch.setattr(run.logic, "run", fake_run)
+    assert run.run_part(tmp_path, "set.json", tmp_path, ["m.test_a", "m.test_b"]) == (2, 1, ["m.test_a: wide"])
+    with pytest.raises(RuntimeError):
+        run.run_part(tmp_path, "set.json", tmp_path, ["m.test_a", "m.test_b", "m.test_c"])
+    with pytest.raises(RuntimeError):
+        run.run_part(tmp_path, "set.json", tmp_path, ["m.test_a"])
 
 
 def test_noisy_median_of_the_top_cloud():

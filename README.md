@@ -116,6 +116,8 @@ make test      # the tests and the sign-off run, as CI runs them
 
 `make lane CORNER=ss` runs another corner. `make sizing` builds the gm/ID and delay tables into build/sizing, `make channel` refits the channel ladders, and `make plots` redraws the plots in doc/plots. `python3 -m drupa4.blocks --corner tt --out build/blocks/tt.json` measures the blocks for the model on transistors, `make model` runs the model on such a file, `make phase` picks one clock delay for the three corners, `make frontend-sets` writes the logic bench's parameter sets from the three files, and `make model-bench` trains rx_ctrl on both channels in Icarus. Outside sign-off, `python3 benches/lane.py --corner tt --blocks FILE` trains the lane's codes on block measurements already made at that corner (for example a model bench run's blocks.json) and skips the 20 to 30 CPU minutes of measuring them again.
 
+`make test` builds the sizing tables with one ngspice run a core and runs pytest under pytest-xdist with one worker a core (`make test CORES=2` runs two workers). `make logic` gives each long case of the logic bench, and each run of short cases between them, a simulation and a folder of its own, and runs one simulation a core (`python3 tb/cocotb/run.py --jobs 2` runs two).
+
 The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off. Until every row is met, `signoff run signoff/drupa4.toml` ends in SIGNOFF OPEN, and every row, cell and fault not met or not built yet stands in signoff/pending with its reason.
 
 ## Layout of the repository
