@@ -152,42 +152,47 @@ module rx_ctrl_level #(
   assign settled_o = top_settled_q && bottom_settled_q;
 
   // clamp
-  // a level that sits at the top of the code range while a window of updates all push it further
-  // out lies beyond the range, and will never settle
-  logic [4:0] top_outward_q, top_outward_d, bottom_outward_q, bottom_outward_d;
+  // a level that sits at the top of the code range when a window begins, and whose window then
+  // pushes it further out by more than a settled level drifts, lies beyond the range. Votes are
+  // counted over the window rather than in a run, because a cloud that straddles the clamp sends
+  // an occasional inward vote that would reset a run, while it never lets the level settle.
+  logic top_edge_q, top_edge_d, bottom_edge_q, bottom_edge_d;
+  logic top_clamped_q, top_clamped_d, bottom_clamped_q, bottom_clamped_d;
 
   always_comb begin
-    top_outward_d    = top_outward_q;
-    bottom_outward_d = bottom_outward_q;
-    if (top_count != '0) begin
-      top_outward_d = top_o == LevelMax[11:0] && top_vote == $signed(3'(top_count)) ?
-                      top_outward_q + 5'(top_count) : '0;
+    top_edge_d       = top_edge_q;
+    bottom_edge_d    = bottom_edge_q;
+    top_clamped_d    = top_clamped_q;
+    bottom_clamped_d = bottom_clamped_q;
+    if (top_window_q + 5'(top_count) >= Window) begin
+      top_clamped_d = top_edge_q && top_drift_q + 6'(top_vote) > Drift;
+      top_edge_d    = clamp(top_next) == LevelMax[11:0];
     end
-    if (bottom_count != '0) begin
-      bottom_outward_d = bottom_o == LevelMax[11:0] && bottom_vote == $signed(3'(bottom_count)) ?
-                         bottom_outward_q + 5'(bottom_count) : '0;
-    end
-    if (top_outward_d > Window) begin
-      top_outward_d = Window;
-    end
-    if (bottom_outward_d > Window) begin
-      bottom_outward_d = Window;
+    if (bottom_window_q + 5'(bottom_count) >= Window) begin
+      bottom_clamped_d = bottom_edge_q && bottom_drift_q + 6'(bottom_vote) > Drift;
+      bottom_edge_d    = clamp(bottom_next) == LevelMax[11:0];
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      top_outward_q    <= '0;
-      bottom_outward_q <= '0;
+      top_edge_q       <= 1'b0;
+      bottom_edge_q    <= 1'b0;
+      top_clamped_q    <= 1'b0;
+      bottom_clamped_q <= 1'b0;
     end else if (clear_i || load_i) begin
-      top_outward_q    <= '0;
-      bottom_outward_q <= '0;
+      top_edge_q       <= (load_i ? top_i : top_o) == LevelMax[11:0];
+      bottom_edge_q    <= (load_i ? bottom_i : bottom_o) == LevelMax[11:0];
+      top_clamped_q    <= 1'b0;
+      bottom_clamped_q <= 1'b0;
     end else if (track_i) begin
-      top_outward_q    <= top_outward_d;
-      bottom_outward_q <= bottom_outward_d;
+      top_edge_q       <= top_edge_d;
+      bottom_edge_q    <= bottom_edge_d;
+      top_clamped_q    <= top_clamped_d;
+      bottom_clamped_q <= bottom_clamped_d;
     end
   end
 
-  assign clamped_o = top_outward_q >= Window || bottom_outward_q >= Window;
+  assign clamped_o = top_clamped_q || bottom_clamped_q;
 
 endmodule : rx_ctrl_level

@@ -172,6 +172,8 @@ module rx_ctrl_seq #(
     .top_i        (level_top_o),
     .bottom_i     (level_bottom_o),
     .cubic_i,
+    .trim_top_i    (trim_q[ChErrE]),
+    .trim_bottom_i (trim_q[ChErrO]),
     .top_o        (top_code),
     .upper_o      (upper),
     .level_high_o (level_high),

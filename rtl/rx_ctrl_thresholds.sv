@@ -4,6 +4,8 @@ module rx_ctrl_thresholds (
   input  logic [11:0] top_i,
   input  logic [11:0] bottom_i,
   input  logic [12:0] cubic_i,       // c in 2^-30 per code^2, range: [-4096, +4095]
+  input  logic [8:0]  trim_top_i,    // range: [-256, +255]
+  input  logic [8:0]  trim_bottom_i, // range: [-256, +255]
   output logic [8:0]  top_o,         // range: [0, +255]
   output logic [8:0]  upper_o,       // range: [-255, +255]
   output logic [8:0]  level_high_o,  // range: [-255, +255]
@@ -21,6 +23,10 @@ module rx_ctrl_thresholds (
   // its codes and the interpolation at its levels. At the transfers measured on the circuit the
   // bend moves by at most 0.05 code for a code of level, so the levels' steps need not wait for
   // a pass, and a pass that sees the levels at rest places the thresholds exactly.
+  // The error slicers apply Lt + t and -Lb + t, with t their trims, and a trim is worth fewer volts
+  // near the top of the range, where the transfer compresses, than at code 0 where it was found.
+  // So the levels are mapped forward at the codes applied and less the trims, which puts Lt 1.8 mV
+  // lower on the long route at ss (trim 16 at code 203) than mapping Lt alone.
   typedef enum logic [1:0] {
     PassStart   = 2'd0,
     PassForward = 2'd1,
@@ -40,6 +46,7 @@ module rx_ctrl_thresholds (
   pass_e                  pass_q, pass_d;
   logic [11:0]            top_q, bottom_q;
   logic [12:0]            cubic_q;
+  logic [8:0]             trim_top_q, trim_bottom_q;
   logic                   passed_q, passed_d;
   logic [Units-1:0][20:0] target_q, target_d;
   logic [Units-1:0]       negative_q, negative_d;
@@ -94,10 +101,27 @@ module rx_ctrl_thresholds (
   assign forward = pass_q != PassInverse;
   assign cubic   = pass_q == PassStart ? cubic_i : cubic_q;
 
+  // levels at the error slicers' codes, within the code range
+  function automatic logic [11:0] applied(logic [11:0] level, logic signed [9:0] trim);
+    logic signed [14:0] code;
+    code = $signed({3'b000, level}) + ($signed(15'(trim)) <<< 4);
+    if (code < 15'sd0) begin
+      return '0;
+    end else if (code > 15'sd4080) begin
+      return 12'd4080;
+    end
+    return code[11:0];
+  endfunction
+
+  logic [11:0] applied_top, applied_bottom;
+
+  assign applied_top    = applied(top_q, 10'($signed(trim_top_q)));
+  assign applied_bottom = applied(bottom_q, -10'($signed(trim_bottom_q)));
+
   for (genvar unit = 0; unit < Units; unit++) begin : g_unit
     logic [11:0] level;
 
-    assign level = unit == 0 ? top_q : bottom_q;
+    assign level = unit == 0 ? applied_top : applied_bottom;
 
     rx_ctrl_transfer u_transfer (
       .clk_i,
@@ -117,14 +141,14 @@ module rx_ctrl_thresholds (
 
   // midpoints on the linear scale, in 2^-12 code
   // a third of the sum is taken as sum * 21846 / 2^16, 1e-5 high, which is 0.007 code at most
-  scaled_t     linear_top, linear_bottom, third, sixth;
-  scaled_t     midpoint [Units];
-  logic [37:0] third_product;
+  scaled_t            linear_top, linear_bottom, third, sixth;
+  scaled_t            midpoint [Units];
+  logic signed [40:0] third_product;
 
-  assign linear_top       = 23'(unit_linear[0]);
-  assign linear_bottom    = 23'(unit_linear[1]);
-  assign third_product    = (38'(unit_linear[0]) + 38'(unit_linear[1])) * 38'd21846;
-  assign third            = 23'(third_product >> 16);
+  assign linear_top    = $signed({2'b00, unit_linear[0]}) - ($signed(23'($signed(trim_top_q))) <<< 12);
+  assign linear_bottom = $signed({2'b00, unit_linear[1]}) + ($signed(23'($signed(trim_bottom_q))) <<< 12);
+  assign third_product = (41'(linear_top) + 41'(linear_bottom)) * 41'sd21846;
+  assign third         = 23'(third_product >>> 16);
   assign sixth            = third >>> 1;
   assign midpoint[Upper]  = linear_top - sixth;
   assign midpoint[High]   = linear_top - third;
@@ -149,7 +173,8 @@ module rx_ctrl_thresholds (
     unique case (pass_q)
       // a pass starts only when the levels or c have moved since the last one
       PassStart: begin
-        if (!passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q) begin
+        if (!passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q ||
+            trim_top_i != trim_top_q || trim_bottom_i != trim_bottom_q) begin
           begin_pass = 1'b1;
           start[1:0] = 2'b11;
           pass_d     = PassForward;
@@ -199,6 +224,8 @@ module rx_ctrl_thresholds (
       top_q        <= '0;
       bottom_q     <= '0;
       cubic_q      <= '0;
+      trim_top_q   <= '0;
+      trim_bottom_q <= '0;
       target_q     <= '0;
       negative_q   <= '0;
       for (int unit = 0; unit < Units; unit++) begin
@@ -223,6 +250,8 @@ module rx_ctrl_thresholds (
         top_q    <= top_i;
         bottom_q <= bottom_i;
         cubic_q  <= cubic_i;
+        trim_top_q    <= trim_top_i;
+        trim_bottom_q <= trim_bottom_i;
       end
       top_o        <= 9'((13'(top_i) + 13'd8) >> 4);
       bottom_o     <= -9'((13'(bottom_i) + 13'd8) >> 4);

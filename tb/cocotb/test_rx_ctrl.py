@@ -1,6 +1,7 @@
 """Cases of rx_ctrl closed around the model's front end."""
 
 import dataclasses
+import itertools
 
 import cocotb
 import numpy as np
@@ -9,6 +10,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from scipy.special import ndtr
 
 from drupa4 import logic
+from drupa4.model import frontend
 from drupa4.model.latch import threshold
 from rx_ctrl_bench import (CHANNELS, LINE_PORTS, PKG, Bench, corner_parameters, cubic_register, expected_trim,
                            parameter_set, route_parameters, signed_value)
@@ -357,6 +359,61 @@ async def test_short_route_level_beyond_the_clamp(dut, corner):
     assert abs(chosen - best) <= 1, f"CTLE code {chosen} chosen, optimum at {best}"
 
 
+def straddling_the_clamp(parameters, over, best, inward=(4, 8), posts=(0.04, 0.0, 0.01, 0.04)):
+    """The lane with its outer clouds at CTLE code over and up straddling the reach of the error slicers.
+
+    From code over up, each table is the best code's with post-cursors of posts times its main
+    cursor added, and scaled. The even error slicer gets the offset whose trim saturates its
+    code so that inward[0] of the 32 top symbols of a PRBS7 period lie below its reach, and the odd
+    one so that inward[1] of the bottom symbols lie inside its reach. An error slicer takes every
+    eighth symbol, and these counts spread the inward votes so that fewer than 16 outward ones
+    come in a row, and leave at least 7 mV between the reach and the nearest symbol.
+    """
+    table = parameters.cursors[best].copy()
+    posts = np.asarray(posts)
+    table[:, parameters.main + 1:parameters.main + 1 + posts.size] += posts * table[:, parameters.main:parameters.main + 1]
+    wide = dataclasses.replace(parameters, cursors=np.repeat(table[None], len(parameters.cursors), axis=0))
+    symbols = np.array(list(itertools.islice(frontend.prbs_symbols(7), 127 * 2)))[127:]
+    inputs = frontend.slicer_samples(wide, np.tile(symbols, 2), best)[127:]
+    middles = []
+    for level, count in zip((3, -3), inward):
+        clouds = np.sort(np.abs(inputs[symbols == level]))
+        middles.append((clouds[count - 1] + clouds[count]) / 2)
+    reaches = np.abs(threshold(np.array([255, -256]), parameters.lsb, parameters.zero, parameters.cubic))
+    scale = np.min(reaches / middles)
+    if not scale > 1:
+        raise AssertionError(f"{parameters.corner} {parameters.route}: the best code's clouds already reach the clamp")
+    offsets = np.zeros(8)
+    offsets[PKG["ChErrE"]] = reaches[0] - scale * middles[0]
+    offsets[PKG["ChErrO"]] = scale * middles[1] - reaches[1]
+    cursors = parameters.cursors.copy()
+    cursors[over:] = scale * table[None]
+    return dataclasses.replace(parameters, cursors=cursors, offsets=offsets)
+
+
+# A run of outward votes at the clamp is broken by every inward vote of a straddling cloud, which
+# kept the level from being scored closed until the scan timed out. A scaled table's eye in codes
+# can beat the best code's, so the choice is not checked.
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_short_route_level_straddling_the_clamp(dut, corner):
+    parameters = route_parameters(corner, "short")
+    over = int(dut.u_seq.ScanCenter.value) + int(dut.u_seq.ScanCoarse.value)
+    best = int(np.argmax(model_eyes(parameters)))
+    lane = straddling_the_clamp(with_offsets(parameters, np.zeros(8)), over, best)
+    dut._log.info(f"{corner}: error slicer offsets {lane.offsets[PKG['ChErrE']] / MV:+.1f} and "
+                  f"{lane.offsets[PKG['ChErrO']] / MV:+.1f} mV")
+    bench = Bench(dut, lane, seed=29)
+    await bench.start()
+    scored = []
+    watcher = cocotb.start_soon(watch_scan(dut, scored))
+    words = await bring_up(bench)
+    watcher.cancel()
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    dut._log.info(f"{corner}: ADAPT after {words} words at CTLE code {chosen}; scan (code, eye, clamped): {scored}")
+    assert over in [code for code, _, _ in scored], f"CTLE code {over} was never scored ({scored})"
+
+
 def midpoint_errors(codes, top, bottom, parameters):
     """Applied less voltage-midpoint threshold of upper, inner high, middle, inner low and lower, in volts."""
     high = threshold(top, parameters.lsb, parameters.zero, parameters.cubic)
@@ -420,6 +477,50 @@ async def test_thresholds_at_the_reset_cubic(dut, corner):
     if worst > 2 * MV:
         list_miss(dut, f"test_thresholds_at_the_reset_cubic/corner={corner}",
                   f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at the reset CUBIC")
+
+
+# Lt and Lb in whole codes, and the trims of the error slicers, which add to the codes that they apply
+TRIMMED_LEVELS = [(215, 200, 33, -33), (222, 190, 33, 20), (180, 221, -20, -33)]
+
+
+async def worst_trimmed_placement(dut, corner):
+    """Largest midpoint error over TRIMMED_LEVELS at a corner's transfer, each channel's offset trimmed exactly.
+
+    An error slicer's level is the threshold of its code less that of its trim, and a data
+    channel's threshold that of its code less that of code 0.
+    """
+    parameters = corner_parameters(corner)
+    bench = Bench(dut, parameter_set())
+    await bench.start()
+    await bench.write(PKG["AddrCubic"], cubic_register(parameters.cubic))
+    sequencer = dut.u_seq
+    volts = lambda codes: threshold(np.asarray(codes), parameters.lsb, parameters.zero, parameters.cubic)
+    worst = 0.0
+    for top, bottom, trim_top, trim_bottom in TRIMMED_LEVELS:
+        trims = [0] * len(CHANNELS)
+        trims[PKG["ChErrE"]], trims[PKG["ChErrO"]] = trim_top, trim_bottom
+        await FallingEdge(dut.clk125_o)
+        sequencer.trim_q.value = Force(sum((trim & 0x1FF) << 9 * channel for channel, trim in enumerate(trims)))
+        codes = await placed_thresholds(bench, top, bottom)
+        applied = [bench.code(PKG["ChErrE"]), bench.code(PKG["ChErrO"])]
+        sequencer.trim_q.value = Release()
+        assert applied == [top + trim_top, -bottom + trim_bottom], f"error slicers at {applied}"
+        high = volts(top + trim_top) - volts(trim_top)
+        low = volts(-bottom + trim_bottom) - volts(trim_bottom)
+        spacing = (high - low) / 3
+        wanted = np.array([high - spacing / 2, high - spacing, (high + low) / 2, low + spacing, low + spacing / 2])
+        errors = volts(codes) - volts(0) - wanted
+        dut._log.info(f"{corner}, Lt {top} Lb {bottom}, trims {trim_top} and {trim_bottom}: codes {codes}, errors "
+                      f"{', '.join(f'{error / MV:+.2f}' for error in errors)} mV")
+        worst = max(worst, float(np.max(np.abs(errors))))
+    return worst
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS))
+async def test_thresholds_through_the_error_trims(dut, corner):
+    worst = await worst_trimmed_placement(dut, corner)
+    assert worst <= 2 * MV, f"a threshold lies {worst / MV:.2f} mV from its voltage midpoint at {corner}"
 
 
 @cocotb.test()
