@@ -148,8 +148,8 @@ Findings
    * - T2
      - At ss the short route's outer level lies beyond the clamp of the code range at the over-equalising coarse codes, Lt sits at the clamp with every vote +1, the level never settles and SCAN times out into FAIL.
      - serious
-     - A level held at the clamp with outward votes for 16 updates in a row ends that code's acquisition. In SCAN the code is scored closed (EYE reads -1) and the scan moves on; in LEVEL the sequence goes on to SCAN.
-     - logic bench case with the short route's outer level beyond the clamp at the coarse codes above the best, which reaches ADAPT at the best code; bench ``model`` at ss on the short route.
+     - A level that sits at the clamp as a window of 16 updates begins, and whose votes in that window push it out by more than the 8 steps a settled level may drift, ends that code's acquisition. In SCAN the code is scored closed (EYE reads -1) and the scan moves on; in LEVEL the sequence goes on to SCAN. A run of 16 outward updates, the first form, never came where a straddling cloud sent a few inward votes each PRBS7 period, and SCAN timed out at ss on the lean tdac's blocks.
+     - logic bench cases with the short route's outer level beyond the clamp at the coarse codes above the best, which reaches ADAPT at the best code, and with the outer clouds straddling the clamp (``test_short_route_level_straddling_the_clamp``); bench ``model`` at ss on the short route.
    * - T3
      - The model's DAC was linear while the transistors' was not (at ss the top code reached 517.8 mV against 475 mV for 255 LSB), and rx_ctrl interpolated its thresholds in code space, missing the voltage midpoints by about 11 mV on the short route at ss.
      - serious

@@ -485,4 +485,10 @@ The model bench at tt (``signoff sim signoff/drupa4.toml model --corner tt --out
 Training at ss on the lean tdac's blocks
 ----------------------------------------
 
-In the sign-off run on a clean clone of commit 2fe33f0 the model bench at ss trained neither route. On the long route (CTLE code 5 at the model's own best delay of 1703 ps) rx_ctrl reached ADAPT at 3972 word clocks but kept a threshold 404 mV from its target until the end of the 12,000-word trace, and on the short route it timed out in SCAN at 6145 words with its top level clamped at code 255. The lane bench of the same run, which trains at the lane's delay of 1676 ps on its own measurement of the same blocks, settled at ss in 5401 words within 6.6 mV, and the model bench settled at tt and ff (3759 and 3734 words). The model bench run again on the same blocks file with `python3 benches/model.py --corner ss --blocks FILE`, once on this commit and once on commit dd8b01a (rx_ctrl with its nine-bit code outputs and the logic before the lean tdac), gave the same figures to the last digit, so the change comes from the blocks measured on the lean tdac at ss (LSB 2.138 mV against 2.166 mV, hs(t) integral 1.005 with two cells bounded at the floor) and not from the decoder in rx_ctrl. The cause was not isolated, and train_settle_words and train_settle_error stand in signoff/pending.
+In the sign-off run on a clean clone of commit 2fe33f0 the model bench at ss trained neither route. On the long route (CTLE code 5 at the model's own best delay of 1703 ps) rx_ctrl reached ADAPT at 3972 word clocks but kept a threshold 404 mV from its target until the end of the 12,000-word trace, and on the short route it timed out in SCAN at 6145 words with its top level clamped at code 255. The lane bench of the same run, which trains at the lane's delay of 1676 ps on its own measurement of the same blocks, settled at ss in 5401 words within 6.6 mV, and the model bench settled at tt and ff (3759 and 3734 words). The model bench run again on the same blocks file with `python3 benches/model.py --corner ss --blocks FILE`, once on this commit and once on commit dd8b01a (rx_ctrl with its nine-bit code outputs and the logic before the lean tdac), gave the same figures to the last digit, so the change comes from the blocks measured on the lean tdac at ss (LSB 2.138 mV against 2.166 mV, hs(t) integral 1.005 with two cells bounded at the floor) and not from the decoder in rx_ctrl. The causes are below.
+
+The two routes failed for different reasons, both in rx_ctrl. On the short route the scan visited CTLE codes 7, 2, 12, 0, 4, 1 and 3, and at codes 3, 4, 7 and 12 the outer clouds straddled the reach of the error slicers. The even error slicer carries a trim of 16 codes for its 35.9 mV offset, so its code saturates at 255 once Lt passes 239, and a few top symbols of each PRBS7 period still fell inside that reach. The level sat at 253 to 255 codes with mostly outward votes. The clamp detection needed 16 outward updates in a row at code 255, which the spread inward votes never allowed, and the level never settled either, so SCAN waited at code 3 from word 3311 until its time-out. A level now counts as clamped when it sat at code 255 as a window of 16 updates began and the window's votes push it out by more than the 8 steps that a settled level may drift. At the clamp every window therefore ends settled or clamped. The logic bench case ``test_short_route_level_straddling_the_clamp`` builds a cloud whose inward votes never leave 16 outward ones in a row. rx_ctrl of commit cb9476d timed out in SCAN on it at every corner, and now scores the code closed and reaches ADAPT.
+
+On the long route rx_ctrl reached ADAPT at CTLE code 5 with hi_e 8.5 mV and hi_o 7.8 mV above their optimum. Several small terms added up. The tracked levels sat 2.5 mV (top) and 1.8 mV (bottom) beyond the model's outer level of 423.4 mV, because a sign-sign tracker settles on the median of the PRBS7 cloud. The reset CUBIC (-2.2e-7 per code² against -3.9e-7 fitted at ss) put hi 1.1 mV high, and equal level spacing against the measured outer-to-inner ratio of 3.04 another 0.95 mV. The hi_e trim landed one code above its offset (3.1 mV), and rx_ctrl read the top level 1.8 mV above the error slicer's threshold. That last term was a fault in the placement. The error slicer applies Lt + t, and because the DAC compresses near the top of its range, a trim of 16 codes is worth 1.8 mV less at code 219 than at code 0 where the trim search found it. The thresholds now map each level forward at the code that its error slicer applies and take off the trim, so the levels are read in volts at the slicer. The logic bench case ``test_thresholds_through_the_error_trims`` places the thresholds with error trims of up to 33 codes at each corner's CUBIC. rx_ctrl of commit cb9476d missed the voltage midpoints there by 4.79 mV at ss and 2.91 mV at tt, against the 2 mV of the case.
+
+On the blocks files of the sign-off run of commit 2fe33f0 (schematic), the model bench (`python3 benches/model.py --corner C --blocks FILE` on commit ac01c2e, figures of the model) settled at every corner. At ss the long route settled in 4312 word clocks within 6.74 mV at CTLE code 5, and the short route in 2998 within 7.57 mV at code 2, the model's own best code there. At tt it gave 3759 words within 7.04 mV and at ff 3734 words within 7.23 mV, as on commit cb9476d with the same files. The lane's training at its delay of 1676 ps at ss (the lane bench's trained_codes on the same file) gave 5401 words within 6.64 mV and the codes of the sign-off run. The median, CUBIC, spacing and trim terms remain, so the margin at ss is small: 1.26 mV on the long route and 0.43 mV on the short one.
