@@ -26,7 +26,8 @@ module rx_ctrl_thresholds (
   // The error slicers apply Lt + t and -Lb + t, with t their trims, and a trim is worth fewer volts
   // near the top of the range, where the transfer compresses, than at code 0 where it was found.
   // So the levels are mapped forward at the codes applied and less the trims, which puts Lt 1.8 mV
-  // lower on the long route at ss (trim 16 at code 203) than mapping Lt alone.
+  // lower on the long route at ss (trim 16 at code 203) than mapping Lt alone. The trim's own bend,
+  // c t^3, stays below 0.02 code within the trim limit and is left out.
   typedef enum logic [1:0] {
     PassStart   = 2'd0,
     PassForward = 2'd1,
