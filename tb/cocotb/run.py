@@ -19,7 +19,7 @@ MODULE = "test_rx_ctrl"
 BRING_UP_CASES = "test_bring_up|test_reset"
 # cases of tens of seconds, each given a simulation of its own
 LONG_CASES = re.compile(r"\.(test_bring_up|test_adapt_has_no_timeout|test_level_tracker"
-                        r"|test_short_route_level_beyond_the_clamp)")
+                        r"|test_short_route_level_)")
 
 count = logic.count
 
