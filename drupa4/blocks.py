@@ -668,10 +668,10 @@ DAC_TOLERANCE = 0.2e-3
 # the lane's largest time step: the LSB divides the distance between two flips by 66 codes
 DAC_MAX_STEP = 20e-12
 DAC_NEAR_HALF_WIDTH = 16e-3
-# The end codes sat 6 to 12% beyond the line through the clocked +-33 codes over the corners (the
-# integrator pair's odd-order compression), so their first staircases start 7.5% out and reach 5%
-# of the threshold either way; a staircase that holds no flip is moved out by the search.
-DAC_END_BEND = 1.075
+# The end codes sit 0.7 to 2.7% inside the line through the clocked +-33 codes over the corners
+# (the integrator pair's compression), so their first staircases start 1.5% in and reach 5% of the
+# threshold either way; a staircase that holds no flip is moved out by the search, at a deck's cost.
+DAC_END_BEND = 0.985
 DAC_END_SPREAD = 0.05
 
 
