@@ -501,4 +501,4 @@ In the sign-off run on a clean clone of commit 2fe33f0, up to eight benches ran 
 End codes' first staircase off the lean tdac's transfer
 -------------------------------------------------------
 
-The block measurement starts the staircases of codes -256 and 255 on the line through the clocked ±33 codes, bent out by 7.5% because the earlier tdac put its end codes 6 to 12% beyond that line. On the lean tdac they sit 0.7 to 2.7% inside it (0.988 at tt, 0.973 and 0.978 at ss, 0.993 at ff, block measurements of the sign-off run of commit 2fe33f0), so the first staircase, which reaches 5% either way, held no flip for code 255 at tt and the search spent a fifth deck moving it. The staircases now start 1.5% inside the line. ``blocks.dac_transfer`` through a driver at tt, ss and ff on commit 128f9cf then took four decks at every corner (199 to 223 CPU seconds with two runs sharing the machine). The end codes' flips moved by at most 1.5 mV (540.1 against 541.6 mV for code 255 at tt, -533.4 against -531.0 mV for code -256 at ss), inside the spread of the two staircase placements. On the sign-off run's block files with these four flips put in, the model bench settled at tt, ss and ff in 3759, 4312 and 3734 word clocks within 7.04, 7.71 and 7.28 mV (against 7.04, 7.57 and 7.23 mV), and the lane's training at 1676 ps gave its codes of before at tt and ff and hi and lo one code nearer the middle at ss (139 and -141 against 140 and -142).
+The block measurement starts the staircases of codes -256 and 255 on the line through the clocked ±33 codes, bent out by 7.5% because the earlier tdac put its end codes 6 to 12% beyond that line. On the lean tdac they sit 0.7 to 2.7% inside it (0.988 at tt, 0.973 and 0.978 at ss, 0.993 at ff, block measurements of the sign-off run of commit 2fe33f0), so the first staircase of each end code, which reaches 5% either way, held no flip and the search spent a fifth deck moving both. The staircases now start 1.5% inside the line. ``blocks.dac_transfer`` through a driver at tt, ss and ff on commit 128f9cf then took four decks at every corner (199 to 223 CPU seconds with two runs sharing the machine). The end codes' flips moved by at most 1.5 mV (540.1 against 541.6 mV for code 255 at tt, -533.4 against -531.0 mV for code -256 at ss), inside the spread of the two staircase placements. On the sign-off run's block files with these four flips put in, the model bench settled at tt, ss and ff in 3759, 4312 and 3734 word clocks within 7.04, 7.71 and 7.28 mV (against 7.04, 7.57 and 7.23 mV), and the lane's training at 1676 ps gave its codes of before at tt and ff and hi and lo one code nearer the middle at ss (139 and -141 against 140 and -142).
