@@ -1,4 +1,5 @@
 import importlib.util
+import itertools
 import json
 from dataclasses import replace
 from pathlib import Path
@@ -903,3 +904,72 @@ def test_model_plots_are_drawn(tmp_path, blocks, result):
     assert plots.model_pulse(result, blocks, tmp_path / "pulse.png").stat().st_size > 0
     assert plots.model_eye(result, tmp_path / "eye.png", points=3, voltages=11).stat().st_size > 0
     assert plots.model_bathtub(result, tmp_path / "bathtub.png", points=3).stat().st_size > 0
+
+
+class JoinedLineFrontEnd:
+    """The front end's first formulation, which joined the line anew on every call."""
+
+    def __init__(self, parameters, seed, symbols):
+        self.parameters = parameters
+        self.random = np.random.default_rng(seed)
+        self.source = iter(symbols)
+        self.line = self._draw(parameters.cursors.shape[2] - 1)
+        self.volts = parameters.volts(self.line)
+        self.index = 0
+
+    def _draw(self, count):
+        return np.fromiter(itertools.islice(self.source, count), dtype=int)
+
+    def decide(self, codes, ctle_code, short_en, count=1):
+        codes = np.asarray(codes)
+        parameters = self.parameters
+        taps = parameters.cursors.shape[2]
+        drawn = self._draw(count)
+        self.line = np.concatenate([self.line, drawn])
+        self.volts = np.concatenate([self.volts, parameters.volts(drawn)])
+        windows = np.lib.stride_tricks.sliding_window_view(self.volts, taps)[:, ::-1]
+        phase = (self.index + np.arange(count)) % 2
+        if short_en:
+            cursors = parameters.short_residual * parameters.pad_cursors[phase]
+        else:
+            cursors = parameters.cursors[int(ctle_code)][phase]
+        slicer_input = np.einsum("ij,ij->i", windows, cursors)
+        symbol = self.line[taps - 1 - parameters.main:taps - 1 - parameters.main + count]
+
+        channel = 4 * phase[:, None] + np.arange(len(frontend.SLICERS))[None, :]
+        noise = parameters.noise * self.random.standard_normal((count, len(frontend.SLICERS)))
+        inputs = slicer_input[:, None] + parameters.offsets[channel] + noise
+        thresholds = latch.threshold(codes[channel], parameters.lsb, parameters.zero, parameters.cubic)
+        decisions = latch.decide(inputs, thresholds)
+
+        self.line = self.line[count:]
+        self.volts = self.volts[count:]
+        self.index += count
+        return frontend.Decisions(phase, symbol, slicer_input, decisions)
+
+
+@pytest.mark.parametrize("name", ["frontend_synthetic_tt_long", "frontend_synthetic_ss_short"])
+def test_front_end_repeats_the_joined_line_bit_for_bit(name):
+    parameters = frontend.read(CASES / f"{name}.json")
+    parameters = replace(parameters, offsets=np.random.default_rng(4).uniform(-0.04, 0.04, 8))
+    front = frontend.FrontEnd(parameters, seed=12, symbols=frontend.prbs_symbols(15))
+    joined = JoinedLineFrontEnd(parameters, seed=12, symbols=frontend.prbs_symbols(15))
+    steps = np.random.default_rng(8)
+    codes = steps.integers(-40, 40, 8)
+    flips = 0
+    for call in range(3000):
+        # codes mostly held, as the logic holds them, with short and odd-length calls among the loads
+        if steps.random() < 0.2:
+            codes = np.clip(codes + steps.integers(-3, 4, 8), -256, 255)
+        ctle_code = int(steps.integers(0, 16)) if steps.random() < 0.05 else 7
+        short_en = steps.random() < 0.03
+        count = int(steps.choice([8, 8, 8, 1, 3, 12]))
+        new, old = (model.decide(codes, ctle_code, short_en, count) for model in (front, joined))
+        for field in ("phase", "symbol", "slicer_input", "decisions"):
+            assert np.array_equal(getattr(new, field), getattr(old, field)), f"{field} differs at call {call}"
+            assert getattr(new, field).dtype == getattr(old, field).dtype
+        flips += int(np.count_nonzero(np.diff(new.decisions[:, 1])))
+    assert front.random.bit_generator.state == joined.random.bit_generator.state
+    assert front.index == joined.index
+    # noise near the thresholds must have flipped decisions, or the comparison proves little
+    assert flips > 1000

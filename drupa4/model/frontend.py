@@ -281,9 +281,33 @@ class FrontEnd:
         self.parameters = parameters
         self.random = np.random.default_rng(seed)
         self.source = iter(symbols)
-        self.line = self._draw(parameters.cursors.shape[2] - 1)
-        self.volts = parameters.volts(self.line)
+        self.taps = parameters.cursors.shape[2]
+        self.history = self.taps - 1
         self.index = 0
+
+        # the line is held in buffers reused from call to call, with one window view a count. einsum's
+        # summing order follows its operands' layout, so the windows stay reversed views on a contiguous line.
+        self.level_of = dict(zip((-3, -1, 1, 3), parameters.levels.tolist()))
+        self.capacity = 0
+        self._grow(2 * DEPTH)
+        line = self._draw(self.history)
+        self.line_buffer[:self.history] = line
+        self.volts_buffer[:self.history] = parameters.volts(line)
+
+        self.selections = {}
+        self.threshold_key = None
+        self.channel_thresholds = None
+
+    def _grow(self, count):
+        if count <= self.capacity:
+            return
+        line = np.zeros(self.history + count, dtype=int)
+        volts = np.zeros(self.history + count)
+        if self.capacity:
+            line[:self.history] = self.line_buffer[:self.history]
+            volts[:self.history] = self.volts_buffer[:self.history]
+        self.line_buffer, self.volts_buffer, self.capacity = line, volts, count
+        self.windows = {}
 
     def _draw(self, count):
         drawn = np.fromiter(itertools.islice(self.source, count), dtype=int)
@@ -291,42 +315,70 @@ class FrontEnd:
             raise ValueError("the symbol source ran out")
         return drawn
 
+    def _line_volts(self, drawn):
+        try:
+            return [self.level_of[symbol] for symbol in drawn.tolist()]
+        except KeyError:
+            raise ValueError("symbols must be PAM4 levels -3, -1, +1, +3") from None
+
+    def _selection(self, parity, count, ctle_code, short_en):
+        key = (parity, count, None if short_en else ctle_code)
+        if key not in self.selections:
+            parameters = self.parameters
+            phase = (parity + np.arange(count)) % 2
+            if short_en:
+                cursors = parameters.short_residual * parameters.pad_cursors[phase]
+            else:
+                cursors = parameters.cursors[ctle_code][phase]
+            channel = 4 * phase[:, None] + np.arange(len(SLICERS))[None, :]
+            self.selections[key] = (phase, cursors, channel, parameters.offsets[channel])
+        return self.selections[key]
+
     def decide(self, codes, ctle_code, short_en, count=1):
         """Decisions of the next count UIs with the codes held; codes are eight signed DAC codes."""
         codes = np.asarray(codes)
-        if codes.shape != (len(CHANNELS),) or not np.issubdtype(codes.dtype, np.integer):
+        if codes.shape != (len(CHANNELS),) or codes.dtype.kind not in "iu":
             raise ValueError(f"codes must be {len(CHANNELS)} integers, ordered {', '.join(CHANNELS)}")
-        if codes.min() < CODE_LIMITS[0] or codes.max() > CODE_LIMITS[1]:
-            raise ValueError(f"a code lies outside {CODE_LIMITS[0]} to {CODE_LIMITS[1]}")
+        key = (codes.dtype.str, codes.tobytes())
+        if key != self.threshold_key:
+            if codes.min() < CODE_LIMITS[0] or codes.max() > CODE_LIMITS[1]:
+                raise ValueError(f"a code lies outside {CODE_LIMITS[0]} to {CODE_LIMITS[1]}")
+            parameters = self.parameters
+            self.channel_thresholds = latch.threshold(codes, parameters.lsb, parameters.zero, parameters.cubic)
+            self.threshold_key = key
         if isinstance(ctle_code, bool) or int(ctle_code) != ctle_code or not 0 <= ctle_code < CTLE_CODES:
             raise ValueError(f"CTLE code {ctle_code!r} is not 0 to {CTLE_CODES - 1}")
         if count < 1:
             raise ValueError("count must be at least one UI")
 
+        # line
         parameters = self.parameters
-        taps = parameters.cursors.shape[2]
+        history = self.history
         drawn = self._draw(count)
-        self.line = np.concatenate([self.line, drawn])
-        self.volts = np.concatenate([self.volts, parameters.volts(drawn)])
-        windows = np.lib.stride_tricks.sliding_window_view(self.volts, taps)[:, ::-1]
-        phase = (self.index + np.arange(count)) % 2
-        if short_en:
-            cursors = parameters.short_residual * parameters.pad_cursors[phase]
-        else:
-            cursors = parameters.cursors[int(ctle_code)][phase]
-        slicer_input = np.einsum("ij,ij->i", windows, cursors)
-        symbol = self.line[taps - 1 - parameters.main:taps - 1 - parameters.main + count]
+        volts = self._line_volts(drawn)
+        self._grow(count)
+        end = history + count
+        self.line_buffer[history:end] = drawn
+        self.volts_buffer[history:end] = volts
+        windows = self.windows.get(count)
+        if windows is None:
+            windows = np.lib.stride_tricks.sliding_window_view(self.volts_buffer[:end], self.taps)[:, ::-1]
+            self.windows[count] = windows
 
-        channel = 4 * phase[:, None] + np.arange(len(SLICERS))[None, :]
+        # slicers
+        phase, cursors, channel, offsets = self._selection(self.index % 2, count, int(ctle_code), bool(short_en))
+        slicer_input = np.einsum("ij,ij->i", windows, cursors)
+        symbol = self.line_buffer[history - parameters.main:end - parameters.main].copy()
         noise = parameters.noise * self.random.standard_normal((count, len(SLICERS)))
-        inputs = slicer_input[:, None] + parameters.offsets[channel] + noise
-        thresholds = latch.threshold(codes[channel], parameters.lsb, parameters.zero, parameters.cubic)
+        inputs = slicer_input[:, None] + offsets + noise
+        thresholds = self.channel_thresholds[channel]
         decisions = latch.decide(inputs, thresholds)
 
-        self.line = self.line[count:]
-        self.volts = self.volts[count:]
+        # the newest taps - 1 symbols stay as the next call's history
+        self.line_buffer[:history] = self.line_buffer[count:end]
+        self.volts_buffer[:history] = self.volts_buffer[count:end]
         self.index += count
-        return Decisions(phase, symbol, slicer_input, decisions)
+        return Decisions(phase.copy(), symbol, slicer_input, decisions)
 
     def load(self, codes, ctle_code, short_en):
         """The next eight UIs as the demultiplexers load them, with their decisions."""

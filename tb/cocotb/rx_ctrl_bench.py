@@ -113,13 +113,21 @@ class Bench:
         self.state_words = {}
         self.top_inputs = None
 
+        # handles are looked up once and lines decoded only when they change, because the drive
+        # loop reads all 16 line registers every clk250 period
+        self.line_handles = [(getattr(dut, f"seg_{name}_o"), getattr(dut, f"bin_{name}_o")) for name in CHANNELS]
+        self.line_texts = [None] * len(CHANNELS)
+        self.line_values = [None] * len(CHANNELS)
+        self.line_codes = [None] * len(CHANNELS)
+        self.inputs = (dut.data_e_i, dut.data_o_i, dut.err_e_i, dut.err_o_i)
+        self.written = None
+
     async def start(self):
         dut = self.dut
         dut.rst_ni.value = 0
-        dut.data_e_i.value = 0
-        dut.data_o_i.value = 0
-        dut.err_e_i.value = 0
-        dut.err_o_i.value = 0
+        for handle in self.inputs:
+            handle.value = 0
+        self.written = [0] * len(self.inputs)
         dut.reg_addr_i.value = 0
         dut.reg_write_i.value = 0
         dut.reg_wdata_i.value = 0
@@ -134,33 +142,45 @@ class Bench:
 
     def lines(self, channel):
         """Segment and binary lines of a channel as integers."""
-        name = CHANNELS[channel]
-        return (unsigned_value(getattr(self.dut, f"seg_{name}_o")),
-                unsigned_value(getattr(self.dut, f"bin_{name}_o")))
+        handles = self.line_handles[channel]
+        texts = (handles[0]._handle.get_signal_val_binstr(), handles[1]._handle.get_signal_val_binstr())
+        if texts != self.line_texts[channel]:
+            values = (unsigned_value(handles[0]), unsigned_value(handles[1]))
+            self.line_texts[channel], self.line_values[channel], self.line_codes[channel] = texts, values, None
+        return self.line_values[channel]
 
     def code(self, channel):
         """The code that a channel's tdac applies from its lines."""
-        return logic.line_code(*self.lines(channel))
+        lines = self.lines(channel)
+        if self.line_codes[channel] is None:
+            self.line_codes[channel] = logic.line_code(*lines)
+        return self.line_codes[channel]
 
     def codes(self):
         return np.array([self.code(channel) for channel in range(len(CHANNELS))])
 
     async def _drive(self):
         dut = self.dut
+        clock, ctle_code, short_en = dut.clk250_i, dut.ctle_code_o, dut.short_en_o
         while True:
-            await RisingEdge(dut.clk250_i)
+            await RisingEdge(clock)
             await Timer(1, unit="ns")
-            decisions = self.frontend.decide(self.codes(), unsigned_value(dut.ctle_code_o),
-                                             bool(unsigned_value(dut.short_en_o)), UIS_PER_LOAD)
-            msb, lsb = decisions.msb.tolist(), decisions.lsb.tolist()
+            decisions = self.frontend.decide(self.codes(), unsigned_value(ctle_code),
+                                             bool(unsigned_value(short_en)), UIS_PER_LOAD)
+
+            msb, lsb = (bit.tolist() for bit in frontend.gray_bits(*decisions.decisions[:, :3].T))
             if self.flip_next:
                 lsb[0] ^= 1
                 self.flip_next = False
             bits = [(lsb[k] | msb[k] << 1) << (k // 2 * 2) for k in range(UIS_PER_LOAD)]
-            dut.data_e_i.value = int(sum(bits[0::2]))
-            dut.data_o_i.value = int(sum(bits[1::2]))
-            dut.err_e_i.value = int(decisions.decisions[UIS_PER_LOAD - 2, 3])
-            dut.err_o_i.value = int(decisions.decisions[UIS_PER_LOAD - 1, 3])
+            values = (int(sum(bits[0::2])), int(sum(bits[1::2])),
+                      int(decisions.decisions[UIS_PER_LOAD - 2, 3]), int(decisions.decisions[UIS_PER_LOAD - 1, 3]))
+
+            # start and this loop are the inputs' only writers, so a value an input already holds is not written again
+            for index, (handle, value) in enumerate(zip(self.inputs, values)):
+                if value != self.written[index]:
+                    handle.value = value
+                    self.written[index] = value
             if self.top_inputs is not None and decisions.symbol[UIS_PER_LOAD - 2] == 3:
                 self.top_inputs.append(float(decisions.slicer_input[UIS_PER_LOAD - 2]))
 
