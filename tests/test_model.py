@@ -741,6 +741,18 @@ def test_front_end_rejects_bad_codes(codes, ctle_code, count):
         front.decide(codes, ctle_code, False, count)
 
 
+def test_later_calls_still_check_codes_and_symbols():
+    front = frontend.FrontEnd(flat_parameters(), seed=0, symbols=iter([1] * 20 + [2] + [1] * 20))
+    front.decide([5] * 8, 0, False, count=8)
+    with pytest.raises(ValueError):
+        front.decide([5] * 7 + [256], 0, False, count=8)
+    with pytest.raises(ValueError):
+        front.decide(np.array([5] * 8, dtype=float), 0, False, count=8)
+    front.decide([5] * 8, 0, False, count=8)
+    with pytest.raises(ValueError, match="PAM4"):
+        front.decide([5] * 8, 0, False, count=8)
+
+
 def test_symbol_sources():
     with pytest.raises(ValueError):
         frontend.constant_symbols(2)
