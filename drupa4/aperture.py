@@ -318,7 +318,7 @@ class Session:
     def __init__(self, folder):
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
         self.hold = contextlib.ExitStack()
-        self.hold.enter_context(cores.slot())
+        self.hold.enter_context(cores.slot(cores.chain()))
         try:
             self.log = open(Path(folder) / "session.log", "w", buffering=1)
             self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,

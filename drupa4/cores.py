@@ -22,11 +22,16 @@ from drupa4 import memory
 
 ROOT = Path(__file__).resolve().parents[1]
 
-OTHER, MODEL, LANE = 0, 1, 2
-RANKS = (OTHER, MODEL, LANE)
+OTHER, MODEL, LANE, CHAIN = 0, 1, 2, 3
+RANKS = (OTHER, MODEL, LANE, CHAIN)
 
 # the rank of this process's runs, set once by a bench's main
 RANK = OTHER
+
+# The lane bench's hs(t) session and transient are the run's longest chain, so they never wait
+# behind a shorter run: they may take one of EXTRA slots beyond the cores, and every other run
+# then waits until the simulators running fall back below the cores.
+EXTRA = 3
 
 POLL_S = 0.2
 
@@ -47,6 +52,11 @@ def count(environment=None):
     if found < 1:
         raise ValueError(f"DRUPA4_CORES={text!r} leaves no slot")
     return found
+
+
+def chain():
+    """Rank of a run on the lane bench's chain of hs(t) session and transient; other benches keep theirs."""
+    return CHAIN if RANK == LANE else RANK
 
 
 def place():
@@ -147,8 +157,9 @@ def slot(rank=None, total=None, folder=None):
         while granted is None:
             with guard(folder):
                 position = queue(folder).index(waiter.name)
-                free = free_slots(folder, total)
-                if position < len(free):
+                free = free_slots(folder, total + EXTRA)
+                room = len(free) if rank == CHAIN else len(free) - EXTRA
+                if position < room:
                     granted = free.pop(0)
                     waiter.unlink()
                 for _, handle in free:
@@ -168,13 +179,13 @@ def slot(rank=None, total=None, folder=None):
         release(handle)
 
 
-def ngspice(folder, name, merged=False, memory_slot=False):
+def ngspice(folder, name, merged=False, memory_slot=False, rank=None):
     """The finished ngspice -b run of folder/name, under a core slot and after a memory slot where asked.
 
     stderr joins stdout where merged. The caller reads the output for its own errors.
     """
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
     with memory.slot() if memory_slot else contextlib.nullcontext():
-        with slot():
+        with slot(rank):
             return subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT if merged else subprocess.PIPE, text=True)

@@ -220,7 +220,8 @@ def save_lines(expressions):
 def run(deck_path, log_path):
     """Run one ngspice deck; any error line or missing output is a failure."""
     deck_path = Path(deck_path)
-    result = cores.ngspice(deck_path.parent, deck_path.name, merged=True, memory_slot=True)
+    result = cores.ngspice(deck_path.parent, deck_path.name, merged=True, memory_slot=True,
+                            rank=cores.chain())
     Path(log_path).write_text(result.stdout)
     faults = [line for line in result.stdout.splitlines()
               if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()

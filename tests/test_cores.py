@@ -1,3 +1,4 @@
+import contextlib
 import fcntl
 import os
 import signal
@@ -199,3 +200,39 @@ def test_aperture_session_holds_a_slot_while_its_process_lives(tmp_path, monkeyp
     session.close()
     assert session.process.returncode == 0
     assert not cores.held(tmp_path / "cores" / "core0")
+
+
+def test_chain_starts_at_once_beside_full_cores_and_others_wait_below_them(tmp_path):
+    order = []
+    with cores.slot(cores.OTHER, total=1, folder=tmp_path):
+        with cores.slot(cores.CHAIN, total=1, folder=tmp_path):
+            late = Waiter("other", cores.OTHER, tmp_path, order)
+            late.start()
+            until(lambda: waiters(tmp_path) == 1)
+            time.sleep(3 * cores.POLL_S)
+            assert order == []
+        time.sleep(3 * cores.POLL_S)
+        assert order == []
+    late.join(WAIT_S)
+    assert order == ["other"]
+
+
+def test_chain_waits_once_the_extra_slots_are_held(tmp_path):
+    order = []
+    with contextlib.ExitStack() as stack:
+        for _ in range(1 + cores.EXTRA):
+            stack.enter_context(cores.slot(cores.CHAIN, total=1, folder=tmp_path))
+        late = Waiter("chain", cores.CHAIN, tmp_path, order)
+        late.start()
+        until(lambda: waiters(tmp_path) == 1)
+        time.sleep(3 * cores.POLL_S)
+        assert order == []
+    late.join(WAIT_S)
+    assert order == ["chain"]
+
+
+@pytest.mark.parametrize("rank, expected", [(cores.LANE, cores.CHAIN), (cores.MODEL, cores.MODEL),
+                                            (cores.OTHER, cores.OTHER)])
+def test_only_the_lane_bench_runs_its_chain_ahead(monkeypatch, rank, expected):
+    monkeypatch.setattr(cores, "RANK", rank)
+    assert cores.chain() == expected
