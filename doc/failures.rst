@@ -502,3 +502,8 @@ End codes' first staircase off the lean tdac's transfer
 -------------------------------------------------------
 
 The block measurement starts the staircases of codes -256 and 255 on the line through the clocked ±33 codes, bent out by 7.5% because the earlier tdac put its end codes 6 to 12% beyond that line. On the lean tdac they sit 0.7 to 2.7% inside it (0.988 at tt, 0.973 and 0.978 at ss, 0.993 at ff, block measurements of the sign-off run of commit 2fe33f0), so the first staircase of each end code, which reaches 5% either way, held no flip and the search spent a fifth deck moving both. The staircases now start 1.5% inside the line. ``blocks.dac_transfer`` through a driver at tt, ss and ff on commit 128f9cf then took four decks at every corner (199 to 223 CPU seconds with two runs sharing the machine). The end codes' flips moved by at most 1.5 mV (540.1 against 541.6 mV for code 255 at tt, -533.4 against -531.0 mV for code -256 at ss), inside the spread of the two staircase placements. On the sign-off run's block files with these four flips put in, the model bench settled at tt, ss and ff in 3759, 4312 and 3734 word clocks within 7.04, 7.71 and 7.28 mV (against 7.04, 7.57 and 7.23 mV), and the lane's training at 1676 ps gave its codes of before at tt and ff and hi and lo one code nearer the middle at ss (139 and -141 against 140 and -142).
+
+Sign-off run near 40 minutes
+----------------------------
+
+The whole sign-off on a clean clone (``bash .ci/run`` with an empty HOME, 8 cores) took 35 min 41 s on commit 9236a32, 40 min 8 s and 43 min 21 s on commit 37e211c, and 42 min 9 s on commit 1d807c3, against the aim of 40 minutes. The first run of 37e211c started while other simulations were still finishing on the machine, which stretched its sizing and pytest from about one to 2.7 minutes. The benches and faults took 256 CPU minutes in the first run and 272 to 280 in the later ones, and the same benches took more CPU time where more of them overlapped (the offset samples 21.7 CPU minutes in all in the first run and 28 to 29 in the later ones, the dac_mismatch samples 26 to 35). With the cores busy throughout, the rows' check cannot end much before the benches' CPU minutes divided by 8, about 33 minutes, and the lane bench at ff, the longest chain, ended 28 to 35 minutes into the runs. The sign-off also starts dac_mismatch and integ_op last, which leaves a tail of four to five minutes. The run slots beyond the cores for the lane's hs(t) session and transient (commit 1d807c3) did not shorten the run measurably. What keeps the run near 40 minutes is the work itself: the block measurement that the lane and model benches each make at every corner, the lane transients and the 48 mismatch samples.

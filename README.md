@@ -23,14 +23,14 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, in the whole sign-off run on a clean clone of commit 2fe33f0 (`bash .ci/run` with an empty HOME), on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock and whose tdac latches the 20 lines that rx_ctrl decodes. The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples. The clock window rows are bounded at tt and ss only, so the bench does not run at ff.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, in the whole sign-off run on a clean clone of commit 1d807c3 (`bash .ci/run` with an empty HOME; two runs of commit 37e211c gave the same figures), on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock and whose tdac latches the 20 lines that rx_ctrl decodes. The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1676 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples. The clock window rows are bounded at tt and ss only, so the bench does not run at ff.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | symbol errors, long channel (prbs_typical at tt, long_errors) | 0 | 0 | 0 | 0 | prbs_typical met; long_errors met on the schematic quad |
 | symbols compared (long_symbols) | at least 127 | 127 | 127 | 127 | met |
-| trained codes of the lane: CTLE; hi/mid/lo of the even phase | | 7; 124/0/-125 | 6; 140/-2/-142 | 9; 108/-1/-110 | printed |
-| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 0.6% (184.4 against 185.5 mV) | 5.9% (199.0 against 187.9 mV) | 1.7% (163.4 against 160.6 mV) | met |
+| trained codes of the lane: CTLE; hi/mid/lo of the even phase | | 7; 124/0/-125 | 6; 139/-2/-141 | 9; 108/-1/-110 | printed |
+| inner eye at the slicer input, lane against model (model_agreement) | at most 20% | 0.7% (184.3 against 185.5 mV) | 6.0% (199.2 against 187.9 mV) | 1.7% (163.3 against 160.6 mV) | met |
 | worst CTLE-output eye height at the window centre, long channel (eye_height_slow) | at least 45 mV at ss | 118.8 mV | 149.3 mV | 104.9 mV | met |
 | worst CTLE-output eye width, long channel (eye_width_slow) | at least 0.3 UI at ss | 0.64 UI | 0.54 UI | 0.71 UI | met |
 | energy per bit (energy_typical) | at most 16 pJ/bit at tt | 6.78 | 5.72 | 8.10 | met |
@@ -56,7 +56,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | integral of hs(t) (aperture_integral) | 0.97 to 1.03 | 0.998 | 1.005 | 0.993 | met |
 | part of the hs(t) integral outside the steering window (aperture_outside) | at most 0.05 | 0.020 | 0.039 | 0.015 | met |
 | word clocks from the start bit until every trained threshold stays within 8 mV, both routes (train_settle_words) | at most 8000 | 3759 | 4312 | 3734 | met |
-| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 7.04 mV | 7.57 mV | 7.23 mV | met |
+| largest threshold error after settling, both routes (train_settle_error) | at most 8 mV | 7.04 mV | 7.71 mV | 7.28 mV | met |
 | estimated BER exponent, long channel (ber_slow, stretch) | at least 12 at ss | 94.8 | 63.4 | 81.0 | printed |
 | model's best clock delay on the long route less the lane's 1676 ps (model_phase_drift) | within ±50 ps | -6 ps | 27 ps | -42 ps | met |
 | clkbuf's insertion under rx_afe's loads, centre of ck_e and ck_o high after the centre of the pin's high half, later phase (clock_insertion, clock_insertion_slow) | at most 100 ps at tt, 145 ps at ss | 83.1 ps | 99.6 ps | | met |
@@ -65,7 +65,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 | reversals, 8 mismatch samples (dac_mismatch_reversals) | 0 | 0 | 0 | 0 | met |
 | clocked LSB, 8 mismatch samples (dac_mismatch_lsb_low, dac_mismatch_lsb_high) | 1.94 to 2.42 mV | 2.030 to 2.242 mV | 2.055 to 2.251 mV | 2.013 to 2.272 mV | met |
 | failed cases of the logic bench (logic_failures) | 0 | 0 | | | met |
-| cases run by the logic bench (logic_cases) | at least 4 | 62 | | | met |
+| cases run by the logic bench (logic_cases) | at least 4 | 68 | | | met |
 | short channel loss at 1 GHz (channel_short_loss) | 1.9 to 2.1 dB | 2.00 dB | | | met |
 | long channel loss at 1 GHz (channel_long_loss) | 7.8 to 8.2 dB | 8.00 dB | | | met |
 
@@ -73,9 +73,9 @@ The integrator's pair and DAC cascode share a summing node a side, which a switc
 
 The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye height and width at tt in the table are the new measurement applied to the waveforms of that run, with the odd phase's window taken as the even clock's complement because it did not save ck_o (doc/failures.rst); those at ss and ff are the lane runs' own figures. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection.
 
-The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about six CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
+The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures, so its figures come from the model on synthetic inputs. Six of its cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register (-2.2e-7 per code², between the transfers fitted at ss and ff), which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break clock_insertion, the clock_window bench's row at tt, which reruns in about four CPU minutes where model_phase_drift would rerun the model bench at every corner. On a copy with the fault applied, the bench read an insertion of 215.4 ps at tt and 266.5 ps at ss (`signoff sim` on commit 653fa3f, schematic). The flow rows are not in the configuration yet, and stand in signoff/pending with every other open item and its reason.
 
-The cost of each bench in that run is under Sign-off run time below. The slicer benches' step options were compared with the earlier ones in `signoff sim` runs at tt (doc/failures.rst). The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take about 2.7 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
+The cost of each bench in that run is under Sign-off run time below. The slicer benches' step options were compared with the earlier ones in `signoff sim` runs at tt (doc/failures.rst). The lane's transient runs at reltol 2e-3 since commit 8474d04. On the tt lane trained on the blocks of a model bench run of commit dd8b01a (`python3 benches/lane.py --corner tt --blocks FILE`, schematic) it made no symbol error, read 149.1 mV and 0.675 UI, 6.902 pJ/bit and an inner eye of 190.4 mV, against 149.4 mV, 0.676 UI, 6.900 pJ/bit and 190.5 mV at reltol 1e-3 in the same setting, with 20% fewer time points (doc/failures.rst). Decks that hold a bank of eight slicer channels (the lane, the hs(t) deck and the clock window deck) take 1.9 to 2.4 GB each on the lean tdac, so they wait for one of the memory slots of drupa4/memory.py, six on a machine of 24 GB.
 
 Runs outside sign-off, each from the schematic and each named with its command, are kept in doc/failures.rst, doc/design_review.rst and doc/crossed_corners.rst (`make crossed`, each block's shortest bench at the crossings of process, supply, temperature and passives that the sign-off corners miss).
 
@@ -83,26 +83,27 @@ Plots (schematic): the channel losses (doc/plots/channel_loss.png, `python3 -m d
 
 ## Sign-off run time
 
-The whole sign-off ran on a clean clone of commit 2fe33f0 with an empty HOME (`bash .ci/run`, 8 cores, 24 GB), on the lean tdac and the benches of this page. It took 54 min 28 s of wall time, about 8 minutes of it for the packages, the sizing tables and pytest, and signoff reported 2458 s for the rows' check and 457 s for the planted faults' check. Its benches took about 305 CPU minutes. The lane bench is the longest chain, 34 to 38 CPU minutes a corner: the block measurement took 19.6 to 21.7 of them (the hs(t) deck 10.5 to 12.0), and the training on the model and the transistor lane 14.5 to 16.7, which is 2.75 to 3.15 CPU seconds for each of the 318 bits simulated. The run ended in SIGNOFF FAIL because train_settle_words and train_settle_error missed at ss, so its rows other than those stand as measured in it. Those two rows come from the model bench with rx_ctrl of commit ac01c2e on the block measurements of that run (`python3 benches/model.py --corner C --blocks FILE`, figures of the model), after the clamp detection and the reading of the levels through the error slicers' trims were fixed (doc/failures.rst, training at ss on the lean tdac's blocks).
+The whole sign-off ran three times on clean clones with an empty HOME (`bash .ci/run`, 8 cores, 24 GB) on the benches of this page: twice on commit 37e211c and once on commit 1d807c3, which adds only the run slots beyond the cores for the lane's chain. They took 40 min 8 s (with other simulations still finishing on the machine during its first minutes), 43 min 21 s and 42 min 9 s, against the aim of 40 minutes. In the run of commit 1d807c3 the packages, the sizing tables and pytest took about 2.6 minutes, signoff reported 2200 s for the rows' check and 176 s for the planted faults' check, and the benches took 280 CPU minutes with the faults, against the aim of 240. Every run ended in SIGNOFF OPEN, with every failed item on signoff/pending.
 
 | bench | tt | ss | ff | CPU minutes in all |
 |---|---|---|---|---|
-| lane | 35.9 | 34.1 | 38.4 | 108.4 |
-| model | 21.6 | 21.1 | 23.1 | 65.7 |
-| offset, 8 samples a corner | 11.0 | 10.7 | 11.3 | 33.1 |
-| dac_mismatch, 8 samples a corner | 8.0 | 8.1 | 10.7 | 26.8 |
-| dac | 3.6 | 3.5 | 6.6 | 13.7 |
-| logic (no corner) | 11.0 | | | 11.0 |
-| clock_window (rows at tt and ss only) | 4.3 | 3.5 | | 7.8 |
-| offset_sending | 2.6 | 2.5 | 2.6 | 7.6 |
-| retime | 1.5 | 1.5 | 1.6 | 4.5 |
-| integ_op (ff with its 105 C run; the -40 C run at ss stopped) | 0.5 | 0.4 | 0.9 | 1.8 |
-| faults clkbuf_late_window (clock_window at tt) and logic_level_sign (logic) | | | | about 15 |
-| channel, ctle, sizing and pytest | | | | about 8 |
+| lane | 33.9 | 31.6 | 36.4 | 102.0 |
+| model | 19.8 | 19.4 | 21.5 | 60.7 |
+| dac_mismatch, 8 samples a corner | 11.4 | 10.4 | 13.4 | 35.2 |
+| offset, 8 samples a corner | 10.3 | 9.3 | 8.6 | 28.3 |
+| dac | 3.4 | 3.3 | 6.5 | 13.2 |
+| offset_sending | 2.7 | 2.7 | 3.0 | 8.5 |
+| clock_window (rows at tt and ss only) | 4.2 | 3.4 |  | 7.6 |
+| logic (no corner) | 6.8 |  |  | 6.8 |
+| retime | 1.5 | 1.4 | 1.6 | 4.5 |
+| integ_op (ff with its 105 C run; the -40 C run at ss stopped) | 0.5 | 0.5 | 1.1 | 2.1 |
+| faults clkbuf_late_window and logic_level_sign | | | | 11.7 |
 
-Each figure is the bench's own `cpu_s`, which counts its ngspice and Icarus children. The largest deck was the lane's at ff, whose ngspice process read 1.9 GB (2.7 GB for the whole lane bench at tt in a `signoff sim` run of commit 5e8208f). The run is about 15 minutes and 65 CPU minutes over the aim of 40 minutes and 240 CPU minutes.
+Each figure is the bench's own `cpu_s` in the run of commit 1d807c3, which counts its ngspice and Icarus children. The lane bench at ff is the longest chain: its block measurement (the hs(t) session 677 CPU seconds of it) ended about 15 minutes into the run, and its training and transient about 35 minutes in. The sign-off starts the dac_mismatch and integ_op runs last, and they leave a tail of four to five minutes. The largest simulator processes, sampled with ps every 5 s during the runs, were the hs(t) session at 2.38 GB and the lane and clock window decks at 1.91 GB.
 
-Every simulator holds one of the run slots of drupa4/cores.py while it runs (each ngspice batch deck, the hs(t) session, each sample's transient in the ngspice shared library and each Icarus run), and there are as many slots as cores unless DRUPA4_CORES says otherwise. A deck that needs a memory slot takes it before its run slot. A freed slot goes to the lane bench first, then to the model bench, then to the other benches, because the lane at each corner is the run's longest chain and simulators beyond the cores cost CPU time without finishing sooner.
+With every core busy, the benches' CPU minutes alone keep the rows' check above about 33 minutes on 8 cores. Most of them go to the block measurement that the lane and model benches each make at every corner (about 100 CPU minutes, the hs(t) session 9 to 11.5 of each), the lane transients (about 45) and the 48 mismatch samples of the offset and dac_mismatch benches (about 60), so the run stays near 40 minutes until that work shrinks.
+
+Every simulator holds one of the run slots of drupa4/cores.py while it runs (each ngspice batch deck, the hs(t) session, each sample's transient in the ngspice shared library and each Icarus run), and there are as many slots as cores unless DRUPA4_CORES says otherwise. A deck that needs a memory slot takes it before its run slot. A freed slot goes to the lane bench first, then to the model bench, then to the other benches, because the lane at each corner is the run's longest chain and simulators beyond the cores cost CPU time without finishing sooner. The lane bench's hs(t) session and transient do not wait at all: they may take one of three slots beyond the cores, and the other runs then wait until the simulators running fall back below the cores. `make test` builds the sizing tables and runs pytest under pytest-xdist with one simulator or worker a core, and the logic bench runs each long case as a simulation of its own.
 
 ## Use
 
