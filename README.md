@@ -101,7 +101,7 @@ The whole sign-off ran three times on clean clones with an empty HOME (`bash .ci
 
 Each figure is the bench's own `cpu_s` in the run of commit 1d807c3, which counts its ngspice and Icarus children. The lane bench at ff is the longest chain: its block measurement (the hs(t) session 677 CPU seconds of it) ended about 15 minutes into the run, and its training and transient about 35 minutes in. The sign-off starts the dac_mismatch and integ_op runs last, and they leave a tail of four to five minutes. The largest simulator processes, sampled with ps every 5 s during the runs, were the hs(t) session at 2.38 GB and the lane and clock window decks at 1.91 GB.
 
-With every core busy, the benches' CPU minutes alone keep the rows' check above about 33 minutes on 8 cores. Most of them go to the block measurement that the lane and model benches each make at every corner (about 100 CPU minutes, the hs(t) session 9 to 11.5 of each), the lane transients (about 45) and the 48 mismatch samples of the offset and dac_mismatch benches (about 60), so the run stays near 40 minutes until that work shrinks.
+With every core busy, the benches' CPU minutes alone keep the rows' check above about 33 minutes on 8 cores. Most of them go to the block measurement that the lane and model benches each make at every corner (about 100 CPU minutes, the hs(t) session 9 to 11.5 of each), the lane transients and their training (about 50) and the 48 mismatch samples of the offset and dac_mismatch benches (about 60), so the run stays near 40 minutes until that work shrinks.
 
 Every simulator holds one of the run slots of drupa4/cores.py while it runs (each ngspice batch deck, the hs(t) session, each sample's transient in the ngspice shared library and each Icarus run), and there are as many slots as cores unless DRUPA4_CORES says otherwise. A deck that needs a memory slot takes it before its run slot. A freed slot goes to the lane bench first, then to the model bench, then to the other benches, because the lane at each corner is the run's longest chain and simulators beyond the cores cost CPU time without finishing sooner. The lane bench's hs(t) session and transient do not wait at all: they may take one of three slots beyond the cores, and the other runs then wait until the simulators running fall back below the cores. `make test` builds the sizing tables and runs pytest under pytest-xdist with one simulator or worker a core, and the logic bench runs each long case as a simulation of its own.
 
