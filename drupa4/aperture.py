@@ -316,13 +316,13 @@ class Session:
     """ngspice in pipe mode: commands in, echoed values out."""
 
     def __init__(self, folder):
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
         self.hold = contextlib.ExitStack()
         self.hold.enter_context(cores.slot(cores.chain()))
         try:
             self.log = open(Path(folder) / "session.log", "w", buffering=1)
-            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=cores.environment(),
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
         except BaseException:
             self.hold.close()
             raise

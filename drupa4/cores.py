@@ -123,13 +123,9 @@ def free_slots(folder, total):
     """Locked handles of every slot that nobody holds."""
     found = []
     for index in range(total):
-        handle = open(folder / f"core{index}", "w")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        found.append((index, handle))
+        handle = memory.try_lock(folder / f"core{index}")
+        if handle is not None:
+            found.append((index, handle))
     return found
 
 
@@ -179,13 +175,17 @@ def slot(rank=None, total=None, folder=None):
         release(handle)
 
 
+def environment():
+    """The process environment with the project's ngspice init file."""
+    return dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
+
+
 def ngspice(folder, name, merged=False, memory_slot=False, rank=None):
     """The finished ngspice -b run of folder/name, under a core slot and after a memory slot where asked.
 
     stderr joins stdout where merged. The caller reads the output for its own errors.
     """
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "drupa4" / "ngspice"))
     with memory.slot() if memory_slot else contextlib.nullcontext():
         with slot(rank):
-            return subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+            return subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment(), stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT if merged else subprocess.PIPE, text=True)

@@ -44,6 +44,17 @@ def place():
     return Path(os.environ.get("DRUPA4_SLOTS") or Path(tempfile.gettempdir()) / f"drupa4-slots-{os.getuid()}")
 
 
+def try_lock(path):
+    """An open handle holding an exclusive lock on path, or None where another holds it."""
+    handle = open(path, "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
 @contextlib.contextmanager
 def slot(count=None, folder=None):
     """Hold one of count lock files while the block runs."""
@@ -52,11 +63,8 @@ def slot(count=None, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     while True:
         for index in range(count):
-            handle = open(folder / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
+            handle = try_lock(folder / f"slot{index}")
+            if handle is None:
                 continue
             try:
                 yield index
