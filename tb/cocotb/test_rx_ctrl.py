@@ -414,13 +414,17 @@ async def test_short_route_level_straddling_the_clamp(dut, corner):
     assert over in [code for code, _, _ in scored], f"CTLE code {over} was never scored ({scored})"
 
 
+def midpoints(high, low):
+    """Voltage midpoints of upper, inner high, middle, inner low and lower between outer levels high and low."""
+    spacing = (high - low) / 3
+    return np.array([high - spacing / 2, high - spacing, (high + low) / 2, low + spacing, low + spacing / 2])
+
+
 def midpoint_errors(codes, top, bottom, parameters):
     """Applied less voltage-midpoint threshold of upper, inner high, middle, inner low and lower, in volts."""
     high = threshold(top, parameters.lsb, parameters.zero, parameters.cubic)
     low = threshold(-bottom, parameters.lsb, parameters.zero, parameters.cubic)
-    spacing = (high - low) / 3
-    wanted = np.array([high - spacing / 2, high - spacing, (high + low) / 2, low + spacing, low + spacing / 2])
-    return threshold(np.asarray(codes), parameters.lsb, parameters.zero, parameters.cubic) - wanted
+    return threshold(np.asarray(codes), parameters.lsb, parameters.zero, parameters.cubic) - midpoints(high, low)
 
 
 async def placed_thresholds(bench, top, bottom, words=64):
@@ -507,9 +511,7 @@ async def worst_trimmed_placement(dut, corner):
         assert applied == [top + trim_top, -bottom + trim_bottom], f"error slicers at {applied}"
         high = volts(top + trim_top) - volts(trim_top)
         low = volts(-bottom + trim_bottom) - volts(trim_bottom)
-        spacing = (high - low) / 3
-        wanted = np.array([high - spacing / 2, high - spacing, (high + low) / 2, low + spacing, low + spacing / 2])
-        errors = volts(codes) - volts(0) - wanted
+        errors = volts(codes) - volts(0) - midpoints(high, low)
         dut._log.info(f"{corner}, Lt {top} Lb {bottom}, trims {trim_top} and {trim_bottom}: codes {codes}, errors "
                       f"{', '.join(f'{error / MV:+.2f}' for error in errors)} mV")
         worst = max(worst, float(np.max(np.abs(errors))))
