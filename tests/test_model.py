@@ -96,6 +96,28 @@ def test_hs_shifted_by_half_a_ui_moves_the_cursors_by_half_a_ui(blocks):
         assert abs(late[main] - wrong[wrong_main]) > 0.05
 
 
+@pytest.mark.parametrize("late", [0, 1])
+def test_each_code_keeps_its_own_bulk_delay(blocks, late):
+    # two codes that differ by 20 ps of delay alone peak 20 ps apart, whichever comes last
+    base = blocks.ctle[8]
+    ctle = np.array([base, base])
+    ctle[late] = base * np.exp(-2j * np.pi * blocks.freq * 20e-12)
+    scanned = corner.scan(replace(blocks, ctle=ctle), "long")
+    best = scanned.delays[np.argmax(scanned.scans.min(axis=2), axis=1)]
+    assert best[late] - best[1 - late] == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_a_pulse_on_another_grid_cannot_be_moved():
+    common = 1e-12 * np.arange(10)
+    assert latch.onto_axis(common, common + 2e-12, np.arange(10.0))[2] == 0.0
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, common + 0.5e-12, np.arange(10.0))
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, 2e-12 * np.arange(10), np.arange(10.0))
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, 1e-12 * np.arange(12), np.arange(12.0))
+
+
 def test_boxcar_over_one_ui_gives_the_hand_computed_eye():
     # flat channel, symbol ramps 0 to 60 ps, flat to 500 ps, falls to 560 ps; window 30 to 530 ps:
     # main = (22.5 + 440 + 22.5) / 500 = 0.97, each neighbour 7.5 / 500 = 0.015

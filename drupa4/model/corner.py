@@ -44,12 +44,13 @@ def fold_codes(blocks, route, aperture, span=link.SPAN):
     channel = blocks.channels[route]
     time, pad = link.pulse_response(blocks.freq, channel, span=span)
     check = link.pulse_check(blocks.freq, channel, time, pad)
-    folded = []
+    common, folded = None, []
     for response in blocks.ctle:
         time, output = link.pulse_response(blocks.freq, channel, response, span)
         edges, slicer = latch.linear_front_end(time, output, aperture)
-        folded.append(slicer)
-    return edges, folded, check
+        common = edges if common is None else common
+        folded.append(latch.onto_axis(common, edges, slicer))
+    return common, folded, check
 
 
 def sampling(edges, pulse, delay):

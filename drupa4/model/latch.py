@@ -72,6 +72,22 @@ def linear_front_end(time, signal, aperture):
     return time - aperture.start, folded
 
 
+def onto_axis(common, edges, folded):
+    """A slicer-referred pulse moved from its own clock-edge axis onto common, which differs by whole steps.
+
+    Each response's pulse comes on an axis shifted by its own bulk delay. The pulse is one period
+    of a periodic waveform, so it is rolled.
+    """
+    common = np.asarray(common, float)
+    edges = np.asarray(edges, float)
+    step = common[1] - common[0]
+    shift = (edges[0] - common[0]) / step
+    if edges.shape != common.shape or abs(shift - round(shift)) > 1e-6 \
+            or abs((edges[1] - edges[0]) - step) > 1e-6 * step:
+        raise ValueError("the pulse's clock-edge axis is not the common one shifted by whole steps")
+    return np.roll(np.asarray(folded, float), int(round(shift)))
+
+
 def ideal_sampler(edges, folded, delay, unit_interval=UNIT_INTERVAL):
     """Cursors of the slicer-referred pulse for a window centred delay after the launch.
 
