@@ -352,6 +352,34 @@ def test_applied_delay_costs_the_drift_line():
     assert (choice.early, choice.late) == pytest.approx((2e-12, 1e-12))
 
 
+@pytest.mark.parametrize("code, eye, drift", [(0, 0.05, 0.015), (1, 0.06, 0.01)])
+def test_a_given_code_takes_its_own_eye_at_the_applied_delay(code, eye, drift):
+    delays = 1e-12 * np.arange(5)
+    scans = np.array([[0.04, 0.06, 0.08, 0.05, 0.02], [0.01, 0.03, 0.05, 0.06, 0.04]])[:, :, None] * np.ones(3)
+    choice = distortion.choose(delays, scans, 1e-3, applied=3e-12, code=code)
+    assert choice.code == code
+    assert choice.worst == pytest.approx(eye)
+    assert choice.budget.drift == pytest.approx(drift)
+    assert choice.own_code == 0
+
+
+@pytest.mark.parametrize("code, applied", [(2, 3e-12), (-1, 3e-12), (True, 3e-12), (0.5, 3e-12), (0, None)])
+def test_a_code_outside_the_scan_or_without_a_delay_raises(code, applied):
+    delays = 1e-12 * np.arange(5)
+    scans = np.ones((2, 5, 3))
+    with pytest.raises(ValueError):
+        distortion.choose(delays, scans, 1e-3, applied=applied, code=code)
+
+
+def test_settle_at_a_given_code_gives_its_error_rate(blocks):
+    scanned = corner.scan(blocks, "long")
+    best = corner.settle(scanned, scanned.delays[len(scanned.delays) // 2])
+    other = corner.settle(scanned, best.choice.delay, code=(best.choice.code + 3) % 16)
+    assert other.choice.code != best.choice.code
+    assert other.choice.worst < best.choice.worst
+    assert other.ber_exponent < best.ber_exponent
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_common_delay_splits_two_corners(order):
     delays = 1e-12 * np.arange(7)

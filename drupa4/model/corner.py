@@ -98,10 +98,14 @@ def scan(blocks, route="long", applied=None, span=link.SPAN):
 
 
 def settle(scanned, applied=None, noise=statistics.NOISE, jitter=statistics.JITTER,
-           residual_offset=distortion.RESIDUAL_OFFSET, tracking=distortion.TRACKING):
-    """Code, delay, budget and error rate of a scanned corner, at the applied delay or its own best."""
+           residual_offset=distortion.RESIDUAL_OFFSET, tracking=distortion.TRACKING, code=None):
+    """Code, delay, budget and error rate of a scanned corner, at the applied delay or its own best.
+
+    code, with an applied delay, takes that CTLE code in place of the best one there.
+    """
     blocks = scanned.blocks
-    choice = distortion.choose(scanned.delays, scanned.scans, blocks.lsb / 2, applied, residual_offset, tracking)
+    choice = distortion.choose(scanned.delays, scanned.scans, blocks.lsb / 2, applied, residual_offset, tracking,
+                               code)
     cursors, main, slopes = sampling(scanned.edges, scanned.folded[choice.code], choice.delay)
     rates, rate = statistics.log_error_rates(cursors, main, slopes, scanned.levels, noise, jitter)
     _, off_centre = statistics.log_off_centre_rates(cursors, main, slopes, scanned.levels, choice.budget.errors,

@@ -84,13 +84,13 @@ def reach(delays, margins, index):
     return float(delays[index] - delays[first]), float(delays[last] - delays[index])
 
 
-def choose(delays, scans, half_lsb, applied=None, residual_offset=RESIDUAL_OFFSET, tracking=TRACKING):
+def choose(delays, scans, half_lsb, applied=None, residual_offset=RESIDUAL_OFFSET, tracking=TRACKING, code=None):
     """CTLE code and clock delay with the largest worst eye, and its budget.
 
     scans[code] holds the eyes at each delay. Without an applied delay the
     code and delay are the corner's own optimum. With one, the code is the best
-    at that delay, and half the eye lost against the corner's own optimum is
-    the drift line of the budget.
+    at that delay, or the code given, and half the eye lost against the
+    corner's own optimum is the drift line of the budget.
     """
     delays = np.asarray(delays, float)
     scans = np.asarray(scans, float)
@@ -98,13 +98,16 @@ def choose(delays, scans, half_lsb, applied=None, residual_offset=RESIDUAL_OFFSE
         raise ValueError(f"eye scans {scans.shape} must be codes x {delays.size} delays x 3 eyes")
     worst = scans.min(axis=2)
     own_code, own_index = (int(value) for value in np.unravel_index(int(np.argmax(worst)), worst.shape))
+    if code is not None and (applied is None or isinstance(code, bool) or int(code) != code
+                             or not 0 <= code < scans.shape[0]):
+        raise ValueError(f"code {code!r} needs an applied delay and must be one of the {scans.shape[0]} scanned")
     if applied is None:
         code, index = own_code, own_index
     else:
         index = int(np.argmin(np.abs(delays - applied)))
         if abs(delays[index] - applied) > 0.5 * (delays[1] - delays[0]) + 1e-15:
             raise ValueError(f"applied delay {applied:g} s lies outside the scanned delays")
-        code = int(np.argmax(worst[:, index]))
+        code = int(np.argmax(worst[:, index])) if code is None else int(code)
     own_eye = worst[own_code, own_index]
     budget = Budget(half_lsb, residual_offset, tracking, (own_eye - worst[code, index]) / 2)
     early, late = reach(delays, worst[code] / 2 - budget.errors, index)
