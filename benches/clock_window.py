@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drupa4 import kit, lane, logic, tdac, transmitter  # noqa: E402
+from drupa4 import blocks, kit, lane, logic, tdac, transmitter, window_eye  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_START = 0.5e-9
@@ -226,6 +226,11 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.2f}")
     print(f"# latest window: {late}, earliest: {early}")
+
+    # model eye through these windows
+    place = blocks.Files(header, netlist, tuple(parents), folder / "model")
+    for name, value in window_eye.measure(place, folder / "model", found).items():
+        print(f"{name} = {value:.6g}")
     print(f"cpu_s = {logic.cpu_seconds():.1f}")
     return 0
 
