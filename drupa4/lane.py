@@ -14,10 +14,11 @@ LEAVES = ["rx_term", "ctle", "bias", "integ", "tdac", "dacbias", "strongarm", "s
 PARENTS = ["slicer", "quad"]
 SLICERS = ["hi", "mid", "lo", "roam"]
 # Launch of a symbol to the centre of its window at the CK pin, the same at every corner.
-# make phase puts it at 1676 ps on the slicer-referred eyes of the blocks measured at tt, ss
-# and ff on the steered integrator, where the worst corner keeps the most margin among the delays
-# within 45 ps of every corner's own best (1666, 1705 and 1631 ps); margins 19.0, 1.5 and 17.5 mV.
-CLOCK_DELAY_LONG = 1676e-12
+# make phase puts it at 1665 ps on the slicer-referred eyes of the blocks measured at tt, ss
+# and ff on the steered integrator, each CTLE code on its own time axis, where the worst corner
+# keeps the most margin among the delays within 45 ps of every corner's own best (1655, 1680 and
+# 1627 ps); margins 17.0, 9.1 and 19.0 mV.
+CLOCK_DELAY_LONG = 1665e-12
 CLOCK_PERIOD = 1e-9
 CLOCK_EDGE = 50e-12
 
