@@ -111,7 +111,8 @@ def trained_codes(corner, folder, delay, blocks=None):
     measured = inputs.read(record)
     if measured.corner != corner:
         raise ValueError(f"{record} holds corner {measured.corner}, not {corner}")
-    result = model_corner.evaluate(measured, "long", applied=delay)
+    scanned = model_corner.scan(measured, "long", delay)
+    result = model_corner.settle(scanned, delay)
     parameters = frontend.build(result, measured, noise=result.noise)
     trace = logic.train(parameters, folder / "training", seed=model_bench.TRAIN_SEED)
     settled = logic.trained_settling(trace, parameters)
@@ -119,10 +120,18 @@ def trained_codes(corner, folder, delay, blocks=None):
         raise RuntimeError(f"rx_ctrl never reached ADAPT in {trace.words} word clocks on the model of {corner}")
     thresholds = dict(zip(frontend.CHANNELS, (int(code) for code in trace.codes[-1])))
     codes = lane.Codes(int(trace.ctle[-1]), thresholds, f"trained by rx_ctrl on the model of the blocks at {corner}")
-    figures = {"model_code": result.choice.code, "model_eye_worst_mv": 1e3 * result.choice.worst,
-               "train_settle_words": settled.words, "train_settle_error_mv": 1e3 * settled.error,
-               "lsb_mv": 1e3 * measured.lsb}
+    figures = model_figures(result, model_corner.settle(scanned, delay, code=codes.ctle))
+    figures.update({"train_settle_words": settled.words, "train_settle_error_mv": 1e3 * settled.error,
+                    "lsb_mv": 1e3 * measured.lsb})
     return codes, parameters, measured, figures
+
+
+def model_figures(best, trained):
+    """The model's worst-case eye and BER exponent at its own best code and at the trained code, one delay."""
+    if best.choice.delay != trained.choice.delay:
+        raise ValueError("the model's best and trained codes must be taken at one clock delay")
+    return {"model_code": best.choice.code, "model_eye_worst_mv": 1e3 * best.choice.worst,
+            "model_ber_exponent": best.ber_exponent, "trained_eye_worst_mv": 1e3 * trained.choice.worst, "trained_ber_exponent": trained.ber_exponent}
 
 
 def cpu_seconds():

@@ -23,6 +23,8 @@ ROUTES = ("long", "short")
 OFFSET_SPAN = 40e-3
 OFFSET_SEED = 1
 TRAIN_SEED = 1
+# the long route trains at the lane's delay; the short route has none yet and trains at its own best
+FIXED_DELAYS = {"long": lane.CLOCK_DELAY_LONG}
 
 
 def arguments(argv=None):
@@ -68,6 +70,19 @@ def train_route(parameters, folder, words, built):
     return trace, logic.trained_settling(trace, parameters)
 
 
+def trained_figures(scanned, applied, code):
+    """The model at the delay that the route trained at and the CTLE code that rx_ctrl settled on.
+
+    A route without a fixed delay trains at the model's own best delay. The figures are the
+    worst-case eye and BER exponent at the trained code, and the best code at that delay.
+    """
+    applied = corner.settle(scanned).choice.delay if applied is None else applied
+    best = corner.settle(scanned, applied)
+    trained = corner.settle(scanned, applied, code=code)
+    return {"trained_eye_worst_mv": 1e3 * trained.choice.worst, "ber_exponent": trained.ber_exponent,
+            "trained_code_above_model": code - best.choice.code}
+
+
 def main(argv=None):
     options = arguments(argv)
     cores.RANK = cores.MODEL
@@ -94,20 +109,24 @@ def main(argv=None):
     print("# channel offsets (mV): " + " ".join(f"{name} {1e3 * value:+.1f}"
                                               for name, value in zip(frontend.CHANNELS, offsets)))
     print(f"span_ns = {1e9 * link.SPAN:.0f}")
-    sets = {}
+    sets, scans = {}, {}
     for route in ROUTES:
-        result = corner.evaluate(measurements, route)
-        if route == "long":
-            print(f"ber_exponent = {result.ber_exponent:.4g}")
-        else:
-            print(f"ber_exponent_{route} = {result.ber_exponent:.4g}")
-        print(f"model_code_{route} = {result.choice.code}")
-        print(f"model_delay_ps_{route} = {1e12 * result.choice.delay:.0f}")
-        if route == "long":
-            print(f"delay_drift_ps = {1e12 * (result.choice.delay - lane.CLOCK_DELAY_LONG):.1f}")
-        print(f"model_eye_worst_mv_{route} = {1e3 * result.choice.worst:.4g}")
-        short_eye = corner.worst_eye(measurements, route, result.choice.delay, link.SHORT_SPAN)
+        applied = FIXED_DELAYS.get(route)
+        scans[route] = corner.scan(measurements, route, applied)
+        own = corner.settle(scans[route])
+        result = own if applied is None else corner.settle(scans[route], applied)
+        print(f"model_code_{route} = {own.choice.code}")
+        print(f"model_delay_ps_{route} = {1e12 * own.choice.delay:.0f}")
+        print(f"model_eye_worst_mv_{route} = {1e3 * own.choice.worst:.4g}")
+        print(f"ber_exponent_own_{route} = {own.ber_exponent:.4g}")
+        short_eye = corner.worst_eye(measurements, route, own.choice.delay, link.SHORT_SPAN)
         print(f"model_eye_worst_40ns_mv_{route} = {1e3 * short_eye:.4g}")
+        if applied is not None:
+            print(f"delay_drift_ps = {1e12 * (own.choice.delay - applied):.1f}")
+            print(f"fixed_delay_ps_{route} = {1e12 * applied:.0f}")
+            print(f"fixed_code_{route} = {result.choice.code}")
+            print(f"fixed_eye_worst_mv_{route} = {1e3 * result.choice.worst:.4g}")
+            print(f"ber_exponent_fixed_{route} = {result.ber_exponent:.4g}")
         sets[route] = frontend.build(result, measurements, offsets=offsets, noise=result.noise)
         frontend.write(folder / f"frontend_{route}.json", sets[route], "python3 benches/model.py")
 
@@ -128,6 +147,9 @@ def main(argv=None):
         print(f"settle_words_{route} = {settled.words}")
         print(f"settle_error_mv_{route} = {1e3 * settled.error:.3f}")
         print(f"ctle_code_{route} = {trace.ctle[-1]}")
+        for name, value in trained_figures(scans[route], FIXED_DELAYS.get(route), int(trace.ctle[-1])).items():
+            suffix = "" if (name, route) == ("ber_exponent", "long") else f"_{route}"
+            print(f"{name}{suffix} = {value:.4g}")
         for name, code in zip(frontend.CHANNELS, trace.codes[-1]):
             print(f"code_{name}_{route} = {code}")
         print(f"level_top_codes_{route} = {trace.top[-1]:.4g}")

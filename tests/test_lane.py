@@ -147,3 +147,33 @@ def test_earlier_blocks_refused_under_signoff(tmp_path):
                           env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "not allowed under signoff" in done.stderr
+
+
+def synthetic_scan(tmp_path):
+    from drupa4.model import corner, inputs
+
+    subprocess.run([sys.executable, str(Path(__file__).resolve().parent / "cases" / "synthetic_blocks.py"),
+                    str(tmp_path / "blocks.json"), "tt"], check=True)
+    return corner, corner.scan(inputs.read(tmp_path / "blocks.json"), "long", lane.CLOCK_DELAY_LONG)
+
+
+def test_model_figures_at_the_best_and_the_trained_code(tmp_path):
+    corner, scanned = synthetic_scan(tmp_path)
+    best = corner.settle(scanned, lane.CLOCK_DELAY_LONG)
+    for step in (1, -1):
+        trained = corner.settle(scanned, lane.CLOCK_DELAY_LONG, code=best.choice.code + step)
+        figures = bench.model_figures(best, trained)
+        assert figures["model_code"] == best.choice.code
+        assert figures["model_eye_worst_mv"] == pytest.approx(1e3 * best.choice.worst)
+        assert figures["model_ber_exponent"] == pytest.approx(best.ber_exponent)
+        assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * trained.choice.worst)
+        assert figures["trained_eye_worst_mv"] < figures["model_eye_worst_mv"]
+        assert figures["trained_ber_exponent"] == pytest.approx(trained.ber_exponent)
+
+
+def test_model_figures_at_two_delays_fail(tmp_path):
+    corner, scanned = synthetic_scan(tmp_path)
+    best = corner.settle(scanned, lane.CLOCK_DELAY_LONG)
+    other = corner.settle(scanned, lane.CLOCK_DELAY_LONG + 5e-12, code=best.choice.code)
+    with pytest.raises(ValueError, match="one clock delay"):
+        bench.model_figures(best, other)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from drupa4 import compare, firstcut, transmitter
+from drupa4 import compare, firstcut, lane, transmitter
 from drupa4.model import __main__ as command
 from drupa4.model import corner, distortion, frontend, inputs, latch, link, statistics
 
@@ -29,6 +29,9 @@ def case_module(name):
 
 synthetic = case_module("synthetic_blocks")
 span_blocks = case_module("span_blocks")
+model_bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(model_bench_spec)
+model_bench_spec.loader.exec_module(model_bench)
 
 
 def boxcar():
@@ -1035,3 +1038,28 @@ def test_front_end_repeats_the_joined_line_bit_for_bit(name):
     assert front.index == joined.index
     # noise near the thresholds must have flipped decisions, or the comparison proves little
     assert flips > 1000
+
+
+# the model bench's figures at the trained code
+
+@pytest.mark.parametrize("step", [0, 2, -2])
+def test_trained_figures_at_the_fixed_delay(blocks, step):
+    scanned = corner.scan(blocks, "long", lane.CLOCK_DELAY_LONG)
+    best = corner.settle(scanned, lane.CLOCK_DELAY_LONG)
+    figures = model_bench.trained_figures(scanned, lane.CLOCK_DELAY_LONG, best.choice.code + step)
+    assert figures["trained_code_above_model"] == step
+    trained = corner.settle(scanned, lane.CLOCK_DELAY_LONG, code=best.choice.code + step)
+    assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * trained.choice.worst)
+    assert figures["ber_exponent"] == pytest.approx(trained.ber_exponent)
+    if step:
+        assert figures["trained_eye_worst_mv"] < 1e3 * best.choice.worst
+        assert figures["ber_exponent"] < best.ber_exponent
+
+
+def test_trained_figures_without_a_fixed_delay_take_the_own_best(blocks):
+    scanned = corner.scan(blocks, "short")
+    own = corner.settle(scanned)
+    figures = model_bench.trained_figures(scanned, None, own.choice.code)
+    assert figures["trained_code_above_model"] == 0
+    assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * own.choice.worst)
+    assert figures["ber_exponent"] == pytest.approx(own.ber_exponent)
