@@ -14,8 +14,9 @@ import numpy as np
 from drupa4 import blocks, lane
 from drupa4.model import distortion, latch, link
 
-# the boxcar's best delays fell 20 to 46 ps ahead of those of the bisected hs(t) at tt, ss and
-# ff, so the eye is taken at the best delay within the drift row's 50 ps of the lane's delay
+# the boxcar misses the soft opening and the early close of the bisected hs(t), and its own best
+# delay fell 13 to 31 ps ahead of the model's at tt, ss and ff, so the eye is taken at the best
+# delay within the drift row's 50 ps of the lane's delay
 REACH = 50e-12
 DELAY_STEP = 1e-12
 
