@@ -70,17 +70,20 @@ def train_route(parameters, folder, words, built):
     return trace, logic.trained_settling(trace, parameters)
 
 
-def trained_figures(scanned, applied, code):
+def trained_figures(scanned, applied, code, parameters):
     """The model at the delay that the route trained at and the CTLE code that rx_ctrl settled on.
 
     A route without a fixed delay trains at the model's own best delay. The figures are the
-    worst-case eye and BER exponent at the trained code, and the best code at that delay.
+    worst-case eye and BER exponent at the trained code, the trained code less the best
+    worst-case code at that delay, and the noise-free PRBS7 eye of the front end at both codes.
     """
     applied = corner.settle(scanned).choice.delay if applied is None else applied
     best = corner.settle(scanned, applied)
     trained = corner.settle(scanned, applied, code=code)
     return {"trained_eye_worst_mv": 1e3 * trained.choice.worst, "ber_exponent": trained.ber_exponent,
-            "trained_code_above_model": code - best.choice.code}
+            "trained_code_above_model": code - best.choice.code,
+            "trained_prbs_eye_mv": 1e3 * frontend.prbs_eye(parameters, code),
+            "model_prbs_eye_mv": 1e3 * frontend.prbs_eye(parameters, best.choice.code)}
 
 
 def main(argv=None):
@@ -147,7 +150,8 @@ def main(argv=None):
         print(f"settle_words_{route} = {settled.words}")
         print(f"settle_error_mv_{route} = {1e3 * settled.error:.3f}")
         print(f"ctle_code_{route} = {trace.ctle[-1]}")
-        for name, value in trained_figures(scans[route], FIXED_DELAYS.get(route), int(trace.ctle[-1])).items():
+        figures = trained_figures(scans[route], FIXED_DELAYS.get(route), int(trace.ctle[-1]), sets[route])
+        for name, value in figures.items():
             suffix = "" if (name, route) == ("ber_exponent", "long") else f"_{route}"
             print(f"{name}{suffix} = {value:.4g}")
         for name, code in zip(frontend.CHANNELS, trace.codes[-1]):

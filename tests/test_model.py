@@ -648,6 +648,21 @@ def flat_parameters(taps=3, main=1, offsets=None, noise=0.0, residual=0.0, lsb=2
         noise=noise, outer_scale=1.0, main=main, cursors=cursors, pad_cursors=pad)
 
 
+@pytest.mark.parametrize("tap", [0, 2])
+def test_prbs_eye_of_one_cursor_before_or_after(tap):
+    parameters = flat_parameters()
+    parameters.cursors[5, :, tap] = 0.02
+    inner = link.SWING / 6
+    # every pair of neighbouring levels comes by in a PRBS7, so the worst case is reached
+    assert frontend.prbs_eye(parameters, 5) == pytest.approx(2 * inner * (0.35 - 3 * 0.02))
+    assert frontend.prbs_eye(parameters, 0) == pytest.approx(2 * inner * 0.3)
+
+
+def test_pattern_eye_without_a_level_fails():
+    with pytest.raises(ValueError, match="no"):
+        frontend.pattern_eye(flat_parameters(), 0, [3, 1, -1, 3, 1, -1], 2)
+
+
 def test_front_end_decides_a_clean_eye_and_decodes_gray():
     parameters = flat_parameters()
     symbols = [3, -1, 1, -3, 3, 3, 1, -1]
@@ -1046,7 +1061,11 @@ def test_front_end_repeats_the_joined_line_bit_for_bit(name):
 def test_trained_figures_at_the_fixed_delay(blocks, step):
     scanned = corner.scan(blocks, "long", lane.CLOCK_DELAY_LONG)
     best = corner.settle(scanned, lane.CLOCK_DELAY_LONG)
-    figures = model_bench.trained_figures(scanned, lane.CLOCK_DELAY_LONG, best.choice.code + step)
+    parameters = frontend.build(best, blocks)
+    figures = model_bench.trained_figures(scanned, lane.CLOCK_DELAY_LONG, best.choice.code + step, parameters)
+    assert figures["model_prbs_eye_mv"] == pytest.approx(1e3 * frontend.prbs_eye(parameters, best.choice.code))
+    assert figures["trained_prbs_eye_mv"] == pytest.approx(
+        1e3 * frontend.prbs_eye(parameters, best.choice.code + step))
     assert figures["trained_code_above_model"] == step
     trained = corner.settle(scanned, lane.CLOCK_DELAY_LONG, code=best.choice.code + step)
     assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * trained.choice.worst)
@@ -1059,7 +1078,7 @@ def test_trained_figures_at_the_fixed_delay(blocks, step):
 def test_trained_figures_without_a_fixed_delay_take_the_own_best(blocks):
     scanned = corner.scan(blocks, "short")
     own = corner.settle(scanned)
-    figures = model_bench.trained_figures(scanned, None, own.choice.code)
+    figures = model_bench.trained_figures(scanned, None, own.choice.code, frontend.build(own, blocks))
     assert figures["trained_code_above_model"] == 0
     assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * own.choice.worst)
     assert figures["ber_exponent"] == pytest.approx(own.ber_exponent)

@@ -204,6 +204,29 @@ def slicer_samples(parameters, symbols, ctle_code, first_phase=0):
     return np.where(phase == 0, inputs[0], inputs[1])
 
 
+def pattern_eye(parameters, ctle_code, symbols, skip):
+    """Smallest noise-free eye of the three thresholds over the symbols after the first skip.
+
+    Each eye is the lowest slicer input of the level above the threshold less the highest of the
+    level below, both phases together.
+    """
+    symbols = np.asarray(symbols)
+    samples = slicer_samples(parameters, symbols, ctle_code)[skip:]
+    sent = symbols[skip:]
+    eyes = []
+    for below, above in ((1, 3), (-1, 1), (-3, -1)):
+        if not (np.any(sent == below) and np.any(sent == above)):
+            raise ValueError(f"the symbols after {skip} hold no {below:+d} or no {above:+d}")
+        eyes.append(samples[sent == above].min() - samples[sent == below].max())
+    return float(min(eyes))
+
+
+def prbs_eye(parameters, ctle_code, order=7):
+    """pattern_eye over the second and third periods of the PRBS, the first filling the line."""
+    period = (1 << order) - 1
+    return pattern_eye(parameters, ctle_code, transmitter.symbols(3 * period, order=order), period)
+
+
 def prbs_symbols(order=7, seed=None):
     """Endless Gray-coded PAM4 PRBS7 or PRBS15, as the bench transmitter sends it."""
     period = (1 << order) - 1
