@@ -507,3 +507,24 @@ Sign-off run near 40 minutes
 ----------------------------
 
 The whole sign-off on a clean clone (``bash .ci/run`` with an empty HOME, 8 cores) took 35 min 41 s on commit 9236a32, 40 min 8 s and 43 min 21 s on commit 37e211c, and 42 min 9 s on commit 1d807c3, against the aim of 40 minutes. The first run of 37e211c started while other simulations were still finishing on the machine, which stretched its sizing and pytest from about one to 2.7 minutes. The benches and faults took 256 CPU minutes in the first run and 272 to 280 in the later ones, and the same benches took more CPU time where more of them overlapped (the offset samples 21.7 CPU minutes in all in the first run and 28 to 29 in the later ones, the dac_mismatch samples 26 to 35). With the cores busy throughout, the rows' check cannot end much before the benches' CPU minutes divided by 8, about 33 minutes, and the lane bench at ff, the longest chain, ended 28 to 35 minutes into the runs. The sign-off also starts dac_mismatch and integ_op last, which leaves a tail of four to five minutes. The run slots beyond the cores for the lane's hs(t) session and transient (commit 1d807c3) did not shorten the run measurably. What keeps the run near 40 minutes is the work itself: the block measurement that the lane and model benches each make at every corner, the lane transients and the 48 mismatch samples.
+
+Every CTLE code sampled on the time axis of code 15
+---------------------------------------------------
+
+The pulse of each CTLE code comes out of the FFT on a time axis that carries that code's own bulk delay, from 499 to 519 ps on the long route at tt, and the model scanned every code on the axis of the last one, code 15. Each code was therefore taken late by the difference of the two delays (17 ps for code 5, 15 ps for code 6, 9 ps for code 9), which moved each code's best delay, the one delay of `make phase` and the cursors handed to rx_ctrl by the same amount. Each code's slicer-referred pulse is now rolled onto the first code's axis, which is exact because the pulse is one period of a periodic waveform, and a test scans two codes that differ by 20 ps of delay alone.
+
+On the block measurements of today's circuit at tt, ss and ff (`python3 -m drupa4.blocks --corner C --out FILE` on commit 1ff7a5e, schematic), `make phase` gave 1679 ps before the fix, with own best delays of 1670, 1703 and 1634 ps and margins of 17.8, 5.4 and 16.7 mV. After it, `make phase` gives 1665 ps, own best delays of 1655, 1680 and 1627 ps and margins of 17.0, 9.1 and 19.0 mV (figures of the model). At the old delay of 1676 ps the ff corner would have kept only 1 ps of model_phase_drift, so the lane's delay is now 1665 ps. There the model bench (`python3 benches/model.py --corner C --blocks FILE` on the tree of commit 8a7574f) gives a drift of -10, 15 and -38 ps, settles both routes in 3650, 3442 and 3780 word clocks within 6.21, 7.41 and 6.00 mV, and gives ber_slow 51.5 at ss.
+
+CTLE code of the scan above the model's worst-case code
+-------------------------------------------------------
+
+rx_ctrl picks its CTLE code on a statistical eye. SCAN visits about six codes coarse to fine, bisects the six eye edges of each with the roaming slicer on a dwell of 16 words of PRBS7, and keeps the code whose worst edge pair is widest in whole DAC codes. The model's code is the one with the largest peak-distortion eye, which adds the magnitude of every cursor at its worst sign, a pattern that PRBS7 never sends. On the long route the PRBS7 eye is flat over two or three codes near its top while the worst case falls steeply, so the two choices can part.
+
+On the block measurements of commit 1ff7a5e at the lane's 1665 ps (`python3 benches/model.py --corner C --blocks FILE` on the tree of commit 5e73e5c, figures of the model), the model bench trained code 6 at tt and ss, the model's best worst-case code at that delay. At ff it visited codes 7, 2, 12, 5, 9, 8 and 10 and trained code 9, two above the model's code 7. There the worst-case eye is 37.7 mV at code 9 against 66.2 mV at code 7 (BER exponents 50.7 and 91.5), while the model's noise-free PRBS7 eye over two periods is 148.1 against 160.7 mV. The lane bench's own training on the same file (no channel offsets) visited 7, 2, 12, 5, 9, 6 and 8 and trained code 8, where the worst case is 50.9 mV and the BER exponent 67.6. Codes 7 to 9 thus lie within 12.6 mV of each other on the PRBS7 eye, and which of them wins depends on the samples that each dwell brings, with 2 mV rms of noise and the channel offsets' trim residue. The training trace keeps no score for each code, so the scan's own scores were not read. ber_slow is now taken at the code that rx_ctrl trains at the lane's delay, so a code above the worst-case best costs the row what it costs the link.
+
+Boxcar window against the bisected hs(t)
+----------------------------------------
+
+The clock window bench now runs the model on what it measures itself at every corner (model_window_eye): each channel's hs(t) is a boxcar of unit area between the midpoints of its integrator's local steering clock, and the channel and every CTLE code come from the same ac deck as the block measurements. At the lane's own delay this boxcar gave a worst-case eye of 38.1 mV at tt, 15.3 mV at ss and 36.8 mV at ff at its best codes (5, 5 and 6). At ss that is well short of the 28 mV that the static error terms of the voltage budget need, while the bisected hs(t) gives 62.2, 46.3 and 66.2 mV at 1665 ps (`signoff sim signoff/drupa4.toml clock_window --corner C` on commit 08c4545, schematic, and the model bench of the notes above). The local clock opens the boxcar 113 ps after the CK pin's rise at tt and closes it at 609 ps, while the bisected hs(t) rises through its cell at 87 to 131 ps and ends near 580 ps with a small negative cell after. The boxcar's own best delay therefore lies 13 to 31 ps ahead of the model's, and it keeps less of the eye (21.6 mV at ss against 52.2 mV at the model's own best).
+
+The row therefore takes the best code and delay within the 50 ps of model_phase_drift around the lane's delay and holds that eye open, at least 0 mV, and the static error terms stay charged on the model bench's eyes through hs(t). On that commit it read 62.2, 21.6 and 74.0 mV at tt, ss and ff, at 3.7 to 4.0 CPU minutes a corner with the clock window deck. On a copy with tests/faults/clkbuf_late_window.patch applied the windows lagged 240.8 ps at tt instead of 111.2 ps and the row read -64.1 mV, so the fault is aimed at it in place of clock_insertion, which missed too at 212.7 ps.
