@@ -515,6 +515,8 @@ The pulse of each CTLE code comes out of the FFT on a time axis that carries tha
 
 On the block measurements of today's circuit at tt, ss and ff (`python3 -m drupa4.blocks --corner C --out FILE` on commit 1ff7a5e, schematic), `make phase` gave 1679 ps before the fix, with own best delays of 1670, 1703 and 1634 ps and margins of 17.8, 5.4 and 16.7 mV. After it, `make phase` gives 1665 ps, own best delays of 1655, 1680 and 1627 ps and margins of 17.0, 9.1 and 19.0 mV (figures of the model). At the old delay of 1676 ps the ff corner would have kept only 1 ps of model_phase_drift, so the lane's delay is now 1665 ps. There the model bench (`python3 benches/model.py --corner C --blocks FILE` on the tree of commit 8a7574f) gives a drift of -10, 15 and -38 ps, settles both routes in 3650, 3442 and 3780 word clocks within 6.21, 7.41 and 6.00 mV, and gives ber_slow 51.5 at ss.
 
+The lane on transistors at 1665 ps with the codes trained on the fixed model (`python3 benches/lane.py --corner C --blocks FILE --delay 1665` on the code of commit 8a7574f, schematic, 127 symbols a corner) made no symbol error at tt, ss or ff. It ran CTLE codes 6, 6 and 8 and read eye heights of 151.6, 155.4 and 127.9 mV, eye widths of 0.65, 0.54 and 0.70 UI, 6.78, 5.72 and 8.11 pJ/bit, and inner eyes within 0.6%, 3.7% and 2.7% of the model's (205.0 against 203.7 mV at tt). Its own training took 3494, 6917 and 3222 word clocks within 6.42, 6.10 and 7.02 mV.
+
 CTLE code of the scan above the model's worst-case code
 -------------------------------------------------------
 
