@@ -131,7 +131,8 @@ def model_figures(best, trained):
     if best.choice.delay != trained.choice.delay:
         raise ValueError("the model's best and trained codes must be taken at one clock delay")
     return {"model_code": best.choice.code, "model_eye_worst_mv": 1e3 * best.choice.worst,
-            "model_ber_exponent": best.ber_exponent, "trained_eye_worst_mv": 1e3 * trained.choice.worst, "trained_ber_exponent": trained.ber_exponent}
+            "model_ber_exponent": best.ber_exponent, "trained_eye_worst_mv": 1e3 * trained.choice.worst,
+            "trained_ber_exponent": trained.ber_exponent}
 
 
 def cpu_seconds():
