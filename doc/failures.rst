@@ -529,4 +529,4 @@ Boxcar window against the bisected hs(t)
 
 The clock window bench now runs the model on what it measures itself at every corner (model_window_eye): each channel's hs(t) is a boxcar of unit area between the midpoints of its integrator's local steering clock, and the channel and every CTLE code come from the same ac deck as the block measurements. At the lane's own delay this boxcar gave a worst-case eye of 38.1 mV at tt, 15.3 mV at ss and 36.8 mV at ff at its best codes (5, 5 and 6). At ss that is well short of the 28 mV that the static error terms of the voltage budget need, while the bisected hs(t) gives 62.2, 46.3 and 66.2 mV at 1665 ps (`signoff sim signoff/drupa4.toml clock_window --corner C` on commit 08c4545, schematic, and the model bench of the notes above). The local clock opens the boxcar 113 ps after the CK pin's rise at tt and closes it at 609 ps, while the bisected hs(t) rises through its cell at 87 to 131 ps and ends near 580 ps with a small negative cell after. The boxcar's own best delay therefore lies 13 to 31 ps ahead of the model's, and it keeps less of the eye (21.6 mV at ss against 52.2 mV at the model's own best).
 
-The row therefore takes the best code and delay within the 50 ps of model_phase_drift around the lane's delay and holds that eye open, at least 0 mV, and the static error terms stay charged on the model bench's eyes through hs(t). On that commit it read 62.2, 21.6 and 74.0 mV at tt, ss and ff, at 3.7 to 4.0 CPU minutes a corner with the clock window deck. On a copy with tests/faults/clkbuf_late_window.patch applied the windows lagged 240.8 ps at tt instead of 111.2 ps and the row read -64.1 mV, so the fault is aimed at it in place of clock_insertion, which missed too at 212.7 ps.
+The row therefore takes the best code and delay within the 50 ps of model_phase_drift around the lane's delay and holds that eye open, at least 0 mV, and the static error terms stay charged on the model bench's eyes through hs(t). On that commit it read 62.2, 21.6 and 74.0 mV at tt, ss and ff, at 3.7 to 4.0 CPU minutes a corner with the clock window deck. On a copy with tests/faults/clkbuf_late_window.patch applied the windows lagged 240.8, 299.8 and 186.7 ps at tt, ss and ff instead of 111.2, 135.6 and 84.7 ps, and the row read -64.1, -123.3 and -24.9 mV, so the fault is aimed at it in place of clock_insertion, which missed too at 212.7 ps at tt.
