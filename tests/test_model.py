@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from drupa4 import compare, firstcut, transmitter
+from drupa4 import compare, firstcut, lane, transmitter
 from drupa4.model import __main__ as command
 from drupa4.model import corner, distortion, frontend, inputs, latch, link, statistics
 
@@ -29,6 +29,9 @@ def case_module(name):
 
 synthetic = case_module("synthetic_blocks")
 span_blocks = case_module("span_blocks")
+model_bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(model_bench_spec)
+model_bench_spec.loader.exec_module(model_bench)
 
 
 def boxcar():
@@ -94,6 +97,28 @@ def test_hs_shifted_by_half_a_ui_moves_the_cursors_by_half_a_ui(blocks):
     for wrong_delay in (delay, delay - UI / 2):
         wrong, wrong_main = cursors(0.0, wrong_delay)
         assert abs(late[main] - wrong[wrong_main]) > 0.05
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_each_code_keeps_its_own_bulk_delay(blocks, late):
+    # two codes that differ by 20 ps of delay alone peak 20 ps apart, whichever comes last
+    base = blocks.ctle[8]
+    ctle = np.array([base, base])
+    ctle[late] = base * np.exp(-2j * np.pi * blocks.freq * 20e-12)
+    scanned = corner.scan(replace(blocks, ctle=ctle), "long")
+    best = scanned.delays[np.argmax(scanned.scans.min(axis=2), axis=1)]
+    assert best[late] - best[1 - late] == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_a_pulse_on_another_grid_cannot_be_moved():
+    common = 1e-12 * np.arange(10)
+    assert latch.onto_axis(common, common + 2e-12, np.arange(10.0))[2] == 0.0
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, common + 0.5e-12, np.arange(10.0))
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, 2e-12 * np.arange(10), np.arange(10.0))
+    with pytest.raises(ValueError):
+        latch.onto_axis(common, 1e-12 * np.arange(12), np.arange(12.0))
 
 
 def test_boxcar_over_one_ui_gives_the_hand_computed_eye():
@@ -328,6 +353,34 @@ def test_applied_delay_costs_the_drift_line():
     assert choice.budget.drift == pytest.approx(0.01)
     assert choice.margin == pytest.approx(0.03 - 0.014)
     assert (choice.early, choice.late) == pytest.approx((2e-12, 1e-12))
+
+
+@pytest.mark.parametrize("code, eye, drift", [(0, 0.05, 0.015), (1, 0.06, 0.01)])
+def test_a_given_code_takes_its_own_eye_at_the_applied_delay(code, eye, drift):
+    delays = 1e-12 * np.arange(5)
+    scans = np.array([[0.04, 0.06, 0.08, 0.05, 0.02], [0.01, 0.03, 0.05, 0.06, 0.04]])[:, :, None] * np.ones(3)
+    choice = distortion.choose(delays, scans, 1e-3, applied=3e-12, code=code)
+    assert choice.code == code
+    assert choice.worst == pytest.approx(eye)
+    assert choice.budget.drift == pytest.approx(drift)
+    assert choice.own_code == 0
+
+
+@pytest.mark.parametrize("code, applied", [(2, 3e-12), (-1, 3e-12), (True, 3e-12), (0.5, 3e-12), (0, None)])
+def test_a_code_outside_the_scan_or_without_a_delay_raises(code, applied):
+    delays = 1e-12 * np.arange(5)
+    scans = np.ones((2, 5, 3))
+    with pytest.raises(ValueError):
+        distortion.choose(delays, scans, 1e-3, applied=applied, code=code)
+
+
+def test_settle_at_a_given_code_gives_its_error_rate(blocks):
+    scanned = corner.scan(blocks, "long")
+    best = corner.settle(scanned, scanned.delays[len(scanned.delays) // 2])
+    other = corner.settle(scanned, best.choice.delay, code=(best.choice.code + 3) % 16)
+    assert other.choice.code != best.choice.code
+    assert other.choice.worst < best.choice.worst
+    assert other.ber_exponent < best.ber_exponent
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -593,6 +646,21 @@ def flat_parameters(taps=3, main=1, offsets=None, noise=0.0, residual=0.0, lsb=2
         corner="tt", route="long", source="test", delay=1.7e-9, lsb=lsb, zero=lsb / 2, cubic=0.0,
         offsets=np.zeros(8) if offsets is None else np.asarray(offsets, float), short_residual=residual,
         noise=noise, outer_scale=1.0, main=main, cursors=cursors, pad_cursors=pad)
+
+
+@pytest.mark.parametrize("tap", [0, 2])
+def test_prbs_eye_of_one_cursor_before_or_after(tap):
+    parameters = flat_parameters()
+    parameters.cursors[5, :, tap] = 0.02
+    inner = link.SWING / 6
+    # every pair of neighbouring levels comes by in a PRBS7, so the worst case is reached
+    assert frontend.prbs_eye(parameters, 5) == pytest.approx(2 * inner * (0.35 - 3 * 0.02))
+    assert frontend.prbs_eye(parameters, 0) == pytest.approx(2 * inner * 0.3)
+
+
+def test_pattern_eye_without_a_level_fails():
+    with pytest.raises(ValueError, match="no"):
+        frontend.pattern_eye(flat_parameters(), 0, [3, 1, -1, 3, 1, -1], 2)
 
 
 def test_front_end_decides_a_clean_eye_and_decodes_gray():
@@ -985,3 +1053,32 @@ def test_front_end_repeats_the_joined_line_bit_for_bit(name):
     assert front.index == joined.index
     # noise near the thresholds must have flipped decisions, or the comparison proves little
     assert flips > 1000
+
+
+# the model bench's figures at the trained code
+
+@pytest.mark.parametrize("step", [0, 2, -2])
+def test_trained_figures_at_the_fixed_delay(blocks, step):
+    scanned = corner.scan(blocks, "long", lane.CLOCK_DELAY_LONG)
+    best = corner.settle(scanned, lane.CLOCK_DELAY_LONG)
+    parameters = frontend.build(best, blocks)
+    figures = model_bench.trained_figures(scanned, lane.CLOCK_DELAY_LONG, best.choice.code + step, parameters)
+    assert figures["model_prbs_eye_mv"] == pytest.approx(1e3 * frontend.prbs_eye(parameters, best.choice.code))
+    assert figures["trained_prbs_eye_mv"] == pytest.approx(
+        1e3 * frontend.prbs_eye(parameters, best.choice.code + step))
+    assert figures["trained_code_above_model"] == step
+    trained = corner.settle(scanned, lane.CLOCK_DELAY_LONG, code=best.choice.code + step)
+    assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * trained.choice.worst)
+    assert figures["ber_exponent"] == pytest.approx(trained.ber_exponent)
+    if step:
+        assert figures["trained_eye_worst_mv"] < 1e3 * best.choice.worst
+        assert figures["ber_exponent"] < best.ber_exponent
+
+
+def test_trained_figures_without_a_fixed_delay_take_the_own_best(blocks):
+    scanned = corner.scan(blocks, "short")
+    own = corner.settle(scanned)
+    figures = model_bench.trained_figures(scanned, None, own.choice.code, frontend.build(own, blocks))
+    assert figures["trained_code_above_model"] == 0
+    assert figures["trained_eye_worst_mv"] == pytest.approx(1e3 * own.choice.worst)
+    assert figures["ber_exponent"] == pytest.approx(own.ber_exponent)
