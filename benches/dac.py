@@ -108,19 +108,20 @@ def fixed_lines(corner, folder, copies):
 
 
 def static_deck(corner, folder, copies, codes=None):
-    """The first channel's integrator and tdac held in the window, with the code swept.
+    """The first channel's tdac and an integrator held in the window, with the code swept.
 
-    Every word is swept in order unless codes lists the signed codes to visit. The channel's
-    instances come first in the same order as in the clocked decks, so under mismatch the static
-    channel is the clocked deck's first channel.
+    Every word is swept in order unless codes lists the signed codes to visit. The tdac is the
+    first device of the clocked decks' slicer cell, so under mismatch the static tdac is the
+    clocked deck's first tdac. Its integrator is one of its own, outside a quad, because the
+    integrating nodes are held on sources.
     """
     vdd = bench.vdd_of(corner)
     hold = vdd - HOLD_DROOP
     common = 0.62 * vdd
     pins = " ".join(tdac.port_names("s"))
     lines = fixed_lines(corner, folder, copies) + [
-        "xc0integ sinp sinn sintp sintn ck rst sidacp sidacn integ_bias vdd_integ 0 integ",
         f"xc0tdac {pins} sidacp sidacn iunit{UNITS[0]} latch vdd_tdac 0 tdac",
+        "xc0integ sinp sinn sintp sintn ck rst sidacp sidacn integ_bias vdd_integ 0 integ",
         f"vholdp sintp 0 {hold:.6g}",
         f"vholdn sintn 0 {hold:.6g}",
         f"vinp sinp 0 {common:.6g}",
@@ -268,7 +269,7 @@ def clocked_deck(corner, folder, plan):
         padded = windows + [windows[-1]] * (count - len(windows))
         lines.append(bench.input_lines(corner, [level for _, level, _ in padded], prefix=prefix))
         lines.append(bench.code_lines(corner, prefix, [code for code, _, _ in padded]))
-        lines.append(bench.channel_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
+        lines.append(bench.slicer_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
     measures = [bench.transient(bench.window_end(count) + bench.PERIOD)]
     lines.append(bench.step_options())
     for prefix, windows in plan.items():
@@ -277,8 +278,8 @@ def clocked_deck(corner, folder, plan):
         for cycle in cycles:
             # integrated difference at the StrongARM edge
             time = bench.window_end(cycle)
-            measures.append(f"meas tran {prefix}p_{cycle} find v({prefix}intp) at={time:.6g}")
-            measures.append(f"meas tran {prefix}n_{cycle} find v({prefix}intn) at={time:.6g}")
+            measures.append(f"meas tran {prefix}p_{cycle} find v({bench.inner(prefix, 'intp')}) at={time:.6g}")
+            measures.append(f"meas tran {prefix}n_{cycle} find v({bench.inner(prefix, 'intn')}) at={time:.6g}")
     return bench.deck(corner, "dac clocked thresholds", "\n".join(lines), "\n".join(measures))
 
 
@@ -491,7 +492,7 @@ def sample_deck(corner, folder, codes):
         lines.append(f"vc0{side} c0{side}_source 0 dc 0 external")
         lines.append(f"rc0{side} c0{side}_source c0{side} {bench.SOURCE_OHMS}")
     lines.append(bench.code_lines(corner, "c0", codes))
-    lines.append(bench.channel_lines("c0", UNITS[0], inputs=("c0inp", "c0inn")))
+    lines.append(bench.slicer_lines("c0", UNITS[0], inputs=("c0inp", "c0inn")))
     lines.append(bench.step_options())
     return bench.deck(corner, "dac mismatch sample", "\n".join(lines), "")
 
@@ -552,7 +553,7 @@ def sample_flips(corner, folder, starts):
         if line.strip():
             session.command(line.strip())
     session.sources = {"vc0inp": source(1), "vc0inn": source(-1)}
-    session.watch = ["c0q", "c0intp", "c0intn"]
+    session.watch = ["c0q", bench.inner("c0", "intp"), bench.inner("c0", "intn")]
     session.on_point = on_point
     try:
         with cores.slot():

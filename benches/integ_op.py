@@ -11,14 +11,16 @@ sys.path.insert(0, str(ROOT))
 
 from drupa4 import slicer_deck as bench  # noqa: E402
 
+INTEG = bench.inner("c", "xinteg")
 DEVICES = {
-    "inp": ("xcinteg.xinp", "nfet_01v8_lvt"),
-    "inn": ("xcinteg.xinn", "nfet_01v8_lvt"),
-    "tailp": ("xcinteg.xtailp", "nfet_01v8"),
-    "tailn": ("xcinteg.xtailn", "nfet_01v8"),
-    "cascodep": ("xcinteg.xcasp", "nfet_01v8"),
-    "cascoden": ("xcinteg.xcasn", "nfet_01v8"),
+    "inp": (f"{INTEG}.xinp", "nfet_01v8_lvt"),
+    "inn": (f"{INTEG}.xinn", "nfet_01v8_lvt"),
+    "tailp": (f"{INTEG}.xtailp", "nfet_01v8"),
+    "tailn": (f"{INTEG}.xtailn", "nfet_01v8"),
+    "cascodep": (f"{INTEG}.xcasp", "nfet_01v8"),
+    "cascoden": (f"{INTEG}.xcasn", "nfet_01v8"),
 }
+NODES = (bench.inner("c", "intp"), bench.inner("c", "intn"))
 JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
 # The tails' margins settle within 0.1 mV from the second window at tt and at ss cold. The dac
@@ -87,7 +89,7 @@ def margins(corner, folder, name, code, level):
                 probe = bench.window_end(window) - bench.EDGE / 2 - 5e-12
                 measures.append(f"meas tran {device}_{quantity}{suffix} find {vector} at={probe:.6g}")
     end = bench.window_end(CYCLES - 1)
-    measures += [f"meas tran node_p find v(cintp) at={end:.6g}", f"meas tran node_n find v(cintn) at={end:.6g}"]
+    measures += [f"meas tran node_p find v({NODES[0]}) at={end:.6g}", f"meas tran node_n find v({NODES[1]}) at={end:.6g}"]
     body = "\n".join([
         bench.step_options(),
         bench.bias_lines(corner, folder),
@@ -95,11 +97,11 @@ def margins(corner, folder, name, code, level):
         bench.clock_lines(vdd, CYCLES),
         bench.input_lines(corner, [level]),
         bench.code_lines(corner, "c", [code]),
-        bench.channel_lines("c", 0),
+        bench.slicer_lines("c", 0),
         bench.partner_lines(corner),
     ])
     control = "\n".join([
-        "save " + " ".join(saves) + " v(cintp) v(cintn)",
+        "save " + " ".join(saves) + f" v({NODES[0]}) v({NODES[1]})",
         bench.transient(end + 0.1e-9),
         *measures,
     ])

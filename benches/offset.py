@@ -419,7 +419,7 @@ def netlist_lines():
         leaves = [f".include {os.environ['SIGNOFF_NETLIST']}"]
     else:
         leaves = [f".include {bench.ROOT / 'spice' / cell}.spice" for cell in CELLS]
-    return "\n".join(leaves + [f".include {bench.ROOT / 'spice' / 'slicer.spice'}"])
+    return "\n".join(leaves + [f".include {bench.ROOT / 'spice' / cell}.spice" for cell in bench.PARENTS])
 
 
 def channel_deck(corner, vdd, sender_lines=""):
@@ -454,9 +454,9 @@ def channel_deck(corner, vdd, sender_lines=""):
         "vinjn inn ctlen dc 0 external",
         *clock,
         *codes,
-        "* one channel of the eight that rx_afe hangs on ctlep and ctlen",
-        "xslicer inp inn ck sa rst integ_bias iunit0 " + " ".join(tdac.LINES)
-        + " q qb supply 0 slicer",
+        "* one channel of a quad, of the eight that rx_afe hangs on ctlep and ctlen",
+        f"xslicer inp inn ck sa rst integ_bias iunit0 iunit{bench.IDLE_UNIT} " + " ".join(tdac.LINES)
+        + " q supply 0 slicer",
         "xload q ck next supply 0 tspc",
         ".options klu",
         ".end",

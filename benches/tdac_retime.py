@@ -59,14 +59,15 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
         bench.clock_lines(vdd, cycles + 1),
         bench.input_lines(corner, [LEVEL] * cycles),
         *sources,
-        *(bench.channel_lines(prefix, units[prefix]) for prefix in channels),
+        *(bench.slicer_lines(prefix, units[prefix]) for prefix in channels),
     ])
     watched = range(1, cycles + 1)
     # 10 ps ceiling on the step; the compared channels share every time point
     control = "\n".join([
         f"tran 10p {bench.window_end(cycles) + 0.05e-9:.6g}",
         *(bench.sample_lines(prefix, cycles_decided) for prefix, cycles_decided in (decided or {}).items()),
-        *(f"meas tran {prefix}_{side}{cycle} find v({prefix}int{side}) at={bench.window_end(cycle):.6g}"
+        *(f"meas tran {prefix}_{side}{cycle} find v({bench.inner(prefix, 'int' + side)}) "
+          f"at={bench.window_end(cycle):.6g}"
           for prefix in channels for side in "pn" for cycle in watched),
     ])
     text = bench.run(bench.deck(corner, f"tdac code steps, {name}", body, control), folder, name)

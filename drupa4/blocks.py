@@ -706,7 +706,7 @@ def dac_search(place, corner, folder, starts, half_width, rounds=DAC_ROUNDS, sol
             bench.clock_lines(vdd, len(levels) + 1),
             bench.input_lines(corner, levels),
             bench.code_lines(corner, "c", sequence),
-            bench.channel_lines("c", 0),
+            bench.slicer_lines("c", 0),
             bench.partner_lines(corner),
         ])
         count[0] += 1

@@ -18,6 +18,9 @@ EDGE = 50e-12
 SA_DELAY = 40e-12
 RESET_DELAY = 40e-12
 SOURCE_OHMS = 500
+# position of the driven channel in the slicer cell's quad, and the reference of its idle channels
+DRIVEN = "mid"
+IDLE_UNIT = 7
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
@@ -240,6 +243,29 @@ def channel_lines(prefix, unit, phase="", inputs=("inp", "inn")):
     ])
 
 
+def slicer_lines(prefix, unit, phase="", inputs=("inp", "inn")):
+    """The slicer cell: one channel of a quad with its tdac on reference unit, loaded by a TSPC.
+
+    The quad's three other channels hold their codes from mirror units on reference IDLE_UNIT,
+    which unit_lines loads like a tdac reference because no tdac of the deck takes it.
+    """
+    if unit == IDLE_UNIT or not 0 <= unit < 8:
+        raise BenchError(f"reference {unit} cannot feed a driven tdac")
+    codes = " ".join(tdac.port_names(prefix))
+    ck, sa, rst = f"ck{phase}", f"sa{phase}", f"rst{phase}"
+    inp, inn = inputs
+    return "\n".join([
+        f"x{prefix}slicer {inp} {inn} {ck} {sa} {rst} integ_bias iunit{unit} iunit{IDLE_UNIT} {codes} {prefix}q "
+        "vdd_slicer 0 slicer",
+        f"x{prefix}load {prefix}q {ck} {prefix}next vdd_bench 0 tspc",
+    ])
+
+
+def inner(prefix, net):
+    """Name of a net of the driven channel inside the quad of the slicer cell named by prefix."""
+    return f"x{prefix}slicer.xquad.{net}_{DRIVEN}"
+
+
 def partner_lines(corner):
     """A channel of the other phase on the same inputs and bias, its code at 0, so the bias sees both phases."""
     return "\n".join([
@@ -251,7 +277,8 @@ def partner_lines(corner):
 
 def supply_lines(vdd):
     return "\n".join(f"v{name} {name} 0 {vdd}" for name in
-                     ("vdd_bench", "vdd_integ", "vdd_tdac", "vdd_dacbias", "vdd_strongarm", "vdd_srlatch"))
+                     ("vdd_bench", "vdd_integ", "vdd_tdac", "vdd_dacbias", "vdd_strongarm", "vdd_srlatch",
+                      "vdd_slicer"))
 
 
 def decisions(text, prefix, cycles):
