@@ -573,3 +573,27 @@ def test_clocked_and_sample_decks_take_the_lane_step_options(monkeypatch, tmp_pa
     assert "tran 1e-12 " in clocked and " 0 2e-11" in clocked
     assert "vc0inp c0inp_source 0 dc 0 external" in sample
     assert "klu" not in dac.static_deck("tt", tmp_path, 1)
+
+
+def kit_instances(text):
+    """Names of the instances that hold kit devices or cells, in deck order."""
+    return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+def test_static_and_clocked_decks_reach_the_tdac_first(monkeypatch, tmp_path):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    static = kit_instances(dac.static_deck("tt", tmp_path, 1))
+    clocked = kit_instances(dac.clocked_deck("tt", tmp_path, {"c0": dac.schedule({0: [0.1]})}))
+    sample = kit_instances(dac.sample_deck("tt", tmp_path, [0, 0, -1]))
+    fixed = kit_instances("\n".join(dac.fixed_lines("tt", tmp_path, 1)))
+    assert static[:len(fixed)] == clocked[:len(fixed)] == sample[:len(fixed)] == fixed
+    assert static[len(fixed):] == ["xc0tdac", "xc0integ"]
+    assert clocked[len(fixed)] == sample[len(fixed)] == "xc0slicer"
+
+
+def test_clocked_and_sample_decks_read_the_driven_channel_of_the_quad(monkeypatch, tmp_path):
+    monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
+    clocked = dac.clocked_deck("tt", tmp_path, {"c0": dac.schedule({0: [0.1]})})
+    assert "find v(xc0slicer.xquad.intp_mid) at=" in clocked
+    assert "find v(xc0slicer.xquad.intn_mid) at=" in clocked
+    assert "v(c0intp)" not in clocked

@@ -68,3 +68,11 @@ def test_drift_finds_the_largest_change_in_either_direction():
     assert integ_op.drift(earlier, later) == ("inp", pytest.approx(0.4e-3))
     with pytest.raises(bench.BenchError, match="no margin for tailp"):
         integ_op.drift({device: 0.1 for device in integ_op.DEVICES if device != "tailp"}, earlier)
+
+
+def test_devices_are_read_in_the_driven_channel_of_the_quad():
+    assert integ_op.parameter("tailn", "nfet_01v8", "vds") == \
+        "@m.xcslicer.xquad.xinteg_mid.xtailn.msky130_fd_pr__nfet_01v8[vds]"
+    assert integ_op.parameter("inp", "nfet_01v8_lvt", "vdsat") == \
+        "@m.xcslicer.xquad.xinteg_mid.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+    assert integ_op.NODES == ("xcslicer.xquad.intp_mid", "xcslicer.xquad.intn_mid")

@@ -164,3 +164,102 @@ def test_flip_bracket_takes_a_narrow_reversal_as_the_flip_band():
     assert bench.flip_bracket([0.0, 1.0, 1.05, 2.0], [0, 1, 0, 1], tolerance=0.1) == (1.0, 1.05)
     with pytest.raises(bench.BenchError, match="not monotonic"):
         bench.flip_bracket([0.0, 1.0, 1.5, 2.0], [0, 1, 0, 1], tolerance=0.1)
+
+
+def subckt_ports(path, name):
+    lines = (bench.ROOT / "spice" / path).read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return [word for word in words if "=" not in word]
+
+
+def instance(path, name):
+    """Nets of an instance line and its continuations, the cell name last."""
+    lines = (bench.ROOT / "spice" / path).read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.split()[:1] == [name])
+    words = lines[start].split("$")[0].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_slicer_lines_drive_one_channel_of_a_quad():
+    text = bench.slicer_lines("c", 0, "_odd", inputs=("cinp", "cinn"))
+    cell, load = text.splitlines()
+    words = cell.split()
+    assert words[0] == "xcslicer" and words[-1] == "slicer"
+    assert words[1:9] == ["cinp", "cinn", "ck_odd", "sa_odd", "rst_odd", "integ_bias", "iunit0", "iunit7"]
+    assert words[9:29] == bench.tdac.port_names("c")
+    assert words[29] == "cq"
+    assert len(words) - 2 == len(subckt_ports("slicer.spice", "slicer"))
+    assert load.split()[:3] == ["xcload", "cq", "ck_odd"]
+    assert load.split()[-1] == "tspc"
+
+
+def test_slicer_lines_refuse_the_idle_reference_and_a_missing_one():
+    with pytest.raises(bench.BenchError):
+        bench.slicer_lines("c", bench.IDLE_UNIT)
+    with pytest.raises(bench.BenchError):
+        bench.slicer_lines("c", 8)
+
+
+def test_unit_lines_load_the_idle_reference_like_a_tdac_reference():
+    assert "xspare7 iunit7 iunit7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44" in bench.unit_lines({0, 2})
+
+
+def test_driven_channel_sits_on_the_mid_ports_of_the_quad():
+    quad = subckt_ports("quad.spice", "quad")
+    nets = instance("slicer.spice", "xquad")
+    assert nets[-1] == "quad" and len(nets) - 1 == len(quad)
+    placed = dict(zip(quad, nets))
+    assert placed["idacp_mid"] == "idacp" and placed["idacn_mid"] == "idacn"
+    assert placed["t_mid"] == "q"
+    assert {placed[f"idacp_{name}"] for name in ("hi", "lo", "err")} == {"idacp_hi", "idacp_lo", "idacp_err"}
+    tdac_nets = instance("slicer.spice", "xdac")
+    assert tdac_nets[20:22] == ["idacp", "idacn"] and tdac_nets[22] == "iunit"
+
+
+def test_inner_nets_are_those_of_the_driven_channel_in_the_quad():
+    assert bench.inner("c0", "intp") == "xc0slicer.xquad.intp_mid"
+    text = (bench.ROOT / "spice" / "quad.spice").read_text()
+    assert " intp_mid intn_mid " in text
+    assert "xinteg_mid " in text
+
+
+def test_slicer_cell_holds_its_tdac_ahead_of_the_quad():
+    body = [line.split()[0] for line in (bench.ROOT / "spice" / "slicer.spice").read_text().splitlines()
+            if line[:1].lower() == "x"]
+    assert body[:2] == ["xdac", "xquad"]
+
+
+def multiplier(line):
+    found = [word for word in line.split() if word.startswith("m=")]
+    return int(found[0][2:]) if found else 1
+
+
+@pytest.mark.parametrize("name", ["hi", "lo", "err"])
+def test_idle_channels_steer_the_units_and_switches_of_their_code(name):
+    lines = (bench.ROOT / "spice" / "slicer.spice").read_text().splitlines()
+    heading = next(line for line in lines if line.startswith(f"* {name} channel at code "))
+    code = int(heading.split()[-1])
+    levels = bench.tdac.line_levels(code)
+    devices = {line.split()[0]: line for line in lines if line.endswith(f"_{name}") or f"_{name} " in line}
+    count = {device: multiplier(line) for device, line in devices.items()}
+    assert count[f"xunitp_{name}"] == code + 256
+    assert count[f"xunitp_{name}"] + count[f"xunitn_{name}"] == 511
+    segments, binary = sum(levels[:15]), sum(levels[15:])
+    assert (count[f"xsegp_{name}"], count[f"xbinp_{name}"]) == (segments, binary)
+    assert (count[f"xsegn_{name}"], count[f"xbinn_{name}"]) == (15 - segments, 5 - binary)
+    assert (count[f"xsegpoff_{name}"], count[f"xbinpoff_{name}"]) == (15 - segments, 5 - binary)
+    assert (count[f"xsegnoff_{name}"], count[f"xbinnoff_{name}"]) == (segments, binary)
+    on = devices[f"xsegp_{name}"].split()
+    assert on[1:4] == [f"idacp_{name}", "vdd", f"drainp_{name}"]
+    off = devices[f"xsegpoff_{name}"].split()
+    assert off[1:4] == [f"idacp_{name}", "vss", f"drainn_{name}"]
+    assert devices[f"xunitp_{name}"].split()[2] == "iunit_idle"
