@@ -89,7 +89,7 @@ def margins(corner, folder, name, code, level):
                 probe = bench.window_end(window) - bench.EDGE / 2 - 5e-12
                 measures.append(f"meas tran {device}_{quantity}{suffix} find {vector} at={probe:.6g}")
     end = bench.window_end(CYCLES - 1)
-    measures += [f"meas tran node_p find v({NODES[0]}) at={end:.6g}", f"meas tran node_n find v({NODES[1]}) at={end:.6g}"]
+    measures += [f"meas tran node_{side} find v({node}) at={end:.6g}" for side, node in zip("pn", NODES)]
     body = "\n".join([
         bench.step_options(),
         bench.bias_lines(corner, folder),
