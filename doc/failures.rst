@@ -507,3 +507,13 @@ Sign-off run near 40 minutes
 ----------------------------
 
 The whole sign-off on a clean clone (``bash .ci/run`` with an empty HOME, 8 cores) took 35 min 41 s on commit 9236a32, 40 min 8 s and 43 min 21 s on commit 37e211c, and 42 min 9 s on commit 1d807c3, against the aim of 40 minutes. The first run of 37e211c started while other simulations were still finishing on the machine, which stretched its sizing and pytest from about one to 2.7 minutes. The benches and faults took 256 CPU minutes in the first run and 272 to 280 in the later ones, and the same benches took more CPU time where more of them overlapped (the offset samples 21.7 CPU minutes in all in the first run and 28 to 29 in the later ones, the dac_mismatch samples 26 to 35). With the cores busy throughout, the rows' check cannot end much before the benches' CPU minutes divided by 8, about 33 minutes, and the lane bench at ff, the longest chain, ended 28 to 35 minutes into the runs. The sign-off also starts dac_mismatch and integ_op last, which leaves a tail of four to five minutes. The run slots beyond the cores for the lane's hs(t) session and transient (commit 1d807c3) did not shorten the run measurably. What keeps the run near 40 minutes is the work itself: the block measurement that the lane and model benches each make at every corner, the lane transients and the 48 mismatch samples.
+
+Integrator headroom with a quad on the bench input
+--------------------------------------------------
+
+The integ_op bench now reads the driven channel of a quad, so four integrator pairs and the other phase's channel hang on the two 500 Ω bench sources, where one pair and the other phase's channel did before. The worst margin, that of the low-side tail at the top DAC code, fell from 11.9 to 2.4 mV at tt, from -55.9 to -61.6 mV at ss, from 109.4 to 95.6 mV at ff and from 83.3 to 70.3 mV at ff and 105 °C. At ss and -40 °C the bench now settles and reads -50.1 mV (``signoff sim signoff/drupa4.toml integ_op --corner C`` on commit 4a94957, schematic). The integrating nodes fall by about 280 mV during the window and pull the pairs' gates down through their gate-drain capacitance, and with four pairs the sources restore them more slowly. At tt the probe time found inn 13.7 mV and inp 26.6 mV lower than on the single channel, while their averages over the window agreed within 0.2 mV, and the same deck with 125 Ω sources read a tail margin of 13.3 mV. The lane loads the CTLE with eight pairs, so the quad's load is the nearer one and the bench keeps its sources. The rows stay open.
+
+Midscale carry above 4 mV at ff on a new draw of the tdac
+---------------------------------------------------------
+
+The slicer cell instantiates its tdac ahead of the quad, and the dac bench's static deck now holds the tdac ahead of its integrator, so that both decks still draw one tdac. The tdac's devices therefore take other values from each sample's random sequence than before. Sample 8 at ff now gives a clocked step of 4.462 mV across the midscale carry (-1 to 0) against the row's 4 mV, where it gave 3.677 mV before, and its largest static boundary step is 3.766 mV (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff`` on commit 4a94957, schematic). The other seven samples at ff and all sixteen at tt and ss stay within 3.903 mV. The quad is not the cause. The bench of commit 1ff7a5e with only the tdac moved ahead of the integrator in both decks read 4.462 mV on the same sample, with the header and cells that signoff wrote for it (``python3 benches/dac.py --mismatch``, schematic). The clocked carry lies about 0.75 mV above the static one in this sample, close to the 0.35 LSB of window charge that the idacp switches' gate overlap adds at every segment boundary, so the row has little margin left against a sample whose units put the static carry near 3.7 mV. No change to the tdac has been tried, and the row is open at ff.
