@@ -51,6 +51,8 @@ def includes():
         leaves = [f".include {os.environ['SIGNOFF_NETLIST']}"]
     else:
         leaves = [f".include {ROOT / 'spice' / cell}.spice" for cell in LEAVES]
+    # The parents come last because ngspice keeps the first definition of a subcircuit, so a
+    # drawn quad in signoff's netlist replaces the one in spice/ with only a warning.
     return "\n".join(leaves + [f".include {ROOT / 'spice' / cell}.spice" for cell in PARENTS])
 
 

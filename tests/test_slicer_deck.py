@@ -263,3 +263,13 @@ def test_idle_channels_steer_the_units_and_switches_of_their_code(name):
     off = devices[f"xsegpoff_{name}"].split()
     assert off[1:4] == [f"idacp_{name}", "vss", f"drainn_{name}"]
     assert devices[f"xunitp_{name}"].split()[2] == "iunit_idle"
+
+
+def test_signoff_netlist_comes_ahead_of_the_parents(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = bench.includes().splitlines()
+    assert lines[0] == ".include /run/cells.spice"
+    assert [line.rsplit("/", 1)[1] for line in lines[1:]] == ["slicer.spice", "quad.spice"]
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    names = [line.rsplit("/", 1)[1] for line in bench.includes().splitlines()]
+    assert names[-2:] == ["slicer.spice", "quad.spice"] and "integ.spice" in names[:-2]
