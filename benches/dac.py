@@ -111,7 +111,7 @@ def static_deck(corner, folder, copies, codes=None):
     """The first channel's tdac and an integrator held in the window, with the code swept.
 
     Every word is swept in order unless codes lists the signed codes to visit. The tdac is the
-    first device of the clocked decks' slicer cell, so under mismatch the static tdac is the
+    first device of the clocked decks' quad_channel, so under mismatch the static tdac is the
     clocked deck's first tdac. Its integrator is one of its own, outside a quad, because the
     integrating nodes are held on sources.
     """
@@ -269,7 +269,7 @@ def clocked_deck(corner, folder, plan):
         padded = windows + [windows[-1]] * (count - len(windows))
         lines.append(bench.input_lines(corner, [level for _, level, _ in padded], prefix=prefix))
         lines.append(bench.code_lines(corner, prefix, [code for code, _, _ in padded]))
-        lines.append(bench.slicer_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
+        lines.append(bench.quad_lines(prefix, unit, inputs=(f"{prefix}inp", f"{prefix}inn")))
     measures = [bench.transient(bench.window_end(count) + bench.PERIOD)]
     lines.append(bench.step_options())
     for prefix, windows in plan.items():
@@ -492,7 +492,7 @@ def sample_deck(corner, folder, codes):
         lines.append(f"vc0{side} c0{side}_source 0 dc 0 external")
         lines.append(f"rc0{side} c0{side}_source c0{side} {bench.SOURCE_OHMS}")
     lines.append(bench.code_lines(corner, "c0", codes))
-    lines.append(bench.slicer_lines("c0", UNITS[0], inputs=("c0inp", "c0inn")))
+    lines.append(bench.quad_lines("c0", UNITS[0], inputs=("c0inp", "c0inn")))
     lines.append(bench.step_options())
     return bench.deck(corner, "dac mismatch sample", "\n".join(lines), "")
 

@@ -97,7 +97,7 @@ def margins(corner, folder, name, code, level):
         bench.clock_lines(vdd, CYCLES),
         bench.input_lines(corner, [level]),
         bench.code_lines(corner, "c", [code]),
-        bench.slicer_lines("c", 0),
+        bench.quad_lines("c", 0),
         bench.partner_lines(corner),
     ])
     control = "\n".join([

@@ -456,7 +456,7 @@ def channel_deck(corner, vdd, sender_lines=""):
         *codes,
         "* one channel of a quad, of the eight that rx_afe hangs on ctlep and ctlen",
         f"xslicer inp inn ck sa rst integ_bias iunit0 iunit{bench.IDLE_UNIT} " + " ".join(tdac.LINES)
-        + " q supply 0 slicer",
+        + " q supply 0 quad_channel",
         "xload q ck next supply 0 tspc",
         ".options klu",
         ".end",

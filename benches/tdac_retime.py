@@ -59,7 +59,7 @@ def simulate(corner, folder, name, channels, cycles, decided=None):
         bench.clock_lines(vdd, cycles + 1),
         bench.input_lines(corner, [LEVEL] * cycles),
         *sources,
-        *(bench.slicer_lines(prefix, units[prefix]) for prefix in channels),
+        *(bench.quad_lines(prefix, units[prefix]) for prefix in channels),
     ])
     watched = range(1, cycles + 1)
     # 10 ps ceiling on the step; the compared channels share every time point

@@ -516,4 +516,4 @@ The integ_op bench now reads the driven channel of a quad, so four integrator pa
 Midscale carry above 4 mV at ff on a new draw of the tdac
 ---------------------------------------------------------
 
-The slicer cell instantiates its tdac ahead of the quad, and the dac bench's static deck now holds the tdac ahead of its integrator, so that both decks still draw one tdac. The tdac's devices therefore take other values from each sample's random sequence than before. Sample 8 at ff now gives a clocked step of 4.462 mV across the midscale carry (-1 to 0) against the row's 4 mV, where it gave 3.677 mV before, and its largest static boundary step is 3.766 mV (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff`` on commit 4a94957, schematic). The other seven samples at ff and all sixteen at tt and ss stay within 3.903 mV. The quad is not the cause. The bench of commit 1ff7a5e with only the tdac moved ahead of the integrator in both decks read 4.462 mV on the same sample, with the header and cells that signoff wrote for it (``python3 benches/dac.py --mismatch``, schematic). The clocked carry lies about 0.75 mV above the static one in this sample, close to the 0.35 LSB of window charge that the idacp switches' gate overlap adds at every segment boundary, so the row has little margin left against a sample whose units put the static carry near 3.7 mV. No change to the tdac has been tried, and the row is open at ff.
+The bench channel (quad_channel) instantiates its tdac ahead of the quad, and the dac bench's static deck now holds the tdac ahead of its integrator, so that both decks still draw one tdac. The tdac's devices therefore take other values from each sample's random sequence than before. Sample 8 at ff now gives a clocked step of 4.462 mV across the midscale carry (-1 to 0) against the row's 4 mV, where it gave 3.677 mV before, and its largest static boundary step is 3.766 mV (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff`` on commit 4a94957, schematic). The other seven samples at ff and all sixteen at tt and ss stay within 3.903 mV. The quad is not the cause. The bench of commit 1ff7a5e with only the tdac moved ahead of the integrator in both decks read 4.462 mV on the same sample, with the header and cells that signoff wrote for it (``python3 benches/dac.py --mismatch``, schematic). The clocked carry lies about 0.75 mV above the static one in this sample, close to the 0.35 LSB of window charge that the idacp switches' gate overlap adds at every segment boundary, so the row has little margin left against a sample whose units put the static carry near 3.7 mV. No change to the tdac has been tried, and the row is open at ff.

@@ -18,7 +18,7 @@ from drupa4.model import latch
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = lane.LEAVES
-PARENTS = ("slicer", "quad")
+PARENTS = ("slicer", "quad_channel", "quad")
 CODES = list(range(16))
 OFFSETS = 16
 FREQ_STOP = 20e9
@@ -706,7 +706,7 @@ def dac_search(place, corner, folder, starts, half_width, rounds=DAC_ROUNDS, sol
             bench.clock_lines(vdd, len(levels) + 1),
             bench.input_lines(corner, levels),
             bench.code_lines(corner, "c", sequence),
-            bench.slicer_lines("c", 0),
+            bench.quad_lines("c", 0),
             bench.partner_lines(corner),
         ])
         count[0] += 1

@@ -11,14 +11,14 @@ from drupa4 import cores, kit, lane, tdac
 CORNERS = ("tt", "ss", "ff")
 CHOICES = CORNERS + tuple(kit.CROSSED)
 LEAVES = ("integ", "tdac", "dacbias", "strongarm", "srlatch", "tspc")
-PARENTS = ("slicer", "quad")
+PARENTS = ("slicer", "quad_channel", "quad")
 PERIOD = 1e-9
 START = 0.2e-9
 EDGE = 50e-12
 SA_DELAY = 40e-12
 RESET_DELAY = 40e-12
 SOURCE_OHMS = 500
-# position of the driven channel in the slicer cell's quad, and the reference of its idle channels
+# position of the driven channel in quad_channel's quad, and the reference of its idle channels
 DRIVEN = "mid"
 IDLE_UNIT = 7
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
@@ -245,8 +245,8 @@ def channel_lines(prefix, unit, phase="", inputs=("inp", "inn")):
     ])
 
 
-def slicer_lines(prefix, unit, phase="", inputs=("inp", "inn")):
-    """The slicer cell: one channel of a quad with its tdac on reference unit, loaded by a TSPC.
+def quad_lines(prefix, unit, phase="", inputs=("inp", "inn")):
+    """quad_channel: one channel of a quad with its tdac on reference unit, loaded by a TSPC.
 
     The quad's three other channels hold their codes from mirror units on reference IDLE_UNIT,
     which unit_lines loads like a tdac reference because no tdac of the deck takes it.
@@ -257,15 +257,15 @@ def slicer_lines(prefix, unit, phase="", inputs=("inp", "inn")):
     ck, sa, rst = f"ck{phase}", f"sa{phase}", f"rst{phase}"
     inp, inn = inputs
     return "\n".join([
-        f"x{prefix}slicer {inp} {inn} {ck} {sa} {rst} integ_bias iunit{unit} iunit{IDLE_UNIT} {codes} {prefix}q "
-        "vdd_slicer 0 slicer",
+        f"x{prefix}channel {inp} {inn} {ck} {sa} {rst} integ_bias iunit{unit} iunit{IDLE_UNIT} {codes} {prefix}q "
+        "vdd_slicer 0 quad_channel",
         f"x{prefix}load {prefix}q {ck} {prefix}next vdd_bench 0 tspc",
     ])
 
 
 def inner(prefix, net):
-    """Name of a net of the driven channel inside the quad of the slicer cell named by prefix."""
-    return f"x{prefix}slicer.xquad.{net}_{DRIVEN}"
+    """Name of a net of the driven channel inside the quad of the quad_channel named by prefix."""
+    return f"x{prefix}channel.xquad.{net}_{DRIVEN}"
 
 
 def partner_lines(corner):

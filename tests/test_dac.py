@@ -588,12 +588,12 @@ def test_static_and_clocked_decks_reach_the_tdac_first(monkeypatch, tmp_path):
     fixed = kit_instances("\n".join(dac.fixed_lines("tt", tmp_path, 1)))
     assert static[:len(fixed)] == clocked[:len(fixed)] == sample[:len(fixed)] == fixed
     assert static[len(fixed):] == ["xc0tdac", "xc0integ"]
-    assert clocked[len(fixed)] == sample[len(fixed)] == "xc0slicer"
+    assert clocked[len(fixed)] == sample[len(fixed)] == "xc0channel"
 
 
 def test_clocked_and_sample_decks_read_the_driven_channel_of_the_quad(monkeypatch, tmp_path):
     monkeypatch.setattr(dac, "bias", lambda corner, folder: "* bias")
     clocked = dac.clocked_deck("tt", tmp_path, {"c0": dac.schedule({0: [0.1]})})
-    assert "find v(xc0slicer.xquad.intp_mid) at=" in clocked
-    assert "find v(xc0slicer.xquad.intn_mid) at=" in clocked
+    assert "find v(xc0channel.xquad.intp_mid) at=" in clocked
+    assert "find v(xc0channel.xquad.intn_mid) at=" in clocked
     assert "v(c0intp)" not in clocked

@@ -72,7 +72,7 @@ def test_drift_finds_the_largest_change_in_either_direction():
 
 def test_devices_are_read_in_the_driven_channel_of_the_quad():
     assert integ_op.parameter("tailn", "nfet_01v8", "vds") == \
-        "@m.xcslicer.xquad.xinteg_mid.xtailn.msky130_fd_pr__nfet_01v8[vds]"
+        "@m.xcchannel.xquad.xinteg_mid.xtailn.msky130_fd_pr__nfet_01v8[vds]"
     assert integ_op.parameter("inp", "nfet_01v8_lvt", "vdsat") == \
-        "@m.xcslicer.xquad.xinteg_mid.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
-    assert integ_op.NODES == ("xcslicer.xquad.intp_mid", "xcslicer.xquad.intn_mid")
+        "@m.xcchannel.xquad.xinteg_mid.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+    assert integ_op.NODES == ("xcchannel.xquad.intp_mid", "xcchannel.xquad.intn_mid")

@@ -189,24 +189,24 @@ def instance(path, name):
     return words
 
 
-def test_slicer_lines_drive_one_channel_of_a_quad():
-    text = bench.slicer_lines("c", 0, "_odd", inputs=("cinp", "cinn"))
+def test_quad_lines_drive_one_channel_of_a_quad():
+    text = bench.quad_lines("c", 0, "_odd", inputs=("cinp", "cinn"))
     cell, load = text.splitlines()
     words = cell.split()
-    assert words[0] == "xcslicer" and words[-1] == "slicer"
+    assert words[0] == "xcchannel" and words[-1] == "quad_channel"
     assert words[1:9] == ["cinp", "cinn", "ck_odd", "sa_odd", "rst_odd", "integ_bias", "iunit0", "iunit7"]
     assert words[9:29] == bench.tdac.port_names("c")
     assert words[29] == "cq"
-    assert len(words) - 2 == len(subckt_ports("slicer.spice", "slicer"))
+    assert len(words) - 2 == len(subckt_ports("quad_channel.spice", "quad_channel"))
     assert load.split()[:3] == ["xcload", "cq", "ck_odd"]
     assert load.split()[-1] == "tspc"
 
 
-def test_slicer_lines_refuse_the_idle_reference_and_a_missing_one():
+def test_quad_lines_refuse_the_idle_reference_and_a_missing_one():
     with pytest.raises(bench.BenchError):
-        bench.slicer_lines("c", bench.IDLE_UNIT)
+        bench.quad_lines("c", bench.IDLE_UNIT)
     with pytest.raises(bench.BenchError):
-        bench.slicer_lines("c", 8)
+        bench.quad_lines("c", 8)
 
 
 def test_unit_lines_load_the_idle_reference_like_a_tdac_reference():
@@ -215,25 +215,25 @@ def test_unit_lines_load_the_idle_reference_like_a_tdac_reference():
 
 def test_driven_channel_sits_on_the_mid_ports_of_the_quad():
     quad = subckt_ports("quad.spice", "quad")
-    nets = instance("slicer.spice", "xquad")
+    nets = instance("quad_channel.spice", "xquad")
     assert nets[-1] == "quad" and len(nets) - 1 == len(quad)
     placed = dict(zip(quad, nets))
     assert placed["idacp_mid"] == "idacp" and placed["idacn_mid"] == "idacn"
     assert placed["t_mid"] == "q"
     assert {placed[f"idacp_{name}"] for name in ("hi", "lo", "err")} == {"idacp_hi", "idacp_lo", "idacp_err"}
-    tdac_nets = instance("slicer.spice", "xdac")
+    tdac_nets = instance("quad_channel.spice", "xdac")
     assert tdac_nets[20:22] == ["idacp", "idacn"] and tdac_nets[22] == "iunit"
 
 
 def test_inner_nets_are_those_of_the_driven_channel_in_the_quad():
-    assert bench.inner("c0", "intp") == "xc0slicer.xquad.intp_mid"
+    assert bench.inner("c0", "intp") == "xc0channel.xquad.intp_mid"
     text = (bench.ROOT / "spice" / "quad.spice").read_text()
     assert " intp_mid intn_mid " in text
     assert "xinteg_mid " in text
 
 
-def test_slicer_cell_holds_its_tdac_ahead_of_the_quad():
-    body = [line.split()[0] for line in (bench.ROOT / "spice" / "slicer.spice").read_text().splitlines()
+def test_quad_channel_holds_its_tdac_ahead_of_the_quad():
+    body = [line.split()[0] for line in (bench.ROOT / "spice" / "quad_channel.spice").read_text().splitlines()
             if line[:1].lower() == "x"]
     assert body[:2] == ["xdac", "xquad"]
 
@@ -245,7 +245,7 @@ def multiplier(line):
 
 @pytest.mark.parametrize("name", ["hi", "lo", "err"])
 def test_idle_channels_steer_the_units_and_switches_of_their_code(name):
-    lines = (bench.ROOT / "spice" / "slicer.spice").read_text().splitlines()
+    lines = (bench.ROOT / "spice" / "quad_channel.spice").read_text().splitlines()
     heading = next(line for line in lines if line.startswith(f"* {name} channel at code "))
     code = int(heading.split()[-1])
     levels = bench.tdac.line_levels(code)
@@ -269,7 +269,18 @@ def test_signoff_netlist_comes_ahead_of_the_parents(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     lines = bench.includes().splitlines()
     assert lines[0] == ".include /run/cells.spice"
-    assert [line.rsplit("/", 1)[1] for line in lines[1:]] == ["slicer.spice", "quad.spice"]
+    assert [line.rsplit("/", 1)[1] for line in lines[1:]] == ["slicer.spice", "quad_channel.spice", "quad.spice"]
     monkeypatch.delenv("SIGNOFF_NETLIST")
     names = [line.rsplit("/", 1)[1] for line in bench.includes().splitlines()]
-    assert names[-2:] == ["slicer.spice", "quad.spice"] and "integ.spice" in names[:-2]
+    assert names[-3:] == ["slicer.spice", "quad_channel.spice", "quad.spice"] and "integ.spice" in names[:-3]
+
+
+def test_the_hs_deck_instantiates_the_one_channel_slicer_with_its_ports():
+    from drupa4 import aperture
+    ports = subckt_ports("slicer.spice", "slicer")
+    assert ports[6:8] == ["iunit", "seg0"] and ports[-4:] == ["q", "qb", "vdd", "vss"]
+    instances = [line.split() for line in aperture.group_lines("a", 1.8) if line.split()[-1:] == ["slicer"]]
+    assert len(instances) == 8
+    for words in instances:
+        assert len(words) - 2 == len(ports)
+        assert words[7].startswith("iunit_") and words[8].startswith("code_")
