@@ -517,3 +517,8 @@ Midscale carry above 4 mV at ff on a new draw of the tdac
 ---------------------------------------------------------
 
 The bench channel (quad_channel) instantiates its tdac ahead of the quad, and the dac bench's static deck now holds the tdac ahead of its integrator, so that both decks still draw one tdac. The tdac's devices therefore take other values from each sample's random sequence than before. Sample 8 at ff now gives a clocked step of 4.462 mV across the midscale carry (-1 to 0) against the row's 4 mV, where it gave 3.677 mV before, and its largest static boundary step is 3.766 mV (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff`` on commit 4a94957, schematic). The other seven samples at ff and all sixteen at tt and ss stay within 3.903 mV. The quad is not the cause. The bench of commit 1ff7a5e with only the tdac moved ahead of the integrator in both decks read 4.462 mV on the same sample, with the header and cells that signoff wrote for it (``python3 benches/dac.py --mismatch``, schematic). The clocked carry lies about 0.75 mV above the static one in this sample, close to the 0.35 LSB of window charge that the idacp switches' gate overlap adds at every segment boundary, so the row has little margin left against a sample whose units put the static carry near 3.7 mV. No change to the tdac has been tried, and the row is open at ff.
+
+One-channel slicer cell kept for the hs(t) deck
+-----------------------------------------------
+
+The quad-based bench channel was first written as the cell slicer in spice/slicer.spice, with the idle reference added and qb dropped from its ports. The hs(t) deck of the block measurement instantiates slicer eight times as a one-channel cell, and both port lists held 31 nets, so ngspice would have taken the first code line of every hs(t) channel as the idle reference and shifted the other lines by one port, without an error. No hs(t) run was made on it. The one-channel cell stays as slicer for the hs(t) deck, the benches' channel is the cell quad_channel in spice/quad_channel.spice, and a test checks that the hs(t) deck's instances match the ports of slicer. With the new name the integ_op bench at tt and dac_mismatch sample 8 at ff repeated their figures (2.4 mV, 4.462 mV).
