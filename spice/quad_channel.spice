@@ -15,7 +15,8 @@ cw_q q vss 5f $ estimated wire load, as t_mid in rx_afe
 * outer level) from mirror units on the shared reference iunit_idle, so each idac node carries
 * its side's share of the 511 units through switches of the tdac's widths, with the tdac's
 * junctions and clock load. A steerable tdac a channel would triple the deck for codes that
-* never change. The units' gate line is one reference for the three, against one each in rx_afe.
+* never change. The idle units of every quad_channel in a deck hang on one reference, where
+* rx_afe gives each tdac its own.
 
 * hi channel at code +124
 xunitp_hi drainp_hi iunit_idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=380 mult=380 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the 380 units that code +124 steers to idacp_hi, the tdac's unit device
