@@ -14,8 +14,8 @@ cw_q q vss 5f $ estimated wire load, as t_mid in rx_afe
 * Each idle channel holds a code near the lane's trained one (hi +124, lo -125, err +186 on the
 * outer level) from mirror units on the shared reference iunit_idle, so each idac node carries
 * its side's share of the 511 units through switches of the tdac's widths, with the tdac's
-* junctions and clock load. A steerable tdac a channel would triple the deck for codes that
-* never change. The idle units of every quad_channel in a deck hang on one reference, where
+* junctions and clock load. Three more tdacs would add 429 kit devices to the cell's 423, for
+* codes that never change. The idle units of every quad_channel in a deck hang on one reference, where
 * rx_afe gives each tdac its own.
 
 * hi channel at code +124
