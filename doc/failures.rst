@@ -530,3 +530,18 @@ Boxcar window against the bisected hs(t)
 The clock window bench now runs the model on what it measures itself at every corner (model_window_eye): each channel's hs(t) is a boxcar of unit area between the midpoints of its integrator's local steering clock, and the channel and every CTLE code come from the same ac deck as the block measurements. At the lane's own delay this boxcar gave a worst-case eye of 38.1 mV at tt, 15.3 mV at ss and 36.8 mV at ff at its best codes (5, 5 and 6). At ss that is well short of the 28 mV that the static error terms of the voltage budget need, while the bisected hs(t) gives 62.2, 46.3 and 66.2 mV at 1665 ps (`signoff sim signoff/drupa4.toml clock_window --corner C` on commit 08c4545, schematic, and the model bench of the notes above). The local clock opens the boxcar 113 ps after the CK pin's rise at tt and closes it at 609 ps, while the bisected hs(t) rises through its cell at 87 to 131 ps and ends near 580 ps with a small negative cell after. The boxcar's own best delay therefore lies 13 to 31 ps ahead of the model's, and it keeps less of the eye (21.6 mV at ss against 52.2 mV at the model's own best).
 
 The row therefore takes the best code and delay within the 50 ps of model_phase_drift around the lane's delay and holds that eye open, at least 0 mV, and the static error terms stay charged on the model bench's eyes through hs(t). On that commit it read 62.2, 21.6 and 74.0 mV at tt, ss and ff, at 3.7 to 4.0 CPU minutes a corner with the clock window deck. On a copy with tests/faults/clkbuf_late_window.patch applied the windows lagged 240.8, 299.8 and 186.7 ps at tt, ss and ff instead of 111.2, 135.6 and 84.7 ps, and the row read -64.1, -123.3 and -24.9 mV, so the fault is aimed at it in place of clock_insertion, which missed too at 212.7 ps at tt.
+
+Integrator headroom with a quad on the bench input
+--------------------------------------------------
+
+The integ_op bench now reads the driven channel of a quad, so four integrator pairs and the other phase's channel hang on the two 500 Ω bench sources, where one pair and the other phase's channel did before. The worst margin, that of the low-side tail at the top DAC code, fell from 11.9 to 2.4 mV at tt, from -55.9 to -61.6 mV at ss, from 109.4 to 95.6 mV at ff and from 83.3 to 70.3 mV at ff and 105 °C. At ss and -40 °C the bench now settles and reads -50.1 mV (``signoff sim signoff/drupa4.toml integ_op --corner C`` on commit 4a94957, schematic). The integrating nodes fall by about 280 mV during the window and pull the pairs' gates down through their gate-drain capacitance, and with four pairs the sources restore them more slowly. At tt the probe time found inn 13.7 mV and inp 26.6 mV lower than on the single channel, while their averages over the window agreed within 0.2 mV, and the same deck with 125 Ω sources read a tail margin of 13.3 mV. The lane loads the CTLE with eight pairs, so the quad's load is the nearer one and the bench keeps its sources. The rows stay open.
+
+Midscale carry above 4 mV at ff on a new draw of the tdac
+---------------------------------------------------------
+
+The bench channel (quad_channel) instantiates its tdac ahead of the quad, and the dac bench's static deck now holds the tdac ahead of its integrator, so that both decks still draw one tdac. The tdac's devices therefore take other values from each sample's random sequence than before. Sample 8 at ff now gives a clocked step of 4.462 mV across the midscale carry (-1 to 0) against the row's 4 mV, where it gave 3.677 mV before, and its largest static boundary step is 3.766 mV (``signoff sim signoff/drupa4.toml dac_mismatch --corner ff`` on commit 4a94957, schematic). The other seven samples at ff and all sixteen at tt and ss stay within 3.903 mV. The quad is not the cause. The bench of commit 1ff7a5e with only the tdac moved ahead of the integrator in both decks read 4.462 mV on the same sample, with the header and cells that signoff wrote for it (``python3 benches/dac.py --mismatch``, schematic). The clocked carry lies about 0.75 mV above the static one in this sample, close to the 0.35 LSB of window charge that the idacp switches' gate overlap adds at every segment boundary, so the row has little margin left against a sample whose units put the static carry near 3.7 mV. No change to the tdac has been tried, and the row is open at ff.
+
+One-channel slicer cell kept for the hs(t) deck
+-----------------------------------------------
+
+The quad-based bench channel was first written as the cell slicer in spice/slicer.spice, with the idle reference added and qb dropped from its ports. The hs(t) deck of the block measurement instantiates slicer eight times as a one-channel cell, and both port lists held 31 nets, so ngspice would have taken the first code line of every hs(t) channel as the idle reference and shifted the other lines by one port, without an error. No hs(t) run was made on it. The one-channel cell stays as slicer for the hs(t) deck, the benches' channel is the cell quad_channel in spice/quad_channel.spice, and a test checks that the hs(t) deck's instances match the ports of slicer. With the new name the integ_op bench at tt and dac_mismatch sample 8 at ff repeated their figures (2.4 mV, 4.462 mV).
