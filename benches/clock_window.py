@@ -86,19 +86,81 @@ def local_clock(phase, slicer):
     return f"v(xafe.xquad_{phase}.xinteg_{channel}.ckb)"
 
 
+def strongarm_clock(phase):
+    return f"v(xafe.sa_{phase})"
+
+
 def probes():
     names = ["v(supply)", "v(ck)", "v(ckb)", "v(xafe.ck_e)", "v(xafe.ck_o)"]
+    names += [strongarm_clock(phase) for phase, _ in PHASES]
     return names + [local_clock(phase, slicer) for phase, _ in PHASES for slicer in SLICERS]
 
 
-def measure(waves, start=SETTLE):
-    """Mean lag and width of each channel's window and each phase's clkbuf output, by name."""
+def steering_margins(time, strongarm, clocks, vdd, start, period=PERIOD):
+    """Each rise of the StrongARM clock after start less the latest rise of the local clocks near it.
+
+    A local clock must rise exactly once within half a period of every StrongARM edge that has
+    half a period on record after it. A local clock rising after the StrongARM gives a negative
+    margin. Returns the margins and, for each edge, the name of the latest local clock.
+    """
+    if not clocks:
+        raise ClockError("no local clock to compare")
+    time = np.asarray(time, dtype=float)
+    level = vdd / 2
+    rises = crossings(time, strongarm, level, True)
+    rises = rises[(rises > start) & (rises < time[-1] - period / 2)]
+    if len(rises) < 2:
+        raise ClockError(f"{len(rises)} StrongARM clock edge(s) after {1e9 * start:.3f} ns, two or more are needed")
+    closings = {name: crossings(time, wave, level, True) for name, wave in clocks.items()}
+    margins, names = [], []
+    for rise in rises:
+        near = {}
+        for name, edges in closings.items():
+            found = edges[(edges > rise - period / 2) & (edges <= rise + period / 2)]
+            if found.size != 1:
+                raise ClockError(f"{name} rises {found.size} times within half a period of the StrongARM clock "
+                                 f"edge at {1e9 * rise:.3f} ns")
+            near[name] = found[0]
+        name = max(near, key=near.get)
+        margins.append(rise - near[name])
+        names.append(name)
+    return np.array(margins), names
+
+
+def check_waves(waves):
     missing = [name for name in probes() if name not in waves]
     if "time" not in waves or missing:
         raise ClockError(f"the waveforms lack {', '.join((['time'] if 'time' not in waves else []) + missing)}")
     vdd = float(np.mean(waves["v(supply)"]))
     if not vdd > 0:
         raise ClockError(f"supply of {vdd:g} V")
+    return vdd
+
+
+def steering(waves, start=SETTLE):
+    """Smallest StrongARM clock rise less the latest local steering clock rise of its phase, by phase."""
+    vdd = check_waves(waves)
+    found = {}
+    for phase, _ in PHASES:
+        clocks = {f"{slicer}_{phase}": waves[local_clock(phase, slicer)] for slicer in SLICERS}
+        margins, names = steering_margins(waves["time"], waves[strongarm_clock(phase)], clocks, vdd, start)
+        worst = int(np.argmin(margins))
+        found[phase] = (float(margins[worst]), names[worst])
+    return found
+
+
+def steering_figures(found):
+    missing = [phase for phase, _ in PHASES if phase not in found]
+    if missing:
+        raise ClockError(f"no steering margin for phase {', '.join(missing)}")
+    values = {f"steer_margin_{phase}_ps": 1e12 * found[phase][0] for phase, _ in PHASES}
+    values["steer_margin_ps"] = min(values.values())
+    return values
+
+
+def measure(waves, start=SETTLE):
+    """Mean lag and width of each channel's window and each phase's clkbuf output, by name."""
+    vdd = check_waves(waves)
     found = {}
     for phase, pin in PHASES:
         lags, widths = windows(waves["time"], waves[f"v({pin})"], waves[f"v(xafe.ck_{phase})"], vdd, start,
@@ -220,12 +282,17 @@ def main(argv=None):
     path = folder / "clock_window.sp"
     path.write_text(deck(header, netlist, parents, "clocks.txt"))
     lane.run(path, folder / "clock_window.log")
-    found = measure(lane.read_waveforms(folder / "clocks.txt"))
+    waves = lane.read_waveforms(folder / "clocks.txt")
+    found = measure(waves)
+    closing = steering(waves)
 
     values, late, early = figures(found)
+    values.update(steering_figures(closing))
     for name, value in values.items():
         print(f"{name} = {value:.2f}")
     print(f"# latest window: {late}, earliest: {early}")
+    print("# latest steering clock before the StrongARM clock: "
+          + ", ".join(f"{name} in phase {phase}" for phase, (_, name) in closing.items()))
     print(f"cpu_s = {logic.cpu_seconds():.1f}")
     return 0
 

@@ -30,15 +30,21 @@ def steering(time, pin_rise, opening, closing, period=bench.PERIOD):
     return VDD - trapezoid(time, pin_rise + opening, high, period)
 
 
-def waves(lags=None, pin_rise=0.6e-9):
-    """Waveforms of every probe, each channel's window opened 80 ps and closed lag + 20 ps after the pin."""
+def waves(lags=None, pin_rise=0.6e-9, strongarm=None):
+    """Waveforms of every probe, each channel's window opened 80 ps and closed 2 lag - 80 ps after the pin.
+
+    Each phase's StrongARM clock rises 200 ps after its pin falls unless strongarm gives another delay.
+    """
     time = np.arange(0, STOP, STEP)
     lags = lags or {}
+    strongarm = strongarm or {}
     found = {"time": time, "v(supply)": np.full_like(time, VDD)}
     for phase, pin in bench.PHASES:
         rise = pin_rise + (bench.PERIOD / 2 if phase == "o" else 0.0)
         found[f"v({pin})"] = trapezoid(time, rise, bench.PERIOD / 2)
         found[f"v(xafe.ck_{phase})"] = trapezoid(time, rise + 70e-12, bench.PERIOD / 2)
+        delay = strongarm.get(phase, 200e-12)
+        found[bench.strongarm_clock(phase)] = trapezoid(time, rise + bench.PERIOD / 2 + delay, bench.PERIOD / 2)
         for slicer in bench.SLICERS:
             lag = lags.get(f"{slicer}_{phase}", 100e-12)
             found[bench.local_clock(phase, slicer)] = steering(time, rise, 80e-12, 2 * lag - 80e-12)
@@ -165,3 +171,99 @@ def test_deck_instantiates_rx_afe_with_every_probe(tmp_path):
     assert "+ rx_afe" in text
     for probe in bench.probes():
         assert probe in text
+
+
+# steering clocks against the StrongARM clock
+
+def test_steering_margin_of_known_edges():
+    # closings at 2 lag - 80 ps after the pin falls: 120 ps by default, 180 ps for hi_o
+    found = bench.steering(waves({"hi_o": 130e-12}))
+    values = bench.steering_figures(found)
+    assert values["steer_margin_e_ps"] == pytest.approx(80, abs=0.5)
+    assert values["steer_margin_o_ps"] == pytest.approx(20, abs=0.5)
+    assert values["steer_margin_ps"] == pytest.approx(20, abs=0.5)
+    assert found["o"][1] == "hi_o"
+
+
+def test_steering_margin_follows_the_strongarm_clock():
+    values = bench.steering_figures(bench.steering(waves(strongarm={"e": 150e-12, "o": 230e-12})))
+    assert values["steer_margin_e_ps"] == pytest.approx(30, abs=0.5)
+    assert values["steer_margin_o_ps"] == pytest.approx(110, abs=0.5)
+    assert values["steer_margin_ps"] == pytest.approx(30, abs=0.5)
+
+
+def test_a_local_clock_after_the_strongarm_clock_is_negative():
+    values = bench.steering_figures(bench.steering(waves({"lo_e": 160e-12})))
+    assert values["steer_margin_e_ps"] == pytest.approx(-40, abs=0.5)
+    assert values["steer_margin_ps"] == pytest.approx(-40, abs=0.5)
+
+
+def test_the_latest_local_clock_of_a_phase_wins_in_either_order():
+    for lags, name in (({"hi_e": 125e-12, "err_e": 115e-12}, "hi_e"),
+                       ({"hi_e": 115e-12, "err_e": 125e-12}, "err_e")):
+        found = bench.steering(waves(lags))
+        assert found["e"][1] == name
+        assert 1e12 * found["e"][0] == pytest.approx(30, abs=0.5)
+        assert 1e12 * found["o"][0] == pytest.approx(80, abs=0.5)
+
+
+def test_the_smaller_phase_sets_the_margin_in_either_order():
+    for lags, phase in (({"mid_e": 130e-12, "mid_o": 120e-12}, "e"), ({"mid_e": 120e-12, "mid_o": 130e-12}, "o")):
+        values = bench.steering_figures(bench.steering(waves(lags)))
+        assert values["steer_margin_ps"] == pytest.approx(20, abs=0.5)
+        assert values[f"steer_margin_{phase}_ps"] == pytest.approx(20, abs=0.5)
+
+
+def test_a_swapped_local_clock_edge_is_caught():
+    # inverted, the local clock rises where the next window opens, 580 ps after the pin falls
+    found = waves()
+    found[bench.local_clock("e", "mid")] = VDD - found[bench.local_clock("e", "mid")]
+    found_e = bench.steering(found)["e"]
+    assert 1e12 * found_e[0] == pytest.approx(-380, abs=0.5)
+    assert found_e[1] == "mid_e"
+
+
+def test_the_worst_cycle_sets_the_margin():
+    found = waves()
+    name = bench.local_clock("o", "lo")
+    late = waves({"lo_o": 135e-12})[name]
+    time = found["time"]
+    found[name] = np.where((time > 4.6e-9) & (time < 5.4e-9), late, found[name])
+    values = bench.steering_figures(bench.steering(found))
+    assert values["steer_margin_o_ps"] == pytest.approx(10, abs=0.5)
+
+
+def test_a_missing_strongarm_clock_fails():
+    found = waves()
+    del found[bench.strongarm_clock("o")]
+    with pytest.raises(bench.ClockError, match="sa_o"):
+        bench.steering(found)
+
+
+def test_a_stopped_local_clock_fails():
+    found = waves()
+    name = bench.local_clock("e", "err")
+    found[name] = np.where(found["time"] < 4e-9, found[name], 0.0)
+    with pytest.raises(bench.ClockError, match="err_e rises 0 times"):
+        bench.steering(found)
+
+
+def test_a_stopped_strongarm_clock_fails():
+    found = waves()
+    found[bench.strongarm_clock("e")] = np.zeros_like(found["time"])
+    with pytest.raises(bench.ClockError, match="two or more"):
+        bench.steering(found)
+
+
+def test_a_garbled_local_clock_fails():
+    found = waves()
+    found[bench.local_clock("o", "hi")][7000] = np.inf
+    with pytest.raises(bench.ClockError, match="not finite"):
+        bench.steering(found)
+
+
+def test_a_phase_without_a_margin_fails():
+    found = bench.steering(waves())
+    del found["o"]
+    with pytest.raises(bench.ClockError, match="phase o"):
+        bench.steering_figures(found)
