@@ -21,8 +21,8 @@ DEVICES = {
 }
 JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
-# The tails' margins settle within 0.1 mV from the second window at tt and at ss cold. The dac
-# cascodes' bias still creeps by about 0.1 mV a window at the sixth, on margins near 1 V.
+# At the sixth window the margins still move by 0.10 to 0.15 mV a window at ss and at ss cold,
+# well inside the settling limit.
 CYCLES = 6
 SETTLE_LIMIT = 0.5e-3
 CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)
@@ -75,6 +75,15 @@ def drift(margins, earlier):
     return name, abs(margins[name] - earlier[name])
 
 
+def settled(margins, earlier, limit=SETTLE_LIMIT):
+    """Largest change of a margin over the last window, which must stay within limit."""
+    device, change = drift(margins, earlier)
+    if change > limit:
+        raise bench.BenchError(f"the margin of {device} still moves by {change * 1e3:.2f} mV from one window "
+                               f"to the next after {CYCLES} windows")
+    return device, change
+
+
 def margins(corner, folder, name, code, level):
     vdd = bench.vdd_of(corner)
     windows = {"": CYCLES - 1, "_before": CYCLES - 2}
@@ -109,12 +118,9 @@ def margins(corner, folder, name, code, level):
                                      folder, name), names)
     result, earlier = ({device: values[f"{device}_vds{suffix}"] - values[f"{device}_vdsat{suffix}"]
                         for device in DEVICES} for suffix in windows)
-    device, change = drift(result, earlier)
-    if change > SETTLE_LIMIT:
-        raise bench.BenchError(f"the margin of {device} still moves by {change * 1e3:.2f} mV from one window "
-                               f"to the next after {CYCLES} windows")
+    _, change = settled(result, earlier)
     droop = vdd - 0.5 * (values["node_p"] + values["node_n"])
-    return result, droop
+    return result, droop, change
 
 
 def cpu_seconds():
@@ -133,12 +139,13 @@ def main(argv=None):
     folder = bench.scratch(f"integ_op_{corner}")
     lowest = None
     for name, (code, level) in settings(bench.vdd_of(corner)).items():
-        result, droop = margins(corner, folder, name, code, level)
+        result, droop, change = margins(corner, folder, name, code, level)
         print(f"{name}_code = {code}")
         print(f"{name}_input_mv = {level * 1e3:.1f}")
         for device in JUDGED:
             print(f"{name}_margin_{device}_mv = {result[device] * 1e3:.1f}")
         print(f"{name}_droop_mv = {droop * 1e3:.1f}")
+        print(f"{name}_drift_mv = {change * 1e3:.3f}")
         device, margin = worst(result)
         if lowest is None or margin < lowest[1]:
             lowest = (f"{name}_{device}", margin)

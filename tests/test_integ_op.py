@@ -68,3 +68,11 @@ def test_drift_finds_the_largest_change_in_either_direction():
     assert integ_op.drift(earlier, later) == ("inp", pytest.approx(0.4e-3))
     with pytest.raises(bench.BenchError, match="no margin for tailp"):
         integ_op.drift({device: 0.1 for device in integ_op.DEVICES if device != "tailp"}, earlier)
+
+
+def test_settled_passes_a_small_change_and_fails_a_large_one_in_either_direction():
+    earlier = {device: 0.1 for device in integ_op.DEVICES}
+    assert integ_op.settled(dict(earlier, tailn=0.1004), earlier) == ("tailn", pytest.approx(0.4e-3))
+    for value in (0.1006, 0.0994):
+        with pytest.raises(bench.BenchError, match="margin of cascodep still moves by 0.60 mV"):
+            integ_op.settled(dict(earlier, cascodep=value), earlier)
