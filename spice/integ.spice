@@ -1,6 +1,6 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
-+ win=20 lin=0.15 ldeg=4.9 mtail=23 wsteer=12 wspill=12 wreset=16 wequal=12 wcascode=40 lcascode=0.15
-+ wsteerclockn=8 wsteerclockp=20 wspillclockn=3 wspillclockp=8 wneut=2 wkeep=2.5 wlocal=1 wmirror=4 lmirror=2 wdiode=5 ltop=26 lbottom=40 wdecouple=8 sidecap=7.5
++ win=20 lin=0.15 ldeg=4.9 mtail=11 wsteer=12 wspill=12 wreset=16 wequal=12 wcascode=40 lcascode=0.15
++ wsteerclockn=8 wsteerclockp=28 wspillclockn=3 wspillclockp=8 wneut=2 wkeep=0.6 wlocal=2 wmirror=8 lmirror=2 wdiode=2.5 ltail=0.5 wtail=2 ltop=26 lbottom=40 wdecouple=8 sidecap=7.5
 
 * degenerated input pair
 xinp sumn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 7.7 uA/um at balance, gm/ID 17 at L 0.15, nfet_01v8_lvt tt table; wide for a low vgs, so the low side keeps its source above the tail at the top code
@@ -15,18 +15,18 @@ xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdegp
 xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF, near the first moment of the pair's excess gm estimated from the lobes of hs(t) at ss; 1.5 um left about half of the lobe before the window
 xneutn inn sump sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ as xneutp
 
-* local tail bias at about 1.7 uA/um
-* The tails take their gate from a local diode at a sixth of integ_bias's density, which lowers
-* their vdsat by about 0.1 V. The tails never switch, so their channel charge leaves this gate alone.
-xlocalref localmirror ibias vss vss sky130_fd_pr__nfet_01v8 w={wlocal} l=1 ad={wlocal*0.29} as={wlocal*0.29} pd={2*wlocal+0.58} ps={2*wlocal+0.58} $ 8.5 uA at tt, integ_bias at L 1 like the dacbias replica, so the tails keep tracking VDD/R; its narrow width leaves it 12% below 10 uA/um
-xlocalmirror localmirror localmirror vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ 2.1 uA/um at L 2, 8 um2 against mismatch of the channel's tail current
+* local tail bias at a third of integ_bias's density
+* The tails take their gate from a local diode, which lowers their vdsat without the wide L 1 tails
+* whose source capacitance bent hs(t). They never switch, so their channel charge leaves this gate alone.
+xlocalref localmirror ibias vss vss sky130_fd_pr__nfet_01v8 w={wlocal} l=1 ad={wlocal*0.29} as={wlocal*0.29} pd={2*wlocal+0.58} ps={2*wlocal+0.58} $ 18 uA at tt, integ_bias at L 1 like the dacbias replica, so the tails keep tracking VDD/R
+xlocalmirror localmirror localmirror vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ 2.3 uA/um at L 2, 16 um2 against mismatch of the channel's tail current
 xlocalcopy localbias localmirror vdd vdd sky130_fd_pr__pfet_01v8 w={wmirror} l={lmirror} ad={wmirror*0.29} as={wmirror*0.29} pd={2*wmirror+0.58} ps={2*wmirror+0.58} $ as xlocalmirror
-xlocaldiode localbias localbias vss vss sky130_fd_pr__nfet_01v8 w={wdiode} l=1 ad={wdiode*0.29} as={wdiode*0.29} pd={2*wdiode+0.58} ps={2*wdiode+0.58} $ 1.7 uA/um at L 1: the tails' and keepers' reference
+xlocaldiode localbias localbias vss vss sky130_fd_pr__nfet_01v8 w={wdiode} l={ltail} ad={wdiode*0.29} as={wdiode*0.29} pd={2*wdiode+0.58} ps={2*wdiode+0.58} $ 3.7 uA a square at L 0.5, as 1.85 uA/um would be at L 1: the tails' and keepers' reference
 xlocaldecouple vss localbias vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l={wdecouple} ad={wdecouple*0.29} as={wdecouple*0.29} pd={2*wdecouple+0.58} ps={2*wdecouple+0.58} $ 0.5 pF of gate against the tails' drain edges
 
 * split tails, on all the time
-xtailp sp localbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 152 uA a side at tt, 18.4 times xlocaldiode; at 1.7 uA/um and L 1 the vdsat is about 0.1 V below that at 10 uA/um, the low side's headroom at the top code
-xtailn sn localbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m={mtail} mult={mtail} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtailp
+xtailp sp localbias vss vss sky130_fd_pr__nfet_01v8 w={wtail} l={ltail} m={mtail} mult={mtail} ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58} $ 152 uA a side at tt, W/L 44 and 8.8 times xlocaldiode, at a third of integ_bias's density: the low side keeps 36 mV over vdsat at the top code at ss. L 0.5 halves the drain area on the pair's sources against L 1 at the same W/L
+xtailn sn localbias vss vss sky130_fd_pr__nfet_01v8 w={wtail} l={ltail} m={mtail} mult={mtail} ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58} $ as xtailp
 
 * cascode bias at 0.6 vdd
 xbiastop vdd casbias vss sky130_fd_pr__res_high_po_0p35 l={ltop} $ 26.9 kohm with heads, 27 uA through the divider
@@ -38,8 +38,8 @@ xdecouple vss casbias vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l={wdecouple
 * recharge through the cascode in every window and lost a quarter of the differential charge.
 xcasp sump casbias idacp vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ 2.2 uA/um at code 0, gm/ID 19 at L 0.15, nfet_01v8 tt table; wide, so idacp stays near 0.45 V and the tdac units saturated at the top code
 xcasn sumn casbias idacn vss sky130_fd_pr__nfet_01v8 w={wcascode} l={lcascode} ad={wcascode*0.29} as={wcascode*0.29} pd={2*wcascode+0.58} ps={2*wcascode+0.58} $ as xcasp
-xkeepp idacp localbias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ 4.2 uA at the tails' density: a side with no unit steered to it does not float
-xkeepn idacn localbias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l=1 ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ as xkeepp
+xkeepp idacp localbias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l={ltail} ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ 4 uA at the tails' density: a side with no unit steered to it does not float
+xkeepn idacn localbias vss vss sky130_fd_pr__nfet_01v8 w={wkeep} l={ltail} ad={wkeep*0.29} as={wkeep*0.29} pd={2*wkeep+0.58} ps={2*wkeep+0.58} $ as xkeepp
 
 * summing nodes to the integrating nodes while ck is high, to vdd otherwise
 * The spill switches follow ckb through one more inverter. At the window's end the steering switches
@@ -52,7 +52,7 @@ xspilln sumn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.
 
 * local steering clock
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wsteerclockn} l=0.15 ad={wsteerclockn*0.29} as={wsteerclockn*0.29} pd={2*wsteerclockn+0.58} ps={2*wsteerclockn+0.58} $ fan-out 1.6 into the steering gates and the spill inverter: ckb closes the window about 30 ps after ck falls at ss, ahead of sa
-xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wsteerclockp} l=0.15 ad={wsteerclockp*0.29} as={wsteerclockp*0.29} pd={2*wsteerclockp+0.58} ps={2*wsteerclockp+0.58} $ as xckbn
+xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wsteerclockp} l=0.15 ad={wsteerclockp*0.29} as={wsteerclockp*0.29} pd={2*wsteerclockp+0.58} ps={2*wsteerclockp+0.58} $ 28 um, so that ckb rises ahead of sa by 10 ps or more at tt and ss with the estimated wire loads; at 20 um it led by 7.7 ps at tt
 xckdn ckd ckb vss vss sky130_fd_pr__nfet_01v8 w={wspillclockn} l=0.15 ad={wspillclockn*0.29} as={wspillclockn*0.29} pd={2*wspillclockn+0.58} ps={2*wspillclockn+0.58} $ slow on purpose: the spill stays on some 45 ps into the steering at ss, while the StrongARM precharges, so its kick goes to vdd
 xckdp ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wspillclockp} l=0.15 ad={wspillclockp*0.29} as={wspillclockp*0.29} pd={2*wspillclockp+0.58} ps={2*wspillclockp+0.58} $ as xckdn
 
@@ -66,4 +66,8 @@ xcp intp vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ 7.5 um square,
 xcn intn vss sky130_fd_pr__cap_mim_m3_1 w={sidecap} l={sidecap} $ as xcp
 cw_intp intp vss 8f $ estimated wire load
 cw_intn intn vss 8f $ estimated wire load
+cw_sump sump vss 6f $ estimated wire load, about 40 um of metal 1 and 2 from the pair and cascode drains to the steering and spill switches in a drawn quad
+cw_sumn sumn vss 6f $ as cw_sump
+cw_ckb ckb vss 10f $ estimated wire load, about 70 um: ckb runs from the local inverter to both steering gates and the spill inverter across the integrator's width in a drawn quad
+cw_ckd ckd vss 6f $ estimated wire load, about 40 um to the two spill gates
 .ends integ
