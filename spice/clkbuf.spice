@@ -1,11 +1,11 @@
 .subckt clkbuf ck ckb ck_e ck_o sa_e sa_o rst_e rst_o ld_e ld_o clk250 vdd vss
-+ wpren=14 wprep=40 wdriven=46 wdrivep=90 wsan=8 wsap=20 wrstn=12 wrstp=30 wholdp=4
++ wpren=18 wprep=52 wdriven=60 wdrivep=118 wsan=8 wsap=20 wrstn=12 wrstp=30 wholdp=4
 + wloadn=1 wloadp=2.5 wcountn=1 wcountp=2.5
 
 * even phase from the ck pin
-xpren_e pre_e ck vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
+xpren_e pre_e ck vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 95 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_e pre_e ck vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
-xdriven_e ck_e pre_e vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
+xdriven_e ck_e pre_e vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.5 into about 370 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4; widened from 46 um to take back the later hs(t) centroid of the integrator's low-density tails
 xdrivep_e ck_e pre_e vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 3 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_e sa_e ck_e vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_e sa_e ck_e vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_e rises about 40 ps after ck_e falls at tt, after the integrators' steering switches have opened, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4
@@ -17,9 +17,9 @@ xrstp1_e rst_e sa_e vdd vdd sky130_fd_pr__pfet_01v8 w={wholdp} l=0.15 ad={wholdp
 xrstp2_e rst_e pre_e vdd vdd sky130_fd_pr__pfet_01v8 w={wrstp} l=0.15 ad={wrstp*0.29} as={wrstp*0.29} pd={2*wrstp+0.58} ps={2*wrstp+0.58} $ releases four reset pairs (about 180 fF) from pre_e, one local stage ahead of ck_e and two ahead of the steering switches; 30 um keeps pre_e light, pfet_01v8 tt table: 150 uA/um
 
 * odd phase from the ckb pin
-xpren_o pre_o ckb vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 66 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
+xpren_o pre_o ckb vss vss sky130_fd_pr__nfet_01v8 w={wpren} l=0.15 ad={wpren*0.29} as={wpren*0.29} pd={2*wpren+0.58} ps={2*wpren+0.58} $ fan-out 2.5 into the driver, about 95 fF on the pin, nfet_01v8 tt table: 1.35 fF/um at L 0.15
 xprep_o pre_o ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wprep} l=0.15 ad={wprep*0.29} as={wprep*0.29} pd={2*wprep+0.58} ps={2*wprep+0.58} $ Wp/Wn 2.9 balances the two edges of ck, pfet_01v8 tt table: 150 uA/um against 452 for nfet
-xdriven_o ck_o pre_o vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.9 into about 310 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4
+xdriven_o ck_o pre_o vss vss sky130_fd_pr__nfet_01v8 w={wdriven} l=0.15 ad={wdriven*0.29} as={wdriven*0.29} pd={2*wdriven+0.58} ps={2*wdriven+0.58} $ fan-out 1.5 into about 370 fF of integrator and tdac clock gates, divider and sa driver, inv Wn 4 Wp/Wn 2 tt delay table: 57 ps at fan-out 4; widened from 46 um to take back the later hs(t) centroid of the integrator's low-density tails
 xdrivep_o ck_o pre_o vdd vdd sky130_fd_pr__pfet_01v8 w={wdrivep} l=0.15 ad={wdrivep*0.29} as={wdrivep*0.29} pd={2*wdrivep+0.58} ps={2*wdrivep+0.58} $ Wp/Wn 2 here and 2.9 ahead keep rise and fall insertion within 3 ps, inv Wn 4 Wp/Wn 2 tt delay table: 68 ps rising
 xsan_o sa_o ck_o vss vss sky130_fd_pr__nfet_01v8 w={wsan} l=0.15 ad={wsan*0.29} as={wsan*0.29} pd={2*wsan+0.58} ps={2*wsan+0.58} $ four StrongARM clocks and the reset nand, about 80 fF, inv Wn 4 Wp/Wn 3 tt delay table: 64 ps at fan-out 4
 xsap_o sa_o ck_o vdd vdd sky130_fd_pr__pfet_01v8 w={wsap} l=0.15 ad={wsap*0.29} as={wsap*0.29} pd={2*wsap+0.58} ps={2*wsap+0.58} $ sa_o rises about 40 ps after ck_o falls at tt, after the integrators' steering switches have opened, inv Wn 4 Wp/Wn 3 tt delay table: 68 ps at fan-out 4

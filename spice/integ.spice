@@ -1,6 +1,6 @@
 .subckt integ inp inn intp intn ck rst idacp idacn ibias vdd vss
 + win=20 lin=0.15 ldeg=4.9 mtail=11 wsteer=12 wspill=12 wreset=16 wequal=12 wcascode=40 lcascode=0.15
-+ wsteerclockn=8 wsteerclockp=28 wspillclockn=3 wspillclockp=8 wneut=2 wkeep=0.6 wlocal=2 wmirror=8 lmirror=2 wdiode=2.5 ltail=0.5 wtail=2 ltop=26 lbottom=40 wdecouple=8 sidecap=7.5
++ wsteerclockn=12 wsteerclockp=28 wspillclockn=3 wspillclockp=8 wneut=2 wkeep=0.6 wlocal=2 wmirror=8 lmirror=2 wdiode=2.5 ltail=0.5 wtail=2 ltop=26 lbottom=40 wdecouple=8 sidecap=7.5
 
 * degenerated input pair
 xinp sumn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58} $ 7.7 uA/um at balance, gm/ID 17 at L 0.15, nfet_01v8_lvt tt table; wide for a low vgs, so the low side keeps its source above the tail at the top code
@@ -51,7 +51,7 @@ xspillp sump ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.
 xspilln sumn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wspill} l=0.15 ad={wspill*0.29} as={wspill*0.29} pd={2*wspill+0.58} ps={2*wspill+0.58} $ as xspillp
 
 * local steering clock
-xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wsteerclockn} l=0.15 ad={wsteerclockn*0.29} as={wsteerclockn*0.29} pd={2*wsteerclockn+0.58} ps={2*wsteerclockn+0.58} $ fan-out 1.6 into the steering gates and the spill inverter: ckb closes the window about 30 ps after ck falls at ss, ahead of sa
+xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w={wsteerclockn} l=0.15 ad={wsteerclockn*0.29} as={wsteerclockn*0.29} pd={2*wsteerclockn+0.58} ps={2*wsteerclockn+0.58} $ 12 um against the wire load on ckb, so the window opens sooner after ck rises
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w={wsteerclockp} l=0.15 ad={wsteerclockp*0.29} as={wsteerclockp*0.29} pd={2*wsteerclockp+0.58} ps={2*wsteerclockp+0.58} $ 28 um, so that ckb rises ahead of sa by 10 ps or more at tt and ss with the estimated wire loads; at 20 um it led by 7.7 ps at tt
 xckdn ckd ckb vss vss sky130_fd_pr__nfet_01v8 w={wspillclockn} l=0.15 ad={wspillclockn*0.29} as={wspillclockn*0.29} pd={2*wspillclockn+0.58} ps={2*wspillclockn+0.58} $ slow on purpose: the spill stays on some 45 ps into the steering at ss, while the StrongARM precharges, so its kick goes to vdd
 xckdp ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wspillclockp} l=0.15 ad={wspillclockp*0.29} as={wspillclockp*0.29} pd={2*wspillclockp+0.58} ps={2*wspillclockp+0.58} $ as xckdn
