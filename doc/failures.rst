@@ -507,3 +507,20 @@ Sign-off run near 40 minutes
 ----------------------------
 
 The whole sign-off on a clean clone (``bash .ci/run`` with an empty HOME, 8 cores) took 35 min 41 s on commit 9236a32, 40 min 8 s and 43 min 21 s on commit 37e211c, and 42 min 9 s on commit 1d807c3, against the aim of 40 minutes. The first run of 37e211c started while other simulations were still finishing on the machine, which stretched its sizing and pytest from about one to 2.7 minutes. The benches and faults took 256 CPU minutes in the first run and 272 to 280 in the later ones, and the same benches took more CPU time where more of them overlapped (the offset samples 21.7 CPU minutes in all in the first run and 28 to 29 in the later ones, the dac_mismatch samples 26 to 35). With the cores busy throughout, the rows' check cannot end much before the benches' CPU minutes divided by 8, about 33 minutes, and the lane bench at ff, the longest chain, ended 28 to 35 minutes into the runs. The sign-off also starts dac_mismatch and integ_op last, which leaves a tail of four to five minutes. The run slots beyond the cores for the lane's hs(t) session and transient (commit 1d807c3) did not shorten the run measurably. What keeps the run near 40 minutes is the work itself: the block measurement that the lane and model benches each make at every corner, the lane transients and the 48 mismatch samples.
+
+Wide integrator tails bent hs(t)
+--------------------------------
+
+The steered integrator's tails never switch, so the second attempt of the note on the tail headroom was taken up again in a new form: the tails take their gate from a diode inside each integrator at a lower density than integ_bias. At about 1.7 µA/µm with tails of W 4 µm, L 1 µm and m = 23 (commit b352e99), ``python3 benches/integ_op.py`` (schematic) read 79.1 mV at ss, 63.0 mV at ss and -40 °C, 135.8 mV at tt, 218.4 mV at ff and 225.1 mV at ff and 105 °C, and the margins settled within 0.15 mV a window by the sixth. hs(t) at ss (``python3 -m drupa4.aperture --corner ss``, with the wire loads of the next commit) then rose from about 2.2 /ns mid-window to 5.7 /ns in its last 100 ps, two cells before the window found no flip, and the integral read 1.260 with 0.075 outside the window, against 1.005 and 0.039 before. Neutralising capacitors of 2.5 and 3 µm did not help (integrals 1.204 and 1.176, 0.098 and 0.115 outside), and the dac bench at ss stopped because the integrated difference still moved by 0.46 mV a window at a steady code. The tails' 92 µm of drain on each source node bypass the 2.84 kΩ degeneration over a good part of the window. What the tails need is W/L, so the fix is a shorter L at a smaller W/L.
+
+The variants below were run with the same commands on copies of the circuit with only the sizes of the tails, their diode and the keepers changed. At W/L 96 and L 0.5 µm (m = 24, W 2 µm) hs(t) at ss read 1.028 with 0.105 outside, and the dac bench at ss stopped on decisions that were not monotonic (0 at -71.88 mV, 1 at -72.20 mV). At W/L 92 and L 0.35 µm it read 1.002 with 0.060 outside and 15 cells. At W/L 44 and L 0.35 µm it read 1.006 with 0.032 outside, but the offset bench at ss (``signoff sim signoff/drupa4.toml offset --corner ss``) read a pre-trim offset of 66.2 mV in sample 7 against the row's 64 mV, because the tails now add a current mismatch of higher gm/ID on a smaller area. The integrator keeps W/L 44 at L 0.5 µm (m = 11, W 2 µm, commit d22ad09). On the schematic integ_op read 35.5 mV at ss, 25.3 mV at ss and -40 °C, 96.7 mV at tt and 182.5 mV at ff and at ff and 105 °C. hs(t) at ss read 16 cells, 1.003 and 0.045 outside the window, the dac bench at ss an LSB of 2.229 mV, and the offset bench at ss a pre-trim offset of at most 58.3 mV (43.9 mV before) and at most 2.01 mV after trim. Neutralising capacitors of 2.5 µm gave 0.053 outside, so they stay at 2 µm. The local reference is 2 µm wide, and its narrow width and the diode's shorter L let the tail current track integ_bias to within about 7% over the corners (120, 152 and 196 µA at ss, tt and ff, against 126, 155 and 191 µA before).
+
+Steering clock within 8 ps of the StrongARM clock
+-------------------------------------------------
+
+The clock window bench now prints, for each phase, the rise of the StrongARM clock less the latest rise of the local steering clock ckb among that phase's four integrators, taken over every measured cycle. On commit 1ff7a5e, which had no wire load on ckb, ckd or the summing nodes, it read 10.72 ps at tt and 11.72 ps at ss (``python3 benches/clock_window.py --corner C``, schematic). With the estimated wire loads of a drawn quad (10 fF on ckb, 6 fF on ckd and on each summing node) the margin fell to 7.73 ps at tt and 7.97 ps at ss, below the 10 ps of the rows steering_margin and steering_margin_slow. The pfet of the steering inverter was widened from 20 to 28 µm, so ckb rises sooner after ck falls. On commit d22ad09 (``signoff sim signoff/drupa4.toml clock_window --corner C``, schematic) the margin read 12.80 ps at tt and 14.43 ps at ss, clkbuf's insertion 85.28 and 102.20 ps (83.06 and 99.58 ps before), and the integrating window 487.1 and 479.4 ps wide (495.1 and 489.4 ps with the wire loads and the narrower pfet). With the wider clkbuf drivers and steering nfet of the next note (commit 1feaa54, same command) the margin reads 11.68 ps at tt and 12.88 ps at ss, the insertion 80.60 and 96.59 ps, and the window 495.9 and 490.6 ps wide.
+
+hs(t) centroid later with the low-density tails
+-----------------------------------------------
+
+On commit d22ad09 the model bench (``signoff sim signoff/drupa4.toml model --corner C``, schematic) read model_phase_drift at -24, +10 and -56 ps at tt, ss and ff, against -6, +27 and -42 ps on commit 1ff7a5e, so ff fell outside its ±50 ps. Every other model row was met. The centroid of hs(t) had moved 14.5, 12.1 and 11.2 ps later at tt, ss and ff. The cell just after the window opens lost about half its weight (1.18 to 0.62 /ns at tt), because ckb now carries a wire load, and the last cells of the window rose (2.34 to 2.50 and 2.00 to 2.23 /ns at tt) with the tails' larger drains. On hs(t) at ff alone (``python3 -m drupa4.aperture --corner ff``) the centroid sat at 325.0 ps against 313.8 ps before. A steering nfet of 12 µm instead of 8 µm brought it to 322.6 ps, and with clkbuf's pre-driver and driver also 1.3 times wider to 315.9 ps. Both are in commit 1feaa54, on which the same model bench reads -12, +25 and -44 ps, hs(t) integrals of 0.993, 1.006 and 1.000 with 0.027, 0.047 and 0.012 outside the window, and trained thresholds settled within 5.31, 7.21 and 6.65 mV after 3770, 3983 and 3749 word clocks. On commit a76abb2, which holds the same circuit, ``signoff sim`` gave integ_headroom 96.4, 35.2 and 181.9 mV, 25.0 mV at ss and -40 °C and 181.9 mV at ff and 105 °C, a clocked LSB of 2.159, 2.229 and 2.128 mV, and an offset of at most 3.37, 2.12 and 3.45 mV after trim and 31.4, 56.3 and 27.5 mV before it (27.3, 43.9 and 21.3 mV on commit 1d807c3).
