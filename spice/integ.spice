@@ -12,7 +12,7 @@ xdegn mid sn vss sky130_fd_pr__res_high_po_0p69 l={ldeg} $ as xdegp
 * The source nodes lift the pair's gain above its DC value for some 40 ps after an input edge, so an
 * input just before the window took charge away inside it and one just before its end added 1.7 times
 * too much. A small capacitor from each gate to its own summing node cancels that first moment.
-xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF, near the first moment of the pair's excess gm estimated from the lobes of hs(t) at ss; 1.5 um left about half of the lobe before the window
+xneutp inp sumn sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ 2 um square, about 8 fF, near the first moment of the pair's excess gm estimated from the lobes of hs(t) at ss; 1.5 um left about half of the lobe before the window, and with the W/L 44 tails 2.5 um put 0.053 of the integral outside the window against 0.045
 xneutn inn sump sky130_fd_pr__cap_mim_m3_1 w={wneut} l={wneut} $ as xneutp
 
 * local tail bias at a third of integ_bias's density
