@@ -76,3 +76,11 @@ def test_devices_are_read_in_the_driven_channel_of_the_quad():
     assert integ_op.parameter("inp", "nfet_01v8_lvt", "vdsat") == \
         "@m.xcchannel.xquad.xinteg_mid.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
     assert integ_op.NODES == ("xcchannel.xquad.intp_mid", "xcchannel.xquad.intn_mid")
+
+
+def test_settled_passes_a_small_change_and_fails_a_large_one_in_either_direction():
+    earlier = {device: 0.1 for device in integ_op.DEVICES}
+    assert integ_op.settled(dict(earlier, tailn=0.1004), earlier) == ("tailn", pytest.approx(0.4e-3))
+    for value in (0.1006, 0.0994):
+        with pytest.raises(bench.BenchError, match="margin of cascodep still moves by 0.60 mV"):
+            integ_op.settled(dict(earlier, cascodep=value), earlier)
