@@ -8,4 +8,5 @@ rx_ctrl_deser.sv
 rx_ctrl_prbs.sv
 rx_ctrl_regs.sv
 rx_ctrl_tdac.sv
+rx_ctrl_clock_buffer.sv
 rx_ctrl.sv

@@ -56,7 +56,7 @@ module rx_ctrl #(
 
   logic [1:0]      reset_q;
   logic            rst_n;
-  logic            clk125_q;
+  logic            clk125_q, clk125;
   logic [3:0]      err_word;
 
   logic            start, manual, prbs15, short_override;
@@ -103,11 +103,16 @@ module rx_ctrl #(
     end
   end
 
-  assign clk125_o = clk125_q;
+  rx_ctrl_clock_buffer u_clk125_buffer (
+    .clk_i (clk125_q),
+    .clk_o (clk125)
+  );
+
+  assign clk125_o = clk125;
 
   rx_ctrl_deser u_deser (
     .clk250_i,
-    .clk125_i   (clk125_q),
+    .clk125_i   (clk125),
     .rst_ni     (rst_n),
     .data_e_i,
     .data_o_i,
@@ -118,7 +123,7 @@ module rx_ctrl #(
   );
 
   rx_ctrl_prbs u_prbs (
-    .clk_i           (clk125_q),
+    .clk_i           (clk125),
     .rst_ni          (rst_n),
     .word_i          (word_o),
     .prbs15_i        (prbs15),
@@ -138,7 +143,7 @@ module rx_ctrl #(
     .ScanCenter   (ScanCenter),
     .ScanCoarse   (ScanCoarse)
   ) u_seq (
-    .clk_i           (clk125_q),
+    .clk_i           (clk125),
     .rst_ni          (rst_n),
     .enable_i        (start && !manual),
     .word_i          (word_o),
@@ -171,7 +176,7 @@ module rx_ctrl #(
     .TimeoutScanReset  (TimeoutScanReset),
     .CubicReset        (CubicReset)
   ) u_regs (
-    .clk_i           (clk125_q),
+    .clk_i           (clk125),
     .rst_ni          (rst_n),
     .addr_i          (reg_addr_i),
     .write_i         (reg_write_i),
