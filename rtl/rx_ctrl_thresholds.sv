@@ -17,21 +17,33 @@ module rx_ctrl_thresholds (
 
   // The DAC's threshold at code k lies at k (1 + c k^2) LSB. The thresholds Lt - d/2, Lt - 3d/2,
   // -Lb + d/2 and the inner levels Lt - d and -Lb + d, with d = (Lt + Lb)/3, are taken on that
-  // linear scale in passes of 27 clocks: Lt and Lb are mapped onto it, the five midpoints taken
-  // there and mapped back to codes. Each output follows the levels on the next clock by
-  // interpolation in code space, plus a bend that the last pass left, the difference between
-  // its codes and the interpolation at its levels. At the transfers measured on the circuit the
-  // bend moves by at most 0.05 code for a code of level, so the levels' steps need not wait for
-  // a pass, and a pass that sees the levels at rest places the thresholds exactly.
+  // linear scale in passes of about 120 clocks through one transfer unit: Lt and Lb are mapped
+  // onto it, the five midpoints taken there and mapped back to codes two at a time. Each
+  // output follows the levels on the next clock by interpolation in code space, plus a bend that
+  // the last pass left, the difference between its codes and the interpolation at its levels. At
+  // the transfers measured on the circuit the bend moves by at most 0.05 code for a code of level,
+  // so the levels' steps need not wait for a pass, and a pass that sees the levels at rest places
+  // the thresholds exactly.
   // The error slicers apply Lt + t and -Lb + t, with t their trims, and a trim is worth fewer volts
   // near the top of the range, where the transfer compresses, than at code 0 where it was found.
   // So the levels are mapped forward at the codes applied and less the trims, which puts Lt 1.8 mV
   // lower on the long route at ss (trim 16 at code 203) than mapping Lt alone. The trim's own bend,
   // c t^3, stays below 0.02 code within the trim limit and is left out.
-  typedef enum logic [1:0] {
-    PassStart   = 2'd0,
-    PassForward = 2'd1,
-    PassInverse = 2'd2
+  // Every wide sum of a pass is a register of its own, so that each clock holds one adder of the
+  // chain.
+  typedef enum logic [3:0] {
+    PassIdle      = 4'd0,
+    PassApply     = 4'd1,
+    PassForward   = 4'd2,
+    PassSum       = 4'd3,
+    PassFive      = 4'd4,
+    PassSeventeen = 4'd5,
+    PassSpread    = 4'd6,
+    PassThird     = 4'd7,
+    PassMiddle    = 4'd8,
+    PassTarget    = 4'd9,
+    PassInverse   = 4'd10,
+    PassBend      = 4'd11
   } pass_e;
 
   localparam int unsigned Units   = 5;
@@ -43,29 +55,46 @@ module rx_ctrl_thresholds (
 
   typedef logic signed [17:0] fine_t;     // 1/256 code
   typedef logic signed [22:0] scaled_t;   // 2^-12 code
+  typedef logic signed [23:0] sum_t;      // 2^-12 code
+  typedef logic signed [40:0] product_t;  // 2^-12 code times 21846
 
-  pass_e                  pass_q, pass_d;
-  logic [11:0]            top_q, bottom_q;
-  logic [12:0]            cubic_q;
-  logic [8:0]             trim_top_q, trim_bottom_q;
-  logic                   passed_q, passed_d;
-  logic [Units-1:0][20:0] target_q, target_d;
-  logic [Units-1:0]       negative_q, negative_d;
-  fine_t                  bend_q [Units];
-  fine_t                  bend_d [Units];
+  pass_e       pass_q;
+  logic [2:0]  unit_q;
+  logic        launched_q;
+  logic        passed_q;
+  logic [11:0] top_q, bottom_q;
+  logic [12:0] cubic_q;
+  logic [8:0]  trim_top_q, trim_bottom_q;
+  logic [11:0] applied_top_q, applied_bottom_q;
 
-  logic                   begin_pass;
-  logic [Units-1:0]       start, done;
-  logic                   forward;
-  logic [12:0]            cubic;
-  logic [Units-1:0][11:0] unit_code;
-  logic [Units-1:0][20:0] unit_linear;
-  logic                   unused_linear;
+  // levels at the error slicers' codes, within the code range
+  function automatic logic [11:0] applied(logic [11:0] level, logic signed [9:0] trim);
+    logic signed [14:0] code;
+    code = $signed({3'b000, level}) + ($signed(15'(trim)) <<< 4);
+    if (code < 15'sd0) begin
+      return '0;
+    end else if (code > 15'sd4080) begin
+      return 12'd4080;
+    end
+    return code[11:0];
+  endfunction
 
-  // interpolation in code space
-  // in 1/256 code, where d/2 is (Lt + Lb) in 1/16 code times 2731/1024, within 0.02 code
-  function automatic fine_t half_spacing(logic [11:0] top, logic [11:0] bottom);
-    return 18'(((25'(top) + 25'(bottom)) * 25'd2731) >> 10);
+  // (Lt + Lb) times 2731 as ((5 x) 17 16 + 5 x) 2 + x, which a pass takes one adder a clock
+  // in 1/256 code, d/2 is (Lt + Lb) in 1/16 code times 2731/1024, within 0.02 code
+  function automatic logic [15:0] times_five(logic [12:0] value);
+    return 16'(value) + (16'(value) << 2);
+  endfunction
+
+  function automatic logic [19:0] times_seventeen(logic [15:0] value);
+    return 20'(value) + (20'(value) << 4);
+  endfunction
+
+  function automatic logic [23:0] spread(logic [19:0] eighty_five, logic [15:0] five);
+    return (24'(eighty_five) << 4) + 24'(five);
+  endfunction
+
+  function automatic fine_t half_spacing(logic [23:0] times_1365, logic [12:0] value);
+    return 18'(((25'(times_1365) << 1) + 25'(value)) >> 10);
   endfunction
 
   function automatic fine_t interpolated(logic [11:0] top, logic [11:0] bottom, fine_t half,
@@ -82,131 +111,208 @@ module rx_ctrl_thresholds (
     endcase
   endfunction
 
-  fine_t present_half, passed_half;
-  fine_t present [Units];
-  fine_t passed [Units];
+  // transfer unit
+  // Lt and Lb forward, then the targets back in pairs, the last one beside a copy of itself; c is
+  // taken when the pass starts
+  logic             start, done;
+  logic [1:0]       forward;
+  logic [1:0][11:0] unit_code;
+  logic [1:0][20:0] unit_linear;
+  logic [1:0][11:0] map_code;
+  logic [1:0][20:0] map_target;
+  logic [2:0]       partner;
 
-  assign present_half = half_spacing(top_i, bottom_i);
-  assign passed_half  = half_spacing(top_q, bottom_q);
+  logic [Units-1:0][20:0] target_q;
+  logic [Units-1:0]       negative_q;
 
-  always_comb begin
-    for (int unsigned unit = 0; unit < Units; unit++) begin
-      present[unit] = interpolated(top_i, bottom_i, present_half, unit);
-      passed[unit]  = interpolated(top_q, bottom_q, passed_half, unit);
-    end
-  end
+  assign partner    = unit_q == 3'(Units - 1) ? unit_q : unit_q + 3'd1;
+  assign forward    = {2{pass_q == PassForward}};
+  assign map_code   = {applied_bottom_q, applied_top_q};
+  assign map_target = {target_q[partner], target_q[unit_q]};
 
-  // transfer units
-  // units 0 and 1 map Lt and Lb forward, then all five map the targets back, and c is taken on
-  // the clock that starts a pass
-  assign forward = pass_q != PassInverse;
-  assign cubic   = pass_q == PassStart ? cubic_i : cubic_q;
+  rx_ctrl_transfer u_transfer (
+    .clk_i,
+    .rst_ni,
+    .start_i   (start),
+    .forward_i (forward),
+    .cubic_i   (cubic_q),
+    .code_i    (map_code),
+    .target_i  (map_target),
+    .code_o    (unit_code),
+    .linear_o  (unit_linear),
+    .done_o    (done)
+  );
 
-  // levels at the error slicers' codes, within the code range
-  function automatic logic [11:0] applied(logic [11:0] level, logic signed [9:0] trim);
-    logic signed [14:0] code;
-    code = $signed({3'b000, level}) + ($signed(15'(trim)) <<< 4);
-    if (code < 15'sd0) begin
-      return '0;
-    end else if (code > 15'sd4080) begin
-      return 12'd4080;
-    end
-    return code[11:0];
-  endfunction
-
-  logic [11:0] applied_top, applied_bottom;
-
-  assign applied_top    = applied(top_q, 10'($signed(trim_top_q)));
-  assign applied_bottom = applied(bottom_q, -10'($signed(trim_bottom_q)));
-
-  for (genvar unit = 0; unit < Units; unit++) begin : g_unit
-    logic [11:0] level;
-
-    assign level = unit == 0 ? applied_top : applied_bottom;
-
-    rx_ctrl_transfer u_transfer (
-      .clk_i,
-      .rst_ni,
-      .start_i   (start[unit]),
-      .forward_i (forward),
-      .cubic_i   (cubic),
-      .code_i    (level),
-      .target_i  (target_q[unit]),
-      .code_o    (unit_code[unit]),
-      .linear_o  (unit_linear[unit]),
-      .done_o    (done[unit])
-    );
-  end
-
-  assign unused_linear = ^unit_linear[Units-1:2];
+  assign start = (pass_q == PassForward || pass_q == PassInverse) && !launched_q;
 
   // midpoints on the linear scale, in 2^-12 code
-  // a third of the sum is taken as sum * 21846 / 2^16, 1e-5 high, which is 0.007 code at most
-  scaled_t            linear_top, linear_bottom, third, sixth;
-  scaled_t            midpoint [Units];
-  logic signed [40:0] third_product;
+  // a third of the sum is taken as sum * 21846 / 2^16, 1e-5 high, which is 0.007 code at most,
+  // with 21846 as (5 * 17 * 257 + 1)
+  scaled_t     linear_top_q, linear_bottom_q, third_q;
+  sum_t        sum_q;
+  logic [12:0] level_sum_q;
+  product_t    product_q;
+  logic [15:0] pass_five_q;
+  logic [19:0] pass_eighty_five_q;
+  logic [23:0] pass_spread_q;
+  fine_t       passed_half_q;
+  scaled_t     midpoint_q [Units];
+  fine_t       interpolated_q [Units];
+  fine_t       bend_q [Units];
+  logic [Units-1:0][11:0] placed_q;
 
-  assign linear_top    = $signed({2'b00, unit_linear[0]}) - ($signed(23'($signed(trim_top_q))) <<< 12);
-  assign linear_bottom = $signed({2'b00, unit_linear[1]}) + ($signed(23'($signed(trim_bottom_q))) <<< 12);
-  assign third_product = (41'(linear_top) + 41'(linear_bottom)) * 41'sd21846;
-  assign third         = 23'(third_product >>> 16);
-  assign sixth            = third >>> 1;
-  assign midpoint[Upper]  = linear_top - sixth;
-  assign midpoint[High]   = linear_top - third;
-  assign midpoint[Middle] = (linear_top - linear_bottom) >>> 1;
-  assign midpoint[Low]    = third - linear_bottom;
-  assign midpoint[Lower]  = sixth - linear_bottom;
+  scaled_t sixth;
+  assign sixth = third_q >>> 1;
 
-  fine_t placed;
+  fine_t placed [Units];
 
   always_comb begin
-    placed     = '0;
-    begin_pass = 1'b0;
-    target_d   = target_q;
-    negative_d = negative_q;
-    start      = '0;
-    pass_d     = pass_q;
-    passed_d   = passed_q;
     for (int unit = 0; unit < Units; unit++) begin
-      bend_d[unit] = bend_q[unit];
+      placed[unit] = fine_t'({placed_q[unit], 4'd0});
     end
-
-    unique case (pass_q)
-      // a pass starts only when the levels or c have moved since the last one
-      PassStart: begin
-        if (!passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q ||
-            trim_top_i != trim_top_q || trim_bottom_i != trim_bottom_q) begin
-          begin_pass = 1'b1;
-          start[1:0] = 2'b11;
-          pass_d     = PassForward;
-        end
-      end
-
-      PassForward: begin
-        if (done[1:0] == 2'b11) begin
-          for (int unit = 0; unit < Units; unit++) begin
-            negative_d[unit] = midpoint[unit] < 0;
-            target_d[unit]   = 21'(negative_d[unit] ? -midpoint[unit] : midpoint[unit]);
-          end
-          start  = '1;
-          pass_d = PassInverse;
-        end
-      end
-
-      default: begin
-        if (done == '1) begin
-          for (int unit = 0; unit < Units; unit++) begin
-            placed       = fine_t'({unit_code[unit], 4'd0});
-            bend_d[unit] = (negative_q[unit] ? -placed : placed) - passed[unit];
-          end
-          passed_d = 1'b1;
-          pass_d   = PassStart;
-        end
-      end
-    endcase
   end
 
-  // interpolation plus bend, to the nearest code within the DAC's range
+  logic changed;
+
+  assign changed = !passed_q || top_i != top_q || bottom_i != bottom_q || cubic_i != cubic_q ||
+                   trim_top_i != trim_top_q || trim_bottom_i != trim_bottom_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      pass_q             <= PassIdle;
+      unit_q             <= '0;
+      launched_q         <= 1'b0;
+      passed_q           <= 1'b0;
+      top_q              <= '0;
+      bottom_q           <= '0;
+      cubic_q            <= '0;
+      trim_top_q         <= '0;
+      trim_bottom_q      <= '0;
+      applied_top_q      <= '0;
+      applied_bottom_q   <= '0;
+      linear_top_q       <= '0;
+      linear_bottom_q    <= '0;
+      sum_q              <= '0;
+      level_sum_q        <= '0;
+      product_q          <= '0;
+      pass_five_q        <= '0;
+      pass_eighty_five_q <= '0;
+      pass_spread_q      <= '0;
+      passed_half_q      <= '0;
+      third_q            <= '0;
+      target_q           <= '0;
+      negative_q         <= '0;
+      placed_q           <= '0;
+      for (int unit = 0; unit < Units; unit++) begin
+        midpoint_q[unit]  <= '0;
+        interpolated_q[unit] <= '0;
+        bend_q[unit]      <= '0;
+      end
+    end else begin
+      launched_q <= start || (launched_q && !done);
+
+      unique case (pass_q)
+        // a pass starts only when the levels, c or the trims have moved since the last one
+        PassIdle: begin
+          if (changed) begin
+            top_q         <= top_i;
+            bottom_q      <= bottom_i;
+            cubic_q       <= cubic_i;
+            trim_top_q    <= trim_top_i;
+            trim_bottom_q <= trim_bottom_i;
+            pass_q        <= PassApply;
+          end
+        end
+
+        PassApply: begin
+          applied_top_q    <= applied(top_q, 10'($signed(trim_top_q)));
+          applied_bottom_q <= applied(bottom_q, -10'($signed(trim_bottom_q)));
+          level_sum_q      <= 13'(top_q) + 13'(bottom_q);
+          pass_q           <= PassForward;
+        end
+
+        PassForward: begin
+          if (launched_q && done) begin
+            linear_top_q    <= $signed({2'b00, unit_linear[0]}) - ($signed(23'($signed(trim_top_q))) <<< 12);
+            linear_bottom_q <= $signed({2'b00, unit_linear[1]}) + ($signed(23'($signed(trim_bottom_q))) <<< 12);
+            pass_q          <= PassSum;
+          end
+        end
+
+        PassSum: begin
+          sum_q       <= 24'(linear_top_q) + 24'(linear_bottom_q);
+          pass_five_q <= times_five(level_sum_q);
+          pass_q      <= PassFive;
+        end
+
+        PassFive: begin
+          product_q          <= 41'(sum_q) + (41'(sum_q) <<< 2);
+          pass_eighty_five_q <= times_seventeen(pass_five_q);
+          pass_q             <= PassSeventeen;
+        end
+
+        PassSeventeen: begin
+          product_q     <= product_q + (product_q <<< 4);
+          pass_spread_q <= spread(pass_eighty_five_q, pass_five_q);
+          pass_q        <= PassSpread;
+        end
+
+        PassSpread: begin
+          product_q     <= product_q + (product_q <<< 8);
+          passed_half_q <= half_spacing(pass_spread_q, level_sum_q);
+          pass_q        <= PassThird;
+        end
+
+        PassThird: begin
+          third_q <= 23'((product_q + 41'(sum_q)) >>> 16);
+          for (int unit = 0; unit < Units; unit++) begin
+            interpolated_q[unit] <= interpolated(top_q, bottom_q, passed_half_q, unit);
+          end
+          pass_q <= PassMiddle;
+        end
+
+        PassMiddle: begin
+          midpoint_q[Upper]  <= linear_top_q - sixth;
+          midpoint_q[High]   <= linear_top_q - third_q;
+          midpoint_q[Middle] <= (linear_top_q - linear_bottom_q) >>> 1;
+          midpoint_q[Low]    <= third_q - linear_bottom_q;
+          midpoint_q[Lower]  <= sixth - linear_bottom_q;
+          pass_q             <= PassTarget;
+        end
+
+        PassTarget: begin
+          for (int unit = 0; unit < Units; unit++) begin
+            negative_q[unit] <= midpoint_q[unit] < 0;
+            target_q[unit]   <= 21'(midpoint_q[unit] < 0 ? -midpoint_q[unit] : midpoint_q[unit]);
+          end
+          unit_q <= '0;
+          pass_q <= PassInverse;
+        end
+
+        PassInverse: begin
+          if (launched_q && done) begin
+            placed_q[unit_q]  <= unit_code[0];
+            placed_q[partner] <= unit_code[1];
+            if (partner == 3'(Units - 1)) begin
+              pass_q <= PassBend;
+            end else begin
+              unit_q <= unit_q + 3'd2;
+            end
+          end
+        end
+
+        default: begin
+          for (int unit = 0; unit < Units; unit++) begin
+            bend_q[unit] <= (negative_q[unit] ? -placed[unit] : placed[unit]) - interpolated_q[unit];
+          end
+          passed_q <= 1'b1;
+          pass_q   <= PassIdle;
+        end
+      endcase
+    end
+  end
+
+  // outputs: interpolation plus bend, to the nearest code within the DAC's range
   function automatic logic [8:0] nearest(fine_t value);
     fine_t rounded;
     rounded = (value + 18'sd128) >>> 8;
@@ -218,20 +324,16 @@ module rx_ctrl_thresholds (
     return rounded[8:0];
   endfunction
 
+  // the outputs follow the levels on the next clock, because the level and scan loops were
+  // tuned to that delay and a longer one moves the codes that training settles on
+  fine_t present_half;
+
+  assign present_half = half_spacing(spread(times_seventeen(times_five(13'(top_i) + 13'(bottom_i))),
+                                            times_five(13'(top_i) + 13'(bottom_i))),
+                                     13'(top_i) + 13'(bottom_i));
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      pass_q       <= PassStart;
-      passed_q     <= 1'b0;
-      top_q        <= '0;
-      bottom_q     <= '0;
-      cubic_q      <= '0;
-      trim_top_q   <= '0;
-      trim_bottom_q <= '0;
-      target_q     <= '0;
-      negative_q   <= '0;
-      for (int unit = 0; unit < Units; unit++) begin
-        bend_q[unit] <= '0;
-      end
       top_o        <= '0;
       bottom_o     <= '0;
       upper_o      <= '0;
@@ -240,27 +342,13 @@ module rx_ctrl_thresholds (
       level_low_o  <= '0;
       lower_o      <= '0;
     end else begin
-      pass_q       <= pass_d;
-      passed_q     <= passed_d;
-      target_q     <= target_d;
-      negative_q   <= negative_d;
-      for (int unit = 0; unit < Units; unit++) begin
-        bend_q[unit] <= bend_d[unit];
-      end
-      if (begin_pass) begin
-        top_q    <= top_i;
-        bottom_q <= bottom_i;
-        cubic_q  <= cubic_i;
-        trim_top_q    <= trim_top_i;
-        trim_bottom_q <= trim_bottom_i;
-      end
       top_o        <= 9'((13'(top_i) + 13'd8) >> 4);
       bottom_o     <= -9'((13'(bottom_i) + 13'd8) >> 4);
-      upper_o      <= nearest(present[Upper] + bend_q[Upper]);
-      level_high_o <= nearest(present[High] + bend_q[High]);
-      middle_o     <= nearest(present[Middle] + bend_q[Middle]);
-      level_low_o  <= nearest(present[Low] + bend_q[Low]);
-      lower_o      <= nearest(present[Lower] + bend_q[Lower]);
+      upper_o      <= nearest(interpolated(top_i, bottom_i, present_half, Upper) + bend_q[Upper]);
+      level_high_o <= nearest(interpolated(top_i, bottom_i, present_half, High) + bend_q[High]);
+      middle_o     <= nearest(interpolated(top_i, bottom_i, present_half, Middle) + bend_q[Middle]);
+      level_low_o  <= nearest(interpolated(top_i, bottom_i, present_half, Low) + bend_q[Low]);
+      lower_o      <= nearest(interpolated(top_i, bottom_i, present_half, Lower) + bend_q[Lower]);
     end
   end
 

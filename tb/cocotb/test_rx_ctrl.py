@@ -427,10 +427,10 @@ def midpoint_errors(codes, top, bottom, parameters):
     return threshold(np.asarray(codes), parameters.lsb, parameters.zero, parameters.cubic) - midpoints(high, low)
 
 
-async def placed_thresholds(bench, top, bottom, words=64):
+async def placed_thresholds(bench, top, bottom, words=400):
     """Codes of the five thresholds for levels Lt and Lb held in codes with start low, words after they were set.
 
-    64 words hold two passes of the transfer, so the last one saw the held levels.
+    400 words hold three passes of the transfer, so the last one saw the held levels.
     """
     dut = bench.dut
     level = dut.u_seq.u_level
