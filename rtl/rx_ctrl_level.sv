@@ -11,6 +11,8 @@ module rx_ctrl_level #(
   input  logic        clear_i,
   input  logic [31:0] word_i,
   input  logic [3:0]  err_word_i,
+  input  logic [8:0]  trim_top_i,     // range: [-256, +255]
+  input  logic [8:0]  trim_bottom_i,  // range: [-256, +255]
   output logic [11:0] top_o,
   output logic [11:0] bottom_o,
   output logic [7:0]  top_updates_o,
@@ -21,7 +23,7 @@ module rx_ctrl_level #(
 
   import rx_ctrl_pkg::*;
 
-  // levels in DAC codes with four fractional bits, held within [0, 255]
+  // levels in DAC codes with four fractional bits
   localparam logic signed [13:0] LevelMax = 14'sd4080;
   localparam logic [4:0]         Window   = 5'd16;
   localparam logic signed [5:0]  Drift    = 6'sd8;
@@ -57,11 +59,24 @@ module rx_ctrl_level #(
   assign top_next    = $signed({2'b00, top_o}) + top_step;
   assign bottom_next = $signed({2'b00, bottom_o}) + bottom_step;
 
-  function automatic logic [11:0] clamp(logic signed [13:0] value);
+  // clamps
+  // the error slicers apply Lt + t and -Lb + t saturated, so Lt stops at 255 less a positive trim
+  // and Lb at 256 less the size of a negative one, within [0, 255] both
+  logic signed [13:0] top_trim, bottom_trim, top_room, bottom_room;
+  logic [11:0]        top_max, bottom_max;
+
+  assign top_trim    = $signed(14'($signed(trim_top_i))) <<< 4;
+  assign bottom_trim = $signed(14'($signed(trim_bottom_i))) <<< 4;
+  assign top_room    = LevelMax - (top_trim > 14'sd0 ? top_trim : 14'sd0);
+  assign bottom_room = 14'sd4096 + (bottom_trim < 14'sd0 ? bottom_trim : 14'sd0);
+  assign top_max     = top_room < 14'sd0 ? '0 : top_room > LevelMax ? LevelMax[11:0] : top_room[11:0];
+  assign bottom_max  = bottom_room < 14'sd0 ? '0 : bottom_room > LevelMax ? LevelMax[11:0] : bottom_room[11:0];
+
+  function automatic logic [11:0] clamp(logic signed [13:0] value, logic [11:0] limit);
     if (value < 14'sd0) begin
       return '0;
-    end else if (value > LevelMax) begin
-      return LevelMax[11:0];
+    end else if (value > $signed({2'b00, limit})) begin
+      return limit;
     end
     return value[11:0];
   endfunction
@@ -74,8 +89,8 @@ module rx_ctrl_level #(
       top_o    <= top_i;
       bottom_o <= bottom_i;
     end else if (track_i) begin
-      top_o    <= clamp(top_next);
-      bottom_o <= clamp(bottom_next);
+      top_o    <= clamp(top_next, top_max);
+      bottom_o <= clamp(bottom_next, bottom_max);
     end
   end
 
@@ -166,11 +181,11 @@ module rx_ctrl_level #(
     bottom_clamped_d = bottom_clamped_q;
     if (top_window_q + 5'(top_count) >= Window) begin
       top_clamped_d = top_edge_q && top_drift_q + 6'(top_vote) > Drift;
-      top_edge_d    = clamp(top_next) == LevelMax[11:0];
+      top_edge_d    = clamp(top_next, top_max) == top_max;
     end
     if (bottom_window_q + 5'(bottom_count) >= Window) begin
       bottom_clamped_d = bottom_edge_q && bottom_drift_q + 6'(bottom_vote) > Drift;
-      bottom_edge_d    = clamp(bottom_next) == LevelMax[11:0];
+      bottom_edge_d    = clamp(bottom_next, bottom_max) == bottom_max;
     end
   end
 
@@ -181,8 +196,8 @@ module rx_ctrl_level #(
       top_clamped_q    <= 1'b0;
       bottom_clamped_q <= 1'b0;
     end else if (clear_i || load_i) begin
-      top_edge_q       <= (load_i ? top_i : top_o) == LevelMax[11:0];
-      bottom_edge_q    <= (load_i ? bottom_i : bottom_o) == LevelMax[11:0];
+      top_edge_q       <= (load_i ? top_i : top_o) >= top_max;
+      bottom_edge_q    <= (load_i ? bottom_i : bottom_o) >= bottom_max;
       top_clamped_q    <= 1'b0;
       bottom_clamped_q <= 1'b0;
     end else if (track_i) begin

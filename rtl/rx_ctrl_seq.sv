@@ -158,6 +158,8 @@ module rx_ctrl_seq #(
     .clear_i          (level_clear),
     .word_i,
     .err_word_i,
+    .trim_top_i       (trim_q[ChErrE]),
+    .trim_bottom_i    (trim_q[ChErrO]),
     .top_o            (level_top_o),
     .bottom_o         (level_bottom_o),
     .top_updates_o    (top_updates),

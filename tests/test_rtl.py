@@ -345,12 +345,12 @@ def test_runner_filter_takes_exactly_the_named_cases():
 def test_runner_finds_the_cases_of_the_bench_in_order():
     run = bench_module("run")
     names = run.case_names()
-    assert len(names) == 38
+    assert len(names) == 56
     assert names[0] == "test_rx_ctrl.test_reset_has_no_unknown_output"
     assert names.index("test_rx_ctrl.test_level_tracker_on_a_17mv_cloud/fine=True/start=-20") \
         < names.index("test_rx_ctrl.test_level_tracker_on_a_17mv_cloud/fine=True/start=20")
     assert sum(len(part) for part in run.split(names, run.BRING_UP_CASES)) == 6
-    assert len(run.split(names)) == 20
+    assert len(run.split(names)) == 38
 
 
 def test_runner_part_fails_on_a_count_other_than_chosen(tmp_path, monkeypatch):

@@ -414,6 +414,158 @@ async def test_short_route_level_straddling_the_clamp(dut, corner):
     assert over in [code for code, _, _ in scored], f"CTLE code {over} was never scored ({scored})"
 
 
+def trim_offset(trim, parameters):
+    """An offset midway between the thresholds of codes trim - 1 and trim, which trims to trim."""
+    offset = np.mean(threshold(np.array([trim - 1, trim]), parameters.lsb, parameters.zero, parameters.cubic))
+    if expected_trim(offset, parameters) != trim:
+        raise AssertionError(f"an offset of {offset / MV:.2f} mV trims to {expected_trim(offset, parameters)}, not {trim}")
+    return offset
+
+
+def level_clamps(top_trim, bottom_trim):
+    """Highest Lt and Lb in 1/16 code with the even and odd error slicers trimmed by these codes."""
+    return 16 * (255 - max(top_trim, 0)), 16 * min(255, 256 + bottom_trim)
+
+
+def check_error_trims(trims, trim):
+    found = (trims[PKG["ChErrE"]], trims[PKG["ChErrO"]])
+    assert all(abs(value - trim) <= 1 for value in found), f"error slicers trimmed to {found}, {trim} expected"
+    return found
+
+
+def trimmed_error_slicers(parameters, trim):
+    offsets = parameters.offsets.copy()
+    offsets[PKG["ChErrE"]] = offsets[PKG["ChErrO"]] = trim_offset(trim, parameters)
+    return dataclasses.replace(parameters, offsets=offsets)
+
+
+# An error slicer trimmed by t reaches Lt up to 255 - t and Lb up to 256 + t only, so at +20 codes
+# the top clamp is 235 and at -20 the bottom one is 236. Room for 20 more codes is left at the best
+# code, and the clouds at code over lie beyond both reaches.
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS), trim=[20, -20])
+async def test_short_route_level_beyond_the_clamp_with_error_trims(dut, corner, trim):
+    parameters = route_parameters(corner, "short")
+    over = int(dut.u_seq.ScanCenter.value) + int(dut.u_seq.ScanCoarse.value)
+    best = int(np.argmax(model_eyes(parameters)))
+    lane = beyond_the_clamp(parameters, over, best, room=12 + abs(trim))
+    lane = trimmed_error_slicers(with_offsets(lane, random_offsets(19, 20 * MV)), trim)
+    bench = Bench(dut, lane, seed=19)
+    await bench.start()
+    scored = []
+    watcher = cocotb.start_soon(watch_scan(dut, scored))
+    words = await bring_up(bench)
+    watcher.cancel()
+    trims = await bench.trims()
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    dut._log.info(f"{corner}, trims {trims[PKG['ChErrE']]} and {trims[PKG['ChErrO']]}: ADAPT after {words} words "
+                  f"at CTLE code {chosen}; scan (code, eye, clamped): {scored}")
+    check_error_trims(trims, trim)
+    closed = [code for code, _, clamped in scored if clamped]
+    assert over in closed, f"CTLE code {over} was not scored closed at the clamp (closed: {closed})"
+    assert abs(chosen - best) <= 1, f"CTLE code {chosen} chosen, optimum at {best}"
+
+
+def straddling_the_trimmed_clamp(parameters, over, best, trim, inward=(4, 8), posts=(0.04, 0.0, 0.01, 0.04)):
+    """The lane of straddling_the_clamp with both error slicers trimmed by trim codes.
+
+    The trims are fixed, so the clouds are scaled until the tighter of the two reaches, each the
+    threshold of the highest code applied less the slicer's offset, splits its cloud as inward
+    asks, and the other cloud lies inside its reach.
+    """
+    table = parameters.cursors[best].copy()
+    posts = np.asarray(posts)
+    table[:, parameters.main + 1:parameters.main + 1 + posts.size] += posts * table[:, parameters.main:parameters.main + 1]
+    wide = dataclasses.replace(parameters, cursors=np.repeat(table[None], len(parameters.cursors), axis=0))
+    symbols = np.array(list(itertools.islice(frontend.prbs_symbols(7), 127 * 2)))[127:]
+    inputs = frontend.slicer_samples(wide, np.tile(symbols, 2), best)[127:]
+    middles = []
+    for level, count in zip((3, -3), inward):
+        clouds = np.sort(np.abs(inputs[symbols == level]))
+        middles.append((clouds[count - 1] + clouds[count]) / 2)
+    offset = trim_offset(trim, parameters)
+    applied = np.array([min(255, 255 + trim), max(-256, -255 + trim)])
+    reaches = np.abs(threshold(applied, parameters.lsb, parameters.zero, parameters.cubic) - offset)
+    scale = np.min(reaches / middles)
+    if not scale > 1:
+        raise AssertionError(f"{parameters.corner} {parameters.route}: the best code's clouds already reach the clamp")
+    offsets = np.zeros(8)
+    offsets[PKG["ChErrE"]] = offsets[PKG["ChErrO"]] = offset
+    cursors = parameters.cursors.copy()
+    cursors[over:] = scale * table[None]
+    return dataclasses.replace(parameters, cursors=cursors, offsets=offsets)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS), trim=[20, -20])
+async def test_short_route_level_straddling_the_clamp_with_error_trims(dut, corner, trim):
+    parameters = route_parameters(corner, "short")
+    over = int(dut.u_seq.ScanCenter.value) + int(dut.u_seq.ScanCoarse.value)
+    best = int(np.argmax(model_eyes(parameters)))
+    lane = straddling_the_trimmed_clamp(with_offsets(parameters, np.zeros(8)), over, best, trim)
+    bench = Bench(dut, lane, seed=29)
+    await bench.start()
+    scored = []
+    watcher = cocotb.start_soon(watch_scan(dut, scored))
+    words = await bring_up(bench)
+    watcher.cancel()
+    trims = await bench.trims()
+    chosen = (await bench.read(PKG["AddrEye"])) >> 16 & 0xF
+    dut._log.info(f"{corner}, trims {trims[PKG['ChErrE']]} and {trims[PKG['ChErrO']]}: ADAPT after {words} words "
+                  f"at CTLE code {chosen}; scan (code, eye, clamped): {scored}")
+    check_error_trims(trims, trim)
+    assert over in [code for code, _, _ in scored], f"CTLE code {over} was never scored ({scored})"
+
+
+def outer_clouds_at(parameters, best, code):
+    """The best code's table at every CTLE code, scaled so that the outer clouds' medians lie at the threshold of code."""
+    table = parameters.cursors[best]
+    flat = dataclasses.replace(parameters, cursors=np.repeat(table[None], len(parameters.cursors), axis=0))
+    symbols = np.array(list(itertools.islice(frontend.prbs_symbols(7), 127 * 2)))[127:]
+    inputs = frontend.slicer_samples(flat, np.tile(symbols, 2), best)[127:]
+    median = np.median(np.abs(inputs[np.abs(symbols) == 3]))
+    scale = threshold(code, parameters.lsb, parameters.zero, parameters.cubic) / median
+    return dataclasses.replace(flat, cursors=flat.cursors * scale)
+
+
+async def level_extremes(bench, words):
+    """Highest Lt and Lb over words word clocks, and both at the end, in 1/16 code."""
+    sequencer = bench.dut.u_seq
+    highest = [0, 0]
+    for _ in range(words):
+        await RisingEdge(bench.dut.clk125_o)
+        levels = (int(sequencer.level_top_o.value), int(sequencer.level_bottom_o.value))
+        highest = [max(high, level) for high, level in zip(highest, levels)]
+    return highest, list(levels)
+
+
+# With equal trims of +20 or -20 codes on both error slicers, one level at 240 codes lies within its
+# slicer's reach and must settle there; the other lies beyond it and must stay at its clamp, 255 less
+# a positive trim or 256 less a negative one, where the error code saturates.
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNER_LSBS), trim=[20, -20])
+async def test_short_route_level_at_240_codes_with_error_trims(dut, corner, trim):
+    parameters = route_parameters(corner, "short")
+    best = int(np.argmax(model_eyes(parameters)))
+    lane = trimmed_error_slicers(with_offsets(outer_clouds_at(parameters, best, 240), np.zeros(8)), trim)
+    bench = Bench(dut, lane, seed=31)
+    await bench.start()
+    words = await bring_up(bench)
+    found = check_error_trims(await bench.trims(), trim)
+    await bench.wait_words(1000)
+    highest, final = await level_extremes(bench, 1000)
+    clamps = level_clamps(*found)
+    dut._log.info(f"{corner}, trims {trim}: ADAPT after {words} words; over the last 1000 words Lt and Lb "
+                  f"reached {highest[0] / 16:.2f} and {highest[1] / 16:.2f} codes and ended at "
+                  f"{final[0] / 16:.2f} and {final[1] / 16:.2f}, clamps {clamps[0] // 16} and {clamps[1] // 16}")
+    held = 0 if trim > 0 else 1
+    free = 1 - held
+    assert highest[held] <= clamps[held], f"level {held} passed its clamp of {clamps[held] / 16:.0f} codes"
+    assert final[held] >= clamps[held] - 16, f"level {held} left its clamp for {final[held] / 16:.2f} codes"
+    assert abs(final[free] / 16 - 240) <= 4, f"level {free} ended at {final[free] / 16:.2f} codes, not near 240"
+    assert highest[free] < clamps[free], f"level {free} ran to its clamp"
+
+
 def midpoints(high, low):
     """Voltage midpoints of upper, inner high, middle, inner low and lower between outer levels high and low."""
     spacing = (high - low) / 3
