@@ -9,7 +9,7 @@ RTL_TOP ?= rx_ctrl
 RTL_BUILD ?= build/rtl
 RTL_FILES = $(addprefix $(dir $(RTL_LIST)),$(shell cat $(RTL_LIST)))
 
-.PHONY: all sizing channel lane crossed test signoff plots clean model phase frontend-sets frontend-synthetic lint lint-verilator lint-synth smoke logic model-bench model-bench-synthetic training-plot
+.PHONY: all sizing channel lane crossed test signoff plots clean model phase frontend-sets frontend-synthetic lint lint-verilator lint-synth smoke logic timing model-bench model-bench-synthetic training-plot
 
 all: sizing channel
 
@@ -54,6 +54,10 @@ smoke:
 	  tb/smoke/smoke_frontend.sv tb/smoke/rx_ctrl_smoke.sv
 	vvp -n $(RTL_BUILD)/smoke.vvp | tee $(RTL_BUILD)/smoke.log
 	grep -q '^PASS' $(RTL_BUILD)/smoke.log
+
+# rx_ctrl mapped on the slow and fast sky130hd Liberty and timed in OpenSTA with the flow's SDC
+timing:
+	$(PYTHON) flow/timing.py --out build/timing
 
 logic:
 	mkdir -p build/rtl
