@@ -507,3 +507,25 @@ Sign-off run near 40 minutes
 ----------------------------
 
 The whole sign-off on a clean clone (``bash .ci/run`` with an empty HOME, 8 cores) took 35 min 41 s on commit 9236a32, 40 min 8 s and 43 min 21 s on commit 37e211c, and 42 min 9 s on commit 1d807c3, against the aim of 40 minutes. The first run of 37e211c started while other simulations were still finishing on the machine, which stretched its sizing and pytest from about one to 2.7 minutes. The benches and faults took 256 CPU minutes in the first run and 272 to 280 in the later ones, and the same benches took more CPU time where more of them overlapped (the offset samples 21.7 CPU minutes in all in the first run and 28 to 29 in the later ones, the dac_mismatch samples 26 to 35). With the cores busy throughout, the rows' check cannot end much before the benches' CPU minutes divided by 8, about 33 minutes, and the lane bench at ff, the longest chain, ended 28 to 35 minutes into the runs. The sign-off also starts dac_mismatch and integ_op last, which leaves a tail of four to five minutes. The run slots beyond the cores for the lane's hs(t) session and transient (commit 1d807c3) did not shorten the run measurably. What keeps the run near 40 minutes is the work itself: the block measurement that the lane and model benches each make at every corner, the lane transients and the 48 mismatch samples.
+
+Threshold outputs behind an output pipeline
+-------------------------------------------
+
+A first version of the shared transfer unit also registered the outputs of rx_ctrl_thresholds in eight stages, one adder a clock from the levels to the rounded codes, so the thresholds followed the levels eight word clocks late. On the block measurements of commit 1ff7a5e at each corner (``python3 -m drupa4.blocks --corner C --out FILE``, schematic), the lane bench's training at its delay of 1676 ps (``trained_codes`` of benches/lane.py through a driver, figures of the model) then settled on CTLE code 6 with hi/mid/lo 116/-1/-118 at tt, 6 with 144/0/-141 at ss and 8 with 102/-1/-104 at ff, against 7 with 124/0/-125, 6 with 139/-2/-141 and 9 with 108/-1/-110 on commit 1ff7a5e with the same files. The level and scan loops were tuned to thresholds that follow the levels on the next clock, and a longer delay changes which symbols each dwell classifies, so the scan scored other codes. The outputs follow the levels on the next clock again, and only the pass that places the thresholds is staged. On commit 5e63d9a the same training gave 7 with 124/0/-125 at tt, 6 with 140/-2/-141 at ss and 9 with 108/-1/-110 at ff.
+
+A transfer pass of 190 clocks
+-----------------------------
+
+With one transfer unit mapping one level or target at a time and each bit over two clocks, a pass over the thresholds took about 190 clocks, against 27 for the five units of commit 1ff7a5e. The model bench at ss on the block measurements of commit 1ff7a5e (``python3 benches/model.py --corner ss --blocks FILE``, figures of the model) then reached ADAPT on the long route at the same word clock as before (3972) but settled only at 9725 word clocks, beyond the 8000 of train_settle_words. The bend that a pass leaves was older by the time it was applied, and the rounded hi_e code toggled between two codes, one of them 8.64 mV from its target, where on commit 1ff7a5e no threshold left 6.82 mV after word 4312. The ss long route has little margin (1.26 mV in the note on training at ss), so a slower pass tips it. With one bit a clock (about 105 clocks a pass) the bench settled at 4312 word clocks within 6.82 mV, as on commit 1ff7a5e. The unit now runs two maps at once, each on the clock that the other spends on its increment, so a bit still takes two clocks and a pass about 120. On commit 5e63d9a the model bench settled in 3759, 4310 and 3734 word clocks within 7.04, 6.82 and 7.28 mV at tt, ss and ff. The logic bench's placement cases and its CUBIC write-back case waited 64 word clocks for the thresholds, which a longer pass outlasts, so they now wait 400.
+
+Level clamp beyond the error slicer's reach
+-------------------------------------------
+
+The error slicers apply Lt + t and -Lb + t saturated to the code range, while the levels clamped at 255 codes whatever the trim. With an error trim of +20 codes the even slicer's code saturates once Lt passes 235, every later vote is outward, and Lt ran on to 255, where the thresholds derived from it in ADAPT land about 27 mV high (design review, W6). The top level now clamps at 255 less a positive trim of its error slicer and the bottom level at 256 less the size of a negative one, and the clamp detection watches those limits. The logic bench case ``test_short_route_level_at_240_codes_with_error_trims`` puts both outer clouds of the short route at 240 codes with both error trims at +20 or -20 codes, so that one level lies beyond its slicer's reach and the other within it. On commit 5e63d9a the level beyond its reach stayed at its clamp (Lt at 235 codes, or Lb at 237 with the trim of -19 that the search found) and the other settled within 0.75 codes of 240 at every corner of the synthetic sets (``make logic``). On rx_ctrl of commit 1ff7a5e all six runs of the case failed, with the level beyond its reach at 255 codes. The beyond-clamp and straddling cases were repeated with error trims of +20 and -20 codes and pass. On the ss short route of the model bench (block measurements of commit 1ff7a5e), where the even error trim is 17 codes, the scan visited the same CTLE codes with Lt held at its clamp of 238 codes (255 before) and spent 1648 word clocks in SCAN against 2641, and the route settled at 2104 word clocks within 6.02 mV against 3124 within 7.71 mV.
+
+rx_ctrl timing at the slow corner
+---------------------------------
+
+``make timing`` maps rx_ctrl with Yosys on the slow and fast sky130hd Liberty and times it in OpenSTA with flow/rx_ctrl.sdc, ideal clocks and a 5% derate, before any placement. On commit d81feca it read 15137 cells at ss, a worst setup slack of -14.613 ns with 1154 failing endpoints, a worst hold slack of 0.587 ns and no unconstrained endpoint; at ff it read 15120 cells, +0.676 ns setup, +0.182 ns hold and no unconstrained endpoint. One endpoint, the first stage of the reset synchroniser, has its input tied high and is counted apart. On rx_ctrl of commit 1ff7a5e, which has no clock buffer, the flow's SDC names a pin that does not exist and the target fails. With the generated clock declared on the divider register's own output instead, it read 17988 cells, -18.585 ns and 1311 failing endpoints at ss, and at ff -0.404 ns setup and -1.383 ns hold. That hold miss is the divider's own feedback, timed from the generated clock's source as data, the trap that the clock buffer removes.
+
+The slow corner still misses by far, so the aim of no negative slack with a fifth of the period left for wires is not met. Yosys and ABC build every sum as a ripple carry chain of maj3 and a21oi cells, 0.35 to 0.9 ns a bit at ss, 100 °C and 1.60 V, so a sum of more than about ten bits does not fit one period of 8 ns. A registered 22-bit sum alone arrived at 7.8 ns in a trial. The worst paths are the threshold outputs (the levels through the 2731 multiply, the interpolation, the bend and the rounding, arriving at 22.3 ns against 7.7 ns required), kept in one clock for the reason in the note on the output pipeline, then the two stages of the transfer unit (-11.3 ns on the increment through the map select, -11.1 ns on the trial and compare), the PRBS checker's error count (-9.2 ns, 32 mismatches counted and added in one clock), the scan's eye comparison into the best-code registers (-8.3 ns) and the product stages of the third (-8.0 ns). Yosys's Kogge-Stone map for the carry chains (``synth -extra-map +/choices/kogge-stone.v``) moved the worst slack of an earlier version from -7.3 to -5.8 ns, so prefix adders alone do not close it either. The paths that are left need their sums cut into pieces of about ten bits with the carry registered, or the checker's count and the eye comparison registered, and the threshold outputs need a form that keeps their one-clock delay. rx_ctrl also stays above the aim of well under 10,000 cells, because the logic outside the threshold block maps to about 7,500 generic cells (sequencer 3112, registers 1089, the ten searches 1480, level 728, PRBS checker 630).

@@ -204,9 +204,9 @@ module rx_ctrl_thresholds (
       negative_q         <= '0;
       placed_q           <= '0;
       for (int unit = 0; unit < Units; unit++) begin
-        midpoint_q[unit]  <= '0;
+        midpoint_q[unit]     <= '0;
         interpolated_q[unit] <= '0;
-        bend_q[unit]      <= '0;
+        bend_q[unit]         <= '0;
       end
     end else begin
       launched_q <= start || (launched_q && !done);

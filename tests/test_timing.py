@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -169,3 +172,14 @@ def test_cell_count_reads_either_stat_format_and_refuses_two():
         timing.cell_count(STAT + STAT)
     with pytest.raises(timing.ReportError, match="no cell"):
         timing.cell_count("        0        - cells\n".replace("-", "0"))
+
+
+def test_slow_corner_run_keeps_the_clock_buffer_and_times_every_endpoint(tmp_path):
+    for tool in ("yosys", "sta"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    figures = timing.run_corner("ss", tmp_path, ROOT / "rtl" / "rx_ctrl.f", ROOT / "flow" / "rx_ctrl.sdc")
+    netlist = (tmp_path / "rx_ctrl.v").read_text()
+    assert re.search(r"sky130_fd_sc_hd__clkbuf_4 \\u_clk125_buffer\.u_cell ", netlist)
+    assert figures["unconstrained_endpoints"] == 0
+    assert figures["endpoints"] > 2000

@@ -703,7 +703,7 @@ async def test_registers_reset_and_write_back(dut):
     placed = {}
     for register in (0, 2048, -2048, -4096):
         await bench.write(PKG["AddrCubic"], register)
-        await bench.wait_words(64)
+        await bench.wait_words(400)
         placed[register] = bench.code(PKG["ChHiE"])
     assert placed == {0: 93, 2048: 95, -2048: 91, -4096: 89}, f"upper codes by CUBIC {placed}"
 
