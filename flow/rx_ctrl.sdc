@@ -8,14 +8,14 @@ create_generated_clock -name clk125 -source [get_ports clk250_i] -divide_by 2 \
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# demultiplexer loads change after each rising clk250 edge and are taken on the falling one
+# demultiplexer loads, held to arrive 1 ns after each rising clk250 edge, taken on the falling one
 set_input_delay 1.0 -clock clk250 [get_ports {data_e_i[*] data_o_i[*] err_e_i err_o_i}]
 
 # register port, synchronous to clk125
 set_input_delay 2.0 -clock clk125 [get_ports {reg_addr_i[*] reg_write_i reg_wdata_i[*]}]
 set_output_delay 2.0 -clock clk125 [get_ports {reg_rdata_o[*] word_o[*]}]
 
-# codes to the analog channels, latched by the tdac half a clk250 period later
+# codes to the analog channels, given half a clk250 period
 set_output_delay 2.0 -clock clk250 [get_ports {ctle_code_o[*] short_en_o seg_*_o[*] bin_*_o[*]}]
 
 # the reset is synchronised inside on clk250
