@@ -55,7 +55,8 @@ smoke:
 	vvp -n $(RTL_BUILD)/smoke.vvp | tee $(RTL_BUILD)/smoke.log
 	grep -q '^PASS' $(RTL_BUILD)/smoke.log
 
-# rx_ctrl mapped on the slow and fast sky130hd Liberty and timed in OpenSTA with the flow's SDC
+# rx_ctrl mapped on the slow and fast sky130hd Liberty by flow/synth.tcl, a Yosys script that follows
+# the flow's synth step with flow/config.mk, and timed in OpenSTA with the flow's SDC
 timing:
 	$(PYTHON) flow/timing.py --out build/timing
 

@@ -186,9 +186,10 @@ def main(argv=None):
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "rx_ctrl.f"))
     parser.add_argument("--sdc", default=str(FLOW / "rx_ctrl.sdc"))
     arguments = parser.parse_args(argv)
-    if "PDK_ROOT" not in os.environ:
-        print("PDK_ROOT is not set", file=sys.stderr)
-        return 1
+    for name in ("PDK_ROOT", "FLOW_HOME"):
+        if name not in os.environ:
+            print(f"{name} is not set", file=sys.stderr)
+            return 1
     failed = False
     for corner in arguments.corners:
         try:

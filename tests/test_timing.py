@@ -177,9 +177,12 @@ def test_cell_count_reads_either_stat_format_and_refuses_two():
 def test_slow_corner_run_keeps_the_clock_buffer_and_times_every_endpoint(tmp_path):
     for tool in ("yosys", "sta"):
         assert shutil.which(tool), f"{tool} is not installed"
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    for name in ("PDK_ROOT", "FLOW_HOME"):
+        assert name in os.environ, f"{name} is not set"
     figures = timing.run_corner("ss", tmp_path, ROOT / "rtl" / "rx_ctrl.f", ROOT / "flow" / "rx_ctrl.sdc")
     netlist = (tmp_path / "rx_ctrl.v").read_text()
     assert re.search(r"sky130_fd_sc_hd__clkbuf_4 \\u_clk125_buffer\.u_cell ", netlist)
+    # cells that the platform keeps out of the flow
+    assert not re.search(r"sky130_fd_sc_hd__(lpflow|probe)", netlist)
     assert figures["unconstrained_endpoints"] == 0
     assert figures["endpoints"] > 2000
