@@ -12,7 +12,8 @@ module rx_ctrl_prbs (
   logic [14:0] history_q;
   logic [46:0] stream;
   logic [31:0] mismatch;
-  logic [5:0]  mismatch_count;
+  logic [5:0]  mismatch_count, count_q;
+  logic        cleared_q;
   logic [32:0] errors_sum, symbols_sum;
 
   // self-synchronising check
@@ -40,17 +41,23 @@ module rx_ctrl_prbs (
   end
 
   // saturating counts
-  assign errors_sum  = {1'b0, errors_o} + 33'(mismatch_count);
+  // A word's mismatches are added on the clock after they are counted, so the word that meets a
+  // clear is dropped through cleared_q, as it was dropped when the count was added at once.
+  assign errors_sum  = {1'b0, errors_o} + 33'(count_q);
   assign symbols_sum = {1'b0, symbols_o} + 33'd16;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       history_q <= '0;
+      count_q   <= '0;
+      cleared_q <= 1'b0;
       errors_o  <= '0;
       symbols_o <= '0;
     end else begin
       history_q <= word_i[31:17];
-      if (clear_errors_i) begin
+      count_q   <= mismatch_count;
+      cleared_q <= clear_errors_i;
+      if (clear_errors_i || cleared_q) begin
         errors_o <= '0;
       end else begin
         errors_o <= errors_sum[32] ? '1 : errors_sum[31:0];
