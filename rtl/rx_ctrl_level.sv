@@ -15,6 +15,8 @@ module rx_ctrl_level #(
   input  logic [8:0]  trim_bottom_i,  // range: [-256, +255]
   output logic [11:0] top_o,
   output logic [11:0] bottom_o,
+  output logic [11:0] top_next_o,
+  output logic [11:0] bottom_next_o,
   output logic [7:0]  top_updates_o,
   output logic [7:0]  bottom_updates_o,
   output logic        settled_o,
@@ -81,16 +83,26 @@ module rx_ctrl_level #(
     return value[11:0];
   endfunction
 
+  // the levels' next values also leave the block, for the thresholds' first stage
+  always_comb begin
+    top_next_o    = top_o;
+    bottom_next_o = bottom_o;
+    if (load_i) begin
+      top_next_o    = top_i;
+      bottom_next_o = bottom_i;
+    end else if (track_i) begin
+      top_next_o    = clamp(top_next, top_max);
+      bottom_next_o = clamp(bottom_next, bottom_max);
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       top_o    <= Nominal;
       bottom_o <= Nominal;
-    end else if (load_i) begin
-      top_o    <= top_i;
-      bottom_o <= bottom_i;
-    end else if (track_i) begin
-      top_o    <= clamp(top_next, top_max);
-      bottom_o <= clamp(bottom_next, bottom_max);
+    end else begin
+      top_o    <= top_next_o;
+      bottom_o <= bottom_next_o;
     end
   end
 

@@ -102,6 +102,7 @@ module rx_ctrl_seq #(
   // levels and thresholds
   logic             level_load, level_track, level_fine, level_clear;
   logic [11:0]      level_top_load, level_bottom_load;
+  logic [11:0]      level_top_next, level_bottom_next;
   logic [7:0]       top_updates, bottom_updates;
   logic             level_settled, level_clamped;
   logic [8:0]       top_code, upper, level_high, middle, level_low, lower, bottom_code;
@@ -162,17 +163,23 @@ module rx_ctrl_seq #(
     .trim_bottom_i    (trim_q[ChErrO]),
     .top_o            (level_top_o),
     .bottom_o         (level_bottom_o),
+    .top_next_o       (level_top_next),
+    .bottom_next_o    (level_bottom_next),
     .top_updates_o    (top_updates),
     .bottom_updates_o (bottom_updates),
     .settled_o        (level_settled),
     .clamped_o        (level_clamped)
   );
 
-  rx_ctrl_thresholds u_thresholds (
+  rx_ctrl_thresholds #(
+    .Nominal (Nominal)
+  ) u_thresholds (
     .clk_i,
     .rst_ni,
-    .top_i        (level_top_o),
-    .bottom_i     (level_bottom_o),
+    .top_i         (level_top_o),
+    .bottom_i      (level_bottom_o),
+    .top_next_i    (level_top_next),
+    .bottom_next_i (level_bottom_next),
     .cubic_i,
     .trim_top_i    (trim_q[ChErrE]),
     .trim_bottom_i (trim_q[ChErrO]),

@@ -1,8 +1,12 @@
-module rx_ctrl_thresholds (
+module rx_ctrl_thresholds #(
+  parameter logic [11:0] Nominal = 12'd2240
+) (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic [11:0] top_i,
   input  logic [11:0] bottom_i,
+  input  logic [11:0] top_next_i,     // top_i on the next clock
+  input  logic [11:0] bottom_next_i,  // bottom_i on the next clock
   input  logic [12:0] cubic_i,       // c in 2^-30 per code^2, range: [-4096, +4095]
   input  logic [8:0]  trim_top_i,    // range: [-256, +255]
   input  logic [8:0]  trim_bottom_i, // range: [-256, +255]
@@ -324,31 +328,39 @@ module rx_ctrl_thresholds (
     return rounded[8:0];
   endfunction
 
+  // half_spacing of (Lt + Lb) as one sum, 2731 = 2^11 + 2^9 + 2^7 + 2^5 + 2^3 + 2 + 1
+  function automatic fine_t present_spacing(logic [12:0] value);
+    logic [24:0] wide;
+    wide = 25'(value) + (25'(value) << 1) + (25'(value) << 3) + (25'(value) << 5) +
+           (25'(value) << 7) + (25'(value) << 9) + (25'(value) << 11);
+    return 18'(wide >> 10);
+  endfunction
+
   // the outputs follow the levels on the next clock, because the level and scan loops were
   // tuned to that delay and a longer one moves the codes that training settles on
-  fine_t present_half;
-
-  assign present_half = half_spacing(spread(times_seventeen(times_five(13'(top_i) + 13'(bottom_i))),
-                                            times_five(13'(top_i) + 13'(bottom_i))),
-                                     13'(top_i) + 13'(bottom_i));
+  // The half spacing is taken a clock ahead from the levels' next values, so that it is registered
+  // together with the levels and the output clock holds only the interpolation and the rounding.
+  fine_t present_half_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      top_o        <= '0;
-      bottom_o     <= '0;
-      upper_o      <= '0;
-      level_high_o <= '0;
-      middle_o     <= '0;
-      level_low_o  <= '0;
-      lower_o      <= '0;
+      present_half_q <= present_spacing(13'(Nominal) + 13'(Nominal));
+      top_o          <= '0;
+      bottom_o       <= '0;
+      upper_o        <= '0;
+      level_high_o   <= '0;
+      middle_o       <= '0;
+      level_low_o    <= '0;
+      lower_o        <= '0;
     end else begin
-      top_o        <= 9'((13'(top_i) + 13'd8) >> 4);
-      bottom_o     <= -9'((13'(bottom_i) + 13'd8) >> 4);
-      upper_o      <= nearest(interpolated(top_i, bottom_i, present_half, Upper) + bend_q[Upper]);
-      level_high_o <= nearest(interpolated(top_i, bottom_i, present_half, High) + bend_q[High]);
-      middle_o     <= nearest(interpolated(top_i, bottom_i, present_half, Middle) + bend_q[Middle]);
-      level_low_o  <= nearest(interpolated(top_i, bottom_i, present_half, Low) + bend_q[Low]);
-      lower_o      <= nearest(interpolated(top_i, bottom_i, present_half, Lower) + bend_q[Lower]);
+      present_half_q <= present_spacing(13'(top_next_i) + 13'(bottom_next_i));
+      top_o          <= 9'((13'(top_i) + 13'd8) >> 4);
+      bottom_o       <= -9'((13'(bottom_i) + 13'd8) >> 4);
+      upper_o        <= nearest(interpolated(top_i, bottom_i, present_half_q, Upper) + bend_q[Upper]);
+      level_high_o   <= nearest(interpolated(top_i, bottom_i, present_half_q, High) + bend_q[High]);
+      middle_o       <= nearest(interpolated(top_i, bottom_i, present_half_q, Middle) + bend_q[Middle]);
+      level_low_o    <= nearest(interpolated(top_i, bottom_i, present_half_q, Low) + bend_q[Low]);
+      lower_o        <= nearest(interpolated(top_i, bottom_i, present_half_q, Lower) + bend_q[Lower]);
     end
   end
 

@@ -587,15 +587,17 @@ async def placed_thresholds(bench, top, bottom, words=400):
     dut = bench.dut
     level = dut.u_seq.u_level
     await FallingEdge(dut.clk125_o)
-    level.top_o.value = Force(int(round(16 * top)))
-    level.bottom_o.value = Force(int(round(16 * bottom)))
+    # the thresholds take their half spacing from the levels' next values, so those are held too
+    for name, value in (("top", top), ("bottom", bottom)):
+        getattr(level, f"{name}_o").value = Force(int(round(16 * value)))
+        getattr(level, f"{name}_next_o").value = Force(int(round(16 * value)))
     await bench.wait_words(words)
     sequencer = dut.u_seq
     codes = [bench.code(PKG["ChHiE"]), signed_value(sequencer.level_high), bench.code(PKG["ChMidE"]),
              signed_value(sequencer.level_low), bench.code(PKG["ChLoE"])]
     await FallingEdge(dut.clk125_o)
-    level.top_o.value = Release()
-    level.bottom_o.value = Release()
+    for name in ("top_o", "top_next_o", "bottom_o", "bottom_next_o"):
+        getattr(level, name).value = Release()
     return codes
 
 
