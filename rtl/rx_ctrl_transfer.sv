@@ -18,13 +18,14 @@ module rx_ctrl_transfer (
   // cube c k^3, square c k^2 s, single c k s^2 and step c s^3, each in 2^-12 code. All four
   // carry the sign of c. Over the register's range 1 + 3 c k^2 stays above 1/4 up to code 255, so
   // the transfer rises over every code and its inverse is a plain bit search.
+  // The trial's sum stays within its 22 bits for every code and c, so the comparison takes the
+  // sign of the target less the three terms as one sum rather than waiting for the trial's sum.
   // A bit takes two clocks: the increment is registered on the first, and the trial, the
   // comparison and the updates follow on the second. Two maps run at once, each on the clock
   // that the other spends on its increment, so the pair takes 26 clocks.
   localparam logic [3:0] TopBit = 4'd11;
 
   typedef logic signed [19:0] term_t;
-  typedef logic signed [21:0] linear_t;
 
   logic [1:0][11:0] code_q;
   logic [1:0][20:0] linear_q;
@@ -43,7 +44,8 @@ module rx_ctrl_transfer (
   logic [11:0] given_code;
   logic [3:0]  given_bit;
   logic [11:0] trial_code;
-  linear_t     trial_linear;
+  logic [20:0] trial_linear;
+  logic signed [22:0] margin;
   logic        keep;
   term_t       increment;
 
@@ -52,9 +54,10 @@ module rx_ctrl_transfer (
   assign given_code   = code_i[second];
   assign given_bit    = bit_q[second];
   assign trial_code   = code_q[second] | (12'd1 << given_bit);
-  assign trial_linear = $signed({2'b00, trial_code, 8'd0}) + 22'(cube_q[second]) + 22'(increment_q);
-  assign keep         = forward_i[second] ? given_code[given_bit] :
-                        trial_linear <= $signed({1'b0, target_i[second]});
+  assign trial_linear = 21'($signed({2'b00, trial_code, 8'd0}) + 22'(cube_q[second]) + 22'(increment_q));
+  assign margin       = $signed({2'b00, target_i[second]}) - $signed({3'b000, trial_code, 8'd0}) -
+                        23'(cube_q[second]) - 23'(increment_q);
+  assign keep         = forward_i[second] ? given_code[given_bit] : margin >= 23'sd0;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -92,7 +95,7 @@ module rx_ctrl_transfer (
       if (staged_q) begin
         if (keep) begin
           code_q[second]   <= trial_code;
-          linear_q[second] <= 21'(trial_linear);
+          linear_q[second] <= trial_linear;
           cube_q[second]   <= (cube_q[second] + increment_q);
           square_q[second] <= (square_q[second] + (single_q[second] << 1) + step_q[second]) >>> 1;
           single_q[second] <= (single_q[second] + step_q[second]) >>> 2;
