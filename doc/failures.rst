@@ -529,3 +529,22 @@ rx_ctrl timing at the slow corner
 ``make timing`` maps rx_ctrl with Yosys on the slow and fast sky130hd Liberty and times it in OpenSTA with flow/rx_ctrl.sdc, ideal clocks and a 5% derate, before any placement. On commit d81feca it read 15137 cells at ss, a worst setup slack of -14.613 ns with 1154 failing endpoints, a worst hold slack of 0.587 ns and no unconstrained endpoint; at ff it read 15120 cells, +0.676 ns setup, +0.182 ns hold and no unconstrained endpoint. One endpoint, the first stage of the reset synchroniser, has its input tied high and is counted apart. On rx_ctrl of commit 1ff7a5e, which has no clock buffer, the flow's SDC names a pin that does not exist and the target fails. With the generated clock declared on the divider register's own output instead, it read 17988 cells, -18.585 ns and 1311 failing endpoints at ss, and at ff -0.404 ns setup and -1.383 ns hold. That hold miss is the divider's own feedback, timed from the generated clock's source as data, the trap that the clock buffer removes.
 
 The slow corner still misses by far, so the aim of no negative slack with a fifth of the period left for wires is not met. Yosys and ABC build every sum as a ripple carry chain of maj3 and a21oi cells, 0.35 to 0.9 ns a bit at ss, 100 °C and 1.60 V, so a sum of more than about ten bits does not fit one period of 8 ns. A registered 22-bit sum alone arrived at 7.8 ns in a trial. The worst paths are the threshold outputs (the levels through the 2731 multiply, the interpolation, the bend and the rounding, arriving at 22.3 ns against 7.7 ns required), kept in one clock for the reason in the note on the output pipeline, then the two stages of the transfer unit (-11.3 ns on the increment through the map select, -11.1 ns on the trial and compare), the PRBS checker's error count (-9.2 ns, 32 mismatches counted and added in one clock), the scan's eye comparison into the best-code registers (-8.3 ns) and the product stages of the third (-8.0 ns). Yosys's Kogge-Stone map for the carry chains (``synth -extra-map +/choices/kogge-stone.v``) moved the worst slack of an earlier version from -7.3 to -5.8 ns, so prefix adders alone do not close it either. The paths that are left need their sums cut into pieces of about ten bits with the carry registered, or the checker's count and the eye comparison registered, and the threshold outputs need a form that keeps their one-clock delay. rx_ctrl also stays above the aim of well under 10,000 cells, because the logic outside the threshold block maps to about 7,500 generic cells (sequencer 3112, registers 1089, the ten searches 1480, level 728, PRBS checker 630).
+
+Stock synthesis of rx_ctrl at the slow corner
+---------------------------------------------
+
+The flow's own synth step (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... synth`` with the sky130hd defaults, NUM_CORES=2) was run on rx_ctrl of commit 36ee8fc and its 1_2_yosys.v timed with flow/sta.tcl and flow/rx_ctrl.sdc, before placement. It read 14230 cells, a worst setup slack of -20.345 ns at ss with 1113 failing endpoints and +0.376 ns at ff, and hold +0.587 and +0.182 ns. The step maps every sum onto the full-adder cells of the platform's adder map, whose carry takes about 0.9 ns a bit at ss, and the coarse ABC pass inside synth has already turned the Kogge-Stone carries into ripple chains. Without the adder map it read -14.130 ns at ss. With SWAP_ARITH_OPERATORS the step stops in synth_odb, which needs OPENROAD_HIERARCHICAL, and the netlist it wrote read -27.199 ns at ss and -2.992 ns at ff. The netlists of ``make timing`` up to commit 36ee8fc also held 908 lpflow cells, which the platform keeps out of the flow.
+
+flow/config.mk therefore sets SYNTH_ARGS to -noabc and leaves ADDER_MAP_FILE empty, and flow/synth.tcl runs the same steps in Yosys on the slow or fast Liberty (the Kogge-Stone carry map, no coarse ABC pass, ABC's speed script, no lpflow or probe cell). On rx_ctrl of commit 0295f27 the flow's synth step with flow/config.mk read 16515 cells, -12.884 ns at ss and +0.854 ns at ff (it maps on the typical Liberty), and ``make timing`` read the figures in the note on rx_ctrl timing after the repairs.
+
+Threshold outputs a clock further behind the levels
+---------------------------------------------------
+
+A version of rx_ctrl_thresholds that registered the half spacing on one clock and the interpolation, bend and rounding on the next put the threshold outputs two clocks behind the levels. On the block measurements of commit 1ff7a5e (``python3 -m drupa4.blocks --corner C --out FILE``, schematic) the model bench still settled in 4311 word clocks within 6.815 mV at ss, but the lane bench's training (``trained_codes`` of benches/lane.py through a driver, figures of the model) settled at ff on CTLE code 7 with hi/mid/lo 97/0/-98 against 9 with 108/-1/-110, and ``make logic`` failed one case with two listed misses at other figures (14.1 mV and code 7). The scan at ff compares codes whose eyes differ little, and one more clock of delay changes which symbols each dwell classifies. The outputs follow the levels on the next clock again. The half spacing is now taken a clock ahead from the levels' next values, which rx_ctrl_level puts out, and registered together with the levels, so the outputs hold exactly the values of a single clock. The placement cases of the logic bench force the level registers, so they force the next values as well.
+
+rx_ctrl timing after the repairs
+--------------------------------
+
+On commit 0295f27 ``make timing`` read 16439 cells at ss, a worst setup slack of -8.764 ns with 1284 failing endpoints and a worst hold slack of +0.587 ns, and at ff 16409 cells, +0.854 ns setup and +0.182 ns hold, with no unconstrained endpoint and one tied endpoint at each corner (netlist before placement, ideal clocks). The PRBS checker now adds each word's mismatch count on the next clock, the half spacing of the threshold outputs is a single sum taken a clock ahead, and the transfer unit decides a bit by the sign of one sum. On the same commit the logic bench ran 86 cases with no failure and the six listed misses at their figures, and the model bench and the lane's training gave the figures of commit 5e63d9a at tt, ss and ff.
+
+The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells, because ABC's speed script takes no delay target and relaxes every path to the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The level loop and the one-clock threshold outputs are loops that training depends on, so the next step is to shorten the level's own next-value logic (the vote can be formed a clock earlier from the deserialiser's input) and to give the half spacing an incremental form, after which ABC's mapping of the other paths has to be measured again. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
