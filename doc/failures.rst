@@ -533,7 +533,7 @@ The slow corner still misses by far, so the aim of no negative slack with a fift
 Stock synthesis of rx_ctrl at the slow corner
 ---------------------------------------------
 
-The flow's own synth step (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... synth`` with the sky130hd defaults, NUM_CORES=2) was run on rx_ctrl of commit 36ee8fc and its 1_2_yosys.v timed with flow/sta.tcl and flow/rx_ctrl.sdc, before placement. It read 14230 cells, a worst setup slack of -20.345 ns at ss with 1113 failing endpoints and +0.376 ns at ff, and hold +0.587 and +0.182 ns. The step maps every sum onto the full-adder cells of the platform's adder map, whose carry takes about 0.9 ns a bit at ss, and the coarse ABC pass inside synth has already turned the Kogge-Stone carries into ripple chains. Without the adder map it read -14.130 ns at ss. With SWAP_ARITH_OPERATORS the step stops in synth_odb, which needs OPENROAD_HIERARCHICAL, and the netlist it wrote read -27.199 ns at ss and -2.992 ns at ff. The netlists of ``make timing`` up to commit 36ee8fc also held 908 lpflow cells, which the platform keeps out of the flow.
+The flow's own synth step (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... synth`` with the sky130hd defaults, NUM_CORES=2) was run on rx_ctrl of commit 36ee8fc and its 1_2_yosys.v timed with flow/sta.tcl and flow/rx_ctrl.sdc, before placement. It read 14230 cells, a worst setup slack of -20.345 ns at ss with 1113 failing endpoints and +0.376 ns at ff, and hold +0.587 and +0.182 ns. The step maps every sum onto the full-adder cells of the platform's adder map, whose carry takes about 0.9 ns a bit at ss, and the coarse ABC pass inside synth turns the Kogge-Stone carries back into ripple chains before the speed script runs. Without the adder map it read -14.130 ns at ss. With SWAP_ARITH_OPERATORS the step stops in synth_odb, which needs OPENROAD_HIERARCHICAL, and the netlist it wrote read -27.199 ns at ss and -2.992 ns at ff. The netlists of ``make timing`` up to commit 36ee8fc also held 908 lpflow cells, which the platform keeps out of the flow.
 
 flow/config.mk therefore sets SYNTH_ARGS to -noabc and leaves ADDER_MAP_FILE empty, and flow/synth.tcl runs the same steps in Yosys on the slow or fast Liberty (the Kogge-Stone carry map, no coarse ABC pass, ABC's speed script, no lpflow or probe cell). On rx_ctrl of commit 0295f27 the flow's synth step with flow/config.mk read 16515 cells, -12.884 ns at ss and +0.854 ns at ff (it maps on the typical Liberty), and ``make timing`` read the figures in the note on rx_ctrl timing after the repairs.
 
@@ -547,4 +547,4 @@ rx_ctrl timing after the repairs
 
 On commit 0295f27 ``make timing`` read 16439 cells at ss, a worst setup slack of -8.764 ns with 1284 failing endpoints and a worst hold slack of +0.587 ns, and at ff 16409 cells, +0.854 ns setup and +0.182 ns hold, with no unconstrained endpoint and one tied endpoint at each corner (netlist before placement, ideal clocks). The PRBS checker now adds each word's mismatch count on the next clock, the half spacing of the threshold outputs is a single sum taken a clock ahead, and the transfer unit decides a bit by the sign of one sum. On the same commit the logic bench ran 86 cases with no failure and the six listed misses at their figures, and the model bench and the lane's training gave the figures of commit 5e63d9a at tt, ss and ff.
 
-The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells, because ABC's speed script takes no delay target and relaxes every path to the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The level loop and the one-clock threshold outputs are loops that training depends on, so the next step is to shorten the level's own next-value logic (the vote can be formed a clock earlier from the deserialiser's input) and to give the half spacing an incremental form, after which ABC's mapping of the other paths has to be measured again. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
+The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells. ABC's speed script takes no delay target (the netlist came out the same with -D 1000 and -D 8000), so ABC recovers area on every path shorter than the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The level loop and the one-clock threshold outputs are loops that training depends on, so the next step is to shorten the level's own next-value logic (for example with the vote formed a clock earlier) and to give the half spacing an incremental form, after which ABC's mapping of the other paths has to be measured again. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
