@@ -33,7 +33,8 @@ module rx_ctrl_level #(
   logic [1:0]        top_seen, bottom_seen;
   logic signed [2:0] top_vote, bottom_vote;
   logic [1:0]        top_count, bottom_count;
-  logic signed [13:0] top_step, bottom_step, top_next, bottom_next;
+  logic signed [13:0] top_step, bottom_step;
+  logic [11:0]        top_next, bottom_next;
 
   // pairs of an error decision and its symbol
   // the even error slicer sits at Lt and is paired with symbols 6 and 14 of the word, the odd one
@@ -58,8 +59,8 @@ module rx_ctrl_level #(
   // sign-sign steps, whole codes or 1/16 code
   assign top_step    = fine_i ? 14'(top_vote) : 14'(top_vote) <<< 4;
   assign bottom_step = fine_i ? 14'(bottom_vote) : 14'(bottom_vote) <<< 4;
-  assign top_next    = $signed({2'b00, top_o}) + top_step;
-  assign bottom_next = $signed({2'b00, bottom_o}) + bottom_step;
+  assign top_next    = top_o + top_step[11:0];
+  assign bottom_next = bottom_o + bottom_step[11:0];
 
   // clamps
   // the error slicers apply Lt + t and -Lb + t saturated, so Lt stops at 255 less a positive trim
@@ -74,14 +75,22 @@ module rx_ctrl_level #(
   assign top_max     = top_room < 14'sd0 ? '0 : top_room > LevelMax ? LevelMax[11:0] : top_room[11:0];
   assign bottom_max  = bottom_room < 14'sd0 ? '0 : bottom_room > LevelMax ? LevelMax[11:0] : bottom_room[11:0];
 
-  function automatic logic [11:0] clamp(logic signed [13:0] value, logic [11:0] limit);
-    if (value < 14'sd0) begin
+  // the clamp compares the step with the room on either side of the level, both known from
+  // registers, so the decision does not wait for the sum
+  function automatic logic [11:0] clamp(logic [11:0] level, logic signed [13:0] step,
+                                        logic [11:0] value, logic [11:0] limit);
+    if (step < -$signed({2'b00, level})) begin
       return '0;
-    end else if (value > $signed({2'b00, limit})) begin
+    end else if (step > $signed({2'b00, limit}) - $signed({2'b00, level})) begin
       return limit;
     end
-    return value[11:0];
+    return value;
   endfunction
+
+  logic [11:0] top_bounded, bottom_bounded;
+
+  assign top_bounded    = clamp(top_o, top_step, top_next, top_max);
+  assign bottom_bounded = clamp(bottom_o, bottom_step, bottom_next, bottom_max);
 
   // the levels' next values also leave the block, for the thresholds' first stage
   always_comb begin
@@ -91,8 +100,8 @@ module rx_ctrl_level #(
       top_next_o    = top_i;
       bottom_next_o = bottom_i;
     end else if (track_i) begin
-      top_next_o    = clamp(top_next, top_max);
-      bottom_next_o = clamp(bottom_next, bottom_max);
+      top_next_o    = top_bounded;
+      bottom_next_o = bottom_bounded;
     end
   end
 
@@ -193,11 +202,11 @@ module rx_ctrl_level #(
     bottom_clamped_d = bottom_clamped_q;
     if (top_window_q + 5'(top_count) >= Window) begin
       top_clamped_d = top_edge_q && top_drift_q + 6'(top_vote) > Drift;
-      top_edge_d    = clamp(top_next, top_max) == top_max;
+      top_edge_d    = top_bounded == top_max;
     end
     if (bottom_window_q + 5'(bottom_count) >= Window) begin
       bottom_clamped_d = bottom_edge_q && bottom_drift_q + 6'(bottom_vote) > Drift;
-      bottom_edge_d    = clamp(bottom_next, bottom_max) == bottom_max;
+      bottom_edge_d    = bottom_bounded == bottom_max;
     end
   end
 

@@ -328,11 +328,14 @@ module rx_ctrl_thresholds #(
     return rounded[8:0];
   endfunction
 
-  // half_spacing of (Lt + Lb) as one sum, 2731 = 2^11 + 2^9 + 2^7 + 2^5 + 2^3 + 2 + 1
-  function automatic fine_t present_spacing(logic [12:0] value);
+  // half_spacing of (Lt + Lb) as one sum of the shifted levels, 2731 = 2^11 + 2^9 + 2^7 + 2^5 +
+  // 2^3 + 2 + 1, so no carry chain of Lt + Lb precedes the product's
+  function automatic fine_t present_spacing(logic [11:0] top, logic [11:0] bottom);
     logic [24:0] wide;
-    wide = 25'(value) + (25'(value) << 1) + (25'(value) << 3) + (25'(value) << 5) +
-           (25'(value) << 7) + (25'(value) << 9) + (25'(value) << 11);
+    wide = 25'(top) + (25'(top) << 1) + (25'(top) << 3) + (25'(top) << 5) +
+           (25'(top) << 7) + (25'(top) << 9) + (25'(top) << 11) +
+           25'(bottom) + (25'(bottom) << 1) + (25'(bottom) << 3) + (25'(bottom) << 5) +
+           (25'(bottom) << 7) + (25'(bottom) << 9) + (25'(bottom) << 11);
     return 18'(wide >> 10);
   endfunction
 
@@ -344,7 +347,7 @@ module rx_ctrl_thresholds #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      present_half_q <= present_spacing(13'(Nominal) + 13'(Nominal));
+      present_half_q <= present_spacing(Nominal, Nominal);
       top_o          <= '0;
       bottom_o       <= '0;
       upper_o        <= '0;
@@ -353,7 +356,7 @@ module rx_ctrl_thresholds #(
       level_low_o    <= '0;
       lower_o        <= '0;
     end else begin
-      present_half_q <= present_spacing(13'(top_next_i) + 13'(bottom_next_i));
+      present_half_q <= present_spacing(top_next_i, bottom_next_i);
       top_o          <= 9'((13'(top_i) + 13'd8) >> 4);
       bottom_o       <= -9'((13'(bottom_i) + 13'd8) >> 4);
       upper_o        <= nearest(interpolated(top_i, bottom_i, present_half_q, Upper) + bend_q[Upper]);
