@@ -294,9 +294,22 @@ module rx_ctrl_seq #(
   logic signed [9:0] worst_new;
   logic              code_done;
   logic signed [9:0] code_eye;
+  logic              code_above_best;
+  logic signed [11:0] result_even, result_odd;
+  logic              eye_below_worst, new_above_best;
 
   assign eye       = $signed(edge_result[0]) - $signed(edge_result[1]);
-  assign worst_new = round_q == 2'd0 || eye < $signed(worst_q) ? eye : $signed(worst_q);
+  assign worst_new = round_q == 2'd0 || eye_below_worst ? eye : $signed(worst_q);
+
+  // the eye is compared as one sum of both results and the other operand, so that no carry chain
+  // of the difference comes before the comparison's. The results are codes within [-256, +255],
+  // so the eye never wraps in its ten bits and the sums in twelve agree with it.
+  assign result_even     = 12'($signed(edge_result[0]));
+  assign result_odd      = 12'($signed(edge_result[1]));
+  assign eye_below_worst = result_even - result_odd - 12'($signed(worst_q)) < 12'sd0;
+  assign new_above_best  = round_q == 2'd0 || eye_below_worst
+                         ? result_even - result_odd - 12'($signed(best_eye_q)) > 12'sd0
+                         : $signed(worst_q) > $signed(best_eye_q);
 
   // sequencer
   always_comb begin
@@ -342,6 +355,7 @@ module rx_ctrl_seq #(
     level_bottom_load = best_bottom_q;
     code_done         = 1'b0;
     code_eye          = worst_new;
+    code_above_best   = new_above_best;
 
     unique case (state_q)
       StReset: begin
@@ -491,8 +505,9 @@ module rx_ctrl_seq #(
           ScanAcquire: begin
             level_track = 1'b1;
             if (level_clamped) begin
-              code_done = 1'b1;
-              code_eye  = EyeClosed;
+              code_done       = 1'b1;
+              code_eye        = EyeClosed;
+              code_above_best = EyeClosed > $signed(best_eye_q);
             end else if (top_updates >= ScanCount && bottom_updates >= ScanCount && level_settled) begin
               phase_d      = ScanEdges;
               round_d      = '0;
@@ -535,7 +550,7 @@ module rx_ctrl_seq #(
 
         // the code's eye against the best so far, then the next code
         if (code_done) begin
-          if (!best_valid_q || code_eye > $signed(best_eye_q)) begin
+          if (!best_valid_q || code_above_best) begin
             best_valid_d  = 1'b1;
             best_code_d   = ctle_q;
             best_eye_d    = code_eye;
