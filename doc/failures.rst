@@ -547,4 +547,15 @@ rx_ctrl timing after the repairs
 
 On commit 0295f27 ``make timing`` read 16439 cells at ss, a worst setup slack of -8.764 ns with 1284 failing endpoints and a worst hold slack of +0.587 ns, and at ff 16409 cells, +0.854 ns setup and +0.182 ns hold, with no unconstrained endpoint and one tied endpoint at each corner (netlist before placement, ideal clocks). The PRBS checker now adds each word's mismatch count on the next clock, the half spacing of the threshold outputs is a single sum taken a clock ahead, and the transfer unit decides a bit by the sign of one sum. On the same commit the logic bench ran 86 cases with no failure and the six listed misses at their figures, and the model bench and the lane's training gave the figures of commit 5e63d9a at tt, ss and ff.
 
-The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells. ABC's speed script takes no delay target (the netlist came out the same with -D 1000 and -D 8000), so ABC recovers area on every path shorter than the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The level loop and the one-clock threshold outputs are loops that training depends on, so the next step is to shorten the level's own next-value logic (for example with the vote formed a clock earlier) and to give the half spacing an incremental form, after which ABC's mapping of the other paths has to be measured again. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
+The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells. ABC's speed script takes no delay target (the netlist came out the same with -D 1000 and -D 8000), so ABC recovers area on every path shorter than the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
+
+Two changes that keep every output of rx_ctrl the same clock by clock followed. On commit c18adf0 the level clamp decides from the step and the room between the level and its limits, both known before the sum, and the half spacing sums the shifted Lt and Lb in one tree, so no carry chain of Lt + Lb precedes the product's. ``make timing`` read 16905 cells, -8.353 ns with 1281 failing endpoints (-1.847 ns on clk250) and +0.587 ns hold at ss, and 16871 cells, +0.854 ns setup and +0.182 ns hold at ff. On commit 2bc6d63 the scan compares a code's eye with the worst round and with the best code as single sums of the two edge results, and ``make timing`` read 17140 cells, -8.181 ns with 1255 failing endpoints and +0.587 ns hold at ss, and 17110 cells, +0.854 ns setup and +0.182 ns hold at ff, with no unconstrained endpoint and one tied endpoint at each corner. Its worst clk250 path (a manual register into a tdac register) reads -0.847 ns. On both commits the logic bench ran 86 cases with no failure and the six listed misses at their figures, the model bench settled in 3759, 4310 and 3734 word clocks within 7.036, 6.815 and 7.282 mV at tt, ss and ff, and the lane's training (``trained_codes`` through a driver, model figures on the block files of commit 1ff7a5e) chose CTLE 7 with 124/0/-125, 6 with 140/-2/-141 and 9 with 108/-1/-110.
+
+The worst path of commit 2bc6d63 is the threshold pass's sum of the two mapped levels (linear_top_q + linear_bottom_q into sum_q), which arrives at 15.9 ns against 7.7 ns required, with the half spacing 0.02 ns behind it. The same 24-bit sum between two registers, synthesised alone with flow/synth.tcl, arrives at 5.7 ns at ss. ABC's speed script maps the flattened design to the delay of its own longest path and recovers area on every other path up to that delay, so a path's figure inside rx_ctrl says little about its own depth, and a local change moves the worst slack by several nanoseconds either way. Variants of commit c18adf0 that were timed at ss but not committed read -4.224 ns with the half spacing registered from the levels (see the next note), -3.507 ns with that and the eye sums, -6.694 ns with that, the eye sums and each output's interpolation, bend and rounding written as one sum, -5.247 ns with that, the eye sums and the bend and half spacing added a clock before the outputs, and -9.993 ns on commit 2bc6d63 with the level limits registered. Writing ``&nf -D 8000`` into a copy of the speed script left the netlist unchanged, and Yosys's own ABC script with -D 8000 read -8.459 ns with 1059 failing endpoints on commit 2bc6d63.
+
+The setup slack left at ss is spread over about 1250 endpoints. The paths that stay long under either ABC script are the levels' next values into the half spacing (a clamp decision and a sum of 14 terms in one clock, which training needs as it is), the transfer unit's square, increment and cube registers, and the product stages of the pass. Closing the slow corner needs those paths pipelined and a synthesis that keeps fast adders where they are needed, and every step has to be timed on the whole netlist. Setup at ff and hold at both corners are met.
+
+Half spacing from the registered levels
+---------------------------------------
+
+A version of rx_ctrl_thresholds that registered the half spacing from Lt and Lb rather than from their next values, so that it trails the levels by one clock (at most two thirds of a code while tracking), read -4.224 ns at ss in ``flow/timing.py`` on a variant of commit c18adf0. The logic bench still ran 86 cases with no failure, but two listed misses moved (the bring-up with the optimum beyond a closed eye chose CTLE codes 6 and 7 at ss and tt, against 7 and 9, and whole-code tracking wandered 14.4 mV against 14.5 mV). The model bench settled in 3760 word clocks within 7.036 mV at tt, and the lane's training settled at tt on CTLE code 6 with hi/mid/lo 116/-1/-118 against 7 with 124/0/-125, the same shift as with the threshold outputs a clock further behind. The scan at tt is as sensitive to the half spacing's delay as to the outputs' delay, so the half spacing is still taken from the levels' next values.
