@@ -562,3 +562,55 @@ hs(t) centroid later with the low-density tails
 -----------------------------------------------
 
 On commit d22ad09 the model bench (``signoff sim signoff/drupa4.toml model --corner C``, schematic) read model_phase_drift at -24, +10 and -56 ps at tt, ss and ff, against -6, +27 and -42 ps on commit 1ff7a5e, so ff fell outside its ±50 ps. Every other model row was met. The centroid of hs(t) had moved 14.5, 12.1 and 11.2 ps later at tt, ss and ff. The cell just after the window opens lost about half its weight (1.18 to 0.62 /ns at tt), because ckb now carries a wire load, and the last cells of the window rose (2.34 to 2.50 and 2.00 to 2.23 /ns at tt) with the tails' larger drains. On hs(t) at ff alone (``python3 -m drupa4.aperture --corner ff``) the centroid sat at 325.0 ps against 313.8 ps before. A steering nfet of 12 µm instead of 8 µm brought it to 322.6 ps, and with clkbuf's pre-driver and driver also 1.3 times wider to 315.9 ps. Both are in commit 1feaa54, on which the same model bench reads -12, +25 and -44 ps, hs(t) integrals of 0.993, 1.006 and 1.000 with 0.027, 0.047 and 0.012 outside the window, and trained thresholds settled within 5.31, 7.21 and 6.65 mV after 3770, 3983 and 3749 word clocks. On commit a76abb2, which holds the same circuit, ``signoff sim`` gave integ_headroom 96.4, 35.2 and 181.9 mV, 25.0 mV at ss and -40 °C and 181.9 mV at ff and 105 °C, a clocked LSB of 2.159, 2.229 and 2.128 mV, and an offset of at most 3.37, 2.12 and 3.45 mV after trim and 31.4, 56.3 and 27.5 mV before it (27.3, 43.9 and 21.3 mV on commit 1d807c3).
+
+Threshold outputs behind an output pipeline
+-------------------------------------------
+
+A first version of the shared transfer unit also registered the outputs of rx_ctrl_thresholds in eight stages, one adder a clock from the levels to the rounded codes, so the thresholds followed the levels eight word clocks late. On the block measurements of commit 1ff7a5e at each corner (``python3 -m drupa4.blocks --corner C --out FILE``, schematic), the lane bench's training at its delay of 1676 ps (``trained_codes`` of benches/lane.py through a driver, figures of the model) then settled on CTLE code 6 with hi/mid/lo 116/-1/-118 at tt, 6 with 144/0/-141 at ss and 8 with 102/-1/-104 at ff, against 7 with 124/0/-125, 6 with 139/-2/-141 and 9 with 108/-1/-110 on commit 1ff7a5e with the same files. The level and scan loops were tuned to thresholds that follow the levels on the next clock, and a longer delay changes which symbols each dwell classifies, so the scan scored other codes. The outputs follow the levels on the next clock again, and only the pass that places the thresholds is staged. On commit 5e63d9a the same training gave 7 with 124/0/-125 at tt, 6 with 140/-2/-141 at ss and 9 with 108/-1/-110 at ff.
+
+A transfer pass of 190 clocks
+-----------------------------
+
+With one transfer unit mapping one level or target at a time and each bit over two clocks, a pass over the thresholds took about 190 clocks, against 27 for the five units of commit 1ff7a5e. The model bench at ss on the block measurements of commit 1ff7a5e (``python3 benches/model.py --corner ss --blocks FILE``, figures of the model) then reached ADAPT on the long route at the same word clock as before (3972) but settled only at 9725 word clocks, beyond the 8000 of train_settle_words. The bend that a pass leaves was older by the time it was applied, and the rounded hi_e code toggled between two codes, one of them 8.64 mV from its target, where on commit 1ff7a5e no threshold left 6.82 mV after word 4312. The ss long route has little margin (1.26 mV in the note on training at ss), so a slower pass tips it. With one bit a clock (about 105 clocks a pass) the bench settled at 4312 word clocks within 6.82 mV, as on commit 1ff7a5e. The unit now runs two maps at once, each on the clock that the other spends on its increment, so a bit still takes two clocks and a pass about 120. On commit 5e63d9a the model bench settled in 3759, 4310 and 3734 word clocks within 7.04, 6.82 and 7.28 mV at tt, ss and ff. The logic bench's placement cases and its CUBIC write-back case waited 64 word clocks for the thresholds, which a longer pass outlasts, so they now wait 400.
+
+Level clamp beyond the error slicer's reach
+-------------------------------------------
+
+The error slicers apply Lt + t and -Lb + t saturated to the code range, while the levels clamped at 255 codes whatever the trim. With an error trim of +20 codes the even slicer's code saturates once Lt passes 235, every later vote is outward, and Lt ran on to 255, where the thresholds derived from it in ADAPT land about 27 mV high (design review, W6). The top level now clamps at 255 less a positive trim of its error slicer and the bottom level at 256 less the size of a negative one, and the clamp detection watches those limits. The logic bench case ``test_short_route_level_at_240_codes_with_error_trims`` puts both outer clouds of the short route at 240 codes with both error trims at +20 or -20 codes, so that one level lies beyond its slicer's reach and the other within it. On commit 5e63d9a the level beyond its reach stayed at its clamp (Lt at 235 codes, or Lb at 237 with the trim of -19 that the search found) and the other settled within 0.75 codes of 240 at every corner of the synthetic sets (``make logic``). On rx_ctrl of commit 1ff7a5e all six runs of the case failed, with the level beyond its reach at 255 codes. The beyond-clamp and straddling cases were repeated with error trims of +20 and -20 codes and pass. On the ss short route of the model bench (block measurements of commit 1ff7a5e), where the even error trim is 17 codes, the scan visited the same CTLE codes with Lt held at its clamp of 238 codes (255 before) and spent 1648 word clocks in SCAN against 2641, and the route settled at 2104 word clocks within 6.02 mV against 3124 within 7.71 mV.
+
+rx_ctrl timing at the slow corner
+---------------------------------
+
+``make timing`` maps rx_ctrl with Yosys on the slow and fast sky130hd Liberty and times it in OpenSTA with flow/rx_ctrl.sdc, ideal clocks and a 5% derate, before any placement. On commit d81feca it read 15137 cells at ss, a worst setup slack of -14.613 ns with 1154 failing endpoints, a worst hold slack of 0.587 ns and no unconstrained endpoint; at ff it read 15120 cells, +0.676 ns setup, +0.182 ns hold and no unconstrained endpoint. One endpoint, the first stage of the reset synchroniser, has its input tied high and is counted apart. On rx_ctrl of commit 1ff7a5e, which has no clock buffer, the flow's SDC names a pin that does not exist and the target fails. With the generated clock declared on the divider register's own output instead, it read 17988 cells, -18.585 ns and 1311 failing endpoints at ss, and at ff -0.404 ns setup and -1.383 ns hold. That hold miss is the divider's own feedback, timed from the generated clock's source as data, the trap that the clock buffer removes.
+
+The slow corner still misses by far, so the aim of no negative slack with a fifth of the period left for wires is not met. Yosys and ABC build every sum as a ripple carry chain of maj3 and a21oi cells, 0.35 to 0.9 ns a bit at ss, 100 °C and 1.60 V, so a sum of more than about ten bits does not fit one period of 8 ns. A registered 22-bit sum alone arrived at 7.8 ns in a trial. The worst paths are the threshold outputs (the levels through the 2731 multiply, the interpolation, the bend and the rounding, arriving at 22.3 ns against 7.7 ns required), kept in one clock for the reason in the note on the output pipeline, then the two stages of the transfer unit (-11.3 ns on the increment through the map select, -11.1 ns on the trial and compare), the PRBS checker's error count (-9.2 ns, 32 mismatches counted and added in one clock), the scan's eye comparison into the best-code registers (-8.3 ns) and the product stages of the third (-8.0 ns). Yosys's Kogge-Stone map for the carry chains (``synth -extra-map +/choices/kogge-stone.v``) moved the worst slack of an earlier version from -7.3 to -5.8 ns, so prefix adders alone do not close it either. The paths that are left need their sums cut into pieces of about ten bits with the carry registered, or the checker's count and the eye comparison registered, and the threshold outputs need a form that keeps their one-clock delay. rx_ctrl also stays above the aim of well under 10,000 cells, because the logic outside the threshold block maps to about 7,500 generic cells (sequencer 3112, registers 1089, the ten searches 1480, level 728, PRBS checker 630).
+
+Stock synthesis of rx_ctrl at the slow corner
+---------------------------------------------
+
+The flow's own synth step (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... synth`` with the sky130hd defaults, NUM_CORES=2) was run on rx_ctrl of commit 36ee8fc and its 1_2_yosys.v timed with flow/sta.tcl and flow/rx_ctrl.sdc, before placement. It read 14230 cells, a worst setup slack of -20.345 ns at ss with 1113 failing endpoints and +0.376 ns at ff, and hold +0.587 and +0.182 ns. The step maps every sum onto the full-adder cells of the platform's adder map, whose carry takes about 0.9 ns a bit at ss, and the coarse ABC pass inside synth turns the Kogge-Stone carries back into ripple chains before the speed script runs. Without the adder map it read -14.130 ns at ss. With SWAP_ARITH_OPERATORS the step stops in synth_odb, which needs OPENROAD_HIERARCHICAL, and the netlist it wrote read -27.199 ns at ss and -2.992 ns at ff. The netlists of ``make timing`` up to commit 36ee8fc also held 908 lpflow cells, which the platform keeps out of the flow.
+
+flow/config.mk therefore sets SYNTH_ARGS to -noabc and leaves ADDER_MAP_FILE empty, and flow/synth.tcl runs the same steps in Yosys on the slow or fast Liberty (the Kogge-Stone carry map, no coarse ABC pass, ABC's speed script, no lpflow or probe cell). On rx_ctrl of commit 0295f27 the flow's synth step with flow/config.mk read 16515 cells, -12.884 ns at ss and +0.854 ns at ff (it maps on the typical Liberty), and ``make timing`` read the figures in the note on rx_ctrl timing after the repairs.
+
+Threshold outputs a clock further behind the levels
+---------------------------------------------------
+
+A version of rx_ctrl_thresholds that registered the half spacing on one clock and the interpolation, bend and rounding on the next put the threshold outputs two clocks behind the levels. On the block measurements of commit 1ff7a5e (``python3 -m drupa4.blocks --corner C --out FILE``, schematic) the model bench still settled in 4311 word clocks within 6.815 mV at ss, but the lane bench's training (``trained_codes`` of benches/lane.py through a driver, figures of the model) settled at ff on CTLE code 7 with hi/mid/lo 97/0/-98 against 9 with 108/-1/-110, and ``make logic`` failed one case with two listed misses at other figures (14.1 mV and code 7). The scan at ff compares codes whose eyes differ little, and one more clock of delay changes which symbols each dwell classifies. The outputs follow the levels on the next clock again. The half spacing is now taken a clock ahead from the levels' next values, which rx_ctrl_level puts out, and registered together with the levels, so the outputs hold exactly the values of a single clock. The placement cases of the logic bench force the level registers, so they force the next values as well.
+
+rx_ctrl timing after the repairs
+--------------------------------
+
+On commit 0295f27 ``make timing`` read 16439 cells at ss, a worst setup slack of -8.764 ns with 1284 failing endpoints and a worst hold slack of +0.587 ns, and at ff 16409 cells, +0.854 ns setup and +0.182 ns hold, with no unconstrained endpoint and one tied endpoint at each corner (netlist before placement, ideal clocks). The PRBS checker now adds each word's mismatch count on the next clock, the half spacing of the threshold outputs is a single sum taken a clock ahead, and the transfer unit decides a bit by the sign of one sum. On the same commit the logic bench ran 86 cases with no failure and the six listed misses at their figures, and the model bench and the lane's training gave the figures of commit 5e63d9a at tt, ss and ff.
+
+The slow corner still misses by far. The worst path runs from the word register through the level's vote, step, sum and clamp into Lt + Lb and the shift-and-add multiply of the half spacing, arriving at 16.6 ns against 7.8 ns required. The pass registers of the threshold block (the sum, the product stages, the midpoints), the transfer unit's state, the scan's eye comparison into the best-code registers and the sequencer's timer follow within 1 ns. Many of these are single sums of two registers that ABC maps as ripple chains of maj3 cells. ABC's speed script takes no delay target (the netlist came out the same with -D 1000 and -D 8000), so ABC recovers area on every path shorter than the longest one. Mapping each module apart (read_slang with --keep-hierarchy) cut the failing endpoints to 708 but left -10.3 ns, since the worst path crosses from the level block into the threshold block. The tdac registers on clk250 sample codes from clk125 registers on every edge, so the clk250 paths (-1.68 ns) carry no multicycle exception.
+
+Two changes that keep every output of rx_ctrl the same clock by clock followed. On commit c18adf0 the level clamp decides from the step and the room between the level and its limits, both known before the sum, and the half spacing sums the shifted Lt and Lb in one tree, so no carry chain of Lt + Lb precedes the product's. ``make timing`` read 16905 cells, -8.353 ns with 1281 failing endpoints (-1.847 ns on clk250) and +0.587 ns hold at ss, and 16871 cells, +0.854 ns setup and +0.182 ns hold at ff. On commit 2bc6d63 the scan compares a code's eye with the worst round and with the best code as single sums of the two edge results, and ``make timing`` read 17140 cells, -8.181 ns with 1255 failing endpoints and +0.587 ns hold at ss, and 17110 cells, +0.854 ns setup and +0.182 ns hold at ff, with no unconstrained endpoint and one tied endpoint at each corner. Its worst clk250 path (a manual register into a tdac register) reads -0.847 ns. On both commits the logic bench ran 86 cases with no failure and the six listed misses at their figures, the model bench settled in 3759, 4310 and 3734 word clocks within 7.036, 6.815 and 7.282 mV at tt, ss and ff, and the lane's training (``trained_codes`` through a driver, model figures on the block files of commit 1ff7a5e) chose CTLE 7 with 124/0/-125, 6 with 140/-2/-141 and 9 with 108/-1/-110.
+
+The worst path of commit 2bc6d63 is the threshold pass's sum of the two mapped levels (linear_top_q + linear_bottom_q into sum_q), which arrives at 15.9 ns against 7.7 ns required, with the half spacing 0.02 ns behind it. The same 24-bit sum between two registers, synthesised alone with flow/synth.tcl, arrives at 5.7 ns at ss. ABC's speed script maps the flattened design to the delay of its own longest path and recovers area on every other path up to that delay, so a path's figure inside rx_ctrl says little about its own depth, and a local change moves the worst slack by several nanoseconds either way. Variants of commit c18adf0 that were timed at ss but not committed read -4.224 ns with the half spacing registered from the levels (see the next note), -3.507 ns with that and the eye sums, -6.694 ns with that, the eye sums and each output's interpolation, bend and rounding written as one sum, -5.247 ns with that, the eye sums and the bend and half spacing added a clock before the outputs, and -9.993 ns on commit 2bc6d63 with the level limits registered. Writing ``&nf -D 8000`` into a copy of the speed script left the netlist unchanged, and Yosys's own ABC script with -D 8000 read -8.459 ns with 1059 failing endpoints on commit 2bc6d63.
+
+The setup slack left at ss is spread over about 1250 endpoints. The paths that stay long under either ABC script are the levels' next values into the half spacing (a clamp decision and a sum of 14 terms in one clock, which training needs as it is), the transfer unit's square, increment and cube registers, and the product stages of the pass. Closing the slow corner needs those paths pipelined and a synthesis that keeps fast adders where they are needed, and every step has to be timed on the whole netlist. Setup at ff and hold at both corners are met.
+
+Half spacing from the registered levels
+---------------------------------------
+
+A version of rx_ctrl_thresholds that registered the half spacing from Lt and Lb rather than from their next values, so that it trails the levels by one clock (at most two thirds of a code while tracking), read -4.224 ns at ss in ``flow/timing.py`` on a variant of commit c18adf0. The logic bench still ran 86 cases with no failure, but two listed misses moved (the bring-up with the optimum beyond a closed eye chose CTLE codes 6 and 7 at ss and tt, against 7 and 9, and whole-code tracking wandered 14.4 mV against 14.5 mV). The model bench settled in 3760 word clocks within 7.036 mV at tt, and the lane's training settled at tt on CTLE code 6 with hi/mid/lo 116/-1/-118 against 7 with 124/0/-125, the same shift as with the threshold outputs a clock further behind. The scan at tt is as sensitive to the half spacing's delay as to the outputs' delay, so the half spacing is still taken from the levels' next values.
