@@ -614,3 +614,8 @@ Half spacing from the registered levels
 ---------------------------------------
 
 A version of rx_ctrl_thresholds that registered the half spacing from Lt and Lb rather than from their next values, so that it trails the levels by one clock (at most two thirds of a code while tracking), read -4.224 ns at ss in ``flow/timing.py`` on a variant of commit c18adf0. The logic bench still ran 86 cases with no failure, but two listed misses moved (the bring-up with the optimum beyond a closed eye chose CTLE codes 6 and 7 at ss and tt, against 7 and 9, and whole-code tracking wandered 14.4 mV against 14.5 mV). The model bench settled in 3760 word clocks within 7.036 mV at tt, and the lane's training settled at tt on CTLE code 6 with hi/mid/lo 116/-1/-118 against 7 with 124/0/-125, the same shift as with the threshold outputs a clock further behind. The scan at tt is as sensitive to the half spacing's delay as to the outputs' delay, so the half spacing is still taken from the levels' next values.
+
+Scan at a near tie on the regenerated parameter sets
+----------------------------------------------------
+
+The logic bench's parameter sets (tests/cases/frontend_synthetic_*.json, ``make frontend-synthetic``) were written again once the model sampled each CTLE code on its own time axis. On the new long-route sets at tt and ss the case ``test_bring_up_finds_the_optimum_at_an_end`` with the optimum stretched onto code 0 chose CTLE code 2 (``make logic`` on the merge of the repaired rx_ctrl, figures of the model on synthetic blocks). Its stretched tables give codes 0 and 1 the best table and codes 2 and 3 the next one, whose worst-case eye lies 1.4% below the best on the new sets and 2.0% below on the old ones, and a scan whose eye is statistical over a 16-word dwell cannot rank two tables that close. The rx_ctrl of commit 1ff7a5e chose code 2 on the new sets as well. The two runs stay in the bench as listed misses with that figure, and the case still fails on every other set.
