@@ -19,11 +19,11 @@ xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44 ad=0.29 as
 * reaches both switch gates 125 ps after its edge at ss, well inside the reset half.
 * When ck rises, the pass pfet's channel charge lifts a high held node, and the idacp switch
 * carries that kick into the window. With equal pass devices the clocked midscale carry read
-* 0.68 mV (0.31 LSB) above the static step at ff on the dac bench, and one mismatch sample crossed
-* 4 mV. The pass nfet is therefore twice as wide, so that its overlap with the falling ckb takes the
-* charge back. More capacitance on the held node also cut the kick, but it delayed the line enough
-* to put the first window after 31 to 32 at ss 1.8 LSB off. A second inverter on the idacp switch
-* removed the kick but broke the first window after -1 to 0 at ss.
+* 0.68 mV more than an LSB at ff on the dac bench, and one mismatch sample crossed 4 mV. The
+* pass nfet is therefore twice as wide, so that its overlap with the falling ckb takes the charge
+* back. More capacitance on the held node also cut the kick, but it delayed the line enough to put
+* the first window after 31 to 32 at ss 1.8 LSB off. A second inverter on the idacp switch removed
+* the kick but broke the first window after -1 to 0 at ss.
 
 * bin0, 1 unit
 xpassn_bin0 held_bin0 ckb bin0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice xpassp_bin0 to cancel its kick on a high held node; at 0.6 um the carry of mismatch sample 8 at ff still read 4.21 mV
