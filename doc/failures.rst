@@ -522,3 +522,14 @@ One-channel slicer cell kept for the hs(t) deck
 -----------------------------------------------
 
 The quad-based bench channel was first written as the cell slicer in spice/slicer.spice, with the idle reference added and qb dropped from its ports. The hs(t) deck of the block measurement instantiates slicer eight times as a one-channel cell, and both port lists held 31 nets, so ngspice would have taken the first code line of every hs(t) channel as the idle reference and shifted the other lines by one port, without an error. No hs(t) run was made on it. The one-channel cell stays as slicer for the hs(t) deck, the benches' channel is the cell quad_channel in spice/quad_channel.spice, and a test checks that the hs(t) deck's instances match the ports of slicer. With the new name the integ_op bench at tt and dac_mismatch sample 8 at ff repeated their figures (2.4 mV, 4.462 mV).
+
+Latch kick on the midscale carry
+--------------------------------
+
+With equal pass devices in the tdac's line latches, the pass pfet's channel charge lifts a high held node when ck rises, and the idacp switch carries that kick into the window. On the dac bench the clocked carry from -1 to 0 then read 2.898 mV at ff, 0.68 mV more than the LSB of 2.220 mV, and sample 8 of dac_mismatch at ff read 4.462 mV. These runs and the ones below were made on commit 854c4e0 and its variants through drivers with the bench scripts (``benches/dac.py``, ``benches/dac.py --mismatch`` with the header that signoff wrote for sample 8 at ff, ``benches/tdac_retime.py``, schematic). Only sizes changed in the third attempt, so sample 8 kept its draws there, and its static boundary step stayed at 3.76 mV.
+
+* A kit MIM capacitor from each held node to vss (1 by 1 µm and 1.5 by 1.5 µm) took the nominal carry at ff to 2.264 mV, but it delayed the line enough that the first window after 31 to 32 at ss was 1.76 and 3.32 LSB off (the retime row allows 1), against 0.47 LSB before.
+* The pass pfets on a local copy of ck with a weak pull-up (pfet W 0.42 µm, L 1 µm) closed them slowly, so their channel charge flowed back to the line. A line that changed 30 ps into the window then pulled its high held node down to 0.80 V at ff and 105 °C, below the 0.9 vdd that the latch test asks for.
+* Wider pass nfets let their overlap with the falling ckb take the charge back. At 0.6 µm sample 8 read 4.211 mV with a ckb pull-down of 0.84 or 1.26 µm. At 0.84 µm with the ckb inverter as it was, a line changing 30 ps into the window pulled a low held node up by 0.34 V at ff and 105 °C, and the first window after -1 to 0 at ss was 1.26 LSB off. A ckb pull-down of 1.68 µm held the latch and read 3.709 mV on sample 8, but the dac bench at ss stopped, because a settled window still moved by 0.13 mV against the 0.1 mV that it accepts. With a pull-down of 2.52 µm the nominal carry read 1.946, 1.835 and 1.727 mV at ff, tt and ss, 0.27 to 0.47 mV less than an LSB, and dac_mismatch met its rows at every corner (3.759, 3.581 and 3.42 mV, ``signoff sim`` on commit 09a7577). The retime bench reads its errors in steps of the held codes themselves, and these had shrunk with the carry (0.663 against 1.027 mV at tt), so the first window after -1 to 0 was 1.02 LSB off at tt and 0.84 LSB at ss. The pull-up stayed at 1.68 µm, because at 2.52 µm the first window after 31 to 32 at ss moved 0.12 LSB further off.
+
+The tdac takes pass nfets of 0.72 µm between these two widths and the ckb pull-down of 2.52 µm, with 143 devices as before (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 4f4d5a2, schematic). dac_mismatch reads a largest boundary step of 3.96, 3.587 and 3.426 mV at ff, tt and ss, against 4.462, 3.903 and 3.843 mV with equal pass devices. At ff the worst is still the clocked carry of sample 8, 0.20 mV above its static step of 3.759 mV, so the row keeps only 0.04 mV of margin at ff. On the dac bench the clocked carry reads 2.264, 2.152 and 2.045 mV at ff, tt and ss, against LSBs of 2.2243, 2.2024 and 2.1951 mV, and every dac row is met. The retime rows are met, with the first windows after -1 to 0 and 31 to 32 off by 0.264 and 0.167 LSB at ff, 0.844 and 0.316 LSB at tt and 0.763 and 0.622 LSB at ss, against 0.148, 0.088, 0.525, 0.169, 0.594 and 0.471 LSB with equal pass devices, so the slow corners keep less margin there. The remaining margin is set by the unit matching and by how closely the pass widths cancel the kick, which the bracket of 0.25 mV on the clocked carry resolves only coarsely. The tdac's window-charge test reads 0.36 LSB across the carry at tt on this tdac and stays in as a listed miss, because its deck holds idacp and idacn at ideal sources and ends the window on ck's falling edge, so its figure follows the latch edges and moves against the dac bench's carry.

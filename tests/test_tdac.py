@@ -179,8 +179,8 @@ def test_held_lines_keep_their_levels_while_the_inputs_toggle_at_ff_hot(tmp_path
 # Listed miss. This deck holds idacp and idacn at ideal sources and ends its window on ck's falling
 # edge, so its carry follows the latch edges' charge. With equal pass devices it read 0.64 LSB at
 # tt, 0.39 LSB with the window closed 30 ps later and 1.03 LSB with it opened 50 ps earlier and
-# closed 100 ps later, where the dac bench's clocked carry read 1.27 LSB. With the wider pass
-# nfets it reads 0.25 LSB, and the dac bench 0.83 LSB.
+# closed 100 ps later, where the dac bench's clocked carry read 1.27 LSB. With the pass nfets at
+# 0.72 um it reads 0.36 LSB, and the dac bench 0.98 LSB.
 @pytest.mark.xfail(strict=True, reason="the deck's carry moves against the dac bench's clocked carry")
 def test_window_charge_steps_by_about_one_lsb_across_the_midscale_carry(tmp_path):
     # charge steered in one window with the lines held
