@@ -265,6 +265,24 @@ def test_idle_channels_steer_the_units_and_switches_of_their_code(name):
     assert devices[f"xunitp_{name}"].split()[2] == "iunit_idle"
 
 
+def width(line):
+    return next(word for word in line.split() if word.startswith("w="))
+
+
+@pytest.mark.parametrize("name", ["hi", "lo", "err"])
+def test_idle_channels_load_ck_as_the_tdac_does(name):
+    tdac = {line.split()[0]: line for line in (bench.ROOT / "spice" / "tdac.spice").read_text().splitlines()
+            if line.startswith("x")}
+    idle = {line.split()[0]: line for line in (bench.ROOT / "spice" / "quad_channel.spice").read_text().splitlines()
+            if line.startswith("x")}
+    assert width(idle[f"xckbn_{name}"]) == width(tdac["xckbn"])
+    assert width(idle[f"xckbp_{name}"]) == width(tdac["xckbp"])
+    passes = [device for device in tdac if device.startswith("xpassn_")]
+    assert len(passes) == 20 and multiplier(idle[f"xpassn_{name}"]) == 20
+    assert {width(tdac[device]) for device in passes} == {width(idle[f"xpassn_{name}"])}
+    assert {width(tdac[device.replace("xpassn_", "xpassp_")]) for device in passes} == {width(idle[f"xpassp_{name}"])}
+
+
 def test_signoff_netlist_comes_ahead_of_the_parents(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     lines = bench.includes().splitlines()
