@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). The first transistor lane was then reviewed against the netlists with short simulations, which gave L1 to L9. The trained lane was reviewed against the netlists, benches, model and logic by hand arithmetic on the project's own figures, with nothing simulated, which gave T1 to T6. Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading it against the requirements and working concrete cases through it by hand and in short Python calculations. No circuit was simulated in the review. A second reading of the plan found three more cases (D1 to D3). The first transistor lane was then reviewed against the netlists with short simulations, which gave L1 to L9. The trained lane was reviewed against the netlists, benches, model and logic by hand arithmetic on the project's own figures, with nothing simulated, which gave T1 to T6. The steered window and the lean tdac were reviewed against the netlists, benches, logic and sign-off configuration, with rx_ctrl synthesised and timed on the slow Liberty and the model run again on a sign-off run's block measurements, which gave W1 to W7. Each finding is listed with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A bench that does not exist yet is named with its key in ``signoff/pending``.
 
 Findings
 --------
@@ -170,6 +170,41 @@ Findings
      - serious
      - The pulse is summed on 400 ns over a 1 MHz grid, with the coupling held open and the response at 1 kHz as its low end. Doubling the span moves the worst-case eye by at most 0.01 mV on the blocks of every corner, and the model prints the span and the eye on 40 ns beside it.
      - tests/test_model.py (span doubled on the ss blocks of tests/cases/span_ss.json); the pulse check below 25 MHz.
+   * - W1
+     - The threshold arithmetic of rx_ctrl, mapped on the slow Liberty, arrived at 34.2 ns on its midpoint path against 7.2 ns required on clk125, through five transfer units of about 1,400 cells each and 21-bit ripple chains.
+     - serious
+     - One transfer unit serves every threshold map, two maps at a time with each bit over two clocks and its increment registered, so a pass takes about 120 clocks. The sum, the third, the midpoints, the magnitude and the target are registered in stages, while the threshold outputs still follow the levels on the next clock, because an output pipeline moved the trained codes (doc/failures.rst). The half spacing, the level clamp, the transfer unit's compare, the scan's eye comparison and the PRBS checker's count were shortened too. ``make timing`` (synthesis as the stock flow's synth step does it with flow/config.mk, then OpenSTA with flow/rx_ctrl.sdc, clk250 at 4 ns, clk125 derived, 5% derate) reads 17,140 cells, -8.181 ns of setup slack at ss with 1255 failing endpoints and +0.854 ns at ff, and hold +0.587 and +0.182 ns (commit 2bc6d63). The slow corner is still open: ABC's speed script maps every sum as a ripple chain of about 0.35 to 0.9 ns a bit, and the paths left are the levels' next values into the half spacing, the transfer unit's registers and the pass's product stages.
+     - ``make timing`` and tests/test_timing.py (a real synthesis at ss in pytest); the flow rows (``flow``, pending); rows ``train_settle_words`` and ``train_settle_error``.
+   * - W2
+     - clk125 was a divider register's output, which clocks 1,656 of 1,860 flops; a generated clock there stops the flow's tree builder, and without one 89% of the logic is untimed.
+     - serious
+     - The divider drives rx_ctrl_clock_buffer, a plain assign in simulation and a kept sky130_fd_sc_hd__clkbuf_4 in synthesis, and flow/rx_ctrl.sdc declares clk125 on that cell's output with clk250 as master. The divider's own feedback, which read -1.383 ns of hold slack at ff as data of a clock on its output, is timed as a plain clk250 path.
+     - ``make timing`` prints the unconstrained endpoints (0 at ss and ff) and tests/test_timing.py requires the kept buffer in the netlist and no unconstrained endpoint.
+   * - W3
+     - Neither circuit fault moved a row of the model: clkbuf_late_window failed clock_insertion, a transistor row, and the CTLE fault is aimed at the ctle bench.
+     - serious
+     - The clock window bench also runs the model on what it measures at its corner: each channel's hs(t) a boxcar of unit area between its integrator's local clock edges from the deck, the channel and every CTLE code's ac from the same ac deck as the block measurements. The row model_window_eye holds the worst-case slicer-referred eye open at the best code and delay within 50 ps of the lane's delay, at every corner, and clkbuf_late_window is aimed at it.
+     - row ``model_window_eye``; tests/test_window_eye.py; the faults check of every sign-off run.
+   * - W4
+     - Nothing held the steering switches open before the StrongARM clock; some 20 ps separated them with no wire load on ckb and ckd.
+     - moderate
+     - Estimated wire loads of a drawn quad on ckb (10 fF), ckd (6 fF) and each summing node (6 fF) in integ. They took the margin to 7.7 ps at tt and 8.0 ps at ss, so the steering inverter's pfet went from 20 to 28 µm and its nfet from 8 to 12 µm, and clkbuf's pre-driver and driver are 1.3 times wider to keep the hs(t) centroid in place.
+     - rows ``steering_margin`` (tt) and ``steering_margin_slow`` (ss) of the clock window bench, at least 10 ps; tests/test_clock_window.py.
+   * - W5
+     - spice/slicer.spice instantiated integ, strongarm and srlatch directly, so the offset, dac, retime and integ_op benches and the model's DAC transfer would never have read the drawn quad.
+     - moderate
+     - The benches' channel is the cell quad_channel (spice/quad_channel.spice): its tdac, then the cell quad with the mid channel driven, then three idle channels held at hi +124, lo -125 and err +186 codes by mirror units on a shared reference, with the tdac's switches, junctions and clock load, so the quad sees the lane's codes and loads. Every slicer bench and blocks.dac_search build on it, and once the quad has a layout key they read its extraction. The one-channel cell slicer stays for the hs(t) deck. The new draws of the tdac put one ff mismatch sample's midscale carry at 4.462 mV, and the tdac's pass nfets were widened to 0.62 µm with a 2.52 µm ckb pull-down to take back the latch's kick (3.961 mV at that sample, with the retime rows met). The nominal-device offset of each channel of the drawn quad is still to come with the layout.
+     - tests/test_slicer_deck.py (the driven channel on the quad's mid ports, the idle channels' units, switches and clock load, the probes); every slicer bench in the sign-off run; ``quad_layout`` (pending).
+   * - W6
+     - The level clamp ignored the error slicer's trim: with a trim of +20 codes and a short-route level at 240 codes the code saturated, the level ran to the clamp and the scan scored a usable code closed.
+     - moderate
+     - The top level clamps at 255 less a positive trim and the bottom at 256 less the size of a negative one, and the clamp detection watches those limits.
+     - logic bench case ``test_short_route_level_at_240_codes_with_error_trims`` and the beyond-clamp and straddling cases with error trims of +20 and -20 codes; on rx_ctrl of commit 1ff7a5e all six runs of the 240-code case fail.
+   * - W7
+     - The lane bench printed the model's eye at the model's own best code, not at the code that rx_ctrl trained, and ber_slow was taken at the model's own best delay.
+     - moderate
+     - The model bench trains the long route at the lane's delay and takes ber_exponent there at the trained code; both benches print the eye and BER exponent at the trained code beside the model's own best code. The review's figures also led to a fault in the model: every CTLE code was sampled on the time axis of code 15, up to 17 ps late, and each code now keeps its own. ``make phase`` then moved the lane's delay from 1676 to 1665 ps. Why the scan can train one to two codes above the worst-case best is in doc/failures.rst.
+     - tests/test_model.py (two codes that differ only by 20 ps of delay peak 20 ps apart); the lane and model benches' printed figures; row ``ber_slow`` (stretch).
 
 Minor points
 ------------

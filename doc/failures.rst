@@ -630,3 +630,6 @@ With equal pass devices in the tdac's line latches, the pass pfet's channel char
 * Wider pass nfets let their overlap with the falling ckb take the charge back. At 0.6 µm sample 8 read 4.211 mV with a ckb pull-down of 0.84 or 1.26 µm. At 0.84 µm with the ckb inverter as it was, a line changing 30 ps into the window pulled a low held node up by 0.34 V at ff and 105 °C, and the first window after -1 to 0 at ss was 1.26 LSB off. A ckb pull-down of 1.68 µm held the latch and read 3.709 mV on sample 8, but the dac bench at ss stopped, because a settled window still moved by 0.13 mV against the 0.1 mV that it accepts. With a pull-down of 2.52 µm the nominal carry read 1.946, 1.835 and 1.727 mV at ff, tt and ss, 0.27 to 0.47 mV less than an LSB, and dac_mismatch met its rows at every corner (3.759, 3.581 and 3.42 mV, ``signoff sim`` on commit 09a7577). The retime bench reads its errors in steps of the held codes themselves, and these had shrunk with the carry (0.663 against 1.027 mV at tt), so the first window after -1 to 0 was 1.02 LSB off at tt and 0.84 LSB at ss. The pull-up stayed at 1.68 µm, because at 2.52 µm the first window after 31 to 32 at ss moved 0.12 LSB further off.
 
 The tdac takes pass nfets of 0.72 µm between these two widths and the ckb pull-down of 2.52 µm, with 143 devices as before (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 4f4d5a2, schematic). dac_mismatch reads a largest boundary step of 3.96, 3.587 and 3.426 mV at ff, tt and ss, against 4.462, 3.903 and 3.843 mV with equal pass devices. At ff the worst is still the clocked carry of sample 8, 0.20 mV above its static step of 3.759 mV, so the row keeps only 0.04 mV of margin at ff. On the dac bench the clocked carry reads 2.264, 2.152 and 2.045 mV at ff, tt and ss, against LSBs of 2.2243, 2.2024 and 2.1951 mV, and every dac row is met. The retime rows are met, with the first windows after -1 to 0 and 31 to 32 off by 0.264 and 0.167 LSB at ff, 0.844 and 0.316 LSB at tt and 0.763 and 0.622 LSB at ss, against 0.148, 0.088, 0.525, 0.169, 0.594 and 0.471 LSB with equal pass devices, so the slow corners keep less margin there. The remaining margin is set by the unit matching and by how closely the pass widths cancel the kick, which the bracket of 0.25 mV on the clocked carry resolves only coarsely. The tdac's window-charge test reads 0.36 LSB across the carry at tt on this tdac and stays in as a listed miss, because its deck holds idacp and idacn at ideal sources and ends the window on ck's falling edge, so its figure follows the latch edges and moves against the dac bench's carry.
+
+
+With the integrator of the notes on the wide tails and the steering clock merged in, the pass nfets of 0.72 µm put the first window after -1 to 0 at tt 1.030 LSB off against the retime row's 1 LSB (0.896 at ss), while sample 8 at ff read 3.728 mV (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 81a2af6, schematic). On copies of that commit with every pass nfet, and the idle channels' copies of them, at other widths, the same runs read 4.212 mV at ff with 0.787 and 0.775 LSB at tt and ss at 0.56 µm, 3.961 mV with 0.868 and 0.814 LSB at 0.62 µm, and 3.961 mV with 0.927 and 0.848 LSB at 0.66 µm. The tdac takes 0.62 µm. Both rows are met with little margin (0.04 mV at ff and 0.13 LSB at tt), and more margin on the carry needs units that match better.
