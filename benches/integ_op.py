@@ -23,9 +23,9 @@ DEVICES = {
 NODES = (bench.inner("c", "intp"), bench.inner("c", "intn"))
 JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
-# At the sixth window the margins still move by 0.10 to 0.15 mV a window at ss and at ss cold,
-# well inside the settling limit.
-CYCLES = 6
+# The dac cascodes' margin at ff still moved by 0.54 mV from the fifth to the sixth window with the
+# quad's channel and the wider tdac pass devices, so the bench reads the tenth, where every margin moves by less than 0.2 mV a window.
+CYCLES = 10
 SETTLE_LIMIT = 0.5e-3
 CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)
 

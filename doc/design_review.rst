@@ -193,7 +193,7 @@ Findings
    * - W5
      - spice/slicer.spice instantiated integ, strongarm and srlatch directly, so the offset, dac, retime and integ_op benches and the model's DAC transfer would never have read the drawn quad.
      - moderate
-     - The benches' channel is the cell quad_channel (spice/quad_channel.spice): its tdac, then the cell quad with the mid channel driven, then three idle channels held at hi +124, lo -125 and err +186 codes by mirror units on a shared reference, with the tdac's switches, junctions and clock load, so the quad sees the lane's codes and loads. Every slicer bench and blocks.dac_search build on it, and once the quad has a layout key they read its extraction. The one-channel cell slicer stays for the hs(t) deck. The new draws of the tdac put one ff mismatch sample's midscale carry at 4.462 mV, and the tdac's pass nfets were widened to 0.62 µm with a 2.52 µm ckb pull-down to take back the latch's kick (3.961 mV at that sample, with the retime rows met). The nominal-device offset of each channel of the drawn quad is still to come with the layout.
+     - The benches' channel is the cell quad_channel (spice/quad_channel.spice): its tdac, then the cell quad with the mid channel driven, then three idle channels held at hi +124, lo -125 and err +186 codes by mirror units on a shared reference, with the tdac's switches, junctions and clock load, so the quad sees the lane's codes and loads. Every slicer bench and blocks.dac_search build on it, and once the quad has a layout key they read its extraction. The one-channel cell slicer stays for the hs(t) deck. The new draws of the tdac put one ff mismatch sample's midscale carry at 4.462 mV, and the tdac's pass nfets were widened to 0.66 µm with a 2.52 µm ckb pull-down to take back the latch's kick (3.961 mV at that sample, with the retime rows met), but the same sample at ss still steps 4.094 mV, and dac_mismatch_boundary_step stays open there. The nominal-device offset of each channel of the drawn quad is still to come with the layout.
      - tests/test_slicer_deck.py (the driven channel on the quad's mid ports, the idle channels' units, switches and clock load, the probes); every slicer bench in the sign-off run; ``quad_layout`` (pending).
    * - W6
      - The level clamp ignored the error slicer's trim: with a trim of +20 codes and a short-route level at 240 codes the code saturated, the level ran to the clamp and the scan scored a usable code closed.

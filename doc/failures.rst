@@ -632,4 +632,4 @@ With equal pass devices in the tdac's line latches, the pass pfet's channel char
 The tdac takes pass nfets of 0.72 µm between these two widths and the ckb pull-down of 2.52 µm, with 143 devices as before (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 4f4d5a2, schematic). dac_mismatch reads a largest boundary step of 3.96, 3.587 and 3.426 mV at ff, tt and ss, against 4.462, 3.903 and 3.843 mV with equal pass devices. At ff the worst is still the clocked carry of sample 8, 0.20 mV above its static step of 3.759 mV, so the row keeps only 0.04 mV of margin at ff. On the dac bench the clocked carry reads 2.264, 2.152 and 2.045 mV at ff, tt and ss, against LSBs of 2.2243, 2.2024 and 2.1951 mV, and every dac row is met. The retime rows are met, with the first windows after -1 to 0 and 31 to 32 off by 0.264 and 0.167 LSB at ff, 0.844 and 0.316 LSB at tt and 0.763 and 0.622 LSB at ss, against 0.148, 0.088, 0.525, 0.169, 0.594 and 0.471 LSB with equal pass devices, so the slow corners keep less margin there. The remaining margin is set by the unit matching and by how closely the pass widths cancel the kick, which the bracket of 0.25 mV on the clocked carry resolves only coarsely. The tdac's window-charge test reads 0.36 LSB across the carry at tt on this tdac and stays in as a listed miss, because its deck holds idacp and idacn at ideal sources and ends the window on ck's falling edge, so its figure follows the latch edges and moves against the dac bench's carry.
 
 
-With the integrator of the notes on the wide tails and the steering clock merged in, the pass nfets of 0.72 µm put the first window after -1 to 0 at tt 1.030 LSB off against the retime row's 1 LSB (0.896 at ss), while sample 8 at ff read 3.728 mV (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 81a2af6, schematic). On copies of that commit with every pass nfet, and the idle channels' copies of them, at other widths, the same runs read 4.212 mV at ff with 0.787 and 0.775 LSB at tt and ss at 0.56 µm, 3.961 mV with 0.868 and 0.814 LSB at 0.62 µm, and 3.961 mV with 0.927 and 0.848 LSB at 0.66 µm. The tdac takes 0.62 µm. Both rows are met with little margin (0.04 mV at ff and 0.13 LSB at tt), and more margin on the carry needs units that match better.
+With the integrator of the notes on the wide tails and the steering clock merged in, the pass nfets of 0.72 µm put the first window after -1 to 0 at tt 1.030 LSB off against the retime row's 1 LSB (0.896 at ss), while sample 8 at ff read 3.728 mV (``signoff sim signoff/drupa4.toml BENCH --corner C`` on commit 81a2af6, schematic). On copies of that commit with every pass nfet, and the idle channels' copies of them, at other widths, the same runs read 4.212 mV at ff with 0.787 and 0.775 LSB at tt and ss at 0.56 µm, 3.961 mV with 0.868 and 0.814 LSB at 0.62 µm, and 3.961 mV with 0.927 and 0.848 LSB at 0.66 µm. In the clean-clone sign-off run of commit 5747be8 (``bash .ci/run``, schematic), with 0.62 µm, sample 8 at ss read 4.094 mV across the carry, the clock window deck at tt stopped at its first steps (time step too small at 2.6 ps), and integ_op at ff stopped because the dac cascodes' margin still moved by 0.54 mV between its fifth and sixth windows. With 0.66 µm (``signoff sim`` on a copy of that commit) sample 8 at ss read 4.094 mV again, sample 8 at ff 3.961 mV, the first window after -1 to 0 0.927 LSB at tt and 0.848 LSB at ss, and the clock window deck ran at tt. The tdac takes 0.66 µm, and integ_op now reads its tenth window, where every margin moves by less than 0.2 mV a window. None of the widths tried (0.56, 0.62, 0.66 and 0.72 µm) meets both dac_mismatch_boundary_step at every corner and retime_sign_step_error at tt, so dac_mismatch_boundary_step stands in signoff/pending with its best figure, 4.094 mV at ss. More margin on the carry needs units that match better, which also loads the unit gate line (design review, L4), and was not tried. The clock window deck stopped at tt on two circuits that differ only in these widths or in the neutralising capacitors (1.8 µm), and reltol 2e-3 did not help on the second, so its start at tt is fragile, and the trapezoidal method ran it through on the first.

@@ -32,7 +32,7 @@ xbinnoff_hi idacn_hi vss drainp_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3
 xckbn_hi ckb_hi ck vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tdac's local clock inverter, its load on ck
 xckbp_hi ckb_hi ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xckbn_hi
 xpassp_hi vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=20 mult=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates of the tdac's 20 line latches on ck
-xpassn_hi vss ckb_hi vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 m=20 mult=20 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ their gates on the local inverted clock
+xpassn_hi vss ckb_hi vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 m=20 mult=20 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ their gates on the local inverted clock
 cw_idacp_hi idacp_hi vss 5f $ estimated wire load, as in the tdac
 cw_idacn_hi idacn_hi vss 5f $ estimated wire load, as in the tdac
 xloadn_hi load_hi t_hi vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the decoder's input inverter on its t line
@@ -55,7 +55,7 @@ xbinnoff_lo idacn_lo vss drainp_lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
 xckbn_lo ckb_lo ck vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tdac's local clock inverter, its load on ck
 xckbp_lo ckb_lo ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xckbn_lo
 xpassp_lo vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=20 mult=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates of the tdac's 20 line latches on ck
-xpassn_lo vss ckb_lo vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 m=20 mult=20 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ their gates on the local inverted clock
+xpassn_lo vss ckb_lo vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 m=20 mult=20 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ their gates on the local inverted clock
 cw_idacp_lo idacp_lo vss 5f $ estimated wire load, as in the tdac
 cw_idacn_lo idacn_lo vss 5f $ estimated wire load, as in the tdac
 xloadn_lo load_lo t_lo vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the decoder's input inverter on its t line
@@ -78,7 +78,7 @@ xbinnoff_err idacn_err vss drainp_err vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xckbn_err ckb_err ck vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tdac's local clock inverter, its load on ck
 xckbp_err ckb_err ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xckbn_err
 xpassp_err vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=20 mult=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates of the tdac's 20 line latches on ck
-xpassn_err vss ckb_err vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 m=20 mult=20 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ their gates on the local inverted clock
+xpassn_err vss ckb_err vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 m=20 mult=20 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ their gates on the local inverted clock
 cw_idacp_err idacp_err vss 5f $ estimated wire load, as in the tdac
 cw_idacn_err idacn_err vss 5f $ estimated wire load, as in the tdac
 xloadn_err load_err t_err vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the input nfet of demux4's first TSPC on t_roam

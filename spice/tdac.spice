@@ -26,7 +26,7 @@ xref iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=44 mult=44 ad=0.29 as
 * the kick but broke the first window after -1 to 0 at ss.
 
 * bin0, 1 unit
-xpassn_bin0 held_bin0 ckb bin0 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ wider than xpassp_bin0 to cancel its kick on a high held node; at 0.56 um the carry of mismatch sample 8 at ff read 4.21 mV, and at 0.72 um the first window after -1 to 0 at tt was 1.03 LSB off
+xpassn_bin0 held_bin0 ckb bin0 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ wider than xpassp_bin0 to cancel its kick on a high held node; at 0.56 um the carry of mismatch sample 8 at ff read 4.21 mV, at 0.62 um the clock window deck stopped at its first steps at tt, and at 0.72 um the first window after -1 to 0 at tt was 1.03 LSB off
 xpassp_bin0 held_bin0 ck bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the line has the whole reset half to pass
 xinvn_bin0 inverse_bin0 held_bin0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, delay tt table Wn 0.42 ratio 2: 68 and 73 ps
 xinvp_bin0 inverse_bin0 held_bin0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -35,7 +35,7 @@ xsteern_bin0 idacn inverse_bin0 drain_bin0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xunit_bin0 drain_bin0 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.40 uA at Vgs 0.67 V from the kit model, L 4 being beyond the tables; 4 um2 for matching, vdsat 0.12 V
 
 * bin1, 2 units
-xpassn_bin1 held_bin1 ckb bin1 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_bin1 held_bin1 ckb bin1 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_bin1 held_bin1 ck bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_bin1 inverse_bin1 held_bin1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin1 inverse_bin1 held_bin1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -44,7 +44,7 @@ xsteern_bin1 idacn inverse_bin1 drain_bin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xunit_bin1 drain_bin1 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * bin2, 4 units
-xpassn_bin2 held_bin2 ckb bin2 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_bin2 held_bin2 ckb bin2 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_bin2 held_bin2 ck bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_bin2 inverse_bin2 held_bin2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin2 inverse_bin2 held_bin2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -53,7 +53,7 @@ xsteern_bin2 idacn inverse_bin2 drain_bin2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xunit_bin2 drain_bin2 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * bin3, 8 units
-xpassn_bin3 held_bin3 ckb bin3 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_bin3 held_bin3 ckb bin3 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_bin3 held_bin3 ck bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_bin3 inverse_bin3 held_bin3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin3 inverse_bin3 held_bin3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -62,7 +62,7 @@ xsteern_bin3 idacn inverse_bin3 drain_bin3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xunit_bin3 drain_bin3 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * bin4, 16 units
-xpassn_bin4 held_bin4 ckb bin4 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_bin4 held_bin4 ckb bin4 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_bin4 held_bin4 ck bin4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_bin4 inverse_bin4 held_bin4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_bin4 inverse_bin4 held_bin4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -71,7 +71,7 @@ xsteern_bin4 idacn inverse_bin4 drain_bin4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xunit_bin4 drain_bin4 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg0, 32 units
-xpassn_seg0 held_seg0 ckb seg0 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg0 held_seg0 ckb seg0 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg0 held_seg0 ck seg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg0 inverse_seg0 held_seg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg0 inverse_seg0 held_seg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -80,7 +80,7 @@ xsteern_seg0 idacn inverse_seg0 drain_seg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg0 drain_seg0 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg1, 32 units
-xpassn_seg1 held_seg1 ckb seg1 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg1 held_seg1 ckb seg1 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg1 held_seg1 ck seg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg1 inverse_seg1 held_seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg1 inverse_seg1 held_seg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -89,7 +89,7 @@ xsteern_seg1 idacn inverse_seg1 drain_seg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg1 drain_seg1 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg2, 32 units
-xpassn_seg2 held_seg2 ckb seg2 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg2 held_seg2 ckb seg2 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg2 held_seg2 ck seg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg2 inverse_seg2 held_seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg2 inverse_seg2 held_seg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -98,7 +98,7 @@ xsteern_seg2 idacn inverse_seg2 drain_seg2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg2 drain_seg2 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg3, 32 units
-xpassn_seg3 held_seg3 ckb seg3 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg3 held_seg3 ckb seg3 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg3 held_seg3 ck seg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg3 inverse_seg3 held_seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg3 inverse_seg3 held_seg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -107,7 +107,7 @@ xsteern_seg3 idacn inverse_seg3 drain_seg3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg3 drain_seg3 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg4, 32 units
-xpassn_seg4 held_seg4 ckb seg4 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg4 held_seg4 ckb seg4 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg4 held_seg4 ck seg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg4 inverse_seg4 held_seg4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg4 inverse_seg4 held_seg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -116,7 +116,7 @@ xsteern_seg4 idacn inverse_seg4 drain_seg4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg4 drain_seg4 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg5, 32 units
-xpassn_seg5 held_seg5 ckb seg5 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg5 held_seg5 ckb seg5 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg5 held_seg5 ck seg5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg5 inverse_seg5 held_seg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg5 inverse_seg5 held_seg5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -125,7 +125,7 @@ xsteern_seg5 idacn inverse_seg5 drain_seg5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg5 drain_seg5 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg6, 32 units
-xpassn_seg6 held_seg6 ckb seg6 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg6 held_seg6 ckb seg6 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg6 held_seg6 ck seg6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg6 inverse_seg6 held_seg6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg6 inverse_seg6 held_seg6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -134,7 +134,7 @@ xsteern_seg6 idacn inverse_seg6 drain_seg6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg6 drain_seg6 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg7, 32 units
-xpassn_seg7 held_seg7 ckb seg7 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg7 held_seg7 ckb seg7 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg7 held_seg7 ck seg7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg7 inverse_seg7 held_seg7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg7 inverse_seg7 held_seg7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -143,7 +143,7 @@ xsteern_seg7 idacn inverse_seg7 drain_seg7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg7 drain_seg7 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg8, 32 units
-xpassn_seg8 held_seg8 ckb seg8 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg8 held_seg8 ckb seg8 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg8 held_seg8 ck seg8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg8 inverse_seg8 held_seg8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg8 inverse_seg8 held_seg8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -152,7 +152,7 @@ xsteern_seg8 idacn inverse_seg8 drain_seg8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg8 drain_seg8 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg9, 32 units
-xpassn_seg9 held_seg9 ckb seg9 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg9 held_seg9 ckb seg9 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg9 held_seg9 ck seg9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg9 inverse_seg9 held_seg9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg9 inverse_seg9 held_seg9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -161,7 +161,7 @@ xsteern_seg9 idacn inverse_seg9 drain_seg9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=
 xunit_seg9 drain_seg9 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg10, 32 units
-xpassn_seg10 held_seg10 ckb seg10 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg10 held_seg10 ckb seg10 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg10 held_seg10 ck seg10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg10 inverse_seg10 held_seg10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg10 inverse_seg10 held_seg10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -170,7 +170,7 @@ xsteern_seg10 idacn inverse_seg10 drain_seg10 vss sky130_fd_pr__nfet_01v8 w=0.84
 xunit_seg10 drain_seg10 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg11, 32 units
-xpassn_seg11 held_seg11 ckb seg11 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg11 held_seg11 ckb seg11 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg11 held_seg11 ck seg11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg11 inverse_seg11 held_seg11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg11 inverse_seg11 held_seg11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -179,7 +179,7 @@ xsteern_seg11 idacn inverse_seg11 drain_seg11 vss sky130_fd_pr__nfet_01v8 w=0.84
 xunit_seg11 drain_seg11 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg12, 32 units
-xpassn_seg12 held_seg12 ckb seg12 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg12 held_seg12 ckb seg12 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg12 held_seg12 ck seg12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg12 inverse_seg12 held_seg12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg12 inverse_seg12 held_seg12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -188,7 +188,7 @@ xsteern_seg12 idacn inverse_seg12 drain_seg12 vss sky130_fd_pr__nfet_01v8 w=0.84
 xunit_seg12 drain_seg12 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg13, 32 units
-xpassn_seg13 held_seg13 ckb seg13 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg13 held_seg13 ckb seg13 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg13 held_seg13 ck seg13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg13 inverse_seg13 held_seg13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg13 inverse_seg13 held_seg13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
@@ -197,7 +197,7 @@ xsteern_seg13 idacn inverse_seg13 drain_seg13 vss sky130_fd_pr__nfet_01v8 w=0.84
 xunit_seg13 drain_seg13 iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xunit_bin0
 
 * seg14, 32 units
-xpassn_seg14 held_seg14 ckb seg14 vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ as xpassn_bin0
+xpassn_seg14 held_seg14 ckb seg14 vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xpassn_bin0
 xpassp_seg14 held_seg14 ck seg14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpassp_bin0
 xinvn_seg14 inverse_seg14 held_seg14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvn_bin0
 xinvp_seg14 inverse_seg14 held_seg14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xinvn_bin0
