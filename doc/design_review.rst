@@ -159,7 +159,7 @@ Findings
      - The sign-off run took 91 to 97 minutes and 523 CPU minutes on 8 cores.
      - serious
      - The tdac's decoder moved to rx_ctrl, and a tdac keeps its units, steering switches and 20 line latches of a transmission gate and an inverter: 143 transistors against 357, so a slicer channel has 192 transistors against 406. The lane bench at tt (``signoff sim signoff/drupa4.toml lane --corner tt`` on commit 5358d41) still took 37.6 CPU minutes, 17.7 of them measuring the blocks, against 37.7 before, while its largest ngspice process peaked at 2.35 GB against about 4 GB. The removed devices sat at static nodes in the lane, and why they cost so little time was not measured. integ_op and the dac bench's clocked decks take the lane's gear, KLU, step and charge tolerance, retime and the offset benches take KLU on their own step, a dac_mismatch sample runs as one transient, and the lane's transient runs at reltol 2e-3. The circuit fault clkbuf_late_window is aimed at clock_insertion, a row of the clock window bench (a 7.5 ns transient of rx_afe, about 4 CPU minutes at tt), in place of model_phase_drift, which stays a row of the model bench. The sign-off run on a clean clone of commit 2fe33f0 took 54 min 28 s and about 305 CPU minutes: lane 108.4, model 65.7, offset 33.1, dac_mismatch 26.8, dac 13.7, logic 11.0, clock_window 7.8, offset_sending 7.6, retime 4.5 and integ_op 1.8, and the lane's training and transient took 2.75 to 3.15 CPU seconds a bit. Every simulator now holds a run slot of drupa4/cores.py, one a core, served by rank with the lane bench first and its hs(t) session and transient on three slots beyond the cores, pytest runs under pytest-xdist, the logic bench runs each long case as a simulation of its own, the cocotb benches read the simulator's bit strings and reuse their buffers, and the block measurement starts the end codes' staircases where the lean tdac puts them. Whole runs on clean clones then took 35 min 41 s (commit 9236a32, before the training fix at ss), 40 min 8 s and 43 min 21 s (commit 37e211c) and 42 min 9 s (commit 1d807c3), with the benches and faults at 256 to 280 CPU minutes. The block measurement that the lane and model benches each make (16 to 19 CPU minutes a corner, the hs(t) session 9 to 11.5 of it), the lane transients and the 48 mismatch samples are most of that work, and with every core busy it keeps the rows' check above about 33 minutes.
-     - ``cpu_s`` of every bench in the sign-off run; the table in README.md from the run of commit 1d807c3. Open: 42 min 9 s against 40 minutes, and 280 CPU minutes against 240.
+     - ``cpu_s`` of every bench in the sign-off run; the table in README.md. The CI of the landing of commit 1ff7a5e took 35 minutes, and the clean-clone sign-off run of commit 9d527e2, with every slicer bench on the quad and the clock window bench at three corners, took 30 min 53 s and 213 CPU minutes with the faults on this page's machine.
    * - T5
      - aperture_points counted the offsets tried, always 16, and an offset whose bisection never flipped was set to zero sensitivity.
      - serious
