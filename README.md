@@ -97,7 +97,7 @@ The slow corner is open. ABC's speed script maps every sum as a ripple chain at 
 
 ## Sign-off run time
 
-The whole sign-off of this page ran on a clean clone of commit 9d527e2 with an empty HOME (`bash .ci/run`, 8 cores, 24 GB) in 30 min 53 s, against the aim of 40 minutes. Packages, the sizing tables and pytest (761 tests) took about 3 minutes, signoff reported 1476 s for the rows' check and 282 s for the planted faults' check, and the benches took 193.0 CPU minutes and the faults 20.3. The run ended in SIGNOFF OPEN, with every failed item on signoff/pending.
+The whole sign-off of this page ran on a clean clone of commit 9d527e2 with an empty HOME (`bash .ci/run`, 8 cores, 24 GB) in 30 min 53 s, against the aim of 40 minutes. Packages, the sizing tables and pytest (761 tests) took about 1.6 minutes, signoff reported 1476 s for the rows' check and 282 s for the planted faults' check, and the benches took 193.0 CPU minutes and the faults 20.3. The run ended in SIGNOFF OPEN, with every failed item on signoff/pending.
 
 | bench | tt | ss | ff | CPU minutes in all |
 |---|---|---|---|---|
