@@ -24,7 +24,8 @@ NODES = (bench.inner("c", "intp"), bench.inner("c", "intn"))
 JUDGED = tuple(DEVICES)
 TOP_LEVEL = 0.4
 # The dac cascodes' margin at ff still moved by 0.54 mV from the fifth to the sixth window with the
-# quad's channel and the wider tdac pass devices, so the bench reads the tenth, where every margin moves by less than 0.2 mV a window.
+# quad's channel and the wider tdac pass devices, so the bench reads the tenth, where every margin
+# moves by less than 0.2 mV a window.
 CYCLES = 10
 SETTLE_LIMIT = 0.5e-3
 CORNERS = bench.CORNERS + tuple(bench.kit.CROSSED)

@@ -12,7 +12,7 @@ import math
 import numpy as np
 
 from drupa4 import blocks, lane
-from drupa4.model import distortion, latch, link
+from drupa4.model import corner, distortion, latch, link
 
 # the boxcar misses the soft opening and the early close of the bisected hs(t), and its own best
 # delay fell 13 to 31 ps ahead of the model's at tt, ss and ff, so the eye is taken at the best
@@ -54,22 +54,11 @@ def window_edges(found, unit_interval=link.UNIT_INTERVAL):
     return edges
 
 
-def slicer_pulses(freq, channel, ctle, aperture):
-    """Clock-edge times and the slicer-referred pulse of every CTLE code through one window."""
-    common, folded = None, []
-    for response in ctle:
-        time, output = link.pulse_response(freq, channel, response)
-        edges, slicer = latch.linear_front_end(time, output, aperture)
-        common = edges if common is None else common
-        folded.append(latch.onto_axis(common, edges, slicer))
-    return common, folded
-
-
 def eye_scans(freq, channel, ctle, levels, windows, delays):
     """Worst-case eyes (hi, mid, lo), codes x windows x delays x 3."""
     scans = []
     for opens, closes in windows:
-        edges, folded = slicer_pulses(freq, channel, ctle, boxcar(opens, closes))
+        edges, folded = corner.slicer_pulses(freq, channel, ctle, boxcar(opens, closes))
         scans.append([distortion.eye_scan(edges, pulse, delays, levels) for pulse in folded])
     return np.swapaxes(np.array(scans), 0, 1)
 

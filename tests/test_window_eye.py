@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from drupa4 import lane, pulse, window_eye
-from drupa4.model import distortion, latch, link
+from drupa4.model import corner, distortion, latch, link
 
 UI = link.UNIT_INTERVAL
 # the symbol's 50% points lie half an edge after its launch and one UI later
@@ -30,7 +30,7 @@ def delayed(seconds):
 
 
 def one_code_eye(response, opens, closes, delay):
-    edges, folded = window_eye.slicer_pulses(FREQ, FLAT, [response], window_eye.boxcar(opens, closes))
+    edges, folded = corner.slicer_pulses(FREQ, FLAT, [response], window_eye.boxcar(opens, closes))
     return distortion.eye_scan(edges, folded[0], [delay], LEVELS)[0]
 
 

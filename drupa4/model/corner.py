@@ -39,18 +39,24 @@ class Result:
         return -self.log_rate
 
 
+def slicer_pulses(freq, channel, ctle, aperture, span=link.SPAN):
+    """Clock-edge times and the slicer-referred pulse of every CTLE code, each on the first code's axis."""
+    common, folded = None, []
+    for response in ctle:
+        time, output = link.pulse_response(freq, channel, response, span)
+        edges, slicer = latch.linear_front_end(time, output, aperture)
+        common = edges if common is None else common
+        folded.append(latch.onto_axis(common, edges, slicer))
+    return common, folded
+
+
 def fold_codes(blocks, route, aperture, span=link.SPAN):
     """Slicer-referred pulse of every CTLE code, and the pulse check of the channel alone."""
     channel = blocks.channels[route]
     time, pad = link.pulse_response(blocks.freq, channel, span=span)
     check = link.pulse_check(blocks.freq, channel, time, pad)
-    common, folded = None, []
-    for response in blocks.ctle:
-        time, output = link.pulse_response(blocks.freq, channel, response, span)
-        edges, slicer = latch.linear_front_end(time, output, aperture)
-        common = edges if common is None else common
-        folded.append(latch.onto_axis(common, edges, slicer))
-    return common, folded, check
+    edges, folded = slicer_pulses(blocks.freq, channel, blocks.ctle, aperture, span)
+    return edges, folded, check
 
 
 def sampling(edges, pulse, delay):
