@@ -23,7 +23,7 @@ drupa4 is a 2 GBd PAM4 receiver (4 Gb/s) on SKY130, delivered as IP for accelera
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, in the whole sign-off run on a clean clone of commit 9d527e2 (`bash .ci/run` with an empty HOME, 8 cores), on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock, with tails of W/L 44 on a local diode, and whose tdac latches the 20 lines that rx_ctrl decodes. Every slicer bench (offset, offset_sending, dac, dac_mismatch, retime, integ_op) and the model's DAC transfer read their channel from the quad: the cell quad_channel holds the tdac, the quad with its mid channel driven, and three idle channels held at codes near the lane's by mirror units. The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1665 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside, and model_window_eye of the clock window bench, are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples. The clock window bench runs at every corner for model_window_eye, and its other rows are bounded at tt and ss only.
+Every figure below comes from the schematic (hand-written SPICE of every block with estimated wire loads, no layout yet) in ngspice 45, in the whole sign-off run on a clean clone of commit 9d527e2 (`bash .ci/run` with an empty HOME, 8 cores), on the slicer whose integrator steers its pair and DAC currents onto the integrating nodes on one local clock, with tails of W/L 44 on a local diode, and whose tdac latches the 20 lines that rx_ctrl decodes. Every slicer bench (offset, offset_sending, dac, dac_mismatch, retime, integ_op) and the model's DAC transfer read their channel from the quad: the cell quad_channel holds the tdac, the quad with its mid channel driven, and three idle channels held at codes near the lane's by mirror units. The lane bench measures the blocks at its corner, runs the model at the lane's one clock delay of 1665 ps, trains rx_ctrl on it in Icarus, and runs the whole receiver on transistors with the codes that rx_ctrl settled on. The clock delay runs from a symbol's launch at the transmitter (the start of its 60 ps edge at the source) to the centre of that symbol's integrating window at the clock pin, so the clock that opens the window (CK or CKB) rises through mid-supply at its source half a UI earlier, 1415 ps after the launch at the long route's 1665 ps. The rows of the model bench other than aperture_points, aperture_integral and aperture_outside, and model_window_eye of the clock window bench, are figures of the model, built in the same run on blocks measured on the schematic. 127 symbols (254 bits) are compared at each corner, so a count of zero proves no low error rate. Mismatch rows hold the worst of eight fixed-seed samples. The clock window bench runs at every corner for model_window_eye, and its other rows are bounded at tt and ss only.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
