@@ -74,7 +74,7 @@ Every figure below comes from the schematic (hand-written SPICE of every block w
 
 The integrator's pair and DAC cascode share a summing node a side, which a switch on the local clock ckb steers onto the integrating node during the window and a spill switch on ckd, one stage later, steers to vdd otherwise. The tails conduct all the time, so no node of the pair floats, and hs(t) is now a one-UI window between the local clock's edges (doc/plots/aperture.png, `python3 -m drupa4.plots aperture "steered@2ef1bb1=FOLDER/blocks.json" ... doc/plots/aperture.json`, where FOLDER is each model bench run's folder, beside the curves of the switched-tail integrator). The model's worst-case eye on the long route at ss, on the converged 400 ns span, went from -61.3 mV on the switched-tail integrator (-58.7 mV on 40 ns) to 50.3 mV at its own best delay (53.4 mV on 40 ns, model bench on commit 2ef1bb1) and 40.3 mV at the lane's 1676 ps (lane bench at ss on commit 4a5bdde).
 
-The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane runs above sampled it half a UI after each clock pin's edge and read 24.2 mV at ss and 186.1 mV at tt there. The eye height and width at tt in the table are the new measurement applied to the waveforms of that run, with the odd phase's window taken as the even clock's complement because it did not save ck_o (doc/failures.rst); those at ss and ff are the lane runs' own figures. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection. Its 1665 ps come from the block measurements of commit 1ff7a5e once the model sampled each CTLE code on its own time axis (doc/failures.rst), and the trained codes moved with that fix and with the integrator's new tails.
+The lane's CTLE-output eye is taken at the centre of each integrating window, between the rising and falling crossings of its phase's local clock. The lane bench measures it there at every corner, so the eye heights and widths in the table are the lane runs' own figures; why an earlier bench that sampled half a UI after each clock pin's edge misread the eye at ss is in doc/failures.rst. `make phase` chooses the lane's delay among the delays within 45 ps of every corner's own best, so that model_phase_drift keeps 5 ps for the spread of a new hs(t) bisection. Its 1665 ps come from the block measurements of commit 1ff7a5e once the model sampled each CTLE code on its own time axis (doc/failures.rst), and the trained codes moved with that fix and with the integrator's new tails.
 
 The logic bench runs rx_ctrl in Icarus around the model's seeded front end, on six parameter sets that tests/cases/synthetic_blocks.py writes from closed-form block figures (`make frontend-synthetic`, written again once the model kept each CTLE code on its own time axis), so its figures come from the model on synthetic inputs. Eight of its 86 cases are listed misses that it prints, among them the threshold placement at the reset value of the CUBIC register, which lands 2.11 mV from the voltage midpoint at ss and 2.97 mV at ff against the 2 mV of the case, and the scan at a near tie on the long route's sets at tt and ss, where the code it takes has a worst-case eye 1.4% below the optimum's. The planted fault ``logic_level_sign`` (the top level's sign-sign update inverted) must raise logic_failures, and ``clkbuf_late_window`` (two more inverters ahead of each clock driver in clkbuf) must break model_window_eye, the model's worst-case eye through the integrating windows that the clock window bench measures on transistors, at every corner. In the faults check of the run above the patched copy read -82.6, -148.1 and -38.6 mV at tt, ss and ff, with the latest window 251.6, 312.8 and 195.6 ps after the pins against 107.6, 131.3 and 81.9 ps without the fault (schematic). The flow rows stand in signoff/pending with every other open item and its reason.
 
